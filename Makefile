@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIG := signoff/bloquad.toml
+CORNER ?= tt
+
+.PHONY: test lock vco divider loop-whole plots clean
+
+# what continuous integration runs
+test:
+	$(PYTHON) -m pytest -q tests
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# the closed loop at the typical corner
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py build/signoff/bloquad.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+vco:
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+divider:
+	signoff sim $(CONFIG) cml_div2 --corner $(CORNER)
+
+# the whole loop on transistors from a 1 ns phase error, with its CPU time
+loop-whole:
+	LOOP_FORM=whole signoff sim $(CONFIG) loop --corner tt
+
+plots:
+	$(PYTHON) benches/plot_tuning.py build/signoff/bloquad.sim.vco/spec/vco/$(CORNER) doc/plots/tuning_curves.png
+
+clean:
+	rm -rf build
