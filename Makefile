@@ -24,7 +24,7 @@ divider:
 
 # the whole loop on transistors from a 1 ns phase error, with its CPU time
 loop-whole:
-	LOOP_FORM=whole signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop_whole --corner tt
 
 plots:
 	$(PYTHON) benches/plot_tuning.py build/signoff/bloquad.sim.vco/spec/vco/$(CORNER) doc/plots/tuning_curves.png

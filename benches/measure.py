@@ -24,11 +24,15 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    table = {name: data[:, column] for column, name in enumerate(names)}
-    time = table.get("time")
-    if time is not None and np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return table
+    if "time" in names:
+        time = data[:, names.index("time")]
+        if np.any(np.diff(time) < 0):
+            raise MeasureError(f"{path}: time runs backwards")
+        # ngspice can write a breakpoint twice; the later point stands
+        data = data[np.append(np.diff(time) > 0, True)]
+        if data.shape[0] < 2:
+            raise MeasureError(f"{path}: too few time points")
+    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def _check(t, v):

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -81,7 +82,12 @@ def standard_cells():
 def run(folder, name, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        # written aside and renamed, because parallel runs share the folder
+        temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        temporary.write_text(SPICEINIT)
+        os.replace(temporary, init)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)

@@ -170,11 +170,19 @@ def test_read_table(tmp_path):
         " time v(out)\n 0 1.0\n 1e-9\n 2e-9 1.7\n",
         " time v(out)\n 0 1.0\n",
         " time v(out)\n 0 1.0\n 0 1.1\n 0 1.2\n",
+        " time v(out)\n 0 1.0\n 2e-9 1.1\n 1e-9 1.2\n",
     ],
 )
 def test_read_table_refuses_garbled_files(tmp_path, text):
     with pytest.raises(MeasureError):
         measure.read_table(write(tmp_path / "bad.txt", text))
+
+
+def test_read_table_keeps_the_later_of_a_repeated_time(tmp_path):
+    path = write(tmp_path / "a.txt", " time v(out)\n 0 1.0\n 1e-9 1.5\n 1e-9 1.6\n 2e-9 1.7\n")
+    table = measure.read_table(path)
+    assert table["time"] == pytest.approx([0, 1e-9, 2e-9])
+    assert table["v(out)"] == pytest.approx([1.0, 1.6, 1.7])
 
 
 def test_read_table_refuses_a_missing_file(tmp_path):

@@ -1,0 +1,115 @@
+import sys
+from pathlib import Path
+
+import measure
+import spice
+
+CYCLES = 48
+SETTLE = 8e-9
+RESET_CYCLES = 4
+STEPS = 50
+WINDOW = 16
+TOLERANCE = 0.002
+VB_TAP = 1.0
+
+# differential peak at the tank, from the oscillator's amplitude at each process
+AMPLITUDE = {"ss": 0.49}
+DEFAULT_AMPLITUDE = 0.62
+
+
+def deck(frequency, amplitude, table):
+    step = 1 / (STEPS * frequency)
+    stop = SETTLE + CYCLES / frequency
+    release = RESET_CYCLES / frequency
+    return f"""cml_div2 at {frequency / 1e9:.2f} GHz
+{spice.includes()}
+
+* supplies and bias
+vdd_div vdd_div 0 {{vdd}}
+vdd_load vdd_load 0 {{vdd}}
+vtap vb_tap 0 {VB_TAP}
+ibias_div ibias_div 0 25u
+ibias_buf ibias_buf 0 25u
+vrst rst_drive 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)
+rrst rst_drive rst 1k
+
+* tank model, 100 ohm a side
+vclkp source_p 0 sin({{vdd}} {amplitude / 2} {frequency:.6e} 0 0 0)
+vclkn source_n 0 sin({{vdd}} {amplitude / 2} {frequency:.6e} 0 0 180)
+rclkp source_p clk_p 100
+rclkn source_n clk_n 100
+
+xdiv clk_p clk_n out_p out_n ibias_div vb_tap rst vdd_div 0 cml_div2
+xbuf out_p out_n clock ibias_buf vb_tap vdd_load 0 cml2cmos
+xtspc clock tspc_out 0 vdd_load 0 tspc_div2
+cw_clock clock 0 10f
+
+.options method=trap
+.tran {step:.4e} {stop:.4e} 0 {step:.4e}
+.control
+run
+* resample so that the final time step, which can repeat the stop time, is not written
+linearize v(clock) vdd_div#branch
+wrdata {table} v(clock) i(vdd_div)
+.endc
+.end
+"""
+
+
+def check_point(path, frequency, vdd):
+    """Divided-by-two clock with full swing over the last output cycles, and the divider's current."""
+    data = measure.read_table(path)
+    t = data["time"]
+    clock = data["v(clock)"]
+    current = -data["i(vdd_div)"]
+    rises = measure.crossings(t, clock, vdd / 2, "rise")
+    if rises.size < WINDOW + 1:
+        return False, None
+    start, stop = rises[-1 - WINDOW], rises[-1]
+    divided = measure.frequency(t, clock, vdd / 2, WINDOW)
+    window = (t >= start) & (t <= stop)
+    low = clock[window].min() < 0.1 * vdd
+    high = clock[window].max() > 0.9 * vdd
+    exact = abs(divided / (frequency / 2) - 1) <= TOLERANCE
+    return bool(low and high and exact), measure.average(t, current, start, stop)
+
+
+def main():
+    corner = spice.corner()
+    folder = Path(corner["dir"]) / "cml_div2"
+    amplitude = AMPLITUDE.get(corner["process"], DEFAULT_AMPLITUDE)
+    frequencies = [round(2.6 + 0.2 * index, 1) * 1e9 for index in range(19)]
+
+    jobs = []
+    tables = []
+    for frequency in frequencies:
+        name = f"f{frequency / 1e8:.0f}"
+        tables.append(folder / f"{name}.txt")
+        jobs.append((name, deck(frequency, amplitude, tables[-1])))
+    spice.run_many(folder, jobs, workers=2)
+
+    correct = {}
+    currents = {}
+    for frequency, table in zip(frequencies, tables):
+        ok, current = check_point(table, frequency, corner["vdd"])
+        correct[frequency] = ok
+        currents[frequency] = current
+
+    centre = frequencies.index(4.0e9)
+    if not correct[frequencies[centre]]:
+        print("the divider does not divide at 4.0 GHz", file=sys.stderr)
+        return 1
+    low = high = centre
+    while low > 0 and correct[frequencies[low - 1]]:
+        low -= 1
+    while high < len(frequencies) - 1 and correct[frequencies[high + 1]]:
+        high += 1
+
+    spice.figure("fmin_ghz", frequencies[low] / 1e9)
+    spice.figure("fmax_ghz", frequencies[high] / 1e9)
+    spice.figure("current_ma", currents[frequencies[centre]] * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits and working concrete cases by hand on the plan's values and the kit's model files. A second reading of the plan added four more cases (R-1 to R-4). Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and that part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the varactor between the tank (at vdd) and vctrl, the kit's accumulation varactor, which steps near 0.29 V gate to well, used 15 % of its swing at tt and 3 % at ff_cold over the 0.45 to 1.25 V window. Mid-window Kvco varied 11 to 32 times between corners.
+     - serious
+     - The varactor gate is AC-coupled to the tank through MIM, its well is on vctrl, and it is split in three sections whose gates sit at vb_var0..2 about 0.25 V apart.
+     - The vco bench prints ``kvco_ratio`` (largest over smallest Kvco in the window) at every corner. The crossings run is not done yet.
+   * - DR-2
+     - A three-count binary search always ends on one side of the target, so 4.0 GHz can lie a whole band step plus one count from the chosen band's vmid frequency, outside the window, and band 0 is never counted.
+     - serious
+     - A fourth count of the neighbour across the target, the nearer count wins, end bands are counted, and fault is raised when band 0 counts above 256 plus its reach or band 7 below 256 less its reach.
+     - The logic bench, which is not built yet.
+   * - DR-3
+     - The amplitude was computed with the differential tank loss where the S-QVCO analysis takes one half-tank, giving half the expected swing and doubling the buffers' offset-driven quadrature error.
+     - serious
+     - A = (4/π)(1 - δ) I R_half with a coil of about 2 nH, 0.62 V at tt and 0.49 V at ss_hot, and the quadrature budget is taken at 0.49 V.
+     - The vco bench prints ``amplitude_v`` at every corner. The quad bench's mismatch row is not built yet.
+   * - DR-4
+     - The divider's clock pair and the buffers' input pairs had their gates on the tank at vdd, leaving the latch stack above the clock pair no headroom.
+     - serious
+     - Every tank tap is AC-coupled through MIM with a poly-resistor bias to vb_tap, the dummy pair too.
+     - Rows divider_low and divider_high on the cml_div2 bench at every corner.
+   * - DR-5
+     - After band search at -40 C, warming to 125 C lowers the tank Q and moves the S-QVCO's offset above resonance by 50 to 60 MHz, past a band's reach of ±45 MHz, and lock is lost.
+     - serious
+     - Each band tunes at least ±125 MHz about its vmid frequency at every corner, so Kvco is about 310 MHz/V, and the loop was recomputed for it.
+     - Row temperature_drift of the model, which is not built yet.
+   * - DR-6
+     - A per-band Icp that followed f cubed changed the bandwidth by 12.5 % a band for no change in Kvco, because the loop always locks at 4.0 GHz.
+     - serious
+     - One Icp code (5, 250 uA) serves every band. The bandwidth is centred at 2.56 MHz with a spread of 1.66 to 3.55 MHz.
+     - Rows bandwidth and phase_margin of the model, which is not built yet. The loop bench runs code 5 in the band it finds.
+   * - DR-7
+     - The whole loop on transistors, about 280 devices and 0.9 million time points for 1.1 us, could take 12 to 38 minutes a corner on one thread.
+     - serious
+     - Its CPU time is measured once at tt. Over 25 minutes, CI uses the two-run form and the whole run is a make target.
+     - ``make loop-whole``, with the time recorded in :doc:`notes/loop_cpu_time`.
+   * - DR-8
+     - pwin, one flag per 8 ns reference cycle, was sampled by a two-flop synchroniser on the 16 ns logic clock, so every other cycle was missed.
+     - moderate
+     - pwin is counted in the reference domain and the count crosses Gray-coded.
+     - The logic bench, which is not built yet.
