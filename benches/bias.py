@@ -88,7 +88,10 @@ def op_values(log, names):
         found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
         if not found:
             raise measure.MeasureError(f"{name} missing from the operating point")
-        values[name] = float(found.group(1))
+        try:
+            values[name] = float(found.group(1))
+        except ValueError:
+            raise measure.MeasureError(f"{name} reads {found.group(1)!r} in the operating point") from None
     return values
 
 
@@ -108,6 +111,34 @@ def last_outside(t, v, target, tolerance, start):
     return t[index + 1]
 
 
+def start_time(table, vdd):
+    """time from en until every output is within 5 % of its value before the preset"""
+    t = table["time"]
+    en_edge = measure.crossings(t, table["v(en)"], 0.5 * vdd, "rise")
+    if en_edge.size != 1:
+        raise measure.MeasureError(f"{en_edge.size} en edges")
+    settled = []
+    for port in OUTPUTS:
+        current = -table[f"i(vs_{port})"]
+        before = t < PRESET
+        final = measure.average(t, current, PRESET - 200e-9, PRESET - 10e-9)
+        settled.append(
+            last_outside(t[before], current[before], final, 0.05 * abs(final), en_edge[0])
+        )
+    return max(settled) - en_edge[0]
+
+
+def preset_settle(table):
+    """time from the preset until the filter node is within 10 mV of vmid"""
+    t = table["time"]
+    vc = table["v(vc)"]
+    held = np.interp(PRESET - 10e-9, t, vc)
+    if abs(held - VCTRL_START) > 0.01:
+        raise measure.MeasureError(f"filter node held at {held:.3f} V, not {VCTRL_START} V")
+    final = measure.average(t, table["v(vmid)"], STOP - 100e-9, STOP)
+    return last_outside(t, vc, final, 0.01, PRESET) - PRESET
+
+
 def main():
     corner = spice.corner()
     folder = Path(corner["dir"])
@@ -125,30 +156,9 @@ def main():
         spice.figure(f"{node}_v", values[f"v({node})"])
     spice.figure("current_ma", -values["i(vsupply)"] * 1e3)
 
-    # start-up: every output within 5 % of its value before the preset
     table = measure.read_table(folder / "start.txt")
-    t = table["time"]
-    en_edge = measure.crossings(t, table["v(en)"], 0.5 * corner["vdd"], "rise")
-    if en_edge.size != 1:
-        raise measure.MeasureError(f"{en_edge.size} en edges")
-    settled = []
-    for port in OUTPUTS:
-        current = -table[f"i(vs_{port})"]
-        before = t < PRESET
-        final = measure.average(t, current, PRESET - 200e-9, PRESET - 10e-9)
-        settled.append(
-            last_outside(t[before], current[before], final, 0.05 * abs(final), en_edge[0])
-        )
-    spice.figure("start_us", (max(settled) - en_edge[0]) * 1e6)
-
-    # preset of the filter capacitor from the window's low end
-    vc = table["v(vc)"]
-    held = np.interp(PRESET - 10e-9, t, vc)
-    if abs(held - VCTRL_START) > 0.01:
-        raise measure.MeasureError(f"filter node held at {held:.3f} V, not {VCTRL_START} V")
-    final = measure.average(t, table["v(vmid)"], STOP - 100e-9, STOP)
-    settle = last_outside(t, vc, final, 0.01, PRESET)
-    spice.figure("vmid_settle_us", (settle - PRESET) * 1e6)
+    spice.figure("start_us", start_time(table, corner["vdd"]) * 1e6)
+    spice.figure("vmid_settle_us", preset_settle(table) * 1e6)
 
 
 if __name__ == "__main__":

@@ -56,15 +56,16 @@ wrdata {table} v(clock) i(vdd_div)
 """
 
 
-def check_point(path, frequency, vdd):
+def check_point(table, frequency, vdd):
     """Divided-by-two clock with full swing over the last output cycles, and the divider's current."""
-    data = measure.read_table(path)
-    t = data["time"]
-    clock = data["v(clock)"]
-    current = -data["i(vdd_div)"]
+    t = table["time"]
+    clock = table["v(clock)"]
+    current = -table["i(vdd_div)"]
     rises = measure.crossings(t, clock, vdd / 2, "rise")
     if rises.size < WINDOW + 1:
-        return False, None
+        # a stalled divider still draws current, taken over the span the window would have had
+        start, stop = t[-1] - 2 * WINDOW / frequency, t[-1]
+        return False, measure.average(t, current, start, stop)
     start, stop = rises[-1 - WINDOW], rises[-1]
     divided = measure.frequency(t, clock, vdd / 2, WINDOW)
     window = (t >= start) & (t <= stop)
@@ -88,28 +89,23 @@ def main():
         jobs.append((name, deck(frequency, amplitude, tables[-1])))
     spice.run_many(folder, jobs, workers=2)
 
-    correct = {}
-    currents = {}
+    correct = []
+    currents = []
     for frequency, table in zip(frequencies, tables):
-        ok, current = check_point(table, frequency, corner["vdd"])
-        correct[frequency] = ok
-        currents[frequency] = current
+        ok, current = check_point(measure.read_table(table), frequency, corner["vdd"])
+        correct.append(ok)
+        currents.append(current)
 
-    centre = frequencies.index(4.0e9)
-    if not correct[frequencies[centre]]:
-        print("the divider does not divide at 4.0 GHz", file=sys.stderr)
-        return 1
-    low = high = centre
-    while low > 0 and correct[frequencies[low - 1]]:
-        low -= 1
-    while high < len(frequencies) - 1 and correct[frequencies[high + 1]]:
-        high += 1
+    low, high = measure.passing_range(frequencies, correct, 4.0e9)
 
-    spice.figure("fmin_ghz", frequencies[low] / 1e9)
-    spice.figure("fmax_ghz", frequencies[high] / 1e9)
-    spice.figure("current_ma", currents[frequencies[centre]] * 1e3)
-    return 0
+    spice.figure("fmin_ghz", low / 1e9)
+    spice.figure("fmax_ghz", high / 1e9)
+    spice.figure("current_ma", currents[frequencies.index(4.0e9)] * 1e3)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"cml_div2 bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

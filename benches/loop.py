@@ -154,6 +154,22 @@ def tank_frequency(table, cycles=20):
     return measure.frequency(table["time"], difference, 0.0, cycles)
 
 
+def solve_lock(voltages, frequencies):
+    """vctrl for 4.0 GHz on a parabola through the points, and the gain there"""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size != 3 or frequencies.size != 3 or np.unique(voltages).size != 3:
+        raise measure.MeasureError("three distinct control voltages are needed")
+    curvature, slope, offset = np.polyfit(voltages - VMID, frequencies, 2)
+    roots = np.roots([curvature, slope, offset - F_TARGET])
+    roots = roots[np.isreal(roots)].real + VMID
+    inside = roots[(roots > WINDOW[0]) & (roots < WINDOW[1])]
+    if inside.size == 0:
+        raise measure.MeasureError(f"4.0 GHz is not reached inside the window: {frequencies}")
+    v_lock = float(inside[np.argmin(np.abs(inside - VMID))])
+    return v_lock, float(2 * curvature * (v_lock - VMID) + slope), float(curvature)
+
+
 def fit_oscillator(corner, folder):
     step = 1 / (F_TARGET * 50)
     jobs = [
@@ -175,20 +191,13 @@ def fit_oscillator(corner, folder):
         [tank_frequency(measure.read_table(folder / "fit_0.txt")), at_vmid[band],
          tank_frequency(measure.read_table(folder / "fit_1.txt"))]
     )
-    curvature, slope, offset = np.polyfit(voltages - VMID, frequencies, 2)
-    roots = np.roots([curvature, slope, offset - F_TARGET]) if curvature else np.array([(F_TARGET - offset) / slope])
-    roots = roots[np.isreal(roots)].real + VMID
-    inside = roots[(roots > WINDOW[0]) & (roots < WINDOW[1])]
-    if inside.size == 0:
-        raise measure.MeasureError(f"band {band} does not reach 4.0 GHz inside the window: {frequencies}")
-    v_lock = float(inside[np.argmin(np.abs(inside - VMID))])
-    kvco = 2 * curvature * (v_lock - VMID) + slope
+    v_lock, kvco, curvature = solve_lock(voltages, frequencies)
     return {
         "band": band,
         "v_lock": v_lock,
-        "kvco": float(kvco),
-        "curvature": float(curvature),
-        # varactor wells on vctrl, from the sizes of the core's sections
+        "kvco": kvco,
+        "curvature": curvature,
+        # an estimate of the varactor wells on vctrl, not measured; the filter's c3 assumes the same
         "c_control": 0.2e-12,
         "at_vmid": at_vmid,
     }

@@ -7,6 +7,16 @@ class MeasureError(ValueError):
     pass
 
 
+# still a KeyError for callers that look a column up and catch that
+class MissingColumn(MeasureError, KeyError):
+    __str__ = Exception.__str__
+
+
+class Table(dict):
+    def __missing__(self, name):
+        raise MissingColumn(f"no column {name}")
+
+
 def read_table(path):
     path = Path(path)
     if not path.is_file():
@@ -32,7 +42,7 @@ def read_table(path):
         data = data[np.append(np.diff(time) > 0, True)]
         if data.shape[0] < 2:
             raise MeasureError(f"{path}: too few time points")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    return Table((name, data[:, column]) for column, name in enumerate(names))
 
 
 def _check(t, v):
@@ -134,6 +144,18 @@ def phase_deg(t, a, b, level, cycles):
     return float(np.mod(np.degrees(mean), 360.0))
 
 
+def farthest(values, target, period=None):
+    """the value farthest from target, on a circle of the given period if one is given"""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to choose from")
+    distance = np.abs(values - target)
+    if period is not None:
+        distance = np.mod(distance, period)
+        distance = np.minimum(distance, period - distance)
+    return float(values[np.argmax(distance)])
+
+
 def phase_errors(reference_edges, feedback_edges):
     """fb edge minus ref edge for each reference edge; positive when fb is late"""
     return delay(reference_edges, feedback_edges)
@@ -197,3 +219,20 @@ def charges_around(t, current, reference_edges):
         raise MeasureError("fewer than three reference edges")
     middles = 0.5 * (reference_edges[1:] + reference_edges[:-1])
     return np.array([average(t, current, a, b) * (b - a) for a, b in zip(middles[:-1], middles[1:])])
+
+
+def passing_range(values, passing, centre):
+    """lowest and highest of the unbroken run of passing values around centre"""
+    values = list(values)
+    passing = [bool(flag) for flag in passing]
+    if len(values) != len(passing) or centre not in values:
+        raise MeasureError(f"{centre} is not among {len(values)} points with {len(passing)} results")
+    middle = values.index(centre)
+    if not passing[middle]:
+        raise MeasureError(f"the point at {centre} does not pass")
+    low = high = middle
+    while low > 0 and passing[low - 1]:
+        low -= 1
+    while high < len(values) - 1 and passing[high + 1]:
+        high += 1
+    return values[low], values[high]

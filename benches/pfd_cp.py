@@ -104,10 +104,10 @@ wrdata current_dn.txt i(vhold)
 """
 
 
-def held_currents(folder):
-    up = measure.read_table(folder / "current_up.txt")
-    down = measure.read_table(folder / "current_dn.txt")
+def held_currents(up, down):
     voltage = up["v-sweep"]
+    if not np.array_equal(voltage, down["v-sweep"]):
+        raise measure.MeasureError("the up and down sweeps differ")
     # vhold takes what the pump sources, so its branch current is positive for up
     up_current = up["i(vhold)"]
     down_current = -down["i(vhold)"]
@@ -128,6 +128,8 @@ def pulse_overlap(time, up, down, level, start, stop):
         falls = measure.crossings(time[window], signal[window], level, "fall")
         if rises.size != 1 or falls.size != 1:
             raise measure.MeasureError(f"{name} has {rises.size} rises and {falls.size} falls at zero error")
+        if falls[0] <= rises[0]:
+            raise measure.MeasureError(f"{name} falls before it rises at zero error")
         edges[name] = (rises[0], falls[0])
     return min(edges["up"][1], edges["dn"][1]) - max(edges["up"][0], edges["dn"][0])
 
@@ -147,6 +149,41 @@ def ramp_threshold(table, vdd):
     if not np.all(flags[first:]):
         raise measure.MeasureError("pwin is not set for every error above its threshold")
     return size[first]
+
+
+def sweep_charges(table, ref, vdd):
+    """measured error and net filter charge of the second cycle at each set error"""
+    time = table["time"]
+    fb = measure.crossings(time, table["v(fb)"], 0.5 * vdd)
+    measured = measure.delay(ref, fb)
+    if ref.size < WARMUP_CYCLES + 2 * len(ERRORS_NS) + 1:
+        raise measure.MeasureError(f"{ref.size} reference edges are too few for the sweep")
+    charge = []
+    error = []
+    for index, wanted in enumerate(ERRORS_NS):
+        cycle = WARMUP_CYCLES + 2 * index + 1
+        begin, end = ref[cycle] - 0.5 * PERIOD, ref[cycle] + 0.5 * PERIOD
+        charge.append(measure.average(time, table["i(vprobe)"], begin, end) * PERIOD)
+        error.append(measured[cycle])
+        if abs(measured[cycle] - wanted * 1e-9) > 0.1e-9:
+            raise measure.MeasureError(f"error {measured[cycle] * 1e9:.3f} ns where {wanted} ns was set")
+    return np.array(error), np.array(charge)
+
+
+def pump_gain(error, charge):
+    """average pump current per error near lock in uA/ns, and 1 when late fb charges the filter up"""
+    error = np.asarray(error, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if error.shape != (len(ERRORS_NS),) or charge.shape != error.shape:
+        raise measure.MeasureError(f"one error and one charge wanted at each of {len(ERRORS_NS)} points")
+    near = np.abs(error) <= 0.6e-9
+    if np.count_nonzero(near) < 2:
+        raise measure.MeasureError("too few errors near lock for a gain")
+    slope = np.polyfit(error[near] * 1e9, charge[near] / PERIOD * 1e6, 1)[0]
+    late_charge = charge[ERRORS_NS.index(1.0)]
+    early_charge = charge[ERRORS_NS.index(-1.0)]
+    sign = 1 if (late_charge > 0 and early_charge < 0 and slope > 0) else -1
+    return slope, sign
 
 
 def main():
@@ -176,32 +213,17 @@ def main():
     ]
     spice.run_many(folder, jobs)
 
-    icp_up, icp_dn, compliance = held_currents(folder)
+    icp_up, icp_dn, compliance = held_currents(
+        measure.read_table(folder / "current_up.txt"), measure.read_table(folder / "current_dn.txt")
+    )
 
     table = measure.read_table(folder / "sweep.txt")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref)"], 0.5 * vdd)
-    fb = measure.crossings(time, table["v(fb)"], 0.5 * vdd)
     if ref.size != len(ref_rises):
         raise measure.MeasureError(f"{ref.size} reference edges, {len(ref_rises)} expected")
-    measured = measure.delay(ref, fb)
-    charge = []
-    error = []
-    for index, wanted in enumerate(ERRORS_NS):
-        cycle = WARMUP_CYCLES + 2 * index + 1
-        begin, end = ref[cycle] - 0.5 * PERIOD, ref[cycle] + 0.5 * PERIOD
-        charge.append(measure.average(time, table["i(vprobe)"], begin, end) * PERIOD)
-        error.append(measured[cycle])
-        if abs(measured[cycle] - wanted * 1e-9) > 0.1e-9:
-            raise measure.MeasureError(f"error {measured[cycle] * 1e9:.3f} ns where {wanted} ns was set")
-    charge = np.array(charge)
-    error = np.array(error)
-
-    near = np.abs(error) <= 0.6e-9
-    slope = np.polyfit(error[near] * 1e9, charge[near] / PERIOD * 1e6, 1)[0]
-    late_charge = charge[ERRORS_NS.index(1.0)]
-    early_charge = charge[ERRORS_NS.index(-1.0)]
-    sign = 1 if (late_charge > 0 and early_charge < 0 and slope > 0) else -1
+    error, charge = sweep_charges(table, ref, vdd)
+    slope, sign = pump_gain(error, charge)
 
     zero = WARMUP_CYCLES + 2 * ERRORS_NS.index(0.0) + 1
     overlap = pulse_overlap(

@@ -82,6 +82,8 @@ def divides(table, frequency, vdd):
     out = table["v(out)"]
     start = RESET_NS * 1e-9 + SETTLE_CYCLES / frequency
     window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError("the run ends before the measured cycles")
     if np.min(out[window]) > 0.1 * vdd or np.max(out[window]) < 0.9 * vdd:
         return False
     rises = measure.crossings(time[window], out[window], 0.5 * vdd)
@@ -92,6 +94,20 @@ def divides(table, frequency, vdd):
     if np.max(np.abs(np.diff(rises) / expected - 1.0)) > 0.02:
         return False
     return abs(2 * rises.size - clock_rises.size) <= 2
+
+
+def held_in_reset(table, vdd):
+    return np.interp(0.8 * RESET_NS * 1e-9, table["time"], table["v(out)"]) >= 0.9 * vdd
+
+
+def chain_current(table, vdd):
+    """supply current of the four stages over the last 16 ns, once the chain is seen to divide by 16"""
+    time = table["time"]
+    output = measure.frequency(time, table["v(fb)"], 0.5 * vdd, 2)
+    if abs(output / 125e6 - 1.0) > 0.01:
+        raise measure.MeasureError(f"chain output at {output / 1e6:.2f} MHz, not 125 MHz")
+    stop = time[-1]
+    return -measure.average(time, table["i(vchain)"], stop - 16e-9, stop)
 
 
 def main():
@@ -108,29 +124,14 @@ def main():
     for name, f in zip(names, FREQUENCIES_GHZ):
         table = measure.read_table(folder / f"{name}.txt")
         passing.append(divides(table, f * 1e9, vdd))
-    centre = FREQUENCIES_GHZ.index(2.0)
-    table = measure.read_table(folder / f"{names[centre]}.txt")
-    if np.interp(0.8 * RESET_NS * 1e-9, table["time"], table["v(out)"]) < 0.9 * vdd:
+    table = measure.read_table(folder / f"{names[FREQUENCIES_GHZ.index(2.0)]}.txt")
+    if not held_in_reset(table, vdd):
         raise measure.MeasureError("rst does not hold out high")
-    if not passing[centre]:
-        raise measure.MeasureError("the stage does not divide 2.0 GHz")
-    low = centre
-    while low > 0 and passing[low - 1]:
-        low -= 1
-    high = centre
-    while high < len(FREQUENCIES_GHZ) - 1 and passing[high + 1]:
-        high += 1
+    low, high = measure.passing_range(FREQUENCIES_GHZ, passing, 2.0)
+    current = chain_current(measure.read_table(folder / "chain.txt"), vdd)
 
-    chain = measure.read_table(folder / "chain.txt")
-    time = chain["time"]
-    output = measure.frequency(time, chain["v(fb)"], 0.5 * vdd, 2)
-    if abs(output / 125e6 - 1.0) > 0.01:
-        raise measure.MeasureError(f"chain output at {output / 1e6:.2f} MHz, not 125 MHz")
-    stop = time[-1]
-    current = -measure.average(time, chain["i(vchain)"], stop - 16e-9, stop)
-
-    spice.figure("fmin_ghz", FREQUENCIES_GHZ[low])
-    spice.figure("fmax_ghz", FREQUENCIES_GHZ[high])
+    spice.figure("fmin_ghz", low)
+    spice.figure("fmax_ghz", high)
     spice.figure("current_ma", current * 1e3)
 
 

@@ -13,6 +13,9 @@ MIDDLE = 0.85
 TARGET = 4.0e9
 
 STOP = 20e-9
+# the reverse order took up to 40 ns to give way at tt
+ORDER_STOP = 60e-9
+ORDER_BANDS = (0, 7)
 CYCLES = 40
 FASTEST = 5.0e9
 STEP = 1 / (50 * FASTEST)
@@ -21,7 +24,7 @@ TANK_WIRE = "12f"
 MINIMUM_AMPLITUDE = 0.05
 
 
-def deck(corner, band, control, order=1):
+def deck(corner, band, control, order=1, stop=STOP):
     vdd = corner["vdd"]
     lines = [
         f"* vco band {band} vctrl {control} order {order}",
@@ -85,7 +88,7 @@ def deck(corner, band, control, order=1):
         "",
         ".options method=trap",
         ".control",
-        f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
+        f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
         "wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)",
         ".endc",
         ".end",
@@ -130,10 +133,23 @@ def sweep(corner, points, order=1, workers=2):
     return results
 
 
-def main():
-    corner = spice.corner()
-    points = [(band, control) for band in BANDS for control in CONTROLS]
-    results = sweep(corner, points)
+def reverse_starts(corner, kick, workers=2):
+    """q lag after a start in the reverse order, the one farthest from 90 degrees"""
+    folder = Path(corner["dir"]) / "vco"
+    jobs = []
+    for band in ORDER_BANDS:
+        name = f"reverse{band}_{int(round(abs(kick) * 1000)):04d}"
+        jobs.append((name, deck(corner, band, MIDDLE, -kick, ORDER_STOP).replace("wave.txt", f"{name}.txt")))
+    spice.run_many(folder, jobs, workers)
+    lags = [measure_run(folder / f"{name}.txt")["lag"] for name, _ in jobs]
+    return measure.farthest(lags, 90.0, period=360.0)
+
+
+def tuning(results):
+    """tuning figures of the band and control sweep, frequencies in Hz and gains in Hz/V"""
+    missing = [(band, control) for band in BANDS for control in CONTROLS if (band, control) not in results]
+    if missing:
+        raise measure.MeasureError(f"no result for band and control {missing[0]}")
     f = {key: value["frequency"] for key, value in results.items()}
 
     overlap = min(f[band, CONTROLS[-1]] - f[band + 1, CONTROLS[0]] for band in BANDS[:-1])
@@ -141,19 +157,39 @@ def main():
         band: np.diff([f[band, control] for control in CONTROLS]) / np.diff(CONTROLS)
         for band in BANDS
     }
+    # a gain that is not positive across a band gives an infinite ratio, which fails the bench at its figure
     ratio = max(slope.max() / slope.min() if slope.min() > 0 else np.inf for slope in slopes.values())
     nearest = min(BANDS, key=lambda band: abs(f[band, MIDDLE] - TARGET))
     middle = CONTROLS.index(MIDDLE)
-    kvco = 0.5 * (slopes[nearest][middle - 1] + slopes[nearest][middle])
+    return {
+        "fmin": f[BANDS[0], CONTROLS[0]],
+        "fmax": f[BANDS[-1], CONTROLS[-1]],
+        "overlap": overlap,
+        "ratio": ratio,
+        "nearest": nearest,
+        "kvco": 0.5 * (slopes[nearest][middle - 1] + slopes[nearest][middle]),
+        "amplitude": min(results[band, MIDDLE]["amplitude"] for band in BANDS),
+    }
 
-    spice.figure("fmin_ghz", f[0, CONTROLS[0]] / 1e9)
-    spice.figure("fmax_ghz", f[7, CONTROLS[-1]] / 1e9)
-    spice.figure("overlap_mhz", overlap / 1e6)
-    spice.figure("amplitude_v", min(results[band, MIDDLE]["amplitude"] for band in BANDS))
-    spice.figure("kvco_ratio", ratio)
-    spice.figure("kvco_mhz_per_v", kvco / 1e6)
-    spice.figure("q_lag_deg", results[nearest, MIDDLE]["lag"])
-    spice.figure("current_ma", results[nearest, MIDDLE]["current"] * 1e3)
+
+def main():
+    corner = spice.corner()
+    points = [(band, control) for band in BANDS for control in CONTROLS]
+    results = sweep(corner, points)
+    start_lag = reverse_starts(corner, 0.1)
+    held_lag = reverse_starts(corner, 1.0)
+    figures = tuning(results)
+
+    spice.figure("fmin_ghz", figures["fmin"] / 1e9)
+    spice.figure("fmax_ghz", figures["fmax"] / 1e9)
+    spice.figure("overlap_mhz", figures["overlap"] / 1e6)
+    spice.figure("amplitude_v", figures["amplitude"])
+    spice.figure("kvco_ratio", figures["ratio"])
+    spice.figure("kvco_mhz_per_v", figures["kvco"] / 1e6)
+    spice.figure("q_lag_deg", results[figures["nearest"], MIDDLE]["lag"])
+    spice.figure("current_ma", results[figures["nearest"], MIDDLE]["current"] * 1e3)
+    spice.figure("start_q_lag_deg", start_lag)
+    spice.figure("held_q_lag_deg", held_lag)
 
 
 if __name__ == "__main__":

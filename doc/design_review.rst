@@ -46,9 +46,29 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - The whole loop on transistors, about 280 devices and 0.9 million time points for 1.1 us, could take 12 to 38 minutes a corner on one thread.
      - serious
      - Its CPU time is measured once at tt. Over 25 minutes, CI uses the two-run form and the whole run is a make target.
-     - ``make loop-whole``, with the time recorded in :doc:`notes/loop_cpu_time`.
+     - ``make loop-whole``, with the time recorded in ``doc/notes/loop_cpu_time.rst``.
    * - DR-8
      - pwin, one flag per 8 ns reference cycle, was sampled by a two-flop synchroniser on the 16 ns logic clock, so every other cycle was missed.
      - moderate
      - pwin is counted in the reference domain and the count crosses Gray-coded.
      - The logic bench, which is not built yet.
+   * - R-1
+     - I drives Q directly and Q drives I crossed, so two states meet the phase condition, one above and one below the tank's resonance. No circuit chose between them, and a part that started in the reverse order would lock normally with clk90 and clk270 swapped.
+     - serious
+     - Started from both orders in bands 0 and 7, the specified order (q_p lagging i_p by 90 degrees) turned out to be the lower state, 2.3 to 4.0 % below resonance. From rest or from a small start in the reverse order it wins at tt, ss_hot and ff_cold. At ff_cold a reverse order that is already at full amplitude persists. Series gate resistors in the coupling and switch pairs were tried and did not remove it, so no forced start-up was added. Because the oscillator runs below resonance, its offset grows downwards as the coil's Q falls with temperature, the opposite of the plan's assumption in DR-5.
+     - Project rows quadrature_order_start and quadrature_order_held on the vco bench at every corner, and ``doc/notes/qvco_quadrature_order.rst``. The held case at ff_cold is listed in ``signoff/pending``.
+   * - R-2
+     - The drift run used only the band-search error that happened to be left at each corner. A band centred on 4.0 GHz could pass with 45 mV to spare, while a part whose bands lie half a step away needs up to 166 MHz of reach and loses lock.
+     - serious
+     - The drift run must shift the fitted oscillator across one full band step, take the one-count search error in the unfavourable direction, and report the smallest margin. The sign of the temperature offset must come from the fitted oscillator, since it runs below resonance (R-1).
+     - Row temperature_drift of the model, which is not built yet.
+   * - R-3
+     - The quad bench held only the oscillator and four buffers, while the I tank also drives the divider's clock pair and the Q tank its dummy. A 3 fF difference a side gives about 2.4 degrees of phase error against a budget of 0.3 degrees.
+     - serious
+     - The quad bench must carry cml_div2 on the I tank and cml_div2_dummy on the Q tank, and the extracted divider once it is drawn. The dummy carries an extra gate load for the divider's swinging clock drains. In a scratch run of the two blocks alone at 4.0 GHz and tt (0.49 V differential input, schematic), they loaded the tank with 32.1 and 32.3 fF.
+     - The quad bench, which is not built yet. The vco and loop benches already load both tanks this way.
+   * - R-4
+     - The APB slave ran on the logic clock (clk_ref divided by two), which no port brought out. A master on clk_ref could hold penable for a single 8 ns cycle, which the slave samples only every 16 ns, so a write to CTRL or BAND could be lost depending on the divider's phase after reset.
+     - moderate
+     - The logic clock must be brought out as a port, the APB inputs and outputs constrained to it, and the logic bench must drive APB from that port only.
+     - The logic and its bench, which are not built yet.

@@ -9,8 +9,8 @@ xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * built on it, moves less than 3 % over tt, ss_hot and ff_cold while the currents follow r_ref
 xm1 n1 nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 0.5 puts 5 uA at the zero-tc vgs, about 0.83 V
 xm2 pg n1 nr vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low vt, weak inversion, keeps n1 below vdd - 0.3 V at 1.71 V
-xr_ref_hi nr vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=2.05 $ 3.0 kohm, 0.03 V above vb_var0
-xr_ref_lo vb_var0 vss vss sky130_fd_pr__res_high_po_0p35 l=85.42 $ 86 kohm, vb_var0 at 0.80 V
+xr_ref_hi nr ref_mid vss sky130_fd_pr__res_high_po_0p35 l=2.05 $ 3.0 kohm, with xr_ref_lo the 89 kohm reference
+xr_ref_lo ref_mid vss vss sky130_fd_pr__res_high_po_0p35 l=85.42 $ 86 kohm
 xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 1.25 uA a finger; low vt leaves xm2 its drain headroom
 xmp1 n1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA into xm1
 xc_n1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the xm1-xm2 loop, else nr rings with its load
@@ -33,12 +33,23 @@ xo_buf ib_buf nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 mult=50 ad=0.29 
 * voltage ladder
 * the ladder current returns through r_ref, so each tap is vgs(xm1) plus its own
 * resistor drops, and xmp_lad's drain-voltage error moves a tap only by those drops
-xmp_lad vb_var2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
-xr_var2 vb_var2 vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=63.5 $ 64 kohm, 0.30 V above vb_var1
-xr_var1 vb_var1 vb_tap vss sky130_fd_pr__res_high_po_0p35 l=20.52 $ 21 kohm, 0.10 V above vb_tap
+xmp_lad vb_tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 xr_tap vb_tap vm_ref vss sky130_fd_pr__res_high_po_0p35 l=29.57 $ 30 kohm, 0.15 V above vmid
 xr_mid vm_ref nr vss sky130_fd_pr__res_high_po_0p35 l=5.64 $ 6.6 kohm, lifts vgs(xm1) to the control window centre
 xc_mid vm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, with xr_iso keeps the follower gate kick out of the core
+xc_tap vb_tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the tap against the seven coupling networks
+
+* varactor gate biases
+* a string of their own to vss, because the varactor gates pump charge into their
+* bias as the tank amplitude grows; fed back into r_ref it raised every current
+* and the amplitude with it until the oscillator ran away
+xmp_var vb_var2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
+xr_var2 vb_var2 vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=63.5 $ 64 kohm, 0.30 V above vb_var1
+xr_var1 vb_var1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=63.5 $ 64 kohm, 0.30 V above vb_var0
+xr_var0 vb_var0 vss vss sky130_fd_pr__res_high_po_0p35 l=171.9 $ 172 kohm, vb_var0 at 0.80 V with the core current of 4.65 uA
+xc_var2 vb_var2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the gates' charge
+xc_var1 vb_var1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2
+xc_var0 vb_var0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2
 
 * vmid buffer, class-ab source followers
 xmp_str gn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
@@ -61,6 +72,7 @@ xdis_mid vmid enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 cw_enb enb vss 2f
 cw_n1 n1 vss 3f
 cw_nr nr vss 5f
+cw_ref_mid ref_mid vss 2f
 cw_pg pg vss 15f
 cw_su su vss 2f
 cw_nref nref vss 20f

@@ -188,3 +188,18 @@ def test_read_table_keeps_the_later_of_a_repeated_time(tmp_path):
 def test_read_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "none.txt")
+
+
+def test_farthest_in_either_order():
+    assert measure.farthest([89.0, 95.0], 90.0) == 95.0
+    assert measure.farthest([95.0, 89.0], 90.0) == 95.0
+    assert measure.farthest([92.0, 270.0], 90.0, period=360.0) == 270.0
+    assert measure.farthest([270.0, 92.0], 90.0, period=360.0) == 270.0
+    assert measure.farthest([359.0, 100.0], 90.0, period=360.0) == 359.0
+
+
+def test_farthest_refuses_nothing_and_nan():
+    with pytest.raises(MeasureError):
+        measure.farthest([], 90.0)
+    with pytest.raises(MeasureError):
+        measure.farthest([float("nan"), 90.0], 90.0)
