@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import settling
 import spice
 
 F_REFERENCE = 125e6
@@ -25,13 +26,7 @@ SETTLE_STOP = 1.5e-6
 WHOLE_STOP = 1.1e-6
 # a small lag that the ten-cycle run must correct, well above the pump's dead band
 PROBE_LAG = 150e-12
-# a constant divider delay only moves the lock point, so the stand-in's is chosen
-# to start fb low with its first edge well after the start
-DIVIDER_DELAY = 2e-9
 FILTER_NODES = ("xdut.xlf.hold", "xdut.cp_out", "xdut.vctrl")
-
-BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider.sp"]
-
 
 def bits(code, width):
     return [(code >> k) & 1 for k in range(width)]
@@ -98,47 +93,6 @@ xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
 .control
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
 wrdata {name}.txt v(xdut.i_p) v(xdut.i_n) v(ref) v(fb) v({FILTER_NODES[0]}) v({FILTER_NODES[1]}) v({FILTER_NODES[2]}) i(vsupply)
-.endc
-.end
-"""
-
-
-def settling_deck(corner, name, fit, stop):
-    vdd = corner["vdd"]
-    first_fb = DIVIDER_DELAY + PERIOD
-    return f"""{name}: settling run, behavioural oscillator and dividers fitted at {corner["name"]}
-{spice.includes(*BEHAVIOURAL)}
-{spice.standard_cells()}
-
-vsupply vdd 0 {vdd}
-vloads vload 0 {vdd}
-ven en 0 {vdd}
-vpreset preset 0 0
-{control_sources(vdd, fit["band"], ICP_CODE)}
-{reference_source(vdd, first_fb - START_ERROR)}
-
-xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd 0 bias
-xpfd ref fb up upb dn dnb pwin vdd 0 pfd
-xcp up upb dn dnb cp_out icp0 icp1 icp2 icp3 ib_cp en vdd 0 cp
-xlf cp_out vctrl vmid preset vdd 0 loop_filter
-
-* outputs of the bias cell that feed the absent blocks, loaded as by them
-rload_vco ib_vco vdd 20k
-rload_div ib_div vdd 20k
-rload_buf ib_buf vdd 8k
-
-xosc vctrl excess 0 behavioural_oscillator f_lock={F_TARGET} v_lock={fit["v_lock"]:.6f}
-+ kvco={fit["kvco"]:.6e} curvature={fit["curvature"]:.6e} c_control={fit["c_control"]:.4e}
-xdiv excess fb_raw vload 0 behavioural_divider f_nominal={F_TARGET} delay={DIVIDER_DELAY:.6e}
-xfb_a fb_raw 0 0 vload vload fb_b sky130_fd_sc_hd__clkinv_1
-xfb_b fb_b 0 0 vload vload fb sky130_fd_sc_hd__clkinv_2
-xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
-
-.ic v(excess)=0 {" ".join(f"v({node.replace('xdut.', '')})={fit['v_lock']:.6f}" for node in FILTER_NODES)}
-.options method=trap
-.control
-tran 10p {stop:.6e} 0 10p
-wrdata {name}.txt v(ref) v(fb) v(vctrl) v(xlf.hold) v(cp_out)
 .endc
 .end
 """
@@ -268,16 +222,16 @@ def main():
             folder,
             [
                 ("transistor", transistor_deck(corner, "transistor", fit["band"], fit["v_lock"], ICP_CODE, stop, first, step)),
-                ("settling", settling_deck(corner, "settling", fit, SETTLE_STOP)),
+                ("settling", settling.deck(corner, "settling", fit, SETTLE_STOP)),
             ],
             workers=2,
         )
         transistor = lock_figures(measure.read_table(folder / "transistor.txt"), corner["vdd"], TRANSISTOR_CYCLES - 2)
-        settling = measure.read_table(folder / "settling.txt")
+        settled = measure.read_table(folder / "settling.txt")
         level = 0.5 * corner["vdd"]
         errors = measure.phase_errors(
-            measure.crossings(settling["time"], settling["v(ref)"], level, "rise"),
-            measure.crossings(settling["time"], settling["v(fb)"], level, "rise"),
+            measure.crossings(settled["time"], settled["v(ref)"], level, "rise"),
+            measure.crossings(settled["time"], settled["v(fb)"], level, "rise"),
         )
         spice.figure("lock_error_ps", 1e12 * measure.lock_error(errors, 16))
         spice.figure("ratio_error_ppm", transistor["ratio_ppm"])

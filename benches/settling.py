@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop
+import spice
+
+BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider.sp"]
+
+# a constant divider delay only moves the lock point, so the stand-in's is chosen
+# to start fb low with its first edge well after the start
+DIVIDER_DELAY = 2e-9
+
+
+def deck(corner, name, fit, stop):
+    vdd = corner["vdd"]
+    first_fb = DIVIDER_DELAY + loop.PERIOD
+    return f"""{name}: settling run, behavioural oscillator and dividers fitted at {corner["name"]}
+{spice.includes(*BEHAVIOURAL)}
+{spice.standard_cells()}
+
+vsupply vdd 0 {vdd}
+vloads vload 0 {vdd}
+ven en 0 {vdd}
+vpreset preset 0 0
+{loop.control_sources(vdd, fit["band"], loop.ICP_CODE)}
+{loop.reference_source(vdd, first_fb - loop.START_ERROR)}
+
+xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd 0 bias
+xpfd ref fb up upb dn dnb pwin vdd 0 pfd
+xcp up upb dn dnb cp_out icp0 icp1 icp2 icp3 ib_cp en vdd 0 cp
+xlf cp_out vctrl vmid preset vdd 0 loop_filter
+
+* outputs of the bias cell that feed the absent blocks, loaded as by them
+rload_vco ib_vco vdd 20k
+rload_div ib_div vdd 20k
+rload_buf ib_buf vdd 8k
+
+xosc vctrl excess 0 behavioural_oscillator f_lock={loop.F_TARGET} v_lock={fit["v_lock"]:.6f}
++ kvco={fit["kvco"]:.6e} curvature={fit["curvature"]:.6e} c_control={fit["c_control"]:.4e}
+xdiv excess fb_raw vload 0 behavioural_divider f_nominal={loop.F_TARGET} delay={DIVIDER_DELAY:.6e}
+xfb_a fb_raw 0 0 vload vload fb_b sky130_fd_sc_hd__clkinv_1
+xfb_b fb_b 0 0 vload vload fb sky130_fd_sc_hd__clkinv_2
+xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
+
+.ic v(excess)=0 {" ".join(f"v({node.replace('xdut.', '')})={fit['v_lock']:.6f}" for node in loop.FILTER_NODES)}
+.options method=trap
+.control
+tran 10p {stop:.6e} 0 10p
+wrdata {name}.txt v(ref) v(fb) v(vctrl) v(xlf.hold) v(cp_out)
+.endc
+.end
+"""
