@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock vco divider loop-whole plots clean
+.PHONY: test lock vco divider loop-whole plots crossings clean
 
 # what continuous integration runs
 test:
@@ -25,6 +25,10 @@ divider:
 # the whole loop on transistors from a 1 ns phase error, with its CPU time
 loop-whole:
 	signoff sim $(CONFIG) loop_whole --corner tt
+
+# each block's shortest bench at the crossings of the specification's ranges, outside ci
+crossings:
+	$(PYTHON) benches/crossings.py $(BENCHES)
 
 plots:
 	$(PYTHON) benches/plot_tuning.py build/signoff/bloquad.sim.vco/spec/vco/$(CORNER) doc/plots/tuning_curves.png
