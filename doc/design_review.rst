@@ -72,3 +72,63 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - moderate
      - The logic clock must be brought out as a port, the APB inputs and outputs constrained to it, and the logic bench must drive APB from that port only.
      - The logic and its bench, which are not built yet.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read block by block and the suspect blocks were simulated alone at tt, ss_hot and ff_cold (schematic, one thread, trap). A later reading of the changed plan added AR-1 to AR-3. Each row below gives the failing case as it was found, and the fix and covering run as they stand in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The CML-to-CMOS buffer's output inverter worked as a linear amplifier at 4 GHz. With 0.50 V differential peak at its input (the ss_hot tank), clk0 swung 0.29 to 1.13 V on 1.71 V and was high 38 % of the cycle. Under the kit's mismatch two buffers on one tank differed by 7.0 ps rms, about 10 degrees.
+     - critical
+     - The buffer was redesigned so that each stage driving the serializer switches rail to rail at ss_hot, with the input pair sized for a delay sigma under 0.35 ps.
+     - The quad bench at every corner (rows quadrature and quadrature_mismatch, project rows for swing and duty), and the cml_div2 bench for the buffer after the divider.
+   * - CR-2
+     - The varactor wells put 1.5 to 2.2 pF on vctrl where the filter assumed 0.2 pF, so the ripple pole fell to about 13 MHz and the phase margin to 46 to 50 degrees. The settling run used the same estimate.
+     - serious
+     - The measured control capacitance forms C3 with R3, and the settling run and the model take the capacitance measured by AC at the corner's operating point.
+     - Rows phase_margin and phase_margin_window of the model bench, and the loop bench's settling run.
+   * - CR-3
+     - The reverse quadrature order runs 8 to 11.5 % high, so band search can fail at ff_cold or the loop can lock with clk90 and clk270 swapped.
+     - serious
+     - qorder holds the order as a static level. The sequencer drops en_vco for 100 ns when it reads the reverse order, and sets fault after three reversed starts.
+     - The vco bench's restart from a full-amplitude reverse start at every corner (project row quadrature_order_restart), and the logic bench's cases for a reversed start, a reversal while locked and three reversed starts.
+   * - CR-4
+     - The bank's switched capacitance had a Q of 28 at tt and 14 at ss_hot, which adds about 11 % to the tank's loss in band 0 at ss_hot.
+     - moderate
+     - Wider bank switches, with coverage and overlap run again.
+     - Rows range_low, range_high and band_overlap of the vco bench at every corner.
+   * - CR-5
+     - The settling run was not flat at its end. At tt the phase error crept from 0 to 30 ps between 0.4 and 1.2 us, in steps near the run's time step, and the pump's DC mismatch explained only about 3 ps of the static phase error.
+     - moderate
+     - The cause and its fix are recorded in the settling run's design note.
+     - The pump bench's static offset and currents at the lock point, and the loop bench's settling run.
+   * - CR-6
+     - With the oscillator's supply 50 mV from the bias cell's, the core current swung 5.7 to 7.9 mA and the frequency 20 MHz peak to peak with a period near 0.46 us, undecayed after 600 ns.
+     - moderate
+     - The loop between the bias cell's sinks and the oscillator's mirrors was given margin.
+     - The vco bench's run with the two supplies apart at every corner.
+   * - AR-1
+     - With Icp times R1 tracking, the bandwidth follows Kvco, and a window ratio of 1.99 at ss_hot took a single pump code out of the window rows at one end or the other.
+     - serious
+     - One pump code is chosen from the model's table over the whole window at all three corners, and the window's Kvco ratio was brought down.
+     - Rows bandwidth_window_low, bandwidth_window_high and phase_margin_window of the model bench, and the vco bench's Kvco ratio.
+   * - AR-2
+     - The offset below resonance scales with 1/Q, which moves 1.75 times from -40 to 125 C, so warming alone lowers the frequency by about 69 MHz, and a reach of 125 MHz is used up before the tank capacitors' own drift.
+     - moderate
+     - Each band's reach either side of its vmid frequency is measured from runs at -40 and 125 C at the corner's process and supply.
+     - Row temperature_drift of the model bench, and the vco bench's reach figures.
+   * - AR-3
+     - The loop bench took 34 CPU minutes a corner, so CI's 30 minute aim could not be met by cores alone.
+     - moderate
+     - The loop and model benches fit the oscillator from oscillator-only decks with the real tank loads, and every bench prints its CPU minutes.
+     - The table of CPU minutes per bench and corner in ``doc/cpu_time.rst``.
