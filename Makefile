@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock vco divider loop-whole plots crossings clean
+.PHONY: test lock coldstart bringup vco divider loop-whole plots crossings clean
 
 # what continuous integration runs
 test:
@@ -15,6 +15,15 @@ test:
 lock:
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/bloquad.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# the bring-up library and the cold start of the logic around the plant
+bringup:
+	mkdir -p build/logic
+	g++ -std=c++17 -O2 -Wall -Wextra -Werror -shared -fPIC -o build/logic/libbloquad_bringup.so -x c++ bringup/bloquad_bringup.c
+
+PARAMS ?= tests/cases/logic_plant.json
+coldstart:
+	$(PYTHON) tb/coldstart.py $(PARAMS)
 
 vco:
 	signoff sim $(CONFIG) vco --corner $(CORNER)

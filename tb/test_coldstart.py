@@ -1,0 +1,37 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from harness import STATE_NAMES, Bench, status_fields
+from plant import ICP_STEP, load_params, reach_counts
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def cold_start(dut):
+    params = load_params(os.environ["BLOQUAD_PLANT"])
+    output = Path(os.environ["BLOQUAD_COLDSTART_RESULT"])
+    bench = Bench(dut, params)
+    await bench.start()
+
+    icp_code = int(min(15, max(1, round(params["icp"] / ICP_STEP))))
+    settings = {
+        "icp_code": icp_code,
+        "long_final": int(params.get("long_final", 0)),
+        "reach": int(params.get("reach", reach_counts(params))),
+    }
+    code, result = await bench.bring_up(**settings)
+    fields = status_fields(result.status)
+    record = {
+        "code": code,
+        "code_name": bench.bringup.code_name(code),
+        "state": STATE_NAMES[fields["state"]],
+        "band": result.band,
+        "count": result.count,
+        "settings": settings,
+        "lock_us": bench.lock_us() if code == 0 else None,
+        "vctrl": bench.plant.vctrl,
+        "trace": bench.apb.trace,
+    }
+    output.write_text(json.dumps(record, indent=1))

@@ -1,0 +1,104 @@
+import ctypes
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+import runs
+from harness import BringUp
+
+LOCKED, NO_BAND_FAST, NO_BAND_SLOW, ORDER_REVERSED, TIMEOUT, BAD_SETTINGS, READBACK = range(7)
+STATUS_LOCKED = 0x0616
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    path = runs.build_library(tmp_path_factory.mktemp("bringup"))
+    library = ctypes.CDLL(str(path))
+    library.bloquad_bring_up.argtypes = [BringUp.READ, BringUp.WRITE, ctypes.c_void_p,
+                                         ctypes.POINTER(BringUp.Settings), ctypes.POINTER(BringUp.Result)]
+    library.bloquad_default_settings.argtypes = [ctypes.POINTER(BringUp.Settings)]
+    return library
+
+
+class Part:
+    # STATUS gives a fixed word once a number of polls after start have gone by
+
+    def __init__(self, final_status, polls_to_final=5, drops_writes=False):
+        self.registers = {0x04: 6, 0x0A: 0x104}
+        self.writes = []
+        self.final_status = final_status
+        self.polls_to_final = polls_to_final
+        self.drops_writes = drops_writes
+        self.started = False
+        self.polls = 0
+
+    def read(self, context, address):
+        if address == 0x02:
+            if not self.started:
+                return 0
+            self.polls += 1
+            return self.final_status if self.polls >= self.polls_to_final else 0x0404
+        return self.registers.get(address, 0)
+
+    def write(self, context, address, value):
+        self.writes.append((address, value))
+        if address == 0x00 and value & 1:
+            self.started = True
+        if not self.drops_writes and address != 0x00:
+            self.registers[address] = value
+
+
+def bring_up(library, part, **changes):
+    settings = BringUp.Settings()
+    library.bloquad_default_settings(ctypes.byref(settings))
+    for key, value in changes.items():
+        setattr(settings, key, value)
+    result = BringUp.Result()
+    read = BringUp.READ(part.read)
+    write = BringUp.WRITE(part.write)
+    code = library.bloquad_bring_up(read, write, None, ctypes.byref(settings), ctypes.byref(result))
+    return code, result
+
+
+def test_lock_writes_the_registers_in_order(library):
+    part = Part(STATUS_LOCKED)
+    code, result = bring_up(library, part, icp_code=5)
+    assert code == LOCKED
+    assert part.writes[:8] == [(0x10 + 2 * band, 5) for band in range(8)]
+    assert part.writes[8:] == [(0x06, 0x0411), (0x08, 0x1090), (0x02, 0x0020), (0x00, 0x0003)]
+    assert (result.status, result.band, result.count, result.polls) == (STATUS_LOCKED, 6, 0x104, 5)
+
+
+def test_fields_land_in_their_bits(library):
+    part = Part(STATUS_LOCKED)
+    bring_up(library, part, count_tolerance=2, pwin_limit=3, lock_windows=7, long_final=1, reach=12, settle=32, relock=0)
+    assert (0x06, 0x0732) in part.writes
+    assert (0x08, 0x20C1) in part.writes
+    assert part.writes[-1] == (0x00, 0x0001)
+
+
+@pytest.mark.parametrize("cause, code", [(1, NO_BAND_FAST), (2, NO_BAND_SLOW), (3, ORDER_REVERSED)])
+def test_fault_causes(library, cause, code):
+    part = Part(0x0047 | cause << 7)
+    assert bring_up(library, part)[0] == code
+
+
+def test_no_lock_stops_at_the_poll_limit(library):
+    part = Part(STATUS_LOCKED, polls_to_final=10**6)
+    code, result = bring_up(library, part, max_polls=37)
+    assert code == TIMEOUT
+    assert result.polls == 37 == part.polls
+
+
+def test_dropped_writes_are_found(library):
+    assert bring_up(library, Part(STATUS_LOCKED, drops_writes=True))[0] == READBACK
+
+
+@pytest.mark.parametrize("changes", [{"icp_code": 16}, {"reach": 16}, {"long_final": 2}, {"max_polls": 0}])
+def test_bad_settings_write_nothing(library, changes):
+    part = Part(STATUS_LOCKED)
+    assert bring_up(library, part, **changes)[0] == BAD_SETTINGS
+    assert part.writes == []

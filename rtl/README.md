@@ -1,0 +1,143 @@
+# bloquad logic
+
+The logic brings bloquad from reset to lock and watches the lock afterwards. It runs on clk_logic, the reference divided by two (62.5 MHz), and brings that clock out as a port so that the APB3 master runs on it (R-4). fb and pwin are counted in their own clock domains, fb on its own edges and pwin on the reference, and each count crosses into clk_logic as a Gray code through two flops. The logic therefore sees every flagged reference cycle although clk_logic runs at half the reference rate (DR-8). The quadrature order enters through a two-flop synchroniser.
+
+| Module | Contents |
+|---|---|
+| `bloquad_logic` | top, clock and reset wiring |
+| `clock_divider` | clk_logic from clk_ref |
+| `reset_synchroniser` | reset released on the reference and on clk_logic |
+| `synchroniser` | two flops, for order and the Gray counts |
+| `crossing_counter` | 12-bit counter in its own domain, Gray crossing into clk_logic |
+| `sequencer` | start-up, order check, fault and relock |
+| `band_search` | binary search, neighbour count and reach check |
+| `lock_detect` | frequency and phase-window windows |
+| `apb_registers` | APB3 slave and the registers |
+
+The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth) reads it with no latch and no problem reported by check.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | 125 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| clk_logic | out | 1 | clk_ref / 2, the APB clock |
+| paddr, pwdata, prdata | in, in, out | 6, 16, 16 | APB3 address and data, byte addresses |
+| psel, penable, pwrite | in | 1 | APB3 control |
+| pready, pslverr | out | 1 | pready is always high; pslverr marks an unmapped address or a write to a read-only register |
+| fb | in | 1 | divided clock, 125 MHz when locked |
+| pwin | in | 1 | phase error above the lock window in this reference cycle, held for the cycle |
+| order | in | 1 | high for the specified quadrature order |
+| en_bias, en_vco | out | 1 | bias cell and oscillator enables |
+| rst_div | out | 1 | divider reset |
+| preset | out | 1 | ties vctrl to vmid |
+| band | out | 3 | capacitor bank code, band 0 the lowest frequency |
+| icp | out | 4 | pump current code (50 uA a step) of the selected band |
+| lock, fault | out | 1 | status |
+
+## Registers
+
+All registers are 16 bits wide at even byte addresses. Read data is registered in the setup phase, so an access takes two clk_logic cycles with no wait state.
+
+| Address | Name | Fields | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | 0 start (write 1, reads 0), 1 relock enable, 2 manual band | 0x0002 |
+| 0x02 | STATUS | 3:0 state, 4 lock, 5 loss of lock (sticky, write 1 to clear), 6 fault, 8:7 cause, 9 search done, 10 order | 0x0000 |
+| 0x04 | BAND | 2:0 band; band search writes its result here, software writes it for a manual band | 0x0000 |
+| 0x06 | LOCK_CFG | 3:0 count tolerance, 7:4 phase-window fail limit, 15:8 lock windows | 0x0411 |
+| 0x08 | SEARCH_CFG | 0 final counts of 512 cycles, 7:4 reach in counts of the 256-cycle window, 15:8 settle time in clk_logic cycles | 0x1090 |
+| 0x0A | COUNT | 11:0 fb count of the last band-search window (read only) | 0x0000 |
+| 0x0C | PWIN | 11:0 flagged reference cycles since reset, modulo 4096 (read only) | 0x0000 |
+| 0x10 + 2 b | ICP0 to ICP7 | 3:0 pump code used while band b is selected | 0x0004 |
+
+Fault causes are 1 (FAST, the kept band counts above the target by more than its reach), 2 (SLOW, below by more than its reach) and 3 (ORDER).
+
+## Sequence
+
+A write of CTRL with start set begins the sequence from any state and clears fault, search done and the count of reversed starts.
+
+| State | Code | en_bias | en_vco | rst_div | preset | Leaves when |
+|---|---|---|---|---|---|---|
+| IDLE | 0 | 0 | 0 | 1 | 1 | start |
+| BIAS | 1 | 1 | 0 | 1 | 1 | 63 cycles (1.008 us) |
+| START | 2 | 1 | 1 | 1 | 1 | 32 cycles (0.512 us), then order is read |
+| RESTART | 3 | 1 | 0 | 1 | 1 | 7 cycles (112 ns) |
+| SEARCH | 4 | 1 | 1 | 0 | 1 | band search done, or order low |
+| ACQUIRE | 5 | 1 | 1 | 0 | 0 | lock, or order low |
+| LOCKED | 6 | 1 | 1 | 0 | 0 | a failed window, or order low |
+| FAULT | 7 | 0 | 0 | 1 | 1 | start |
+
+At the end of START a low order sends the sequencer to RESTART, and the third reversed start in a row sets fault with cause ORDER. A start that passes goes to SEARCH, or straight to ACQUIRE when the band is manual or when a search has already been done and relock is disabled. In LOCKED a low order counts as a loss of lock and restarts the oscillator. Any other loss of lock goes back to SEARCH when relock is enabled and to ACQUIRE in the same band when it is not. Both set the sticky loss-of-lock bit. The lock output is high only in LOCKED.
+
+## Band search
+
+Each count waits the settle time with the new band and then counts fb over 256 reference cycles (128 clk_logic cycles), which gives 256 at 4.0 GHz and one count for 15.6 MHz. Three counts decide the bits from the top, and a band is kept when its count is at most 256. The neighbour of the last trial on the far side of the target is counted next (band 0 when the trial was band 1 and counted high), and of the two the band whose count is nearer 256 is kept, the last trial on a tie. When the last trial is band 7 and counts at most 256 there is no neighbour and band 7 is kept. With SEARCH_CFG bit 0 set, the last two counts last 512 cycles against a target of 512 and the reach is doubled.
+
+The kept band must count within its reach of the target. Otherwise no band can reach 4.0 GHz, fault is set with cause FAST or SLOW and the sequence stops. This covers band 0 above 256 plus the reach and band 7 below 256 less the reach, and also a gap between two adjacent bands.
+
+## Lock detection
+
+In ACQUIRE and LOCKED the detector counts fb and pwin over windows of 32 reference cycles. A window is good when the fb count is within the count tolerance of 32, no more flagged cycles than the fail limit were counted, and order is high. Lock is declared after the number of good windows in a row set by LOCK_CFG (four by default, 1.02 us). While locked, one bad window or a low order is a loss of lock.
+
+## Bring-up library
+
+`bringup/` holds a C library that g++ builds as a shared object. The caller supplies two callbacks, one that reads and one that writes a register, and the library works through them alone.
+
+| Function | Action |
+|---|---|
+| `bloquad_default_settings` | fills the settings with the register reset values, pump code 4 and a limit of 2000 STATUS polls |
+| `bloquad_bring_up` | writes the pump code to every ICP register, LOCK_CFG and SEARCH_CFG, reads them back, clears the sticky loss of lock, starts with relock enabled and polls STATUS until lock or fault |
+| `bloquad_wait_lock` | polls STATUS until lock or fault, for a relock |
+| `bloquad_code_name` | text for a return code |
+
+| Code | Meaning |
+|---|---|
+| 0 | locked |
+| 1 | no band reaches down to the target (FAST) |
+| 2 | no band reaches up to the target (SLOW) |
+| 3 | the quadrature order stayed reversed |
+| 4 | no lock within the poll limit |
+| 5 | a setting out of range, nothing written |
+| 6 | a register read back differently |
+| 7 | fault with no cause |
+
+## Testbench
+
+The bench in `tb/` runs the RTL in Icarus under cocotb. A phase-domain plant closes the loop once every reference cycle. It turns band, icp, preset and the enables into fb edges, pwin and order, from f(band, vctrl) tables, a tri-state PFD, the pump current and the filter (R1 C1, C2, R3 C3) integrated exactly between edges. The harness drives clk_ref itself, and APB is driven on clk_logic only. Each case calls the bring-up library through ctypes, and its callbacks turn into APB cycles through cocotb's bridge and resume. The cases use the tables in `tests/cases/logic_plant.json` (bands 80 MHz apart, 440 MHz/V, 3.74 to 4.30 GHz at vmid), moved as a whole to place the target.
+
+| Case | Expected |
+|---|---|
+| lock_band0, lock_band7 | target 30 MHz beyond band 0 or band 7, lock in that band |
+| lock_band0_near_reach, lock_band7_near_reach | the same at 120 MHz (7.7 counts, inside the reach of 9) |
+| lock_middle_band | target on band 3, lock in band 3 |
+| target_above and target_below, 10, 50 and 90 percent | target that share of a step from band 4, lock in the nearer band (either at 50 percent) |
+| long_final_counts | 512-cycle final counts, lock in the nearer band |
+| no_band_reaches_down, no_band_reaches_up | bands 250 MHz beyond the target at either end, fault FAST or SLOW and the oscillator off |
+| pwin_single_cycles | one flagged cycle at a time, odd and even, each counted exactly once, lock kept at a limit of 1 and lost at 0 |
+| reversed_start, two_reversed_starts, three_reversed_starts | lock after the restarts, or fault ORDER after three starts |
+| reversal_while_locked | loss of lock, oscillator restart and relock in the same band |
+| reversal_during_search | search abandoned, oscillator restart and lock in the same band |
+| loss_and_relock | bands moved three steps, loss of lock and relock in band 6 |
+| registers, manual_band | reset values, read and write, pslverr, a locked manual band with no search |
+
+Every case must also lock within 20 us of reset release where it locks, settle within 0.1 % of 4.0 GHz with vctrl inside 0.45 to 1.25 V, and hold lock for 2 us. The reset test holds fb, pwin and order at X during reset and fails on any output bit that is X or Z during reset, for 64 reference cycles after it, or while every register is read.
+
+`python3 benches/logic.py` builds the library, runs both and prints failures, cases and unknown_outputs. `python3 tb/coldstart.py PARAMS.json` runs one cold start on a plant given by the model and prints lock_us, band and the register trace. Besides the keys that the model writes, the parameters may hold long_final, reach (counts) and icp_code. Without them the reach is the least reach of any band in the window and the code is icp / 50 uA rounded. The plant also takes rails (pump compliance, 0.2 to 1.6 V), pwin_window (1 ns) and reverse_ratio (the frequency of the reverse order over the specified one, 1.08), with those defaults.
+
+## Results
+
+The figures below come from `signoff sim signoff/bloquad.toml logic --corner tt`, with the RTL in Icarus around the behavioural plant and its tables in `tests/cases/logic_plant.json`. No transistor corner bears on them.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| cases | 23 |
+| unknown_outputs | 0 |
+| cpu_minutes | 0.18 |
+| lock after reset release, most cases | 12.93 to 13.18 us |
+| lock when the search ends at band 7 (no neighbour count) | 10.59 us |
+| lock after one and two reversed starts | 13.55 and 14.18 us |
+| lock with 512-cycle final counts | 17.28 us |
+
+Lock is measured from the release of rst_n and includes the register writes of the bring-up library. With the deliberate test bug `tests/faults/logic_farther_neighbour.patch` applied to a copy of the project, `benches/logic.py` run in that copy gave failures 14.
