@@ -3,8 +3,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import integrate
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+# the model package must come before benches/model.py, which shares its name
+sys.path[:0] = [str(HERE.parent), str(HERE)]
+from model import loop as loop_model
+
+import fit
 import measure
 import settling
 import spice
@@ -13,16 +19,15 @@ F_REFERENCE = 125e6
 RATIO = 32
 F_TARGET = RATIO * F_REFERENCE
 PERIOD = 1 / F_REFERENCE
-VMID = 0.85
-WINDOW = (0.45, 1.25)
-FIT_OFFSET = 0.15
-ICP_CODE = 5
+FIT_OFFSET = 0.2
+ICP_CODE = fit.PUMP_CODE
 START_ERROR = 1e-9
 RESET_RELEASE = 3e-9
-FIT_STOP = 16e-9
 PROBE_STOP = 30e-9
 TRANSISTOR_CYCLES = 10
-SETTLE_STOP = 1.5e-6
+SETTLE_STOP = 2.1e-6
+# the model is compared with the settling run over this time after the step
+COMPARE_TIME = 2e-6
 WHOLE_STOP = 1.1e-6
 # a small lag that the ten-cycle run must correct, well above the pump's dead band
 PROBE_LAG = 150e-12
@@ -74,7 +79,7 @@ vreset rst_div 0 pwl(0 {vdd} {RESET_RELEASE - 0.1e-9:.4e} {vdd} {RESET_RELEASE:.
 {control_sources(vdd, band, icp_code)}
 {reference_source(vdd, first_edge)}
 
-xdut ref fb pwin clk0 clk90 clk180 clk270 en en rst_div preset band0 band1 band2 icp0 icp1 icp2 icp3 vdd 0 bloquad
+xdut ref fb pwin order clk0 clk90 clk180 clk270 en en rst_div preset band0 band1 band2 icp0 icp1 icp2 icp3 vdd 0 bloquad
 
 * the serializer's clock inputs, on their own supply
 xload0 clk0 0 0 vload vload nc0 sky130_fd_sc_hd__clkinv_4
@@ -108,53 +113,74 @@ def tank_frequency(table, cycles=20):
     return measure.frequency(table["time"], difference, 0.0, cycles)
 
 
-def solve_lock(voltages, frequencies):
-    """vctrl for 4.0 GHz on a parabola through the points, and the gain there"""
-    voltages = np.asarray(voltages, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if voltages.size != 3 or frequencies.size != 3 or np.unique(voltages).size != 3:
-        raise measure.MeasureError("three distinct control voltages are needed")
-    curvature, slope, offset = np.polyfit(voltages - VMID, frequencies, 2)
-    roots = np.roots([curvature, slope, offset - F_TARGET])
-    roots = roots[np.isreal(roots)].real + VMID
-    inside = roots[(roots > WINDOW[0]) & (roots < WINDOW[1])]
-    if inside.size == 0:
-        raise measure.MeasureError(f"4.0 GHz is not reached inside the window: {frequencies}")
-    v_lock = float(inside[np.argmin(np.abs(inside - VMID))])
-    return v_lock, float(2 * curvature * (v_lock - VMID) + slope), float(curvature)
-
-
 def fit_oscillator(corner, folder):
-    step = 1 / (F_TARGET * 50)
-    jobs = [
-        (f"fit_band{band}", transistor_deck(corner, f"fit_band{band}", band, VMID, 0, FIT_STOP, 1.0, step))
-        for band in range(8)
-    ]
-    spice.run_many(folder, jobs, workers=2)
-    at_vmid = [tank_frequency(measure.read_table(folder / f"fit_band{band}.txt")) for band in range(8)]
-    band = int(np.argmin(np.abs(np.array(at_vmid) - F_TARGET)))
-
-    points = [VMID - FIT_OFFSET, VMID + FIT_OFFSET]
-    jobs = [
-        (f"fit_{k}", transistor_deck(corner, f"fit_{k}", band, v, 0, FIT_STOP, 1.0, step))
-        for k, v in enumerate(points)
-    ]
-    spice.run_many(folder, jobs, workers=2)
-    voltages = np.array([points[0], VMID, points[1]])
-    frequencies = np.array(
-        [tank_frequency(measure.read_table(folder / "fit_0.txt")), at_vmid[band],
-         tank_frequency(measure.read_table(folder / "fit_1.txt"))]
-    )
-    v_lock, kvco, curvature = solve_lock(voltages, frequencies)
+    """band, lock point and control capacitance from oscillator-only decks with the tank loads"""
+    vmid = fit.control_input(corner, folder, 3, fit.VMID)["vmid"]
+    tuning = fit.bracket(corner, folder, vmid=vmid)
+    band, _ = fit.searched_band(tuning, vmid=vmid)
+    controls = (vmid - FIT_OFFSET, vmid, vmid + FIT_OFFSET)
+    tuning.update(fit.tuning(corner, folder, [controls[0], controls[2]], [band]))
+    v_lock, kvco, curvature = fit.solve_control(controls, [tuning[band, v] for v in controls])
     return {
         "band": band,
         "v_lock": v_lock,
         "kvco": kvco,
         "curvature": curvature,
-        # an estimate of the varactor wells on vctrl, not measured; the filter's c3 assumes the same
-        "c_control": 0.2e-12,
-        "at_vmid": at_vmid,
+        "c_control": fit.control_capacitance(corner, folder, band, v_lock),
+        "vmid": vmid,
     }
+
+
+def model_params(corner, folder, oscillator):
+    """the settling run's loop for the model: its pump, filter and phase detector as simulated"""
+    v_lock = oscillator["v_lock"]
+    spice.run_many(
+        folder,
+        [
+            ("filter_free", fit.filter_deck(corner, v_lock, False, ICP_CODE)),
+            ("filter_held", fit.filter_deck(corner, v_lock, True, ICP_CODE)),
+        ],
+    )
+    spice.run_many(folder, [("pump", fit.pump_deck(corner, v_lock)), ("reset", fit.reset_deck(corner, v_lock, ICP_CODE))])
+    filtered = fit.filter_values(measure.read_table(folder / "filter_free.txt"), measure.read_table(folder / "filter_held.txt"))
+    pump = fit.read_pump(folder)[ICP_CODE]
+    icp_up = fit.at_control(pump, "up", v_lock)
+    icp_dn = fit.at_control(pump, "dn", v_lock)
+    return {
+        "icp": 0.5 * (icp_up + icp_dn),
+        "icp_up": icp_up,
+        "icp_dn": icp_dn,
+        "leakage": fit.at_control(pump, "leakage", v_lock),
+        "t_reset": fit.reset_delay(measure.read_table(folder / "reset.txt"), corner["vdd"]),
+        "kvco": oscillator["kvco"],
+        "ratio": RATIO,
+        "f_ref": F_REFERENCE,
+        "r1": filtered["r1"],
+        "c1": filtered["c1"],
+        "c2": filtered["c2"],
+        "r3": filtered["r3"],
+        # the settling run has the filter's own capacitance and the oscillator's on vctrl
+        "c3": filtered["c3"] + oscillator["c_control"],
+    }
+
+
+def step_error(reference_edges, errors, params, step=START_ERROR, span=COMPARE_TIME):
+    """largest difference of the model's phase error from the run's over the span, in % of the step
+
+    The model starts from the run's own first error, because the edges reach the PFD
+    through different gates, and is sampled at the same reference edges.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if reference_edges.size != errors.size or errors.size < 2:
+        raise measure.MeasureError("one error per reference edge is needed")
+    inside = reference_edges <= reference_edges[0] + span + 1e-12
+    if reference_edges[-1] < reference_edges[0] + span - 1 / F_REFERENCE:
+        raise measure.MeasureError(f"the run ends {reference_edges[-1] - reference_edges[0]:.3g} s after the step, {span:.3g} s wanted")
+    if abs(errors[0] - step) > 0.2 * abs(step):
+        raise measure.MeasureError(f"the first error is {errors[0]:.3g} s, not near the {step:.3g} s step")
+    predicted = loop_model.step_errors(params, errors[0], int(np.count_nonzero(inside)))
+    return float(100 * np.max(np.abs(errors[inside] - predicted)) / abs(step)), predicted
 
 
 def first_feedback_edges(table):
@@ -166,26 +192,32 @@ def first_feedback_edges(table):
     return edges
 
 
-def probe(corner, folder, fit):
+def probe(corner, folder, oscillator):
     step = 1 / (F_TARGET * 200)
-    spice.run(folder, "probe", transistor_deck(corner, "probe", fit["band"], fit["v_lock"], 0, PROBE_STOP, 1.0, step))
+    spice.run(folder, "probe", transistor_deck(corner, "probe", oscillator["band"], oscillator["v_lock"], 0, PROBE_STOP, 1.0, step))
     table = measure.read_table(folder / "probe.txt")
     return {"fb": first_feedback_edges(table), "frequency": tank_frequency(table)}
 
 
-def filter_charge(table):
-    # total charge into the filter from its three capacitors, by conservation
-    capacitors = (60e-12, 1.5e-12, 0.6e-12)
-    return sum(c * table[f"v({node})"] for c, node in zip(capacitors, FILTER_NODES))
+def filter_charge(table, params):
+    """charge delivered into the filter, by conservation at hold and in and through r3
+
+    vctrl carries tens of millivolts of the tank's ripple through the varactors, so
+    the charge past r3 is integrated rather than read as c3 times v(vctrl).
+    """
+    t = table["time"]
+    hold, node_in, vctrl = (table[f"v({node})"] for node in FILTER_NODES)
+    through_r3 = integrate.cumulative_trapezoid((node_in - vctrl) / params["r3"], t, initial=0.0)
+    return params["c1"] * hold + params["c2"] * node_in + through_r3
 
 
-def lock_figures(table, vdd, ratio_cycles):
+def lock_figures(table, vdd, ratio_cycles, params):
     t = table["time"]
     level = 0.5 * vdd
     reference = measure.crossings(t, table["v(ref)"], level, "rise")
     feedback = measure.crossings(t, table["v(fb)"], level, "rise")
     errors = measure.phase_errors(reference, feedback)
-    charge = filter_charge(table)
+    charge = filter_charge(table, params)
     middles = 0.5 * (reference[1:] + reference[:-1])
     inner = np.interp(middles[1:], t, charge) - np.interp(middles[:-1], t, charge)
     return {
@@ -202,15 +234,16 @@ def main():
     form = os.environ.get("LOOP_FORM", "two_run")
     started = os.times()
 
-    fit = fit_oscillator(corner, folder)
-    found = probe(corner, folder, fit)
+    oscillator = fit_oscillator(corner, folder)
+    params = model_params(corner, folder / "blocks", oscillator)
+    found = probe(corner, folder, oscillator)
     step = 1 / (F_TARGET * 200)
 
     if form == "whole":
         first = found["fb"][0] - START_ERROR
         stop = WHOLE_STOP
-        spice.run(folder, "whole", transistor_deck(corner, "whole", fit["band"], fit["v_lock"], ICP_CODE, stop, first, step))
-        whole = lock_figures(measure.read_table(folder / "whole.txt"), corner["vdd"], 16)
+        spice.run(folder, "whole", transistor_deck(corner, "whole", oscillator["band"], oscillator["v_lock"], ICP_CODE, stop, first, step))
+        whole = lock_figures(measure.read_table(folder / "whole.txt"), corner["vdd"], 16, params)
         spice.figure("lock_error_ps", 1e12 * measure.lock_error(whole["errors"], 16))
         spice.figure("ratio_error_ppm", whole["ratio_ppm"])
         spice.figure("correction_sign", whole["sign"])
@@ -221,28 +254,35 @@ def main():
         spice.run_many(
             folder,
             [
-                ("transistor", transistor_deck(corner, "transistor", fit["band"], fit["v_lock"], ICP_CODE, stop, first, step)),
-                ("settling", settling.deck(corner, "settling", fit, SETTLE_STOP)),
+                ("transistor", transistor_deck(corner, "transistor", oscillator["band"], oscillator["v_lock"], ICP_CODE, stop, first, step)),
+                ("settling", settling.deck(corner, "settling", oscillator, SETTLE_STOP)),
             ],
             workers=2,
         )
-        transistor = lock_figures(measure.read_table(folder / "transistor.txt"), corner["vdd"], TRANSISTOR_CYCLES - 2)
+        transistor = lock_figures(measure.read_table(folder / "transistor.txt"), corner["vdd"], TRANSISTOR_CYCLES - 2, params)
         settled = measure.read_table(folder / "settling.txt")
         level = 0.5 * corner["vdd"]
-        errors = measure.phase_errors(
-            measure.crossings(settled["time"], settled["v(ref)"], level, "rise"),
-            measure.crossings(settled["time"], settled["v(fb)"], level, "rise"),
+        reference = measure.crossings(settled["time"], settled["v(ref)"], level, "rise")
+        errors = measure.phase_errors(reference, measure.crossings(settled["time"], settled["v(fb)"], level, "rise"))
+        agreement, predicted = step_error(reference, errors, params)
+        np.savetxt(
+            folder / "step_model.txt",
+            np.column_stack([reference[: predicted.size], errors[: predicted.size], predicted]),
+            header="reference_edge settling_error model_error",
+            comments="",
         )
         spice.figure("lock_error_ps", 1e12 * measure.lock_error(errors, 16))
+        spice.figure("step_error_pct", agreement)
         spice.figure("ratio_error_ppm", transistor["ratio_ppm"])
         spice.figure("correction_sign", transistor["sign"])
         spice.figure("power_mw", transistor["power_mw"])
     else:
         raise SystemExit(f"unknown LOOP_FORM {form}")
 
-    spice.figure("band", fit["band"])
-    spice.figure("v_lock_v", fit["v_lock"])
-    spice.figure("kvco_mhz_per_v", fit["kvco"] / 1e6)
+    spice.figure("band", oscillator["band"])
+    spice.figure("v_lock_v", oscillator["v_lock"])
+    spice.figure("kvco_mhz_per_v", oscillator["kvco"] / 1e6)
+    spice.figure("c_control_pf", oscillator["c_control"] * 1e12)
     spice.figure("probe_error_mhz", (found["frequency"] - F_TARGET) / 1e6)
     spent = os.times()
     cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
@@ -250,4 +290,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

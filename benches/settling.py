@@ -7,14 +7,15 @@ import spice
 
 BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider.sp"]
 
-# a constant divider delay only moves the lock point, so the stand-in's is chosen
-# to start fb low with its first edge well after the start
-DIVIDER_DELAY = 2e-9
+# fb's first rising edge comes at the divider delay itself, because the stand-in
+# is a sine and has no reset. The reference must lead that edge and not the one
+# after it, or the pfd holds dn for most of a cycle and kicks the filter at start.
+DIVIDER_DELAY = 4e-9
 
 
 def deck(corner, name, fit, stop):
     vdd = corner["vdd"]
-    first_fb = DIVIDER_DELAY + loop.PERIOD
+    first_fb = DIVIDER_DELAY
     return f"""{name}: settling run, behavioural oscillator and dividers fitted at {corner["name"]}
 {spice.includes(*BEHAVIOURAL)}
 {spice.standard_cells()}
@@ -25,11 +26,15 @@ ven en 0 {vdd}
 vpreset preset 0 0
 {loop.control_sources(vdd, fit["band"], loop.ICP_CODE)}
 {loop.reference_source(vdd, first_fb - loop.START_ERROR)}
+* pad capacitance, so the 50 ohm pole is slower than the time step and trap does not ring on it
+cref_pad ref_a 0 0.4p
 
 xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd 0 bias
 xpfd ref fb up upb dn dnb pwin vdd 0 pfd
 xcp up upb dn dnb cp_out icp0 icp1 icp2 icp3 ib_cp en vdd 0 cp
 xlf cp_out vctrl vmid preset vdd 0 loop_filter
+cw_cp_out cp_out 0 5f
+cw_vctrl vctrl 0 10f
 
 * outputs of the bias cell that feed the absent blocks, loaded as by them
 rload_vco ib_vco vdd 20k

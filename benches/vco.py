@@ -1,3 +1,5 @@
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -5,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import order as phase_order
 import spice
 
 BANDS = range(8)
@@ -12,19 +15,29 @@ CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
 MIDDLE = 0.85
 TARGET = 4.0e9
 
+# a band searched at one end of the range must hold lock at the other
+REACH_TEMPS = (-40.0, 125.0)
+REACH_CONTROLS = ((CONTROLS[0], MIDDLE), (MIDDLE, CONTROLS[-1]))
+
 STOP = 20e-9
-# the reverse order took up to 40 ns to give way at tt
-ORDER_STOP = 60e-9
-ORDER_BANDS = (0, 7)
 CYCLES = 40
 FASTEST = 5.0e9
 STEP = 1 / (50 * FASTEST)
+
+# oscillator supply apart from the bias cell's, as an IR drop at 7 mA could leave it
+SPLIT = 0.05
+SPLIT_BAND = 3
+SPLIT_STOP = 500e-9
+SPLIT_SETTLE = 150e-9
+SPLIT_CYCLES = 16
+# 25 points a cycle, because these runs look for slow swings of current and frequency
+SPLIT_STEP = 10e-12
 
 TANK_WIRE = "12f"
 MINIMUM_AMPLITUDE = 0.05
 
 
-def deck(corner, band, control, order=1, stop=STOP):
+def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=()):
     vdd = corner["vdd"]
     lines = [
         f"* vco band {band} vctrl {control} order {order}",
@@ -32,7 +45,7 @@ def deck(corner, band, control, order=1, stop=STOP):
         spice.standard_cells(),
         "",
         "* supplies, the loads on their own so the supply current is the oscillator's",
-        f"vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {vdd + split:.4f}",
         f"vload vdd_load 0 {vdd}",
         "vground vss 0 0",
         "",
@@ -79,6 +92,8 @@ def deck(corner, band, control, order=1, stop=STOP):
     # The i coil starts with a current and the q tank is kicked a quarter cycle
     # apart, because a node .ic alone can only set the tanks in or out of phase.
     # The kick's sign chooses the phase order; it is zero after 10 ps.
+    # With a split supply the tanks still start at the bias cell's vdd, so their
+    # common mode steps at start as it does when an IR drop appears with the current.
     kick = 40e-3 * order
     lines += [
         "",
@@ -87,9 +102,14 @@ def deck(corner, band, control, order=1, stop=STOP):
         f"ikick q_n q_p pwl(0 0 1p {kick} 9p {kick} 10p 0)",
         "",
         ".options method=trap",
+    ]
+    # a later .temp overrides the header's
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [
         ".control",
-        f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
-        "wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        " ".join(["wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)", *probes]),
         ".endc",
         ".end",
         "",
@@ -120,12 +140,85 @@ def measure_run(path):
     }
 
 
-def sweep(corner, points, order=1, workers=2):
+def supply_swing(table, start, cycles=SPLIT_CYCLES):
+    """peak-to-peak frequency and oscillator supply current after start, each averaged over groups of cycles"""
+    t = table["time"]
+    difference = table["v(i_p)"] - table["v(i_n)"]
+    edges = measure.crossings(t, difference, 0.0, "rise")
+    edges = edges[edges >= start]
+    groups = (edges.size - 1) // cycles
+    if groups < 2:
+        raise measure.MeasureError(f"{edges.size} edges after {start:.3g} s, two groups of {cycles} cycles wanted")
+    bounds = edges[: groups * cycles + 1 : cycles]
+    frequencies = cycles / np.diff(bounds)
+    currents = np.array([-measure.average(t, table["i(vsupply)"], a, b) for a, b in zip(bounds[:-1], bounds[1:])])
+    return {
+        "frequency_pp": float(frequencies.max() - frequencies.min()),
+        "current_pp": float(currents.max() - currents.min()),
+        "current": float(currents.mean()),
+    }
+
+
+def bank_deck(corner):
+    """every band code of the bank alone, tanks held at vdd, driven differentially at the target"""
+    vdd = corner["vdd"]
+    lines = ["* bank admittance", spice.includes(), "", f"vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    for band in BANDS:
+        lines += [
+            "",
+            f"va{band} a{band} vdd dc 0 ac 0.5",
+            f"vb{band} b{band} vdd dc 0 ac -0.5",
+        ]
+        lines += [f"vbit{band}_{bit} bit{band}_{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)]
+        lines.append(f"xbank{band} a{band} b{band} bit{band}_0 bit{band}_1 bit{band}_2 vdd vss cap_bank")
+    lines += [
+        "",
+        ".control",
+        f"ac lin 1 {TARGET:.6g} {TARGET:.6g}",
+        "print " + " ".join(f"i(va{band})" for band in BANDS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def bank_admittances(log):
+    """differential admittance of each band code from the printed source currents"""
+    values = {}
+    for band in BANDS:
+        found = re.search(rf"^i\(va{band}\)\s*=\s*(\S+?),\s*(\S+)\s*$", log, re.MULTILINE)
+        if not found:
+            raise measure.MeasureError(f"no current for band {band} in the bank run")
+        try:
+            current = complex(float(found.group(1)), float(found.group(2)))
+        except ValueError:
+            raise measure.MeasureError(f"band {band} reads {found.group(0)!r} in the bank run") from None
+        # the source current flows out of the bank into the source's positive node
+        values[band] = -current
+    return values
+
+
+def switched_quality(admittances):
+    """quality factor of the capacitance that the bank switches in, band 0 against band 7"""
+    switched = admittances[BANDS[0]] - admittances[BANDS[-1]]
+    if switched.imag <= 0 or switched.real <= 0:
+        raise measure.MeasureError(f"the switched admittance {switched:.3g} is not a lossy capacitance")
+    return switched.imag / switched.real
+
+
+def run_name(band, control, temp=None):
+    name = f"band{band}_{int(round(control * 100)):03d}"
+    if temp is not None:
+        name += f"_t{'m' if temp < 0 else ''}{abs(int(round(temp)))}"
+    return name
+
+
+def sweep(corner, points, order=1, workers=2, temp=None):
     folder = Path(corner["dir"]) / "vco"
     jobs = []
     for band, control in points:
-        name = f"band{band}_{int(round(control * 100)):03d}"
-        jobs.append((name, deck(corner, band, control, order)))
+        jobs.append((run_name(band, control, temp), deck(corner, band, control, order, temp=temp)))
     spice.run_many(folder, [(name, text.replace("wave.txt", f"{name}.txt")) for name, text in jobs], workers)
     results = {}
     for (band, control), (name, _) in zip(points, jobs):
@@ -133,16 +226,6 @@ def sweep(corner, points, order=1, workers=2):
     return results
 
 
-def reverse_starts(corner, kick, workers=2):
-    """q lag after a start in the reverse order, the one farthest from 90 degrees"""
-    folder = Path(corner["dir"]) / "vco"
-    jobs = []
-    for band in ORDER_BANDS:
-        name = f"reverse{band}_{int(round(abs(kick) * 1000)):04d}"
-        jobs.append((name, deck(corner, band, MIDDLE, -kick, ORDER_STOP).replace("wave.txt", f"{name}.txt")))
-    spice.run_many(folder, jobs, workers)
-    lags = [measure_run(folder / f"{name}.txt")["lag"] for name, _ in jobs]
-    return measure.farthest(lags, 90.0, period=360.0)
 
 
 def tuning(results):
@@ -172,12 +255,65 @@ def tuning(results):
     }
 
 
+def reach(cold, hot, low=CONTROLS[0], middle=MIDDLE, high=CONTROLS[-1]):
+    """least reach below and above the vmid frequency over every band, in Hz
+
+    A band searched cold and held hot must tune up by the drift, and one
+    searched hot and held cold must tune down by it, so each side is taken from
+    its own ends of the temperature range. That needs the frequency to fall with
+    temperature, which is checked at vmid in every band.
+    """
+    below = above = np.inf
+    for band in BANDS:
+        try:
+            if hot[band, middle] > cold[band, middle]:
+                raise measure.MeasureError(f"band {band} rises with temperature, so the other ends are needed")
+            below = min(below, hot[band, middle] - cold[band, low])
+            above = min(above, hot[band, high] - cold[band, middle])
+        except KeyError as missing:
+            raise measure.MeasureError(f"no frequency for band and control {missing}") from None
+    return below, above
+
+
+def temperature_tunings(corner, results, workers=2):
+    """frequencies at the two ends of the temperature range, the corner's own runs reused where they match"""
+    tunings = []
+    for temp, controls in zip(REACH_TEMPS, REACH_CONTROLS):
+        if temp == corner["temp"]:
+            tunings.append({key: value["frequency"] for key, value in results.items()})
+            continue
+        points = [(band, control) for band in BANDS for control in controls]
+        runs = sweep(corner, points, workers=workers, temp=temp)
+        tunings.append({key: value["frequency"] for key, value in runs.items()})
+    return tunings
+
+
+def supply_split(corner, workers=2):
+    """largest swing of frequency and supply current with the oscillator's supply split either way"""
+    folder = Path(corner["dir"]) / "vco"
+    jobs = []
+    for name, split in (("split_low", -SPLIT), ("split_high", SPLIT)):
+        text = deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP)
+        jobs.append((name, text.replace("wave.txt", f"{name}.txt")))
+    spice.run_many(folder, jobs, workers)
+    swings = [supply_swing(measure.read_table(folder / f"{name}.txt"), SPLIT_SETTLE) for name, _ in jobs]
+    return {key: max(swing[key] for swing in swings) for key in ("frequency_pp", "current_pp")}
+
+
+def bank_quality(corner):
+    folder = Path(corner["dir"]) / "vco"
+    return switched_quality(bank_admittances(spice.run(folder, "bank", bank_deck(corner))))
+
+
 def main():
+    started = os.times()
     corner = spice.corner()
     points = [(band, control) for band in BANDS for control in CONTROLS]
     results = sweep(corner, points)
-    start_lag = reverse_starts(corner, 0.1)
-    held_lag = reverse_starts(corner, 1.0)
+    reach_low, reach_high = reach(*temperature_tunings(corner, results))
+    split = supply_split(corner)
+    bank_q = bank_quality(corner)
+    order_figures = phase_order.run(corner)
     figures = tuning(results)
 
     spice.figure("fmin_ghz", figures["fmin"] / 1e9)
@@ -188,8 +324,16 @@ def main():
     spice.figure("kvco_mhz_per_v", figures["kvco"] / 1e6)
     spice.figure("q_lag_deg", results[figures["nearest"], MIDDLE]["lag"])
     spice.figure("current_ma", results[figures["nearest"], MIDDLE]["current"] * 1e3)
-    spice.figure("start_q_lag_deg", start_lag)
-    spice.figure("held_q_lag_deg", held_lag)
+    spice.figure("reach_low_mhz", reach_low / 1e6)
+    spice.figure("reach_high_mhz", reach_high / 1e6)
+    spice.figure("split_frequency_pp_mhz", split["frequency_pp"] / 1e6)
+    spice.figure("split_current_pp_ma", split["current_pp"] * 1e3)
+    spice.figure("bank_q", bank_q)
+    phase_order.report(order_figures)
+
+    spent = os.times()
+    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
+    spice.figure("cpu_minutes", cpu / 60)
 
 
 if __name__ == "__main__":

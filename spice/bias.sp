@@ -30,13 +30,19 @@ xo_cp ib_cp nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=10 mult=10 ad=0.29 as
 xo_div ib_div nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 uA, divider and dummy
 xo_buf ib_buf nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 125 uA, five buffers
 
-* voltage ladder
-* the ladder current returns through r_ref, so each tap is vgs(xm1) plus its own
-* resistor drops, and xmp_lad's drain-voltage error moves a tap only by those drops
-xmp_lad vb_tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
-xr_tap vb_tap vm_ref vss sky130_fd_pr__res_high_po_0p35 l=29.57 $ 30 kohm, 0.15 V above vmid
+* vmid reference
+* the ladder current returns through r_ref, so vm_ref is vgs(xm1) plus one
+* resistor drop, and xmp_lad's drain-voltage error moves it only by that drop
+xmp_lad vm_ref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 xr_mid vm_ref nr vss sky130_fd_pr__res_high_po_0p35 l=5.64 $ 6.6 kohm, lifts vgs(xm1) to the control window centre
 xc_mid vm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, with xr_iso keeps the follower gate kick out of the core
+
+* tap common mode
+* a string of its own to vss, because the seven tank taps pump charge into vb_tap
+* as the amplitude moves; on the ladder that charge reached r_ref and closed a
+* loop through every sink and the oscillator's tail that rang near 2 MHz
+xmp_tap vb_tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
+xr_tap vb_tap vss vss sky130_fd_pr__res_high_po_0p35 l=214 $ 215 kohm, about 1.0 V
 xc_tap vb_tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the tap against the seven coupling networks
 
 * varactor gate biases
@@ -44,9 +50,9 @@ xc_tap vb_tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the tap aga
 * bias as the tank amplitude grows; fed back into r_ref it raised every current
 * and the amplitude with it until the oscillator ran away
 xmp_var vb_var2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
-xr_var2 vb_var2 vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=63.5 $ 64 kohm, 0.30 V above vb_var1
-xr_var1 vb_var1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=63.5 $ 64 kohm, 0.30 V above vb_var0
-xr_var0 vb_var0 vss vss sky130_fd_pr__res_high_po_0p35 l=171.9 $ 172 kohm, vb_var0 at 0.80 V with the core current of 4.65 uA
+xr_var2 vb_var2 vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=106.9 $ 0.48 V above vb_var1, keeps the top section's step inside the window at ss_hot
+xr_var1 vb_var1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=95.8 $ 0.43 V above vb_var0
+xr_var0 vb_var0 vss vss sky130_fd_pr__res_high_po_0p35 l=122.5 $ vb_var0 at 0.55 V with about 4.5 uA
 xc_var2 vb_var2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the gates' charge
 xc_var1 vb_var1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2
 xc_var0 vb_var0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2

@@ -1,4 +1,4 @@
-.subckt bloquad ref fb pwin clk0 clk90 clk180 clk270 en_bias en_vco rst_div preset
+.subckt bloquad ref fb pwin order clk0 clk90 clk180 clk270 en_bias en_vco rst_div preset
 + band0 band1 band2 icp0 icp1 icp2 icp3 vdd vss
 
 * bias
@@ -14,6 +14,9 @@ xbuf0 i_p i_n clk0 ib_buf vb_tap vdd vss cml2cmos
 xbuf180 i_n i_p clk180 ib_buf vb_tap vdd vss cml2cmos
 xbuf90 q_p q_n clk90 ib_buf vb_tap vdd vss cml2cmos
 xbuf270 q_n q_p clk270 ib_buf vb_tap vdd vss cml2cmos
+
+* phase order of the tanks, read by the sequencer
+xqorder i_p i_n q_p q_n order vb_tap vdd vss qorder
 
 * divide by 32, with the dummy input pair on the q tank
 xdiv i_p i_n d_p d_n ib_div vb_tap rst_div vdd vss cml_div2
@@ -44,6 +47,8 @@ cw_div8 div8 vss 2f
 cw_div16 div16 vss 2f
 * fb runs across the macro to the pfd
 cw_fb fb vss 8f
+* order runs to the logic's synchroniser
+cw_order order vss 8f
 * pump output to filter and vctrl to both cores
 cw_cp_out cp_out vss 5f
 cw_vctrl vctrl vss 10f

@@ -1,5 +1,10 @@
 .subckt cml_div2_dummy clk_p clk_n ibias vb_tap vdd vss
 
+* a device-for-device copy of cml_div2 that divides on the q tank with its outputs
+* unused. a clock pair alone, drains at vdd, left the q tank about 0.35 degree
+* early (1 degree at the outputs), because the divider's clock drains swing.
+* it must follow every change of cml_div2.
+
 * tank taps
 xc_clkp clk_p cp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 300 ff, eight times the clock gates
 xc_clkn clk_n cn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -14,19 +19,61 @@ xm_tail_m tail_m nb vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.35 ad=16.24 as=16.2
 xm_tail_s tail_s nb vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.35 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
 * clock pairs
-xm_ck_mt vdd cp tail_m vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same as the divider's, drains at vdd
-xm_ck_mh vdd cn tail_m vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm_ck_st vdd cn tail_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm_ck_sh vdd cp tail_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_ck_mt track_m cp tail_m vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt and wide, so the tail keeps about 0.2 v at ss_hot
+xm_ck_mh hold_m cn tail_m vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_ck_st track_s cn tail_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_ck_sh hold_s cp tail_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* the divider's clock drains swing and add miller charge, so a lossy gate capacitor stands in for it
-xr_trim_p cp trim_p vss sky130_fd_pr__res_high_po_0p35 l=1 ; 2 kohm, matches the divider's loss
-xm_trim_p vss trim_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the divider's input capacitance
-xr_trim_n cn trim_n vss sky130_fd_pr__res_high_po_0p35 l=1
-xm_trim_n vss trim_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* master latch, fed from the inverted slave
+xm_d_mp m_p out_n track_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; steers the whole tail with the other latch's 0.65 v swing
+xm_d_mn m_n out_p track_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm_h_mp m_p m_n hold_m vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; hold gain above 1 at ss_hot
+xm_h_mn m_n m_p hold_m vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* slave latch
+xm_d_sp out_p m_p track_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm_d_sn out_n m_n track_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm_h_sp out_p out_n hold_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_h_sn out_n out_p hold_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loads
+xr_m_p1 vdd m_p vss sky130_fd_pr__res_high_po_0p35 l=1.6 ; three strips, about 850 ohm, 0.65 v swing
+xr_m_p2 vdd m_p vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_m_p3 vdd m_p vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_m_n1 vdd m_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_m_n2 vdd m_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_m_n3 vdd m_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_out_p1 vdd out_p vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_out_p2 vdd out_p vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_out_p3 vdd out_p vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_out_n1 vdd out_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_out_n2 vdd out_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
+xr_out_n3 vdd out_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
+
+* reset device held off, as in the running divider
+xm_rst m_p vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; held off, loads m_p as in the divider
+xm_rst_dummy m_n vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads m_n like m_p
 
 * wire loads
 cw_cp cp vss 3f
 cw_cn cn vss 3f
+cw_m_p m_p vss 3f
+cw_m_n m_n vss 3f
+cw_out_p out_p vss 2f
+cw_out_n out_n vss 2f
+cw_track_m track_m vss 1f
+cw_hold_m hold_m vss 1f
+cw_track_s track_s vss 1f
+cw_hold_s hold_s vss 1f
+
+* the divider buffer's input taps
+xc_load_p out_p load_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; as cml2cmos
+xc_load_n out_n load_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xr_load_p load_p vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xr_load_n load_n vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xm_load_p vss load_p vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; inverted gate, about the saturated 16 um pair
+xm_load_n vss load_n vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cw_load_p load_p vss 2f
+cw_load_n load_n vss 2f
 
 .ends cml_div2_dummy

@@ -59,10 +59,14 @@ xcode_n2 pd on2 snk2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 xcode_n3 pd on3 snk3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ scaled with the unit count
 
 * steering switches
+* the up and dn switches conduct at different points of their gate edges (a pfet
+* from pu near 0.5 v on upb, an nfet from pd near 1.2 v on dn), so at zero phase error
+* the pump leaves charge on the filter and the loop locks with a static offset. The
+* nfet switches are sized to balance that charge near vmid, not for headroom.
 xup_out out upb pu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 140 mv at 250 ua, kept small for the pfd inv_2
 xup_dump dump up pu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xup_out
-xdn_out out dn pd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 100 mv at 250 ua
-xdn_dump dump dnb pd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xdn_out
+xdn_out out dn pd vss sky130_fd_pr__nfet_01v8 w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gate area set against xup_out so the dn pulse's edges and channel charge balance the up pulse's at lock, not for its drop
+xdn_dump dump dnb pd vss sky130_fd_pr__nfet_01v8 w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches xdn_out
 
 * replica amplifier, unity-gain follower from out to dump
 * its tail (150 ua) is less than the steered current, so the dump capacitor carries

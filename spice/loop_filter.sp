@@ -11,12 +11,12 @@ xc1e hold vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ same as xc1a
 xc1f hold vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ same as xc1a
 
 * shunt capacitor
-xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pf
+xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pf, with r3 and the control input sets the phase margin
 
 * ripple pole
-* c3 is 0.4 pf because about 0.2 pf of oscillator control input sits on vctrl as well
-xr3 in vctrl vss sky130_fd_pr__res_high_po_0p35 l=4.359 $ 5.3 kohm at tt
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95 $ 0.4 pf
+* no capacitor is placed on vctrl, because the varactor wells of both cores put
+* 1.5 to 2.2 pf there and form c3 by themselves, a pole near 80 mhz with r3
+xr3 in vctrl vss sky130_fd_pr__res_high_po_0p69 l=1.22 $ 1.1 kohm at tt, the wider poly because 0p35 would need l under 0.5 um
 
 * preset switches
 xpreset_p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
@@ -25,7 +25,7 @@ xhold_n hold preset vmid vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=9.28 as=
 xhold_p hold preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ carries the upper end of the window
 xin_n in preset vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only c2 on this node
 xin_p in preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xin_n
-xvctrl_n vctrl preset vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only c3 and the oscillator input
+xvctrl_n vctrl preset vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only the oscillator input
 xvctrl_p vctrl preset_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xvctrl_n
 
 * estimated wire loads

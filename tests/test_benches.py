@@ -174,6 +174,74 @@ def test_tuning_refuses_a_missing_point():
         vco.tuning(results)
 
 
+def bank_log(switched_q=20.0, switched_c=500e-15, fixed_c=300e-15):
+    omega = 2 * np.pi * vco.TARGET
+    lines = ["", "Circuit: bank admittance", ""]
+    for band in vco.BANDS:
+        on = 1 - band / 7
+        admittance = complex(1e-6 + on * omega * switched_c / switched_q, omega * (fixed_c + on * switched_c))
+        lines.append(f"i(va{band}) = {-admittance.real:.6e},{-admittance.imag:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_switched_quality_of_a_known_bank():
+    admittances = vco.bank_admittances(bank_log())
+    assert admittances[0].imag == pytest.approx(2 * np.pi * vco.TARGET * 800e-15)
+    assert vco.switched_quality(admittances) == pytest.approx(20.0)
+
+
+def test_switched_quality_refuses_a_missing_band_or_a_garbled_value():
+    with pytest.raises(MeasureError):
+        vco.bank_admittances(bank_log().replace("i(va7)", "i(vx7)"))
+    with pytest.raises(MeasureError):
+        vco.bank_admittances(bank_log().replace("e-", "x-", 1))
+
+
+def test_switched_quality_refuses_a_bank_that_switches_the_wrong_way():
+    admittances = vco.bank_admittances(bank_log())
+    admittances[0], admittances[7] = admittances[7], admittances[0]
+    with pytest.raises(MeasureError):
+        vco.switched_quality(admittances)
+
+
+def reach_tuning(shift=0.0, narrow_band=None):
+    """400 MHz/V in every band, one band with half the gain above vmid"""
+    frequencies = {}
+    for band in vco.BANDS:
+        for control in vco.CONTROLS:
+            offset = control - vco.MIDDLE
+            gain = 0.2e9 if band == narrow_band and offset > 0 else 0.4e9
+            frequencies[band, control] = 3.7e9 + 0.08e9 * band + gain * offset + shift
+    return frequencies
+
+
+def test_reach_without_drift():
+    assert vco.reach(reach_tuning(), reach_tuning()) == pytest.approx((160e6, 160e6))
+
+
+def test_reach_counts_the_drift_against_both_sides():
+    assert vco.reach(reach_tuning(), reach_tuning(shift=-70e6)) == pytest.approx((90e6, 90e6))
+
+
+@pytest.mark.parametrize("band", [0, 7])
+def test_reach_takes_the_narrowest_band(band):
+    below, above = vco.reach(reach_tuning(narrow_band=band), reach_tuning(shift=-20e6, narrow_band=band))
+    assert below == pytest.approx(140e6)
+    assert above == pytest.approx(60e6)
+
+
+def test_reach_refuses_a_frequency_that_rises_with_temperature():
+    with pytest.raises(MeasureError):
+        vco.reach(reach_tuning(shift=-70e6), reach_tuning())
+
+
+def test_reach_refuses_a_missing_point():
+    hot = reach_tuning()
+    del hot[3, vco.CONTROLS[-1]]
+    with pytest.raises(MeasureError):
+        vco.reach(reach_tuning(), hot)
+
+
 # current-mode divider
 
 def divider_table(frequency_out, low=0.0, high=VDD, current=2e-3):
@@ -513,3 +581,37 @@ def test_preset_settle_refuses_a_filter_node_not_held():
     table["v(vc)"] = table["v(vc)"] + 0.05
     with pytest.raises(MeasureError):
         bias.preset_settle(table)
+
+
+def wobbling_tank(deviation=10e6, current_swing=1e-3, period=200e-9, stop=500e-9):
+    t = np.arange(0, stop, 1 / (40 * 4e9))
+    phase = 2 * np.pi * (4e9 * t - deviation * period / (2 * np.pi) * np.cos(2 * np.pi * t / period))
+    wobble = np.sin(2 * np.pi * t / period)
+    return {
+        "time": t,
+        "v(i_p)": VDD + 0.2 * np.sin(phase),
+        "v(i_n)": VDD - 0.2 * np.sin(phase),
+        "i(vsupply)": -(7e-3 + current_swing * wobble),
+    }
+
+
+def test_supply_swing_of_a_known_wobble():
+    swing = vco.supply_swing(wobbling_tank(), 100e-9)
+    assert swing["frequency_pp"] == pytest.approx(20e6, rel=0.02)
+    assert swing["current_pp"] == pytest.approx(2e-3, rel=0.02)
+    assert swing["current"] == pytest.approx(7e-3, rel=0.01)
+
+
+def test_supply_swing_of_a_steady_tank():
+    swing = vco.supply_swing(wobbling_tank(deviation=0.0, current_swing=0.0), 100e-9)
+    assert swing["frequency_pp"] < 0.1e6
+    assert swing["current_pp"] < 1e-9
+
+
+def test_supply_swing_refuses_a_short_run_or_a_missing_current():
+    with pytest.raises(MeasureError):
+        vco.supply_swing(wobbling_tank(stop=20e-9), 12e-9)
+    table = measure.Table(wobbling_tank())
+    del table["i(vsupply)"]
+    with pytest.raises(MeasureError):
+        vco.supply_swing(table, 100e-9)

@@ -4,28 +4,7 @@ import pytest
 import loop
 from measure import MeasureError
 
-
-def test_solve_lock_on_a_line_and_a_parabola():
-    v_lock, kvco, curvature = loop.solve_lock([0.7, 0.85, 1.0], [3.91e9, 3.9775e9, 4.045e9])
-    assert v_lock == pytest.approx(0.9, abs=1e-6)
-    assert kvco == pytest.approx(450e6, rel=1e-6)
-    assert curvature == pytest.approx(0.0, abs=1.0)
-    v_lock, kvco, _ = loop.solve_lock([0.7, 0.85, 1.0], [4.0e9 - 0.1e9, 4.0e9 - 0.045e9, 4.0e9 + 0.02e9])
-    assert 0.95 < v_lock < 1.0
-    assert kvco > 0
-
-
-def test_solve_lock_with_a_falling_curve():
-    v_lock, kvco, _ = loop.solve_lock([0.7, 0.85, 1.0], [4.045e9, 3.9775e9, 3.91e9])
-    assert v_lock == pytest.approx(0.8, abs=1e-6)
-    assert kvco == pytest.approx(-450e6, rel=1e-6)
-
-
-def test_solve_lock_refuses_an_unreachable_target_and_repeated_points():
-    with pytest.raises(MeasureError):
-        loop.solve_lock([0.7, 0.85, 1.0], [3.5e9, 3.6e9, 3.7e9])
-    with pytest.raises(MeasureError):
-        loop.solve_lock([0.85, 0.85, 1.0], [3.9e9, 3.9e9, 4.1e9])
+FILTER = {"c1": 60e-12, "c2": 1.3e-12, "r3": 1.1e3}
 
 
 def square(t, period, delay, vdd=1.8):
@@ -51,7 +30,7 @@ def synthetic_run(lag, charge_per_cycle, current=-17e-3, ratio=32):
 
 
 def test_lock_figures_of_a_late_fb_that_is_pushed_up():
-    figures = loop.lock_figures(synthetic_run(150e-12, 50e-15), 1.8, 8)
+    figures = loop.lock_figures(synthetic_run(150e-12, 50e-15), 1.8, 8, FILTER)
     assert figures["errors"][3] == pytest.approx(150e-12, abs=2e-12)
     assert figures["sign"] == 1
     assert figures["ratio_ppm"] < 300
@@ -59,19 +38,72 @@ def test_lock_figures_of_a_late_fb_that_is_pushed_up():
 
 
 def test_lock_figures_catch_the_wrong_push_and_an_early_fb():
-    assert loop.lock_figures(synthetic_run(150e-12, -50e-15), 1.8, 8)["sign"] == -1
-    early = loop.lock_figures(synthetic_run(-150e-12, -50e-15), 1.8, 8)
+    assert loop.lock_figures(synthetic_run(150e-12, -50e-15), 1.8, 8, FILTER)["sign"] == -1
+    early = loop.lock_figures(synthetic_run(-150e-12, -50e-15), 1.8, 8, FILTER)
     assert early["errors"][3] == pytest.approx(-150e-12, abs=2e-12)
     assert early["sign"] == 1
 
 
 def test_lock_figures_catch_a_wrong_count():
-    figures = loop.lock_figures(synthetic_run(150e-12, 50e-15, ratio=33), 1.8, 8)
+    figures = loop.lock_figures(synthetic_run(150e-12, 50e-15, ratio=33), 1.8, 8, FILTER)
     assert figures["ratio_ppm"] == pytest.approx(31250, abs=200)
+
+
+def test_lock_figures_see_the_charge_through_r3_under_tank_ripple():
+    table = synthetic_run(150e-12, 0.0)
+    t = table["time"]
+    # a steady 2 mV across r3 carries 14.5 fC a cycle, and vctrl rides 40 mV of tank ripple
+    table["v(xdut.cp_out)"] = np.full_like(t, 0.902)
+    table["v(xdut.vctrl)"] = 0.9 + 0.02 * np.sin(2 * np.pi * 4e9 * t)
+    assert loop.lock_figures(table, 1.8, 8, FILTER)["sign"] == 1
+    table["v(xdut.cp_out)"] = np.full_like(t, 0.898)
+    assert loop.lock_figures(table, 1.8, 8, FILTER)["sign"] == -1
 
 
 def test_lock_figures_need_their_signals():
     table = synthetic_run(150e-12, 50e-15)
     del table["v(fb)"]
     with pytest.raises(KeyError):
-        loop.lock_figures(table, 1.8, 8)
+        loop.lock_figures(table, 1.8, 8, FILTER)
+
+
+# model against the settling run
+
+STEP_PARAMS = dict(icp=200e-6, kvco=450e6, ratio=32, f_ref=125e6, r1=7e3, c1=60e-12, c2=1.3e-12, r3=1.1e3, c3=1.86e-12)
+
+
+def settling_errors(first=1.02e-9, cycles=270):
+    from model import loop as loop_model
+
+    edges = 9e-9 + np.arange(cycles) * 8e-9
+    return edges, loop_model.step_errors(STEP_PARAMS, first, cycles)
+
+
+def test_step_error_of_the_model_itself_is_zero_and_a_bump_shows():
+    edges, errors = settling_errors()
+    agreement, predicted = loop.step_error(edges, errors, STEP_PARAMS)
+    assert agreement == pytest.approx(0.0, abs=1e-6)
+    assert predicted.size == 251
+    bumped = errors.copy()
+    bumped[100] += 50e-12
+    assert loop.step_error(edges, bumped, STEP_PARAMS)[0] == pytest.approx(5.0, rel=1e-6)
+    bumped[260] += 500e-12
+    assert loop.step_error(edges, bumped, STEP_PARAMS)[0] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_step_error_catches_a_loop_with_half_the_gain():
+    edges, errors = settling_errors()
+    halved = {**STEP_PARAMS, "icp": 100e-6}
+    assert loop.step_error(edges, errors, halved)[0] > 20
+
+
+def test_step_error_refuses_a_short_run_a_wrong_start_and_unequal_lists():
+    edges, errors = settling_errors(cycles=200)
+    with pytest.raises(MeasureError):
+        loop.step_error(edges, errors, STEP_PARAMS)
+    edges, errors = settling_errors(first=-1e-9)
+    with pytest.raises(MeasureError):
+        loop.step_error(edges, errors, STEP_PARAMS)
+    edges, errors = settling_errors()
+    with pytest.raises(MeasureError):
+        loop.step_error(edges[:-1], errors, STEP_PARAMS)

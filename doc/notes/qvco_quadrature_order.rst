@@ -73,11 +73,20 @@ amplitude. Started from a tenth or a thousandth of the full kick in the
 reverse order, the oscillator comes up in the specified order within 5 ns in
 both bands, because that order grows faster from small signals (earlier
 design state with 40 fF loads, ff_cold). The tails are
-enabled from rest (en pulls the mirror gates to vdd, and the tanks decay in
-about 1 ns), so every start-up passes through the small-signal regime. For
-this reason no forced start-up circuit was added. A disturbance that sets up
-the reverse order at full amplitude at ff_cold would persist until the next
+enabled from rest, so every start-up passes through the small-signal regime.
+For this reason no forced start-up circuit was added. A disturbance that sets
+up the reverse order at full amplitude at ff_cold persists until the next
 enable.
+
+The remedy is a restart. qorder reads the order, and when the sequencer finds
+order low after the oscillator has settled, it drops en_vco for 100 ns and
+raises it again. en pulls the mirror gates to vdd, and the tanks then decay to
+a tenth of their amplitude in about 10 ns and below 1 mV within 20 ns (band 0,
+every corner). At ff_cold the reverse order gives way to the specified order
+during this decay, and the oscillator grows again from rest in the specified
+order in bands 0 and 7 (restart_q_lag_deg 89.5, schematic, the order part of
+the vco testbench). The detector and the restart runs are described in the
+note on the quadrature-order detector.
 
 Series gate resistors in the coupling pair (100 ohm, generic poly) and in the
 switch pair (200 ohm) were tried at ff_cold to make the reverse order decay.

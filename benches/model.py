@@ -1,0 +1,286 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+# this script shares its name with the model package, so the project's root must come first
+sys.path[:0] = [str(ROOT), str(HERE)]
+from model import loop as loop_model
+from model import noise as noise_model
+
+import fit
+import measure
+import noise as noise_bench
+import spice
+
+F_REF = 125e6
+RATIO = 32
+TARGET = RATIO * F_REF
+WINDOW = (0.45, 1.25)
+WINDOW_CONTROLS = (0.45, 0.65, 1.05, 1.25)
+TEMPERATURES = (-40.0, 125.0)
+COUNT_CYCLES = 256
+BANDWIDTH = (1.5e6, 4e6)
+MARGIN = 55.0
+
+# loop over the window
+
+def loop_params(icp, kvco, filter_values, c_control, wires):
+    return {
+        "icp": icp,
+        "kvco": kvco,
+        "ratio": RATIO,
+        "f_ref": F_REF,
+        "r1": filter_values["r1"],
+        "c1": filter_values["c1"],
+        "c2": filter_values["c2"] + wires["in"],
+        "r3": filter_values["r3"],
+        "c3": filter_values["c3"] + wires["vctrl"] + c_control,
+    }
+
+
+def window_figures(points):
+    """bandwidth and margin at each (icp, kvco, ...) point of the window, with their extremes"""
+    bandwidths = np.array([loop_model.bandwidth(params) for params in points])
+    margins = np.array([loop_model.phase_margin(params) for params in points])
+    return {
+        "bandwidths": bandwidths,
+        "margins": margins,
+        "bw_min": float(bandwidths.min()),
+        "bw_max": float(bandwidths.max()),
+        "pm_min": float(margins.min()),
+        "passes": bool(bandwidths.min() >= BANDWIDTH[0] and bandwidths.max() <= BANDWIDTH[1] and margins.min() >= MARGIN),
+    }
+
+
+def gains(controls, frequencies):
+    """Kvco at each control from a second-order difference"""
+    return np.gradient(np.asarray(frequencies, dtype=float), np.asarray(controls, dtype=float), edge_order=2)
+
+
+# drift with temperature
+
+def lock_control(controls, frequencies, target=TARGET):
+    """vctrl for the target, extrapolated past the ends along the end slopes"""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.size < 2 or np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("a tuning curve must rise with vctrl")
+    if target < frequencies[0]:
+        slope = (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
+        return float(controls[0] + (target - frequencies[0]) / slope)
+    if target > frequencies[-1]:
+        slope = (frequencies[-1] - frequencies[-2]) / (controls[-1] - controls[-2])
+        return float(controls[-1] + (target - frequencies[-1]) / slope)
+    return float(np.interp(target, frequencies, controls))
+
+
+def drift_margin(curves, vmid, step, count, target=TARGET, window=WINDOW, points=41):
+    """least distance of vctrl from the window's ends, searched at one temperature end and held to the other
+
+    curves maps each temperature end to (controls, frequencies) of the kept band. The
+    band's curve is shifted so that the target lands anywhere within half a band step
+    and one count of the searched band's vmid frequency, which covers every position of
+    the target within the band and the search's one-count error against it.
+    """
+    if len(curves) != 2:
+        raise measure.MeasureError("the drift needs the curves at both temperature ends")
+    reach = step / 2 + count
+    worst = {"margin": np.inf}
+    for start, end in (tuple(curves), tuple(curves)[::-1]):
+        searched = target - np.interp(vmid, *curves[start])
+        for offset in np.linspace(-reach, reach, points):
+            shift = searched + offset
+            for temperature in (start, end):
+                controls, frequencies = curves[temperature]
+                v = lock_control(controls, np.asarray(frequencies) + shift, target)
+                margin = min(v - window[0], window[1] - v)
+                if margin < worst["margin"]:
+                    worst = {"margin": margin, "searched": start, "held": temperature, "offset": offset, "vctrl": v}
+    return worst
+
+
+# cold start
+
+def plant(controls, curve, at_vmid, vmid, params):
+    """plant parameters for the cold start
+
+    Only the kept band is measured over the window. Every other band takes that
+    band's curve moved to its own measured frequency at vmid, which is all that the
+    search counts.
+    """
+    curve = np.asarray(curve, dtype=float)
+    middle = float(np.interp(vmid, controls, curve))
+    bands = [[float(f) for f in curve - middle + at_vmid[band]] for band in range(8)]
+    return {
+        "f_ref": F_REF,
+        "ratio": RATIO,
+        "controls": [float(v) for v in controls],
+        "bands": bands,
+        "icp": params["icp"],
+        **{name: params[name] for name in ("r1", "c1", "c2", "r3", "c3")},
+        "vmid": vmid,
+        "window": list(WINDOW),
+        "reverse_starts": 0,
+    }
+
+
+def read_cold_start(output):
+    found = {}
+    for name in ("lock_us", "band"):
+        values = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
+        if len(values) != 1:
+            raise measure.MeasureError(f"{len(values)} values of {name} from the cold start, one wanted")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise measure.MeasureError(f"unparsed {name} {values[0]!r}") from None
+    return found
+
+
+def cold_start(folder, plant_params):
+    path = Path(folder) / "plant.json"
+    path.write_text(json.dumps(plant_params, indent=1))
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "tb" / "coldstart.py"), str(path), "--folder", str(Path(folder) / "coldstart")],
+        capture_output=True,
+        text=True,
+        cwd=ROOT,
+    )
+    (Path(folder) / "coldstart.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"the cold start failed, see {Path(folder) / 'coldstart.log'}")
+    return read_cold_start(result.stdout)
+
+
+def cpu_minutes(started):
+    spent = os.times()
+    fields = ("user", "system", "children_user", "children_system")
+    return sum(getattr(spent, k) - getattr(started, k) for k in fields) / 60
+
+
+def main():
+    started = os.times()
+    corner = spice.corner()
+    folder = Path(corner["dir"]) / "model"
+
+    # oscillator at the corner: vmid, the kept band and its curve
+    vmid = fit.control_input(corner, folder, 3, fit.VMID)["vmid"]
+    tuning = fit.bracket(corner, folder, vmid=vmid)
+    band, _ = fit.searched_band(tuning, vmid=vmid)
+    controls = tuple(sorted(WINDOW_CONTROLS + (vmid,)))
+    others = [b for b in range(8) if (b, vmid) not in tuning]
+    tuning.update(fit.tuning(corner, folder, [v for v in controls if v != vmid], [band]))
+    if others:
+        tuning.update(fit.tuning(corner, folder, [vmid], others))
+    at_vmid = {b: tuning[b, vmid] for b in range(8)}
+    curve = np.array([tuning[band, v] for v in controls])
+    v_lock, kvco, curvature = fit.solve_control(controls, curve)
+
+    # the same band at both temperature ends
+    curves = {}
+    for temperature in TEMPERATURES:
+        if temperature == corner["temp"]:
+            curves[temperature] = (np.array(controls), curve)
+        else:
+            hot_or_cold = fit.tuning(corner, folder, controls, [band], temp=temperature)
+            curves[temperature] = (np.array(controls), np.array([hot_or_cold[band, v] for v in controls]))
+
+    # control input, filter, pump and phase detector
+    c_control = {v: fit.control_capacitance(corner, folder, band, v) for v in controls + (v_lock,)}
+    spice.run_many(
+        folder,
+        [
+            ("filter_free", fit.filter_deck(corner, v_lock, False, fit.PUMP_CODE)),
+            ("filter_held", fit.filter_deck(corner, v_lock, True, fit.PUMP_CODE)),
+        ],
+    )
+    filtered = fit.filter_values(measure.read_table(folder / "filter_free.txt"), measure.read_table(folder / "filter_held.txt"))
+    top = (ROOT / "spice" / "bloquad.sp").read_text()
+    wires = {"in": fit.wire_capacitance(top, "bloquad", "cp_out"), "vctrl": fit.wire_capacitance(top, "bloquad", "vctrl")}
+    spice.run_many(folder, [("pump", fit.pump_deck(corner, v_lock)), ("reset", fit.reset_deck(corner, v_lock, fit.PUMP_CODE))])
+    pump = fit.read_pump(folder)
+    t_reset = fit.reset_delay(measure.read_table(folder / "reset.txt"), corner["vdd"])
+
+    # bandwidth and margin of every code over the window
+    window_gains = gains(controls, curve)
+    table = {}
+    for code in fit.CODES:
+        points = [
+            loop_params(0.5 * (fit.at_control(pump[code], "up", v) + fit.at_control(pump[code], "dn", v)), k, filtered, c_control[v], wires)
+            for v, k in zip(controls, window_gains)
+        ]
+        table[code] = window_figures(points)
+    chosen = pump[fit.PUMP_CODE]
+    icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
+    lock_params = loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
+    sampled = {**lock_params, "delay": 0.5 / F_REF}
+
+    # drift
+    steps = np.diff([at_vmid[b] for b in range(8)])
+    neighbours = [steps[k] for k in (band - 1, band) if 0 <= k < steps.size]
+    drift = drift_margin(curves, vmid, max(neighbours), TARGET / COUNT_CYCLES)
+
+    # noise and cold start
+    lock = {"band": band, "v_lock": v_lock, "kvco": kvco, "icp": lock_params["icp"]}
+    sources = noise_bench.measure(corner, folder / "noise", lock)
+    noise = noise_model.jitter(sources, lock_params)
+    started_plant = plant(controls, curve, at_vmid, vmid, lock_params)
+    cold = cold_start(folder, started_plant)
+
+    print(f"pump codes over the window {WINDOW[0]} to {WINDOW[1]} V in band {band} (model):")
+    print("  code   icp_ua  bw_min_mhz  bw_max_mhz  pm_min_deg  meets")
+    for code, row in table.items():
+        icp = 0.5 * (fit.at_control(pump[code], "up", v_lock) + fit.at_control(pump[code], "dn", v_lock))
+        print(f"  {code:4d} {icp * 1e6:8.1f} {row['bw_min'] / 1e6:11.3f} {row['bw_max'] / 1e6:11.3f} {row['pm_min']:11.2f}  {'yes' if row['passes'] else 'no'}")
+    print("window points:", " ".join(f"{v:.3f} V {k / 1e6:.0f} MHz/V {c_control[v] * 1e12:.3f} pF;" for v, k in zip(controls, window_gains)))
+    print(f"filter as simulated: r1 {filtered['r1']:.4g} ohm, c1 {filtered['c1']:.4g} F, c2 {filtered['c2']:.4g} F, r3 {filtered['r3']:.4g} ohm, own c3 {filtered['c3']:.4g} F")
+    print(f"drift worst case: searched at {drift['searched']:g} C, held at {drift['held']:g} C, offset {drift['offset'] / 1e6:.1f} MHz, vctrl {drift['vctrl']:.3f} V")
+    print("jitter (estimate from device noise and simulated sensitivities; ngspice has no periodic noise):")
+    for name, share in noise["shares"].items():
+        print(f"  {name:14s} {noise['parts'][name] * 1e15:8.1f} fs  {100 * share:5.1f} % of the variance")
+
+    row = table[fit.PUMP_CODE]
+    spice.figure("pump_code", fit.PUMP_CODE)
+    spice.figure("band", band)
+    spice.figure("vmid_v", vmid)
+    spice.figure("v_lock_v", v_lock)
+    spice.figure("kvco_mhz_per_v", kvco / 1e6)
+    spice.figure("curvature_mhz_per_v2", curvature / 1e6)
+    spice.figure("c_control_pf", c_control[v_lock] * 1e12)
+    spice.figure("c3_pf", lock_params["c3"] * 1e12)
+    spice.figure("r1_kohm", filtered["r1"] / 1e3)
+    spice.figure("c1_pf", filtered["c1"] * 1e12)
+    spice.figure("c2_pf", lock_params["c2"] * 1e12)
+    spice.figure("r3_kohm", filtered["r3"] / 1e3)
+    spice.figure("icp_up_ua", icp_up * 1e6)
+    spice.figure("icp_dn_ua", icp_dn * 1e6)
+    spice.figure("leakage_na", fit.at_control(chosen, "leakage", v_lock) * 1e9)
+    spice.figure("reset_delay_ps", t_reset * 1e12)
+    spice.figure("bw_mhz", loop_model.bandwidth(lock_params) / 1e6)
+    spice.figure("pm_deg", loop_model.phase_margin(lock_params))
+    spice.figure("pm_sampled_deg", loop_model.phase_margin(sampled))
+    spice.figure("bw_window_min_mhz", row["bw_min"] / 1e6)
+    spice.figure("bw_window_max_mhz", row["bw_max"] / 1e6)
+    spice.figure("pm_window_min_deg", row["pm_min"])
+    spice.figure("drift_margin_mv", drift["margin"] * 1e3)
+    spice.figure("jitter_ps", noise["jitter"] * 1e12)
+    for name, share in noise["shares"].items():
+        spice.figure(f"jitter_{name}_pct", 100 * share)
+    spice.figure("lock_us", cold["lock_us"])
+    spice.figure("cold_start_band", cold["band"])
+    spice.figure("cpu_minutes", cpu_minutes(started))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, noise_model.NoiseError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,298 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit
+import measure
+import pfd_cp
+import spice
+
+PERIOD = 8e-9
+F_REFERENCE = 1 / PERIOD
+START = 2e-9
+WARMUP_CYCLES = 6
+CYCLES = 4
+STEP = PERIOD / 400
+# the second offset is well past the pump's own offset, so the line through the
+# two charges is not set by the measurement noise, which is about 0.3 fC a cycle
+PROBE_OFFSET = 30e-12
+REFINEMENTS = 2
+RESIDUAL = 1e-12
+MINIMUM_SPACING = 0.05e-12
+HELD_SPAN = 0.02
+FIT_CONTROLS = (0.65, 1.05)
+WIDE_CONTROLS = (0.45, 1.25)
+HARMONICS = 4
+SAMPLES_PER_CYCLE = 512
+
+
+def code_sources(code):
+    return "\n".join(f"vcode{bit} icp{bit} vss {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(4))
+
+
+def common(code):
+    return f"""{spice.includes()}
+{spice.standard_cells()}
+
+vsupply vdd vss {{vdd}}
+vground vss 0 0
+ven en vss {{vdd}}
+vpreset preset vss 0
+{code_sources(code)}
+
+* bias cell, with the outputs of the absent blocks loaded as by them
+xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd vss bias
+rload_vco ib_vco vdd 20k
+rload_div ib_div vdd 20k
+rload_buf ib_buf vdd 8k"""
+
+
+def clock(name, rises, stop):
+    return f"""v{name}_src {name}_src vss pwl({pfd_cp.clock_pwl(rises, stop)})
+r{name} {name}_src {name}_drive 50
+c{name} {name}_drive vss 0.4p
+x{name}_drive {name}_drive vss vss vdd vdd {name} sky130_fd_sc_hd__clkinv_4"""
+
+
+def locked_deck(name, code, v_lock, c_control, offset):
+    ref_rises = [START + cycle * PERIOD for cycle in range(WARMUP_CYCLES + CYCLES + 2)]
+    fb_rises = [rise + offset for rise in ref_rises]
+    stop = ref_rises[-1] + 0.5 * PERIOD
+    return f"""{name}: pfd, pump and filter with fb {offset * 1e12:.2f} ps after ref
+{common(code)}
+
+{clock("ref", ref_rises, stop)}
+{clock("fb", fb_rises, stop)}
+
+xpfd ref fb up upb dn dnb pwin vdd vss pfd
+xpwin_load pwin vss vss vdd vdd pwin_n sky130_fd_sc_hd__inv_1
+xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp
+vprobe out in 0
+xlf in vctrl vmid preset vdd vss loop_filter
+
+* the oscillator's control input as measured at this corner, and the wires of the macro
+ccontrol vctrl vss {c_control:.4e}
+cw_cp_out out vss 5f
+cw_vctrl vctrl vss 10f
+
+.ic v(in)={v_lock:.6f} v(xlf.hold)={v_lock:.6f} v(vctrl)={v_lock:.6f}
+.options method=trap
+.control
+tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
+wrdata {name}.txt v(ref) v(fb) v(vctrl) i(vprobe)
+.endc
+.end
+"""
+
+
+def held_deck(code, v_lock):
+    low, high = v_lock - HELD_SPAN, v_lock + HELD_SPAN
+    sweep = f"dc vhold {low:.6f} {high + 1e-6:.6f} {HELD_SPAN:.6f}"
+    return f"""pump held at the lock point
+{common(code)}
+
+xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp
+vhold out vss {v_lock:.6f}
+vprobe out in 0
+xlf in vctrl vmid preset vdd vss loop_filter
+vup up vss 0
+vupb upb vss {{vdd}}
+vdn dn vss 0
+vdnb dnb vss {{vdd}}
+
+.control
+{sweep}
+wrdata held_idle.txt i(vhold) i(vprobe)
+alter vup {{vdd}}
+alter vupb 0
+{sweep}
+wrdata held_up.txt i(vhold) i(vprobe)
+alter vup 0
+alter vupb {{vdd}}
+alter vdn {{vdd}}
+alter vdnb 0
+{sweep}
+wrdata held_dn.txt i(vhold) i(vprobe)
+.endc
+.end
+"""
+
+
+def held_currents(idle, up, down, v_lock):
+    """pump currents, the filter's own draw and the net idle current at v_lock
+
+    vhold takes what the pump sources less what the filter draws through vprobe.
+    """
+    values = {}
+    for state, table in (("idle", idle), ("up", up), ("dn", down)):
+        voltage = table["v-sweep"]
+        if not voltage[0] - 1e-9 <= v_lock <= voltage[-1] + 1e-9:
+            raise measure.MeasureError(f"the {state} sweep does not span {v_lock} V")
+        held = np.interp(v_lock, voltage, table["i(vhold)"])
+        drawn = np.interp(v_lock, voltage, table["i(vprobe)"])
+        values[state] = (held + drawn, drawn, held)
+    icp_up = values["up"][0]
+    icp_dn = -values["dn"][0]
+    if icp_up <= 0 or icp_dn <= 0:
+        raise measure.MeasureError("a held pump current has the wrong sign")
+    return {"up": icp_up, "dn": icp_dn, "filter": values["idle"][1], "leakage": values["idle"][2]}
+
+
+def net_charge(table, vdd, filter_draw, cycles=CYCLES):
+    """mean phase error and mean net charge into the filter per cycle over the last cycles
+
+    The filter's own DC draw leaves through its switches and not into its
+    capacitors, so it is taken off the charge that vprobe carries.
+    """
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref)"], 0.5 * vdd)
+    fb = measure.crossings(time, table["v(fb)"], 0.5 * vdd)
+    if ref.size < cycles + 2 or fb.size < cycles + 2:
+        raise measure.MeasureError(f"{ref.size} ref and {fb.size} fb edges, {cycles + 2} wanted")
+    edges = ref[-cycles - 2:]
+    errors = measure.phase_errors(edges[1:-1], fb)
+    if np.ptp(errors) > 2e-12:
+        raise measure.MeasureError(f"the phase error moves {np.ptp(errors) * 1e12:.1f} ps over the run")
+    charges = measure.charges_around(time, table["i(vprobe)"], edges) - filter_draw * PERIOD
+    return float(np.mean(errors)), float(np.mean(charges))
+
+
+def lock_offset(errors, charges):
+    """phase error at which the net charge per cycle is zero, by the line through two runs"""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != (2,) or charges.shape != (2,):
+        raise measure.MeasureError("two errors and two charges wanted")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("an error or a charge is not finite")
+    if abs(errors[1] - errors[0]) < MINIMUM_SPACING:
+        raise measure.MeasureError("the two runs have the same phase error")
+    slope = (charges[1] - charges[0]) / (errors[1] - errors[0])
+    # a later fb must leave more charge on the filter
+    if slope <= 0:
+        raise measure.MeasureError(f"the charge falls as fb comes later ({slope:.3e} A)")
+    return float(errors[0] - charges[0] / slope), float(slope)
+
+
+def kept_run(runs, error, charge):
+    """the earlier run to pair with a new one: across zero charge if one is, else the nearest"""
+    if not runs:
+        raise measure.MeasureError("no earlier run")
+    across = [run for run in runs if np.sign(run[1]) != np.sign(charge) and abs(run[0] - error) >= MINIMUM_SPACING]
+    spaced = [run for run in runs if abs(run[0] - error) >= MINIMUM_SPACING]
+    if not spaced:
+        raise measure.MeasureError("every earlier run has the new run's phase error")
+    return min(across or spaced, key=lambda run: abs(run[0] - error))
+
+
+def ripple(time, vctrl, start, cycles, harmonic=1):
+    """amplitude of the harmonic of the reference in vctrl over whole cycles from start"""
+    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
+    if cycles < 1 or harmonic < 1:
+        raise measure.MeasureError("at least one cycle and the first harmonic wanted")
+    stop = start + cycles * PERIOD
+    if time.size < 2 or start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"vctrl does not span {start:.4e} to {stop:.4e} s")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(vctrl)):
+        raise measure.MeasureError("vctrl is not a rising, finite waveform")
+    count = cycles * SAMPLES_PER_CYCLE
+    grid = start + np.arange(count) * (PERIOD / SAMPLES_PER_CYCLE)
+    values = np.interp(grid, time, vctrl)
+    # a residual drift would leak into every harmonic, so the straight line through
+    # the window's ends is taken off first
+    drift = (np.interp(stop, time, vctrl) - values[0]) / (stop - start)
+    values = values - drift * (grid - start)
+    coefficient = np.fft.rfft(values)[harmonic * cycles]
+    return float(2 * np.abs(coefficient) / count)
+
+
+def spur_dbc(amplitude, kvco, harmonic=1):
+    """sideband of a sine of this amplitude on vctrl at the harmonic's offset, narrowband FM"""
+    if kvco <= 0 or amplitude < 0 or harmonic < 1:
+        raise measure.MeasureError(f"no spur from amplitude {amplitude} V and gain {kvco} Hz/V")
+    index = kvco * amplitude / (harmonic * F_REFERENCE)
+    # a clean vctrl still gives a number, far below any limit
+    return float(20 * np.log10(max(0.5 * index, 1e-15)))
+
+
+def oscillator_fit(corner, folder):
+    """locked band, v_lock, Kvco and control capacitance from the oscillator on transistors"""
+    tuning = fit.bracket(corner, folder)
+    band, _ = fit.searched_band(tuning)
+    tuning.update(fit.tuning(corner, folder, FIT_CONTROLS, [band]))
+    try:
+        point = fit.lock_point(tuning)
+    except measure.MeasureError:
+        tuning.update(fit.tuning(corner, folder, WIDE_CONTROLS, [band]))
+        point = fit.lock_point(tuning)
+    point["c_control"] = fit.control_capacitance(corner, folder, point["band"], point["v_lock"])
+    return point
+
+
+def main():
+    corner = spice.corner()
+    folder = Path(corner["dir"]) / "pump"
+    vdd = corner["vdd"]
+    code = fit.PUMP_CODE
+    started = os.times()
+
+    point = oscillator_fit(corner, folder / "fit")
+    v_lock, c_control = point["v_lock"], point["c_control"]
+
+    spice.run_many(
+        folder,
+        [
+            ("held", held_deck(code, v_lock)),
+            ("early", locked_deck("early", code, v_lock, c_control, 0.0)),
+            ("late", locked_deck("late", code, v_lock, c_control, PROBE_OFFSET)),
+        ],
+    )
+    held = held_currents(*(measure.read_table(folder / f"held_{state}.txt") for state in ("idle", "up", "dn")), v_lock)
+    runs = [net_charge(measure.read_table(folder / f"{name}.txt"), vdd, held["filter"]) for name in ("early", "late")]
+    offset, slope = lock_offset(*zip(*runs))
+    skew = runs[0][0]
+
+    # the charge is not straight in the offset near zero, so the lock point is
+    # refined by steps of false position
+    for step in range(REFINEMENTS + 1):
+        name = f"locked{step}"
+        # the early run was set to zero, so its error is the skew of the two clock paths
+        spice.run(folder, name, locked_deck(name, code, v_lock, c_control, offset - skew))
+        table = measure.read_table(folder / f"{name}.txt")
+        error, charge = net_charge(table, vdd, held["filter"])
+        if abs(charge / slope) < RESIDUAL:
+            break
+        runs = [kept_run(runs, error, charge), (error, charge)]
+        offset, slope = lock_offset(*zip(*runs))
+
+    ref = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+    start = ref[-CYCLES - 1] - 0.5 * PERIOD
+    amplitudes = [ripple(table["time"], table["v(vctrl)"], start, CYCLES, k) for k in range(1, HARMONICS + 1)]
+    spurs = [spur_dbc(amplitude, point["kvco"], k) for k, amplitude in enumerate(amplitudes, start=1)]
+
+    spice.figure("spur_dbc", spurs[0])
+    spice.figure("spur_harmonic_dbc", max(spurs[1:]))
+    spice.figure("ripple_uv", amplitudes[0] * 1e6)
+    spice.figure("static_offset_ps", error * 1e12)
+    spice.figure("lock_residual_ps", charge / slope * 1e12)
+    spice.figure("icp_up_ua", held["up"] * 1e6)
+    spice.figure("icp_dn_ua", held["dn"] * 1e6)
+    spice.figure("leakage_na", held["leakage"] * 1e9)
+    spice.figure("band", point["band"])
+    spice.figure("v_lock_v", v_lock)
+    spice.figure("kvco_mhz_per_v", point["kvco"] / 1e6)
+    spice.figure("c_control_pf", c_control * 1e12)
+    spent = os.times()
+    cpu = sum(getattr(spent, key) - getattr(started, key) for key in ("user", "system", "children_user", "children_system"))
+    spice.figure("cpu_minutes", cpu / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,277 @@
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+import spice
+import vco
+
+CLOCKS = ("clk0", "clk90", "clk180", "clk270")
+TARGET = 4.0e9
+TOLERANCE = 8e6
+FINAL_TOLERANCE = 20e6
+
+# band search starts in the band nearest 4.0 GHz at tt and walks by the measured band step
+FIRST_BAND = 3
+BAND_STEP = 80e6
+KVCO = 450e6
+WINDOW = (0.45, 1.25)
+SEARCH_STOP = 6e-9
+SEARCH_STEPS = 62.5
+SEARCH_CYCLES = 16
+SEARCH_TRIES = 6
+
+# the input taps settle with about 4.5 ns after the start-up kick, so the edges are
+# read over the last 16 cycles of 16 ns, where the taps' residue is under 0.2 degree
+STOP = 16e-9
+CYCLES = 16
+STEPS = 160
+
+
+def threshold_deck(corner, table):
+    vdd = corner["vdd"]
+    return "\n".join([
+        "* clkinv_4 switching threshold",
+        spice.includes(),
+        spice.standard_cells(),
+        f"vsupply vdd 0 {vdd}",
+        f"vin a 0 {vdd / 2}",
+        "xload a 0 0 vdd vdd y sky130_fd_sc_hd__clkinv_4",
+        ".control",
+        f"dc vin 0 {vdd} 0.001",
+        f"wrdata {table} v(y)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def switching_threshold(vin, vout):
+    """input level where an inverter's output equals its input, from a dc sweep"""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.shape != vout.shape or vin.size < 3:
+        raise measure.MeasureError("the sweep must be two equal one-dimensional arrays")
+    if np.any(np.diff(vin) <= 0):
+        raise measure.MeasureError("the sweep input does not rise")
+    difference = vout - vin
+    index = np.nonzero((difference[:-1] > 0) & (difference[1:] < 0))[0]
+    if index.size != 1 or np.any(difference[1:] > difference[:-1] + 1e-9):
+        raise measure.MeasureError("the output does not cross the input exactly once, falling")
+    k = index[0]
+    return float(vin[k] + difference[k] * (vin[k + 1] - vin[k]) / (difference[k] - difference[k + 1]))
+
+
+def quarter_errors(edges, cycles):
+    """mean departure from 90 degrees of each quarter period, clk0 to clk90 first
+
+    edges holds the rising crossings of clk0, clk90, clk180 and clk270 in that
+    order. In each of the cycles periods of clk0 before its last two, every
+    clock's first edge is followed to the next edge of the clock after it, and
+    the span is taken against the clk0 period, so a reversed order reads as
+    180 degrees.
+    """
+    if len(edges) != 4:
+        raise measure.MeasureError(f"four clocks wanted, {len(edges)} given")
+    edges = [np.asarray(clock, dtype=float) for clock in edges]
+    starts = edges[0]
+    if starts.size < cycles + 2:
+        raise measure.MeasureError(f"{starts.size} clk0 edges, {cycles + 2} wanted")
+    period = (starts[-2] - starts[-2 - cycles]) / cycles
+
+    def following(clock, time):
+        later = clock[clock >= time]
+        if later.size == 0:
+            raise measure.MeasureError("a clock has no edge after the last clk0 cycles")
+        return later[0]
+
+    errors = []
+    for start in starts[-2 - cycles:-2]:
+        spans = []
+        for k in range(4):
+            edge = following(edges[k], start)
+            spans.append(following(edges[(k + 1) % 4], edge + 1e-15) - edge)
+        errors.append(360.0 * np.array(spans) / period - 90.0)
+    return np.mean(errors, axis=0)
+
+
+def worst_signed(values):
+    """the value of largest magnitude, with its sign"""
+    return measure.farthest(values, 0.0)
+
+
+def swing_pct(t, v, start, vdd):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if vdd <= 0:
+        raise measure.MeasureError("the supply must be positive")
+    window = v[t >= start]
+    if window.size < 2:
+        raise measure.MeasureError("nothing after the start time")
+    return float(100.0 * (window.max() - window.min()) / vdd)
+
+
+def with_qorder(text, netlist):
+    """qorder placed on the tanks as in the macro, unless the deck has it already"""
+    if "wave.txt" not in text or ".options method=trap" not in text:
+        raise spice.SimulationError("the oscillator deck has changed its form")
+    if " qorder" in text:
+        return text
+    text = text.replace(".options method=trap", QORDER + ".options method=trap", 1)
+    return text.replace("\n", "\n" + qorder_include(netlist), 1)
+
+
+def search_deck(corner, band, control, name):
+    text = vco.deck(corner, band, control, stop=SEARCH_STOP, step=1 / (SEARCH_STEPS * TARGET))
+    return with_qorder(text, corner["netlist"]).replace("wave.txt", f"{name}.txt")
+
+
+def frequency_of(table):
+    t = table["time"]
+    return measure.frequency(t, table["v(i_p)"] - table["v(i_n)"], 0.0, SEARCH_CYCLES)
+
+
+def find_lock_point(frequency_at):
+    """band and vctrl where frequency_at(band, control) gives 4.0 GHz
+
+    The band kept is the one whose middle of the window runs nearest 4.0 GHz,
+    as band search keeps it, and vctrl is then found by secant steps.
+    """
+    results = {}
+
+    def run(band, control):
+        control = float(np.clip(round(control, 4), *WINDOW))
+        if (band, control) not in results:
+            results[band, control] = frequency_at(band, control)
+        return control, results[band, control]
+
+    middle = 0.5 * sum(WINDOW)
+    band = FIRST_BAND
+    _, frequency = run(band, middle)
+    for _ in range(SEARCH_TRIES):
+        move = int(np.clip(round((TARGET - frequency) / BAND_STEP), -1, 1))
+        if move == 0 or not 0 <= band + move <= 7:
+            break
+        _, following = run(band + move, middle)
+        if abs(following - TARGET) >= abs(frequency - TARGET):
+            break
+        band, frequency = band + move, following
+
+    last = (middle, frequency)
+    wanted = middle + (TARGET - frequency) / KVCO
+    for _ in range(SEARCH_TRIES):
+        control, frequency = run(band, wanted)
+        if abs(frequency - TARGET) <= TOLERANCE:
+            return band, control
+        if control == last[0]:
+            break
+        slope = (frequency - last[1]) / (control - last[0])
+        if slope <= 0:
+            raise measure.MeasureError(f"band {band} does not tune upwards near {control:.3f} V")
+        last = (control, frequency)
+        wanted = control + (TARGET - frequency) / slope
+    raise measure.MeasureError(f"no control in band {band} gives 4.0 GHz within {TOLERANCE / 1e6:.0f} MHz")
+
+
+def oscillator_runs(corner, folder):
+    def frequency_at(band, control):
+        name = f"search_band{band}_{int(round(control * 1e4)):05d}"
+        spice.run(folder, name, search_deck(corner, band, control, name))
+        return frequency_of(measure.read_table(folder / f"{name}.txt"))
+
+    return frequency_at
+
+
+def quad_deck(corner, band, control, name):
+    probes = tuple(f"v({clock})" for clock in CLOCKS)
+    text = vco.deck(corner, band, control, stop=STOP, step=1 / (STEPS * TARGET), probes=probes)
+    return with_qorder(text, corner["netlist"]).replace("wave.txt", f"{name}.txt")
+
+
+# qorder on the tanks as in the macro, with its output to the logic's input
+QORDER = "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder\ncw_order order vss 5f\n\n"
+
+
+def qorder_include(netlist):
+    """the qorder cell when the configuration does not list it"""
+    text = Path(netlist).read_text(errors="replace").lower()
+    if ".subckt qorder " in text:
+        return ""
+    path = spice.ROOT / "spice/qorder.sp"
+    if not path.is_file():
+        raise spice.SimulationError(f"no file {path}")
+    return f".include {path}\n"
+
+
+def measure_quad(table, level, vdd):
+    t = table["time"]
+    i_diff = table["v(i_p)"] - table["v(i_n)"]
+    q_diff = table["v(q_p)"] - table["v(q_n)"]
+    frequency = measure.frequency(t, i_diff, 0.0, CYCLES)
+    start = t[-1] - CYCLES / frequency
+    edges = [measure.crossings(t, table[f"v({clock})"], level, "rise") for clock in CLOCKS]
+    errors = quarter_errors(edges, CYCLES)
+    figures = {
+        "frequency": frequency,
+        "quarters": errors,
+        "quad_error": worst_signed(errors),
+        "tank_error": measure.phase_deg(t, i_diff, q_diff, 0.0, CYCLES) - 90.0,
+        "amplitude_i": measure.amplitude(t, i_diff, start),
+        "amplitude_q": measure.amplitude(t, q_diff, start),
+        "swing": {},
+        "duty": {},
+    }
+    for clock in CLOCKS:
+        v = table[f"v({clock})"]
+        figures["swing"][clock] = swing_pct(t, v, start, vdd)
+        figures["duty"][clock] = 100.0 * measure.duty(t, v, level, CYCLES)
+    return figures
+
+
+def main():
+    started = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner = spice.corner()
+    folder = Path(corner["dir"]) / "quad"
+
+    spice.run(folder, "threshold", threshold_deck(corner, "threshold.txt"))
+    sweep = measure.read_table(folder / "threshold.txt")
+    level = switching_threshold(sweep["v-sweep"], sweep["v(y)"])
+
+    band, control = find_lock_point(oscillator_runs(corner, folder))
+    spice.run(folder, "quad", quad_deck(corner, band, control, "quad"))
+    figures = measure_quad(measure.read_table(folder / "quad.txt"), level, corner["vdd"])
+    # the search runs take a coarser step, which moves the frequency by a few MHz
+    if abs(figures["frequency"] - TARGET) > FINAL_TOLERANCE:
+        raise measure.MeasureError(f"the quad run is at {figures['frequency'] / 1e9:.4f} GHz, not 4.0 GHz")
+
+    spice.figure("band", band)
+    spice.figure("vctrl_v", control)
+    spice.figure("frequency_ghz", figures["frequency"] / 1e9)
+    spice.figure("threshold_v", level)
+    for clock, error in zip(CLOCKS, figures["quarters"]):
+        spice.figure(f"quarter_{clock}_deg", error)
+    spice.figure("quad_error_deg", figures["quad_error"])
+    spice.figure("tank_error_deg", figures["tank_error"])
+    spice.figure("amplitude_i_v", figures["amplitude_i"])
+    spice.figure("amplitude_q_v", figures["amplitude_q"])
+    for clock in CLOCKS:
+        spice.figure(f"swing_{clock}_pct", figures["swing"][clock])
+        spice.figure(f"duty_{clock}_pct", figures["duty"][clock])
+    spice.figure("swing_min_pct", min(figures["swing"].values()))
+    spice.figure("duty_min_pct", min(figures["duty"].values()))
+    spice.figure("duty_max_pct", max(figures["duty"].values()))
+
+    ended = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime for begin, end in zip(started, ended))
+    spice.figure("cpu_minutes", cpu / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"quad: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,34 @@
+Tap common mode in the bias core's loop
+=======================================
+
+With the oscillator's supply 50 mV below the bias cell's, the oscillator bench
+deck (tt, band 3, vctrl 0.85 V, 700 ns) showed a steady swing of period near
+0.46 us. The QVCO current moved between 5.71 and 7.96 mA and the frequency by
+22 MHz peak to peak. With the supply 50 mV above, the swing was 5.86 to
+8.15 mA and 23 MHz. The bias core moved with it: nr by 50 mV, pg by 27 mV and
+vb_tap between 0.973 and 1.025 V (schematic, runs with an 8 ps step outside
+the bench).
+
+vb_tap was a tap on the ladder that returns its current through r_ref into nr.
+The seven AC-coupled tank taps (four buffers, the divider, its dummy and the
+divider's buffer) move their gates' mean voltage with the tank amplitude, and
+that charge flowed through their bias resistors into vb_tap and on into nr.
+xm1 holds nr at its own gate-source voltage, so the added current was taken
+from xm2, and pg, every sink, ib_vco, the core current and the amplitude fell
+with it. The split supply only sized the disturbance. The tanks start at the
+bias cell's supply, so a split steps their common mode by 50 mV at the start,
+through every coupling capacitor into vb_tap. With the tanks started at their
+own supply the same loop still rang, at 0.21 mA peak to peak from 100 to
+500 ns and 0.09 mA from 300 to 500 ns.
+
+vb_tap now has its own 5 uA leg into 215 kohm to vss, and the ladder carries
+only vm_ref. With that change alone and the same deck, the QVCO current is
+flat within 0.01 mA and the frequency within 0.34 MHz from 300 to 500 ns. A
+tap voltage taken from a mirror leg follows the supply more than the ladder
+did, which the buffers' and divider's input pairs tolerate because they are
+AC-coupled.
+
+The oscillator bench keeps the case at every corner. It runs band 3 at
+vctrl 0.85 V for 500 ns with the oscillator's supply 50 mV below and above the
+bias cell's, the tanks starting at the bias cell's supply, and prints the
+larger swing after 150 ns as split_current_pp_ma and split_frequency_pp_mhz.

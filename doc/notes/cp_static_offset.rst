@@ -1,0 +1,93 @@
+Static phase offset of the pump
+===============================
+
+The settling run locked with a static phase error of 30 to 61 ps, while the
+pump's held up and down currents differ by about 1 % (pfd_cp testbench), which
+accounts for about 3 ps over the 240 ps reset overlap. The pump testbench
+measures the offset directly. It runs the PFD, pump and filter on transistors
+with the bias cell, the control input measured at the corner and fb at a fixed
+offset from the reference, and finds the offset at which the net charge into
+the filter over a cycle is zero.
+
+Cause
+-----
+
+With the first pump at tt (v_lock = 0.80 V, code 4, 1.83 pF of control input,
+pump testbench decks run by hand) the net charge at zero phase error was
+-7.9 fC a cycle and the loop locked with fb 28.2 ps late. The held currents at
+the lock point (203.1 uA up, 204.5 uA down) account for 0.3 fC and the leakage
+with the pump idle was below 1 pA, so the charge comes from the switching
+itself.
+
+The two out switches conduct at different points of their gate edges. The
+pfet's source pu sits at 0.93 V, so xup_out conducts only once upb is below
+about 0.48 V. The nfet's source pd sits at 0.73 V, so xdn_out conducts only
+once dn is above about 1.2 V. The pfet's gate area was 8.4 um2 against the
+nfet's 1.2 um2, both driven by an inv_2, so upb's edges took 86 and 118 ps
+(20 to 80 %) against 69 and 37 ps for dn. At zero error dn conducted from 390
+to 676 ps after the reference edge and up from 450 to 720 ps. Both steering
+pairs also leave their common node floating for a moment at each edge, which
+moved pu by 0.08 V and pd by 0.15 V, and that charge is shared into the
+filter when the out switch closes.
+
+Fix
+---
+
+The nfet switches were resized, since their gate area sets the dn edges and
+their channel charge. The table gives the static offset at tt from the same
+decks, with the pfet switches unchanged unless named. Each figure is the
+offset of the last run less the remaining charge over the pump gain, which the
+measurement noise of about 0.3 fC a cycle limits to about 1 ps.
+
+============================  ====================
+Steering switches             Static offset at tt
+============================  ====================
+nfet 8 / 0.15 um (first)      +28.2 ps
+nfet 12 / 0.35 um             +9.8 ps
+nfet 16 / 0.25 um             +12.5 ps
+nfet 14 / 0.35 um             +6.0 ps
+nfet 16 / 0.35 um             -2.0 ps
+nfet 24 / 0.35 um             -37.4 ps
+pfet_01v8 12 / 0.15 um        +49.6 ps
+============================  ====================
+
+With v_lock = 0.85 V and the control input of CR-2 at the other corners, the
+16 / 0.35 um switch gave +1.4 ps at ss_hot and -12.8 ps at ff_cold, and the
+14 / 0.35 um switch +5.6 and -4.1 ps, so 14 / 0.35 um was kept. The first
+switch gave +28.7 and +24.1 ps there. Its drop at 250 uA is about a third larger than that
+of the first switch, and the pump's compliance is checked by the pfd_cp
+testbench. A smaller pfet switch moved the offset the wrong way, so the pfet's
+channel charge is not the main term.
+
+The offset still moves with vctrl, because pu and pd follow it. With the
+14 / 0.35 um switches at tt it is -15.4 ps at vctrl = 0.5 V and +12.3 ps at
+1.2 V (decks run by hand).
+
+Results
+-------
+
+The pump testbench at each corner (``signoff sim`` of the pump bench), with the
+band, v_lock, Kvco and control capacitance that it fits from the oscillator at
+that corner (schematic).
+
+=======================  ========  ========  ========
+Figure                   tt        ss_hot    ff_cold
+=======================  ========  ========  ========
+static_offset_ps         5.47      7.65      -6.94
+lock_residual_ps         0.16      0.90      -0.89
+icp_up_ua                200.8     169.8     238.7
+icp_dn_ua                203.8     172.1     239.6
+leakage_na               -0.0004   -0.435    0.0013
+spur_dbc                 -95.8     -77.9     -78.8
+band                     3         5         4
+v_lock_v                 0.940     0.897     0.778
+kvco_mhz_per_v           462.4     375.2     379.0
+c_control_pf             1.655     1.716     2.527
+cpu_minutes              3.7       4.5       4.4
+=======================  ========  ========  ========
+
+The spur is far below the specification's limit at every corner, because at
+the lock point the up and dn pulses nearly cancel and the ripple pole sits
+near 80 MHz. It ranged from -96 to -70 dBc over the runs of this note at tt,
+with the lock point and the switch sizes, so only its margin to the limit is
+meaningful.

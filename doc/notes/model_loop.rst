@@ -1,0 +1,94 @@
+Phase-domain model of the loop
+==============================
+
+Loop equations
+--------------
+
+The model (``model/loop.py``) is a type-II third-order charge-pump loop in the phase domain. The filter is R1 in series with C1, C2 across the pump output, and a ripple pole R3 into vctrl. Its transimpedance from pump current to vctrl is
+
+.. math::
+
+   Z(s) = \frac{1}{sC_2 + \frac{1}{R_1 + 1/(sC_1)} + \frac{1}{R_3 + 1/(sC_3)}} \cdot \frac{1}{1 + sR_3C_3}
+
+and the open-loop gain at the PFD is
+
+.. math::
+
+   G(s) = \frac{I_{cp}}{2\pi} \, Z(s) \, \frac{2\pi K_{vco}}{s} \, \frac{1}{N}
+
+with N = 32. The bandwidth is the frequency where the magnitude of G is 1, and the phase margin is 180 degrees plus the phase of G there. C3 is the capacitance on vctrl, which is the oscillator's varactor wells, the filter's own switches and the estimated wire of the top level, because the filter places no capacitor there.
+
+The step response (``step_errors``) is sampled once a reference cycle. In each cycle the pump drives one pulse as wide as that cycle's phase error, up for a late fb and down for an early one, followed by both sources for the PFD's reset delay, and the leakage flows all the time. The filter is advanced through each constant-current interval in its own modes with exact integrals, and the oscillator's excess cycles are integrated with it.
+
+Parameters
+----------
+
+The model bench (``benches/model.py``, bench ``model``) measures every parameter at its own corner through the kit's models and the project's netlist. None is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Measurement
+   * - f(band, vctrl), Kvco and its curvature
+     - oscillator alone with its tank loads (``vco.deck``), 14 ns
+     - frequency of the i tank over the last 20 cycles, refused if it moved more than 0.1 % from the 20 before
+   * - the band that band search keeps
+     - the same, every band at the bias cell's vmid
+     - the band whose frequency at vmid is nearest 4.0 GHz
+   * - tuning at -40 and 125 C
+     - the same, with the analysis temperature overridden
+     - the kept band at the five window points
+   * - control capacitance
+     - the same deck at its operating point, vctrl driven by an AC source
+     - imaginary part of the current at 3 MHz, refused if it moves over 10 % from 1 to 10 MHz
+   * - R1, C1, C2, R3 and the filter's own C3
+     - bias, pump (off) and filter, AC into the pump output, vctrl free and vctrl held
+     - R3 from the held current, R1 C1 and R3 C3 from the division at hold and vctrl, C1 and C2 by least squares on the input admittance
+   * - Icp up and down, leakage
+     - bias, pump and filter, DC sweep of the held output for every code
+     - up and down currents less the current with both off, and that current as the leakage
+   * - reset delay
+     - PFD, pump and filter with ref and fb arriving together through the kit's inverters
+     - mean width of the up and dn pulses
+   * - wire loads on cp_out and vctrl
+     - ``spice/bloquad.sp``
+     - sum of the cw_* capacitors on the net
+
+The pump current in the window rows is taken at each window point from the same DC sweep, so its compliance is included.
+
+Figures of the model bench
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``bw_mhz``, ``pm_deg``
+     - bandwidth and phase margin at the lock point in the kept band, pump code ``pump_code``
+   * - ``bw_window_min_mhz``, ``bw_window_max_mhz``, ``pm_window_min_deg``
+     - extremes over the window points 0.45, 0.65, vmid, 1.05 and 1.25 V in the kept band, with Kvco, Icp and the control capacitance of each point
+   * - ``pm_sampled_deg``
+     - phase margin with half a reference period of delay, which no row reads
+   * - ``drift_margin_mv``
+     - the drift run below
+   * - ``jitter_ps`` and ``jitter_NAME_pct``
+     - integrated jitter from 10 kHz to 62.5 MHz and each source's share of its variance, from ``benches/noise.py`` and ``model/noise.py``, an estimate from device noise and simulated sensitivities
+   * - ``lock_us``, ``cold_start_band``
+     - cold start of the logic and the bring-up library in Icarus around the plant written from the fits (``tb/coldstart.py``)
+
+The bench also prints the pump code table, which gives the bandwidth and margin over the window for every code at its corner. One code must meet the three window rows at every corner, and ``fit.PUMP_CODE`` holds it for the model, loop and pump benches.
+
+The plant of the cold start has the kept band's measured curve. Every other band has that curve moved to its own measured frequency at vmid, which is all that band search counts.
+
+Drift run
+---------
+
+The band is searched at one end of the temperature range and lock is held while the oscillator moves to the other end, in both directions, at the corner's process and supply. The kept band's curves at -40 and 125 C are moved together by any amount that still lets the search keep that band, which is the target anywhere within half a band step of the band's vmid frequency plus one count (15.6 MHz for 256 reference cycles) of search error. The band step is the larger of the kept band's two steps at the corner. ``drift_margin_mv`` is the least distance of the lock point from the ends of the 0.45 to 1.25 V window over all of these cases, and it is negative when the lock point falls outside.
+
+Step response against the settling run
+--------------------------------------
+
+The loop bench measures the same filter, pump and reset delay at its own lock point and code, and gives the model the settling run's own capacitance on vctrl (the filter's and the behavioural oscillator's measured control capacitance). The model starts from the settling run's first phase error, which is 945 ps rather than 1 ns at tt because ref and fb reach the PFD through different gates. ``step_error_pct`` is the largest difference of the two at every reference edge over the first 2 us, in percent of the 1 ns step. The bench writes both series to ``step_model.txt`` in its run folder, and ``benches/plot_lock.py`` draws them.

@@ -1,0 +1,128 @@
+Jitter estimate
+===============
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the integrated jitter of bloquad is an estimate from device
+noise and simulated sensitivities. The noise bench (``benches/noise.py``,
+``measure(corner, folder, lock)``) runs its decks at the bench's own corner,
+in the band and at the vctrl of the lock point, and returns one noise source
+for each mechanism. The phase-domain model (``model/noise.py``, ``jitter``)
+takes every source to the output through the closed loop and integrates the
+output phase noise from 10 kHz to 62.5 MHz. The reference is taken as
+noiseless, so the figure is the IP's own noise. Random jitter is never read
+from a noiseless transient.
+
+Sources
+-------
+
+G is the open loop at the PFD and N = 32.
+
+================ ============================================ ============================
+Source           Density                                      To the output
+================ ============================================ ============================
+vco              tank noise through the ISF, rad^2/Hz         1/(1+G)
+vco_varactor     varactor gate feeds, Hz^2/Hz                 1/(f^2 (1+G))
+bias_tail        bias cell through the tails, rad^2/Hz        1/(1+G)
+bias_varactor    bias cell on the varactor gates, Hz^2/Hz     1/(f^2 (1+G))
+pump             pump current at lock, A^2/Hz                 (2 pi N / Icp) G/(1+G)
+filter           4kT R1 and 4kT R3 at the corner              Kvco T_R(f) / (f (1+G))
+================ ============================================ ============================
+
+T_R is the transfer from the thermal noise voltage in series with R1 or R3 to
+vctrl with the pump open. Squared magnitudes are meant throughout.
+
+Oscillator
+----------
+
+One transient of the oscillator deck with its real tank loads (trap, 200 steps
+a cycle) carries 21 charge kicks of 20 fC on i_p, one every 8 cycles. The
+phase shift of each kick is the step between two lines fitted with one common
+period to the rising zero crossings of i_p less i_n, three before the kick and
+those from 5 cycles after it. The kicks fall at 20 phases over the cycle,
+which are interpolated onto 20 equal steps, and the last kick has twice the
+charge. The run fails when the doubled kick's shift per unit charge differs by
+more than 15 % from that of the single kick nearest to it in phase.
+
+At each of the 20 phases the four tank nodes are held on sources at their
+voltages from the cycle before the first kick, and .noise gives the short
+circuit noise current into i_p. Its density at the oscillation frequency is
+the white level. Its excess over the floor at 30 MHz, read at 1 kHz, is the
+slow level, and a sweep at the phase where the tail feeds i_p gives the slow
+noise's shape over offset. With h the phase shift per unit charge, the phase
+noise is::
+
+   S_phi(f) = (4 mean(h^2 S_white) + 4 mean(h sqrt(S_slow))^2 s(f)) / (4 pi^2 f^2)
+
+The four tank nodes are equal by symmetry. The slow noise of a core's tail
+reaches both of its nodes with one sign, so it is added in amplitude within a
+core (the factor 4 of the second term), which is pessimistic for the switch
+pair's own flicker. The devices of the bias cell are summed into bias_tail,
+the rest into vco, and the deck's 1 kohm vctrl feed and 20 kohm pump load are
+left out.
+
+Four short runs of the oscillator deck (6 ns, 50 steps a cycle) give the gain
+of each varactor section, three of them with one section's gate bias raised
+by 20 mV through a source in series with its bias line. Each section's
+capacitance follows its gate voltage less vctrl on the wells, so the gains
+must be negative and add up to the fit's Kvco within 30 %. A noiseless
+controlled source sums the twelve gate voltages, each weighted by a quarter of
+its section's gain, and .noise of that sum is the frequency noise, with the
+correlation between the gates kept. Its bias cell part is bias_varactor and
+the rest (the 23 kohm gate feeds above all) is vco_varactor.
+
+Slow sweeps run at 20 points a decade from 1 kHz to 100 MHz and then at 160
+points over a span of 1.3 either side of the point that stands highest above
+its neighbours, so that a resonance is integrated whole.
+
+Pump and filter
+---------------
+
+The pump's noise comes from .noise at its output, held at the lock voltage,
+with both sources steered to the output. A transient of the PFD and the pump,
+with ref and fb driven in step through their own inverters, gives the width of
+the reset pulse (about 270 ps at tt). The pump conducts for that time each
+cycle, so its slow noise passes at the duty cycle squared and the white noise
+folds in at the duty cycle.
+
+The filter's R1 and R3 are those of the loop's parameters, at the corner's
+temperature.
+
+Not included
+------------
+
+The timing noise of the divider and the PFD is not simulated. White edge
+jitter of 100 fs rms at the PFD inputs would add 30 fs at the output with the
+loop of the results below. The reference is noiseless, and supply noise is
+not modelled.
+
+Results
+-------
+
+Each column is one run of ``python3 benches/noise.py LOCK.json`` at the corner,
+outside signoff, with a header of the form that signoff writes, the lock point
+from ``benches/fit.py`` at the same corner and the plan's loop values (Icp
+200 uA, R1 7.0 kohm, C1 60 pF, C2 1.2 pF, R3 1.1 kohm, C3 1.8 pF). The
+figures are model estimates on the schematic. The model bench uses the loop it
+fits at the corner, so its figure supersedes these.
+
+=========================== ======= ======= =======
+Figure                      tt      ss_hot  ff_cold
+=========================== ======= ======= =======
+band, vctrl (V)             3, 0.91 4, 0.92 3, 0.79
+Kvco (MHz/V)                457     413     393
+doubled kick against single 1.01    0.95    0.95
+reset pulse (ps)            272     384     204
+vco (fs)                    112     153     79
+vco_varactor (fs)           92      62      49
+bias_tail (fs)              1230    1646    473
+bias_varactor, bound (fs)   3723    3784    1855
+pump (fs)                   274     317     232
+filter (fs)                 150     165     123
+total (ps rms)              3.94    4.15    1.93
+CPU (minutes)               3.90    3.59    3.59
+=========================== ======= ======= =======
+
+The row's limit of 1.5 ps is missed at every corner. The bias cell alone is
+over it, because of the noise peak near the loop bandwidth and the varactor
+gate biases (see "Bias cell noise on the varactor gates and the tail"). The other sources add up to
+about 0.4 ps.

@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+import pump
+from measure import MeasureError
+
+VDD = 1.8
+PERIOD = pump.PERIOD
+
+
+def square(t, rises, high=VDD, edge=20e-12):
+    points = []
+    for rise in rises:
+        fall = rise + 0.5 * PERIOD
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high), (fall - edge / 2, high), (fall + edge / 2, 0.0)]
+    x, y = zip(*points)
+    return np.interp(t, x, y, left=0.0, right=0.0)
+
+
+def pulses(t, starts, stops, height):
+    signal = np.zeros_like(t)
+    for start, stop in zip(starts, stops):
+        signal += np.where((t >= start) & (t < stop), height, 0.0)
+    return signal
+
+
+def locked_table(offset, icp=200e-6, overlap=240e-12, mismatch=0.0, cycles=12):
+    """ref and fb at an offset, with up and dn pulses that overlap by the reset delay"""
+    t = np.arange(0, (cycles + 0.5) * PERIOD + 2e-9, 1e-12)
+    ref = 2e-9 + PERIOD * np.arange(cycles)
+    fb = ref + offset
+    last = np.maximum(ref, fb) + overlap
+    up = pulses(t, ref, last, icp * (1 + mismatch / 2))
+    down = pulses(t, fb, last, icp * (1 - mismatch / 2))
+    return {"time": t, "v(ref)": square(t, ref), "v(fb)": square(t, fb), "i(vprobe)": up - down}
+
+
+# charge per cycle
+
+def test_net_charge_of_a_late_fb():
+    error, charge = pump.net_charge(locked_table(50e-12), VDD, 0.0)
+    assert error == pytest.approx(50e-12, abs=0.5e-12)
+    assert charge == pytest.approx(200e-6 * 50e-12, rel=0.02)
+
+
+def test_net_charge_of_an_early_fb_is_negative():
+    error, charge = pump.net_charge(locked_table(-50e-12), VDD, 0.0)
+    assert error == pytest.approx(-50e-12, abs=0.5e-12)
+    assert charge == pytest.approx(-200e-6 * 50e-12, rel=0.02)
+
+
+def test_net_charge_takes_off_the_filter_draw():
+    charge = pump.net_charge(locked_table(0.0), VDD, 1e-6)[1]
+    assert charge == pytest.approx(-1e-6 * PERIOD, rel=0.02)
+
+
+def test_net_charge_refuses_a_short_run_and_a_missing_column():
+    table = locked_table(0.0, cycles=4)
+    with pytest.raises(MeasureError):
+        pump.net_charge(table, VDD, 0.0)
+    table = locked_table(0.0)
+    del table["i(vprobe)"]
+    with pytest.raises(KeyError):
+        pump.net_charge(table, VDD, 0.0)
+
+
+# lock offset
+
+def test_lock_offset_of_a_mismatched_pump_in_either_order():
+    # 5 % more up than dn over a 240 ps overlap must be met by an early fb
+    runs = [pump.net_charge(locked_table(offset, mismatch=0.05), VDD, 0.0) for offset in (0.0, 30e-12)]
+    wanted = -0.05 * 240e-12
+    assert pump.lock_offset(*zip(*runs))[0] == pytest.approx(wanted, abs=0.5e-12)
+    assert pump.lock_offset(*zip(*runs[::-1]))[0] == pytest.approx(wanted, abs=0.5e-12)
+    assert pump.lock_offset(*zip(*runs))[1] == pytest.approx(200e-6, rel=0.03)
+
+
+def test_lock_offset_refuses_a_swapped_sign_or_equal_runs():
+    with pytest.raises(MeasureError):
+        pump.lock_offset([0.0, 30e-12], [1e-15, -5e-15])
+    with pytest.raises(MeasureError):
+        pump.lock_offset([10e-12, 10e-12], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        pump.lock_offset([0.0], [1e-15])
+    with pytest.raises(MeasureError):
+        pump.lock_offset([0.0, np.nan], [1e-15, 2e-15])
+
+
+# ripple and spur
+
+def sine_table(amplitude, harmonic=1, drift=0.0, phase=0.3):
+    t = np.arange(0, 10 * PERIOD, 3e-12)
+    vctrl = 0.85 + amplitude * np.sin(2 * np.pi * harmonic * t / PERIOD + phase) + drift * t
+    return t, vctrl
+
+
+def test_ripple_of_a_known_sine_under_a_drift():
+    t, vctrl = sine_table(1e-3, drift=2e3)
+    assert pump.ripple(t, vctrl, 1.3e-9, 4) == pytest.approx(1e-3, rel=1e-3)
+    assert pump.ripple(t, vctrl, 1.3e-9, 4, harmonic=2) < 1e-6
+
+
+def test_ripple_finds_the_second_harmonic_only_there():
+    t, vctrl = sine_table(0.5e-3, harmonic=2)
+    assert pump.ripple(t, vctrl, 0.0, 4, harmonic=2) == pytest.approx(0.5e-3, rel=1e-3)
+    assert pump.ripple(t, vctrl, 0.0, 4, harmonic=1) < 1e-6
+
+
+def test_ripple_refuses_a_window_outside_the_run():
+    t, vctrl = sine_table(1e-3)
+    with pytest.raises(MeasureError):
+        pump.ripple(t, vctrl, 7e-9, 10)
+    with pytest.raises(MeasureError):
+        pump.ripple(t[::-1], vctrl, 0.0, 2)
+
+
+def test_spur_of_a_known_ripple():
+    # 1 mV at 125 MHz through 400 MHz/V is a modulation index of 3.2e-3
+    assert pump.spur_dbc(1e-3, 400e6) == pytest.approx(20 * np.log10(1.6e-3), abs=0.01)
+    assert pump.spur_dbc(2e-3, 400e6) - pump.spur_dbc(1e-3, 400e6) == pytest.approx(6.02, abs=0.01)
+    assert pump.spur_dbc(1e-3, 400e6, harmonic=2) == pytest.approx(20 * np.log10(0.8e-3), abs=0.01)
+
+
+def test_spur_through_the_ripple_of_a_sine():
+    t, vctrl = sine_table(1e-3)
+    assert pump.spur_dbc(pump.ripple(t, vctrl, 0.0, 4), 400e6) == pytest.approx(-55.92, abs=0.02)
+
+
+@pytest.mark.parametrize("amplitude, kvco", [(1e-3, 0.0), (1e-3, -400e6), (-1e-3, 400e6)])
+def test_spur_refuses_a_gain_or_amplitude_that_makes_no_sense(amplitude, kvco):
+    with pytest.raises(MeasureError):
+        pump.spur_dbc(amplitude, kvco)
+
+
+# held currents
+
+def held_table(up_current, down_current, drawn, slope=1e-6):
+    voltage = np.array([0.78, 0.80, 0.82])
+    pumped = up_current - down_current + slope * (voltage - 0.80)
+    return {"v-sweep": voltage, "i(vhold)": pumped - drawn, "i(vprobe)": np.full(3, drawn)}
+
+
+def test_held_currents_at_the_lock_point():
+    values = pump.held_currents(
+        held_table(1e-9, 0.0, 3e-9), held_table(201e-6, 0.0, 3e-9), held_table(1e-9, 190e-6, 3e-9), 0.80
+    )
+    assert values["up"] == pytest.approx(201e-6)
+    assert values["dn"] == pytest.approx(190e-6 - 1e-9)
+    assert values["filter"] == pytest.approx(3e-9)
+    assert values["leakage"] == pytest.approx(-2e-9)
+
+
+def test_held_currents_refuse_a_swapped_state_or_a_short_sweep():
+    idle = held_table(0.0, 0.0, 0.0)
+    up = held_table(200e-6, 0.0, 0.0)
+    down = held_table(0.0, 200e-6, 0.0)
+    with pytest.raises(MeasureError):
+        pump.held_currents(idle, down, up, 0.80)
+    with pytest.raises(MeasureError):
+        pump.held_currents(idle, up, down, 0.85)
+
+
+def test_kept_run_prefers_the_run_across_zero_charge_in_either_order():
+    runs = [(0.0, -8e-15), (30e-12, 1e-15)]
+    assert pump.kept_run(runs, 20e-12, -2e-15) == (30e-12, 1e-15)
+    assert pump.kept_run(runs[::-1], 20e-12, -2e-15) == (30e-12, 1e-15)
+    assert pump.kept_run(runs, 20e-12, 3e-15) == (0.0, -8e-15)
+
+
+def test_kept_run_takes_the_nearest_when_none_is_across():
+    runs = [(0.0, 8e-15), (30e-12, 1e-15)]
+    assert pump.kept_run(runs, 20e-12, 2e-15) == (30e-12, 1e-15)
+    assert pump.kept_run(runs[::-1], 20e-12, 2e-15) == (30e-12, 1e-15)
+
+
+def test_kept_run_refuses_runs_at_the_same_error():
+    with pytest.raises(MeasureError):
+        pump.kept_run([(10e-12, 1e-15)], 10e-12, -1e-15)
+    with pytest.raises(MeasureError):
+        pump.kept_run([], 10e-12, -1e-15)

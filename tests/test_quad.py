@@ -1,0 +1,264 @@
+import numpy as np
+import pytest
+
+import measure
+import quad
+import spice
+from measure import MeasureError
+
+VDD = 1.8
+FREQUENCY = 4.0e9
+PERIOD = 1 / FREQUENCY
+
+
+def trapezoids(t, rises, high_time, edge=20e-12, high=VDD):
+    points = []
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high), (rise + high_time - edge / 2, high), (rise + high_time + edge / 2, 0.0)]
+    x, y = zip(*points)
+    return np.interp(t, x, y, left=0.0, right=0.0)
+
+
+def rising_edges(delay, cycles=24):
+    return delay + PERIOD * np.arange(cycles)
+
+
+# switching threshold
+
+
+def test_threshold_of_a_straight_inverter():
+    vin = np.linspace(0, VDD, 181)
+    assert quad.switching_threshold(vin, np.clip(VDD - 2 * vin, 0, VDD)) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_threshold_of_a_steep_inverter_off_centre():
+    vin = np.linspace(0, VDD, 1801)
+    vout = VDD / (1 + np.exp((vin - 0.84) / 0.02))
+    # vout = vin at 0.8426 V, found by bisection of the same curve
+    assert quad.switching_threshold(vin, vout) == pytest.approx(0.8426, abs=2e-4)
+
+
+@pytest.mark.parametrize("vout", [
+    lambda vin: vin,
+    lambda vin: np.full_like(vin, VDD),
+    lambda vin: 2 * vin - 0.6,
+])
+def test_threshold_refuses_a_curve_that_is_no_inverter(vout):
+    vin = np.linspace(0, VDD, 181)
+    with pytest.raises(MeasureError):
+        quad.switching_threshold(vin, vout(vin))
+
+
+def test_threshold_refuses_a_garbled_sweep():
+    vin = np.linspace(0, VDD, 181)
+    with pytest.raises(MeasureError):
+        quad.switching_threshold(vin[::-1], VDD - vin)
+    with pytest.raises(MeasureError):
+        quad.switching_threshold(vin, (VDD - vin)[:-1])
+
+
+# quarter periods
+
+
+def test_quarters_of_exact_quadrature():
+    edges = [rising_edges(k * PERIOD / 4) for k in range(4)]
+    assert quad.quarter_errors(edges, 16) == pytest.approx(np.zeros(4), abs=1e-9)
+
+
+def test_a_late_clk90_lengthens_the_first_quarter():
+    late = 2e-12
+    edges = [rising_edges(k * PERIOD / 4 + (late if k == 1 else 0.0)) for k in range(4)]
+    errors = quad.quarter_errors(edges, 16)
+    assert errors == pytest.approx([2.88, -2.88, 0.0, 0.0], abs=1e-6)
+
+
+def test_an_early_clk270_shortens_the_third_quarter():
+    edges = [rising_edges(k * PERIOD / 4 - (1e-12 if k == 3 else 0.0)) for k in range(4)]
+    assert quad.quarter_errors(edges, 16) == pytest.approx([0.0, 0.0, -1.44, 1.44], abs=1e-6)
+
+
+def test_swapped_clk90_and_clk270_give_a_large_error():
+    edges = [rising_edges(k * PERIOD / 4) for k in (0, 3, 2, 1)]
+    assert quad.quarter_errors(edges, 8) == pytest.approx(np.full(4, 180.0), abs=1e-6)
+
+
+def test_quarters_refuse_missing_clocks_or_edges():
+    edges = [rising_edges(k * PERIOD / 4) for k in range(4)]
+    with pytest.raises(MeasureError):
+        quad.quarter_errors(edges[:3], 8)
+    with pytest.raises(MeasureError):
+        quad.quarter_errors(edges, 30)
+    with pytest.raises(MeasureError):
+        quad.quarter_errors([edges[0], edges[1][:2], edges[2], edges[3]], 8)
+
+
+# worst signed value
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([-2.0, 1.0], -2.0),
+    ([1.0, -2.0], -2.0),
+    ([2.0, -1.0], 2.0),
+    ([-1.0, 2.0], 2.0),
+])
+def test_worst_keeps_the_sign_in_either_order(values, worst):
+    assert quad.worst_signed(values) == worst
+
+
+def test_worst_refuses_nothing_or_a_garbled_value():
+    with pytest.raises(MeasureError):
+        quad.worst_signed([])
+    with pytest.raises(MeasureError):
+        quad.worst_signed([1.0, np.nan])
+
+
+# swing
+
+
+def test_swing_of_full_and_half_clocks():
+    t = np.arange(0, 5e-9, 1e-12)
+    full = trapezoids(t, rising_edges(10e-12, 20), PERIOD / 2)
+    assert quad.swing_pct(t, full, 1e-9, VDD) == pytest.approx(100.0)
+    assert quad.swing_pct(t, 0.45 + full / 2, 1e-9, VDD) == pytest.approx(50.0)
+
+
+def test_swing_refuses_an_empty_window_or_no_supply():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        quad.swing_pct(t, np.zeros_like(t), 2e-9, VDD)
+    with pytest.raises(MeasureError):
+        quad.swing_pct(t, np.zeros_like(t), 0.0, 0.0)
+
+
+# lock point search
+
+
+def straight_tuning(band, control):
+    return 3.74e9 + 80e6 * band + 450e6 * (control - 0.85)
+
+
+def test_lock_point_of_straight_bands():
+    band, control = quad.find_lock_point(straight_tuning)
+    assert band == 3
+    assert straight_tuning(band, control) == pytest.approx(4.0e9, abs=quad.TOLERANCE)
+    assert control == pytest.approx(0.85 + 20e6 / 450e6, abs=2e-3)
+
+
+@pytest.mark.parametrize("shift, expected", [(-250e6, 6), (200e6, 1)])
+def test_lock_point_walks_to_a_far_band(shift, expected):
+    def tuning(band, control):
+        return straight_tuning(band, control) + shift
+
+    band, control = quad.find_lock_point(tuning)
+    assert band == expected
+    assert tuning(band, control) == pytest.approx(4.0e9, abs=quad.TOLERANCE)
+
+
+def test_lock_point_of_a_curved_band():
+    def tuning(band, control):
+        return 3.9e9 + 80e6 * (band - 3) + 600e6 * (control - 0.45) - 250e6 * (control - 0.45) ** 2
+
+    band, control = quad.find_lock_point(tuning)
+    assert tuning(band, control) == pytest.approx(4.0e9, abs=quad.TOLERANCE)
+
+
+def test_lock_point_refuses_an_unreachable_or_falling_band():
+    with pytest.raises(MeasureError):
+        quad.find_lock_point(lambda band, control: 3.0e9 + 80e6 * band + 100e6 * control)
+    with pytest.raises(MeasureError):
+        quad.find_lock_point(lambda band, control: 3.74e9 + 80e6 * band - 450e6 * (control - 0.85))
+
+
+# whole measurement of a run
+
+
+def quad_table(lag_deg=90.0, clock_delays=(0.0, 0.25, 0.5, 0.75), high_fraction=0.5, stop=10e-9):
+    t = np.arange(0, stop, 0.5e-12)
+    phase = 2 * np.pi * FREQUENCY * t
+    lag = np.radians(lag_deg)
+    table = measure.Table(time=t)
+    table["v(i_p)"] = VDD + 0.5 * np.sin(phase)
+    table["v(i_n)"] = VDD - 0.5 * np.sin(phase)
+    table["v(q_p)"] = VDD + 0.4 * np.sin(phase - lag)
+    table["v(q_n)"] = VDD - 0.4 * np.sin(phase - lag)
+    for clock, delay in zip(quad.CLOCKS, clock_delays):
+        rises = np.arange(delay * PERIOD, stop, PERIOD)
+        table[f"v({clock})"] = trapezoids(t, rises, high_fraction * PERIOD)
+    return table
+
+
+def test_measure_quad_of_an_ideal_run():
+    figures = quad.measure_quad(quad_table(), VDD / 2, VDD)
+    assert figures["frequency"] == pytest.approx(FREQUENCY, rel=1e-6)
+    assert figures["quad_error"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["tank_error"] == pytest.approx(0.0, abs=0.05)
+    assert figures["amplitude_i"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["amplitude_q"] == pytest.approx(0.8, rel=1e-3)
+    assert all(value == pytest.approx(100.0) for value in figures["swing"].values())
+    assert all(value == pytest.approx(50.0, abs=0.1) for value in figures["duty"].values())
+
+
+def test_measure_quad_sees_a_late_clk180_and_a_lagging_q_tank():
+    delays = (0.0, 0.25, 0.5 + 2 / 360, 0.75 - 1 / 360)
+    figures = quad.measure_quad(quad_table(lag_deg=93.0, clock_delays=delays), 0.85, VDD)
+    assert figures["quarters"] == pytest.approx([0.0, 2.0, -3.0, 1.0], abs=1e-3)
+    assert figures["quad_error"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["tank_error"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("level, duty", [(VDD / 2, 40.0), (VDD / 4, 44.0), (3 * VDD / 4, 36.0)])
+def test_measure_quad_reads_the_duty_at_the_given_level(level, duty):
+    # the 20 ps edges add or take 10 ps of the 250 ps period at a quarter of the swing
+    figures = quad.measure_quad(quad_table(high_fraction=0.4), level, VDD)
+    assert all(value == pytest.approx(duty, abs=0.05) for value in figures["duty"].values())
+
+
+def test_measure_quad_refuses_a_missing_clock():
+    table = quad_table()
+    del table["v(clk90)"]
+    with pytest.raises(MeasureError):
+        quad.measure_quad(table, 0.85, VDD)
+
+
+def test_measure_quad_refuses_a_stuck_clock():
+    table = quad_table()
+    table["v(clk270)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        quad.measure_quad(table, 0.85, VDD)
+
+
+# search runs and deck
+
+
+def test_frequency_of_a_search_run():
+    assert quad.frequency_of(quad_table()) == pytest.approx(FREQUENCY, rel=1e-6)
+
+
+def test_frequency_of_refuses_a_missing_tank():
+    table = quad_table()
+    del table["v(i_n)"]
+    with pytest.raises(MeasureError):
+        quad.frequency_of(table)
+
+
+def test_qorder_is_placed_once(tmp_path):
+    deck = "* title\nx1 a b c\n.options method=trap\nwrdata wave.txt v(a)\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt qorder i_p i_n q_p q_n order vb_tap vdd vss\n.ends\n")
+    placed = quad.with_qorder(deck, netlist)
+    assert placed.count("xqorder ") == 1 and ".include" not in placed
+    assert quad.with_qorder(placed, netlist) == placed
+
+
+def test_qorder_cell_is_included_when_the_configuration_lacks_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cml2cmos in_p in_n out ibias vb_tap vdd vss\n.ends\n")
+    placed = quad.with_qorder("* title\n.options method=trap\nwrdata wave.txt v(a)\n", netlist)
+    assert placed.splitlines()[1].startswith(".include ") and placed.splitlines()[1].endswith("qorder.sp")
+
+
+def test_a_deck_of_another_form_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(spice.SimulationError):
+        quad.with_qorder("* title\nwrdata other.txt v(a)\n", netlist)
