@@ -8,7 +8,7 @@ import spice
 PARTS = ["oscillator", "divider", "pfd", "pump"]
 
 
-def deck(name, kvco=310e6, start_error=1e-9, stop=2e-6, icp=250e-6):
+def deck(name, kvco=460e6, start_error=1e-9, stop=2e-6, icp=200e-6, c_control=1.8e-12):
     parts = "\n".join(f".include {spice.ROOT / 'benches/behavioural' / part}.sp" for part in PARTS)
     first_fb = 2e-9
     return f"""{name}: loop of behavioural blocks
@@ -18,17 +18,16 @@ vdd vdd 0 1.8
 vref ref_source 0 pulse(0 1.8 {first_fb - start_error - 25e-12:.6e} 50p 50p 3.95n 8n)
 rref ref_source ref 50
 cref ref 0 5f
-xosc vctrl excess 0 behavioural_oscillator v_lock=0.85 kvco={kvco:.6e}
+xosc vctrl excess 0 behavioural_oscillator v_lock=0.85 kvco={kvco:.6e} c_control={c_control:.4e}
 xdiv excess fb vdd 0 behavioural_divider delay={first_fb:.6e}
 xpfd ref fb up dn 0 behavioural_pfd
 xcp up dn in vdd 0 behavioural_pump icp={icp:.6e}
 
-* plan values of the filter, c3 less the oscillator's control input
+* plan values of the filter; the oscillator's control input is c3
 r1 in n1 7k
 c1 n1 0 60p
-c2 in 0 1.5p
-r3 in vctrl 5.3k
-c3 vctrl 0 0.4p
+c2 in 0 1.2p
+r3 in vctrl 1.1k
 
 .ic v(vctrl)=0.85 v(in)=0.85 v(n1)=0.85 v(excess)=0
 .options method=trap

@@ -7,10 +7,11 @@ import spice
 
 BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider.sp"]
 
-# fb's first rising edge comes at the divider delay itself, because the stand-in
-# is a sine and has no reset. The reference must lead that edge and not the one
-# after it, or the pfd holds dn for most of a cycle and kicks the filter at start.
-DIVIDER_DELAY = 4e-9
+# the stand-in is a sine with no reset, so fb's first rising edge comes at the
+# divider delay. A quarter of the fb period starts fb at the bottom of its swing,
+# where the operating point cannot leave the pfd half set, and the reference must
+# lead that first edge, or the pfd holds dn for most of a cycle at start.
+DIVIDER_DELAY = 2e-9
 
 
 def deck(corner, name, fit, stop):

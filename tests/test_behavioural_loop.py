@@ -20,11 +20,11 @@ def test_the_behavioural_loop_locks_from_a_nanosecond(tmp_path):
 
 
 def test_an_inverted_gain_never_locks(tmp_path):
-    errors = run(tmp_path, "inverted", kvco=-310e6, stop=1e-6)
+    errors = run(tmp_path, "inverted", kvco=-460e6, stop=1e-6)
     assert measure.lock_error(errors, 16) > 100e-12
 
 
 def test_a_halved_pump_settles_more_slowly(tmp_path):
     full = run(tmp_path, "full", stop=0.6e-6)
-    half = run(tmp_path, "half", stop=0.6e-6, icp=125e-6)
+    half = run(tmp_path, "half", stop=0.6e-6, icp=100e-6)
     assert np.max(np.abs(half[-16:])) > 2 * np.max(np.abs(full[-16:]))

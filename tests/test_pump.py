@@ -178,3 +178,10 @@ def test_kept_run_refuses_runs_at_the_same_error():
         pump.kept_run([(10e-12, 1e-15)], 10e-12, -1e-15)
     with pytest.raises(MeasureError):
         pump.kept_run([], 10e-12, -1e-15)
+
+
+def test_held_currents_refuse_a_missing_probe_column():
+    idle = held_table(0.0, 0.0, 0.0)
+    del idle["i(vprobe)"]
+    with pytest.raises(KeyError):
+        pump.held_currents(idle, held_table(200e-6, 0.0, 0.0), held_table(0.0, 200e-6, 0.0), 0.80)

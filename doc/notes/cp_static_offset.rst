@@ -52,12 +52,14 @@ pfet_01v8 12 / 0.15 um        +49.6 ps
 ============================  ====================
 
 With v_lock = 0.85 V and the control input of CR-2 at the other corners, the
-16 / 0.35 um switch gave +1.4 ps at ss_hot and -12.8 ps at ff_cold, and the
-14 / 0.35 um switch +5.6 and -4.1 ps, so 14 / 0.35 um was kept. The first
-switch gave +28.7 and +24.1 ps there. Its drop at 250 uA is about a third larger than that
-of the first switch, and the pump's compliance is checked by the pfd_cp
-testbench. A smaller pfet switch moved the offset the wrong way, so the pfet's
-channel charge is not the main term.
+first switch gave +28.7 ps at ss_hot and +24.1 ps at ff_cold, the 16 / 0.35 um
+switch +1.4 and -12.8 ps, and the 14 / 0.35 um switch +5.6 and -4.1 ps. The
+14 / 0.35 um switch was kept. A smaller pfet switch moved the offset the wrong
+way, so the pfet's channel charge is not the main term.
+
+The kept switch has a third more L/W than the first one. The pfd_cp testbench
+gives ``compliance_error_pct`` of 3.20 at tt, 3.30 at ss_hot and 3.66 at
+ff_cold with it, against 3.18, 3.30 and 3.71 before (schematic).
 
 The offset still moves with vctrl, because pu and pd follow it. With the
 14 / 0.35 um switches at tt it is -15.4 ps at vctrl = 0.5 V and +12.3 ps at

@@ -10,8 +10,9 @@ settling run carried the same 0.2 pF estimate, so its lock figures did not
 show the loss.
 
 The measured control capacitance now forms C3 by itself. xc3 is removed, R3
-is 1.1 kohm and C2 is 1.2 pF, and R1 and C1 are unchanged. The ripple pole
-then lies between 66 and 96 MHz over the measured range of C3. The values
+is 1.1 kohm and C2 is 1.2 pF, and R1 and C1 are unchanged. The pump
+testbench measured 1.65, 1.72 and 2.53 pF at tt, ss_hot and ff_cold on the
+current oscillator, so the ripple pole lies between about 57 and 88 MHz. The values
 below come from operating-point and AC runs of the parts alone at tt
 (schematic).
 
@@ -19,16 +20,22 @@ below come from operating-point and AC runs of the parts alone at tt
 Part    Device                           Value at tt
 ======  ===============================  ===========
 R1      res_high_po_0p35, l = 6.068 um   7.00 kohm
-C1      six cap_mim_m3_1, 70.5 um square 60 pF
+C1      six cap_mim_m3_1, 70.5 um square 59.9 pF
 C2      cap_mim_m3_1, 24.3 um square     1.196 pF
 R3      res_high_po_0p69, l = 1.22 um    1.10 kohm
-C3      oscillator control input         1.5 to 2.2 pF
+C3      oscillator control input         1.5 to 2.6 pF
 ======  ===============================  ===========
 
 R3 uses the 0.69 um poly because the 0.35 um poly would need a body shorter
-than 0.5 um for 1.1 kohm, where its end resistance dominates. The preset
-switch on vctrl (1 um nfet_01v8 and pfet_01v8_lvt) now charges only the
-control input, so it settles faster than before.
+than 0.5 um for 1.1 kohm, where its end resistance dominates.
+
+The preset switches are unchanged. With the filter's three nodes started at
+either end of the window, 2.5 pF on vctrl and vmid from the bias cell, every
+node was within 10 mV of vmid 0.175 us (from 0.45 V) and 0.296 us (from
+1.25 V) after preset rose at ss_hot, and 0.041 and 0.132 us at ff_cold
+(schematic, decks run by hand). vctrl and the pump node follow the hold node
+within a few nanoseconds, so the large switch on C1 sets the time, as
+*vmid settling into the filter preset* describes.
 
 With these values and pump code 4 (200 uA), the phase-domain model (the
 loop equations of the model package, the R and C above and nominal Kvco)

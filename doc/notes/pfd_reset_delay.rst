@@ -1,8 +1,9 @@
 PFD reset overlap
 =================
 
-The up and dn pulses overlap for 240 ps at zero phase error at tt, 335 ps at
-ss_hot and 172 ps at ff_cold (schematic, pfd_cp testbench at each corner). The
+The up and dn pulses overlap for 247 ps at zero phase error at tt, 348 ps at
+ss_hot and 174 ps at ff_cold (schematic, pfd_cp testbench at each corner, with
+the steering switches of the pump's static-offset fix). The
 block table of *bloquad architecture* (section "Blocks and ports") asks for
 about 150 ps.
 
