@@ -36,18 +36,21 @@ LINEARITY_TOLERANCE = 0.15
 TANK_NODES = 4
 FLICKER_PAIRS = 2
 
-# slow noise is read above its floor, which is flat from well above the band
-# to well below the oscillation frequency
+# slow noise is read above its floor at 100 MHz, just above the band, where the
+# coils' thermal noise into a held tank node is within 6 % of its level at 1 kHz
 SLOW = 1e3
-FLOOR = 3e7
+FLOOR = 1e8
 SWEEP = "dec 20 1e3 1e8"
 BAND_TOP = 1e8
-# the bias cell's noise peaks sharply near the loop bandwidth, so every sweep
+
+# a lightly damped bias loop can peak within one coarse step, so every sweep
 # is run again finely round its peak
 PEAK_SPAN = 1.3
 PEAK_POINTS = 160
+
 # to the reference frequency, where the folded white level is read
 PUMP_SWEEP = "dec 20 1e3 1e9"
+
 # each varactor section's gate bias is moved in its own short run, and the
 # section gains must add up to the fit's Kvco
 SECTIONS = 3

@@ -1,41 +1,38 @@
-Bias cell noise on the varactor gates and the tail
-==================================================
+Bias cell noise peak near the loop bandwidth
+============================================
 
-The noise bench's first estimate at tt put 1.6 ps of the 10 kHz to 62.5 MHz
-jitter on the bias cell alone, through the varactor gate biases, against a
-budget of 100 fs for the bias. Sweeping the .noise runs more finely then showed
-a resonance in the bias cell's output noise at 2.04 MHz with a half-power width
-of about 96 kHz (Q about 21), which lands next to the loop's unity-gain
-frequency, where the loop does not suppress the oscillator's noise. The peak
-on the varactor gate of section 2 is 1.42 uV/rtHz at 2.04 MHz at tt,
-1.57 uV/rtHz at 1.39 MHz at ss_hot and 0.33 uV/rtHz at 2.88 MHz at ff_cold,
-against about 0.16 uV/rtHz at 0.5 MHz at each corner (schematic, the runs
-listed in "Jitter estimate"). With the peak resolved, the bias
-cell's share at tt rose to about 3.7 ps through the varactor gates and 1.2 ps
-through the tail.
+The first runs of the noise bench, on the bias cell whose vb_tap was a tap of
+the ladder that returns into r_ref, put most of the jitter on the bias cell.
+At tt the estimate was 3.9 ps, of which 1.2 ps came through the oscillator
+tails and 3.7 ps (an upper bound at the time) through the varactor gate
+biases. The .noise sweeps showed why: the noise of the bias cell's outputs
+peaked at 2.04 MHz with a half-power width of about 96 kHz (Q about 21) at tt,
+at 1.39 MHz at ss_hot and at 2.88 MHz at ff_cold. On the varactor gate of
+section 2 the peak was 1.42 uV/rtHz at tt, against about 0.16 uV/rtHz at
+0.5 MHz. Every device of the reference core contributed at the peak, and the
+peak sat next to the loop's unity-gain frequency, where the loop does not
+suppress the oscillator's noise.
 
-Two causes add up.
+This was the loop through vb_tap, the seven AC-coupled tank taps and r_ref that
+"Tap common mode in the bias core's loop" describes, which rang near 2 MHz in
+the oscillator bench's transient. Its fix (vb_tap on a string of its own)
+removed the peak from the noise runs as well, and the same bench at tt now
+gives 0.71 ps in all, with 0.41 ps through the tails and 0.48 ps through the
+varactor gates (the runs listed in "Jitter estimate").
 
-* The varactor gate biases vb_var0 to vb_var2 are taps of a string of 300 kohm
-  with 1 pF on each tap, so noise up to about 0.5 MHz reaches every varactor
-  gate through its 23 kohm feed. Because each section's capacitance depends on
-  its gate voltage less vctrl, a noise voltage common to the three taps moves
-  the frequency exactly as vctrl does, at the full Kvco. At 10 kHz the gates
-  see 1.8 to 3.2 uV/rtHz at tt (sections 0 to 2), which at the full Kvco
-  would be 0.8 to 1.5 kHz/rtHz of frequency noise.
-* Every device of the reference core contributes at the 2.04 MHz peak (xmn_ref
-  and xmn_str about half of it, then xm1, xmp1, xmp2 and xmp3), which points
-  to a lightly damped loop in the core. The vmid follower's string current
-  (xmn_str, mirrored from nref) returns into the reference node nr through
-  xr_iso and xr_mid, which closes a second path round the xm1 and xm2 loop. The
-  same noise reaches the oscillator tails through ib_vco and is upconverted by
-  the ISF's mean, which the quadrature coupling leaves large.
+Two lessons are kept in the bench.
 
-The noise bench keeps the bias cell's devices as sources of their own
-(bias_tail and bias_varactor) and runs every sweep again on a fine linear grid
-round its highest peak, so that such a resonance is integrated whole. The fix
-belongs to the bias cell and the oscillator and is not made yet: damp the
-reference loop (or take the follower's current out of nr), and filter the
-varactor gate biases well below 10 kHz, for example with much larger
-capacitors on vb_var0 to vb_var2 or an RC at each core's bias input. The
-jitter row stays unmet until then.
+* A coarse sweep misses a resonance of this width, so every slow sweep is run
+  again on a fine linear grid round the point that stands highest above its
+  neighbours.
+* The varactor gates are weighted by gains measured section by section rather
+  than bounded by Kvco, because the bound overstated the gates' share about
+  1.9 times in jitter at tt.
+
+The bias cell still gives more than the 100 fs that the plan allots it at
+every corner. The varactor gate biases are taps of a string of about
+325 kohm with 1 pF on each tap, so the bias cell's flicker noise reaches every
+gate below about 0.5 MHz, and a noise voltage common to the three taps moves
+the frequency as vctrl does. Larger capacitors on vb_var0 to vb_var2, or an RC
+at each core's bias input with its corner well below 10 kHz, would take most
+of it out.

@@ -46,7 +46,7 @@ more than 15 % from that of the single kick nearest to it in phase.
 At each of the 20 phases the four tank nodes are held on sources at their
 voltages from the cycle before the first kick, and .noise gives the short
 circuit noise current into i_p. Its density at the oscillation frequency is
-the white level. Its excess over the floor at 30 MHz, read at 1 kHz, is the
+the white level. Its excess over the floor at 100 MHz, read at 1 kHz, is the
 slow level, and a sweep at the phase where the tail feeds i_p gives the slow
 noise's shape over offset. With h the phase shift per unit charge, the phase
 noise is::
@@ -58,7 +58,8 @@ reaches both of its nodes with one sign, so it is added in amplitude within a
 core (the factor 4 of the second term), which is pessimistic for the switch
 pair's own flicker. The devices of the bias cell are summed into bias_tail,
 the rest into vco, and the deck's 1 kohm vctrl feed and 20 kohm pump load are
-left out.
+left out. The coils are simulated through a copy with the corner's
+temperature written in (see "Silent coil resistors in .noise").
 
 Four short runs of the oscillator deck (6 ns, 50 steps a cycle) give the gain
 of each varactor section, three of them with one section's gate bias raised
@@ -101,28 +102,36 @@ Results
 Each column is one run of ``python3 benches/noise.py LOCK.json`` at the corner,
 outside signoff, with a header of the form that signoff writes, the lock point
 from ``benches/fit.py`` at the same corner and the plan's loop values (Icp
-200 uA, R1 7.0 kohm, C1 60 pF, C2 1.2 pF, R3 1.1 kohm, C3 1.8 pF). The
-figures are model estimates on the schematic. The model bench uses the loop it
+200 uA, R1 7.0 kohm, C1 60 pF, C2 1.2 pF, R3 1.1 kohm, C3 1.8 pF). The blocks
+are those in which vb_tap has its own string in the bias cell. The figures are
+model estimates on the schematic. The model bench uses the loop it
 fits at the corner, so its figure supersedes these.
 
-=========================== ======= ======= =======
-Figure                      tt      ss_hot  ff_cold
-=========================== ======= ======= =======
-band, vctrl (V)             3, 0.91 4, 0.92 3, 0.79
-Kvco (MHz/V)                457     413     393
-doubled kick against single 1.01    0.95    0.95
-reset pulse (ps)            272     384     204
-vco (fs)                    112     153     79
-vco_varactor (fs)           92      62      49
-bias_tail (fs)              1230    1646    473
-bias_varactor, bound (fs)   3723    3784    1855
-pump (fs)                   274     317     232
-filter (fs)                 150     165     123
-total (ps rms)              3.94    4.15    1.93
-CPU (minutes)               3.90    3.59    3.59
-=========================== ======= ======= =======
+=============================== ======= ======= =======
+Figure                          tt      ss_hot  ff_cold
+=============================== ======= ======= =======
+band                            4       5       4
+vctrl at lock (V)               0.872   0.897   0.778
+Kvco (MHz/V)                    391     375     379
+section gains (MHz/V)           -29     -2      -118
+                                -202    -124    -208
+                                -139    -250    -49
+doubled kick against single     0.98    1.02    0.96
+differential amplitude (V)      1.06    0.64    1.52
+reset pulse (ps)                270     385     194
+vco (fs)                        143     132     326
+vco_varactor (fs)               2       2       2
+bias_tail (fs)                  409     319     951
+bias_varactor (fs)              480     590     419
+pump (fs)                       255     302     219
+filter (fs)                     139     157     121
+total (ps rms)                  0.71    0.76    1.12
+CPU (minutes)                   6.3     6.3     6.7
+=============================== ======= ======= =======
 
-The row's limit of 1.5 ps is missed at every corner. The bias cell alone is
-over it, because of the noise peak near the loop bandwidth and the varactor
-gate biases (see "Bias cell noise on the varactor gates and the tail"). The other sources add up to
-about 0.4 ps.
+The row's limit of 1.5 ps is met at every corner, and the stretch figure of
+0.3 ps is not. The bias cell gives the largest part everywhere, through the
+varactor gate biases at tt and ss_hot and through the tails at ff_cold (see
+"Bias cell noise peak near the loop bandwidth"). The CPU times were taken on a
+machine loaded about 1.5 times its core count and are above the aim of
+4 minutes a corner. About 4 of the minutes are the ISF transient.
