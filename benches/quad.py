@@ -14,7 +14,8 @@ TARGET = 4.0e9
 TOLERANCE = 8e6
 FINAL_TOLERANCE = 20e6
 
-# band search starts in the band nearest 4.0 GHz at tt and walks by the measured band step
+# the search starts in the band nearest 4.0 GHz at tt; the step and gain below only choose
+# the next trial point, and every kept point is measured
 FIRST_BAND = 3
 BAND_STEP = 80e6
 KVCO = 450e6
@@ -24,11 +25,11 @@ SEARCH_STEPS = 62.5
 SEARCH_CYCLES = 16
 SEARCH_TRIES = 6
 
-# the input taps settle with about 4.5 ns after the start-up kick, so the edges are
-# read over the last 16 cycles of 16 ns, where the taps' residue is under 0.2 degree
+# the buffers' input taps and the ss_hot amplitude take about 12 ns to settle after the
+# start-up kick, so the edges are read over the last 16 cycles of 16 ns
 STOP = 16e-9
 CYCLES = 16
-STEPS = 160
+STEPS = 128
 
 
 def threshold_deck(corner, table):

@@ -1,0 +1,83 @@
+Quadrature error with mismatch
+==============================
+
+The quad testbench is the oscillator with its real tank loads (four buffers
+into clkinv_4 and 30 fF, the divider on the I tank, its dummy on the Q tank and
+qorder on both) at the band and vctrl that give 4.0 GHz. It reads the four
+quarter periods from the rising crossings of clk0 to clk270 at the clkinv_4
+switching threshold of the corner. With nominal devices the worst quarter
+period is 0.11 degree at tt and 0.14 degree at ss_hot.
+
+With the kit's mismatch the row of the specification (3 degrees) is not met.
+The figures below come from ``signoff sim`` of the quad bench with eight
+samples (seeds 1 to 8, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt, worst quarter (deg)
+     - tt, tank (deg)
+     - ss_hot, worst quarter (deg)
+     - ss_hot, tank (deg)
+   * - 1
+     - -4.90
+     - -1.79
+     - -4.40
+     - -1.32
+   * - 2
+     - -4.86
+     - -0.67
+     - -5.01
+     - -0.26
+   * - 3
+     - 1.49
+     - 0.40
+     - 1.90
+     - 0.40
+   * - 4
+     - 3.12
+     - -0.53
+     - 3.87
+     - -0.22
+   * - 5
+     - 1.99
+     - 0.56
+     - 1.91
+     - 0.17
+   * - 6
+     - no value
+     - no value
+     - -3.18
+     - 0.72
+   * - 7
+     - 2.23
+     - -0.24
+     - 2.68
+     - -0.65
+   * - 8
+     - 4.28
+     - -1.20
+     - 4.38
+     - -1.03
+
+The tank column is the phase of the Q tank against the I tank less 90 degrees,
+so it holds the cores' own mismatch. It reaches 1.8 degrees, against the 0.5
+degree that the quadrature budget gives the cores and tanks. The rest comes
+from the buffers. A buffer's delay sigma is 0.87 ps at ss_hot (sixteen buffers
+on one sine source, seed 1, run by hand), about 1.25 degrees, and a quarter
+period takes the difference of two buffers. Runs with the mismatch switched on
+in one group of devices at a time put 0.35 ps in the input pair, 0.16 ps in its
+load resistors and 0.4 to 0.6 ps in each inverter stage. The best variant
+tried (``pfet_01v8_lvt`` in the first two inverters, 10 % more current) gave
+0.65 ps with a duty of 53.2 % at ss_hot, and doubling the inverters and the
+pair gave 0.58 ps for 25 % more current. Neither reaches the 0.3 ps that the
+1.5 degree buffer budget needs over eight samples.
+
+At tt sample 6 the first search run stops at the operating point with
+``-1499.79 out of range for cosh`` in the varactor of the Q core, so the
+sample gives no value.
+
+Note that the figure is signed and the row has a maximum only, so the report
+of the ss_hot run counts two samples outside (3.87 and 4.38 degrees) and not
+the three below -3 degrees.
