@@ -29,17 +29,6 @@ def run_name(prefix, band, control, temp):
     return name
 
 
-def at_temperature(text, temp):
-    """the deck with its analysis run at temp instead of the header's temperature"""
-    if temp is None:
-        return text
-    marker = ".control\n"
-    if text.count(marker) != 1:
-        raise spice.SimulationError("the oscillator deck has no single .control block")
-    # a later .temp overrides the one in the header
-    return text.replace(marker, f".temp {temp:g}\n{marker}")
-
-
 def settled_frequency(path):
     """frequency of the i tank over its last cycles, refused while it still moves"""
     table = measure.read_table(path)
@@ -70,7 +59,7 @@ def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2):
     jobs = []
     for band, control in points:
         name = run_name("tune", band, control, temp)
-        text = at_temperature(vco.deck(corner, band, control, stop=STOP), temp)
+        text = vco.deck(corner, band, control, stop=STOP, temp=temp)
         if "wave.txt" not in text:
             raise spice.SimulationError("the oscillator deck writes no wave.txt")
         jobs.append((name, text.replace("wave.txt", f"{name}.txt")))
@@ -318,7 +307,7 @@ def filter_values(free, held):
     low = band_of(f, 1e3, 1e6)
     r3 = float(np.median(1 / np.abs(complex_column(held, "held")[low].real)))
 
-    # each rc branch divides: v(node) = v(in) / (1 + s tau)
+    # each rc branch divides v(in) by 1 + s tau
     middle = band_of(f, 1e5, 1e7)
     tau1 = float(np.median(((1 / hold - 1) / s)[middle].real))
     high = band_of(f, 1e8, 3e9)

@@ -170,7 +170,7 @@ def main():
     corner = spice.corner()
     folder = Path(corner["dir"]) / "model"
 
-    # oscillator at the corner: vmid, the kept band and its curve
+    # kept band and its curve at the corner
     vmid = fit.control_input(corner, folder, 3, fit.VMID)["vmid"]
     tuning = fit.bracket(corner, folder, vmid=vmid)
     band, _ = fit.searched_band(tuning, vmid=vmid)
@@ -189,8 +189,8 @@ def main():
         if temperature == corner["temp"]:
             curves[temperature] = (np.array(controls), curve)
         else:
-            hot_or_cold = fit.tuning(corner, folder, controls, [band], temp=temperature)
-            curves[temperature] = (np.array(controls), np.array([hot_or_cold[band, v] for v in controls]))
+            end = fit.tuning(corner, folder, controls, [band], temp=temperature)
+            curves[temperature] = (np.array(controls), np.array([end[band, v] for v in controls]))
 
     # control input, filter, pump and phase detector
     c_control = {v: fit.control_capacitance(corner, folder, band, v) for v in controls + (v_lock,)}
@@ -231,8 +231,7 @@ def main():
     lock = {"band": band, "v_lock": v_lock, "kvco": kvco, "icp": lock_params["icp"]}
     sources = noise_bench.measure(corner, folder / "noise", lock)
     noise = noise_model.jitter(sources, lock_params)
-    started_plant = plant(controls, curve, at_vmid, vmid, lock_params)
-    cold = cold_start(folder, started_plant)
+    cold = cold_start(folder, plant(controls, curve, at_vmid, vmid, lock_params))
 
     print(f"pump codes over the window {WINDOW[0]} to {WINDOW[1]} V in band {band} (model):")
     print("  code   icp_ua  bw_min_mhz  bw_max_mhz  pm_min_deg  meets")

@@ -15,9 +15,11 @@ TOLERANCE = 8e6
 FINAL_TOLERANCE = 20e6
 
 # the search starts in the band nearest 4.0 GHz at tt; the step and gain below only choose
-# the next trial point, and every kept point is measured
+# the next trial point, and every kept point is measured. A jump of several bands that
+# lands farther from 4.0 GHz falls back to one band.
 FIRST_BAND = 3
 BAND_STEP = 80e6
+BAND_JUMP = 3
 KVCO = 450e6
 WINDOW = (0.45, 1.25)
 SEARCH_STOP = 6e-9
@@ -125,9 +127,29 @@ def with_qorder(text, netlist):
     return text.replace("\n", "\n" + qorder_include(netlist), 1)
 
 
+# bias outputs against vdd at tt, only a first guess for the operating point
+BIAS_LEVELS = {"vb_var0": 0.314, "vb_var1": 0.561, "vb_var2": 0.835, "vb_tap": 0.570, "vmid": 0.469}
+
+
+def with_start(text, vdd):
+    """the bias outputs given a first guess near their levels
+
+    From the default start a newton step at tt sample 6 took a varactor gate to
+    about -75 V and the model's cosh overflowed, so ngspice logged an error. The
+    guess is dropped once the operating point converges.
+    """
+    if ".options method=trap" not in text:
+        raise spice.SimulationError("the oscillator deck has changed its form")
+    if ".nodeset" in text:
+        return text
+    guess = " ".join(f"v({node})={fraction * vdd:.4f}" for node, fraction in BIAS_LEVELS.items())
+    return text.replace(".options method=trap", f".nodeset {guess}\n.options method=trap", 1)
+
+
 def search_deck(corner, band, control, name):
     text = vco.deck(corner, band, control, stop=SEARCH_STOP, step=1 / (SEARCH_STEPS * TARGET))
-    return with_qorder(text, corner["netlist"]).replace("wave.txt", f"{name}.txt")
+    text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
+    return text.replace("wave.txt", f"{name}.txt")
 
 
 def frequency_of(table):
@@ -153,10 +175,14 @@ def find_lock_point(frequency_at):
     band = FIRST_BAND
     _, frequency = run(band, middle)
     for _ in range(SEARCH_TRIES):
-        move = int(np.clip(round((TARGET - frequency) / BAND_STEP), -1, 1))
-        if move == 0 or not 0 <= band + move <= 7:
+        move = int(np.clip(band + round((TARGET - frequency) / BAND_STEP), 0, 7)) - band
+        move = int(np.clip(move, -BAND_JUMP, BAND_JUMP))
+        if move == 0:
             break
         _, following = run(band + move, middle)
+        if abs(following - TARGET) >= abs(frequency - TARGET) and abs(move) > 1:
+            move = int(np.sign(move))
+            _, following = run(band + move, middle)
         if abs(following - TARGET) >= abs(frequency - TARGET):
             break
         band, frequency = band + move, following
@@ -189,7 +215,8 @@ def oscillator_runs(corner, folder):
 def quad_deck(corner, band, control, name):
     probes = tuple(f"v({clock})" for clock in CLOCKS)
     text = vco.deck(corner, band, control, stop=STOP, step=1 / (STEPS * TARGET), probes=probes)
-    return with_qorder(text, corner["netlist"]).replace("wave.txt", f"{name}.txt")
+    text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
+    return text.replace("wave.txt", f"{name}.txt")
 
 
 # qorder on the tanks as in the macro, with its output to the logic's input

@@ -194,7 +194,7 @@ def bank_admittances(log):
             current = complex(float(found.group(1)), float(found.group(2)))
         except ValueError:
             raise measure.MeasureError(f"band {band} reads {found.group(0)!r} in the bank run") from None
-        # the source current flows out of the bank into the source's positive node
+        # ngspice gives a source's current into its positive node, so the bank draws the negative
         values[band] = -current
     return values
 
@@ -275,13 +275,10 @@ def reach(cold, hot, low=CONTROLS[0], middle=MIDDLE, high=CONTROLS[-1]):
     return below, above
 
 
-def temperature_tunings(corner, results, workers=2):
-    """frequencies at the two ends of the temperature range, the corner's own runs reused where they match"""
+def temperature_tunings(corner, workers=2):
+    """frequencies at the two ends of the temperature range, at the corner's process and supply"""
     tunings = []
     for temp, controls in zip(REACH_TEMPS, REACH_CONTROLS):
-        if temp == corner["temp"]:
-            tunings.append({key: value["frequency"] for key, value in results.items()})
-            continue
         points = [(band, control) for band in BANDS for control in controls]
         runs = sweep(corner, points, workers=workers, temp=temp)
         tunings.append({key: value["frequency"] for key, value in runs.items()})
@@ -305,13 +302,9 @@ def bank_quality(corner):
     return switched_quality(bank_admittances(spice.run(folder, "bank", bank_deck(corner))))
 
 
-def main():
-    started = os.times()
-    corner = spice.corner()
+def tuning_part(corner):
     points = [(band, control) for band in BANDS for control in CONTROLS]
     results = sweep(corner, points)
-    reach_low, reach_high = reach(*temperature_tunings(corner, results))
-    split = supply_split(corner)
     bank_q = bank_quality(corner)
     order_figures = phase_order.run(corner)
     figures = tuning(results)
@@ -324,12 +317,30 @@ def main():
     spice.figure("kvco_mhz_per_v", figures["kvco"] / 1e6)
     spice.figure("q_lag_deg", results[figures["nearest"], MIDDLE]["lag"])
     spice.figure("current_ma", results[figures["nearest"], MIDDLE]["current"] * 1e3)
+    spice.figure("bank_q", bank_q)
+    phase_order.report(order_figures)
+
+
+def drift_part(corner):
+    reach_low, reach_high = reach(*temperature_tunings(corner))
+    split = supply_split(corner)
+
     spice.figure("reach_low_mhz", reach_low / 1e6)
     spice.figure("reach_high_mhz", reach_high / 1e6)
     spice.figure("split_frequency_pp_mhz", split["frequency_pp"] / 1e6)
     spice.figure("split_current_pp_ma", split["current_pp"] * 1e3)
-    spice.figure("bank_q", bank_q)
-    phase_order.report(order_figures)
+
+
+# the temperature ends and the split supply double the runs, so they form a bench of their own
+PARTS = {"tuning": tuning_part, "drift": drift_part}
+
+
+def main():
+    started = os.times()
+    part = os.environ.get("VCO_PART", "tuning")
+    if part not in PARTS:
+        raise spice.SimulationError(f"VCO_PART is {part!r}, not one of {', '.join(PARTS)}")
+    PARTS[part](spice.corner())
 
     spent = os.times()
     cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))

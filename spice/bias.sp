@@ -39,8 +39,8 @@ xc_mid vm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, with xr_iso kee
 
 * tap common mode
 * a string of its own to vss, because the seven tank taps pump charge into vb_tap
-* as the amplitude moves; on the ladder that charge reached r_ref and closed a
-* loop through every sink and the oscillator's tail that rang near 2 MHz
+* as the amplitude moves. On the ladder that charge reached r_ref and closed a
+* loop through every sink and the oscillator's tail, which rang near 2 MHz.
 xmp_tap vb_tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 xr_tap vb_tap vss vss sky130_fd_pr__res_high_po_0p35 l=214 $ 215 kohm, about 1.0 V
 xc_tap vb_tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the tap against the seven coupling networks

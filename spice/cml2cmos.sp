@@ -26,22 +26,19 @@ xr_s02 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=2
 * every stage is ac-coupled and held at its own threshold by its feedback resistor.
 * dc-coupled stages after a partial swing turned each threshold mismatch into
 * delay (5.7 ps sigma), and their thresholds did not track across the corners.
-xc_1 s0 g1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 133 ff, ten times the gate
+* one wide inverter feeds the driver straight from s0, because each inverter
+* stage added 0.4 to 0.6 ps of delay sigma. the s0b side carries a matched dummy
+xc_1 s0 g1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 133 ff, seven times the gate
 xr_1 s1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 l=2 ; 15 kohm
-xm_1n s1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; loads s0 as the used side loads s0b
-xm_1p s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm_1n s1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; wide for matching, fanout 1.3 into the driver
+xm_1p s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 ; short pfet, the lvt one (0.35 um) was too slow at ss_hot
 xc_1b s0b g1b sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xr_1b s1b g1b vss sky130_fd_pr__res_xhigh_po_0p35 l=2
-xm_1bn s1b g1b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fanout about 3 into the second stage
-xm_1bp s1b g1b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; short pfet, the lvt one (0.35 um) was too slow at ss_hot
-
-xc_2 s1b g2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 300 ff
-xr_2 s2 g2 vss sky130_fd_pr__res_xhigh_po_0p35 l=2
-xm_2n s2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_2p s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_1bn s1b g1b vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; loads s0b as the used side loads s0
+xm_1bp s1b g1b vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
 
 * output driver
-xc_3 s2 g3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 ff
+xc_3 s1 g3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 ff
 xr_3 out g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=2
 xm_3n out g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; clkinv_4 and 30 ff rail to rail at ss_hot
 xm_3p out g3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -53,10 +50,8 @@ cw_s0 s0 vss 2f
 cw_s0b s0b vss 2f
 cw_g1 g1 vss 2f
 cw_g1b g1b vss 2f
-cw_s1 s1 vss 1f
+cw_s1 s1 vss 2f
 cw_s1b s1b vss 2f
-cw_g2 g2 vss 2f
-cw_s2 s2 vss 2f
 cw_g3 g3 vss 3f
 cw_out out vss 2f
 

@@ -23,19 +23,19 @@ xr_dt_q_n dt_q_n vb_data vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 
 * reference
 * vb_tap falls to vss when the bias cell is disabled, and xm_en then turns the detector off with it
-xm_pg pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA diode, lvt so the resistor sets the current
-xr_ref pg ren vss sky130_fd_pr__res_xhigh_po_0p35 l=18 ; about 100 kohm
-xm_en ren vb_tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode, tens of mV
+xm_pg pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 uA diode at tt, lvt so the resistor sets the current
+xr_ref pg ren vss sky130_fd_pr__res_xhigh_po_0p35 l=18 ; about 130 kohm
+xm_en ren vb_tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode, about 10 mV
 xm_copy nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:1
-xm_nb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit sink, 10 uA
+xm_nb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit sink
 xc_nb nb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; keeps the tails' kick off the mirror
 
-* data tap bias, one latch output swing below vdd
-xr_data vdd vb_data vss sky130_fd_pr__res_xhigh_po_0p35 l=6 ; about 35 kohm, 0.35 V at 10 uA
-xm_data vb_data nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA
+* data tap bias, about one latch swing below vdd
+xr_data vdd vb_data vss sky130_fd_pr__res_xhigh_po_0p35 l=6 ; about 45 kohm, 0.38 V at tt
+xm_data vb_data nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
 xc_data vb_data vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; holds vb_data against the four taps
 
-* tails, 60 uA a latch
+* tails, 45 uA a latch at tt
 xm_tail_am tail_am nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_tail_as tail_as nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_tail_bm tail_bm nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,7 +48,7 @@ xm_d_amp am_n dt_q_n track_am vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xm_d_amn am_p dt_q_p track_am vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_h_amp am_n am_p hold_am vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_h_amn am_p am_n hold_am vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr_am_p vdd am_p vss sky130_fd_pr__res_high_po_0p35 l=5.2 ; about 5 kohm, 0.3 V swing
+xr_am_p vdd am_p vss sky130_fd_pr__res_high_po_0p35 l=5.2 ; about 6 kohm, 0.27 V swing
 xr_am_n vdd am_n vss sky130_fd_pr__res_high_po_0p35 l=5.2
 
 xm_ck_ast track_as ck_i_p tail_as vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,20 +80,20 @@ xr_b_p slave_top b_p vss sky130_fd_pr__res_high_po_0p35 l=5.2
 xr_b_n slave_top b_n vss sky130_fd_pr__res_high_po_0p35 l=5.2
 
 * both slaves hang from one resistor, which lowers their common mode into the comparator's input range
-xr_shift vdd slave_top vss sky130_fd_pr__res_high_po_0p35 l=1.5 ; about 2.4 kohm, 0.29 V at 120 uA
+xr_shift vdd slave_top vss sky130_fd_pr__res_high_po_0p35 l=1.5 ; about 2.4 kohm, 0.22 V at tt
 
 * comparator, both flops summed
 xm_in_ap left a_p common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_in_bp left b_p common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_in_an right a_n common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_in_bn right b_n common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_tail_in common nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA
+xm_tail_in common nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units
 xm_load_l left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, leaves the input pair its drain headroom
 xm_load_r right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage and output
 xm_gain level right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; several times the sink at the low input
-xm_sink level nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA
+xm_sink level nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
 xm_out_p order level vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the synchroniser's flop
 xm_out_n order level vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -615,3 +615,9 @@ def test_supply_swing_refuses_a_short_run_or_a_missing_current():
     del table["i(vsupply)"]
     with pytest.raises(MeasureError):
         vco.supply_swing(table, 100e-9)
+
+
+def test_vco_bench_refuses_an_unknown_part(monkeypatch):
+    monkeypatch.setenv("VCO_PART", "drfit")
+    with pytest.raises(vco.spice.SimulationError):
+        vco.main()

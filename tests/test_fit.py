@@ -110,14 +110,25 @@ def test_bracket_refuses_bands_in_the_wrong_order(monkeypatch):
 
 # temperature and decks
 
-def test_at_temperature_overrides_the_header_before_the_analysis():
-    text = "title\n.include header\n.control\ntran 1p 1n\n.endc\n.end\n"
-    changed = fit.at_temperature(text, -40)
-    assert changed.index(".temp -40") < changed.index(".control")
-    assert changed.index(".include header") < changed.index(".temp -40")
-    assert fit.at_temperature(text, None) == text
-    with pytest.raises(spice.SimulationError):
-        fit.at_temperature("title\n.end\n", 125)
+def test_tuning_decks_run_at_the_asked_temperature(tmp_path, monkeypatch):
+    decks = {}
+
+    def run_many(folder, jobs, workers):
+        decks.update(jobs)
+
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    monkeypatch.setattr(spice, "standard_cells", lambda: "* cells")
+    monkeypatch.setattr(spice, "run_many", run_many)
+    monkeypatch.setattr(fit, "settled_frequency", lambda path: 4e9)
+    fit.tuning({"vdd": 1.8}, tmp_path, [0.85], [3], temp=-40)
+    fit.tuning({"vdd": 1.8}, tmp_path, [0.85], [3])
+    cold, own = (decks[fit.run_name("tune", 3, 0.85, temp)] for temp in (-40, None))
+    assert cold.index(".temp -40") < cold.index(".control")
+    assert ".temp" not in own
+    assert "tune_b3_v0850_tm40.txt" in cold
 
 
 def test_run_names_differ_by_temperature():

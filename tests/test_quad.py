@@ -262,3 +262,39 @@ def test_a_deck_of_another_form_is_refused(tmp_path):
     netlist.write_text("")
     with pytest.raises(spice.SimulationError):
         quad.with_qorder("* title\nwrdata other.txt v(a)\n", netlist)
+
+
+def test_start_guess_scales_with_the_supply_and_is_placed_once():
+    deck = "* title\nx1 a b c\n.options method=trap\nwrdata wave.txt v(a)\n"
+    started = quad.with_start(deck, 1.62)
+    assert started.count(".nodeset ") == 1
+    assert "v(vb_var2)=1.3527" in started and "v(vb_tap)=0.9234" in started
+    assert started.index(".nodeset ") < started.index(".options method=trap")
+    assert quad.with_start(started, 1.62) == started
+
+
+def test_start_guess_refuses_a_deck_of_another_form():
+    with pytest.raises(spice.SimulationError):
+        quad.with_start("* title\nwrdata wave.txt v(a)\n", 1.8)
+
+
+def test_lock_point_jumps_over_the_bands_between():
+    tried = []
+
+    def tuning(band, control):
+        tried.append(band)
+        return straight_tuning(band, control) - 250e6
+
+    band, _ = quad.find_lock_point(tuning)
+    assert band == 6
+    assert 4 not in tried and 5 not in tried
+
+
+def test_lock_point_steps_back_from_a_jump_that_lands_farther():
+    # bands above the third are 160 MHz apart, twice the step the search assumes
+    def tuning(band, control):
+        return 3.76e9 + 160e6 * (band - 3) + 450e6 * (control - 0.85)
+
+    band, control = quad.find_lock_point(tuning)
+    assert band == 4
+    assert tuning(band, control) == pytest.approx(4.0e9, abs=quad.TOLERANCE)

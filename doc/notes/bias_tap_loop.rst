@@ -23,12 +23,24 @@ own supply the same loop still rang, at 0.21 mA peak to peak from 100 to
 
 vb_tap now has its own 5 uA leg into 215 kohm to vss, and the ladder carries
 only vm_ref. With that change alone and the same deck, the QVCO current is
-flat within 0.01 mA and the frequency within 0.34 MHz from 300 to 500 ns. A
-tap voltage taken from a mirror leg follows the supply more than the ladder
-did, which the buffers' and divider's input pairs tolerate because they are
-AC-coupled.
+flat within 0.01 mA and the frequency within 0.34 MHz from 300 to 500 ns. The
+tap voltage now comes from a mirror leg and follows the supply more than the
+ladder did. It only sets the common mode of the AC-coupled input pairs, and its
+supply sensitivity has not been measured.
 
-The oscillator bench keeps the case at every corner. It runs band 3 at
-vctrl 0.85 V for 500 ns with the oscillator's supply 50 mV below and above the
-bias cell's, the tanks starting at the bias cell's supply, and prints the
-larger swing after 150 ns as split_current_pp_ma and split_frequency_pp_mhz.
+The oscillator bench keeps the case at every corner in its drift part
+(VCO_PART=drift). It runs band 3 at vctrl 0.85 V for 500 ns with the
+oscillator's supply 50 mV below and above the bias cell's, the tanks starting
+at the bias cell's supply, and prints the larger swing after 150 ns as
+split_current_pp_ma and split_frequency_pp_mhz. With every change of this
+round in place these runs give the figures below (schematic, the bench's
+split runs made outside signoff). At ff_cold the frequency figure is a
+monotone settling of 3.2 MHz over 100 to 450 ns with the supply split low,
+not a swing. The split runs at tt were not repeated with the final circuits.
+
+======= ============== ===============
+Corner  Current, p-p   Frequency, p-p
+======= ============== ===============
+ss_hot  0.00006 mA     0.81 MHz
+ff_cold 0.0003 mA      3.36 MHz
+======= ============== ===============

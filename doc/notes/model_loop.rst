@@ -92,3 +92,94 @@ Step response against the settling run
 --------------------------------------
 
 The loop bench measures the same filter, pump and reset delay at its own lock point and code, and gives the model the settling run's own capacitance on vctrl (the filter's and the behavioural oscillator's measured control capacitance). The model starts from the settling run's first phase error, which is 945 ps rather than 1 ns at tt because ref and fb reach the PFD through different gates. ``step_error_pct`` is the largest difference of the two at every reference edge over the first 2 us, in percent of the 1 ns step. The bench writes both series to ``step_model.txt`` in its run folder, and ``benches/plot_lock.py`` draws them.
+
+Results
+-------
+
+Every figure below comes from the model fitted to the schematic. Each column is one run of ``signoff sim signoff/bloquad.toml model --corner CORNER`` with pump code 4. The tt run was made before the filter, pump and reset measurements moved from ``benches/model.py`` into ``benches/fit.py``, which changed no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kept band
+     - 3
+     - 5
+     - 3
+   * - vmid (V)
+     - 0.847
+     - 0.822
+     - 0.860
+   * - lock point (V)
+     - 0.910
+     - 0.894
+     - 0.927
+   * - Kvco at the lock point (MHz/V)
+     - 463
+     - 375
+     - 387
+   * - control capacitance at the lock point (pF)
+     - 1.72
+     - 1.72
+     - 2.25
+   * - R1 (kohm), C1 (pF)
+     - 7.00, 59.9
+     - 8.14, 67.0
+     - 6.03, 53.2
+   * - C2 with the pump output and wire (pF)
+     - 1.31
+     - 1.47
+     - 1.17
+   * - R3 (kohm)
+     - 1.10
+     - 1.28
+     - 0.94
+   * - Icp up and down (uA)
+     - 202.7, 205.4
+     - 169.8, 172.0
+     - 238.3, 241.5
+   * - reset delay (ps)
+     - 272
+     - 385
+     - 180
+   * - bandwidth at the lock point (MHz)
+     - 2.94
+     - 2.33
+     - 2.53
+   * - phase margin at the lock point (deg)
+     - 60.3
+     - 61.1
+     - 60.0
+   * - bandwidth over the window (MHz)
+     - 1.88 to 2.88
+     - 1.83 to 2.33
+     - 1.99 to 2.55
+   * - least phase margin over the window (deg)
+     - 59.5
+     - 57.9
+     - 58.0
+   * - phase margin with half a reference period of delay (deg)
+     - 56.0
+     - 57.8
+     - 56.3
+   * - drift_margin_mv
+     - -20
+     - -134
+     - 54
+   * - jitter, estimate (ps)
+     - 1.84
+     - 0.83
+     - 1.02
+   * - lock_us
+     - 13.18
+     - 13.18
+     - 13.18
+   * - cpu_minutes
+     - 11.7
+     - 16.6
+     - 17.9
+
+The pump code tables give these codes as meeting the three window rows: 4 and 5 at tt, 4 alone at ss_hot and 3 to 6 at ff_cold, so code 4 is the one code for every corner. Code 5 misses at ss_hot with 54.7 degrees. The jitter figures and their shares come from the noise bench's sources and are estimates. The bench's CPU time is above the 8 minutes that the model bench aims at, because 17 to 22 oscillator runs of about 35 s each and the noise runs (about 6 minutes at ss_hot) add up.

@@ -14,7 +14,7 @@ comparator sums the two and drives order high.
 Every tank node carries one clock tap and one data tap, each a MIM capacitor of
 about 40 fF with a 25 kohm bias resistor, so the I and Q tanks see the same
 load. The clock taps are biased at vb_tap like the other tank taps. The data
-taps are biased at vb_data, about 0.35 V below vdd, so that the data pair
+taps are biased at vb_data, about 0.38 V below vdd, so that the data pair
 leaves the clock pair its drain headroom.
 
 Ports
@@ -42,20 +42,22 @@ Ports
 Circuit
 -------
 
-Each latch has a 60 uA tail, lvt clock pairs and 5 kohm poly loads, which give
-about 0.27 V of differential swing at tt. The two slave latches hang from one
-shared 2.4 kohm resistor to vdd. It lowers their common mode to about 1.4 V at
-tt, inside the input range of the comparator, whose NMOS input devices work
-into an lvt PMOS mirror. A PMOS gain stage with a 10 uA sink and a kit-sized
+Each latch has a tail of 45 uA at tt (36 uA at ss_hot, 57 uA at ff_cold), lvt
+clock pairs and 6 kohm poly loads, which give about 0.27 V of differential
+swing at tt. The two slave latches hang from one shared 2.4 kohm resistor to
+vdd. It lowers their common mode to about 1.4 V at tt, inside the input range
+of the comparator, whose NMOS input devices work
+into an lvt PMOS mirror. A PMOS gain stage with a current-sink load and an
 inverter follow, so order swings rail to rail.
 
-The block has its own reference of 10 uA, an lvt PMOS diode and a 100 kohm
-poly resistor, returned to vss through an NMOS whose gate is vb_tap. When the
-bias cell is disabled, vb_tap falls to vss and qorder draws no current.
+The block has its own reference of 8 uA at tt, an lvt PMOS diode and a
+130 kohm poly resistor, returned to vss through an NMOS whose gate is vb_tap.
+When the bias cell is disabled, vb_tap falls to vss and qorder draws under
+1 nA (operating point at tt with the bias cell's en low).
 
 order is valid only while the oscillator runs. While en_vco is low the latches
 are left without a clock and order can drift to either level (it fell about
-30 ns after the tanks stopped at ss_hot). The sequencer must therefore read it
+20 ns after the tanks stopped at ss_hot). The sequencer must therefore read it
 only after the 0.5 us settling time that follows a rising en_vco.
 
 Testbench
@@ -76,8 +78,9 @@ ends. A restart window whose first cycles are still below the minimum tank
 amplitude is refused. The tank amplitude over the last 10 ns of the off time
 shows that the tanks have stopped.
 
-Because the reverse order gives way within a few nanoseconds at tt and ss_hot,
-the oscillator runs can read qorder in the reverse order only at ff_cold. A
+Because the reverse order gives way within 6 ns at tt and within 2 ns at
+ss_hot, the oscillator runs read qorder in the reverse order for a whole hold
+only at ff_cold. A
 third run therefore drives qorder alone, with the bias cell, from four sine
 sources through 100 ohm at 0.3 V differential peak and 5.0 GHz, below the
 smallest tank amplitude and above the highest reverse-order frequency of any
@@ -91,10 +94,11 @@ source-driven run.
 Results
 -------
 
-All figures are from the schematic. They come from ``benches/order.py`` run
-outside signoff with the headers and cells that signoff writes for the vco
-bench, at the state of the oscillator before the last edits to the vco
-testbench, unless marked as coming from ``signoff sim signoff/bloquad.toml vco``.
+All figures are from the schematic. They come from ``benches/order.py``, the
+order part of the vco testbench, run on its own at each corner with the corner
+header that signoff writes and the cells of the vco bench with qorder added. A
+whole ``signoff sim signoff/bloquad.toml vco --corner tt`` was also started,
+but it reached its 30 minute limit in the tuning sweep, before the order part.
 
 .. list-table::
    :header-rows: 1
@@ -127,14 +131,19 @@ testbench, unless marked as coming from ``signoff sim signoff/bloquad.toml vco``
      - 0.000
      - 0.000
      - 0.000
-   * - order_current_ma (source-driven run)
-     - 0.23
-     - 0.19
-     - 0.29
+   * - order_current_ma
+     - 0.229
+     - 0.192
+     - 0.286
+   * - CPU time of the order part (min)
+     - 21.9
+     - 21.0
+     - 20.6
 
-The restart figures at tt and ss_hot came from runs with 40 ns after the
-restart, the others from 60 ns. In the source-driven run at tt, order followed
-the reversal in 1.3 ns and the return in 2.0 ns.
+The start lags equal those of the testbench before qorder was placed on the
+tanks (89.6, 89.7 and 89.4 degrees) within 0.1 degree. In the source-driven
+run at tt, order followed the reversal in 1.3 ns and the return in 2.0 ns. The
+CPU times were taken on a shared machine with other simulations running.
 
 At ff_cold, once en_vco falls, the reverse order gives way to the specified
 order while the tanks decay, within about 8 ns, and order rises before the

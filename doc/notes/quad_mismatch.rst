@@ -46,8 +46,8 @@ samples (seeds 1 to 8, schematic).
      - 1.91
      - 0.17
    * - 6
-     - no value
-     - no value
+     - -2.87
+     - 0.57
      - -3.18
      - 0.72
    * - 7
@@ -74,9 +74,24 @@ tried (``pfet_01v8_lvt`` in the first two inverters, 10 % more current) gave
 pair gave 0.58 ps for 25 % more current. Neither reaches the 0.3 ps that the
 1.5 degree buffer budget needs over eight samples.
 
-At tt sample 6 the first search run stops at the operating point with
-``-1499.79 out of range for cosh`` in the varactor of the Q core, so the
-sample gives no value.
+Operating point of tt sample 6
+------------------------------
+
+At tt sample 6 the first search run logged ``-1499.79 out of range for cosh``
+in ``xv_var2_n`` of the Q core, and the bench failed on that line. The
+operating point itself converged after gmin stepping, to the same levels as
+the other samples (1.502 V on the gate). The error came from one of the
+Newton steps from the default start, which took the varactor gate to about
+-75 V, where the cosh in the varactor's charge overflows. An operating point
+alone of the same deck gives the same error in 2 s.
+
+The oscillator decks of the quad bench now carry a ``.nodeset`` on the bias
+outputs (vb_var0 to vb_var2, vb_tap and vmid) at their tt levels scaled with
+vdd. A ``.nodeset`` on vctrl alone did not remove the error, while one on the
+six varactor gates of each core or on the three varactor biases did. The
+guess is released once the operating point converges, so the levels and
+figures of samples 1 to 5 and 7 did not change, and any error that ngspice
+still logs fails the bench as before.
 
 Note that the figure is signed and the row has a maximum only, so the report
 of the ss_hot run counts two samples outside (3.87 and 4.38 degrees) and not

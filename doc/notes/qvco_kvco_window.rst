@@ -11,8 +11,7 @@ inside the window. The step of one section, taken from a transient at 4 GHz
 with the tank's swing on the tank side (schematic), is centred near 0.30 V
 gate to well at tt, 0.37 V at ss_hot and 0.17 V at ff_cold. It is also much
 wider at ff_cold, where the tank swings 0.71 V peak a side against 0.25 V at
-ss_hot.
-So at ss_hot the top of the window ran off the last step, and at ff_cold the
+ss_hot. So at ss_hot the top of the window ran off the last step, and at ff_cold the
 bottom of the window ran off the first one. Within a band Kvco also scales
 with the cube of the frequency, which lowers it at the window's low end by
 about a fifth.
@@ -22,18 +21,25 @@ fixed at vmid, reproduced the bench's ratios within 0.16 at all three corners
 and was used to place the sections. The gate biases are now 0.55, 0.98 and
 1.46 V (tt). The outer steps sit outside the window, so the window's ends stay
 on a slope at both process corners, and the lowest section is closest to its
-neighbour to offset the cube law. The top bias is kept below 1.47 V, because
-xmp_var needs its drain headroom at 1.71 V. Each section grew from 52 to 62
+neighbour to offset the cube law. The top bias is 1.44 V at ss_hot, which leaves
+xmp_var 0.27 V of drain headroom at 1.71 V, so it cannot go much higher. Each section grew from 52 to 62
 fingers, with its coupling capacitor from 18.3 to 20 um square, to keep the
 reach at the window's ends that the wider spacing would have cost.
 
-With these biases, the bench gives the ratios in the table (schematic, 5
-points over the window, worst band).
+With these biases the ratios fell as in the table (schematic, five points over
+the window, worst band of those run). The ss_hot column is the whole 40-point
+sweep of the oscillator bench. The tt column is the same sweep and the ff_cold
+column covers bands 0 and 7, both run with the bench's own deck and
+measurement outside signoff.
 
-======= ============ ===========
-Corner  Ratio before Ratio after
-======= ============ ===========
-tt      1.36
-ss_hot  1.99
-ff_cold 1.66
-======= ============ ===========
+======= ====== =====
+Corner  Before After
+======= ====== =====
+tt      1.36   1.12
+ss_hot  1.99   1.26
+ff_cold 1.66   1.23
+======= ====== =====
+
+Kvco at vmid in the band nearest 4.0 GHz fell from 457 to 387 MHz/V at tt and
+from 427 to 364 MHz/V at ss_hot. The bands' vmid frequencies now run
+from 3.74 to 4.22 GHz at tt, about 68 MHz apart.
