@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock coldstart bringup vco divider loop-whole plots crossings clean
+.PHONY: test lock coldstart bringup vco vco-drift divider loop-whole plots crossings clean
 
 # what continuous integration runs
 test:
@@ -27,6 +27,10 @@ coldstart:
 
 vco:
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+# each band's reach at -40 and 125 c at the corner's process and supply
+vco-drift:
+	signoff sim $(CONFIG) vco_drift --corner $(CORNER)
 
 divider:
 	signoff sim $(CONFIG) cml_div2 --corner $(CORNER)

@@ -63,12 +63,9 @@ def deck(corner, band, kick, restart=True):
         "xen_a en_seq vss vss vdd_load vdd_load en_b sky130_fd_sc_hd__inv_1",
         "xen_b en_b vss vss vdd_load vdd_load en_vco sky130_fd_sc_hd__inv_2",
         "cw_en_vco en_vco vss 20f",
-        "",
-        "* order detector, loaded as by the synchroniser",
-        "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder",
-        "xsync order vss vss vdd_load vdd_load order_b sky130_fd_sc_hd__inv_1",
-        "cw_order order vss 10f",
     ]
+    if not any(line.split()[:1] == ["xqorder"] for line in lines):
+        raise spice.SimulationError("the oscillator deck has no qorder on its tanks")
     options = [k for k, line in enumerate(lines) if line.startswith(".options")]
     writes = [k for k, line in enumerate(lines) if line.startswith("wrdata wave.txt")]
     if len(options) != 1 or len(writes) != 1:

@@ -31,7 +31,7 @@ def main():
     bottom.plot(t * 1e6, table["v(vctrl)"], linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"Lock transient, {run} run of the loop bench at {folder.name} ({folder})", fontsize=8)
+    top.set_title(f"Lock transient at {folder.name}, {run} run of the loop bench (schematic)\n{folder}", fontsize=8)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

@@ -68,6 +68,9 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "xdummy q_p q_n ib_div vb_tap vdd_load vss cml_div2_dummy",
         "xbufdiv d_p d_n div2 ib_buf vb_tap vdd_load vss cml2cmos",
         "cdiv2 div2 vss 10f",
+        "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder",
+        "xsync order vss vss vdd_load vdd_load order_b sky130_fd_sc_hd__inv_1",
+        "cw_order order vss 10f",
     ]
     for clock in ("clk0", "clk90", "clk180", "clk270"):
         lines.append(f"xinv_{clock} {clock} vss vss vdd_load vdd_load {clock}_b sky130_fd_sc_hd__clkinv_4")
@@ -304,9 +307,8 @@ def bank_quality(corner):
 
 def tuning_part(corner):
     points = [(band, control) for band in BANDS for control in CONTROLS]
-    results = sweep(corner, points)
+    results = sweep(corner, points, workers=4)
     bank_q = bank_quality(corner)
-    order_figures = phase_order.run(corner)
     figures = tuning(results)
 
     spice.figure("fmin_ghz", figures["fmin"] / 1e9)
@@ -318,21 +320,28 @@ def tuning_part(corner):
     spice.figure("q_lag_deg", results[figures["nearest"], MIDDLE]["lag"])
     spice.figure("current_ma", results[figures["nearest"], MIDDLE]["current"] * 1e3)
     spice.figure("bank_q", bank_q)
-    phase_order.report(order_figures)
+
+
+def order_part(corner):
+    phase_order.report(phase_order.run(corner))
 
 
 def drift_part(corner):
-    reach_low, reach_high = reach(*temperature_tunings(corner))
-    split = supply_split(corner)
+    reach_low, reach_high = reach(*temperature_tunings(corner, workers=4))
 
     spice.figure("reach_low_mhz", reach_low / 1e6)
     spice.figure("reach_high_mhz", reach_high / 1e6)
+
+
+def split_part(corner):
+    split = supply_split(corner)
+
     spice.figure("split_frequency_pp_mhz", split["frequency_pp"] / 1e6)
     spice.figure("split_current_pp_ma", split["current_pp"] * 1e3)
 
 
-# the temperature ends and the split supply double the runs, so they form a bench of their own
-PARTS = {"tuning": tuning_part, "drift": drift_part}
+# the order starts, the temperature ends and the split supply each double the runs, so they form benches of their own
+PARTS = {"tuning": tuning_part, "order": order_part, "drift": drift_part, "split": split_part}
 
 
 def main():

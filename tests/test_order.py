@@ -187,6 +187,7 @@ def test_measure_start_refuses_a_run_without_the_order_column(tmp_path):
 OSCILLATOR_DECK = """* vco
 xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd_load vss bias
 xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en vdd vss qvco
+xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder
 .options method=trap
 .control
 wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)
@@ -216,6 +217,9 @@ def test_deck_refuses_an_oscillator_deck_it_cannot_edit(monkeypatch):
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
     monkeypatch.setattr(order.vco, "deck", lambda *arguments: OSCILLATOR_DECK.replace("wrdata", "print"))
+    with pytest.raises(spice.SimulationError):
+        order.deck({"vdd": 1.8}, 0, 1.0)
+    monkeypatch.setattr(order.vco, "deck", lambda *arguments: OSCILLATOR_DECK.replace("xqorder", "* xqorder"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
 

@@ -34,13 +34,15 @@ oscillator's supply 50 mV below and above the bias cell's, the tanks starting
 at the bias cell's supply, and prints the larger swing after 150 ns as
 split_current_pp_ma and split_frequency_pp_mhz. With every change of this
 round in place these runs give the figures below (schematic, the bench's
-split runs made outside signoff). At ff_cold the frequency figure is a
-monotone settling of 3.2 MHz over 100 to 450 ns with the supply split low,
-not a swing. The split runs at tt were not repeated with the final circuits.
+split runs made outside signoff). At tt and ff_cold the frequency figure is a
+monotone settling over 100 to 450 ns with the supply split low (1.8 and
+3.2 MHz), not a swing. The same case on the circuits before the change (700 ns,
+8 ps step) gave 2.46 mA and 22.9 MHz at tt.
 
 ======= ============== ===============
 Corner  Current, p-p   Frequency, p-p
 ======= ============== ===============
+tt      0.0001 mA      1.95 MHz
 ss_hot  0.00006 mA     0.81 MHz
 ff_cold 0.0003 mA      3.36 MHz
 ======= ============== ===============

@@ -63,3 +63,13 @@ mid-rail and the buffer swings only from 0.32 to 1.08 V with a duty of 40 %
 from 0.16 to 0.98 V there. A pmos ratio of 4 instead of 3 raised the swing only
 to 0.21 to 1.22 V, for 6 % more current at tt, and was not kept. This case is
 open.
+
+The chain was later cut to one inverter of 4.5 um (nmos) feeding the driver,
+to lower the delay spread under mismatch. Its figures are in the note on the
+quadrature error with mismatch. At the crossing of slow process and -40 C
+(1.71 V, passives low, nominal devices) both buffers were run on the
+sixteen-buffer testbench of that note with a threshold of 0.85 V. The buffer of
+three inverter stages swung from 0.08 to 1.31 V with a duty of 43.4 %, and the
+present one swings from 0.05 to 1.48 V with a duty of 42.5 % (schematic). The
+earlier figures for this crossing came from another testbench, and the case
+stays open.

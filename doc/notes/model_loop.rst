@@ -93,6 +93,32 @@ Step response against the settling run
 
 The loop bench measures the same filter, pump and reset delay at its own lock point and code, and gives the model the settling run's own capacitance on vctrl (the filter's and the behavioural oscillator's measured control capacitance). The model starts from the settling run's first phase error, which is 945 ps rather than 1 ns at tt because ref and fb reach the PFD through different gates. ``step_error_pct`` is the largest difference of the two at every reference edge over the first 2 us, in percent of the 1 ns step. The bench writes both series to ``step_model.txt`` in its run folder, and ``benches/plot_lock.py`` draws them.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the loop bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - step_error_pct
+     - 7.3
+     - 2.6
+     - 2.7
+   * - lock_error_ps (settling run)
+     - 29.5
+     - 3.3
+     - 9.0
+   * - first phase error of the settling run (ps)
+     - 945
+     - 1043
+     - 1040
+   * - control capacitance given to the behavioural oscillator (pF)
+     - 1.72
+     - 1.72
+     - 2.24
+
+Each column is one run of ``signoff sim signoff/bloquad.toml loop --corner CORNER`` with pump code 4 (schematic for the PFD, pump, bias and filter, behavioural oscillator and divider fitted at the corner). The tt run was made before the change to the correction sign's charge, which touches none of these figures. At tt the largest difference falls three cycles after the step, where the settling run has already corrected 66 ps more than the model, and the two then differ by the settling run's static phase error of about 26 ps, which the model's leakage and pump mismatch do not explain.
+
 Results
 -------
 

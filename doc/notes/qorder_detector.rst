@@ -96,9 +96,10 @@ Results
 
 All figures are from the schematic. They come from ``benches/order.py``, the
 order part of the vco testbench, run on its own at each corner with the corner
-header that signoff writes and the cells of the vco bench with qorder added. A
-whole ``signoff sim signoff/bloquad.toml vco --corner tt`` was also started,
-but it reached its 30 minute limit in the tuning sweep, before the order part.
+header that signoff writes and the cells of the vco bench with qorder added. The
+whole vco bench was also started through ``signoff sim`` at tt and at ff_cold.
+Both runs reached the bench's 30 minute limit on a shared machine, at tt in the
+tuning sweep and at ff_cold in the order part, so neither gave figures.
 
 .. list-table::
    :header-rows: 1

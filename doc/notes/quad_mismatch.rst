@@ -10,7 +10,8 @@ period is 0.11 degree at tt and 0.14 degree at ss_hot.
 
 With the kit's mismatch the row of the specification (3 degrees) is not met.
 The figures below come from ``signoff sim`` of the quad bench with eight
-samples (seeds 1 to 8, schematic).
+samples (seeds 1 to 8, schematic), with the buffer of three inverter stages
+after the pair.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +74,61 @@ tried (``pfet_01v8_lvt`` in the first two inverters, 10 % more current) gave
 0.65 ps with a duty of 53.2 % at ss_hot, and doubling the inverters and the
 pair gave 0.58 ps for 25 % more current. Neither reaches the 0.3 ps that the
 1.5 degree buffer budget needs over eight samples.
+
+Buffer delay spread
+-------------------
+
+The attempts below were compared on one hand-run testbench: sixteen buffers on
+one differential sine source (4 GHz, 0.5 V differential peak, common mode at
+vdd, 50 ohm on each side), each with its own 25 uA into ibias, vb_tap at 1.0 V,
+clkinv_4 and 30 fF on every output, ss_hot, seed 1, 14 ns. The delay is read at
+0.851 V (the clkinv_4 threshold at ss_hot) from the rising zero crossings of the
+source after 10 ns. This testbench gives 1.22 ps for the buffer of three
+inverter stages, which the earlier one gave as 0.87 ps. The cause of the
+difference was not looked into, so the rows are to be compared with each other
+only. The current is the supply current of one buffer with its load at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Delay sigma at ss_hot (ps)
+     - Worst quarter at tt, eight samples (deg)
+     - Supply current (mA)
+   * - three inverter stages (1.5, 4 and 6 um nmos)
+     - 1.22
+     - 4.90
+     - 1.38
+   * - first two stages twice as wide (3 and 8 um)
+     - 0.97
+     - not run
+     - 1.69
+   * - second stage removed, first stage 3 um feeding the driver
+     - 0.73
+     - not run
+     - 1.26
+   * - second stage removed, first stage 4.5 um feeding the driver
+     - 0.74
+     - see below
+     - 1.39
+
+The third row swung only from 0.10 to 1.61 V (88 % of vdd) at ss_hot, so the
+first stage was made 4.5 um wide (pmos 13.5 um), which swings from 0.05 to
+1.66 V for the same spread. That buffer is the present one. With one inverter
+less the path from s0 to the output has two inversions, so the inverter now
+takes s0 and the one on s0b is its matched dummy. Removing the stage lowered
+the spread more than widening the first two stages did, and for less current.
+
+Run time
+--------
+
+At ss_hot the band search walked from band 3 one band at a time, and a sample
+with two secant steps took five to six search runs and up to 3.7 CPU minutes.
+The search now jumps by as many bands (up to three) as the frequency at the
+window's middle calls for, and falls back to one band when the jump lands
+farther from 4.0 GHz. With the buffer of three inverter stages the nominal
+ss_hot run fell from 3.09 to 1.75 CPU minutes and sample 1 from 2.78 to 1.91,
+with the same band and a quad error within 0.001 degree of the earlier run.
 
 Operating point of tt sample 6
 ------------------------------
