@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - A three-count binary search always ends on one side of the target, so 4.0 GHz can lie a whole band step plus one count from the chosen band's vmid frequency, outside the window, and band 0 is never counted.
      - serious
      - A fourth count of the neighbour across the target, the nearer count wins, end bands are counted, and fault is raised when band 0 counts above 256 plus its reach or band 7 below 256 less its reach.
-     - The logic bench, which is not built yet.
+     - The logic bench's cases with the target at 10, 50 and 90 % of a step on each side, lock in bands 0 and 7, and no band in reach at either end.
    * - DR-3
      - The amplitude was computed with the differential tank loss where the S-QVCO analysis takes one half-tank, giving half the expected swing and doubling the buffers' offset-driven quadrature error.
      - serious
      - A = (4/π)(1 - δ) I R_half with a coil of about 2 nH, 0.62 V at tt and 0.49 V at ss_hot, and the quadrature budget is taken at 0.49 V.
-     - The vco bench prints ``amplitude_v`` at every corner. The quad bench's mismatch row is not built yet.
+     - The vco bench prints ``amplitude_v`` at every corner, and the quad bench runs row quadrature_mismatch at every corner, ss_hot included.
    * - DR-4
      - The divider's clock pair and the buffers' input pairs had their gates on the tank at vdd, leaving the latch stack above the clock pair no headroom.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - After band search at -40 C, warming to 125 C lowers the tank Q and moves the S-QVCO's offset above resonance by 50 to 60 MHz, past a band's reach of ±45 MHz, and lock is lost.
      - serious
      - Each band tunes at least ±125 MHz about its vmid frequency at every corner, so Kvco is about 310 MHz/V, and the loop was recomputed for it.
-     - Row temperature_drift of the model, which is not built yet.
+     - Row temperature_drift of the model bench. The reach was later found short (AR-2).
    * - DR-6
      - A per-band Icp that followed f cubed changed the bandwidth by 12.5 % a band for no change in Kvco, because the loop always locks at 4.0 GHz.
      - serious
-     - One Icp code (5, 250 uA) serves every band. The bandwidth is centred at 2.56 MHz with a spread of 1.66 to 3.55 MHz.
-     - Rows bandwidth and phase_margin of the model, which is not built yet. The loop bench runs code 5 in the band it finds.
+     - One Icp code serves every band. It was later chosen from the model's table over the window (AR-1), and it is code 4 (200 uA).
+     - Rows bandwidth, phase_margin and the window rows of the model bench at every corner. The loop and pump benches run code 4.
    * - DR-7
      - The whole loop on transistors, about 280 devices and 0.9 million time points for 1.1 us, could take 12 to 38 minutes a corner on one thread.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - pwin, one flag per 8 ns reference cycle, was sampled by a two-flop synchroniser on the 16 ns logic clock, so every other cycle was missed.
      - moderate
      - pwin is counted in the reference domain and the count crosses Gray-coded.
-     - The logic bench, which is not built yet.
+     - The logic bench's cases with pwin on single odd and even cycles, which expect exact counts.
    * - R-1
      - I drives Q directly and Q drives I crossed, so two states meet the phase condition, one above and one below the tank's resonance. No circuit chose between them, and a part that started in the reverse order would lock normally with clk90 and clk270 swapped.
      - serious
@@ -61,17 +61,17 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - The drift run used only the band-search error that happened to be left at each corner. A band centred on 4.0 GHz could pass with 45 mV to spare, while a part whose bands lie half a step away needs up to 166 MHz of reach and loses lock.
      - serious
      - The drift run must shift the fitted oscillator across one full band step, take the one-count search error in the unfavourable direction, and report the smallest margin. The sign of the temperature offset must come from the fitted oscillator, since it runs below resonance (R-1).
-     - Row temperature_drift of the model, which is not built yet.
+     - Row temperature_drift of the model bench, whose drift run shifts the fitted oscillator across a band step with the one-count error against it.
    * - R-3
      - The quad bench held only the oscillator and four buffers, while the I tank also drives the divider's clock pair and the Q tank its dummy. A 3 fF difference a side gives about 2.4 degrees of phase error against a budget of 0.3 degrees.
      - serious
      - The quad bench must carry cml_div2 on the I tank and cml_div2_dummy on the Q tank, and the extracted divider once it is drawn. The dummy carries an extra gate load for the divider's swinging clock drains. In a scratch run of the two blocks alone at 4.0 GHz and tt (0.49 V differential input, schematic), they loaded the tank with 32.1 and 32.3 fF.
-     - The quad bench, which is not built yet. The vco and loop benches already load both tanks this way.
+     - The quad bench carries the divider on the I tank and a device-for-device copy of it as the dummy on the Q tank, and prints the tank phase residue. The extracted divider waits for the drawn block.
    * - R-4
      - The APB slave ran on the logic clock (clk_ref divided by two), which no port brought out. A master on clk_ref could hold penable for a single 8 ns cycle, which the slave samples only every 16 ns, so a write to CTRL or BAND could be lost depending on the divider's phase after reset.
      - moderate
      - The logic clock must be brought out as a port, the APB inputs and outputs constrained to it, and the logic bench must drive APB from that port only.
-     - The logic and its bench, which are not built yet.
+     - The logic brings clk_logic out as a port and the logic bench drives APB from it alone. The SDC that constrains the APB ports to it comes with the flow.
 
 Review of the first loop
 ------------------------
@@ -90,12 +90,12 @@ The first closed loop was read block by block and the suspect blocks were simula
    * - CR-1
      - The CML-to-CMOS buffer's output inverter worked as a linear amplifier at 4 GHz. With 0.50 V differential peak at its input (the ss_hot tank), clk0 swung 0.29 to 1.13 V on 1.71 V and was high 38 % of the cycle. Under the kit's mismatch two buffers on one tank differed by 7.0 ps rms, about 10 degrees.
      - critical
-     - The buffer was redesigned so that each stage driving the serializer switches rail to rail at ss_hot, with the input pair sized for a delay sigma under 0.35 ps.
+     - Every stage of the buffer is AC-coupled and held at its own threshold by a feedback resistor, and the input pair is 16 um wide. The outputs now switch rail to rail at ss_hot with a duty of 51 %. The delay sigma came down to 0.87 ps at ss_hot, not the 0.35 ps aimed at, so the mismatch row is still listed.
      - The quad bench at every corner (rows quadrature and quadrature_mismatch, project rows for swing and duty), and the cml_div2 bench for the buffer after the divider.
    * - CR-2
      - The varactor wells put 1.5 to 2.2 pF on vctrl where the filter assumed 0.2 pF, so the ripple pole fell to about 13 MHz and the phase margin to 46 to 50 degrees. The settling run used the same estimate.
      - serious
-     - The measured control capacitance forms C3 with R3, and the settling run and the model take the capacitance measured by AC at the corner's operating point.
+     - xc3 is removed, so the measured control capacitance forms C3 with R3 (1.1 kohm), and C2 is 1.2 pF. The settling run and the model take the capacitance measured by AC at the corner's operating point.
      - Rows phase_margin and phase_margin_window of the model bench, and the loop bench's settling run.
    * - CR-3
      - The reverse quadrature order runs 8 to 11.5 % high, so band search can fail at ff_cold or the loop can lock with clk90 and clk270 swapped.
@@ -105,28 +105,28 @@ The first closed loop was read block by block and the suspect blocks were simula
    * - CR-4
      - The bank's switched capacitance had a Q of 28 at tt and 14 at ss_hot, which adds about 11 % to the tank's loss in band 0 at ss_hot.
      - moderate
-     - Wider bank switches, with coverage and overlap run again.
+     - The bank switches are twice as wide and the fixed capacitor was trimmed to give back the frequency. The bank's Q is now 57 at tt and 30 at ss_hot.
      - Rows range_low, range_high and band_overlap of the vco bench at every corner.
    * - CR-5
      - The settling run was not flat at its end. At tt the phase error crept from 0 to 30 ps between 0.4 and 1.2 us, in steps near the run's time step, and the pump's DC mismatch explained only about 3 ps of the static phase error.
      - moderate
-     - The cause and its fix are recorded in the settling run's design note.
+     - The pump's out switches conducted at different points of their gate edges and left 7.9 fC a cycle on the filter at zero phase error. Wider and longer down switches balance them, and the settling run's reference is now placed against the right fb edge. The static offset is now 5 to 8 ps.
      - The pump bench's static offset and currents at the lock point, and the loop bench's settling run.
    * - CR-6
      - With the oscillator's supply 50 mV from the bias cell's, the core current swung 5.7 to 7.9 mA and the frequency 20 MHz peak to peak with a period near 0.46 us, undecayed after 600 ns.
      - moderate
-     - The loop between the bias cell's sinks and the oscillator's mirrors was given margin.
-     - The vco bench's run with the two supplies apart at every corner.
+     - The loop ran through vb_tap, not through the sinks. The tank taps pumped charge into vb_tap, which sat on the ladder above the reference resistor and pulled every current down. vb_tap now has its own leg.
+     - Project row supply_split on the vco_split bench at every corner.
    * - AR-1
      - With Icp times R1 tracking, the bandwidth follows Kvco, and a window ratio of 1.99 at ss_hot took a single pump code out of the window rows at one end or the other.
      - serious
-     - One pump code is chosen from the model's table over the whole window at all three corners, and the window's Kvco ratio was brought down.
+     - The varactor sections were enlarged and their gate biases moved, which brings the window's Kvco ratio to 1.12 to 1.26. The model bench prints bandwidth and margin for every pump code over the window, and code 4 is the only one that meets the window rows at all three corners.
      - Rows bandwidth_window_low, bandwidth_window_high and phase_margin_window of the model bench, and the vco bench's Kvco ratio.
    * - AR-2
      - The offset below resonance scales with 1/Q, which moves 1.75 times from -40 to 125 C, so warming alone lowers the frequency by about 69 MHz, and a reach of 125 MHz is used up before the tank capacitors' own drift.
      - moderate
-     - Each band's reach either side of its vmid frequency is measured from runs at -40 and 125 C at the corner's process and supply.
-     - Row temperature_drift of the model bench, and the vco bench's reach figures.
+     - The vco_drift bench measures each band's reach from runs at -40 and 125 C at the corner's process and supply, and the model's drift run uses the same fits. Cooling raises a band by 79 to 131 MHz, more than planned, so the reach is still short and the row is listed.
+     - Row temperature_drift of the model bench, and ``make vco-drift``.
    * - AR-3
      - The loop bench took 34 CPU minutes a corner, so CI's 30 minute aim could not be met by cores alone.
      - moderate
