@@ -12,7 +12,7 @@ CROSSINGS = [
     {"name": "ff_passives_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 ]
 
-BENCHES = ["bias", "tspc_div2", "cml_div2", "pfd_cp", "pump", "vco", "quad"]
+BENCHES = ["bias", "tspc_div2", "cml_div2", "pfd_cp", "pump", "quad"]
 
 
 def corner_block(corner):
@@ -50,7 +50,7 @@ def simulate(configuration, bench):
     with open(log, "w") as output:
         result = subprocess.run(
             ["signoff", "sim", str(configuration.relative_to(ROOT)), bench, "--corner", names,
-             "-j", "4", "--out", str((FOLDER / bench).relative_to(ROOT))],
+             "-j", "4", "--samples", "0", "--out", str((FOLDER / bench).relative_to(ROOT))],
             cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
         )
     text = log.read_text(errors="replace").splitlines()

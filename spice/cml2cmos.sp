@@ -22,12 +22,12 @@ xr_s0b2 vdd s0b vss sky130_fd_pr__res_high_po_0p35 l=2
 xr_s01 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=2
 xr_s02 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=2
 
-* self-biased inverter chain
-* every stage is ac-coupled and held at its own threshold by its feedback resistor.
+* self-biased inverter
+* both inverters are ac-coupled and held at their own threshold by a feedback resistor.
 * dc-coupled stages after a partial swing turned each threshold mismatch into
 * delay (5.7 ps sigma), and their thresholds did not track across the corners.
-* one wide inverter feeds the driver straight from s0, because each inverter
-* stage added 0.4 to 0.6 ps of delay sigma. the s0b side carries a matched dummy
+* one wide stage feeds the driver straight from s0, because every further stage
+* added 0.4 to 0.6 ps of delay sigma. the s0b side carries a matched dummy.
 xc_1 s0 g1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 133 ff, seven times the gate
 xr_1 s1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 l=2 ; 15 kohm
 xm_1n s1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; wide for matching, fanout 1.3 into the driver

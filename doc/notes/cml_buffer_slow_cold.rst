@@ -17,3 +17,7 @@ resistor, and the output driver uses the same devices in the same ratio so that
 both thresholds track. At 4 GHz with 0.49 V input the duty is 47.8 % at that
 crossing and 50.0 to 51.4 % at tt, ss_hot, ff_cold and ff at 125 C and 1.71 V
 (schematic, buffer alone with clkinv_4 and 30 fF, run by hand).
+
+The buffer has been redesigned twice since then. The present devices and the
+figures at this crossing are in the note on the CML-to-CMOS output stage at
+4 GHz.

@@ -6,7 +6,8 @@ into clkinv_4 and 30 fF, the divider on the I tank, its dummy on the Q tank and
 qorder on both) at the band and vctrl that give 4.0 GHz. It reads the four
 quarter periods from the rising crossings of clk0 to clk270 at the clkinv_4
 switching threshold of the corner. With nominal devices the worst quarter
-period is 0.11 degree at tt and 0.14 degree at ss_hot.
+period is 0.11 degree at tt and 0.14 degree at ss_hot with the buffer of three
+inverter stages.
 
 With the kit's mismatch the row of the specification (3 degrees) is not met.
 The figures below come from ``signoff sim`` of the quad bench with eight
@@ -93,7 +94,7 @@ only. The current is the supply current of one buffer with its load at ss_hot.
 
    * - Buffer
      - Delay sigma at ss_hot (ps)
-     - Worst quarter at tt, eight samples (deg)
+     - Largest quarter error at tt, eight samples (deg)
      - Supply current (mA)
    * - three inverter stages (1.5, 4 and 6 um nmos)
      - 1.22
@@ -109,7 +110,7 @@ only. The current is the supply current of one buffer with its load at ss_hot.
      - 1.26
    * - second stage removed, first stage 4.5 um feeding the driver
      - 0.74
-     - see below
+     - 3.40
      - 1.39
 
 The third row swung only from 0.10 to 1.61 V (88 % of vdd) at ss_hot, so the
@@ -118,6 +119,88 @@ first stage was made 4.5 um wide (pmos 13.5 um), which swings from 0.05 to
 less the path from s0 to the output has two inversions, so the inverter now
 takes s0 and the one on s0b is its matched dummy. Removing the stage lowered
 the spread more than widening the first two stages did, and for less current.
+
+The present buffer was run through the quad bench at the three corners with
+nominal devices and with eight samples at tt and ss_hot (schematic). Note
+that the netlist has fewer devices, so a sample of the same seed need not draw
+the same mismatch values as before, and the samples are not compared one by
+one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Quad error (deg)
+     - Smallest swing (% of vdd)
+     - Duty (%)
+   * - tt
+     - -0.14
+     - 100.9
+     - 48.0
+   * - ss_hot
+     - -0.13
+     - 93.6
+     - 47.5
+   * - ff_cold
+     - 0.15
+     - 101.2
+     - 49.1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt, worst quarter (deg)
+     - tt, tank (deg)
+     - ss_hot, worst quarter (deg)
+     - ss_hot, tank (deg)
+   * - 1
+     - -2.63
+     - -1.83
+     - 4.43
+     - -1.29
+   * - 2
+     - 1.90
+     - -0.42
+     - 4.09
+     - -0.11
+   * - 3
+     - -2.60
+     - 0.52
+     - 2.02
+     - 0.47
+   * - 4
+     - 3.40
+     - -0.66
+     - 2.46
+     - -0.24
+   * - 5
+     - 2.96
+     - 0.71
+     - -1.48
+     - 0.26
+   * - 6
+     - -2.62
+     - 0.78
+     - 0.63
+     - 0.75
+   * - 7
+     - 1.61
+     - -0.22
+     - 2.24
+     - -0.64
+   * - 8
+     - -2.96
+     - -1.41
+     - 2.29
+     - -1.21
+
+One sample of eight is outside 3 degrees at tt (3.40) and two at ss_hot (4.43
+and 4.09), so the row is still not met. Over the samples the smallest swing is
+100.3 % at tt and 91.6 % at ss_hot, the duty stays between 46.9 and 48.9 %,
+and one sample takes 1.6 to 2.6 CPU minutes. The divider rows of the cml_div2 bench,
+which has the same buffer after the divider, are unchanged at the three
+corners (2.6 and 6.2 GHz).
 
 Run time
 --------
