@@ -21,9 +21,10 @@ bringup:
 	mkdir -p build/logic
 	g++ -std=c++17 -O2 -Wall -Wextra -Werror -shared -fPIC -o build/logic/libbloquad_bringup.so -x c++ bringup/bloquad_bringup.c
 
-PARAMS ?= tests/cases/logic_plant.json
+# the plant is the one the model bench fits at tt
 coldstart:
-	$(PYTHON) tb/coldstart.py $(PARAMS)
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) tb/coldstart.py build/signoff/bloquad.sim.model/spec/model/tt/model/plant.json
 
 vco:
 	signoff sim $(CONFIG) vco --corner $(CORNER)

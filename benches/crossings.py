@@ -50,7 +50,7 @@ def simulate(configuration, bench):
     with open(log, "w") as output:
         result = subprocess.run(
             ["signoff", "sim", str(configuration.relative_to(ROOT)), bench, "--corner", names,
-             "-j", "4", "--samples", "0", "--out", str((FOLDER / bench).relative_to(ROOT))],
+             "-j", "2", "--samples", "0", "--out", str((FOLDER / bench).relative_to(ROOT))],
             cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
         )
     text = log.read_text(errors="replace").splitlines()

@@ -9,42 +9,76 @@ bloquad is a 4.0 GHz quadrature clock PLL on sky130 at 1.8 V. It multiplies a 12
                   └──fb 125 MHz── 4 x TSPC ÷2 ◄── CML-to-CMOS ◄── CML ÷2 ◄── I tank (dummy ÷2 input pair on Q tank)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, and `spice/bloquad.sp` wires them with the two coils. The logic, the phase-domain model, the bring-up code and the drawn divider are not built yet. They are listed in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, and `spice/bloquad.sp` wires them with the two coils. qorder samples the phase order of the running oscillator into a static level, so that the logic can restart the oscillator when it starts in the reverse order. The logic in `rtl/` (SystemVerilog, clocked by clk_logic, the reference divided by two) sequences the start-up, runs band search and watches lock through its APB3 registers, which `rtl/README.md` lists. The C library in `bringup/` takes the part from reset to lock through those registers alone. The phase-domain model in `model/` (NumPy and SciPy) is fitted at each corner from block simulations, and gives bandwidth, phase margin, the jitter estimate, the drift run and the step response. The drawn divider and the logic's flow are not built yet, and are listed in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the run named beside it. The loop figures come from the two-run form that CI uses: the settling run has a behavioural oscillator and divider fitted at that corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole loop on transistors started in lock. Each column was made by `signoff sim signoff/bloquad.toml BENCH --corner CORNER` (the make targets below) on the circuits of this commit. A row marked open is listed in `signoff/pending`. The ratio at ss_hot is within 6 % of its limit; it is the largest of eight cycle-by-cycle counts, and the cause of the spread between cycles has not been looked into yet.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of the commit that added this table's circuits (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole macro on transistors started in lock. A row marked open is listed in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| range_low, lowest band at 0.45 V | at most 3.9 GHz | 3.619 | 3.515 | 3.722 | vco bench |
-| range_high, highest band at 1.25 V | at least 4.1 GHz | 4.540 | 4.457 | 4.533 | vco bench |
-| band_overlap, smallest between adjacent bands | at least 1 MHz | 211.7 | 166.4 | 211.6 | vco bench |
-| divider_low, lowest input divided | at most 3.4 GHz | 2.6 | 2.6 | 2.6 | cml_div2 bench, sweep end |
-| divider_high, highest input divided | at least 4.8 GHz | 6.2 | 6.2 | 6.2 | cml_div2 bench, sweep end |
-| lock_tt and lock, largest phase error over the last 16 cycles | at most 100 ps | 29.9 | 61.2 | 39.3 | loop bench, settling run |
-| lock_ratio, oscillator cycles per fb cycle against 32 | at most 1000 ppm | 298 | 947 | 220 | loop bench, ten-cycle run |
-| lock_sign, pump charge against the phase error | 1 | 1 | 1 | 1 | loop bench, ten-cycle run |
-| power, whole loop from vdd, locked | at most 40 mW at tt | 29.9 | 23.4 | 37.6 | loop bench, ten-cycle run |
-| quadrature_order_start (project row) | 80 to 100 deg | 89.6 | 89.7 | 89.4 | vco bench |
-| quadrature_order_held (project row) | 80 to 100 deg | 89.6 | 89.7 | 270.3, open | vco bench |
+| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.604 | 3.514 | 3.681 | schematic, vco |
+| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.386 | 4.307 | 4.385 | schematic, vco |
+| band_overlap, smallest (MHz) | at least 1 | 201.8 | 152.3 | 214.1 | schematic, vco |
+| divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | schematic, cml_div2, sweep end |
+| divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | schematic, cml_div2, sweep end |
+| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.50 | 2.34 | 2.47 | model, model |
+| phase_margin at the lock point (deg) | at least 55 | 60.6 | 61.3 | 58.9 | model, model |
+| bandwidth_window_low (MHz) | at least 1.5 | 2.35 | 1.83 | 2.05 | model, model |
+| bandwidth_window_high (MHz) | at most 4 | 2.48 | 2.32 | 2.63 | model, model |
+| phase_margin_window (deg) | at least 55 | 57.3 | 58.0 | 57.9 | model, model |
+| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.80 | 0.90 | 1.04 | model, model |
+| temperature_drift (mV) | at least 0 | -27.6, open | -130.5, open | 58.0 | model, model |
+| lock_time from cold start (us) | at most 20 | 13.18 | 12.93 | 13.18 | model with the RTL in Icarus, model |
+| reference_spur (dBc) | at most -40 | -87.3 | -75.5 | -79.7 | schematic, pump |
+| quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.15 | schematic, quad |
+| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.49, open | 4.43, open | 5.03, open | schematic, quad |
+| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 2.4 | 4.4 | 7.9 | settling run, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 263 | 801 | 232 | schematic, ten-cycle run, loop |
+| lock_sign | 1 | 1 | 1 | 1 | schematic, ten-cycle run, loop |
+| model_agreement, step response (%) | at most 20 | 4.8 | 2.7 | 2.7 | model against the settling run, loop |
+| power, whole macro locked (mW) | at most 40 at tt | 32.1 | 26.1 | 40.5 | schematic, ten-cycle run, loop |
+| logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
+| logic_cases | at least 5 | 23 | | | Icarus, logic |
+| logic_reset, unknown outputs | at most 0 | 0 | | | Icarus, logic |
+| flow_setup, flow_hold, flow_violations | | open | | | the flow is not built yet |
 
-The oscillator bench also prints figures that no row reads yet:
+The project's own rows:
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| smallest differential amplitude at vmid (V) | 0.942 | 0.502 | 1.426 |
-| Kvco's largest over smallest ratio in the window | 1.36 | 1.99 | 1.66 |
-| Kvco at vmid, band nearest 4.0 GHz (MHz/V) | 457 | 427 | 416 |
-| QVCO supply current (mA) | 6.89 | 5.77 | 8.22 |
+| Row | Limit | tt | ss_hot | ff_cold | Source, run |
+|---|---|---|---|---|---|
+| quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
+| quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.0, open | schematic, vco_order |
+| quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
+| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00009 | 0.00006 | 0.00043 | schematic, vco_split |
+| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.9 | 93.6 | 101.2 | schematic, quad |
+| clock_duty_low and clock_duty_high (%) | 45 to 55 | 48.0 | 47.5 to 47.6 | 49.1 | schematic, quad |
+| quadrature_early, nominal (deg) | at least -3 | -0.14 | -0.13 | 0.15 | schematic, quad |
+| quadrature_early_mismatch (deg) | at least -3 | -3.31, open | -1.48 | -4.16, open | schematic, quad |
+| pump_static_offset (ps) | -15 to 15 | 5.6 | 9.1 | -6.6 | schematic, pump |
 
-The plan asks for Kvco within ±30 % over the window, a ratio of 1.86 at most. At ss_hot the first cut gives 1.99, so the varactor sections' biases need another pass.
+Other figures of the same runs:
 
-Bandwidth, phase margin, jitter, temperature drift, lock time, reference spur, quadrature error, the model's agreement and the logic's rows are not measured yet, because the model, the quad and pump benches and the logic are not built. The tuning curves are in `doc/plots/tuning_curves.png` (`make plots`) and the lock transient in `doc/plots/lock_transient.png` (`make lock`), both drawn by the scripts under `benches/` from the tt runs above.
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Kvco's largest over smallest ratio in the window | 1.12 | 1.25 | 1.23 | vco |
+| Kvco at the lock point (MHz/V) | 393 | 376 | 382 | model |
+| control capacitance on vctrl, AC at the lock point (pF) | 1.97 | 1.69 | 2.48 | model |
+| smallest differential amplitude at vmid (V) | 0.94 | 0.51 | 1.41 | vco |
+| bank's switched-capacitance Q | 57 | 30 | 154 | vco |
+| QVCO supply current (mA) | 6.78 | 5.76 | 8.09 | vco |
+| pump up and down current at the lock point, code 4 (uA) | 201, 204 | 170, 172 | 239, 240 | pump |
+| band kept and vctrl at lock | 4, 0.90 V | 5, 0.93 V | 4, 0.81 V | model |
+
+Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless; the divider's and PFD's timing noise is left out. The bias cell is the largest source (`doc/notes/noise_estimate.rst`).
+
+Three rows are open. The drift run of the model loses lock at tt and ss_hot because cooling raises the kept band by 101 to 131 MHz, past its reach below vmid (`doc/notes/model_temperature_drift.rst`, `doc/notes/qvco_temperature_reach.rst`). Under the kit's mismatch the quadrature error reaches 4.4 to 5.0 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart).
+
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots`), the lock transient in `doc/plots/lock_transient.png` (`make lock`) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Tools
 
-The project needs ngspice, Python 3 with the packages in `requirements.txt`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the project today.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, Python 3 with the packages in `requirements.txt` (cocotb among them), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the project today.
 
 ## Use
 
@@ -52,9 +86,13 @@ The project needs ngspice, Python 3 with the packages in `requirements.txt`, the
 |---|---|
 | `make lock` | runs the loop bench at tt, prints the lock figures and writes `doc/plots/lock_transient.png` |
 | `make test` | runs the pytest suite, prints `signoff/pending` and runs `signoff run signoff/bloquad.toml` whole (what `.ci/run` calls) |
+| `make coldstart` | runs the model bench at tt, then the cold start of the logic around the plant fitted there, and prints its register trace, band and lock time |
+| `make bringup` | builds the bring-up library with g++ into `build/logic` |
 | `make vco CORNER=ss_hot` | runs the oscillator bench at one corner |
+| `make vco-drift CORNER=ss_hot` | measures each band's reach at -40 and 125 C at the corner's process and supply |
 | `make divider CORNER=ff_cold` | runs the divider bench at one corner |
 | `make loop-whole` | runs the whole loop on transistors from a 1 ns phase error at tt, and prints its CPU time |
+| `make crossings` | runs the blocks' shortest benches at the crossings of the specification's ranges, outside CI |
 | `make plots` | redraws the tuning curves from the last `make vco` run |
 
 ## Layout
@@ -62,7 +100,11 @@ The project needs ngspice, Python 3 with the packages in `requirements.txt`, the
 | Folder | Contents |
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and the top `bloquad.sp` |
-| `benches/` | the command benches, the measurement module and the behavioural stand-ins |
+| `benches/` | the command benches, the oscillator fits, the measurement module and the behavioural stand-ins |
+| `model/` | the phase-domain loop and noise model |
+| `rtl/` | the logic, one module a file, and its reference manual |
+| `bringup/` | the C bring-up library |
+| `tb/` | the cocotb bench of the logic, its plant, the reset test and the cold start |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements and of the behavioural loop |
-| `doc/` | the design review, the design notes and the plots |
+| `tests/` | pytest tests, the plant's cases in `cases/` and the planted faults in `faults/` |
+| `doc/` | the design review, the design notes, the CPU table and the plots |
