@@ -48,3 +48,5 @@ The table gives each bench's own ``cpu_minutes`` figure (the script and every si
      - 
 
 The cml_div2 bench prints no cpu_minutes figure yet, so it is not in the table. The vco bench's 40 tuning runs, the loop bench's ten-cycle run on transistors and the order starts are the largest parts. The runs were made under a load of 20 to 26 processes on eight cores, so the CPU minutes include some of the cost of that sharing.
+
+``make lock`` was run once on a fresh clone of commit 1750da9. It exited 0 after 25.6 minutes of wall time and 38 CPU minutes, printed the lock figures of the loop testbench at tt and wrote the lock plot. The oscillator fits took 2.5 minutes with two runs side by side, the probe run 6 minutes, and the settling run (11 minutes) and the ten-cycle run on transistors (17 minutes) then ran together. The ten-cycle run on one thread is therefore the floor of the target's wall time, and the 10 minute aim is missed.

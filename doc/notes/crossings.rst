@@ -93,10 +93,62 @@ Results
      - -2.2
      - 0.4
      - -10.0
+   * - vco, fmin and fmax (GHz)
+     - 3.607, 4.435
+     - 3.597, 4.306
+     - 3.734, 4.420
+     - 3.455, 4.308
+   * - vco, smallest band overlap (MHz)
+     - 152.1
+     - 225.7
+     - 178.3
+     - 213.5
+   * - vco, Kvco ratio over the window
+     - 1.44
+     - 1.25
+     - 1.23
+     - 1.12
+   * - vco, amplitude at vmid (V)
+     - 1.04
+     - 0.75
+     - 0.89
+     - 0.96
+   * - vco, bank Q
+     - 49.9
+     - 44.0
+     - 42.4
+     - 81.9
+   * - vco, supply current (mA)
+     - 5.97
+     - 7.39
+     - 8.14
+     - 5.95
+   * - quad, band and vctrl for 4.0 GHz
+     - 4, 0.808 V
+     - 5, 0.856 V
+     - 3, 0.828 V
+     - 6, 0.815 V
+   * - quad, quad error, nominal (deg)
+     - -0.25
+     - 0.10
+     - 0.06
+     - -0.26
+   * - quad, smallest swing (% of vdd)
+     - 90.7
+     - 97.3
+     - 96.0
+     - 101.5
+   * - quad, duty (%)
+     - 43.6 to 43.7
+     - 48.9 to 49.0
+     - 48.1
+     - 48.2
 
 Every block works at every crossing, and the reference spur stays below -74 dBc. Two results miss a row of their own, and both are listed in ``signoff/pending``:
 
 * The pump's static offset is -22.6 ps at ss_cold, outside the project row pump_static_offset (±15 ps). The up and down currents match within 0.7 % there, so the offset is dynamic and comes from the timing of the out switches, as at the signoff corners (see the pump's static offset note). It is not mended yet.
-* The CML-to-CMOS buffer at ss_cold is weak. A hand run of one buffer on a 4 GHz sine of the ss_hot tank's amplitude, nominal devices, gave 0.05 to 1.48 V at its output with a duty of 42.5 %, against the swing and duty rows of the quad testbench (at least 90 % of vdd, 45 to 55 %). The divider's buffer still counts correctly there, as the cml_div2 row shows.
+* The CML-to-CMOS buffers at ss_cold have a duty of 43.6 to 43.7 % in the quad testbench, outside the project row clock_duty_low (at least 45 %), with a smallest swing of 90.7 % of vdd, just inside clock_swing. A hand run of one buffer on a 4 GHz sine of the ss_hot tank's amplitude gave 0.05 to 1.48 V with a duty of 42.5 % there. The divider's buffer still counts correctly at ss_cold, as the cml_div2 row shows. It is not mended yet.
 
-The quad, vco and loop testbenches were not run at the crossings, because their CPU time did not fit beside the CI run. The oscillator still reaches 4.0 GHz at each crossing, as the pump testbench's fit shows (bands 3 to 6, vctrl 0.80 to 0.86 V).
+The vco and quad rows read at the crossings are otherwise met: range_low (3.734 GHz at most), range_high (4.306 GHz at least), band_overlap (152 MHz at least), quadrature (0.26 deg at most), clock_swing and clock_duty_high. The vco and quad runs came from ``make crossings BENCHES="quad vco loop"`` on a fresh clone of commit 1750da9, with ``--samples 0``, so no mismatch was run at the crossings. The quad runs took 1.2 to 1.6 CPU minutes a crossing and the vco runs 29 to 32.
+
+The loop testbench was started at the four crossings in the same run and had not finished when these figures were written down, so no loop figure at the crossings is recorded.

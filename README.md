@@ -74,7 +74,7 @@ Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the
 
 Three rows are open. The drift run of the model loses lock at tt and ss_hot because cooling raises the kept band by 101 to 131 MHz, past its reach below vmid (`doc/notes/model_temperature_drift.rst`, `doc/notes/qvco_temperature_reach.rst`). Under the kit's mismatch the quadrature error reaches 4.4 to 5.0 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart).
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots`), the lock transient in `doc/plots/lock_transient.png` (`make lock`) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots`), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 1750da9, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Tools
 
