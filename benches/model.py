@@ -25,7 +25,8 @@ TARGET = RATIO * F_REF
 WINDOW = (0.45, 1.25)
 WINDOW_CONTROLS = (0.45, 0.65, 1.05, 1.25)
 TEMPERATURES = (-40.0, 125.0)
-COUNT_CYCLES = 256
+# band search ends on 512-cycle counts (long_final), which halves its one-count error
+FINAL_COUNT_CYCLES = 512
 BANDWIDTH = (1.5e6, 4e6)
 MARGIN = 55.0
 
@@ -128,6 +129,7 @@ def plant(controls, curve, at_vmid, vmid, params):
         "vmid": vmid,
         "window": list(WINDOW),
         "reverse_starts": 0,
+        "long_final": 1,
     }
 
 
@@ -225,7 +227,7 @@ def main():
     # drift
     steps = np.diff([at_vmid[b] for b in range(8)])
     neighbours = [steps[k] for k in (band - 1, band) if 0 <= k < steps.size]
-    drift = drift_margin(curves, vmid, max(neighbours), TARGET / COUNT_CYCLES)
+    drift = drift_margin(curves, vmid, max(neighbours), TARGET / FINAL_COUNT_CYCLES)
 
     # noise and cold start
     lock = {"band": band, "v_lock": v_lock, "kvco": kvco, "icp": lock_params["icp"]}

@@ -8,7 +8,7 @@ void bloquad_default_settings(struct bloquad_settings *settings)
     settings->count_tolerance = 1;
     settings->pwin_limit = 1;
     settings->lock_windows = 4;
-    settings->long_final = 0;
+    settings->long_final = 1;
     settings->reach = 9;
     settings->settle = 16;
     settings->relock = 1;

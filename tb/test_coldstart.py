@@ -18,7 +18,7 @@ async def cold_start(dut):
     icp_code = int(min(15, max(1, round(params["icp"] / ICP_STEP))))
     settings = {
         "icp_code": icp_code,
-        "long_final": int(params.get("long_final", 0)),
+        "long_final": int(params.get("long_final", 1)),
         "reach": int(params.get("reach", reach_counts(params))),
     }
     code, result = await bench.bring_up(**settings)

@@ -68,7 +68,7 @@ def test_lock_writes_the_registers_in_order(library):
     code, result = bring_up(library, part, icp_code=5)
     assert code == LOCKED
     assert part.writes[:8] == [(0x10 + 2 * band, 5) for band in range(8)]
-    assert part.writes[8:] == [(0x06, 0x0411), (0x08, 0x1090), (0x02, 0x0020), (0x00, 0x0003)]
+    assert part.writes[8:] == [(0x06, 0x0411), (0x08, 0x1091), (0x02, 0x0020), (0x00, 0x0003)]
     assert (result.status, result.band, result.count, result.polls) == (STATUS_LOCKED, 6, 0x104, 5)
 
 

@@ -86,7 +86,7 @@ In ACQUIRE and LOCKED the detector counts fb and pwin over windows of 32 referen
 
 | Function | Action |
 |---|---|
-| `bloquad_default_settings` | fills the settings with the register reset values, pump code 4 and a limit of 2000 STATUS polls |
+| `bloquad_default_settings` | fills the settings with the register reset values, pump code 4, 512-cycle final counts and a limit of 2000 STATUS polls |
 | `bloquad_bring_up` | writes the pump code to every ICP register, LOCK_CFG and SEARCH_CFG, reads them back, clears the sticky loss of lock, starts with relock enabled and polls STATUS until lock or fault |
 | `bloquad_wait_lock` | polls STATUS until lock or fault, for a relock |
 | `bloquad_code_name` | text for a return code |
@@ -123,7 +123,7 @@ The bench in `tb/` runs the RTL in Icarus under cocotb. A phase-domain plant clo
 
 Every case must also lock within 20 us of reset release where it locks, settle within 0.1 % of 4.0 GHz with vctrl inside 0.45 to 1.25 V, and hold lock for 2 us. The reset test holds fb, pwin and order at X during reset and fails on any output bit that is X or Z during reset, for 64 reference cycles after it, or while every register is read.
 
-`python3 benches/logic.py` builds the library, runs both and prints failures, cases and unknown_outputs. `python3 tb/coldstart.py PARAMS.json` runs one cold start on a plant given by the model and prints lock_us, band and the register trace. Besides the keys that the model writes, the parameters may hold long_final, reach (counts) and icp_code. Without them the reach is the least reach of any band in the window and the code is icp / 50 uA rounded. The plant also takes rails (pump compliance, 0.2 to 1.6 V), pwin_window (1 ns) and reverse_ratio (the frequency of the reverse order over the specified one, 1.08), with those defaults.
+`python3 benches/logic.py` builds the library, runs both and prints failures, cases and unknown_outputs. `python3 tb/coldstart.py PARAMS.json` runs one cold start on a plant given by the model and prints lock_us, band and the register trace. Besides the keys that the model writes, the parameters may hold long_final (1 unless given), reach (counts) and icp_code. Without them the reach is the least reach of any band in the window and the code is icp / 50 uA rounded. The plant also takes rails (pump compliance, 0.2 to 1.6 V), pwin_window (1 ns) and reverse_ratio (the frequency of the reverse order over the specified one, 1.08), with those defaults.
 
 ## Results
 
