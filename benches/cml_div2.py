@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -76,6 +77,7 @@ def check_point(table, frequency, vdd):
 
 
 def main():
+    started = os.times()
     corner = spice.corner()
     folder = Path(corner["dir"]) / "cml_div2"
     amplitude = AMPLITUDE.get(corner["process"], DEFAULT_AMPLITUDE)
@@ -101,6 +103,10 @@ def main():
     spice.figure("fmin_ghz", low / 1e9)
     spice.figure("fmax_ghz", high / 1e9)
     spice.figure("current_ma", currents[frequencies.index(4.0e9)] * 1e3)
+
+    spent = os.times()
+    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
+    spice.figure("cpu_minutes", cpu / 60)
 
 
 if __name__ == "__main__":
