@@ -261,18 +261,17 @@ def tuning(results):
 def reach(cold, hot, low=CONTROLS[0], middle=MIDDLE, high=CONTROLS[-1]):
     """least reach below and above the vmid frequency over every band, in Hz
 
-    A band searched cold and held hot must tune up by the drift, and one
-    searched hot and held cold must tune down by it, so each side is taken from
-    its own ends of the temperature range. That needs the frequency to fall with
-    temperature, which is checked at vmid in every band.
+    A band is searched at vmid at one end of the temperature range and held at
+    the other, so each side is taken over both orders. A band that falls with
+    temperature uses up its reach below when searched hot and held cold, and one
+    that rises uses it up when searched cold and held hot.
     """
     below = above = np.inf
     for band in BANDS:
         try:
-            if hot[band, middle] > cold[band, middle]:
-                raise measure.MeasureError(f"band {band} rises with temperature, so the other ends are needed")
-            below = min(below, hot[band, middle] - cold[band, low])
-            above = min(above, hot[band, high] - cold[band, middle])
+            for searched, held in ((cold, hot), (hot, cold)):
+                below = min(below, searched[band, middle] - held[band, low])
+                above = min(above, held[band, high] - searched[band, middle])
         except KeyError as missing:
             raise measure.MeasureError(f"no frequency for band and control {missing}") from None
     return below, above

@@ -125,7 +125,7 @@ The first closed loop was read block by block and the suspect blocks were simula
    * - AR-2
      - The offset below resonance scales with 1/Q, which moves 1.75 times from -40 to 125 C, so warming alone lowers the frequency by about 69 MHz, and a reach of 125 MHz is used up before the tank capacitors' own drift.
      - moderate
-     - The vco_drift bench measures each band's reach from runs at -40 and 125 C at the corner's process and supply, and the model's drift run uses the same fits. Cooling raises a band by 79 to 131 MHz, more than planned, so the reach is still short and the row is listed.
+     - The vco_drift bench measures each band's reach from runs at -40 and 125 C at the corner's process and supply, and the model's drift run uses the same fits. Cooling raised a band by 79 to 131 MHz, more than planned. Band search now ends on 512-cycle counts, and the varactor gate biases fall by 1.7 mV/K from a pfet diode at the foot of their string, which leaves a fall of 36 to 43 MHz at ss_hot. The row is met at all three corners.
      - Row temperature_drift of the model bench, and ``make vco-drift``.
    * - AR-3
      - The loop bench took 34 CPU minutes a corner, so CI's 30 minute aim could not be met by cores alone.

@@ -49,10 +49,14 @@ xc_tap vb_tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the tap aga
 * a string of their own to vss, because the varactor gates pump charge into their
 * bias as the tank amplitude grows; fed back into r_ref it raised every current
 * and the amplitude with it until the oscillator ran away
+* xd_var at the foot of the string lowers every tap by about 1.7 mV/K, so the
+* gates follow the varactor's capacitance drift with temperature; the resistor
+* drops above it stay flat because they share r_ref's material
 xmp_var vb_var2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 xr_var2 vb_var2 vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=106.9 $ 0.48 V above vb_var1, keeps the top section's step inside the window at ss_hot
 xr_var1 vb_var1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=95.8 $ 0.43 V above vb_var0
-xr_var0 vb_var0 vss vss sky130_fd_pr__res_high_po_0p35 l=122.5 $ vb_var0 at 0.55 V with about 4.5 uA
+xr_var0 vb_var0 var_ctat vss sky130_fd_pr__res_high_po_0p35 l=14.9 $ 15 kohm, sets vb_var0 near 0.6 V at tt so the window keeps its gain at both temperature ends
+xd_var vss vss var_ctat var_ctat sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 0.52 V and -1.7 mV/K at 4.5 uA; body at source in its own well
 xc_var2 vb_var2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the gates' charge
 xc_var1 vb_var1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2
 xc_var0 vb_var0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2
@@ -95,4 +99,5 @@ cw_vb_var0 vb_var0 vss 30f
 cw_vb_var1 vb_var1 vss 30f
 cw_vb_var2 vb_var2 vss 30f
 cw_vb_tap vb_tap vss 60f
+cw_var_ctat var_ctat vss 3f
 .ends bias

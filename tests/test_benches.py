@@ -230,9 +230,15 @@ def test_reach_takes_the_narrowest_band(band):
     assert above == pytest.approx(60e6)
 
 
-def test_reach_refuses_a_frequency_that_rises_with_temperature():
-    with pytest.raises(MeasureError):
-        vco.reach(reach_tuning(shift=-70e6), reach_tuning())
+def test_reach_counts_a_frequency_that_rises_with_temperature():
+    assert vco.reach(reach_tuning(shift=-70e6), reach_tuning()) == pytest.approx((90e6, 90e6))
+
+
+def test_reach_takes_each_side_from_the_order_that_uses_it_up():
+    narrow_hot = vco.reach(reach_tuning(), reach_tuning(shift=-20e6, narrow_band=2))
+    narrow_cold = vco.reach(reach_tuning(shift=-20e6, narrow_band=2), reach_tuning())
+    assert narrow_hot == pytest.approx((140e6, 60e6))
+    assert narrow_cold == pytest.approx((140e6, 60e6))
 
 
 def test_reach_refuses_a_missing_point():

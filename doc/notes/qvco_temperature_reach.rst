@@ -43,6 +43,8 @@ temperature only slightly, because the outer steps now sit partly outside the
 window. Reaching 50 MHz with the drift counted needs either about 1.5 times
 the present Kvco at the window's ends, which would take Kvco at ff_cold past
 the 640 MHz/V that pump code 4 allows and add varactor loss where the ss_hot
-amplitude has little margin, or less drift: a tail current that holds the
-amplitude over temperature, or varactor gate biases that fall with
-temperature by about 2 mV/K to follow the capacitance. Neither is built.
+amplitude has little margin, or less drift. Varactor gate biases that fall with temperature now give
+the less drift (see "Varactor gate biases that fall with temperature"), and
+the figures above are those from before that change. A tail current that holds the amplitude over
+temperature was tried on hand-scaled runs and makes the drift larger (see
+"Tail current over temperature").
