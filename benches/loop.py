@@ -65,6 +65,17 @@ def filter_start(vctrl):
     return ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in FILTER_NODES)
 
 
+def detector_start(vdd):
+    # Both PFD flip-flops start cleared. Left to the operating point, the dn flop
+    # settles set while the divider in reset holds fb high, and dn then pumps for
+    # the 4.5 ns up to the first reference edge, which no running loop does.
+    # The nodes are the kit cell's master and slave of sky130_fd_sc_hd__dfrtp_1.
+    levels = {"a_543_47#": vdd, "a_761_289#": 0, "a_1108_47#": 0, "a_1283_21#": vdd}
+    return ".ic " + " ".join(
+        f"v(xdut.xpfd.{flop}.{node})={level}" for flop in ("xflop_up", "xflop_dn") for node, level in levels.items()
+    )
+
+
 def transistor_deck(corner, name, band, vctrl, icp_code, stop, first_edge, step):
     vdd = corner["vdd"]
     return f"""{name}: whole loop on transistors
@@ -94,6 +105,7 @@ xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
 
 {tank_start(vdd)}
 {filter_start(vctrl)}
+{detector_start(vdd)}
 .options method=trap
 .control
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
