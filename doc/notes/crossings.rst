@@ -179,7 +179,7 @@ Every block works at every crossing, the loop's lock error stays within the row 
 * The pump's static offset is -22.6 ps at ss_cold, outside the project row pump_static_offset (±15 ps). The up and down currents match within 0.7 % there, so the offset is dynamic and comes from the timing of the out switches, as at the signoff corners (see the pump's static offset note). It is not mended yet.
 * The CML-to-CMOS buffers at ss_cold have a duty of 43.6 to 43.7 % in the quad testbench, outside the project row clock_duty_low (at least 45 %), with a smallest swing of 90.7 % of vdd, just inside clock_swing. A hand run of one buffer on a 4 GHz sine of the ss_hot tank's amplitude gave 0.05 to 1.48 V with a duty of 42.5 % there. The divider's buffer still counts correctly at ss_cold, as the cml_div2 row shows. It is not mended yet.
 * At ff_hot_low the ten-cycle run on transistors draws 44.9 mW, above the locked row power (40 mW). The bias cell sets its currents as a voltage over a resistor, so low resistors raise every current. The share of each block was not measured, and nothing was changed.
-* At ff_passives_high the correction sign is -1. In the ten-cycle run fb starts 876 ps early, and the first counted cycle carries a net charge of +17.3 fC into the filter while fb is still 752 ps early. The eight cycles after it carry -52 to -111 fC and the error falls steadily to 304 ps, so the loop corrects in the right direction after that cycle. A rerun of the first 26 ns of the same deck with up and dn saved (ngspice by hand, outside signoff) shows why the first cycle differs. The PFD's operating point has dn asserted at t = 0, so dn stays high until the reset that follows the first reference edge at 5.13 ns, and that 5 ns pulse pulls cp_out down by 0.2 V and vctrl by 0.13 V. In the next cycle dn is high for 0.95 ns as expected, yet cp_out and vctrl both rise while no pump switch is on. The run therefore starts from a state that a settled loop never reaches, and the first counted cycle still carries its recovery. Which node supplies the positive charge (the pump's internal nodes recovering or a capacitance at cp_out that the charge count leaves out) was not found, and nothing was changed.
+* At ff_passives_high the correction sign is -1. In the ten-cycle run fb starts 876 ps early, and the first counted cycle carries a net charge of +17.3 fC into the filter while fb is still 752 ps early. The eight cycles after it carry -52 to -111 fC and the error falls steadily to 304 ps, so the loop corrects in the right direction after that cycle. A rerun of the first 26 ns of the same deck with up and dn saved (ngspice by hand, outside signoff) shows why the first cycle differs. The PFD's operating point has dn asserted at t = 0, so dn stays high until the reset that follows the first reference edge at 5.13 ns, and that 5 ns pulse pulls cp_out down by 0.2 V and vctrl by 0.13 V. In the next cycle dn is high for 0.95 ns as expected, yet cp_out and vctrl both rise while no pump switch is on. The run therefore starts from a state that a settled loop never reaches, and the first counted cycle still carries its recovery. Which node supplies the positive charge (the pump's internal nodes recovering or a capacitance at cp_out that the charge count leaves out) was not found. The deck now starts with the PFD cleared (see "Start of the ten-cycle run"), and the loop was not run again at the crossings.
 
 The vco and quad rows read at the crossings are otherwise met: range_low (3.734 GHz at most), range_high (4.306 GHz at least), band_overlap (152 MHz at least), quadrature (0.26 deg at most), clock_swing and clock_duty_high. The vco and quad runs came from ``make crossings BENCHES="quad vco loop"`` on a fresh clone of commit 1750da9, with ``--samples 0``, so no mismatch was run at the crossings. The quad runs took 1.2 to 1.6 CPU minutes a crossing and the vco runs 29 to 32.
 
