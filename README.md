@@ -13,30 +13,30 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of the commit that added this table's circuits (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole macro on transistors started in lock. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit b351e0d, which ended SIGNOFF FAIL because lock_sign is missed at ss_hot and ff_cold (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole macro on transistors started in lock. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.604 | 3.514 | 3.681 | schematic, vco |
-| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.386 | 4.307 | 4.385 | schematic, vco |
-| band_overlap, smallest (MHz) | at least 1 | 201.8 | 152.3 | 214.1 | schematic, vco |
+| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.593 | 3.525 | 3.663 | schematic, vco |
+| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.373 | 4.317 | 4.354 | schematic, vco |
+| band_overlap, smallest (MHz) | at least 1 | 204.0 | 147.3 | 209.5 | schematic, vco |
 | divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | schematic, cml_div2, sweep end |
 | divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | schematic, cml_div2, sweep end |
-| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.50 | 2.34 | 2.47 | model, model |
-| phase_margin at the lock point (deg) | at least 55 | 60.6 | 61.3 | 58.9 | model, model |
-| bandwidth_window_low (MHz) | at least 1.5 | 2.35 | 1.83 | 2.05 | model, model |
-| bandwidth_window_high (MHz) | at most 4 | 2.48 | 2.32 | 2.63 | model, model |
-| phase_margin_window (deg) | at least 55 | 57.3 | 58.0 | 57.9 | model, model |
-| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.80 | 0.90 | 1.04 | model, model |
-| temperature_drift (mV) | at least 0 | -27.6, open | -130.5, open | 58.0 | model, model |
-| lock_time from cold start (us) | at most 20 | 13.18 | 12.93 | 13.18 | model with the RTL in Icarus, model |
-| reference_spur (dBc) | at most -40 | -87.3 | -75.5 | -79.7 | schematic, pump |
-| quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.15 | schematic, quad |
-| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.49, open | 4.43, open | 5.03, open | schematic, quad |
-| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 2.4 | 4.4 | 7.9 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 263 | 801 | 232 | schematic, ten-cycle run, loop |
-| lock_sign | 1 | 1 | 1 | 1 | schematic, ten-cycle run, loop |
-| model_agreement, step response (%) | at most 20 | 4.8 | 2.7 | 2.7 | model against the settling run, loop |
+| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.47 | 2.31 | 2.49 | model, model |
+| phase_margin at the lock point (deg) | at least 55 | 59.1 | 61.5 | 58.9 | model, model |
+| bandwidth_window_low (MHz) | at least 1.5 | 2.44 | 1.60 | 1.79 | model, model |
+| bandwidth_window_high (MHz) | at most 4 | 2.65 | 2.29 | 2.76 | model, model |
+| phase_margin_window (deg) | at least 55 | 57.1 | 58.4 | 57.6 | model, model |
+| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.56 | 0.90 | 1.01 | model, model |
+| temperature_drift (mV) | at least 0 | 259.0 | 129.3 | 257.1 | model, model |
+| lock_time from cold start (us) | at most 20 | 17.02 | 17.28 | 17.28 | model with the RTL in Icarus, model |
+| reference_spur (dBc) | at most -40 | -93.6 | -78.1 | -80.6 | schematic, pump |
+| quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.17 | schematic, quad |
+| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.20, open | -3.65, open | 3.40, open | schematic, quad |
+| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 1.2 | 3.3 | 8.5 | settling run, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 212 | 583 | 132 | schematic, ten-cycle run, loop |
+| lock_sign | 1 | 1 | -1, fails | -1, fails | schematic, ten-cycle run, loop |
+| model_agreement, step response (%) | at most 20 | 5.8 | 2.6 | 2.4 | model against the settling run, loop |
 | power, whole macro locked (mW) | at most 40 at tt | 32.1 | 26.1 | 40.5 | schematic, ten-cycle run, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
 | logic_cases | at least 5 | 23 | | | Icarus, logic |
@@ -50,35 +50,35 @@ The project's own rows:
 | quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
 | quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.0, open | schematic, vco_order |
 | quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
-| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00009 | 0.00006 | 0.00043 | schematic, vco_split |
+| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00015 | 0.00019 | 0.00040 | schematic, vco_split |
 | clock_swing, smallest output swing (% of vdd) | at least 90 | 100.9 | 93.6 | 101.2 | schematic, quad |
-| clock_duty_low and clock_duty_high (%) | 45 to 55 | 48.0 | 47.5 to 47.6 | 49.1 | schematic, quad |
-| quadrature_early, nominal (deg) | at least -3 | -0.14 | -0.13 | 0.15 | schematic, quad |
-| quadrature_early_mismatch (deg) | at least -3 | -3.31, open | -1.48 | -4.16, open | schematic, quad |
-| pump_static_offset (ps) | -15 to 15 | 5.6 | 9.1 | -6.6 | schematic, pump |
+| clock_duty_low and clock_duty_high (%) | 45 to 55 | 48.0 | 47.4 to 47.5 | 49.1 | schematic, quad |
+| quadrature_early, nominal (deg) | at least -3 | -0.14 | -0.13 | 0.17 | schematic, quad |
+| quadrature_early_mismatch (deg) | at least -3 | -2.63 | -3.65, open | -2.97 | schematic, quad |
+| pump_static_offset (ps) | -15 to 15 | 5.6 | 7.6 | -6.9 | schematic, pump |
 
 Other figures of the same runs:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Kvco's largest over smallest ratio in the window | 1.12 | 1.25 | 1.23 | vco |
-| Kvco at the lock point (MHz/V) | 393 | 376 | 382 | model |
-| control capacitance on vctrl, AC at the lock point (pF) | 1.97 | 1.69 | 2.48 | model |
-| smallest differential amplitude at vmid (V) | 0.94 | 0.51 | 1.41 | vco |
+| Kvco's largest over smallest ratio in the window | 1.07 | 1.35 | 1.37 | vco |
+| Kvco at the lock point (MHz/V) | 396 | 370 | 385 | model |
+| control capacitance on vctrl, AC at the lock point (pF) | 2.25 | 1.69 | 2.48 | model |
+| smallest differential amplitude at vmid (V) | 0.93 | 0.52 | 1.40 | vco |
 | bank's switched-capacitance Q | 57 | 30 | 154 | vco |
 | QVCO supply current (mA) | 6.78 | 5.76 | 8.09 | vco |
-| pump up and down current at the lock point, code 4 (uA) | 201, 204 | 170, 172 | 239, 240 | pump |
-| band kept and vctrl at lock | 4, 0.90 V | 5, 0.93 V | 4, 0.81 V | model |
+| pump up and down current at the lock point, code 4 (uA) | 202, 202 | 170, 172 | 238, 241 | model |
+| band kept and vctrl at lock | 5, 0.76 V | 5, 0.89 V | 4, 0.88 V | model |
 
 Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless; the divider's and PFD's timing noise is left out. The bias cell is the largest source (`doc/notes/noise_estimate.rst`).
 
-Three rows are open. The drift run of the model loses lock at tt and ss_hot because cooling raises the kept band by 101 to 131 MHz, past its reach below vmid (`doc/notes/model_temperature_drift.rst`, `doc/notes/qvco_temperature_reach.rst`). Under the kit's mismatch the quadrature error reaches 4.4 to 5.0 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart).
+Four rows of the specification are not met. The loop bench's correction sign is -1 at ss_hot and ff_cold, in the cycle just after the phase error crosses zero, where the charge that the bench rebuilds from the filter nodes is less certain than the pump's pulse (`doc/notes/loop_detector_start.rst`). This row is not on the pending list, so CI fails until it is mended. Under the kit's mismatch the quadrature error reaches 3.4 to 4.2 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`), and the same samples put the shortest quarter 3.65 degrees short at ss_hot. A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These three are listed in `signoff/pending`. The temperature drift row is met since band search ends on 512-cycle counts and the varactor gate biases fall with temperature (`doc/notes/model_temperature_drift.rst`, `doc/notes/bias_varactor_temperature.rst`).
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots`), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 1750da9, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 1750da9, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. The lock transient and the phase noise plot come from runs made before the varactor gate biases were changed, and have not been redrawn. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Tools
 
-The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, Python 3 with the packages in `requirements.txt` (cocotb among them), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the project today.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, Python 3 with the packages in `requirements.txt` (cocotb among them), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last whole run ended SIGNOFF FAIL on the row lock_sign, as the results say.
 
 ## Use
 
