@@ -1,7 +1,7 @@
 CPU time of CI
 ==============
 
-The table gives each bench's own ``cpu_minutes`` figure (the script and every simulation it starts) from the whole run of ``.ci/run`` on a fresh clone of commit b351e0d. The spec check of that run took 59.5 minutes of wall time on eight cores, and the benches printed 453 CPU minutes in all. The faults check then runs the model bench again at three corners under the filter fault and the logic bench under the logic fault. CI therefore misses its aim of 30 minutes on eight cores by a wide margin.
+The table gives each bench's own ``cpu_minutes`` figure (the script and every simulation it starts) from the whole run of ``.ci/run`` on a fresh clone of commit b351e0d. The whole run took 69.5 minutes of wall time on eight cores, of which the spec check took 59.5, and the benches printed 453 CPU minutes in all. The faults check then runs the model bench again at three corners under the filter fault and the logic bench under the logic fault. CI therefore misses its aim of 30 minutes on eight cores by a wide margin.
 
 .. list-table::
    :header-rows: 1
