@@ -269,7 +269,9 @@ xr_var0 was then lengthened from 6 to 14.9 um (15 kohm at the string's
 and moves the window's top end back onto the last section's step at ss_hot.
 The window's bottom end at ff_cold loses a little gain in exchange. The model
 bench (``signoff sim signoff/bloquad.toml model --corner CORNER -j 1``,
-schematic) gave the figures below. tt was not run with the trim.
+schematic) gave the figures below. At tt the model bench of the whole CI run
+on commit b351e0d gave drift_margin_mv 259.0 and bw_window_min_mhz 2.44 with
+the trim.
 
 .. list-table::
    :header-rows: 1

@@ -58,11 +58,11 @@ Three changes were tried, one at a time, and the second closed the row.
      - kept, lock_us rises from 13.18 to 17.02 us at tt
    * - varactor gate biases that fall by 1.7 mV/K, from a low-vt pfet diode at the foot of the tap string
      - model bench at tt, ss_hot and ff_cold
-     - 254.2 at tt, 129.3 at ss_hot, 257.1 at ff_cold
+     - 259.0 at tt, 129.3 at ss_hot, 257.1 at ff_cold
      - kept, see "Varactor gate biases that fall with temperature"
    * - a tail current that holds the tank amplitude over temperature
      - hand-scaled oscillator decks at ss_hot and tt
      - not run
      - the drift grows by 7 to 31 MHz, so it was not built, see "Tail current over temperature"
 
-The figures of the second attempt at ss_hot and ff_cold include the trim of the tap levels, and the one at tt is that of its first setting. All come from ``signoff sim signoff/bloquad.toml model --corner CORNER`` on the schematic, with the first attempt in place.
+The figures of the second attempt include the trim of the tap levels and come from the model bench of the whole CI run on commit b351e0d (schematic), with the first attempt in place. The first attempt's figures come from ``signoff sim signoff/bloquad.toml model --corner CORNER`` before the second was made.
