@@ -65,14 +65,14 @@ def filter_start(vctrl):
     return ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in FILTER_NODES)
 
 
-def detector_start(vdd):
+def detector_start(vdd, top="xdut."):
     # Both PFD flip-flops start cleared. Left to the operating point, the dn flop
     # settles set while the divider in reset holds fb high, and dn then pumps for
     # the 4.5 ns up to the first reference edge, which no running loop does.
     # The nodes are the kit cell's master and slave of sky130_fd_sc_hd__dfrtp_1.
     levels = {"a_543_47#": vdd, "a_761_289#": 0, "a_1108_47#": 0, "a_1283_21#": vdd}
     return ".ic " + " ".join(
-        f"v(xdut.xpfd.{flop}.{node})={level}" for flop in ("xflop_up", "xflop_dn") for node, level in levels.items()
+        f"v({top}xpfd.{flop}.{node})={level}" for flop in ("xflop_up", "xflop_dn") for node, level in levels.items()
     )
 
 

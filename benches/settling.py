@@ -50,6 +50,8 @@ xfb_b fb_b 0 0 vload vload fb sky130_fd_sc_hd__clkinv_2
 xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
 
 .ic v(excess)=0 {" ".join(f"v({node.replace('xdut.', '')})={fit['v_lock']:.6f}" for node in loop.FILTER_NODES)}
+* the step starts from lock, so the pfd starts cleared and not in the operating point's state
+{loop.detector_start(vdd, top="")}
 .options method=trap
 .control
 tran 10p {stop:.6e} 0 10p

@@ -25,7 +25,15 @@ xbufdiv d_p d_n div2 ib_buf vb_tap vdd vss cml2cmos
 xtspc1 div2 div4 rst_div vdd vss tspc_div2
 xtspc2 div4 div8 rst_div vdd vss tspc_div2
 xtspc3 div8 div16 rst_div vdd vss tspc_div2
-xtspc4 div16 fb rst_div vdd vss tspc_div2
+xtspc4 div16 fb_div rst_div vdd vss tspc_div2
+
+* fb driver
+* The last tspc stage alone gives fb a rise of 80 to 105 ps (20 to 80 %) at the pfd,
+* against about 20 ps on ref, and the slow edge fires the dn flip-flop some 30 ps late,
+* so the loop locked with fb that much early. The two kit inverters drive fb as the
+* reference driver of the loop bench drives ref.
+xfb_a fb_div vss vss vdd vdd fb_b sky130_fd_sc_hd__clkinv_2
+xfb_b fb_b vss vss vdd vdd fb sky130_fd_sc_hd__clkinv_4
 
 * phase detector, pump and filter
 xpfd ref fb up upb dn dnb pwin vdd vss pfd
@@ -45,6 +53,7 @@ cw_div2 div2 vss 3f
 cw_div4 div4 vss 2f
 cw_div8 div8 vss 2f
 cw_div16 div16 vss 2f
+cw_fb_div fb_div vss 1f
 * fb runs across the macro to the pfd
 cw_fb fb vss 8f
 * order runs to the logic's synchroniser

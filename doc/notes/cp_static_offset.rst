@@ -93,3 +93,55 @@ the lock point the up and dn pulses nearly cancel and the ripple pole sits
 near 80 MHz. It ranged from -96 to -70 dBc over the runs of this note at tt,
 with the lock point and the switch sizes, so only its margin to the limit is
 meaningful.
+
+Offset over corners
+-------------------
+
+The figures above spread by 14.6 ps between ss_hot and ff_cold, and in the
+whole loop that spread put the lock point of ff_cold well outside the 5 ps
+that the loop bench's correction sign leaves uncounted (see "Static offset of
+the whole loop"). Decks of the pump bench rerun by hand at a 1.25 ps step
+with the drain currents of the out switches saved gave +7.4 ps at ss_hot and
+-6.6 ps at ff_cold, within 0.3 ps of the bench's 20 ps step. They showed where
+the spread comes from. Both switches of a steering pair are off for a moment
+at each edge, because each conducts only near the far end of its gate swing.
+The sources then pull pd down by up to 0.34 V and pu up by 0.07 V, and when
+the out switch closes the node draws a surge from the filter. The dn pulse
+peaked at 299 uA at ss_hot and 520 uA at ff_cold, against held currents of
+172 and 241 uA. The surge made up for the up pulse's longer conduction, by an
+amount that changed with the corner.
+
+A capacitor on each source node removes the surge, and stronger drivers on
+the switch gates shorten the edges on which the two switch types conduct at
+different points. The table gives the pump bench's static offset at each step
+(``signoff sim`` of the pump bench at ss_hot and ff_cold, schematic, each
+step with the ones above it unless it says otherwise).
+
+=============================================  ========  ========
+Change                                         ss_hot    ff_cold
+=============================================  ========  ========
+0.8 pF on pu and on pd                         -74.8 ps  -67.9 ps
+inv_4 on up and upb                            -43.8 ps  -40.2 ps
+inv_4 on dn and dnb                            +24.5 ps  +24.3 ps
+inv_8 on dn and dnb, in place of inv_4         +17.6 ps  +38.1 ps
+nfet switches 18 / 0.35 um, inv_4 on dn        +12.1 ps  +13.1 ps
+nfet switches 22 / 0.35 um                     -4.5 ps   -2.5 ps
+nfet switches 20 / 0.35 um                     +4.4 ps   +4.6 ps
+=============================================  ========  ========
+
+With the capacitors and inv_4 on all four gates the offset moved by 2 ps
+between ss_hot and ff_cold, and the switch width then set it as a whole. The
+last pump gave +2.6 ps at tt in the same run, at that run's lock point of band
+4. Its spur was near -72 dBc at all three corners.
+
+That pump was not kept. Its offset moves with the control voltage and with
+temperature more than the earlier pump's. In the loop bench's settling run at
+tt, band 5 with vctrl at 0.76 V, the loop settled to +34.8 ps, against 1.2 ps
+with the earlier pump. ``make crossings BENCHES="pump"`` on a copy of the
+project with that pump gave +42.3 ps at ss_cold, -15.6 ps at ff_hot_low and
++24.9 ps at ss_passives_low, against the project row's 15 ps. The capacitors
+also cost accuracy after long pulses. The replica amplifier's tail is smaller
+than the steered current, so a long up pulse lowers dump, and pd with its
+capacitor follows dump and takes the difference from the filter at the next
+dn pulse. The pump keeps its inv_2 drivers and 14 / 0.35 um switches, and the
+figures of the Results section stand.

@@ -35,25 +35,13 @@ sky130_fd_sc_hd__dfrtp_1. The same first 10 ns at ff_passives_high, rerun by
 hand with those conditions, kept up and dn low until the first reference
 edge, and cp_out moved by less than 50 mV.
 
-Result and what remains
------------------------
+Result
+------
 
 The whole CI run on commit b351e0d, with the detector cleared at the start,
-gave a correction sign of 1 at tt and -1 at ss_hot and ff_cold, so lock_sign
-is still missed. The runs now start as intended. At ss_hot the error falls
-steadily from +92 ps to -27 ps over the ten cycles, and at ff_cold from
-+134 ps to -48 ps. The one cycle that fails at each corner comes just after
-the error crosses zero. At ss_hot it carries +4.0 fC while fb is 12.0 ps
-early, and at ff_cold +4.3 fC while fb is 16.4 ps early. Over the cycles
-before it, the counted charge at ss_hot is about 0.25 fC/ps times the error
-plus 7 fC, where the pump's 170 uA alone gives 0.17 fC/ps. The count
-therefore carries a few femtocoulombs that are not the pulse of that cycle.
-Two sources fit this, and neither was separated. One is the pump's own static
-offset (7.6 ps at ss_hot in the pump bench). The other is the charge count
-itself, in which a fitted c1 of 67 pF that is 1 % off reads the hold node's
-steady rise during the pull-in as a few femtocoulombs a cycle.
-
-The check counts every cycle whose error exceeds 5 ps, which is about 1 fC of
-pump charge, well under this uncertainty. Reading the pump's output current
-directly in the ten-cycle run, in place of the charge rebuilt from the filter
-nodes, is the next step. The row is missed at ss_hot and ff_cold until then.
+gave a correction sign of 1 at tt and -1 at ss_hot and ff_cold. The runs now
+start as intended, and the error falls steadily over the ten cycles. The one
+cycle that fails at each corner comes just after the error crosses zero, at
+ss_hot with +4.0 fC while fb is 12.0 ps early and at ff_cold with +4.3 fC
+while fb is 16.4 ps early. The cause was the loop's own static offset, which
+the note "Static offset of the whole loop" describes with its fix.
