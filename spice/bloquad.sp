@@ -29,11 +29,11 @@ xtspc4 div16 fb_div rst_div vdd vss tspc_div2
 
 * fb driver
 * The last tspc stage alone gives fb a rise of 80 to 105 ps (20 to 80 %) at the pfd,
-* against about 20 ps on ref, and the slow edge fires the dn flip-flop some 30 ps late,
+* against about 20 ps on ref, and the slow edge fired the dn flip-flop 20 to 35 ps late,
 * so the loop locked with fb that much early. The two kit inverters drive fb as the
 * reference driver of the loop bench drives ref.
-xfb_a fb_div vss vss vdd vdd fb_b sky130_fd_sc_hd__clkinv_2
-xfb_b fb_b vss vss vdd vdd fb sky130_fd_sc_hd__clkinv_4
+xfb_a fb_div vss vss vdd vdd fb_b sky130_fd_sc_hd__clkinv_2 $ the reference driver's first stage
+xfb_b fb_b vss vss vdd vdd fb sky130_fd_sc_hd__clkinv_4 $ the reference driver's second stage, for the 8 ff run to the pfd
 
 * phase detector, pump and filter
 xpfd ref fb up upb dn dnb pwin vdd vss pfd

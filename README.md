@@ -13,7 +13,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit b351e0d, which ended SIGNOFF FAIL because lock_sign is missed at ss_hot and ff_cold (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole macro on transistors started in lock. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit 382aa6d, which ended SIGNOFF OPEN (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole macro on transistors started in lock. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.17 | schematic, quad |
 | quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.20, open | -3.65, open | 3.40, open | schematic, quad |
 | lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 1.2 | 3.3 | 8.5 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 212 | 583 | 132 | schematic, ten-cycle run, loop |
-| lock_sign | 1 | 1 | -1, fails | -1, fails | schematic, ten-cycle run, loop |
-| model_agreement, step response (%) | at most 20 | 5.8 | 2.6 | 2.4 | model against the settling run, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 204 | 580 | 131 | schematic, ten-cycle run, loop |
+| lock_sign | 1 | 1 | 1 | -1, open | schematic, ten-cycle run, loop |
+| model_agreement, step response (%) | at most 20 | 2.7 | 2.6 | 2.4 | model against the settling run, loop |
 | power, whole macro locked (mW) | at most 40 at tt | 32.1 | 26.1 | 40.5 | schematic, ten-cycle run, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
 | logic_cases | at least 5 | 23 | | | Icarus, logic |
@@ -72,13 +72,13 @@ Other figures of the same runs:
 
 Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless; the divider's and PFD's timing noise is left out. The bias cell is the largest source (`doc/notes/noise_estimate.rst`).
 
-Four rows of the specification are not met. The loop bench's correction sign is -1 at ss_hot and ff_cold, in the cycle just after the phase error crosses zero, where the charge that the bench rebuilds from the filter nodes is less certain than the pump's pulse (`doc/notes/loop_detector_start.rst`). This row is not on the pending list, so CI fails until it is mended. Under the kit's mismatch the quadrature error reaches 3.4 to 4.2 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`), and the same samples put the shortest quarter 3.65 degrees short at ss_hot. A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These three are listed in `signoff/pending`. The temperature drift row is met since band search ends on 512-cycle counts and the varactor gate biases fall with temperature (`doc/notes/model_temperature_drift.rst`, `doc/notes/bias_varactor_temperature.rst`).
+Four rows of the specification are not met. The loop bench's correction sign is -1 at ff_cold, where the whole loop has no net pump charge with fb about 12.6 ps early and the check counts every cycle beyond 5 ps. The pump's own offset moves by 14.6 ps between ss_hot and ff_cold, and a pump that held it within 2 ps at the three corners was not kept, because its offset grew with the control voltage and at the crossings (`doc/notes/loop_static_offset.rst`). Under the kit's mismatch the quadrature error reaches 3.4 to 4.2 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`), and the same samples put the shortest quarter 3.65 degrees short at ss_hot. A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These four are listed in `signoff/pending`. The temperature drift row is met since band search ends on 512-cycle counts and the varactor gate biases fall with temperature (`doc/notes/model_temperature_drift.rst`, `doc/notes/bias_varactor_temperature.rst`).
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 1750da9, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. The lock transient and the phase noise plot come from runs made before the varactor gate biases were changed, and have not been redrawn. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures the run on 382aa6d repeats), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 1750da9, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. The lock transient and the phase noise plot come from runs made before the varactor gate biases were changed, and have not been redrawn. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Tools
 
-The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, Python 3 with the packages in `requirements.txt` (cocotb among them), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last whole run ended SIGNOFF FAIL on the row lock_sign, as the results say.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, Python 3 with the packages in `requirements.txt` (cocotb among them), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last whole run ended SIGNOFF OPEN, with every failing row on the pending list.
 
 ## Use
 
