@@ -53,4 +53,4 @@ The table gives each bench's own ``cpu_minutes`` figure (the script and every si
 
 The vco bench's 40 tuning runs, the loop bench's ten-cycle run on transistors and the order starts are the largest parts. No other runs shared the machine during this run.
 
-``make lock`` was run once on a fresh clone of commit 1750da9, before the varactor gate biases were changed, and was not run again. It exited 0 after 25.6 minutes of wall time and 38 CPU minutes, printed the lock figures of the loop testbench at tt and wrote the lock plot. The oscillator fits took 2.5 minutes with two runs side by side, the probe run 6 minutes, and the settling run (11 minutes) and the ten-cycle run on transistors (17 minutes) then ran together. The ten-cycle run on one thread is therefore the floor of the target's wall time, and the 10 minute aim is missed.
+``make lock`` was last run on a fresh clone of commit 382aa6d. It exited 0 after 24.8 minutes of wall time, with 38.0 CPU minutes for the loop bench, printed the lock figures of the loop testbench at tt and wrote the lock plot. The settling run and the ten-cycle run on transistors run side by side after the oscillator fits and the probe run, and the ten-cycle run on one thread is the floor of the target's wall time, so the 10 minute aim is missed.

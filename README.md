@@ -74,7 +74,7 @@ Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the
 
 Four rows of the specification are not met. The loop bench's correction sign is -1 at ff_cold, where the whole loop has no net pump charge with fb about 12.6 ps early and the check counts every cycle beyond 5 ps. The pump's own offset moves by 14.6 ps between ss_hot and ff_cold, and a pump that held it within 2 ps at the three corners was not kept, because its offset grew with the control voltage and at the crossings (`doc/notes/loop_static_offset.rst`). Under the kit's mismatch the quadrature error reaches 3.4 to 4.2 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`), and the same samples put the shortest quarter 3.65 degrees short at ss_hot. A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These four are listed in `signoff/pending`. The temperature drift row is met since band search ends on 512-cycle counts and the varactor gate biases fall with temperature (`doc/notes/model_temperature_drift.rst`, `doc/notes/bias_varactor_temperature.rst`).
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures the run on 382aa6d repeats), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 1750da9, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. The lock transient and the phase noise plot come from runs made before the varactor gate biases were changed, and have not been redrawn. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures the run on 382aa6d repeats), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. The phase noise plot comes from a run made before the varactor gate biases were changed, and has not been redrawn. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Tools
 
