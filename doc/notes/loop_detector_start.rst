@@ -44,4 +44,4 @@ start as intended, and the error falls steadily over the ten cycles. The one
 cycle that fails at each corner comes just after the error crosses zero, at
 ss_hot with +4.0 fC while fb is 12.0 ps early and at ff_cold with +4.3 fC
 while fb is 16.4 ps early. The cause was the loop's own static offset, which
-the note "Static offset of the whole loop" describes with its fix.
+the note "Static offset of the whole loop" describes with the attempts to mend it.

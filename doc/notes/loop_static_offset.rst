@@ -77,5 +77,6 @@ from the filter, and model_agreement read 30.6 % at tt. The settling run now
 starts with both PFD flip-flops cleared, as the ten-cycle run does, since the
 step is meant to start from lock. In a 40 ns rerun at tt dump and pd then
 stayed within 60 mV of cp_out, and model_agreement read 13.4 % with that
-pump. With the kept pump the change is small, and the CI run's figures are
-those of the README.
+pump. With the kept pump, model_agreement at tt went from 5.8 % on commit
+b351e0d to 2.7 % on commit 382aa6d (whole CI runs, schematic), and ss_hot
+and ff_cold did not change.
