@@ -15,23 +15,24 @@ module apb_registers (
     output logic        relock,
     output logic        manual,
     output logic [2:0]  band,
+    output logic [3:0]  icp,
     output logic [3:0]  tolerance,
     output logic [3:0]  pwin_limit,
     output logic [7:0]  lock_windows,
     output logic        long_final,
     output logic [3:0]  reach,
     output logic [7:0]  settle,
-    input  logic [2:0]  band_out,
-    output logic [3:0]  icp,
 
     input  logic [3:0]  state,
     input  logic        lock,
     input  logic        lost,
     input  logic        fault,
     input  logic [1:0]  cause,
+    input  logic        timed_out,
     input  logic        searched,
     input  logic        order,
-    input  logic        search_done,
+    input  logic        search_busy,
+    input  logic        search_load,
     input  logic [2:0]  search_band,
     input  logic [11:0] last_count,
     input  logic [11:0] pwin_count
@@ -47,18 +48,30 @@ module apb_registers (
 
     localparam logic [3:0] ICP_RESET = 4'd4;
 
+    // a lock window reads 31 to 33 at lock, so a count tolerance of 0 can never hold it
+    localparam logic [3:0] TOLERANCE_MIN    = 4'd1;
+    localparam logic [7:0] LOCK_WINDOWS_MIN = 8'd1;
+
     logic        lost_sticky;
     logic [3:0]  icp_codes [8];
     logic        setup;
     logic        access_write;
     logic        mapped;
     logic        read_only;
+    logic        refused;
+    logic        accepted;
+    logic        thresholds_legal;
+    logic [2:0]  written_band;
+    logic [2:0]  band_next;
     logic [15:0] read_value;
     logic        icp_address;
     logic [2:0]  icp_index;
 
     assign setup = psel && !penable;
     assign access_write = psel && penable && pwrite;
+    assign accepted = access_write && !pslverr;
+    assign thresholds_legal = pwdata[3:0] >= TOLERANCE_MIN && pwdata[15:8] >= LOCK_WINDOWS_MIN;
+    assign written_band = pwdata[2:0];
     assign pready = 1'b1;
     assign icp_address = paddr[5:4] == 2'b01 && !paddr[0];
     assign icp_index = paddr[3:1];
@@ -67,12 +80,19 @@ module apb_registers (
     always_comb begin
         mapped = 1'b1;
         read_only = 1'b0;
+        refused = 1'b0;
         read_value = '0;
         case (paddr)
             CTRL:       read_value = {13'd0, manual, relock, 1'b0};
-            STATUS:     read_value = {5'd0, order, searched, cause, fault, lost_sticky, lock, state};
-            BAND:       read_value = {13'd0, band};
-            LOCK_CFG:   read_value = {lock_windows, pwin_limit, tolerance};
+            STATUS:     read_value = {4'd0, timed_out, order, searched, cause, fault, lost_sticky, lock, state};
+            BAND: begin
+                read_value = {13'd0, band};
+                refused = !manual || search_busy;
+            end
+            LOCK_CFG: begin
+                read_value = {lock_windows, pwin_limit, tolerance};
+                refused = !thresholds_legal;
+            end
             SEARCH_CFG: read_value = {settle, reach, 3'd0, long_final};
             COUNT: begin
                 read_value = {4'd0, last_count};
@@ -90,7 +110,18 @@ module apb_registers (
         endcase
     end
 
-    assign pslverr = psel && penable && (!mapped || (pwrite && read_only));
+    assign pslverr = psel && penable && (!mapped || (pwrite && (read_only || refused)));
+
+    // start acts on the edge of its own write, so a STATUS read right behind it already sees BIAS
+    assign start = accepted && paddr == CTRL && pwdata[0];
+
+    always_comb begin
+        band_next = band;
+        if (accepted && paddr == BAND)
+            band_next = written_band;
+        if (search_load)
+            band_next = search_band;
+    end
 
     // read data is registered in the setup phase
     always_ff @(posedge clk or negedge rst_n)
@@ -103,7 +134,6 @@ module apb_registers (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            start <= 1'b0;
             relock <= 1'b1;
             manual <= 1'b0;
             band <= '0;
@@ -114,28 +144,22 @@ module apb_registers (
             reach <= 4'd9;
             settle <= 8'd16;
             lost_sticky <= 1'b0;
+            icp <= ICP_RESET;
             for (int i = 0; i < 8; i++)
                 icp_codes[i] <= ICP_RESET;
         end else begin
-            start <= 1'b0;
+            band <= band_next;
+            icp <= icp_codes[band_next];
 
-            if (lost)
-                lost_sticky <= 1'b1;
-            if (search_done)
-                band <= search_band;
-
-            if (access_write && mapped) begin
+            if (accepted) begin
                 case (paddr)
                     CTRL: begin
-                        start <= pwdata[0];
                         relock <= pwdata[1];
                         manual <= pwdata[2];
                     end
                     STATUS:
                         if (pwdata[5])
                             lost_sticky <= 1'b0;
-                    BAND:
-                        band <= pwdata[2:0];
                     LOCK_CFG: begin
                         tolerance <= pwdata[3:0];
                         pwin_limit <= pwdata[7:4];
@@ -147,12 +171,17 @@ module apb_registers (
                         settle <= pwdata[15:8];
                     end
                     default:
-                        if (icp_address)
+                        if (icp_address) begin
                             icp_codes[icp_index] <= pwdata[3:0];
+                            if (icp_index == band_next)
+                                icp <= pwdata[3:0];
+                        end
                 endcase
             end
-        end
 
-    assign icp = icp_codes[band_out];
+            // a set of the sticky bit wins over its clear in the same cycle
+            if (lost)
+                lost_sticky <= 1'b1;
+        end
 
 endmodule

@@ -7,7 +7,8 @@ module band_search (
     input  logic        long_final,
     input  logic [3:0]  reach,
     input  logic [7:0]  settle,
-    output logic [2:0]  band,
+    output logic        band_load,
+    output logic [2:0]  band_next,
     output logic        busy,
     output logic        done,
     output logic        too_fast,
@@ -29,6 +30,7 @@ module band_search (
     logic [11:0] start_count;
     logic [2:0]  trial_band;
     logic [12:0] trial_error;
+    logic [2:0]  band;
 
     logic        final_window;
     logic [8:0]  window_cycles;
@@ -67,6 +69,29 @@ module band_search (
         end
     end
 
+    // the bank takes each band on the edge that loads it here, the kept one as busy falls
+    always_comb begin
+        band_load = 1'b0;
+        band_next = band;
+        if (start && !abort) begin
+            band_load = 1'b1;
+            band_next = 3'd4;
+        end else if (phase == DECIDE && !abort) begin
+            band_load = 1'b1;
+            case (step)
+                2'd0, 2'd1:
+                    band_next = kept_code | (3'd2 >> step);
+                2'd2:
+                    if (!at_or_below)
+                        band_next = band - 3'd1;
+                    else if (band != 3'd7)
+                        band_next = band + 3'd1;
+                default:
+                    band_next = kept_band;
+            endcase
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phase <= IDLE;
@@ -83,6 +108,7 @@ module band_search (
             last_count <= '0;
         end else begin
             done <= 1'b0;
+            band <= band_next;
 
             if (abort) begin
                 phase <= IDLE;
@@ -90,7 +116,6 @@ module band_search (
                 phase <= SETTLE;
                 step <= '0;
                 code <= '0;
-                band <= 3'd4;
                 timer <= '0;
                 too_fast <= 1'b0;
                 too_slow <= 1'b0;
@@ -118,31 +143,22 @@ module band_search (
                         phase <= SETTLE;
                         step <= step + 2'd1;
                         case (step)
-                            2'd0, 2'd1: begin
+                            2'd0, 2'd1:
                                 code <= kept_code;
-                                band <= kept_code | (3'd2 >> step);
-                            end
 
                             2'd2: begin
                                 trial_band <= band;
                                 trial_error <= error;
-                                if (at_or_below) begin
-                                    if (band == 3'd7) begin
-                                        phase <= IDLE;
-                                        done <= 1'b1;
-                                        too_slow <= error_magnitude > reach_counts;
-                                    end else begin
-                                        band <= band + 3'd1;
-                                    end
-                                end else begin
-                                    band <= band - 3'd1;
+                                if (at_or_below && band == 3'd7) begin
+                                    phase <= IDLE;
+                                    done <= 1'b1;
+                                    too_slow <= error_magnitude > reach_counts;
                                 end
                             end
 
                             default: begin
                                 phase <= IDLE;
                                 done <= 1'b1;
-                                band <= kept_band;
                                 too_fast <= !kept_error[12] && (kept_error > reach_counts);
                                 too_slow <= kept_error[12] && (-kept_error > reach_counts);
                             end

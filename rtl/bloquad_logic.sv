@@ -20,6 +20,7 @@ module bloquad_logic (
     output logic        en_vco,
     output logic        rst_div,
     output logic        preset,
+    output logic        clk_en,
     output logic [2:0]  band,
     output logic [3:0]  icp,
     output logic        lock,
@@ -28,6 +29,7 @@ module bloquad_logic (
 
     logic        rst_ref_n;
     logic        rst_logic_n;
+    logic        rst_fb_n;
     logic [11:0] fb_count;
     logic [11:0] pwin_count;
     logic        order_sync;
@@ -35,7 +37,6 @@ module bloquad_logic (
     logic        start;
     logic        relock;
     logic        manual;
-    logic [2:0]  band_register;
     logic [3:0]  tolerance;
     logic [3:0]  pwin_limit;
     logic [7:0]  lock_windows;
@@ -47,17 +48,22 @@ module bloquad_logic (
     logic        search_start;
     logic        search_abort;
     logic        search_busy;
+    logic        search_load;
+    logic [2:0]  search_next;
     logic        search_done;
     logic        search_too_fast;
     logic        search_too_slow;
-    logic [2:0]  search_band;
     logic [11:0] last_count;
     logic        detect_enable;
     logic        detect_lock;
     logic        detect_lost;
+    logic        count_failed;
     logic        searched;
     logic [1:0]  cause;
+    logic        timed_out;
     logic        lost_pulse;
+    logic        locked;
+    logic        reference_stopped;
 
     // clocks and resets
     clock_divider divider (
@@ -78,12 +84,16 @@ module bloquad_logic (
         .rst_sync_n(rst_logic_n)
     );
 
+    reset_synchroniser fb_reset (
+        .clk(fb),
+        .rst_n(rst_n),
+        .rst_sync_n(rst_fb_n)
+    );
+
     // counts from the analog side
-    // the fb counter leaves reset asynchronously, which is safe because rst_div
-    // still holds the divider, and so fb, while rst_n rises
     crossing_counter fb_counter (
         .source_clk(fb),
-        .source_rst_n(rst_n),
+        .source_rst_n(rst_fb_n),
         .count_enable(1'b1),
         .clk(clk_logic),
         .rst_n(rst_logic_n),
@@ -114,22 +124,27 @@ module bloquad_logic (
         .relock(relock),
         .manual(manual),
         .order(order_sync),
+        .lock_windows(lock_windows),
         .search_done(search_done),
         .search_too_fast(search_too_fast),
         .search_too_slow(search_too_slow),
-        .lock(detect_lock),
+        .lock_detected(detect_lock),
         .lost(detect_lost),
+        .count_failed(count_failed),
         .state(state),
         .en_bias(en_bias),
         .en_vco(en_vco),
         .rst_div(rst_div),
         .preset(preset),
+        .clk_en(clk_en),
+        .lock(locked),
         .search_start(search_start),
         .search_abort(search_abort),
         .detect_enable(detect_enable),
         .searched(searched),
         .fault(fault),
         .cause(cause),
+        .timed_out(timed_out),
         .lost_pulse(lost_pulse)
     );
 
@@ -142,7 +157,8 @@ module bloquad_logic (
         .long_final(long_final),
         .reach(reach),
         .settle(settle),
-        .band(search_band),
+        .band_load(search_load),
+        .band_next(search_next),
         .busy(search_busy),
         .done(search_done),
         .too_fast(search_too_fast),
@@ -161,11 +177,21 @@ module bloquad_logic (
         .pwin_limit(pwin_limit),
         .lock_windows(lock_windows),
         .lock(detect_lock),
-        .lost(detect_lost)
+        .lost(detect_lost),
+        .count_failed(count_failed)
     );
 
-    assign band = search_busy ? search_band : band_register;
-    assign lock = detect_lock && state == 4'd6;
+    // lock is cleared from fb when the reference, and with it clk_logic, stops
+    reference_watchdog watchdog (
+        .clk(clk_logic),
+        .rst_n(rst_logic_n),
+        .fb(fb),
+        .fb_rst_n(rst_fb_n),
+        .armed(locked),
+        .stopped(reference_stopped)
+    );
+
+    assign lock = locked && !reference_stopped;
 
     // registers
     apb_registers registers (
@@ -182,24 +208,25 @@ module bloquad_logic (
         .start(start),
         .relock(relock),
         .manual(manual),
-        .band(band_register),
+        .band(band),
+        .icp(icp),
         .tolerance(tolerance),
         .pwin_limit(pwin_limit),
         .lock_windows(lock_windows),
         .long_final(long_final),
         .reach(reach),
         .settle(settle),
-        .band_out(band),
-        .icp(icp),
         .state(state),
         .lock(lock),
         .lost(lost_pulse),
         .fault(fault),
         .cause(cause),
+        .timed_out(timed_out),
         .searched(searched),
         .order(order_sync),
-        .search_done(search_done),
-        .search_band(search_band),
+        .search_busy(search_busy),
+        .search_load(search_load),
+        .search_band(search_next),
         .last_count(last_count),
         .pwin_count(pwin_count)
     );

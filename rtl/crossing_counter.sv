@@ -16,13 +16,14 @@ module crossing_counter #(
     logic [WIDTH-1:0] decoded;
 
     // source domain
-    assign binary_next = binary + {{(WIDTH-1){1'b0}}, count_enable};
+    // the count holds unless count_enable is high, so one unknown cycle of the input leaves it known
+    assign binary_next = binary + {{(WIDTH-1){1'b0}}, 1'b1};
 
     always_ff @(posedge source_clk or negedge source_rst_n)
         if (!source_rst_n) begin
             binary <= '0;
             gray <= '0;
-        end else begin
+        end else if (count_enable) begin
             binary <= binary_next;
             gray <= binary_next ^ (binary_next >> 1);
         end

@@ -11,7 +11,8 @@ module lock_detect #(
     input  logic [3:0]  pwin_limit,
     input  logic [7:0]  lock_windows,
     output logic        lock,
-    output logic        lost
+    output logic        lost,
+    output logic        count_failed
 );
 
     // a window of WINDOW logic cycles spans twice as many reference cycles
@@ -26,13 +27,15 @@ module lock_detect #(
     logic [11:0] pwin_measured;
     logic [11:0] fb_error;
     logic        window_end;
+    logic        count_good;
     logic        window_good;
 
     assign fb_measured = fb_count - fb_start;
     assign pwin_measured = pwin_count - pwin_start;
     assign fb_error = (fb_measured >= EXPECTED) ? fb_measured - EXPECTED : EXPECTED - fb_measured;
     assign window_end = timer == 5'(WINDOW - 1);
-    assign window_good = (fb_error <= {8'd0, tolerance}) && (pwin_measured <= {8'd0, pwin_limit}) && order;
+    assign count_good = fb_error <= {8'd0, tolerance};
+    assign window_good = count_good && (pwin_measured <= {8'd0, pwin_limit}) && order;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -42,8 +45,10 @@ module lock_detect #(
             good_windows <= '0;
             lock <= 1'b0;
             lost <= 1'b0;
+            count_failed <= 1'b0;
         end else begin
             lost <= 1'b0;
+            count_failed <= 1'b0;
 
             if (!enable) begin
                 timer <= '0;
@@ -68,8 +73,10 @@ module lock_detect #(
                             lock <= 1'b1;
                     end else begin
                         good_windows <= '0;
-                        if (lock)
+                        if (lock) begin
                             lost <= 1'b1;
+                            count_failed <= !count_good;
+                        end
                         lock <= 1'b0;
                     end
                 end

@@ -5,22 +5,27 @@ module sequencer (
     input  logic       relock,
     input  logic       manual,
     input  logic       order,
+    input  logic [7:0] lock_windows,
     input  logic       search_done,
     input  logic       search_too_fast,
     input  logic       search_too_slow,
-    input  logic       lock,
+    input  logic       lock_detected,
     input  logic       lost,
+    input  logic       count_failed,
     output logic [3:0] state,
     output logic       en_bias,
     output logic       en_vco,
     output logic       rst_div,
     output logic       preset,
+    output logic       clk_en,
+    output logic       lock,
     output logic       search_start,
     output logic       search_abort,
     output logic       detect_enable,
     output logic       searched,
     output logic       fault,
     output logic [1:0] cause,
+    output logic       timed_out,
     output logic       lost_pulse
 );
 
@@ -38,17 +43,147 @@ module sequencer (
     localparam logic [1:0] CAUSE_ORDER = 2'd3;
 
     // waits in 16 ns logic cycles: 1 us, 0.5 us and 100 ns rounded up
-    localparam logic [6:0] BIAS_CYCLES    = 7'd63;
-    localparam logic [6:0] START_CYCLES   = 7'd32;
-    localparam logic [6:0] RESTART_CYCLES = 7'd7;
-    localparam logic [1:0] REVERSED_LIMIT = 2'd3;
+    localparam logic [12:0] BIAS_CYCLES    = 13'd63;
+    localparam logic [12:0] START_CYCLES   = 13'd32;
+    localparam logic [12:0] RESTART_CYCLES = 13'd7;
+    localparam logic [1:0]  REVERSED_LIMIT = 2'd3;
 
-    logic [6:0] timer;
-    logic [1:0] reversed_starts;
-    logic [3:0] after_start;
+    // ACQUIRE gives up after the lock windows plus this many more, each 16 logic cycles
+    localparam logic [8:0] ACQUIRE_SPARE_WINDOWS = 9'd8;
+
+    logic [12:0] timer;
+    logic [1:0]  reversed_starts;
+    logic [12:0] acquire_cycles;
+    logic [3:0]  after_start;
+    logic        search_again;
+
+    logic [3:0]  state_next;
+    logic [12:0] timer_next;
+    logic [1:0]  reversed_next;
+    logic        searched_next;
+    logic        fault_next;
+    logic [1:0]  cause_next;
+    logic        timed_out_next;
+    logic        lost_next;
+    logic        running_next;
 
     assign after_start = (manual || (searched && !relock)) ? ACQUIRE : SEARCH;
+    assign search_again = relock && !manual;
+    assign acquire_cycles = {({1'b0, lock_windows} + ACQUIRE_SPARE_WINDOWS), 4'd0};
 
+    // next state
+    // search_start and search_abort are left unregistered, so that band search and the bank's band
+    // change on the same edge as the state
+    always_comb begin
+        state_next = state;
+        timer_next = timer + 13'd1;
+        reversed_next = reversed_starts;
+        searched_next = searched;
+        fault_next = fault;
+        cause_next = cause;
+        timed_out_next = timed_out;
+        search_start = 1'b0;
+        search_abort = 1'b0;
+        lost_next = 1'b0;
+
+        if (start) begin
+            state_next = BIAS;
+            timer_next = '0;
+            reversed_next = '0;
+            searched_next = 1'b0;
+            fault_next = 1'b0;
+            cause_next = '0;
+            timed_out_next = 1'b0;
+            search_abort = 1'b1;
+        end else begin
+            case (state)
+                BIAS:
+                    if (timer == BIAS_CYCLES - 13'd1) begin
+                        state_next = START;
+                        timer_next = '0;
+                    end
+
+                START:
+                    if (timer == START_CYCLES - 13'd1) begin
+                        timer_next = '0;
+                        if (order) begin
+                            reversed_next = '0;
+                            state_next = after_start;
+                            search_start = after_start == SEARCH;
+                        end else if (reversed_starts == REVERSED_LIMIT - 2'd1) begin
+                            state_next = FAULT;
+                            fault_next = 1'b1;
+                            cause_next = CAUSE_ORDER;
+                        end else begin
+                            reversed_next = reversed_starts + 2'd1;
+                            state_next = RESTART;
+                        end
+                    end
+
+                RESTART:
+                    if (timer == RESTART_CYCLES - 13'd1) begin
+                        state_next = START;
+                        timer_next = '0;
+                    end
+
+                SEARCH:
+                    if (!order) begin
+                        search_abort = 1'b1;
+                        state_next = RESTART;
+                        timer_next = '0;
+                    end else if (search_done) begin
+                        timer_next = '0;
+                        if (search_too_fast || search_too_slow) begin
+                            state_next = FAULT;
+                            fault_next = 1'b1;
+                            cause_next = search_too_fast ? CAUSE_FAST : CAUSE_SLOW;
+                        end else begin
+                            searched_next = 1'b1;
+                            state_next = ACQUIRE;
+                        end
+                    end
+
+                ACQUIRE:
+                    if (!order) begin
+                        state_next = RESTART;
+                        timer_next = '0;
+                    end else if (lock_detected) begin
+                        state_next = LOCKED;
+                    end else if (timer == acquire_cycles - 13'd1) begin
+                        timer_next = '0;
+                        if (search_again) begin
+                            state_next = SEARCH;
+                            search_start = 1'b1;
+                        end else begin
+                            state_next = FAULT;
+                            fault_next = 1'b1;
+                            timed_out_next = 1'b1;
+                        end
+                    end
+
+                // a loss with a good count keeps the band, since the loop only lost phase
+                LOCKED:
+                    if (lost || !order) begin
+                        lost_next = 1'b1;
+                        timer_next = '0;
+                        if (!order) begin
+                            state_next = RESTART;
+                        end else if (count_failed && search_again) begin
+                            state_next = SEARCH;
+                            search_start = 1'b1;
+                        end else begin
+                            state_next = ACQUIRE;
+                        end
+                    end
+
+                default: ;
+            endcase
+        end
+    end
+
+    assign running_next = state_next == START || state_next == SEARCH || state_next == ACQUIRE || state_next == LOCKED;
+
+    // registers, the analog controls decoded from the next state
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state <= IDLE;
@@ -57,104 +192,31 @@ module sequencer (
             searched <= 1'b0;
             fault <= 1'b0;
             cause <= '0;
-            search_start <= 1'b0;
-            search_abort <= 1'b0;
+            timed_out <= 1'b0;
             lost_pulse <= 1'b0;
+            en_bias <= 1'b0;
+            en_vco <= 1'b0;
+            rst_div <= 1'b1;
+            preset <= 1'b1;
+            clk_en <= 1'b0;
+            lock <= 1'b0;
+            detect_enable <= 1'b0;
         end else begin
-            search_start <= 1'b0;
-            search_abort <= 1'b0;
-            lost_pulse <= 1'b0;
-            timer <= timer + 7'd1;
-
-            if (start) begin
-                state <= BIAS;
-                timer <= '0;
-                reversed_starts <= '0;
-                searched <= 1'b0;
-                fault <= 1'b0;
-                cause <= '0;
-                search_abort <= 1'b1;
-            end else begin
-                case (state)
-                    BIAS:
-                        if (timer == BIAS_CYCLES - 7'd1) begin
-                            state <= START;
-                            timer <= '0;
-                        end
-
-                    START:
-                        if (timer == START_CYCLES - 7'd1) begin
-                            timer <= '0;
-                            if (order) begin
-                                reversed_starts <= '0;
-                                state <= after_start;
-                                search_start <= after_start == SEARCH;
-                            end else if (reversed_starts == REVERSED_LIMIT - 2'd1) begin
-                                state <= FAULT;
-                                fault <= 1'b1;
-                                cause <= CAUSE_ORDER;
-                            end else begin
-                                reversed_starts <= reversed_starts + 2'd1;
-                                state <= RESTART;
-                            end
-                        end
-
-                    RESTART:
-                        if (timer == RESTART_CYCLES - 7'd1) begin
-                            state <= START;
-                            timer <= '0;
-                        end
-
-                    SEARCH:
-                        if (!order) begin
-                            search_abort <= 1'b1;
-                            state <= RESTART;
-                            timer <= '0;
-                        end else if (search_done) begin
-                            if (search_too_fast || search_too_slow) begin
-                                state <= FAULT;
-                                fault <= 1'b1;
-                                cause <= search_too_fast ? CAUSE_FAST : CAUSE_SLOW;
-                            end else begin
-                                searched <= 1'b1;
-                                state <= ACQUIRE;
-                            end
-                        end
-
-                    ACQUIRE:
-                        if (!order) begin
-                            state <= RESTART;
-                            timer <= '0;
-                        end else if (lock) begin
-                            state <= LOCKED;
-                        end
-
-                    LOCKED:
-                        if (lost || !order) begin
-                            lost_pulse <= 1'b1;
-                            timer <= '0;
-                            if (!order) begin
-                                state <= RESTART;
-                            end else if (relock && !manual) begin
-                                state <= SEARCH;
-                                search_start <= 1'b1;
-                            end else begin
-                                state <= ACQUIRE;
-                            end
-                        end
-
-                    default: ;
-                endcase
-            end
+            state <= state_next;
+            timer <= timer_next;
+            reversed_starts <= reversed_next;
+            searched <= searched_next;
+            fault <= fault_next;
+            cause <= cause_next;
+            timed_out <= timed_out_next;
+            lost_pulse <= lost_next;
+            en_bias <= state_next != IDLE && state_next != FAULT;
+            en_vco <= running_next;
+            rst_div <= !(state_next == SEARCH || state_next == ACQUIRE || state_next == LOCKED);
+            preset <= !(state_next == ACQUIRE || state_next == LOCKED);
+            clk_en <= running_next && (clk_en || state_next == LOCKED);
+            lock <= state_next == LOCKED;
+            detect_enable <= state_next == ACQUIRE || state_next == LOCKED;
         end
-
-    // outputs by state
-    always_comb begin
-        en_bias = state != IDLE && state != FAULT;
-        en_vco = state == START || state == SEARCH || state == ACQUIRE || state == LOCKED;
-        rst_div = !(state == SEARCH || state == ACQUIRE || state == LOCKED);
-        preset = !(state == ACQUIRE || state == LOCKED);
-        detect_enable = state == ACQUIRE || state == LOCKED;
-    end
 
 endmodule
