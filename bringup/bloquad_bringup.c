@@ -2,6 +2,18 @@
 
 #include <stddef.h>
 
+/* sequencer waits and windows, in logic cycles */
+#define BIAS_CYCLES 63u
+#define START_CYCLES 32u
+#define RESTART_CYCLES 7u
+#define REVERSED_STARTS 3u
+#define SHORT_WINDOW 128u
+#define LONG_WINDOW 256u
+#define LOCK_WINDOW 16u
+#define ACQUIRE_SPARE_WINDOWS 8u
+#define SEARCHES 2u
+#define CYCLES_PER_POLL 2u
+
 void bloquad_default_settings(struct bloquad_settings *settings)
 {
     settings->icp_code = 4;
@@ -12,13 +24,31 @@ void bloquad_default_settings(struct bloquad_settings *settings)
     settings->reach = 9;
     settings->settle = 16;
     settings->relock = 1;
-    /* a STATUS read takes three logic cycles, so 2000 polls cover about 96 us */
-    settings->max_polls = 2000;
+}
+
+uint32_t bloquad_lock_polls(uint16_t lock_cfg, uint16_t search_cfg)
+{
+    uint32_t lock_windows = (uint32_t)(lock_cfg >> 8) & 0xFFu;
+    uint32_t settle = (uint32_t)(search_cfg >> 8) & 0xFFu;
+    uint32_t final_window = (search_cfg & 1u) ? LONG_WINDOW : SHORT_WINDOW;
+    uint32_t start;
+    uint32_t search;
+    uint32_t acquire;
+
+    /* each count settles for settle + 1 cycles and decides in one more */
+    start = BIAS_CYCLES + REVERSED_STARTS * START_CYCLES + (REVERSED_STARTS - 1u) * RESTART_CYCLES;
+    search = 2u * (settle + 2u + SHORT_WINDOW) + 2u * (settle + 2u + final_window);
+    acquire = (lock_windows + ACQUIRE_SPARE_WINDOWS) * LOCK_WINDOW;
+
+    /* an acquisition that times out searches once more, and a poll takes at least two cycles */
+    return (start + SEARCHES * (search + acquire)) / CYCLES_PER_POLL + 1u;
 }
 
 static int code_from_status(uint16_t status)
 {
     if (status & BLOQUAD_STATUS_FAULT) {
+        if (status & BLOQUAD_STATUS_TIMED_OUT)
+            return BLOQUAD_NO_LOCK;
         switch (BLOQUAD_STATUS_CAUSE(status)) {
         case BLOQUAD_CAUSE_FAST:
             return BLOQUAD_NO_BAND_FAST;
@@ -35,15 +65,16 @@ static int code_from_status(uint16_t status)
     return BLOQUAD_TIMEOUT;
 }
 
-int bloquad_wait_lock(bloquad_read_fn read, void *context, uint32_t max_polls,
-                      struct bloquad_result *result)
+int bloquad_wait_lock(bloquad_read_fn read, void *context, struct bloquad_result *result)
 {
     uint16_t status = 0;
     uint32_t polls = 0;
+    uint32_t max_polls;
     int code;
 
-    if (read == NULL || result == NULL || max_polls == 0)
+    if (read == NULL || result == NULL)
         return BLOQUAD_BAD_SETTINGS;
+    max_polls = bloquad_lock_polls(read(context, BLOQUAD_LOCK_CFG), read(context, BLOQUAD_SEARCH_CFG));
 
     while (polls < max_polls) {
         status = read(context, BLOQUAD_STATUS);
@@ -71,7 +102,8 @@ int bloquad_bring_up(bloquad_read_fn read, bloquad_write_fn write, void *context
     if (read == NULL || write == NULL || settings == NULL || result == NULL)
         return BLOQUAD_BAD_SETTINGS;
     if (settings->icp_code > 15 || settings->count_tolerance > 15 || settings->pwin_limit > 15 ||
-        settings->reach > 15 || settings->long_final > 1 || settings->max_polls == 0)
+        settings->reach > 15 || settings->long_final > 1 ||
+        settings->count_tolerance < BLOQUAD_TOLERANCE_MIN || settings->lock_windows < BLOQUAD_LOCK_WINDOWS_MIN)
         return BLOQUAD_BAD_SETTINGS;
 
     /* pump current, one code for every band */
@@ -97,7 +129,7 @@ int bloquad_bring_up(bloquad_read_fn read, bloquad_write_fn write, void *context
         ctrl |= BLOQUAD_CTRL_RELOCK;
     write(context, BLOQUAD_CTRL, ctrl);
 
-    return bloquad_wait_lock(read, context, settings->max_polls, result);
+    return bloquad_wait_lock(read, context, result);
 }
 
 const char *bloquad_code_name(int code)
@@ -113,6 +145,8 @@ const char *bloquad_code_name(int code)
         return "quadrature order stays reversed";
     case BLOQUAD_TIMEOUT:
         return "no lock within the poll limit";
+    case BLOQUAD_NO_LOCK:
+        return "no lock within the acquisition time";
     case BLOQUAD_BAD_SETTINGS:
         return "bad settings";
     case BLOQUAD_READBACK:

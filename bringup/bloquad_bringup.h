@@ -30,10 +30,15 @@ extern "C" {
 #define BLOQUAD_STATUS_CAUSE(value) (((value) >> 7) & 0x3u)
 #define BLOQUAD_STATUS_SEARCHED     0x0200u
 #define BLOQUAD_STATUS_ORDER        0x0400u
+#define BLOQUAD_STATUS_TIMED_OUT    0x0800u
 
 #define BLOQUAD_CAUSE_FAST  1u
 #define BLOQUAD_CAUSE_SLOW  2u
 #define BLOQUAD_CAUSE_ORDER 3u
+
+/* smallest legal LOCK_CFG fields, which the registers also enforce */
+#define BLOQUAD_TOLERANCE_MIN    1u
+#define BLOQUAD_LOCK_WINDOWS_MIN 1u
 
 enum bloquad_code {
     BLOQUAD_LOCKED = 0,
@@ -43,7 +48,8 @@ enum bloquad_code {
     BLOQUAD_TIMEOUT = 4,
     BLOQUAD_BAD_SETTINGS = 5,
     BLOQUAD_READBACK = 6,
-    BLOQUAD_UNKNOWN_FAULT = 7
+    BLOQUAD_UNKNOWN_FAULT = 7,
+    BLOQUAD_NO_LOCK = 8
 };
 
 typedef uint16_t (*bloquad_read_fn)(void *context, uint8_t address);
@@ -58,7 +64,6 @@ struct bloquad_settings {
     uint8_t reach;
     uint8_t settle;
     uint8_t relock;
-    uint32_t max_polls;
 };
 
 struct bloquad_result {
@@ -71,8 +76,8 @@ struct bloquad_result {
 void bloquad_default_settings(struct bloquad_settings *settings);
 int bloquad_bring_up(bloquad_read_fn read, bloquad_write_fn write, void *context,
                      const struct bloquad_settings *settings, struct bloquad_result *result);
-int bloquad_wait_lock(bloquad_read_fn read, void *context, uint32_t max_polls,
-                      struct bloquad_result *result);
+uint32_t bloquad_lock_polls(uint16_t lock_cfg, uint16_t search_cfg);
+int bloquad_wait_lock(bloquad_read_fn read, void *context, struct bloquad_result *result);
 const char *bloquad_code_name(int code);
 
 #ifdef __cplusplus

@@ -9,8 +9,9 @@ sys.path.insert(0, str(ROOT / "tb"))
 import runs
 from harness import BringUp
 
-LOCKED, NO_BAND_FAST, NO_BAND_SLOW, ORDER_REVERSED, TIMEOUT, BAD_SETTINGS, READBACK = range(7)
+LOCKED, NO_BAND_FAST, NO_BAND_SLOW, ORDER_REVERSED, TIMEOUT, BAD_SETTINGS, READBACK, UNKNOWN_FAULT, NO_LOCK = range(9)
 STATUS_LOCKED = 0x0616
+TIMED_OUT = 0x0800
 
 
 @pytest.fixture(scope="module")
@@ -20,6 +21,8 @@ def library(tmp_path_factory):
     library.bloquad_bring_up.argtypes = [BringUp.READ, BringUp.WRITE, ctypes.c_void_p,
                                          ctypes.POINTER(BringUp.Settings), ctypes.POINTER(BringUp.Result)]
     library.bloquad_default_settings.argtypes = [ctypes.POINTER(BringUp.Settings)]
+    library.bloquad_lock_polls.argtypes = [ctypes.c_uint16, ctypes.c_uint16]
+    library.bloquad_lock_polls.restype = ctypes.c_uint32
     return library
 
 
@@ -80,24 +83,38 @@ def test_fields_land_in_their_bits(library):
     assert part.writes[-1] == (0x00, 0x0001)
 
 
-@pytest.mark.parametrize("cause, code", [(1, NO_BAND_FAST), (2, NO_BAND_SLOW), (3, ORDER_REVERSED)])
-def test_fault_causes(library, cause, code):
-    part = Part(0x0047 | cause << 7)
-    assert bring_up(library, part)[0] == code
+@pytest.mark.parametrize("status, code", [(0x0047 | 1 << 7, NO_BAND_FAST), (0x0047 | 2 << 7, NO_BAND_SLOW),
+                                          (0x0047 | 3 << 7, ORDER_REVERSED), (0x0047, UNKNOWN_FAULT),
+                                          (0x0047 | TIMED_OUT, NO_LOCK)])
+def test_fault_causes(library, status, code):
+    assert bring_up(library, Part(status))[0] == code
+
+
+# start 173 cycles; each count settle + 2 plus its window; acquisition (windows + 8) x 16;
+# two searches with their acquisitions; two cycles a poll
+@pytest.mark.parametrize("lock_cfg, search_cfg, polls", [
+    (0x0411, 0x1091, (173 + 2 * (2 * 146 + 2 * 274 + 12 * 16)) // 2 + 1),
+    (0x0411, 0x1090, (173 + 2 * (4 * 146 + 12 * 16)) // 2 + 1),
+    (0xFF11, 0xFF91, (173 + 2 * (2 * 385 + 2 * 513 + 263 * 16)) // 2 + 1),
+    (0x01F1, 0x0001, (173 + 2 * (2 * 130 + 2 * 258 + 9 * 16)) // 2 + 1),
+])
+def test_poll_limit_from_the_registers(library, lock_cfg, search_cfg, polls):
+    assert library.bloquad_lock_polls(lock_cfg, search_cfg) == polls
 
 
 def test_no_lock_stops_at_the_poll_limit(library):
     part = Part(STATUS_LOCKED, polls_to_final=10**6)
-    code, result = bring_up(library, part, max_polls=37)
+    code, result = bring_up(library, part, lock_windows=9, settle=40)
     assert code == TIMEOUT
-    assert result.polls == 37 == part.polls
+    assert result.polls == library.bloquad_lock_polls(0x0911, 0x2891) == part.polls
 
 
 def test_dropped_writes_are_found(library):
     assert bring_up(library, Part(STATUS_LOCKED, drops_writes=True))[0] == READBACK
 
 
-@pytest.mark.parametrize("changes", [{"icp_code": 16}, {"reach": 16}, {"long_final": 2}, {"max_polls": 0}])
+@pytest.mark.parametrize("changes", [{"icp_code": 16}, {"reach": 16}, {"long_final": 2}, {"count_tolerance": 0},
+                                     {"lock_windows": 0}, {"count_tolerance": 16}])
 def test_bad_settings_write_nothing(library, changes):
     part = Part(STATUS_LOCKED)
     assert bring_up(library, part, **changes)[0] == BAD_SETTINGS
