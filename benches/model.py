@@ -125,6 +125,7 @@ def plant(controls, curve, at_vmid, vmid, params):
         "controls": [float(v) for v in controls],
         "bands": bands,
         "icp": params["icp"],
+        "icp_code": fit.PUMP_CODE,
         **{name: params[name] for name in ("r1", "c1", "c2", "r3", "c3")},
         "vmid": vmid,
         "window": list(WINDOW),

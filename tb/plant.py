@@ -5,8 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-REQUIRED = ("f_ref", "ratio", "controls", "bands", "icp", "r1", "c1", "c2", "r3", "c3", "vmid", "window", "reverse_starts")
-ICP_STEP = 50e-6
+REQUIRED = ("f_ref", "ratio", "controls", "bands", "icp", "icp_code", "r1", "c1", "c2", "r3", "c3", "vmid", "window", "reverse_starts")
 
 
 class PlantError(ValueError):
@@ -25,6 +24,7 @@ def check_params(params):
         scalars = {key: float(params[key]) for key in ("f_ref", "ratio", "icp", "r1", "c1", "c2", "r3", "c3", "vmid")}
         window = [float(value) for value in params["window"]]
         reverse_starts = int(params["reverse_starts"])
+        icp_code = params["icp_code"]
     except (TypeError, ValueError) as error:
         raise PlantError(f"unreadable value: {error}") from None
     if controls.ndim != 1 or controls.size < 2 or np.any(np.diff(controls) <= 0):
@@ -42,6 +42,8 @@ def check_params(params):
         raise PlantError("window must hold two voltages either side of vmid")
     if reverse_starts < 0:
         raise PlantError("reverse_starts must not be negative")
+    if isinstance(icp_code, bool) or not isinstance(icp_code, int) or not 1 <= icp_code <= 15:
+        raise PlantError(f"icp_code must be a pump code from 1 to 15, got {icp_code!r}")
     return params
 
 
@@ -122,7 +124,7 @@ class Plant:
         self.controls = np.asarray(params["controls"], dtype=float)
         self.bands = np.asarray(params["bands"], dtype=float)
         self.icp = float(params["icp"])
-        self.icp_code = int(params.get("icp_code", max(1, round(self.icp / ICP_STEP))))
+        self.icp_code = int(params["icp_code"])
         self.vmid = float(params["vmid"])
         self.window = tuple(float(value) for value in params["window"])
         self.rails = tuple(params.get("rails", (0.2, 1.6)))
@@ -153,7 +155,7 @@ class Plant:
         if self.running:
             self.reversed = True
 
-    def cycle(self, controls):
+    def cycle(self, controls, reference=True):
         result = Cycle()
         start = self.time
         end = start + self.period
@@ -177,7 +179,7 @@ class Plant:
         counting = powered and not controls.rst_div
 
         # reference edge at the start of the cycle
-        if controls.en_bias:
+        if controls.en_bias and reference:
             if self.pump < 0:
                 wide |= self.close_pulse(start)
             elif self.pump == 0:
@@ -196,10 +198,14 @@ class Plant:
             step = min(to_edge, end - now)
             self.advance(controls, current_unit, step)
             now += step
+            half = math.floor(self.phase * 2)
             self.phase += rate * step
+
+            # an edge that rounding carries just past the end of the cycle is still an edge
             if step == to_edge:
-                self.phase = round(self.phase * 2) / 2
-                self.level = 0 if self.phase % 1 else 1
+                self.phase = (half + 1) / 2
+            for boundary in range(half + 1, math.floor(self.phase * 2) + 1):
+                self.level = 1 if boundary % 2 == 0 else 0
                 result.edges.append((now - start, self.level))
                 if self.level and controls.en_bias:
                     if self.pump > 0:

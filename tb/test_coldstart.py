@@ -5,7 +5,7 @@ from pathlib import Path
 import cocotb
 
 from harness import STATE_NAMES, Bench, status_fields
-from plant import ICP_STEP, load_params, reach_counts
+from plant import load_params, reach_counts
 
 
 @cocotb.test(timeout_time=500, timeout_unit="us")
@@ -15,9 +15,8 @@ async def cold_start(dut):
     bench = Bench(dut, params)
     await bench.start()
 
-    icp_code = int(min(15, max(1, round(params["icp"] / ICP_STEP))))
     settings = {
-        "icp_code": icp_code,
+        "icp_code": bench.plant.icp_code,
         "long_final": int(params.get("long_final", 1)),
         "reach": int(params.get("reach", reach_counts(params))),
     }

@@ -119,3 +119,25 @@ def test_bench_refuses_a_missing_case_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(coldstart.PlantError):
         logic.main()
+
+
+def test_coldstart_writes_the_plant_pump_code(tmp_path, capsys):
+    # 170 uA rounds to code 3 in 50 uA steps, and the plant's own code is 4
+    params = json.loads((ROOT / "tests" / "cases" / "logic_plant.json").read_text())
+    params["icp"] = 170e-6
+    path = write(tmp_path / "plant.json", json.dumps(params))
+    coldstart.main([str(path), "--folder", str(tmp_path / "run")])
+    output = capsys.readouterr().out
+    icp_writes = [line for line in output.splitlines() if " W ICP" in line]
+    assert len(icp_writes) == 8
+    assert all(line.endswith("0x0004") for line in icp_writes)
+    assert "'icp_code': 4" in output
+    assert "lock_us = " in output
+
+
+def test_coldstart_refuses_a_plant_without_pump_code(tmp_path):
+    params = json.loads((ROOT / "tests" / "cases" / "logic_plant.json").read_text())
+    del params["icp_code"]
+    path = write(tmp_path / "plant.json", json.dumps(params))
+    with pytest.raises(coldstart.PlantError, match="icp_code"):
+        coldstart.main([str(path), "--folder", str(tmp_path / "run")])

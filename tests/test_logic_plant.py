@@ -138,3 +138,36 @@ def test_garbled_and_missing_files_fail(tmp_path):
     text.write_text('{"f_ref": "fast"}')
     with pytest.raises(PlantError):
         load_params(text)
+
+
+@pytest.mark.parametrize("code", [None, 0, 16, 4.0, "4"])
+def test_pump_code_missing_or_out_of_range_fails(params, code):
+    if code is None:
+        del params["icp_code"]
+    else:
+        params["icp_code"] = code
+    with pytest.raises(PlantError, match="icp_code"):
+        check_params(params)
+
+
+def test_pump_code_sets_the_current_step(params):
+    # the same current at code 8 of a 25 uA step as at code 4 of a 50 uA step
+    plants = []
+    for code in (4, 8):
+        params["icp_code"] = code
+        plant = Plant(params)
+        plant.cycle(running(3))
+        plant.cycle(running(3, preset=0, icp=code))
+        plants.append(plant.vctrl)
+    assert plants[0] == pytest.approx(plants[1], rel=1e-9)
+    assert plants[0] != pytest.approx(params["vmid"], abs=1e-4)
+
+
+@pytest.mark.parametrize("cycles", [1000, 4000])
+def test_fb_aligned_with_the_reference_keeps_every_edge(params, cycles):
+    # fb at exactly the reference rate puts every edge on a cycle boundary, where rounding
+    # can carry the phase past the half cycle within a step
+    plant = Plant(params)
+    plant.offset = 4.0e9 - np.interp(params["vmid"], params["controls"], params["bands"][3])
+    assert rising_edges(plant, running(3), cycles) in (cycles - 1, cycles)
+    assert plant.phase == pytest.approx(cycles, abs=1e-6)
