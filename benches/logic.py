@@ -40,8 +40,13 @@ def main():
     reset_file = folder / "reset" / "reset.json"
     if reset_file.exists():
         reset_file.unlink()
-    runs.run_cocotb("test_reset", folder / "reset", {"BLOQUAD_RESET_RESULT": str(reset_file)})
+    reset_results = runs.run_cocotb("test_reset", folder / "reset", {"BLOQUAD_RESET_RESULT": str(reset_file)})
     unknown = read_reset(reset_file)
+    # a reset test that stopped early may have recorded too few unknown bits, so its failure counts here
+    _, reset_failed = runs.read_results(reset_results)
+    for name in reset_failed:
+        print(f"failed case: {name}")
+    failed += reset_failed
 
     spice.figure("failures", len(failed))
     spice.figure("cases", cases)

@@ -5,6 +5,7 @@ from pathlib import Path
 import cocotb
 from cocotb.task import bridge, resume
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.types import LogicArray
 from cocotb.utils import get_sim_time
 
 from plant import Controls, Plant
@@ -39,6 +40,7 @@ def status_fields(value):
         "cause": (value >> 7) & 3,
         "searched": (value >> 9) & 1,
         "order": (value >> 10) & 1,
+        "timed_out": (value >> 11) & 1,
     }
 
 
@@ -51,10 +53,14 @@ class ApbError(RuntimeError):
 
 
 class Apb:
-    def __init__(self, dut):
+    def __init__(self, dut, back_to_back=False):
         self.dut = dut
         self.clock = dut.clk_logic
         self.trace = []
+        # with back_to_back set, a transfer asked for on the edge that ends the last one starts its setup there
+        self.back_to_back = back_to_back
+        self.chained = 0
+        self.ended = None
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
@@ -63,7 +69,10 @@ class Apb:
 
     async def transfer(self, address, write, data=0):
         dut = self.dut
-        await RisingEdge(self.clock)
+        if self.back_to_back and self.ended == get_sim_time("ps"):
+            self.chained += 1
+        else:
+            await RisingEdge(self.clock)
         dut.paddr.value = address
         dut.pwrite.value = int(write)
         dut.pwdata.value = data if write else 0
@@ -83,6 +92,7 @@ class Apb:
         await RisingEdge(self.clock)
         dut.psel.value = 0
         dut.penable.value = 0
+        self.ended = get_sim_time("ps")
         self.trace.append((now_us(), "W" if write else "R", NAMES.get(address, f"{address:#04x}"), data if write else value, error))
         return value, error
 
@@ -110,7 +120,11 @@ class Harness:
         self.period_ps = round(self.plant.period * 1e12)
         self.cycle_index = 0
         self.forced_pwin = set()
+        self.unknown_pwin = set()
+        self.reference = True
         self.lock_times = []
+        self.clk_en_times = []
+        self.band_trace = []
         self.pwin_driven = 0
         dut.clk_ref.value = 0
         dut.rst_n.value = 0
@@ -133,13 +147,20 @@ class Harness:
         dut = self.dut
         now = 0
         pwin = 0
+        unknown = False
         lock = 0
+        clk_en = 0
         # the first cycle must see the outputs after the asynchronous reset, not those left by an earlier test
         await Timer(1, "ns")
         while True:
-            cycle = self.plant.cycle(self.controls())
+            controls = self.controls()
+            reference = self.reference
+            cycle = self.plant.cycle(controls, reference)
             index = self.cycle_index
-            events = [(0, "clk_ref", 1), (self.period_ps // 2, "clk_ref", 0), (1000, "pwin", pwin), (1000, "order", cycle.order)]
+            self.band_trace.append((index, controls.band, controls.preset, controls.rst_div))
+            events = [(1000, "pwin", LogicArray("X") if unknown else pwin), (1000, "order", cycle.order)]
+            if reference:
+                events += [(0, "clk_ref", 1), (self.period_ps // 2, "clk_ref", 0)]
             events += [(round(offset * 1e12), "fb", level) for offset, level in cycle.edges]
             events.sort(key=lambda event: event[0])
             for offset, name, level in events:
@@ -152,12 +173,17 @@ class Harness:
                 await Timer(self.period_ps - now, "ps")
             now = 0
             # the flag of this cycle is driven through the next one, as the PFD holds it
-            pwin = cycle.pwin or int(index + 1 in self.forced_pwin)
+            unknown = index + 1 in self.unknown_pwin
+            pwin = 0 if unknown else cycle.pwin or int(index + 1 in self.forced_pwin)
             self.cycle_index += 1
             current = read_bit(dut.lock)
             if current != lock:
                 self.lock_times.append((now_us(), current))
                 lock = current
+            current = read_bit(dut.clk_en)
+            if current != clk_en:
+                self.clk_en_times.append((now_us(), current))
+                clk_en = current
 
     async def reset(self, cycles=8):
         self.dut.rst_n.value = 0
@@ -182,7 +208,6 @@ class BringUp:
             ("reach", ctypes.c_uint8),
             ("settle", ctypes.c_uint8),
             ("relock", ctypes.c_uint8),
-            ("max_polls", ctypes.c_uint32),
         ]
 
     class Result(ctypes.Structure):
@@ -200,8 +225,10 @@ class BringUp:
         self.library = ctypes.CDLL(str(path))
         self.library.bloquad_bring_up.argtypes = [self.READ, self.WRITE, ctypes.c_void_p, ctypes.POINTER(self.Settings), ctypes.POINTER(self.Result)]
         self.library.bloquad_bring_up.restype = ctypes.c_int
-        self.library.bloquad_wait_lock.argtypes = [self.READ, ctypes.c_void_p, ctypes.c_uint32, ctypes.POINTER(self.Result)]
+        self.library.bloquad_wait_lock.argtypes = [self.READ, ctypes.c_void_p, ctypes.POINTER(self.Result)]
         self.library.bloquad_wait_lock.restype = ctypes.c_int
+        self.library.bloquad_lock_polls.argtypes = [ctypes.c_uint16, ctypes.c_uint16]
+        self.library.bloquad_lock_polls.restype = ctypes.c_uint32
         self.library.bloquad_default_settings.argtypes = [ctypes.POINTER(self.Settings)]
         self.library.bloquad_code_name.argtypes = [ctypes.c_int]
         self.library.bloquad_code_name.restype = ctypes.c_char_p
@@ -252,14 +279,17 @@ class BringUp:
             raise errors[0]
         return code, result
 
-    async def wait_lock(self, max_polls):
+    def lock_polls(self, lock_cfg, search_cfg):
+        return self.library.bloquad_lock_polls(lock_cfg, search_cfg)
+
+    async def wait_lock(self):
         result = self.Result()
         errors = []
         read, _ = self.callbacks(errors)
 
         @bridge
         def call():
-            return self.library.bloquad_wait_lock(read, None, max_polls, ctypes.byref(result))
+            return self.library.bloquad_wait_lock(read, None, ctypes.byref(result))
 
         code = await call()
         if errors:
@@ -284,19 +314,46 @@ class Checks:
 
 
 class Bench:
-    def __init__(self, dut, params, offset=0.0):
+    def __init__(self, dut, params, offset=0.0, back_to_back=False, checks=None):
         self.dut = dut
         self.harness = Harness(dut, params)
         self.plant = self.harness.plant
         self.plant.offset = offset
-        self.apb = Apb(dut)
+        self.apb = Apb(dut, back_to_back)
         self.bringup = BringUp(self.apb)
-        self.checks = Checks(dut)
+        self.checks = checks or Checks(dut)
+        self.edges = 0
+        self.tasks = []
+
+    async def count_edges(self):
+        while True:
+            await RisingEdge(self.dut.clk_logic)
+            self.edges += 1
 
     async def start(self):
-        cocotb.start_soon(self.harness.run())
+        self.tasks.append(cocotb.start_soon(self.harness.run()))
         await self.harness.reset()
         self.started_us = now_us()
+        self.tasks.append(cocotb.start_soon(self.count_edges()))
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
+
+    async def until_edge(self, edge):
+        await ReadOnly()
+        while self.edges < edge:
+            await RisingEdge(self.dut.clk_logic)
+            await ReadOnly()
+
+    async def watch(self, signal, seen):
+        # the clk_logic edges after which signal reads high
+        while True:
+            await RisingEdge(self.dut.clk_logic)
+            await ReadOnly()
+            if read_bit(signal):
+                seen.append(self.edges)
 
     async def status(self):
         return status_fields(await self.apb.read(STATUS))
@@ -321,6 +378,7 @@ class Bench:
         low, high = self.plant.window
         checks.check("vctrl in window", low < self.plant.vctrl < high, f"{self.plant.vctrl:.3f} V")
         checks.check("lock pin", int(self.dut.lock.value) == 1)
+        checks.check("clk_en with lock", int(self.dut.clk_en.value) == 1)
         return lock_us
 
     def lock_us(self):

@@ -4,18 +4,39 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from harness import (BAND, CAUSES, COUNT, CTRL, ICP0, LOCK_CFG, LOCKED, PWIN, SEARCH_CFG, STATE_NAMES, STATUS,
-                     TARGET, Bench, status_fields)
+from harness import (LOCK_LIMIT_US, BAND, CAUSES, COUNT, CTRL, ICP0, LOCK_CFG, LOCKED, PWIN, SEARCH_CFG, STATE_NAMES, STATUS,
+                     TARGET, ApbError, Bench, now_us, status_fields)
 
 ROOT = Path(__file__).resolve().parent.parent
 PLANT = ROOT / "tests" / "cases" / "logic_plant.json"
 STEP_FRACTIONS = (0.1, 0.5, 0.9)
 # simulated time, so that a case that hangs fails instead of running on
 CASE_LIMIT_US = 200
+LOCK_TIME_US = 16.0
+LONG_HOLD_US = 30.0
+WATCHDOG_US = 0.5
+WINDOW_US = 0.256
+LOGIC_CYCLE_US = 0.016
+SLOW_LOCK_WINDOWS = 255
+SLOW_SETTLE = 255
+# a trial settles for 17 logic cycles and counts for 128, 290 reference cycles in all
+SHORTEST_TRIAL = 250
+BURST = 11
+# the pump code that brings the loop gain back with the narrow bands
+NARROW_GAIN = 0.3
+NARROW_ICP_CODE = 13
+BURST_CYCLE = 2200
 
 NO_BAND_FAST = 1
 NO_BAND_SLOW = 2
 ORDER_REVERSED = 3
+BAD_SETTINGS = 5
+NO_LOCK = 8
+
+CTRL_START = 0x1
+CTRL_RELOCK = 0x2
+CTRL_MANUAL = 0x4
+LOST = 0x20
 
 
 def base_params():
@@ -175,7 +196,7 @@ async def pwin_single_cycles(dut):
     # with no cycle allowed, one flagged cycle of either parity must drop lock
     await bench.apb.write(LOCK_CFG, (await bench.apb.read(LOCK_CFG)) & ~0xF0)
     for parity in ("odd", "even"):
-        await bench.apb.write(STATUS, 0x20)
+        await bench.apb.write(STATUS, LOST)
         index = harness.cycle_index + 20
         if (index % 2 == 1) != (parity == "odd"):
             index += 1
@@ -183,7 +204,7 @@ async def pwin_single_cycles(dut):
         await bench.wait_us(1.0)
         fields = await bench.status()
         checks.check(f"one {parity} cycle over the limit is a loss of lock", fields["lost"] == 1, str(fields))
-        code, result = await bench.bringup.wait_lock(2000)
+        code, result = await bench.bringup.wait_lock()
         checks.check(f"relock after the {parity} cycle", code == LOCKED and result.band == 3, f"code {code} band {result.band}")
     await bench.wait_us(1.0)
     total = await bench.apb.read(PWIN)
@@ -241,14 +262,16 @@ async def reversal_while_locked(dut):
     code, result = await bench.bring_up()
     bench.check_locked(code, result, band=3)
     checks = bench.checks
-    await bench.apb.write(STATUS, 0x20)
+    await bench.apb.write(STATUS, LOST)
     bench.plant.reverse()
     await bench.wait_us(0.2)
     fields = await bench.status()
     checks.check("reversal is a loss of lock", fields["lost"] == 1 and fields["lock"] == 0, str(fields))
-    code, result = await bench.bringup.wait_lock(2000)
+    code, result = await bench.bringup.wait_lock()
     checks.check("relock after the restart", code == LOCKED and result.band == 3, f"code {code} band {result.band}")
     checks.check("order restored", bench.plant.starts == 2 and not bench.plant.reversed, f"{bench.plant.starts} starts")
+    levels = [level for _, level in bench.harness.clk_en_times]
+    checks.check("clk_en falls with the restart and returns with lock", levels == [1, 0, 1], str(bench.harness.clk_en_times))
     checks.finish()
 
 
@@ -257,7 +280,7 @@ async def reversal_during_search(dut):
     params = base_params()
     bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
     await bench.start()
-    await bench.apb.write(CTRL, 0x3)
+    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_START)
     checks = bench.checks
     for _ in range(200):
         if STATE_NAMES[(await bench.status())["state"]] == "SEARCH":
@@ -266,7 +289,7 @@ async def reversal_during_search(dut):
     bench.plant.reverse()
     await bench.wait_us(0.2)
     checks.check("search abandoned for a restart", bench.plant.starts == 2, f"{bench.plant.starts} starts")
-    code, result = await bench.bringup.wait_lock(2000)
+    code, result = await bench.bringup.wait_lock()
     checks.check("lock after the restart", code == LOCKED and result.band == 3, f"code {code} band {result.band}")
     checks.finish()
 
@@ -282,18 +305,18 @@ async def loss_and_relock(dut):
     code, result = await bench.bring_up()
     bench.check_locked(code, result, band=3)
     checks = bench.checks
-    await bench.apb.write(STATUS, 0x20)
+    await bench.apb.write(STATUS, LOST)
 
     # the bands move three steps down, past the reach of band 3
     bench.plant.offset = offset - 3 * band_step(params, 3)
     await bench.wait_us(1.5)
     fields = await bench.status()
     checks.check("loss of lock flagged", fields["lost"] == 1, str(fields))
-    code, result = await bench.bringup.wait_lock(2000)
+    code, result = await bench.bringup.wait_lock()
     checks.check("relocked in a new band", code == LOCKED and result.band == 6, f"code {code} band {result.band}")
     frequency = bench.plant.frequency(result.band, bench.plant.vctrl)
     checks.check("relocked frequency", abs(frequency / TARGET - 1) < 1e-3, f"{frequency / 1e9:.5f} GHz")
-    await bench.apb.write(STATUS, 0x20)
+    await bench.apb.write(STATUS, LOST)
     await bench.check_held()
     checks.finish()
 
@@ -312,8 +335,11 @@ async def registers(dut):
         value = await apb.read(address)
         checks.check(f"reset value at {address:#04x}", value == expected, f"{value:#06x}")
     fields = await bench.status()
-    checks.check("reset state", STATE_NAMES[fields["state"]] == "IDLE" and fields["lock"] == 0 and fields["fault"] == 0, str(fields))
+    checks.check("reset state", STATE_NAMES[fields["state"]] == "IDLE" and fields["lock"] == 0 and fields["fault"] == 0
+                 and fields["timed_out"] == 0, str(fields))
+    checks.check("clk_en low", int(dut.clk_en.value) == 0)
 
+    await apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL)
     for address, value in ((LOCK_CFG, 0x0823), (SEARCH_CFG, 0x2071), (ICP0 + 10, 0x9), (BAND, 0x5)):
         await apb.write(address, value)
         readback = await apb.read(address)
@@ -332,10 +358,345 @@ async def manual_band(dut):
     params = base_params()
     bench = Bench(dut, params, TARGET - vmid_frequency(params, 2) + 40e6)
     await bench.start()
+    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL)
     await bench.apb.write(BAND, 2)
-    await bench.apb.write(CTRL, 0x4 | 0x1)
-    code, result = await bench.bringup.wait_lock(2000)
+    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL | CTRL_START)
+    code, result = await bench.bringup.wait_lock()
     checks = bench.checks
     checks.check("manual band locks", code == LOCKED and result.band == 2, f"code {code} band {result.band}")
     checks.check("no search", (await bench.status())["searched"] == 0)
     checks.finish()
+
+
+# a second bring-up with APB transfers back to back
+
+async def first_status_after_start(bench, before):
+    # the STATUS read in the cycle after the start write must already see the new sequence
+    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_START)
+    chained = bench.apb.chained
+    fields = await bench.status()
+    bench.checks.check(f"first STATUS after a start from {before}",
+                       bench.apb.chained == chained + 1 and STATE_NAMES[fields["state"]] == "BIAS" and not fields["lock"]
+                       and not fields["fault"], str(fields))
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def second_bring_up_after_lock(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3), back_to_back=True)
+    await bench.start()
+    code, result = await bench.bring_up()
+    bench.check_locked(code, result, band=3)
+    checks = bench.checks
+
+    await first_status_after_start(bench, "LOCKED")
+    started = now_us()
+    code, result = await bench.bring_up()
+    rises = [time for time, level in bench.harness.lock_times if level and time > started]
+    checks.check("transfers back to back", bench.apb.chained > 0, f"{bench.apb.chained} chained")
+    checks.check("second bring-up locked", code == LOCKED and result.band == 3, f"code {code} band {result.band}")
+    checks.check("second bring-up waited for a new lock", len(rises) == 1 and int(dut.lock.value) == 1,
+                 f"lock rises {rises}, {result.polls} polls")
+    checks.finish()
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def second_bring_up_after_fault(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET + 250e6 - vmid_frequency(params, 0), back_to_back=True)
+    await bench.start()
+    code, _ = await bench.bring_up()
+    checks = bench.checks
+    checks.check("first bring-up fault", code == NO_BAND_FAST, f"code {code} ({bench.bringup.code_name(code)})")
+
+    bench.plant.offset = TARGET - vmid_frequency(params, 3)
+    await first_status_after_start(bench, "FAULT")
+    code, result = await bench.bring_up()
+    checks.check("transfers back to back", bench.apb.chained > 0, f"{bench.apb.chained} chained")
+    checks.check("second bring-up locked", code == LOCKED and result.band == 3,
+                 f"code {code} ({bench.bringup.code_name(code)}) band {result.band}")
+    checks.check("lock pin", int(dut.lock.value) == 1 and int(dut.fault.value) == 0)
+    checks.finish()
+
+
+# lock held for long
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def long_hold(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
+    code, result = await bench.bring_up()
+    bench.check_locked(code, result, band=3)
+    await bench.apb.write(STATUS, LOST)
+    held_from = now_us()
+    await bench.check_held(LONG_HOLD_US)
+    falls = [time for time, level in bench.harness.lock_times if not level and time > held_from]
+    bench.checks.check(f"no loss in {LONG_HOLD_US} us", not falls, f"lock fell at {falls} us")
+    bench.checks.finish()
+
+
+# writes as band search ends
+
+async def search_end(dut, params, offset):
+    # the clk_logic edge on which busy falls, with no APB traffic after the start
+    bench = Bench(dut, params, offset)
+    await bench.start()
+    busy = []
+    bench.tasks.append(cocotb.start_soon(bench.watch(dut.search.busy, busy)))
+    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_START)
+    await bench.wait_us(LOCK_TIME_US)
+    band = int(dut.band.value)
+    bench.stop()
+    return max(busy) + 1, band
+
+
+def band_write_case(delay):
+    async def case(dut):
+        params = base_params()
+        offset = TARGET - vmid_frequency(params, 3)
+        falls, kept = await search_end(dut, params, offset)
+
+        bench = Bench(dut, params, offset)
+        await bench.start()
+        checks = bench.checks
+        await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_START)
+        await bench.until_edge(falls + delay - 3)
+        checks.check("write placed", bench.edges == falls + delay - 3, f"edge {bench.edges}")
+        _, error = await bench.apb.transfer(BAND, True, (kept + 4) % 8)
+        checks.check("BAND write outside manual mode refused", error == 1)
+        await bench.wait_us(LOCK_TIME_US)
+        checks.check("search result kept", int(dut.band.value) == kept == 3, f"band {int(dut.band.value)}, searched {kept}")
+        checks.check("lock in the searched band", int(dut.lock.value) == 1)
+        checks.finish()
+
+    case.__name__ = f"band_write_{delay}_cycles_after_search"
+    case.__qualname__ = case.__name__
+    return case
+
+
+for _delay in (0, 1, 2):
+    _case = band_write_case(_delay)
+    globals()[_case.__name__] = cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")(_case)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def sticky_set_beats_clear(dut):
+    params = base_params()
+    offset = TARGET - vmid_frequency(params, 3)
+
+    async def lose_lock(bench):
+        await bench.start()
+        await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_START)
+        await bench.wait_us(LOCK_TIME_US)
+        bench.harness.forced_pwin.update(range(BURST_CYCLE, BURST_CYCLE + BURST))
+
+    bench = Bench(dut, params, offset)
+    lost = []
+    bench.tasks.append(cocotb.start_soon(bench.watch(dut.registers.lost, lost)))
+    await lose_lock(bench)
+    await bench.wait_us(2.0)
+    bench.stop()
+    checks = bench.checks
+    checks.check("loss found", len(lost) == 1, f"lost after edges {lost}")
+
+    bench = Bench(dut, params, offset, checks=checks)
+    await lose_lock(bench)
+    sets = lost[0] + 1
+    await bench.until_edge(sets - 3)
+    checks.check("write placed", bench.edges == sets - 3, f"edge {bench.edges}")
+    await bench.apb.write(STATUS, LOST)
+    fields = await bench.status()
+    checks.check("set wins over a clear on the same edge", fields["lost"] == 1, str(fields))
+    checks.finish()
+
+
+# acquisition that cannot lock
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def acquire_times_out_to_fault(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
+    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL)
+    await bench.apb.write(BAND, 0)
+    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL | CTRL_START)
+    code, result = await bench.bringup.wait_lock()
+    checks = bench.checks
+    fields = status_fields(result.status)
+    checks.check("no lock code", code == NO_LOCK, f"code {code} ({bench.bringup.code_name(code)})")
+    checks.check("fault with timeout", fields["fault"] == 1 and fields["timed_out"] == 1, str(fields))
+    checks.check("oscillator stopped", int(dut.en_vco.value) == 0 and int(dut.fault.value) == 1 and int(dut.clk_en.value) == 0)
+    checks.finish()
+
+
+# the bank's band each reference cycle
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def band_each_cycle(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
+    code, result = await bench.bring_up()
+    bench.check_locked(code, result, band=3)
+
+    trace = bench.harness.band_trace
+    first = next(index for index, (_, _, _, rst_div) in enumerate(trace) if not rst_div)
+    runs = []
+    for _, band, preset, _ in trace[first:]:
+        if runs and runs[-1][0] == band:
+            runs[-1][1] += 1
+        else:
+            runs.append([band, 1])
+    short = [run for run in runs[:-1] if run[1] < SHORTEST_TRIAL]
+    bench.checks.check("every band held for a whole trial", not short, f"runs {runs}")
+    bench.checks.check("kept band last", runs[-1][0] == 3, f"runs {runs}")
+    bench.checks.finish()
+
+
+# unknown phase window flag
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def unknown_pwin_cycle(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
+    code, result = await bench.bring_up()
+    bench.check_locked(code, result, band=3)
+    checks = bench.checks
+    harness = bench.harness
+
+    harness.unknown_pwin.add(harness.cycle_index + 20)
+    await bench.wait_us(1.0)
+    try:
+        total = await bench.apb.read(PWIN)
+    except ApbError as error:
+        total = None
+        checks.check("PWIN known", False, str(error))
+    checks.check("unknown cycle not counted", total == harness.pwin_driven % 4096, f"PWIN {total}, driven {harness.pwin_driven}")
+    await bench.wait_us(2.0)
+    fields = await bench.status()
+    checks.check("lock kept", fields["lock"] == 1, str(fields))
+    checks.finish()
+
+
+# lock thresholds
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def zero_thresholds(dut):
+    bench = Bench(dut, base_params())
+    await bench.start()
+    checks = bench.checks
+    for setting in ("count_tolerance", "lock_windows"):
+        code, _ = await bench.bring_up(**{setting: 0})
+        checks.check(f"library refuses {setting} 0", code == BAD_SETTINGS and not bench.apb.trace,
+                     f"code {code}, {len(bench.apb.trace)} transfers")
+    for value in (0x0410, 0x0011):
+        _, error = await bench.apb.transfer(LOCK_CFG, True, value)
+        readback = await bench.apb.read(LOCK_CFG)
+        checks.check(f"LOCK_CFG {value:#06x} refused", error == 1 and readback == 0x0411, f"pslverr {error}, {readback:#06x}")
+    checks.finish()
+
+
+# reference stopped while locked
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def stopped_reference(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
+    code, result = await bench.bring_up()
+    bench.check_locked(code, result, band=3)
+    checks = bench.checks
+    harness = bench.harness
+    await bench.apb.write(STATUS, LOST)
+
+    stopped = now_us()
+    harness.reference = False
+    await bench.wait_us(2.0)
+    falls = [time - stopped for time, level in harness.lock_times if not level and time > stopped]
+    checks.check("lock cleared after the reference stops", falls and falls[0] <= WATCHDOG_US, f"lock fell after {falls} us")
+
+    harness.reference = True
+    code, result = await bench.bringup.wait_lock()
+    fields = status_fields(result.status)
+    checks.check("relock once the reference returns", code == LOCKED and result.band == 3 and fields["lost"] == 1,
+                 f"code {code} band {result.band} {fields}")
+    checks.finish()
+
+
+# losses from the phase window alone
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def pwin_burst_keeps_band(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
+    code, result = await bench.bring_up()
+    bench.check_locked(code, result, band=3)
+    checks = bench.checks
+    harness = bench.harness
+    await bench.apb.write(STATUS, LOST)
+
+    burst = harness.cycle_index + 20
+    burst_us = now_us() + 20 * bench.plant.period * 1e6
+    harness.forced_pwin.update(range(burst, burst + BURST))
+    await bench.wait_us(1.0)
+    code, result = await bench.bringup.wait_lock()
+    fields = await bench.status()
+    relocked = [time for time, level in harness.lock_times if level][-1]
+    searched = [index for index, _, preset, _ in harness.band_trace if index > burst and preset]
+    checks.check("burst is a loss of lock", fields["lost"] == 1, str(fields))
+    checks.check("relock in the same band", code == LOCKED and result.band == 3, f"code {code} band {result.band}")
+    checks.check("no band search", not searched, f"preset high in {len(searched)} cycles")
+    checks.check("relock within 3 us", relocked - burst_us < 3.0, f"{relocked - burst_us:.2f} us after the burst")
+    checks.check("clk_en held", [level for _, level in harness.clk_en_times] == [1], str(harness.clk_en_times))
+    checks.finish()
+
+
+def narrow_params():
+    # each band reaches about 0.65 of a band step either side of vmid, at 0.3 of the gain
+    params = base_params()
+    for band in range(8):
+        middle = vmid_frequency(params, band)
+        params["bands"][band] = [middle + NARROW_GAIN * (frequency - middle) for frequency in params["bands"][band]]
+    return params
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def bands_move_one_step(dut):
+    params = narrow_params()
+    offset = TARGET - vmid_frequency(params, 3)
+    bench = Bench(dut, params, offset)
+    await bench.start()
+    code, result = await bench.bring_up(icp_code=NARROW_ICP_CODE)
+    bench.check_locked(code, result, band=3)
+    checks = bench.checks
+    harness = bench.harness
+    await bench.apb.write(STATUS, LOST)
+
+    moved = harness.cycle_index
+    bench.plant.offset = offset - band_step(params, 3)
+    await bench.wait_us(1.0)
+    code, result = await bench.bringup.wait_lock()
+    fields = await bench.status()
+    searched = [index for index, _, preset, _ in harness.band_trace if index > moved and preset]
+    checks.check("loss of lock flagged", fields["lost"] == 1, str(fields))
+    checks.check("band searched again", bool(searched))
+    checks.check("relock in the next band", code == LOCKED and result.band == 4, f"code {code} band {result.band}")
+    frequency = bench.plant.frequency(result.band, bench.plant.vctrl)
+    checks.check("relocked frequency", abs(frequency / TARGET - 1) < 1e-3, f"{frequency / 1e9:.5f} GHz")
+    checks.finish()
+
+
+# the longest settle and lock detection, which the library's poll limit must cover
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def slow_lock_detection(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3), back_to_back=True)
+    await bench.start()
+    code, result = await bench.bring_up(lock_windows=SLOW_LOCK_WINDOWS, settle=SLOW_SETTLE)
+    limit_us = LOCK_LIMIT_US + SLOW_LOCK_WINDOWS * WINDOW_US + 4 * SLOW_SETTLE * LOGIC_CYCLE_US
+    bench.check_locked(code, result, band=3, limit_us=limit_us)
+    bench.checks.check("polls back to back", bench.apb.chained > result.polls // 2, f"{bench.apb.chained} chained, {result.polls} polls")
+    bench.checks.finish()

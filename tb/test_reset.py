@@ -8,8 +8,11 @@ from cocotb.types import LogicArray
 
 from harness import NAMES, Apb, ApbError
 
-OUTPUTS = ("clk_logic", "prdata", "pready", "pslverr", "en_bias", "en_vco", "rst_div", "preset", "band", "icp", "lock", "fault")
+OUTPUTS = ("clk_logic", "prdata", "pready", "pslverr", "en_bias", "en_vco", "rst_div", "preset", "clk_en", "band", "icp",
+           "lock", "fault")
 RESET_CYCLES = 8
+# the PFD's flag flip-flop has no reset, so pwin stays unknown until the reference has clocked it
+UNKNOWN_CYCLES = 4
 AFTER_CYCLES = 64
 
 
@@ -38,7 +41,7 @@ async def reset_outputs(dut):
     dut.rst_n.value = 0
     apb = Apb(dut)
 
-    # the analog side is unknown while the part powers up and known once reset is released
+    # analog inputs unknown through reset and a few cycles beyond
     dut.fb.value = LogicArray("X")
     dut.pwin.value = LogicArray("X")
     dut.order.value = LogicArray("X")
@@ -54,11 +57,12 @@ async def reset_outputs(dut):
 
     await RisingEdge(dut.clk_ref)
     dut.rst_n.value = 1
-    dut.fb.value = 0
-    dut.pwin.value = 0
-    dut.order.value = 0
-    for _ in range(AFTER_CYCLES):
+    for cycle in range(AFTER_CYCLES):
         await RisingEdge(dut.clk_ref)
+        if cycle == UNKNOWN_CYCLES:
+            dut.fb.value = 0
+            dut.pwin.value = 0
+            dut.order.value = 0
         await ReadOnly()
         unknown |= unknown_bits(dut)
 
@@ -67,12 +71,13 @@ async def reset_outputs(dut):
     # every register read back, which needs a running logic clock
     if any(name.startswith("clk_logic") for name in unknown):
         raise AssertionError("clk_logic unknown after reset")
+    # a refused read stops in its access phase, after ReadOnly has been reached
     for address in sorted(NAMES):
         try:
             await apb.transfer(address, False)
+            await ReadOnly()
         except ApbError:
             pass
-        await ReadOnly()
         unknown |= unknown_bits(dut)
 
     record(unknown)
