@@ -675,14 +675,18 @@ async def bands_move_one_step(dut):
     await bench.apb.write(STATUS, LOST)
 
     moved = harness.cycle_index
+    moved_us = now_us()
     bench.plant.offset = offset - band_step(params, 3)
     await bench.wait_us(1.0)
     code, result = await bench.bringup.wait_lock()
     fields = await bench.status()
     searched = [index for index, _, preset, _ in harness.band_trace if index > moved and preset]
+    relocked = [time for time, level in harness.lock_times if level][-1]
     checks.check("loss of lock flagged", fields["lost"] == 1, str(fields))
-    checks.check("band searched again", bool(searched))
-    checks.check("relock in the next band", code == LOCKED and result.band == 4, f"code {code} band {result.band}")
+    after_us = (searched[0] - moved) * bench.plant.period * 1e6 if searched else None
+    checks.check("band searched again", bool(searched), f"search from {after_us:.2f} us after the move" if searched else "no search")
+    checks.check("relock in the next band", code == LOCKED and result.band == 4,
+                 f"code {code} band {result.band}, {relocked - moved_us:.2f} us after the move")
     frequency = bench.plant.frequency(result.band, bench.plant.vctrl)
     checks.check("relocked frequency", abs(frequency / TARGET - 1) < 1e-3, f"{frequency / 1e9:.5f} GHz")
     checks.finish()
