@@ -1,0 +1,28 @@
+Cold start pump code
+====================
+
+The cold start chose its pump code by rounding the plant's fitted current to
+steps of 50 uA. At ss_hot it wrote code 3 and at ff_cold code 5, not the code 4
+that the registers reset to and that the model's loop figures assume, because
+the fitted current differs from 200 uA at those corners.
+
+The model now writes the pump code it used (fit.PUMP_CODE) into the plant file
+as icp_code, the plant requires it as a code from 1 to 15, and the cold start
+writes it to every ICP register. The plant's current per code step is the
+fitted current over that code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ICP writes of a cold start on the bench's table with the current set
+       to 170 uA
+   * - cold start of commit 0fe3122 (test_coldstart_writes_the_plant_pump_code)
+     - 0x0003 to every ICP register
+   * - commit 6333347
+     - 0x0004 to every ICP register
+
+``make coldstart`` was not run for this change. It needs the model bench at tt,
+and the model's plant file at the other corners was not rebuilt, so the code
+written at ss_hot and ff_cold comes from the test above and not from the
+model's own plant files.

@@ -1,6 +1,8 @@
 # bloquad logic
 
-The logic brings bloquad from reset to lock and watches the lock afterwards. It runs on clk_logic, the reference divided by two (62.5 MHz), and brings that clock out as a port so that the APB3 master runs on it (R-4). fb and pwin are counted in their own clock domains, fb on its own edges and pwin on the reference, and each count crosses into clk_logic as a Gray code through two flops. The logic therefore sees every flagged reference cycle although clk_logic runs at half the reference rate (DR-8). The quadrature order enters through a two-flop synchroniser.
+The logic brings bloquad from reset to lock and watches the lock afterwards. It runs on clk_logic, the reference divided by two (62.5 MHz), and brings that clock out as a port so that the APB3 master runs on it (R-4). fb and pwin are counted in their own clock domains, fb on its own edges and pwin on the reference, and each count crosses into clk_logic as a Gray code through two flops. The logic therefore sees every flagged reference cycle although clk_logic runs at half the reference rate (DR-8). A counter advances only on a cycle in which its enable is high, so an unknown pwin in one cycle leaves the count as it was. The quadrature order enters through a two-flop synchroniser. The fb domain leaves reset through its own synchroniser, two fb edges after the divider starts.
+
+Every output to the analog side (en_bias, en_vco, rst_div, preset, clk_en, band, icp) and lock come from flip-flops loaded from the next-state decode, so a change of state cannot glitch them. The lock pin is that flip-flop gated by the reference watchdog.
 
 | Module | Contents |
 |---|---|
@@ -12,9 +14,10 @@ The logic brings bloquad from reset to lock and watches the lock afterwards. It 
 | `sequencer` | start-up, order check, fault and relock |
 | `band_search` | binary search, neighbour count and reach check |
 | `lock_detect` | frequency and phase-window windows |
+| `reference_watchdog` | fb-clocked check that the reference still runs |
 | `apb_registers` | APB3 slave and the registers |
 
-The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth) reads it with no latch and no problem reported by check.
+The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth, check -assert) reads it with no latch and no problem reported, and all 364 flip-flops of the synthesised top have an asynchronous reset.
 
 ## Ports
 
@@ -25,37 +28,48 @@ The RTL is plain always_ff and always_comb with asynchronous active-low resets a
 | clk_logic | out | 1 | clk_ref / 2, the APB clock |
 | paddr, pwdata, prdata | in, in, out | 6, 16, 16 | APB3 address and data, byte addresses |
 | psel, penable, pwrite | in | 1 | APB3 control |
-| pready, pslverr | out | 1 | pready is always high; pslverr marks an unmapped address or a write to a read-only register |
+| pready, pslverr | out | 1 | pready is always high; pslverr marks an unmapped address or a refused write (see Registers) |
 | fb | in | 1 | divided clock, 125 MHz when locked |
 | pwin | in | 1 | phase error above the lock window in this reference cycle, held for the cycle |
 | order | in | 1 | high for the specified quadrature order |
 | en_bias, en_vco | out | 1 | bias cell and oscillator enables |
 | rst_div | out | 1 | divider reset |
 | preset | out | 1 | ties vctrl to vmid |
+| clk_en | out | 1 | lets the output buffers run, high from lock until the oscillator is stopped |
 | band | out | 3 | capacitor bank code, band 0 the lowest frequency |
 | icp | out | 4 | pump current code (50 uA a step) of the selected band |
 | lock, fault | out | 1 | status |
 
 ## Registers
 
-All registers are 16 bits wide at even byte addresses. Read data is registered in the setup phase, so an access takes two clk_logic cycles with no wait state.
+All registers are 16 bits wide at even byte addresses. Read data is registered in the setup phase, so an access takes two clk_logic cycles with no wait state, and transfers may follow each other with no idle cycle.
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
 | 0x00 | CTRL | 0 start (write 1, reads 0), 1 relock enable, 2 manual band | 0x0002 |
-| 0x02 | STATUS | 3:0 state, 4 lock, 5 loss of lock (sticky, write 1 to clear), 6 fault, 8:7 cause, 9 search done, 10 order | 0x0000 |
-| 0x04 | BAND | 2:0 band; band search writes its result here, software writes it for a manual band | 0x0000 |
-| 0x06 | LOCK_CFG | 3:0 count tolerance, 7:4 phase-window fail limit, 15:8 lock windows | 0x0411 |
+| 0x02 | STATUS | 3:0 state, 4 lock, 5 loss of lock (sticky, write 1 to clear), 6 fault, 8:7 cause, 9 search done, 10 order, 11 acquisition timed out | 0x0000 |
+| 0x04 | BAND | 2:0 band driven to the bank; band search loads each trial and its result here, software writes it for a manual band | 0x0000 |
+| 0x06 | LOCK_CFG | 3:0 count tolerance (at least 1), 7:4 phase-window fail limit, 15:8 lock windows (at least 1) | 0x0411 |
 | 0x08 | SEARCH_CFG | 0 final counts of 512 cycles, 7:4 reach in counts of the 256-cycle window, 15:8 settle time in clk_logic cycles | 0x1090 |
 | 0x0A | COUNT | 11:0 fb count of the last band-search window (read only) | 0x0000 |
 | 0x0C | PWIN | 11:0 flagged reference cycles since reset, modulo 4096 (read only) | 0x0000 |
 | 0x10 + 2 b | ICP0 to ICP7 | 3:0 pump code used while band b is selected | 0x0004 |
 
-Fault causes are 1 (FAST, the kept band counts above the target by more than its reach), 2 (SLOW, below by more than its reach) and 3 (ORDER).
+Fault causes are 1 (FAST, the kept band counts above the target by more than its reach), 2 (SLOW, below by more than its reach) and 3 (ORDER). A fault from an acquisition that timed out has cause 0 and STATUS bit 11 set. The sticky loss-of-lock bit is set when a loss falls on the same cycle as a write that clears it.
+
+Three kinds of write are refused. Each answers PSLVERR and changes nothing.
+
+| Write | Refused when |
+|---|---|
+| COUNT, PWIN | always (read only) |
+| BAND | CTRL.manual is clear, or band search is running |
+| LOCK_CFG | count tolerance 0 or lock windows 0 |
+
+A lock window reads 31, 32 or 33 fb cycles at lock, so a count tolerance of 0 cannot hold lock, and 1 is the smallest legal value. The smallest legal number of lock windows is 1. A phase-window fail limit of 0 is legal and drops lock on any flagged cycle.
 
 ## Sequence
 
-A write of CTRL with start set begins the sequence from any state and clears fault, search done and the count of reversed starts.
+A write of CTRL with start set begins the sequence from any state and clears fault, search done, the timeout bit and the count of reversed starts. The sequencer acts on the edge that ends the write's access phase, so a STATUS read in the next transfer already shows BIAS.
 
 | State | Code | en_bias | en_vco | rst_div | preset | Leaves when |
 |---|---|---|---|---|---|---|
@@ -64,11 +78,30 @@ A write of CTRL with start set begins the sequence from any state and clears fau
 | START | 2 | 1 | 1 | 1 | 1 | 32 cycles (0.512 us), then order is read |
 | RESTART | 3 | 1 | 0 | 1 | 1 | 7 cycles (112 ns) |
 | SEARCH | 4 | 1 | 1 | 0 | 1 | band search done, or order low |
-| ACQUIRE | 5 | 1 | 1 | 0 | 0 | lock, or order low |
+| ACQUIRE | 5 | 1 | 1 | 0 | 0 | lock, order low, or the acquisition time |
 | LOCKED | 6 | 1 | 1 | 0 | 0 | a failed window, or order low |
 | FAULT | 7 | 0 | 0 | 1 | 1 | start |
 
-At the end of START a low order sends the sequencer to RESTART, and the third reversed start in a row sets fault with cause ORDER. A start that passes goes to SEARCH, or straight to ACQUIRE when the band is manual or when a search has already been done and relock is disabled. In LOCKED a low order counts as a loss of lock and restarts the oscillator. Any other loss of lock goes back to SEARCH when relock is enabled and to ACQUIRE in the same band when it is not. Both set the sticky loss-of-lock bit. The lock output is high only in LOCKED.
+At the end of START a low order sends the sequencer to RESTART, and the third reversed start in a row sets fault with cause ORDER. A start that passes goes to SEARCH, or straight to ACQUIRE when the band is manual or when a search has already been done and relock is disabled. The lock output is high only in LOCKED.
+
+clk_en rises on entry to LOCKED and stays high through a loss of lock, a return to ACQUIRE and a new search. It falls only when en_vco falls, that is in RESTART, FAULT, IDLE and on a new start.
+
+### Loss of lock
+
+Every loss of lock sets the sticky loss-of-lock bit.
+
+| Cause of the loss | Next state |
+|---|---|
+| order low | RESTART, the oscillator restarts |
+| fb count outside the tolerance, relock enabled and the band not manual | SEARCH |
+| fb count outside the tolerance, otherwise | ACQUIRE in the same band |
+| too many flagged cycles with a good fb count | ACQUIRE in the same band |
+
+A loss from pwin alone keeps the band, because a reference phase step flags up to 11 cycles in a row while the loop re-settles in about 1.5 us with no cycle slip. A good count does not prove the band, since one count of the 32-cycle window is 3.1 % and a band step 2 %. ACQUIRE therefore gives up after the lock windows plus 8 more, 16 logic cycles each (3.07 us with the default 4 windows). It then goes to SEARCH while relock is enabled and the band is not manual, and to FAULT with STATUS bit 11 otherwise.
+
+### Reference watchdog
+
+Every register runs on clk_logic, which stops with the reference. A watchdog clocked by fb counts fb edges while the sequencer holds lock. A two-bit counter on clk_logic gives a level that changes every four logic cycles, and after 48 fb edges with no change the watchdog clears the lock pin, about 0.4 us after the last reference edge. The lock pin stays low until the sequencer has left LOCKED. When the reference returns, the window that was open has counted every fb edge of the stop, so it fails on its count and the loss is handled as in the table above.
 
 ## Band search
 
@@ -78,7 +111,7 @@ The kept band must count within its reach of the target. Otherwise no band can r
 
 ## Lock detection
 
-In ACQUIRE and LOCKED the detector counts fb and pwin over windows of 32 reference cycles. A window is good when the fb count is within the count tolerance of 32, no more flagged cycles than the fail limit were counted, and order is high. Lock is declared after the number of good windows in a row set by LOCK_CFG (four by default, 1.02 us). While locked, one bad window or a low order is a loss of lock.
+In ACQUIRE and LOCKED the detector counts fb and pwin over windows of 32 reference cycles (0.256 us). A window is good when the fb count is within the count tolerance of 32, no more flagged cycles than the fail limit were counted, and order is high. Lock is declared after the number of good windows in a row set by LOCK_CFG (four by default, 1.02 us). While locked, one bad window or a low order is a loss of lock, and the detector tells the sequencer whether that window's fb count failed.
 
 ## Bring-up library
 
@@ -86,10 +119,13 @@ In ACQUIRE and LOCKED the detector counts fb and pwin over windows of 32 referen
 
 | Function | Action |
 |---|---|
-| `bloquad_default_settings` | fills the settings with the register reset values, pump code 4, 512-cycle final counts and a limit of 2000 STATUS polls |
-| `bloquad_bring_up` | writes the pump code to every ICP register, LOCK_CFG and SEARCH_CFG, reads them back, clears the sticky loss of lock, starts with relock enabled and polls STATUS until lock or fault |
-| `bloquad_wait_lock` | polls STATUS until lock or fault, for a relock |
+| `bloquad_default_settings` | fills the settings with the register reset values, pump code 4 and 512-cycle final counts |
+| `bloquad_bring_up` | checks the settings, writes the pump code to every ICP register, LOCK_CFG and SEARCH_CFG, reads them back, clears the sticky loss of lock, starts with relock enabled and polls STATUS until lock or fault |
+| `bloquad_wait_lock` | reads LOCK_CFG and SEARCH_CFG, then polls STATUS until lock or fault or the poll limit |
+| `bloquad_lock_polls` | the poll limit for a LOCK_CFG and SEARCH_CFG value |
 | `bloquad_code_name` | text for a return code |
+
+The poll limit covers the longest sequence the registers allow, counted in logic cycles: the bias wait and three starts with two restarts (173 cycles), then two rounds of a band search and an acquisition that times out. A search is four counts of settle + 2 cycles plus their windows (128 cycles, 256 for the final two with SEARCH_CFG bit 0), and an acquisition lasts (lock windows + 8) x 16 cycles. The limit is half that cycle count plus one, because a STATUS read takes at least two cycles. At the library's defaults it is 1119 polls. The library refuses a count tolerance or a number of lock windows below the register minimum of 1, as it refuses any field out of range, and writes nothing.
 
 | Code | Meaning |
 |---|---|
@@ -101,10 +137,11 @@ In ACQUIRE and LOCKED the detector counts fb and pwin over windows of 32 referen
 | 5 | a setting out of range, nothing written |
 | 6 | a register read back differently |
 | 7 | fault with no cause |
+| 8 | fault after an acquisition that timed out (STATUS bit 11) |
 
 ## Testbench
 
-The bench in `tb/` runs the RTL in Icarus under cocotb. A phase-domain plant closes the loop once every reference cycle. It turns band, icp, preset and the enables into fb edges, pwin and order, from f(band, vctrl) tables, a tri-state PFD, the pump current and the filter (R1 C1, C2, R3 C3) integrated exactly between edges. The harness drives clk_ref itself, and APB is driven on clk_logic only. Each case calls the bring-up library through ctypes, and its callbacks turn into APB cycles through cocotb's bridge and resume. The cases use the tables in `tests/cases/logic_plant.json` (bands 80 MHz apart, 440 MHz/V, 3.74 to 4.30 GHz at vmid), moved as a whole to place the target.
+The bench in `tb/` runs the RTL in Icarus under cocotb. A phase-domain plant closes the loop once every reference cycle. It turns band, icp, preset and the enables into fb edges, pwin and order, from f(band, vctrl) tables, a tri-state PFD, the pump current and the filter (R1 C1, C2, R3 C3) integrated exactly between edges. An fb edge is given for every half cycle that the phase passes within a step, including one that rounding carries to the end of a reference cycle. The harness drives clk_ref itself, and can stop it while the plant runs on. APB is driven on clk_logic only, with an idle cycle between transfers or, in the cases that ask for it, back to back. Each case calls the bring-up library through ctypes, and its callbacks turn into APB cycles through cocotb's bridge and resume. The cases use the tables in `tests/cases/logic_plant.json` (bands 80 MHz apart, 440 MHz/V, 3.74 to 4.30 GHz at vmid), moved as a whole to place the target.
 
 | Case | Expected |
 |---|---|
@@ -116,14 +153,26 @@ The bench in `tb/` runs the RTL in Icarus under cocotb. A phase-domain plant clo
 | no_band_reaches_down, no_band_reaches_up | bands 250 MHz beyond the target at either end, fault FAST or SLOW and the oscillator off |
 | pwin_single_cycles | one flagged cycle at a time, odd and even, each counted exactly once, lock kept at a limit of 1 and lost at 0 |
 | reversed_start, two_reversed_starts, three_reversed_starts | lock after the restarts, or fault ORDER after three starts |
-| reversal_while_locked | loss of lock, oscillator restart and relock in the same band |
+| reversal_while_locked | loss of lock, oscillator restart, clk_en low through the restart and relock in the same band |
 | reversal_during_search | search abandoned, oscillator restart and lock in the same band |
 | loss_and_relock | bands moved three steps, loss of lock and relock in band 6 |
 | registers, manual_band | reset values, read and write, pslverr, a locked manual band with no search |
+| second_bring_up_after_lock, second_bring_up_after_fault | back to back, the STATUS read right after a start shows BIAS, and a second bring-up locks anew in band 3 |
+| long_hold | lock held for 30 us with no loss |
+| band_write_0, 1 and 2_cycles_after_search | a BAND write landing on the edge that search ends, or one or two edges later, answers PSLVERR, and lock comes in the searched band |
+| sticky_set_beats_clear | a STATUS clear landing on the edge that sets loss of lock leaves the bit set |
+| acquire_times_out_to_fault | a manual band that cannot reach, fault with STATUS bit 11, code 8 and the oscillator off |
+| band_each_cycle | from the start of search to lock every band reaches the bank for at least 250 reference cycles, the kept band last |
+| unknown_pwin_cycle | one cycle of X on pwin while locked, PWIN stays known and lock is kept |
+| zero_thresholds | the library refuses a count tolerance or lock windows of 0, LOCK_CFG writes of them answer PSLVERR |
+| stopped_reference | lock falls within 0.5 us of the reference stopping, and relock once it returns |
+| pwin_burst_keeps_band | 11 flagged cycles with a good count, relock within 3 us in the same band with no search and clk_en high throughout |
+| bands_move_one_step | bands reaching 0.65 of a step at 0.3 of the gain (pump code 13), moved one step while locked, a new search and relock in band 4 |
+| slow_lock_detection | settle time 255 and 255 lock windows, polls back to back, lock before the library's poll limit |
 
-Every case must also lock within 20 us of reset release where it locks, settle within 0.1 % of 4.0 GHz with vctrl inside 0.45 to 1.25 V, and hold lock for 2 us. The reset test holds fb, pwin and order at X during reset and fails on any output bit that is X or Z during reset, for 64 reference cycles after it, or while every register is read.
+Every case must also lock within 20 us of reset release where it locks, settle within 0.1 % of 4.0 GHz with vctrl inside 0.45 to 1.25 V, with clk_en high, and hold lock for 2 us. The reset test holds fb, pwin and order at X during reset and for four reference cycles after its release. It fails on any output bit that is X or Z during reset, for 64 reference cycles after it, or while every register is read.
 
-`python3 benches/logic.py` builds the library, runs both and prints failures, cases and unknown_outputs. `python3 tb/coldstart.py PARAMS.json` runs one cold start on a plant given by the model and prints lock_us, band and the register trace. Besides the keys that the model writes, the parameters may hold long_final (1 unless given), reach (counts) and icp_code. Without them the reach is the least reach of any band in the window and the code is icp / 50 uA rounded. The plant also takes rails (pump compliance, 0.2 to 1.6 V), pwin_window (1 ns) and reverse_ratio (the frequency of the reverse order over the specified one, 1.08), with those defaults.
+`python3 benches/logic.py` builds the library, runs both and prints failures, cases and unknown_outputs. A failure of the reset test counts among the failures. `python3 tb/coldstart.py PARAMS.json` runs one cold start on a plant given by the model and prints lock_us, band and the register trace. The cold start writes the plant's icp_code to every ICP register, so the pump runs at the code that the model fitted. Besides the keys that the model writes, the parameters may hold long_final (1 unless given) and reach (counts). Without a reach the least reach of any band in the window is used. The plant also takes rails (pump compliance, 0.2 to 1.6 V), pwin_window (1 ns) and reverse_ratio (the frequency of the reverse order over the specified one, 1.08), with those defaults.
 
 ## Results
 
