@@ -227,8 +227,6 @@ class BringUp:
         self.library.bloquad_bring_up.restype = ctypes.c_int
         self.library.bloquad_wait_lock.argtypes = [self.READ, ctypes.c_void_p, ctypes.POINTER(self.Result)]
         self.library.bloquad_wait_lock.restype = ctypes.c_int
-        self.library.bloquad_lock_polls.argtypes = [ctypes.c_uint16, ctypes.c_uint16]
-        self.library.bloquad_lock_polls.restype = ctypes.c_uint32
         self.library.bloquad_default_settings.argtypes = [ctypes.POINTER(self.Settings)]
         self.library.bloquad_code_name.argtypes = [ctypes.c_int]
         self.library.bloquad_code_name.restype = ctypes.c_char_p
@@ -278,9 +276,6 @@ class BringUp:
         if errors:
             raise errors[0]
         return code, result
-
-    def lock_polls(self, lock_cfg, search_cfg):
-        return self.library.bloquad_lock_polls(lock_cfg, search_cfg)
 
     async def wait_lock(self):
         result = self.Result()

@@ -2,7 +2,7 @@
 
 The logic brings bloquad from reset to lock and watches the lock afterwards. It runs on clk_logic, the reference divided by two (62.5 MHz), and brings that clock out as a port so that the APB3 master runs on it (R-4). fb and pwin are counted in their own clock domains, fb on its own edges and pwin on the reference, and each count crosses into clk_logic as a Gray code through two flops. The logic therefore sees every flagged reference cycle although clk_logic runs at half the reference rate (DR-8). A counter advances only on a cycle in which its enable is high, so an unknown pwin in one cycle leaves the count as it was. The quadrature order enters through a two-flop synchroniser. The fb domain leaves reset through its own synchroniser, two fb edges after the divider starts.
 
-Every output to the analog side (en_bias, en_vco, rst_div, preset, clk_en, band, icp) and lock come from flip-flops loaded from the next-state decode, so a change of state cannot glitch them. The lock pin is that flip-flop gated by the reference watchdog.
+Every output to the analog side (en_bias, en_vco, rst_div, preset, clk_en, band, icp) and lock come from flip-flops loaded from the next-state decode, so a change of state cannot glitch them. The lock pin is that flip-flop ANDed with the reference watchdog's own flip-flop, which can only clear it while it is high and releases it only after it has fallen, so the gate cannot glitch.
 
 | Module | Contents |
 |---|---|
@@ -17,7 +17,7 @@ Every output to the analog side (en_bias, en_vco, rst_div, preset, clk_en, band,
 | `reference_watchdog` | fb-clocked check that the reference still runs |
 | `apb_registers` | APB3 slave and the registers |
 
-The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth, check -assert) reads it with no latch and no problem reported, and all 364 flip-flops of the synthesised top have an asynchronous reset.
+The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth, check -assert) reads it with no latch and no problem reported, and all 362 flip-flops of the synthesised top have an asynchronous reset. Each of en_bias, en_vco, rst_div, preset, clk_en, band, icp and fault is driven straight from a flip-flop in the synthesised netlist.
 
 ## Ports
 
