@@ -22,7 +22,7 @@ and counts for 128 (290 reference cycles).
      - Bands at the bank, with the reference cycles each was held
    * - RTL of commit 0fe3122, cases of commit b6d290d
      - 0 (2), 4 (292), 2 (292), 3 (548), 4 (548), 0 (2), 3 until lock
-   * - commit b6d290d
+   * - commit 6c756ae
      - 4 (292), 2 (292), 3 (548), 4 (548), 3 until lock
 
 BAND is now the only source of the band output. Band search loads it with

@@ -17,7 +17,7 @@ back.
    * - library of commit 0fe3122, RTL and plant of commit 9a074a5
      - code 4 (no lock within the poll limit) 64.6 us into the case,
        sequencer in ACQUIRE
-   * - commit 9a074a5
+   * - commit 6c756ae
      - lock 96.32 us after reset release in band 3, after 2994 polls
 
 ``bloquad_wait_lock`` now reads LOCK_CFG and SEARCH_CFG and derives its limit

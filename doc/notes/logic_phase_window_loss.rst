@@ -30,7 +30,7 @@ with a good count.
    * - commit 9a074a5 with the ACQUIRE time limit removed
      - not run
      - stays in band 3 at 3.970 GHz, library code 4
-   * - commit 9a074a5
+   * - commit 6c756ae
      - relock in band 3 1.21 us after the burst, no search, clk_en high
      - search from 3.38 us after the move, relock in band 4 18.14 us after
        the move

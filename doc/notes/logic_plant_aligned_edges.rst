@@ -21,7 +21,7 @@ hold of the lock cases was too short to meet it.
      - lock lost at 24.76, 35.26 and 44.22 us after reset release
    * - RTL and plant of 0fe3122, cases of commit b6d290d, case long_hold
      - lock lost at 500.64 and 522.07 us of simulated time, 21.4 us apart
-   * - commit 9a074a5
+   * - commit 6c756ae
      - 1000 and 4000 rising edges, no loss in the 30 us hold
 
 The plant now compares the number of half cycles before and after each step

@@ -21,7 +21,7 @@ later.
 
    * - Case
      - RTL of commit 0fe3122 (cases of b6d290d)
-     - commit b6d290d
+     - commit 6c756ae
    * - band_write_0_cycles_after_search
      - write accepted, band 3 kept, no lock 16 us later
      - PSLVERR, lock in band 3

@@ -17,15 +17,15 @@ start and reads STATUS in the very next transfer, then runs a second bring-up.
 
    * - Run
      - First STATUS after the start
-   * - RTL of commit 0fe3122, cases of commit b6d290d, library of 0fe3122
+   * - RTL and library of commit 0fe3122, cases of commit 9a074a5
      - state 6 (LOCKED) with lock set after a lock, state 7 (FAULT) with
        cause FAST after a fault
-   * - commit b6d290d
+   * - commit 6c756ae
      - state 1 (BIAS), lock and fault clear, in both cases
 
 The start now comes straight from the decode of the write's access phase, and
 the sequencer leaves any state, LOCKED and FAULT included, on the edge that
-ends the write. The library was not changed for this. With the library of
-b6d290d the second bring-up had passed even on the old RTL, because
+ends the write. The library was not changed for this. With the library as
+it now stands, the second bring-up had passed even on the old RTL, because
 ``bloquad_wait_lock`` now reads LOCK_CFG and SEARCH_CFG before its first poll.
 That is why the cases check the first STATUS read themselves.

@@ -18,7 +18,7 @@ Three weaknesses of the lock watch were found together.
 
    * - Case
      - RTL of commit 0fe3122 (cases of b6d290d)
-     - commit b6d290d
+     - commit 6c756ae
    * - reset test, fb, pwin and order X for four cycles after release
      - prdata[11:0] unknown while PWIN is read, unknown_outputs 12
      - unknown_outputs 0
@@ -28,7 +28,7 @@ Three weaknesses of the lock watch were found together.
    * - zero_thresholds
      - LOCK_CFG 0x0410 and 0x0011 written with no PSLVERR
      - both answer PSLVERR and LOCK_CFG keeps 0x0411
-   * - zero_thresholds, library of 0fe3122 with the RTL of b6d290d
+   * - zero_thresholds, library of 0fe3122 with the rest of 9a074a5
      - the library wrote the zero tolerance, and the write answered PSLVERR
      - the library returns code 5 and writes nothing
    * - stopped_reference

@@ -176,17 +176,20 @@ Every case must also lock within 20 us of reset release where it locks, settle w
 
 ## Results
 
-The figures below come from `signoff sim signoff/bloquad.toml logic --corner tt`, with the RTL in Icarus around the behavioural plant and its tables in `tests/cases/logic_plant.json`. No transistor corner bears on them.
+The figures below come from `signoff sim signoff/bloquad.toml logic` on commit 6c756ae, with the RTL in Icarus around the behavioural plant and its tables in `tests/cases/logic_plant.json`. No transistor corner bears on them.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 23 |
+| cases | 38 |
 | unknown_outputs | 0 |
-| cpu_minutes | 0.18 |
-| lock after reset release, most cases | 12.93 to 13.18 us |
-| lock when the search ends at band 7 (no neighbour count) | 10.59 us |
-| lock after one and two reversed starts | 13.55 and 14.18 us |
-| lock with 512-cycle final counts | 17.28 us |
+| cpu_minutes | 0.44 |
+| lock after reset release, most cases (512-cycle final counts) | 16.99 to 17.25 us |
+| lock when the search ends at band 7 (no neighbour count) | 12.86 us |
+| lock after one and two reversed starts | 17.87 and 18.50 us |
+| lock pin low after the reference stops | 0.416 us |
+| relock after 11 flagged cycles, same band | 1.21 us after the burst |
+| bands moved one step while locked | search from 3.38 us, relock in band 4 at 18.14 us after the move |
+| lock with settle time 255 and 255 lock windows | 96.32 us, within the library's limit of 6091 polls |
 
-Lock is measured from the release of rst_n and includes the register writes of the bring-up library. With the deliberate test bug `tests/faults/logic_farther_neighbour.patch` applied to a copy of the project, `benches/logic.py` run in that copy gave failures 14.
+Lock is measured from the release of rst_n and includes the register writes of the bring-up library. With the deliberate test bug `tests/faults/logic_farther_neighbour.patch` applied to a copy of commit 6c756ae, `benches/logic.py` run in that copy gave failures 26. The cold start on the model's own plant (`make coldstart`) is reported in the design note "Cold start pump code".
