@@ -22,7 +22,9 @@ fitted current over that code.
    * - commit 6333347
      - 0x0004 to every ICP register
 
-``make coldstart`` was not run for this change. It needs the model bench at tt,
-and the model's plant file at the other corners was not rebuilt, so the code
-written at ss_hot and ff_cold comes from the test above and not from the
-model's own plant files.
+``make coldstart`` was run at tt on commit 31bbcd2 (model bench on the
+schematic, then the cold start on its plant file). The plant file carried
+icp_code 4, the cold start wrote 0x0004 to all eight ICP registers, and the
+loop locked in band 5 after 17.25 us. The model bench was not run at ss_hot
+or ff_cold, so at those corners the code written comes only from the test
+above, which is where the old rounding had given codes 3 and 5.
