@@ -26,5 +26,6 @@ fitted current over that code.
 schematic, then the cold start on its plant file). The plant file carried
 icp_code 4, the cold start wrote 0x0004 to all eight ICP registers, and the
 loop locked in band 5 after 17.25 us. The model bench was not run at ss_hot
-or ff_cold, so at those corners the code written comes only from the test
-above, which is where the old rounding had given codes 3 and 5.
+or ff_cold. At those corners the code written is known only from the test
+above, and the codes 3 and 5 that the old rounding gave there were not run
+again.
