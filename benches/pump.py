@@ -22,9 +22,13 @@ PROBE_OFFSET = 30e-12
 REFINEMENTS = 2
 RESIDUAL = 1e-12
 MINIMUM_SPACING = 0.05e-12
-HELD_SPAN = 0.02
+# the held sweep reaches below the window, because a long negative step takes the
+# pump's output to about 0.35 V
+HELD_SWEEP = (0.30, 1.30, 0.01)
+FLOOR = 0.30
 FIT_CONTROLS = (0.65, 1.05)
 WIDE_CONTROLS = (0.45, 1.25)
+WINDOW_ENDS = {"low": 0.45, "high": 1.25}
 HARMONICS = 4
 SAMPLES_PER_CYCLE = 512
 
@@ -89,9 +93,9 @@ wrdata {name}.txt v(ref) v(fb) v(vctrl) i(vprobe)
 
 
 def held_deck(code, v_lock):
-    low, high = v_lock - HELD_SPAN, v_lock + HELD_SPAN
-    sweep = f"dc vhold {low:.6f} {high + 1e-6:.6f} {HELD_SPAN:.6f}"
-    return f"""pump held at the lock point
+    low, high, step = HELD_SWEEP
+    sweep = f"dc vhold {low:.6f} {high + 1e-6:.6f} {step:.6f}"
+    return f"""pump held over the control range
 {common(code)}
 
 xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp
@@ -188,6 +192,60 @@ def kept_run(runs, error, charge):
     return min(across or spaced, key=lambda run: abs(run[0] - error))
 
 
+def next_probe(runs, slope, error, charge):
+    """after a run at error with charge: whether it is close enough, the runs to keep and the next offset"""
+    if not (np.isfinite(error) and np.isfinite(charge)):
+        raise measure.MeasureError("a run's error or charge is not finite")
+    if abs(charge / slope) < RESIDUAL:
+        return True, runs, None, slope
+    runs = [kept_run(runs, error, charge), (error, charge)]
+    offset, slope = lock_offset(*zip(*runs))
+    return False, runs, offset, slope
+
+
+def static_offsets(folder, code, controls, c_control, vdd, draws):
+    """phase error of zero net charge at each control voltage, run side by side"""
+    spice.run_many(
+        folder,
+        [
+            (f"{name}_{probe}", locked_deck(f"{name}_{probe}", code, control, c_control, offset))
+            for name, control in controls.items()
+            for probe, offset in (("early", 0.0), ("late", PROBE_OFFSET))
+        ],
+    )
+    searches = {}
+    for name in controls:
+        runs = [
+            net_charge(measure.read_table(folder / f"{name}_{probe}.txt"), vdd, draws[name]) for probe in ("early", "late")
+        ]
+        offset, slope = lock_offset(*zip(*runs))
+        # the early run was set to zero, so its error is the skew of the two clock paths
+        searches[name] = {"runs": runs, "offset": offset, "slope": slope, "skew": runs[0][0], "done": False}
+
+    # the charge is not straight in the offset near zero, so each point is
+    # refined by steps of false position
+    for step in range(REFINEMENTS + 1):
+        open_names = [name for name, search in searches.items() if not search["done"]]
+        if not open_names:
+            break
+        jobs = []
+        for name in open_names:
+            search = searches[name]
+            deck = f"{name}_locked{step}"
+            jobs.append((deck, locked_deck(deck, code, controls[name], c_control, search["offset"] - search["skew"])))
+        spice.run_many(folder, jobs)
+        for name, (deck, _) in zip(open_names, jobs):
+            search = searches[name]
+            table = measure.read_table(folder / f"{deck}.txt")
+            error, charge = net_charge(table, vdd, draws[name])
+            search.update(error=error, charge=charge, table=table, residual=charge / search["slope"])
+            done, runs, offset, slope = next_probe(search["runs"], search["slope"], error, charge)
+            search.update(done=done, runs=runs, slope=slope)
+            if not done:
+                search["offset"] = offset
+    return searches
+
+
 def ripple(time, vctrl, start, cycles, harmonic=1):
     """amplitude of the harmonic of the reference in vctrl over whole cycles from start"""
     time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
@@ -242,32 +300,16 @@ def main():
     point = oscillator_fit(corner, folder / "fit")
     v_lock, c_control = point["v_lock"], point["c_control"]
 
-    spice.run_many(
-        folder,
-        [
-            ("held", held_deck(code, v_lock)),
-            ("early", locked_deck("early", code, v_lock, c_control, 0.0)),
-            ("late", locked_deck("late", code, v_lock, c_control, PROBE_OFFSET)),
-        ],
-    )
-    held = held_currents(*(measure.read_table(folder / f"held_{state}.txt") for state in ("idle", "up", "dn")), v_lock)
-    runs = [net_charge(measure.read_table(folder / f"{name}.txt"), vdd, held["filter"]) for name in ("early", "late")]
-    offset, slope = lock_offset(*zip(*runs))
-    skew = runs[0][0]
+    spice.run(folder, "held", held_deck(code, v_lock))
+    tables = [measure.read_table(folder / f"held_{state}.txt") for state in ("idle", "up", "dn")]
+    held = held_currents(*tables, v_lock)
+    floor = held_currents(*tables, FLOOR)
+    controls = {"lock": v_lock, **WINDOW_ENDS}
+    ends = {name: held_currents(*tables, control) for name, control in controls.items()}
+    draws = {name: ends[name]["filter"] for name in controls}
 
-    # the charge is not straight in the offset near zero, so the lock point is
-    # refined by steps of false position
-    for step in range(REFINEMENTS + 1):
-        name = f"locked{step}"
-        # the early run was set to zero, so its error is the skew of the two clock paths
-        spice.run(folder, name, locked_deck(name, code, v_lock, c_control, offset - skew))
-        table = measure.read_table(folder / f"{name}.txt")
-        error, charge = net_charge(table, vdd, held["filter"])
-        if abs(charge / slope) < RESIDUAL:
-            break
-        runs = [kept_run(runs, error, charge), (error, charge)]
-        offset, slope = lock_offset(*zip(*runs))
-
+    searches = static_offsets(folder, code, controls, c_control, vdd, draws)
+    table = searches["lock"]["table"]
     ref = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
     start = ref[-CYCLES - 1] - 0.5 * PERIOD
     amplitudes = [ripple(table["time"], table["v(vctrl)"], start, CYCLES, k) for k in range(1, HARMONICS + 1)]
@@ -276,11 +318,23 @@ def main():
     spice.figure("spur_dbc", spurs[0])
     spice.figure("spur_harmonic_dbc", max(spurs[1:]))
     spice.figure("ripple_uv", amplitudes[0] * 1e6)
-    spice.figure("static_offset_ps", error * 1e12)
-    spice.figure("lock_residual_ps", charge / slope * 1e12)
+    spice.figure("static_offset_ps", searches["lock"]["error"] * 1e12)
+    spice.figure("static_offset_low_ps", searches["low"]["error"] * 1e12)
+    spice.figure("static_offset_high_ps", searches["high"]["error"] * 1e12)
+    spice.figure("lock_residual_ps", searches["lock"]["residual"] * 1e12)
+    spice.figure("low_residual_ps", searches["low"]["residual"] * 1e12)
+    spice.figure("high_residual_ps", searches["high"]["residual"] * 1e12)
     spice.figure("icp_up_ua", held["up"] * 1e6)
     spice.figure("icp_dn_ua", held["dn"] * 1e6)
+    spice.figure("icp_up_low_ua", ends["low"]["up"] * 1e6)
+    spice.figure("icp_dn_low_ua", ends["low"]["dn"] * 1e6)
+    spice.figure("icp_up_high_ua", ends["high"]["up"] * 1e6)
+    spice.figure("icp_dn_high_ua", ends["high"]["dn"] * 1e6)
+    spice.figure("icp_up_floor_ua", floor["up"] * 1e6)
+    spice.figure("icp_dn_floor_ua", floor["dn"] * 1e6)
     spice.figure("leakage_na", held["leakage"] * 1e9)
+    spice.figure("leakage_low_na", ends["low"]["leakage"] * 1e9)
+    spice.figure("leakage_high_na", ends["high"]["leakage"] * 1e9)
     spice.figure("band", point["band"])
     spice.figure("v_lock_v", v_lock)
     spice.figure("kvco_mhz_per_v", point["kvco"] / 1e6)

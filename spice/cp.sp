@@ -3,11 +3,13 @@
 * bias input and nmos reference
 * mirror fingers are 16 um by 2 um (pmos) and 4 um by 1 um (nmos), so every ratio
 * is a count of equal fingers
-xbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two fingers for 25 ua, low vt for headroom
-xref_p ref_d ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copies 25 ua into the nmos diode
+xbias ibias ibias bias_s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two fingers for 25 ua, low vt for headroom
+xref_p ref_d ibias ref_s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copies 25 ua into the nmos diode
 xref_en ref_d en nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the nmos reference when en is low
 xref_enp ref_d en_b nbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xref_en a transmission gate, because the nmos alone nearly turns off at ss and -40 c
 xref_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two fingers for 25 ua
+xbias_sw bias_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a half unit's code switch, so the diode sees the units' drop
+xref_sw ref_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xbias_sw
 xref_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds every sink off when en is low
 
 * code gating
@@ -38,35 +40,113 @@ xg3_nb g3_m en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xg3_ip on3 on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
 xg3_in on3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 
-* up sources, 50 ua a unit
-xsrc0 src0 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ one unit, four fingers
-xsrc1 src1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=8 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ two units
-xsrc2 src2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=16 ad=74.24 as=74.24 pd=512.6 ps=512.6 $ four units
-xsrc3 src3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=2 nf=32 ad=148.5 as=148.5 pd=1025 ps=1025 $ eight units
-xcode_p0 pu on0_b src0 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard vt, an off lvt switch leaks 30 ua at ff and 125 c
-xcode_p1 pu on1_b src1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ scaled with the unit count
-xcode_p2 pu on2_b src2 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ scaled with the unit count
-xcode_p3 pu on3_b src3 vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ scaled with the unit count
+* sink gates
+* an unused unit's gate is held at vss, so with its code switch it forms a stack
+* of two off devices and leaks nothing from out
+xng0_on ng0 on0 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng0_off ng0 on0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xng1_on ng1 on1 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng1_off ng1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xng2_on ng2 on2 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng2_off ng2 on2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xng3_on ng3 on3 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng3_off ng3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
 
-* down sinks, 50 ua a unit
-xsnk0 snk0 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, four fingers
-xsnk1 snk1 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two units
-xsnk2 snk2 nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ four units
-xsnk3 snk3 nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ eight units
-xcode_n0 pd on0 snk0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 60 mv at one unit
-xcode_n1 pd on1 snk1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the unit count
-xcode_n2 pd on2 snk2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the unit count
-xcode_n3 pd on3 snk3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ scaled with the unit count
+* up sources, 50 ua a unit
+* each code switch sits on the supply side of its unit, so an unused unit is a
+* stack of two off devices and leaks nothing into out
+* every device is a multiple of the replica's own, because the kit's multi-finger
+* devices differ from single ones by about 1 %. A unit is three quarters on ibias
+* and a quarter on trim, which the trim amplifier sets so that a unit sources
+* exactly what a sink unit draws.
+xsrc0 out ibias src0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three quarters of one unit, in half units like the replica
+xtrim0 out trim src0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+xsrc1 out ibias src1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two units, three quarters of it
+xtrim1 out trim src1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+xsrc2 out ibias src2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ four units, three quarters of it
+xtrim2 out trim src2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+xsrc3 out ibias src3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight units, three quarters of it
+xtrim3 out trim src3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+xcode_p0 src0 on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standard vt, an off lvt switch leaks 30 ua at ff and 125 c
+xcode_p1 src1 on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the unit count
+xcode_p2 src2 on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the unit count
+xcode_p3 src3 on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the unit count
+
+* dump sources
+* copies of the up sources, so the dn cell's idle current into dump is met
+* without the replica amplifier. Their trim holds dump at out in DC, because
+* every millivolt between them moves the switches' common nodes at each edge.
+xdsrc0 dump ibias dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc0
+xdtrim0 dump dtrim dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim0
+xdsrc1 dump ibias dsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc1
+xdtrim1 dump dtrim dsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim1
+xdsrc2 dump ibias dsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc2
+xdtrim2 dump dtrim dsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim2
+xdsrc3 dump ibias dsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc3
+xdtrim3 dump dtrim dsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim3
+xdcode_p0 dsrc0 on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcode_p0
+xdcode_p1 dsrc1 on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcode_p1
+xdcode_p2 dsrc2 on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcode_p2
+xdcode_p3 dsrc3 on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcode_p3
+
+* up cell
+xusnk0 usnk0 ng0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+xusnk1 usnk1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
+xusnk2 usnk2 ng2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units
+xusnk3 usnk3 ng3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
+xucode_n0 pa on0 usnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um fingers like the replica's, about 30 mv
+xucode_n1 pa on1 usnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n2 pa on2 usnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n3 pa on3 usnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+
+* dn cell
+xdsnk0 dsnk0 ng0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk0
+xdsnk1 dsnk1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk1
+xdsnk2 dsnk2 ng2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk2
+xdsnk3 dsnk3 ng3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk3
+xdcode_n0 pb on0 dsnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n0
+xdcode_n1 pb on1 dsnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n1
+xdcode_n2 pb on2 dsnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n2
+xdcode_n3 pb on3 dsnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n3
 
 * steering switches
-* the up and dn switches conduct at different points of their gate edges (a pfet
-* from pu near 0.5 v on upb, an nfet from pd near 1.2 v on dn), so at zero phase error
-* the pump leaves charge on the filter and the loop locks with a static offset. The
-* nfet switches are sized to balance that charge near vmid, not for headroom.
-xup_out out upb pu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 140 mv at 250 ua, kept small for the pfd inv_2
-xup_dump dump up pu vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xup_out
-xdn_out out dn pd vss sky130_fd_pr__nfet_01v8 w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gate area set against xup_out so the dn pulse's edges and channel charge balance the up pulse's at lock, not for its drop
-xdn_dump dump dnb pd vss sky130_fd_pr__nfet_01v8 w=14 l=0.35 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches xdn_out
+* both cells are the same pair at the same nodes. The up cell conducts to out
+* while up is low and cancels the up sources, so at zero phase error the up
+* cell turns off exactly as the dn cell turns on, whatever the edges look like.
+xup_out out upb pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 25 mv at 200 ua, short for little channel charge
+xup_dump dump up pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
+xdn_out out dn pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
+xdn_dump dump dnb pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
+
+* replica of one half unit at out
+* the up cell's switch is copied at an eighth, its share at code 4, so the
+* replica is exact at that code and within a few mv of headroom at the others
+xrep_src replica ibias rep_src vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of xsrc0
+xrep_trim replica trim rep_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xtrim0
+xrep_code_p rep_src vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xcode_p0, always on
+xrep_sw replica vdd rep_sw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of xup_out, always on
+xrep_code_n rep_sw vdd rep_snk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xucode_n0, always on
+xrep_snk rep_snk nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xusnk0
+
+* trim amplifier
+* a slow single stage on the trim gates. Its gain is kept low and the capacitor
+* large because the replica node is a high impedance and forms the second pole.
+xta_in ta_d replica ta_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.5 ua, common mode down to 0.45 v
+xta_fb trim out ta_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xta_in
+xta_ld ta_d ta_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xta_lo trim ta_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xta_ld
+xta_tail ta_s nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 ua
+xta_off trim en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the trim off when en is low
+xta_cap trim vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 $ about 5 pf to vdd, the dominant pole
+
+* dump trim amplifier
+xdta_in dta_d dump dta_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xta_in
+xdta_fb dtrim out dta_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xta_in
+xdta_ld dta_d dta_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xta_ld
+xdta_lo dtrim dta_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xta_ld
+xdta_tail dta_s nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 ua
+xdta_off dtrim en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the dump trim off when en is low
+xdta_cap dtrim vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 $ about 1.8 pf, the only pole, since the follower holds dump
 
 * replica amplifier, unity-gain follower from out to dump
 * its tail (150 ua) is less than the steered current, so the dump capacitor carries
@@ -75,13 +155,16 @@ xamp_in amp_d out amp_s vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.9
 xamp_fb dump dump amp_s vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches xamp_in
 xamp_ld amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, headroom at 1.25 v
 xamp_lo dump amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xamp_ld
-xamp_tail amp_s nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve fingers for 150 ua
+xamp_tail amp_s nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight fingers, about 120 ua without the reference's drop
 xdump dump vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 mf=1 $ about 2.9 pf, dump moves about 0.35 v in a 2 ns pulse
 
 * estimated wire loads
 cw_out out vss 20f
-cw_pu pu vss 15f
-cw_pd pd vss 15f
+cw_pa pa vss 15f
+cw_pb pb vss 15f
+cw_replica replica vss 5f
+cw_trim trim vss 10f
+cw_dtrim dtrim vss 10f
 cw_dump dump vss 15f
 cw_ibias ibias vss 10f
 cw_nbias nbias vss 10f

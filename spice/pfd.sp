@@ -45,6 +45,11 @@ xearly fb_win dn_q vdd vss vss vdd vdd early sky130_fd_sc_hd__dfrtp_1
 xwide late early vss vss vdd vdd wide sky130_fd_sc_hd__or2_1
 xflag ref wide vdd vss vss vdd vdd pwin sky130_fd_sc_hd__dfrtp_1
 
+* fb clock load
+* a copy of xflag on fb, so ref and fb each clock three flip-flops and reach the
+* detector's flip-flops at the same time
+xflag_fb fb wide vdd vss vss vdd vdd pwin_fb sky130_fd_sc_hd__dfrtp_1
+
 * estimated wire loads
 cw_reset reset_b vss 3f
 cw_up_q up_q vss 2f
@@ -54,4 +59,5 @@ cw_upb upb vss 4f
 cw_dn dn vss 4f
 cw_dnb dnb vss 4f
 cw_pwin pwin vss 5f
+cw_pwin_fb pwin_fb vss 5f
 .ends pfd

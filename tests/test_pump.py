@@ -185,3 +185,67 @@ def test_held_currents_refuse_a_missing_probe_column():
     del idle["i(vprobe)"]
     with pytest.raises(KeyError):
         pump.held_currents(idle, held_table(200e-6, 0.0, 0.0), held_table(0.0, 200e-6, 0.0), 0.80)
+
+
+# refinement
+
+def test_next_probe_stops_within_the_residual():
+    runs = [(0.0, -2e-15), (30e-12, 4e-15)]
+    done, kept, offset, slope = pump.next_probe(runs, 0.2e-3, 10e-12, 0.1e-15)
+    assert done and kept == runs and offset is None and slope == 0.2e-3
+
+
+@pytest.mark.parametrize("charge", [1e-15, -1e-15])
+def test_next_probe_steps_to_the_line_from_either_side(charge):
+    # charge follows 0.2 fC/ps from a zero at 10 ps, so the next offset is 10 ps
+    runs = [(0.0, -2e-15), (30e-12, 4e-15)]
+    error = 10e-12 + charge / 0.2e-3
+    done, kept, offset, slope = pump.next_probe(runs, 0.2e-3, error, charge)
+    assert not done
+    assert offset == pytest.approx(10e-12, abs=0.01e-12)
+    assert slope == pytest.approx(0.2e-3, rel=1e-6)
+    assert (error, charge) in kept
+
+
+def test_next_probe_refuses_a_garbled_run():
+    runs = [(0.0, -2e-15), (30e-12, 4e-15)]
+    with pytest.raises(MeasureError):
+        pump.next_probe(runs, 0.2e-3, 10e-12, np.nan)
+    with pytest.raises(MeasureError):
+        pump.next_probe(runs, 0.2e-3, np.inf, 1e-15)
+    # a run whose charge falls as fb comes later gives a line of the wrong sign
+    with pytest.raises(MeasureError):
+        pump.next_probe([(0.0, 2e-15)], 0.2e-3, 30e-12, -4e-15)
+
+
+# held sweep below the window
+
+def wide_table(up_current, down_current, low_drop):
+    voltage = np.arange(0.30, 1.3001, 0.01)
+    # the pump loses its headroom below 0.45 V
+    scale = 1 - low_drop * np.clip(0.45 - voltage, 0, None) / 0.15
+    pumped = (up_current - down_current) * scale
+    return {"v-sweep": voltage, "i(vhold)": pumped, "i(vprobe)": np.zeros_like(voltage)}
+
+
+def test_held_currents_at_the_floor_and_the_window_ends():
+    idle = wide_table(0.0, 0.0, 0.0)
+    up = wide_table(200e-6, 0.0, 0.1)
+    down = wide_table(0.0, 200e-6, 0.2)
+    floor = pump.held_currents(idle, up, down, pump.FLOOR)
+    assert floor["up"] == pytest.approx(180e-6, rel=1e-6)
+    assert floor["dn"] == pytest.approx(160e-6, rel=1e-6)
+    for control in pump.WINDOW_ENDS.values():
+        values = pump.held_currents(idle, up, down, control)
+        assert values["up"] == pytest.approx(200e-6, rel=1e-6)
+        assert values["dn"] == pytest.approx(200e-6, rel=1e-6)
+
+
+def test_held_currents_refuse_a_sweep_that_stops_above_the_floor():
+    idle, up, down = (wide_table(*currents, 0.0) for currents in ((0.0, 0.0), (200e-6, 0.0), (0.0, 200e-6)))
+    for table in (idle, up, down):
+        keep = table["v-sweep"] >= 0.40
+        for key in table:
+            table[key] = table[key][keep]
+    with pytest.raises(MeasureError):
+        pump.held_currents(idle, up, down, pump.FLOOR)
