@@ -1,8 +1,6 @@
 .subckt cp up upb dn dnb out icp0 icp1 icp2 icp3 ibias en vdd vss
 
 * bias input and nmos reference
-* mirror fingers are 16 um by 2 um (pmos) and 4 um by 1 um (nmos), so every ratio
-* is a count of equal fingers
 xbias ibias ibias bias_s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two fingers for 25 ua, low vt for headroom
 xref_p ref_d ibias ref_s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ copies 25 ua into the nmos diode
 xref_en ref_d en nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the nmos reference when en is low
@@ -43,30 +41,56 @@ xg3_in on3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * sink gates
 * an unused unit's gate is held at vss, so with its code switch it forms a stack
 * of two off devices and leaks nothing from out
-xng0_on ng0 on0 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng0_on ng0 on0 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so a tail gate kicked by its common node returns to nbias within the cycle
 xng0_off ng0 on0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
-xng1_on ng1 on1 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng1_on ng1 on1 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so a tail gate kicked by its common node returns to nbias within the cycle
 xng1_off ng1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
-xng2_on ng2 on2 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng2_on ng2 on2 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so a tail gate kicked by its common node returns to nbias within the cycle
 xng2_off ng2 on2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
-xng3_on ng3 on3 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so the tail gates follow nbias within the cycle when the common nodes kick them
+xng3_on ng3 on3 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low resistance, so a tail gate kicked by its common node returns to nbias within the cycle
 xng3_off ng3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
 
+* source gates
+* an unused unit's gates are held at vdd, because its code switch alone leaks
+* about 45 na into out at ss and 125 c
+xpg0_on pg0 on0_b ibias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes ibias, no current
+xpg0_off pg0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xtg0_on tg0 on0_b trim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes trim, no current
+xtg0_off tg0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xdtg0_on dtg0 on0_b dtrim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes dtrim, no current
+xdtg0_off dtg0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xpg1_on pg1 on1_b ibias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes ibias, no current
+xpg1_off pg1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xtg1_on tg1 on1_b trim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes trim, no current
+xtg1_off tg1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xdtg1_on dtg1 on1_b dtrim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes dtrim, no current
+xdtg1_off dtg1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xpg2_on pg2 on2_b ibias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes ibias, no current
+xpg2_off pg2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xtg2_on tg2 on2_b trim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes trim, no current
+xtg2_off tg2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xdtg2_on dtg2 on2_b dtrim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes dtrim, no current
+xdtg2_off dtg2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xpg3_on pg3 on3_b ibias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes ibias, no current
+xpg3_off pg3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xtg3_on tg3 on3_b trim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes trim, no current
+xtg3_off tg3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+xdtg3_on dtg3 on3_b dtrim vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes dtrim, no current
+xdtg3_off dtg3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused unit off
+
 * up sources, 50 ua a unit
-* each code switch sits on the supply side of its unit, so an unused unit is a
-* stack of two off devices and leaks nothing into out
-* every device is a multiple of the replica's own, because the kit's multi-finger
-* devices differ from single ones by about 1 %. A unit is three quarters on ibias
-* and a quarter on trim, which the trim amplifier sets so that a unit sources
-* exactly what a sink unit draws.
-xsrc0 out ibias src0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three quarters of one unit, in half units like the replica
-xtrim0 out trim src0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
-xsrc1 out ibias src1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two units, three quarters of it
-xtrim1 out trim src1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
-xsrc2 out ibias src2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ four units, three quarters of it
-xtrim2 out trim src2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
-xsrc3 out ibias src3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight units, three quarters of it
-xtrim3 out trim src3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+* every scaled device here is a multiple of the replica's own, because the kit's
+* multi-finger devices differ from single ones by about 1 %. A unit is three
+* quarters on ibias and a quarter on trim, which the trim amplifier sets so that a
+* unit sources exactly what a sink unit draws.
+xsrc0 out pg0 src0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three quarters of one unit, in half units like the replica
+xtrim0 out tg0 src0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+xsrc1 out pg1 src1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two units, three quarters of it
+xtrim1 out tg1 src1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+xsrc2 out pg2 src2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ four units, three quarters of it
+xtrim2 out tg2 src2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
+xsrc3 out pg3 src3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight units, three quarters of it
+xtrim3 out tg3 src3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the trimmed quarter
 xcode_p0 src0 on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standard vt, an off lvt switch leaks 30 ua at ff and 125 c
 xcode_p1 src1 on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the unit count
 xcode_p2 src2 on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the unit count
@@ -76,14 +100,14 @@ xcode_p3 src3 on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=16 mult=16
 * copies of the up sources, so the dn cell's idle current into dump is met
 * without the replica amplifier. Their trim holds dump at out in DC, because
 * every millivolt between them moves the switches' common nodes at each edge.
-xdsrc0 dump ibias dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc0
-xdtrim0 dump dtrim dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim0
-xdsrc1 dump ibias dsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc1
-xdtrim1 dump dtrim dsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim1
-xdsrc2 dump ibias dsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc2
-xdtrim2 dump dtrim dsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim2
-xdsrc3 dump ibias dsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc3
-xdtrim3 dump dtrim dsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim3
+xdsrc0 dump pg0 dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=2 mult=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc0
+xdtrim0 dump dtg0 dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim0
+xdsrc1 dump pg1 dsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=4 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc1
+xdtrim1 dump dtg1 dsrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim1
+xdsrc2 dump pg2 dsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=8 mult=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc2
+xdtrim2 dump dtg2 dsrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim2
+xdsrc3 dump pg3 dsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 m=16 mult=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xsrc3
+xdtrim3 dump dtg3 dsrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xtrim3
 xdcode_p0 dsrc0 on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcode_p0
 xdcode_p1 dsrc1 on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcode_p1
 xdcode_p2 dsrc2 on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xcode_p2
@@ -94,7 +118,7 @@ xusnk0 usnk0 ng0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=2 mult=2 ad=2.32
 xusnk1 usnk1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
 xusnk2 usnk2 ng2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units
 xusnk3 usnk3 ng3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
-xucode_n0 pa on0 usnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um fingers like the replica's, about 30 mv
+xucode_n0 pa on0 usnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, in the replica's 1 um devices
 xucode_n1 pa on1 usnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
 xucode_n2 pa on2 usnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
 xucode_n3 pa on3 usnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
@@ -113,7 +137,7 @@ xdcode_n3 pb on3 dsnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 
 * both cells are the same pair at the same nodes. The up cell conducts to out
 * while up is low and cancels the up sources, so at zero phase error the up
 * cell turns off exactly as the dn cell turns on, whatever the edges look like.
-xup_out out upb pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 25 mv at 200 ua, short for little channel charge
+xup_out out upb pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow and short for little channel charge
 xup_dump dump up pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
 xdn_out out dn pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
 xdn_dump dump dnb pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
@@ -129,8 +153,9 @@ xrep_code_n rep_sw vdd rep_snk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xrep_snk rep_snk nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xusnk0
 
 * trim amplifier
-* a slow single stage on the trim gates. Its gain is kept low and the capacitor
-* large because the replica node is a high impedance and forms the second pole.
+* a slow single stage on the trim gates. Its transconductance is kept low and its
+* capacitor large, because the replica node is a high impedance and forms the
+* second pole.
 xta_in ta_d replica ta_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.5 ua, common mode down to 0.45 v
 xta_fb trim out ta_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xta_in
 xta_ld ta_d ta_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
@@ -149,13 +174,13 @@ xdta_off dtrim en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xdta_cap dtrim vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 $ about 1.8 pf, the only pole, since the follower holds dump
 
 * replica amplifier, unity-gain follower from out to dump
-* its tail (150 ua) is less than the steered current, so the dump capacitor carries
+* its tail (100 ua) is less than the steered current, so the dump capacitor carries
 * the difference during a long pulse and the amplifier restores dump within the cycle
 xamp_in amp_d out amp_s vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ low vt, common mode down to 0.45 v
 xamp_fb dump dump amp_s vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches xamp_in
 xamp_ld amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, headroom at 1.25 v
 xamp_lo dump amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xamp_ld
-xamp_tail amp_s nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight fingers, about 120 ua without the reference's drop
+xamp_tail amp_s nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight fingers for 100 ua
 xdump dump vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 mf=1 $ about 2.9 pf, dump moves about 0.35 v in a 2 ns pulse
 
 * estimated wire loads
