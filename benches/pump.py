@@ -220,7 +220,7 @@ def static_offsets(folder, code, controls, c_control, vdd, draws):
         ]
         offset, slope = lock_offset(*zip(*runs))
         # the early run was set to zero, so its error is the skew of the two clock paths
-        searches[name] = {"runs": runs, "offset": offset, "slope": slope, "skew": runs[0][0], "done": False}
+        searches[name] = {"runs": runs, "offset": offset, "slope": slope, "probe_slope": slope, "skew": runs[0][0], "done": False}
 
     # the charge is not straight in the offset near zero, so each point is
     # refined by steps of false position
@@ -325,6 +325,8 @@ def main():
     spice.figure("low_residual_ps", searches["low"]["residual"] * 1e12)
     spice.figure("high_residual_ps", searches["high"]["residual"] * 1e12)
     spice.figure("icp_up_ua", held["up"] * 1e6)
+    # charge per error from zero to the probe offset, against the held current
+    spice.figure("charge_slope_ratio", searches["lock"]["probe_slope"] / held["up"])
     spice.figure("icp_dn_ua", held["dn"] * 1e6)
     spice.figure("icp_up_low_ua", ends["low"]["up"] * 1e6)
     spice.figure("icp_dn_low_ua", ends["low"]["dn"] * 1e6)

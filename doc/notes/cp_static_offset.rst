@@ -145,3 +145,10 @@ than the steered current, so a long up pulse lowers dump, and pd with its
 capacitor follows dump and takes the difference from the filter at the next
 dn pulse. The pump keeps its inv_2 drivers and 14 / 0.35 um switches, and the
 figures of the Results section stand.
+
+Replacement
+-----------
+
+This pump was replaced by one whose up and down currents are switched by the
+same nfet cell at out, which removes the dependence on the two switch types.
+The note "Matched switch cells of the pump" gives that design and its figures.
