@@ -118,48 +118,37 @@ xusnk0 usnk0 ng0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=2 mult=2 ad=2.32
 xusnk1 usnk1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
 xusnk2 usnk2 ng2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units
 xusnk3 usnk3 ng3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
-xucode_n0 pa0 on0 usnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, in the replica's 1 um devices
-xucode_n1 pa1 on1 usnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
-xucode_n2 pa2 on2 usnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
-xucode_n3 pa3 on3 usnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n0 pa on0 usnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, in the replica's 1 um devices
+xucode_n1 pa on1 usnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n2 pa on2 usnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n3 pa on3 usnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
 
 * dn cell
 xdsnk0 dsnk0 ng0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk0
 xdsnk1 dsnk1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk1
 xdsnk2 dsnk2 ng2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk2
 xdsnk3 dsnk3 ng3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk3
-xdcode_n0 pb0 on0 dsnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n0
-xdcode_n1 pb1 on1 dsnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n1
-xdcode_n2 pb2 on2 dsnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n2
-xdcode_n3 pb3 on3 dsnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n3
+xdcode_n0 pb on0 dsnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n0
+xdcode_n1 pb on1 dsnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n1
+xdcode_n2 pb on2 dsnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n2
+xdcode_n3 pb on3 dsnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n3
 
 * steering switches
-* every unit has its own pair, so the replica matches the cells at every code.
-* Both cells are the same pair at the same nodes. The up cell conducts to out
+* both cells are the same pair at the same nodes. The up cell conducts to out
 * while up is low and cancels the up sources, so at zero phase error the up
 * cell turns off exactly as the dn cell turns on, whatever the edges look like.
-xup_out0 out upb pa0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow and short for little channel charge
-xup_dump0 dump up pa0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out0
-xdn_out0 out dn pb0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out0
-xdn_dump0 dump dnb pb0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out0
-xup_out1 out upb pa1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the unit count
-xup_dump1 dump up pa1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out1
-xdn_out1 out dn pb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out1
-xdn_dump1 dump dnb pb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out1
-xup_out2 out upb pa2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the unit count
-xup_dump2 dump up pa2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out2
-xdn_out2 out dn pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out2
-xdn_dump2 dump dnb pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out2
-xup_out3 out upb pa3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the unit count
-xup_dump3 dump up pa3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out3
-xdn_out3 out dn pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out3
-xdn_dump3 dump dnb pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out3
+xup_out out upb pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow and short for little channel charge
+xup_dump dump up pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
+xdn_out out dn pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
+xdn_dump dump dnb pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
 
 * replica of one half unit at out
+* the up cell's switch is copied at an eighth, its share at code 4, so the
+* replica is exact at that code and within a few mv of headroom at the others
 xrep_src replica ibias rep_src vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of xsrc0
 xrep_trim replica trim rep_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xtrim0
 xrep_code_p rep_src vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xcode_p0, always on
-xrep_sw replica vdd rep_sw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xup_out0, always on
+xrep_sw replica vdd rep_sw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of xup_out, always on
 xrep_code_n rep_sw vdd rep_snk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xucode_n0, always on
 xrep_snk rep_snk nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xusnk0
 
@@ -196,14 +185,8 @@ xdump dump vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 mf=1 $ about 2.9 pf, dump mo
 
 * estimated wire loads
 cw_out out vss 20f
-cw_pa0 pa0 vss 4f
-cw_pb0 pb0 vss 4f
-cw_pa1 pa1 vss 4f
-cw_pb1 pb1 vss 4f
-cw_pa2 pa2 vss 4f
-cw_pb2 pb2 vss 4f
-cw_pa3 pa3 vss 4f
-cw_pb3 pb3 vss 4f
+cw_pa pa vss 15f
+cw_pb pb vss 15f
 cw_replica replica vss 5f
 cw_trim trim vss 10f
 cw_dtrim dtrim vss 10f
