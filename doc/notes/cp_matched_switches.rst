@@ -172,9 +172,40 @@ times the held current times the error (charge_slope_ratio), and at 0.45 V
 therefore delivers close to its DC current times the error. The curve over
 the whole range of errors is measured by the PFD and pump pulse bench.
 
+Other codes
+-----------
+
+The replica copies the cell's steering switch at an eighth, its share of
+code 4, so it is exact at code 4 only. At another code the cell's switch
+carries a different current than the replica's switch scaled by the code,
+and the idle current at out is no longer zero. The pump deck of the fit
+(every code held at 0.45, 0.85 and 1.25 V, tt, schematic, on commit d34bbf6)
+gave these idle currents.
+
+========  ==================  ==================  ==================
+Code      at 0.45 V           at 0.85 V           at 1.25 V
+========  ==================  ==================  ==================
+1         -408 nA             -434 nA             -395 nA
+3         -448 nA             -410 nA             -379 nA
+4         -44 nA              +2 nA               +1 nA
+5         +676 nA             +674 nA             +624 nA
+8         +5.1 uA             +4.3 uA             +4.0 uA
+========  ==================  ==================  ==================
+
+At code 5 the 674 nA puts the static offset near -22 ps. A steering pair for
+each unit makes the replica exact at every code (idle within 11 nA a unit at
+0.45 V and 0.4 nA a unit at 0.85 V, same deck), but it raised the charge at
+zero error at tt and 0.85 V from 0.88 to 2.45 fC, because the switches of the
+unused units also turn at every edge and exchange their channel charge with
+out. It was not kept. Gating the unused units' switch gates with the code is
+the next step, and the pump should stay at code 4 until it is done.
+
 What was not run
 ----------------
 
 The PFD and pump pulse bench, which measures the charge per cycle against the
-phase error, is not part of this work. The loop bench, the pfd_cp bench at
-every corner and the random mismatch of the new cells were not run here.
+phase error, is not part of this work. The loop bench and the random mismatch
+of the new cells were not run. The pfd_cp bench ran at tt only (code 5, so
+its mismatch_pct of 0.54 is the code 5 idle current above). It gave a current
+of 0.755 mA for the PFD and pump, 1.36 mW at 1.8 V, and a reset overlap of
+320 ps against 247 ps with the earlier pump, which was not looked into.
