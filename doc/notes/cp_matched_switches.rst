@@ -151,14 +151,39 @@ commit                     6ad890b   1c44d44   5067171   6ad890b
 
 ss_cold is the crossing of ss, -40 C and 1.71 V with the resistors and
 capacitors high, run with the crossings configuration outside CI. The
-earlier pump gave -22.6 ps there. ss_hot and ff_cold on 1c44d44 and 5067171
-differ from tt's commit only in the bench's charge_slope_ratio figure and, for
-ff_cold, in step 8, which changes the leakage of unused units only. The
-ff_cold charge slope was taken from the same run's two probe decks.
+earlier pump gave -22.6 ps there.
 
-Every offset is within the 15 ps of the row pump_static_offset. The aim of
-5 ps over the window is met at tt, ff_cold and ss_cold and missed at ss_hot
-by 0.49 ps at the lock point and 0.13 ps at 1.25 V. The remaining offset is
+ss_hot and ff_cold on 1c44d44 and 5067171 differ from tt's commit only in
+the bench's charge_slope_ratio figure and, for ff_cold, in step 8, which
+changes the leakage of unused units only. The ff_cold charge slope was taken
+from the same run's two probe decks.
+
+The other crossings were run one at a time with the same configuration on
+commit d34bbf6, whose pump is that of 1c44d44.
+
+=====================  ========  ========  ========  ========  ========  ===========
+Crossing               low       lock      high      spur      v_lock    leakage
+                       (ps)      (ps)      (ps)      (dBc)     (V)       low/lock
+=====================  ========  ========  ========  ========  ========  ===========
+ff_hot_low             +17.07    -10.37    -6.33     -70.5     0.845     -367/+207 nA
+ss_passives_low        -6.20     -8.50     -7.01     -67.7     0.791     -145/+7 nA
+ff_passives_high       no value  no value  no value  no value  no value  no value
+=====================  ========  ========  ========  ========  ========  ===========
+
+ff_hot_low is ff, 125 C and 1.71 V with the resistors and capacitors low,
+ss_passives_low is ss, 125 C and 1.71 V with them low, and ff_passives_high
+is ff, -40 C and 1.89 V with them high. At ff_hot_low the idle current at out
+is -367 nA at 0.45 V and +207 nA at the lock point, so leakage sets the offset
+there, and the low end's +17.1 ps is outside the 15 ps that the row gives the
+lock point. Its source was not found in the time of this work. The bench
+gave no figures at ff_passives_high, because the oscillator fit stopped
+before the pump was simulated (ngspice reported "out of range for cosh" in
+the tuning deck of band 3 at 0.85 V).
+
+Every lock point offset is within the 15 ps of the row pump_static_offset.
+The aim of 5 ps over the window is met at tt, ff_cold and ss_cold, missed at
+ss_hot by 0.49 ps at the lock point and 0.13 ps at 1.25 V, and missed at
+ff_hot_low and ss_passives_low, whose best figures are in the table above. The remaining offset is
 the charge of the two common nodes' dips, about 1 fC a cycle, which the two
 cells take from out and dump unequally.
 
