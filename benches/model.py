@@ -14,6 +14,7 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 from model import loop as loop_model
 from model import noise as noise_model
 
+import charge
 import fit
 import measure
 import noise as noise_bench
@@ -44,6 +45,11 @@ def loop_params(icp, kvco, filter_values, c_control, wires):
         "r3": filter_values["r3"],
         "c3": filter_values["c3"] + wires["vctrl"] + c_control,
     }
+
+
+def with_slope(params, ratio):
+    """the loop with its detector gain at ratio times the DC pump current"""
+    return {**params, "charge_slope": ratio * params["icp"]}
 
 
 def window_figures(points):
@@ -209,19 +215,44 @@ def main():
     spice.run_many(folder, [("pump", fit.pump_deck(corner, v_lock)), ("reset", fit.reset_deck(corner, v_lock, fit.PUMP_CODE))])
     pump = fit.read_pump(folder)
     t_reset = fit.reset_delay(measure.read_table(folder / "reset.txt"), corner["vdd"])
+    chosen = pump[fit.PUMP_CODE]
+    icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
+
+    # charge law at the lock point, and down steps near the bottom of the pump's range
+    law = charge.measure_law(corner, folder / "charge", v_lock, c_control[v_lock], 0.5 * (icp_up + icp_dn))
+    # At 0.3 V a long down pulse drags vctrl far below where a -3 ns step takes it
+    # within three cycles, so the low law is read in its first cycle.
+    low = charge.measure_law(
+        corner,
+        folder / "charge",
+        charge.LOW_OUTPUT,
+        c_control[min(controls)],
+        law["icp"],
+        signs=(-1,),
+        magnitudes=charge.LOW_MAGNITUDES,
+        prefix="low",
+        settle=False,
+        skew=law["skew"],
+    )
+    charge.save(law, folder / "charge" / "law.json")
+    charge.save(low, folder / "charge" / "law_low.json")
+    ratio = law["ratio_lock"]
 
     # bandwidth and margin of every code over the window
+    # Every code and window point takes the lock point's ratio of charge slope to DC
+    # current, because the law is measured for the chosen code at v_lock alone.
     window_gains = gains(controls, curve)
     table = {}
+    table_dc = {}
     for code in fit.CODES:
         points = [
             loop_params(0.5 * (fit.at_control(pump[code], "up", v) + fit.at_control(pump[code], "dn", v)), k, filtered, c_control[v], wires)
             for v, k in zip(controls, window_gains)
         ]
-        table[code] = window_figures(points)
-    chosen = pump[fit.PUMP_CODE]
-    icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
-    lock_params = loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
+        table_dc[code] = window_figures(points)
+        table[code] = window_figures([with_slope(point, ratio) for point in points])
+    lock_dc = loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
+    lock_params = with_slope(lock_dc, ratio)
     sampled = {**lock_params, "delay": 0.5 / F_REF}
 
     # drift
@@ -233,13 +264,32 @@ def main():
     lock = {"band": band, "v_lock": v_lock, "kvco": kvco, "icp": lock_params["icp"]}
     sources = noise_bench.measure(corner, folder / "noise", lock)
     noise = noise_model.jitter(sources, lock_params)
+    noise_dc = noise_model.jitter(sources, lock_dc)
     cold = cold_start(folder, plant(controls, curve, at_vmid, vmid, lock_params))
 
-    print(f"pump codes over the window {WINDOW[0]} to {WINDOW[1]} V in band {band} (model):")
-    print("  code   icp_ua  bw_min_mhz  bw_max_mhz  pm_min_deg  meets")
+    print(charge.describe(law))
+    print(charge.describe(low, law))
+    print(f"pump codes over the window {WINDOW[0]} to {WINDOW[1]} V in band {band}, charge slope {ratio:.3f} Icp (model):")
+    print("  code   icp_ua  bw_min_mhz  bw_max_mhz  pm_min_deg  meets  dc_bw_min  dc_bw_max  dc_pm_min  dc_meets")
     for code, row in table.items():
         icp = 0.5 * (fit.at_control(pump[code], "up", v_lock) + fit.at_control(pump[code], "dn", v_lock))
-        print(f"  {code:4d} {icp * 1e6:8.1f} {row['bw_min'] / 1e6:11.3f} {row['bw_max'] / 1e6:11.3f} {row['pm_min']:11.2f}  {'yes' if row['passes'] else 'no'}")
+        dc = table_dc[code]
+        print(
+            f"  {code:4d} {icp * 1e6:8.1f} {row['bw_min'] / 1e6:11.3f} {row['bw_max'] / 1e6:11.3f} {row['pm_min']:11.2f}  {'yes' if row['passes'] else 'no':5s}"
+            f" {dc['bw_min'] / 1e6:10.3f} {dc['bw_max'] / 1e6:10.3f} {dc['pm_min']:10.2f}  {'yes' if dc['passes'] else 'no'}"
+        )
+    print("lock figures with the DC current and with the measured charge law (model):")
+    compared = {
+        "bw_mhz": (loop_model.bandwidth(lock_dc) / 1e6, loop_model.bandwidth(lock_params) / 1e6),
+        "pm_deg": (loop_model.phase_margin(lock_dc), loop_model.phase_margin(lock_params)),
+        "pm_sampled_deg": (loop_model.phase_margin({**lock_dc, "delay": 0.5 / F_REF}), loop_model.phase_margin(sampled)),
+        "bw_window_min_mhz": (table_dc[fit.PUMP_CODE]["bw_min"] / 1e6, table[fit.PUMP_CODE]["bw_min"] / 1e6),
+        "bw_window_max_mhz": (table_dc[fit.PUMP_CODE]["bw_max"] / 1e6, table[fit.PUMP_CODE]["bw_max"] / 1e6),
+        "pm_window_min_deg": (table_dc[fit.PUMP_CODE]["pm_min"], table[fit.PUMP_CODE]["pm_min"]),
+        "jitter_ps": (noise_dc["jitter"] * 1e12, noise["jitter"] * 1e12),
+    }
+    for name, (dc, measured) in compared.items():
+        print(f"  {name:18s} {dc:9.3f} {measured:9.3f}")
     print("window points:", " ".join(f"{v:.3f} V {k / 1e6:.0f} MHz/V {c_control[v] * 1e12:.3f} pF;" for v, k in zip(controls, window_gains)))
     print(f"filter as simulated: r1 {filtered['r1']:.4g} ohm, c1 {filtered['c1']:.4g} F, c2 {filtered['c2']:.4g} F, r3 {filtered['r3']:.4g} ohm, own c3 {filtered['c3']:.4g} F")
     print(f"drift worst case: searched at {drift['searched']:g} C, held at {drift['held']:g} C, offset {drift['offset'] / 1e6:.1f} MHz, vctrl {drift['vctrl']:.3f} V")
@@ -264,6 +314,9 @@ def main():
     spice.figure("icp_dn_ua", icp_dn * 1e6)
     spice.figure("leakage_na", fit.at_control(chosen, "leakage", v_lock) * 1e9)
     spice.figure("reset_delay_ps", t_reset * 1e12)
+    spice.figure("charge_slope_ratio", ratio)
+    spice.figure("charge_slope_zero_ratio", law["ratio_zero"])
+    spice.figure("charge_lock_error_ps", law["lock_error"] * 1e12)
     spice.figure("bw_mhz", loop_model.bandwidth(lock_params) / 1e6)
     spice.figure("pm_deg", loop_model.phase_margin(lock_params))
     spice.figure("pm_sampled_deg", loop_model.phase_margin(sampled))

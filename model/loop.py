@@ -14,7 +14,47 @@ def check(params):
             raise ValueError(f"loop parameter {name} must be a positive number, not {value!r}")
     if params.get("delay", 0.0) < 0:
         raise ValueError("the loop delay must not be negative")
+    if "charge_slope" in params:
+        slope = params["charge_slope"]
+        if not np.isfinite(slope) or slope <= 0:
+            raise ValueError(f"the pump's charge slope must be a positive number, not {slope!r}")
+    if "charge_law" in params:
+        check_law(*params["charge_law"])
     return params
+
+
+def check_law(errors, charges):
+    """the measured charge law as rising errors (s) and their charges (C) per reference cycle"""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise ValueError("a charge law needs equal lists of at least two errors and charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("a charge law holds a value that is not finite")
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("the errors of a charge law must rise")
+    if charges[-1] <= charges[0]:
+        raise ValueError("a charge law must deliver more charge for a later fb")
+    return errors, charges
+
+
+def detector_current(params):
+    """Kpd * 2pi = dQ/de at lock (A): the pump's measured charge slope, else Icp"""
+    return params.get("charge_slope", params["icp"])
+
+
+def pump_charge(error, params):
+    """Q(e) (C), the net charge into the filter in a reference cycle at phase error e (s)
+
+    Q is interpolated in the measured law where one is given, else Icp e. An error
+    outside the measured law is refused rather than extrapolated.
+    """
+    if "charge_law" not in params:
+        return params["icp"] * error
+    errors, charges = check_law(*params["charge_law"])
+    if not errors[0] <= error <= errors[-1]:
+        raise ValueError(f"a phase error of {error * 1e12:.1f} ps is outside the measured charge law")
+    return float(np.interp(error, errors, charges))
 
 
 def filter_impedance(s, params):
@@ -27,10 +67,10 @@ def filter_impedance(s, params):
 
 
 def open_loop(s, params):
-    """G(s) = Icp / 2pi * Z(s) * 2pi Kvco / s / N, with an optional delay"""
+    """G(s) = Kpd * Z(s) * 2pi Kvco / s / N with Kpd = detector_current / 2pi, with an optional delay"""
     check(params)
     s = np.asarray(s, dtype=complex)
-    gain = params["icp"] * filter_impedance(s, params) * params["kvco"] / (s * params["ratio"])
+    gain = detector_current(params) * filter_impedance(s, params) * params["kvco"] / (s * params["ratio"])
     return gain * np.exp(-s * params.get("delay", 0.0))
 
 
@@ -119,6 +159,8 @@ def step_errors(params, step, cycles):
     The pump drives one pulse a cycle as wide as that cycle's error, up for a late
     fb and down for an early one, then both sources for the reset delay. Optional
     parameters: icp_up, icp_dn, leakage (A into the filter) and t_reset (s).
+    With a measured charge_law, each cycle's pulse is Icp wide enough to carry Q(e)
+    instead, and the law's own charge stands for the reset, mismatch and leakage.
     """
     check(params)
     if cycles < 1:
@@ -136,9 +178,21 @@ def step_errors(params, step, cycles):
     for k in range(cycles):
         error = step - state[1] / f_vco
         errors[k] = error
+        if "charge_law" in params:
+            state = law_cycle(modes, state, pump_charge(error, params), params["icp"], period)
+            continue
         width = min(abs(error), period - t_reset)
         pump = icp_up if error > 0 else -icp_dn
         state = modes.hold(state, pump + leakage, width)
         state = modes.hold(state, icp_up - icp_dn + leakage, t_reset)
         state = modes.hold(state, leakage, period - width - t_reset)
     return errors
+
+
+def law_cycle(modes, state, charge, icp, period):
+    """one reference cycle that delivers the charge as a pulse of Icp, width |Q| / Icp"""
+    width = abs(charge) / icp
+    if width > period:
+        raise ValueError(f"{charge:.3e} C does not fit in one reference cycle at {icp:.3e} A")
+    state = modes.hold(state, np.copysign(icp, charge), width)
+    return modes.hold(state, 0.0, period - width)

@@ -174,7 +174,7 @@ def output_noise(source, f, params):
     if kind == "frequency":
         return density / f**2 * high_pass
     if kind == "pump":
-        return density * (2 * np.pi * n / params["icp"]) ** 2 * low_pass
+        return density * (2 * np.pi * n / loop.detector_current(params)) ** 2 * low_pass
     return density * n**2 * low_pass
 
 

@@ -131,6 +131,88 @@ def test_step_errors_need_a_cycle():
         loop.step_errors(THIRD_ORDER, 1e-9, 0)
 
 
+# measured charge law
+
+def linear_law(params, ratio=1.0, span=3e-9):
+    errors = np.linspace(-span, span, 7)
+    return errors, ratio * params["icp"] * errors
+
+
+def test_a_slope_equal_to_icp_gives_the_dc_figures_exactly():
+    measured = {**THIRD_ORDER, "charge_slope": THIRD_ORDER["icp"]}
+    assert loop.bandwidth(measured) == loop.bandwidth(THIRD_ORDER)
+    assert loop.phase_margin(measured) == loop.phase_margin(THIRD_ORDER)
+
+
+def test_a_slope_of_one_and_a_half_icp_raises_the_bandwidth_as_the_textbook_says():
+    measured = {**SECOND_ORDER, "charge_slope": 1.5 * SECOND_ORDER["icp"]}
+    f_c, margin, _, _ = textbook({**SECOND_ORDER, "icp": 1.5 * SECOND_ORDER["icp"]})
+    assert loop.bandwidth(measured) == pytest.approx(f_c, rel=1e-4)
+    assert loop.phase_margin(measured) == pytest.approx(margin, abs=0.01)
+    # a second-order loop well above its zero crosses at K tau, which is linear in the slope
+    assert loop.bandwidth(measured) / loop.bandwidth(SECOND_ORDER) == pytest.approx(1.5, rel=0.02)
+    third = {**THIRD_ORDER, "charge_slope": 1.5 * THIRD_ORDER["icp"]}
+    assert loop.bandwidth(third) > 1.3 * loop.bandwidth(THIRD_ORDER)
+    assert loop.phase_margin(third) < loop.phase_margin(THIRD_ORDER)
+
+
+def test_a_linear_law_equal_to_icp_gives_the_plain_step_response():
+    plain = loop.step_errors(THIRD_ORDER, 1e-9, 200)
+    measured = loop.step_errors({**THIRD_ORDER, "charge_law": linear_law(THIRD_ORDER)}, 1e-9, 200)
+    assert measured == pytest.approx(plain, rel=1e-9, abs=1e-18)
+
+
+def test_a_steeper_law_corrects_faster_and_keeps_its_sign():
+    plain = loop.step_errors(THIRD_ORDER, 1e-9, 200)
+    steeper = loop.step_errors({**THIRD_ORDER, "charge_law": linear_law(THIRD_ORDER, 1.5)}, 1e-9, 200)
+    assert steeper[0] == plain[0]
+    # six cycles after the step: 469 ps left with Icp, 261 ps with 1.5 Icp
+    assert steeper[6] < plain[6] - 0.15e-9
+    assert steeper[6] > 0
+    down = loop.step_errors({**THIRD_ORDER, "charge_law": linear_law(THIRD_ORDER, 1.5)}, -1e-9, 200)
+    assert down == pytest.approx(-steeper, abs=1e-15)
+
+
+def test_an_uneven_law_is_not_made_odd():
+    errors, charges = linear_law(THIRD_ORDER)
+    uneven = (errors, np.where(errors > 0, 2 * charges, charges))
+    up = loop.step_errors({**THIRD_ORDER, "charge_law": uneven}, 1e-9, 3)
+    down = loop.step_errors({**THIRD_ORDER, "charge_law": uneven}, -1e-9, 3)
+    assert 1e-9 - up[1] > 1.5 * (down[1] + 1e-9)
+
+
+def test_the_law_is_interpolated_and_not_extrapolated():
+    params = {**THIRD_ORDER, "charge_law": ([-1e-9, 0.0, 2e-9], [-3e-13, 1e-15, 9e-13])}
+    assert loop.pump_charge(1e-9, params) == pytest.approx(4.5e-13)
+    assert loop.pump_charge(-0.5e-9, params) == pytest.approx(-1.495e-13)
+    with pytest.raises(ValueError):
+        loop.pump_charge(2.5e-9, params)
+    with pytest.raises(ValueError):
+        loop.step_errors(params, -2e-9, 10)
+    assert loop.pump_charge(1e-9, THIRD_ORDER) == pytest.approx(200e-6 * 1e-9)
+
+
+@pytest.mark.parametrize(
+    "law",
+    [
+        ([0.0, -1e-9, 1e-9], [0.0, -2e-13, 2e-13]),
+        ([-1e-9, 0.0, 1e-9], [2e-13, 0.0, -2e-13]),
+        ([-1e-9, 0.0, 1e-9], [-2e-13, float("nan"), 2e-13]),
+        ([-1e-9, 1e-9], [-2e-13]),
+        ([0.0], [0.0]),
+    ],
+)
+def test_a_garbled_law_is_refused(law):
+    with pytest.raises(ValueError):
+        loop.bandwidth({**THIRD_ORDER, "charge_law": law})
+
+
+@pytest.mark.parametrize("slope", [0.0, -300e-6, float("nan")])
+def test_a_garbled_slope_is_refused(slope):
+    with pytest.raises(ValueError):
+        loop.phase_margin({**THIRD_ORDER, "charge_slope": slope})
+
+
 # benches/model.py shares its name with the model package, so it is loaded under another
 SPEC = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
 bench = importlib.util.module_from_spec(SPEC)

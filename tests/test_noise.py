@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+from model import loop as loop_model
 from model import noise as noise_model
 
 import noise as noise_bench
@@ -21,7 +22,11 @@ PARAMS = dict(icp=200e-6, kvco=450e6, ratio=32, f_ref=125e6, r1=7e3, c1=60e-12, 
 
 def open_loop_of(gain):
     """a loop whose open-loop gain is one constant, so every transfer is known"""
-    return SimpleNamespace(check=lambda params: params, open_loop=lambda s, params: np.full(np.shape(s), gain, dtype=complex))
+    return SimpleNamespace(
+        check=lambda params: params,
+        open_loop=lambda s, params: np.full(np.shape(s), gain, dtype=complex),
+        detector_current=loop_model.detector_current,
+    )
 
 
 def flat(kind, level):
@@ -144,6 +149,9 @@ def test_high_loop_gain_multiplies_reference_and_pump_noise(monkeypatch):
     pump = noise_model.jitter({"pump": flat("pump", 1e-23)}, PARAMS)
     gain = 2 * np.pi * 32 / PARAMS["icp"]
     assert pump["jitter"] == pytest.approx(seconds(gain**2 * 1e-23 * (HIGH - LOW)), rel=1e-6)
+    # a measured charge slope of twice Icp halves the pump's share in band
+    steeper = noise_model.jitter({"pump": flat("pump", 1e-23)}, {**PARAMS, "charge_slope": 2 * PARAMS["icp"]})
+    assert steeper["jitter"] == pytest.approx(pump["jitter"] / 2, rel=1e-6)
     # the oscillator's own noise is held down by the same gain
     vco = noise_model.jitter({"vco": flat("oscillator", 1e-12)}, PARAMS)
     assert vco["jitter"] < 1e-6 * seconds(1e-12 * (HIGH - LOW))
