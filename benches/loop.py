@@ -10,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
 from model import loop as loop_model
 
+import charge
 import fit
 import measure
 import settling
@@ -144,7 +145,7 @@ def fit_oscillator(corner, folder):
 
 
 def model_params(corner, folder, oscillator):
-    """the settling run's loop for the model: its pump, filter and phase detector as simulated"""
+    """the settling run's loop for the model: its pump, filter, phase detector and charge law as simulated"""
     v_lock = oscillator["v_lock"]
     spice.run_many(
         folder,
@@ -158,8 +159,12 @@ def model_params(corner, folder, oscillator):
     pump = fit.read_pump(folder)[ICP_CODE]
     icp_up = fit.at_control(pump, "up", v_lock)
     icp_dn = fit.at_control(pump, "dn", v_lock)
+    law = charge.measure_law(corner, Path(folder) / "charge", v_lock, oscillator["c_control"], 0.5 * (icp_up + icp_dn), code=ICP_CODE)
+    charge.save(law, Path(folder) / "charge" / "law.json")
     return {
         "icp": 0.5 * (icp_up + icp_dn),
+        "charge_law": (law["errors"], law["charges"]),
+        "charge_slope": law["slope_lock"],
         "icp_up": icp_up,
         "icp_dn": icp_dn,
         "leakage": fit.at_control(pump, "leakage", v_lock),
@@ -180,7 +185,8 @@ def step_error(reference_edges, errors, params, step=START_ERROR, span=COMPARE_T
     """largest difference of the model's phase error from the run's over the span, in % of the step
 
     The model starts from the run's own first error, because the edges reach the PFD
-    through different gates, and is sampled at the same reference edges.
+    through different gates, and is sampled at the same reference edges. Where the
+    parameters hold a measured charge law, the model's pump follows it.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     errors = np.asarray(errors, dtype=float)

@@ -107,3 +107,15 @@ def test_step_error_refuses_a_short_run_a_wrong_start_and_unequal_lists():
     edges, errors = settling_errors()
     with pytest.raises(MeasureError):
         loop.step_error(edges[:-1], errors, STEP_PARAMS)
+
+
+def test_step_error_follows_a_measured_charge_law():
+    from model import loop as loop_model
+
+    errors_law = np.linspace(-3e-9, 3e-9, 13)
+    steeper = {**STEP_PARAMS, "charge_law": (errors_law, 1.5 * STEP_PARAMS["icp"] * errors_law + 2e-15)}
+    edges = 9e-9 + np.arange(270) * 8e-9
+    errors = loop_model.step_errors(steeper, 1.02e-9, 270)
+    assert loop.step_error(edges, errors, steeper)[0] == pytest.approx(0.0, abs=1e-6)
+    # the same run against the DC current alone misses by far more than the law's offset
+    assert loop.step_error(edges, errors, STEP_PARAMS)[0] > 10
