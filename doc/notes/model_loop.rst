@@ -16,9 +16,9 @@ and the open-loop gain at the PFD is
 
    G(s) = \frac{I_{cp}}{2\pi} \, Z(s) \, \frac{2\pi K_{vco}}{s} \, \frac{1}{N}
 
-with N = 32. The bandwidth is the frequency where the magnitude of G is 1, and the phase margin is 180 degrees plus the phase of G there. C3 is the capacitance on vctrl, which is the oscillator's varactor wells, the filter's own switches and the estimated wire of the top level, because the filter places no capacitor there.
+with N = 32. Icp here stands for the pump's measured charge slope at lock, which is 1.35 to 1.5 times the DC current (see the design note on the pump's charge law near lock). The bandwidth is the frequency where the magnitude of G is 1, and the phase margin is 180 degrees plus the phase of G there. C3 is the capacitance on vctrl, which is the oscillator's varactor wells, the filter's own switches and the estimated wire of the top level, because the filter places no capacitor there.
 
-The step response (``step_errors``) is sampled once a reference cycle. In each cycle the pump drives one pulse as wide as that cycle's phase error, up for a late fb and down for an early one, followed by both sources for the PFD's reset delay, and the leakage flows all the time. The filter is advanced through each constant-current interval in its own modes with exact integrals, and the oscillator's excess cycles are integrated with it.
+The step response (``step_errors``) is sampled once a reference cycle. Given a measured charge law, each cycle delivers the law's charge at that cycle's phase error. Without one, in each cycle the pump drives one pulse as wide as that cycle's phase error, up for a late fb and down for an early one, followed by both sources for the PFD's reset delay, and the leakage flows all the time. The filter is advanced through each constant-current interval in its own modes with exact integrals, and the oscillator's excess cycles are integrated with it.
 
 Parameters
 ----------
@@ -72,6 +72,8 @@ Figures of the model bench
      - extremes over the window points 0.45, 0.65, vmid, 1.05 and 1.25 V in the kept band, with Kvco, Icp and the control capacitance of each point
    * - ``pm_sampled_deg``
      - phase margin with half a reference period of delay, which no row reads
+   * - ``charge_slope_ratio``, ``charge_slope_zero_ratio``, ``charge_lock_error_ps``
+     - the pump's charge slope at lock and at zero error over its DC current, and the error where its charge per cycle is zero, from ``benches/charge.py`` at the lock point
    * - ``drift_margin_mv``
      - the drift run below
    * - ``jitter_ps`` and ``jitter_NAME_pct``
