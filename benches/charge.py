@@ -20,7 +20,7 @@ STEP = PERIOD / 800
 MAGNITUDES = tuple(float(e) for e in np.geomspace(5e-12, 3e-9, 9))
 LOW_OUTPUT = 0.3
 LOW_MAGNITUDES = MAGNITUDES[::2]
-# the inner points set the slope; 6 ps takes the 5 ps point of each sign and zero
+# the slope's span takes in the 5 ps point of each sign and zero
 SLOPE_SPAN = 6e-12
 # last two cycles of a point may differ by this much before it is refused
 SETTLED_CHARGE = 0.5e-15
@@ -29,7 +29,7 @@ SOURCE_EDGE = 50e-12
 FEEDBACK_EDGE = 90e-12
 
 
-def sources(vdd, ref_first, fb_first, stop):
+def sources(vdd, ref_first, fb_first):
     high = PERIOD / 2 - SOURCE_EDGE
     fb_high = PERIOD / 2 - FEEDBACK_EDGE
     return f"""* ref through the pad and the loop bench's two inverters
@@ -55,8 +55,6 @@ def detector_start(vdd):
 
 
 def deck(name, vdd, code, v_out, c_control, offset):
-    # a driver's delay is about the same on both paths, so the source edge is the pfd's edge
-    ref_first = START
     stop = START + (CYCLES - 0.5) * PERIOD + 0.5e-9
     return f"""{name}: pfd, pump and filter at {v_out:.3f} V with fb {offset * 1e12:.2f} ps after ref
 {spice.includes()}
@@ -68,7 +66,7 @@ vpreset preset vss 0
 {fit.BIAS_LOADS.format(vdd=vdd)}
 {fit.code_sources(vdd, code)}
 
-{sources(vdd, ref_first, ref_first + offset, stop)}
+{sources(vdd, START, START + offset)}
 
 xpfd ref fb up upb dn dnb pwin vdd vss pfd
 xpwin_load pwin vss vss vdd vdd pwin_b sky130_fd_sc_hd__inv_1
