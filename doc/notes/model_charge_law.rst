@@ -256,7 +256,22 @@ A -3 ns step takes the pump output to about 0.35 V. The second law starts the fi
 
 At 0.3 V the down pulses lose a sixth to a quarter of their charge, and the pump delivers about 20 fC of up charge with no error. The model's step response uses the lock point's law only, so a step that reaches the bottom of the window is corrected faster in the model than in the settling run.
 
-What was not run
-----------------
+Step response against the settling run
+---------------------------------------
 
-The loop bench was not run with the law, so step_error_pct with the measured law is not yet recorded. The figures above are from the model on schematic measurements, and the filter changes are model computations only.
+One run of ``signoff sim signoff/bloquad.toml loop --corner tt`` on commit f3eb3f3 (schematic pump, PFD, bias and filter, behavioural oscillator and divider) measured the law at its own lock point, 0.760 V, with a slope of 1.350 Icp at lock. The model with the DC current was computed afterwards from the same run's block tables and settling errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model of the pump
+     - step_error_pct
+     - edges above 10 ps missed by more than 20 %
+   * - DC current, reset, mismatch and leakage
+     - 2.75
+     - 84 of 116 (72 %)
+   * - measured charge law
+     - 1.06
+     - 34 of 116 (29 %)
+
+The same run gave lock_error_ps 1.2, correction_sign 1 and 38.5 CPU minutes. The loop bench was run at tt alone, and the per-edge share is worked from its ``step_model.txt`` and is not printed by the bench. The bandwidth and margin figures come from the model on schematic measurements, and the filter changes are model computations only.
