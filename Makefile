@@ -26,8 +26,9 @@ coldstart:
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) tb/coldstart.py build/signoff/bloquad.sim.model/spec/model/tt/model/plant.json
 
+# every band at five control voltages, with the gain, amplitude, current and bank figures
 vco:
-	signoff sim $(CONFIG) vco --corner $(CORNER)
+	signoff sim $(CONFIG) vco_sweep --corner $(CORNER)
 
 # each band's reach at -40 and 125 c at the corner's process and supply
 vco-drift:
@@ -45,7 +46,7 @@ crossings:
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
 plots:
-	$(PYTHON) benches/plot_tuning.py build/signoff/bloquad.sim.vco/spec/vco/$(CORNER) doc/plots/tuning_curves.png
+	$(PYTHON) benches/plot_tuning.py build/signoff/bloquad.sim.vco_sweep/spec/vco_sweep/$(CORNER) doc/plots/tuning_curves.png
 
 clean:
 	rm -rf build

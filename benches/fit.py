@@ -6,8 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import oscillator
 import spice
-import vco
 
 TARGET = 4.0e9
 VMID = 0.85
@@ -15,10 +15,7 @@ WINDOW = (0.45, 1.25)
 # the loop bandwidth sits in this range, so the control input is read there
 AC_POINTS = (1e6, 3e6, 10e6)
 CONTROL_LINES = ("vcontrol ", "rcontrol ", "ccontrol ")
-# at tt the last 20 cycles before 10 ns are within 1 MHz of a 20 ns run; 14 ns leaves
-# room for the slower start at ss_hot, and the two last windows must agree
-STOP = 14e-9
-CYCLES = 20
+CYCLES = oscillator.SETTLE_CYCLES
 SETTLED = 1e-3
 
 
@@ -42,7 +39,7 @@ def settled_frequency(path):
     before = CYCLES / (edges[-1 - CYCLES] - edges[-1 - 2 * CYCLES])
     start = edges[-1 - CYCLES]
     amplitude = min(measure.amplitude(t, i_diff, start), measure.amplitude(t, q_diff, start))
-    if amplitude < vco.MINIMUM_AMPLITUDE:
+    if amplitude < oscillator.MINIMUM_AMPLITUDE:
         raise measure.MeasureError(f"{path}: no oscillation ({amplitude:.3g} V)")
     if abs(last / before - 1) > SETTLED:
         raise measure.MeasureError(f"{path}: the frequency still moves ({before:.6g} then {last:.6g} Hz)")
@@ -56,14 +53,11 @@ def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2):
     points = [(band, float(control)) for band in bands for control in controls]
     if not points:
         raise measure.MeasureError("no band or control to run")
-    jobs = []
-    for band, control in points:
-        name = run_name("tune", band, control, temp)
-        text = vco.deck(corner, band, control, stop=STOP, temp=temp)
-        if "wave.txt" not in text:
-            raise spice.SimulationError("the oscillator deck writes no wave.txt")
-        jobs.append((name, text.replace("wave.txt", f"{name}.txt")))
-    spice.run_many(folder, jobs, workers)
+    jobs = [
+        (run_name("tune", band, control, temp), oscillator.deck(corner, band, control, temp=temp))
+        for band, control in points
+    ]
+    oscillator.settled_runs(folder, jobs, workers=workers)
     return {
         point: settled_frequency(folder / f"{name}.txt")
         for point, (name, _) in zip(points, jobs)
@@ -157,7 +151,7 @@ def lock_point(tuning, target=TARGET, vmid=VMID):
 
 
 def capacitance_deck(corner, band, vctrl):
-    text = vco.deck(corner, band, vctrl)
+    text = oscillator.deck(corner, band, vctrl)
     lines = text.splitlines()
     kept = [line for line in lines if not line.startswith(CONTROL_LINES)]
     if len(lines) - len(kept) != len(CONTROL_LINES):

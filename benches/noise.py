@@ -14,7 +14,7 @@ from model import noise as noise_model
 
 import measure as measurements
 import spice
-import vco
+import oscillator
 
 TARGET = 4.0e9
 PERIOD = 1 / TARGET
@@ -100,7 +100,7 @@ def isf_deck(corner, band, control):
     times, charges = kick_schedule()
     stop = START + (PHASES + 1) * WINDOW * PERIOD
     step = PERIOD / STEPS
-    text = vco.deck(corner, band, control, stop=stop)
+    text = oscillator.deck(corner, band, control, stop=stop)
     head, marker, _ = text.partition(".options method=trap")
     if not marker:
         raise spice.SimulationError("the oscillator deck has no .options method=trap line")
@@ -165,7 +165,7 @@ def measure_isf(path):
         raise measurements.MeasureError(f"{path}: the run ends before the last kick has settled")
     before = t < times[0]
     amplitude = measurements.amplitude(t[before], difference[before], times[0] - 2 * PERIOD)
-    if amplitude < vco.MINIMUM_AMPLITUDE:
+    if amplitude < oscillator.MINIMUM_AMPLITUDE:
         raise measurements.MeasureError(f"{path}: no oscillation before the kicks ({amplitude:.3g} V)")
 
     centres = times + KICK_RAMP + KICK_FLAT / 2
@@ -222,7 +222,7 @@ def thermal_coil(netlist_text, temperature):
 
 def forced_deck(corner, band, control):
     """the oscillator deck held still, every tank node on a source, the coils made noisy"""
-    text = vco.deck(corner, band, control)
+    text = oscillator.deck(corner, band, control)
     head, marker, _ = text.partition("\n.ic ")
     if not marker:
         raise spice.SimulationError("the oscillator deck has no .ic line")
@@ -289,7 +289,7 @@ def tank_noise_deck(corner, band, control, tanks, frequency):
 
 def shifted_deck(corner, band, control, section=None):
     """the oscillator deck with one section's gate bias raised by SHIFT"""
-    text = vco.deck(corner, band, control, stop=GAIN_STOP)
+    text = oscillator.deck(corner, band, control, stop=GAIN_STOP)
     if section is None:
         return text
     lines = text.splitlines()

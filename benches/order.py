@@ -1,12 +1,13 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import oscillator
 import spice
-import vco
 
 BANDS = (0, 7)
 SMALL_KICK = 0.1
@@ -19,6 +20,14 @@ OFF = 100e-9
 # band 0 at ss_hot took 30 ns to grow again from the tanks' residue
 SETTLE = 60e-9
 EDGE = 100e-12
+
+# A start or a restart ends early once the specified order has settled, because that
+# order at full amplitude is a stable state that no run has left. A run in the reverse
+# order goes on to HOLD or SETTLE, since that order has given way up to 40 ns late.
+FIRST_CHECK = 16e-9
+CHECK_EVERY = 2e-9
+SETTLED_LAG = 10.0
+SETTLED_AMPLITUDE = 0.02
 
 # qorder is given this long in one order before its level is read
 ALLOWANCE = 5e-9
@@ -38,7 +47,7 @@ def deck(corner, band, kick, restart=True):
     """the oscillator started in the reverse order, with qorder on the tanks and en_vco on its own"""
     vdd = corner["vdd"]
     stop = HOLD + OFF + SETTLE if restart else HOLD
-    lines = vco.deck(corner, band, vco.MIDDLE, -kick, stop).splitlines()
+    lines = oscillator.deck(corner, band, oscillator.MIDDLE, -kick, stop).splitlines()
 
     # en_vco apart from the bias cell's en, as in the macro
     found = [k for k, line in enumerate(lines) if line.split()[:1] == ["xqvco"]]
@@ -67,10 +76,11 @@ def deck(corner, band, kick, restart=True):
     if not any(line.split()[:1] == ["xqorder"] for line in lines):
         raise spice.SimulationError("the oscillator deck has no qorder on its tanks")
     options = [k for k, line in enumerate(lines) if line.startswith(".options")]
-    writes = [k for k, line in enumerate(lines) if line.startswith("wrdata wave.txt")]
-    if len(options) != 1 or len(writes) != 1:
-        raise spice.SimulationError("the oscillator deck has no single .options and wrdata line")
-    lines[writes[0]] += " v(order) v(en_vco)"
+    writes = [k for k, line in enumerate(lines) if line.startswith(("wrdata wave.txt", "save "))]
+    if len(options) != 1 or len(writes) != 2:
+        raise spice.SimulationError("the oscillator deck has no single .options, save and wrdata line")
+    for k in writes:
+        lines[k] += " v(order) v(en_vco)"
     lines[options[0]:options[0]] = added
     return "\n".join(lines) + "\n"
 
@@ -170,7 +180,7 @@ def lag_before(table, stop, cycles=CYCLES):
         measure.amplitude(t[early], i_part[early], start),
         measure.amplitude(t[early], q_part[early], start),
     )
-    if amplitude < vco.MINIMUM_AMPLITUDE:
+    if amplitude < oscillator.MINIMUM_AMPLITUDE:
         raise measure.MeasureError(f"no oscillation before {stop:.4g} s ({amplitude:.3g} V)")
     return measure.phase_deg(t, i_part, q_part, 0.0, cycles)
 
@@ -192,8 +202,8 @@ def cycle_orders(t, i_diff, q_diff):
         following = q_edges[(q_edges >= start) & (q_edges < stop)]
         live = (
             np.count_nonzero(inside) > 1
-            and np.ptp(i_diff[inside]) > 2 * vco.MINIMUM_AMPLITUDE
-            and np.ptp(q_diff[inside]) > 2 * vco.MINIMUM_AMPLITUDE
+            and np.ptp(i_diff[inside]) > 2 * oscillator.MINIMUM_AMPLITUDE
+            and np.ptp(q_diff[inside]) > 2 * oscillator.MINIMUM_AMPLITUDE
         )
         order = 0
         if live and following.size == 1:
@@ -243,6 +253,43 @@ def order_levels(table, allowance=ALLOWANCE):
     return levels
 
 
+def specified_settled(path, cycles=oscillator.SETTLE_CYCLES):
+    """true once the last two windows of cycles both run in the specified order, at a steady
+    frequency and amplitude"""
+    table = measure.read_table(path)
+    try:
+        return specified_windows(table, cycles)
+    except measure.MeasureError:
+        return False
+
+
+def specified_windows(table, cycles):
+    t = table["time"]
+    i_diff, q_diff = tank_differences(table)
+    edges = measure.crossings(t, i_diff, 0.0, "rise")
+    if edges.size < 2 * cycles + 1:
+        return False
+    bounds = (edges[-1 - 2 * cycles], edges[-1 - cycles], edges[-1])
+    lags = []
+    amplitudes = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        part, (i_part, q_part) = window(t, (i_diff, q_diff), start, stop + 1e-15)
+        lags.append(measure.phase_deg(part, i_part, q_part, 0.0, cycles - 1))
+        amplitudes.append(min(measure.amplitude(part, i_part, start), measure.amplitude(part, q_part, start)))
+    if min(amplitudes) < oscillator.MINIMUM_AMPLITUDE:
+        return False
+    return (
+        all(abs(lag - 90.0) <= SETTLED_LAG for lag in lags)
+        and abs(amplitudes[1] / amplitudes[0] - 1) <= SETTLED_AMPLITUDE
+        and oscillator.frequency_change(table, cycles) <= oscillator.SETTLED
+    )
+
+
+def check_times(first, stop):
+    count = int(np.ceil((stop - first) / CHECK_EVERY - 1e-9))
+    return [first + k * CHECK_EVERY for k in range(count)]
+
+
 def measure_restart(path):
     table = measure.read_table(path)
     return {
@@ -265,8 +312,19 @@ def run(corner, workers=2):
         jobs.append((f"start{band}", deck(corner, band, SMALL_KICK, restart=False)))
         jobs.append((f"restart{band}", deck(corner, band, FULL_KICK)))
     jobs = [(name, text.replace("wave.txt", f"{name}.txt")) for name, text in jobs]
-    jobs.append(("levels", level_deck(corner)))
-    spice.run_many(folder, jobs, workers)
+    starts_at = check_times(FIRST_CHECK, HOLD)
+    restarts_at = check_times(HOLD + OFF + FIRST_CHECK, HOLD + OFF + SETTLE)
+    stops = {}
+
+    def staged(name, text):
+        checks = starts_at if name.startswith("start") else restarts_at
+        return spice.run_until(folder, name, text, checks, specified_settled)[1]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(name, pool.submit(staged, name, text)) for name, text in jobs]
+        futures.append(("levels", pool.submit(spice.run, folder, "levels", level_deck(corner))))
+        for name, future in futures:
+            stops[name] = future.result()
 
     starts = [measure_start(folder / f"start{band}.txt") for band in BANDS]
     restarts = [measure_restart(folder / f"restart{band}.txt") for band in BANDS]
@@ -283,6 +341,7 @@ def run(corner, workers=2):
         "specified": min(specified),
         "reverse": max(reverse),
         "current": detector_current(level_table),
+        "simulated": sum(stops[name] for name, _ in jobs),
     }
 
 
@@ -294,6 +353,7 @@ def report(figures):
     spice.figure("order_specified_v", figures["specified"])
     spice.figure("order_reverse_v", figures["reverse"])
     spice.figure("order_current_ma", figures["current"] * 1e3)
+    spice.figure("simulated_ns", figures["simulated"] * 1e9)
 
 
 if __name__ == "__main__":

@@ -6,18 +6,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+import oscillator
 import spice
-import vco
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 TARGET = 4.0e9
 TOLERANCE = 8e6
 FINAL_TOLERANCE = 20e6
 
-# the search starts in the band nearest 4.0 GHz at tt; the step and gain below only choose
-# the next trial point, and every kept point is measured. A jump of several bands that
-# lands farther from 4.0 GHz falls back to one band.
+# The search starts at the corner's band and vctrl at lock from the model bench, or in
+# band 3 at the window's middle elsewhere. The step and gain below only choose the next
+# trial point, and every kept point is measured. A jump of several bands that lands
+# farther from 4.0 GHz falls back to one band.
 FIRST_BAND = 3
+STARTS = {"tt": (5, 0.76), "ss_hot": (5, 0.89), "ff_cold": (4, 0.88)}
+# a band whose middle is estimated this close to halfway between bands is measured there
+EDGE_SHARE = 0.15
 BAND_STEP = 80e6
 BAND_JUMP = 3
 KVCO = 450e6
@@ -147,7 +151,7 @@ def with_start(text, vdd):
 
 
 def search_deck(corner, band, control, name):
-    text = vco.deck(corner, band, control, stop=SEARCH_STOP, step=1 / (SEARCH_STEPS * TARGET))
+    text = oscillator.deck(corner, band, control, stop=SEARCH_STOP, step=1 / (SEARCH_STEPS * TARGET))
     text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
     return text.replace("wave.txt", f"{name}.txt")
 
@@ -157,11 +161,13 @@ def frequency_of(table):
     return measure.frequency(t, table["v(i_p)"] - table["v(i_n)"], 0.0, SEARCH_CYCLES)
 
 
-def find_lock_point(frequency_at):
+def find_lock_point(frequency_at, start=None):
     """band and vctrl where frequency_at(band, control) gives 4.0 GHz
 
     The band kept is the one whose middle of the window runs nearest 4.0 GHz,
-    as band search keeps it, and vctrl is then found by secant steps.
+    as band search keeps it, and vctrl is then found by secant steps. A start
+    away from the middle keeps its band without a run at the middle when the
+    middle's frequency, estimated along KVCO, lies clearly within a band step.
     """
     results = {}
 
@@ -172,23 +178,31 @@ def find_lock_point(frequency_at):
         return control, results[band, control]
 
     middle = 0.5 * sum(WINDOW)
-    band = FIRST_BAND
-    _, frequency = run(band, middle)
-    for _ in range(SEARCH_TRIES):
-        move = int(np.clip(band + round((TARGET - frequency) / BAND_STEP), 0, 7)) - band
-        move = int(np.clip(move, -BAND_JUMP, BAND_JUMP))
-        if move == 0:
-            break
-        _, following = run(band + move, middle)
-        if abs(following - TARGET) >= abs(frequency - TARGET) and abs(move) > 1:
-            move = int(np.sign(move))
-            _, following = run(band + move, middle)
-        if abs(following - TARGET) >= abs(frequency - TARGET):
-            break
-        band, frequency = band + move, following
+    band, first = start if start is not None else (FIRST_BAND, middle)
+    control, frequency = run(band, first)
+    if control != middle:
+        steps = (TARGET - frequency - KVCO * (middle - control)) / BAND_STEP
+        if round(steps) != 0 or abs(abs(steps) - 0.5) < EDGE_SHARE:
+            control, frequency = run(band, middle)
 
-    last = (middle, frequency)
-    wanted = middle + (TARGET - frequency) / KVCO
+    if control == middle:
+        for _ in range(SEARCH_TRIES):
+            move = int(np.clip(band + round((TARGET - frequency) / BAND_STEP), 0, 7)) - band
+            move = int(np.clip(move, -BAND_JUMP, BAND_JUMP))
+            if move == 0:
+                break
+            _, following = run(band + move, middle)
+            if abs(following - TARGET) >= abs(frequency - TARGET) and abs(move) > 1:
+                move = int(np.sign(move))
+                _, following = run(band + move, middle)
+            if abs(following - TARGET) >= abs(frequency - TARGET):
+                break
+            band, frequency = band + move, following
+
+    last = (control, frequency)
+    if abs(frequency - TARGET) <= TOLERANCE and control != middle:
+        return band, control
+    wanted = last[0] + (TARGET - frequency) / KVCO
     for _ in range(SEARCH_TRIES):
         control, frequency = run(band, wanted)
         if abs(frequency - TARGET) <= TOLERANCE:
@@ -214,7 +228,7 @@ def oscillator_runs(corner, folder):
 
 def quad_deck(corner, band, control, name):
     probes = tuple(f"v({clock})" for clock in CLOCKS)
-    text = vco.deck(corner, band, control, stop=STOP, step=1 / (STEPS * TARGET), probes=probes)
+    text = oscillator.deck(corner, band, control, stop=STOP, step=1 / (STEPS * TARGET), probes=probes)
     text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
     return text.replace("wave.txt", f"{name}.txt")
 
@@ -268,7 +282,7 @@ def main():
     sweep = measure.read_table(folder / "threshold.txt")
     level = switching_threshold(sweep["v-sweep"], sweep["v(y)"])
 
-    band, control = find_lock_point(oscillator_runs(corner, folder))
+    band, control = find_lock_point(oscillator_runs(corner, folder), STARTS.get(corner["name"]))
     spice.run(folder, "quad", quad_deck(corner, band, control, "quad"))
     figures = measure_quad(measure.read_table(folder / "quad.txt"), level, corner["vdd"])
     # the search runs take a coarser step, which moves the frequency by a few MHz

@@ -26,6 +26,9 @@ FAILURES = re.compile(
 )
 
 
+PAUSE = re.compile(r"^doAnalyses: pause requested\s*$", re.MULTILINE)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -81,16 +84,8 @@ def standard_cells():
 
 def run(folder, name, text):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = folder / ".spiceinit"
-    if not init.is_file() or init.read_text() != SPICEINIT:
-        # written aside and renamed, because parallel runs share the folder
-        temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-        temporary.write_text(SPICEINIT)
-        os.replace(temporary, init)
-    deck = folder / f"{name}.sp"
+    deck = prepare(folder, name, text)
     log = folder / f"{name}.log"
-    deck.write_text(text)
     with open(log, "w") as output:
         result = subprocess.run(
             ["ngspice", "-b", deck.name],
@@ -108,10 +103,143 @@ def run(folder, name, text):
     return content
 
 
+def prepare(folder, name, text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        # written aside and renamed, because parallel runs share the folder
+        temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        temporary.write_text(SPICEINIT)
+        os.replace(temporary, init)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(word):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", word.lower())
+    if not found:
+        raise SimulationError(f"unparsed number {word!r}")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+def control_lines(text):
+    """the circuit of a deck, and the save, tran and wrdata lines of its control block"""
+    circuit, marker, rest = text.partition("\n.control\n")
+    control, ended, _ = rest.partition("\n.endc")
+    if not marker or not ended:
+        raise SimulationError("the deck has no .control block")
+    found = {"save": [], "tran": [], "wrdata": []}
+    for line in control.splitlines():
+        words = line.split()
+        if not words or words[0] not in found:
+            raise SimulationError(f"a staged run takes save, tran and wrdata lines only, not {line.strip()!r}")
+        found[words[0]].append(line.strip())
+    if len(found["tran"]) != 1 or len(found["wrdata"]) != 1:
+        raise SimulationError("a staged run needs one tran and one wrdata line")
+    return circuit + "\n.end\n", found
+
+
+class Session:
+    """ngspice in pipe mode, each command followed by an echoed mark so its end is seen"""
+
+    def __init__(self, folder, log):
+        self.log = log
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"],
+            cwd=folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+
+    def send(self, command):
+        self.count += 1
+        mark = f"staged_mark_{self.count}"
+        self.process.stdin.write(f"{command}\necho {mark}\n")
+        self.process.stdin.flush()
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                return
+            self.log.write(line)
+        raise SimulationError(f"ngspice ended during {command!r}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        return self.process.wait()
+
+
+def run_until(folder, name, text, checks, settled):
+    """run a transient deck in stages, and end it at the first check time where settled(table) holds
+
+    The tran line gives the longest run. At each check time the run halts, writes
+    its wrdata file and is resumed only while settled() is false, so it runs past
+    its last check to the tran's stop at most. Returns the log and the stop time.
+    """
+    folder = Path(folder)
+    circuit, found = control_lines(text)
+    deck = prepare(folder, name, circuit)
+    words = found["tran"][0].split()
+    if len(words) < 3:
+        raise SimulationError(f"{deck}: unparsed tran line")
+    stop = number(words[2])
+    wrdata = found["wrdata"][0].split()
+    table = folder / wrdata[1]
+    log = folder / f"{name}.log"
+    ended = stop
+    with open(log, "w") as output:
+        session = Session(folder, output)
+        try:
+            session.send(f"source {deck.name}")
+            for line in found["save"]:
+                session.send(line)
+            times = [time for time in checks if time < stop]
+            for index, time in enumerate(times):
+                session.send(f"stop when time > {time:.6e}")
+                session.send(found["tran"][0] if index == 0 else "resume")
+                session.send(found["wrdata"][0])
+                session.send("delete all")
+                if settled(table):
+                    ended = time
+                    break
+            else:
+                session.send(found["tran"][0] if not times else "resume")
+                session.send(found["wrdata"][0])
+        finally:
+            code = session.close()
+    # each halt at a check time is logged as a requested pause, which is no failure
+    content = PAUSE.sub("", log.read_text(errors="replace"))
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exit {code}, see {log}")
+    found_error = FAILURES.search(content)
+    if found_error:
+        raise SimulationError(f"{deck}: '{found_error.group(0).strip()}' in {log}")
+    return content, ended
+
+
 def run_many(folder, jobs, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, folder, name, text) for name, text in jobs]
         return [future.result() for future in futures]
+
+
+def run_many_until(folder, jobs, checks, settled, workers=2):
+    """run_until over (name, text) jobs on a pool, giving the stop time of each"""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_until, folder, name, text, checks, settled) for name, text in jobs]
+        return [future.result()[1] for future in futures]
 
 
 def figure(name, value):

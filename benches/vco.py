@@ -8,21 +8,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import order as phase_order
+import oscillator
 import spice
 
 BANDS = range(8)
 CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
-MIDDLE = 0.85
+MIDDLE = oscillator.MIDDLE
 TARGET = 4.0e9
+# the range and overlap rows read each band at the two ends of the window alone
+ENDS = (CONTROLS[0], CONTROLS[-1])
 
 # a band searched at one end of the range must hold lock at the other
 REACH_TEMPS = (-40.0, 125.0)
 REACH_CONTROLS = ((CONTROLS[0], MIDDLE), (MIDDLE, CONTROLS[-1]))
 
-STOP = 20e-9
-CYCLES = 40
-FASTEST = 5.0e9
-STEP = 1 / (50 * FASTEST)
+CYCLES = oscillator.SETTLE_CYCLES
 
 # oscillator supply apart from the bias cell's, as an IR drop at 7 mA could leave it
 SPLIT = 0.05
@@ -32,92 +32,7 @@ SPLIT_SETTLE = 150e-9
 SPLIT_CYCLES = 16
 # 25 points a cycle, because these runs look for slow swings of current and frequency
 SPLIT_STEP = 10e-12
-
-TANK_WIRE = "12f"
-MINIMUM_AMPLITUDE = 0.05
-
-
-def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=()):
-    vdd = corner["vdd"]
-    lines = [
-        f"* vco band {band} vctrl {control} order {order}",
-        spice.includes("spice/qvco.sp"),
-        spice.standard_cells(),
-        "",
-        "* supplies, the loads on their own so the supply current is the oscillator's",
-        f"vsupply vdd 0 {vdd + split:.4f}",
-        f"vload vdd_load 0 {vdd}",
-        "vground vss 0 0",
-        "",
-        "* bias",
-        "xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd_load vss bias",
-        "rpump ib_cp vdd_load 20k",
-        f"venable en 0 {vdd}",
-        "",
-        "* oscillator and coils",
-        "xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en vdd vss qvco",
-        "xcoil_i i_p i_n vdd vdd vss coil",
-        "xcoil_q q_p q_n vdd vdd vss coil",
-        "",
-        "* tank loads as in the macro",
-        "xbuf0 i_p i_n clk0 ib_buf vb_tap vdd_load vss cml2cmos",
-        "xbuf180 i_n i_p clk180 ib_buf vb_tap vdd_load vss cml2cmos",
-        "xbuf90 q_p q_n clk90 ib_buf vb_tap vdd_load vss cml2cmos",
-        "xbuf270 q_n q_p clk270 ib_buf vb_tap vdd_load vss cml2cmos",
-        "xdiv i_p i_n d_p d_n ib_div vb_tap vss vdd_load vss cml_div2",
-        "xdummy q_p q_n ib_div vb_tap vdd_load vss cml_div2_dummy",
-        "xbufdiv d_p d_n div2 ib_buf vb_tap vdd_load vss cml2cmos",
-        "cdiv2 div2 vss 10f",
-        "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder",
-        "xsync order vss vss vdd_load vdd_load order_b sky130_fd_sc_hd__inv_1",
-        "cw_order order vss 10f",
-    ]
-    for clock in ("clk0", "clk90", "clk180", "clk270"):
-        lines.append(f"xinv_{clock} {clock} vss vss vdd_load vdd_load {clock}_b sky130_fd_sc_hd__clkinv_4")
-        lines.append(f"cwire_{clock} {clock} vss 30f")
-    lines += [
-        "",
-        "* tank wiring to the coils and taps",
-    ]
-    for node in ("i_p", "i_n", "q_p", "q_n"):
-        lines.append(f"cwire_{node} {node} vss {TANK_WIRE}")
-    lines += [
-        "",
-        "* control, as the filter drives it",
-        f"vcontrol control 0 {control}",
-        "rcontrol control vctrl 1k",
-        "ccontrol vctrl vss 0.6p",
-        "",
-        "* band code",
-    ]
-    for bit in range(3):
-        lines.append(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}")
-    # The i coil starts with a current and the q tank is kicked a quarter cycle
-    # apart, because a node .ic alone can only set the tanks in or out of phase.
-    # The kick's sign chooses the phase order; it is zero after 10 ps.
-    # With a split supply the tanks still start at the bias cell's vdd, so their
-    # common mode steps at start as it does when an IR drop appears with the current.
-    kick = 40e-3 * order
-    lines += [
-        "",
-        "* start-up in the chosen order",
-        f".ic v(i_p)={vdd + 0.025:.4f} v(i_n)={vdd - 0.025:.4f} v(q_p)={vdd} v(q_n)={vdd}",
-        f"ikick q_n q_p pwl(0 0 1p {kick} 9p {kick} 10p 0)",
-        "",
-        ".options method=trap",
-    ]
-    # a later .temp overrides the header's
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    lines += [
-        ".control",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        " ".join(["wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)", *probes]),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+MINIMUM_AMPLITUDE = oscillator.MINIMUM_AMPLITUDE
 
 
 def measure_run(path):
@@ -218,17 +133,35 @@ def run_name(band, control, temp=None):
 
 
 def sweep(corner, points, order=1, workers=2, temp=None):
+    """measured runs at each (band, control), each ended once settled, and their stop times"""
     folder = Path(corner["dir"]) / "vco"
-    jobs = []
-    for band, control in points:
-        jobs.append((run_name(band, control, temp), deck(corner, band, control, order, temp=temp)))
-    spice.run_many(folder, [(name, text.replace("wave.txt", f"{name}.txt")) for name, text in jobs], workers)
+    jobs = [
+        (run_name(band, control, temp), oscillator.deck(corner, band, control, order, temp=temp))
+        for band, control in points
+    ]
+    stops = oscillator.settled_runs(folder, jobs, workers=workers)
     results = {}
     for (band, control), (name, _) in zip(points, jobs):
-        results[band, control] = measure_run(folder / f"{name}.txt")
+        results[band, control] = {**measure_run(folder / f"{name}.txt"), "stop": stops[name]}
     return results
 
 
+def range_figures(results):
+    """lowest and highest frequency and the smallest overlap, from each band's two ends"""
+    low, high = ENDS
+    missing = [(band, control) for band in BANDS for control in ENDS if (band, control) not in results]
+    if missing:
+        raise measure.MeasureError(f"no result for band and control {missing[0]}")
+    f = {key: value["frequency"] for key, value in results.items()}
+    return {
+        "fmin": f[BANDS[0], low],
+        "fmax": f[BANDS[-1], high],
+        "overlap": min(f[band, high] - f[band + 1, low] for band in BANDS[:-1]),
+    }
+
+
+def simulated_ns(results):
+    return 1e9 * sum(value["stop"] for value in results.values())
 
 
 def tuning(results):
@@ -237,8 +170,7 @@ def tuning(results):
     if missing:
         raise measure.MeasureError(f"no result for band and control {missing[0]}")
     f = {key: value["frequency"] for key, value in results.items()}
-
-    overlap = min(f[band, CONTROLS[-1]] - f[band + 1, CONTROLS[0]] for band in BANDS[:-1])
+    ends = range_figures(results)
     slopes = {
         band: np.diff([f[band, control] for control in CONTROLS]) / np.diff(CONTROLS)
         for band in BANDS
@@ -248,9 +180,7 @@ def tuning(results):
     nearest = min(BANDS, key=lambda band: abs(f[band, MIDDLE] - TARGET))
     middle = CONTROLS.index(MIDDLE)
     return {
-        "fmin": f[BANDS[0], CONTROLS[0]],
-        "fmax": f[BANDS[-1], CONTROLS[-1]],
-        "overlap": overlap,
+        **ends,
         "ratio": ratio,
         "nearest": nearest,
         "kvco": 0.5 * (slopes[nearest][middle - 1] + slopes[nearest][middle]),
@@ -292,7 +222,7 @@ def supply_split(corner, workers=2):
     folder = Path(corner["dir"]) / "vco"
     jobs = []
     for name, split in (("split_low", -SPLIT), ("split_high", SPLIT)):
-        text = deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP)
+        text = oscillator.deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP)
         jobs.append((name, text.replace("wave.txt", f"{name}.txt")))
     spice.run_many(folder, jobs, workers)
     swings = [supply_swing(measure.read_table(folder / f"{name}.txt"), SPLIT_SETTLE) for name, _ in jobs]
@@ -304,9 +234,18 @@ def bank_quality(corner):
     return switched_quality(bank_admittances(spice.run(folder, "bank", bank_deck(corner))))
 
 
-def tuning_part(corner):
-    points = [(band, control) for band in BANDS for control in CONTROLS]
-    results = sweep(corner, points, workers=4)
+def range_part(corner):
+    results = sweep(corner, [(band, control) for band in BANDS for control in ENDS])
+    figures = range_figures(results)
+
+    spice.figure("fmin_ghz", figures["fmin"] / 1e9)
+    spice.figure("fmax_ghz", figures["fmax"] / 1e9)
+    spice.figure("overlap_mhz", figures["overlap"] / 1e6)
+    spice.figure("simulated_ns", simulated_ns(results))
+
+
+def sweep_part(corner):
+    results = sweep(corner, [(band, control) for band in BANDS for control in CONTROLS])
     bank_q = bank_quality(corner)
     figures = tuning(results)
 
@@ -319,6 +258,7 @@ def tuning_part(corner):
     spice.figure("q_lag_deg", results[figures["nearest"], MIDDLE]["lag"])
     spice.figure("current_ma", results[figures["nearest"], MIDDLE]["current"] * 1e3)
     spice.figure("bank_q", bank_q)
+    spice.figure("simulated_ns", simulated_ns(results))
 
 
 def order_part(corner):
@@ -326,7 +266,7 @@ def order_part(corner):
 
 
 def drift_part(corner):
-    reach_low, reach_high = reach(*temperature_tunings(corner, workers=4))
+    reach_low, reach_high = reach(*temperature_tunings(corner))
 
     spice.figure("reach_low_mhz", reach_low / 1e6)
     spice.figure("reach_high_mhz", reach_high / 1e6)
@@ -340,12 +280,12 @@ def split_part(corner):
 
 
 # the order starts, the temperature ends and the split supply each double the runs, so they form benches of their own
-PARTS = {"tuning": tuning_part, "order": order_part, "drift": drift_part, "split": split_part}
+PARTS = {"range": range_part, "sweep": sweep_part, "order": order_part, "drift": drift_part, "split": split_part}
 
 
 def main():
     started = os.times()
-    part = os.environ.get("VCO_PART", "tuning")
+    part = os.environ.get("VCO_PART", "range")
     if part not in PARTS:
         raise spice.SimulationError(f"VCO_PART is {part!r}, not one of {', '.join(PARTS)}")
     PARTS[part](spice.corner())

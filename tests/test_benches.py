@@ -131,6 +131,28 @@ def tuning_results(curved_band=3, weak_band=0, bent=False):
     return results
 
 
+def test_range_figures_read_the_window_ends_alone():
+    results = {key: value for key, value in tuning_results(curved_band=None).items() if key[1] in vco.ENDS}
+    figures = vco.range_figures(results)
+    assert figures["fmin"] == pytest.approx(3.0e9 - 0.2e9)
+    assert figures["fmax"] == pytest.approx(3.0e9 + 2.1e9 + 0.2e9)
+    assert figures["overlap"] == pytest.approx(0.4e9 - 0.3e9)
+
+
+def test_range_figures_take_the_narrowest_overlap_wherever_it_is():
+    for band in (0, 6):
+        results = tuning_results(curved_band=None)
+        results[band, vco.CONTROLS[-1]]["frequency"] -= 50e6
+        assert vco.range_figures(results)["overlap"] == pytest.approx(50e6)
+
+
+def test_range_figures_refuse_a_missing_end():
+    results = tuning_results(curved_band=None)
+    del results[4, vco.CONTROLS[0]]
+    with pytest.raises(MeasureError):
+        vco.range_figures(results)
+
+
 def test_tuning_figures_of_straight_bands():
     figures = vco.tuning(tuning_results(curved_band=None))
     assert figures["fmin"] == pytest.approx(3.0e9 - 0.2e9)

@@ -113,15 +113,17 @@ def test_bracket_refuses_bands_in_the_wrong_order(monkeypatch):
 def test_tuning_decks_run_at_the_asked_temperature(tmp_path, monkeypatch):
     decks = {}
 
-    def run_many(folder, jobs, workers):
+    def run_many_until(folder, jobs, checks, settled, workers):
         decks.update(jobs)
+        return [checks[-1]] * len(jobs)
 
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = tmp_path / f"{variable}.spice"
         path.write_text("* empty\n")
         monkeypatch.setenv(variable, str(path))
     monkeypatch.setattr(spice, "standard_cells", lambda: "* cells")
-    monkeypatch.setattr(spice, "run_many", run_many)
+    monkeypatch.setattr(spice, "run_many_until", run_many_until)
+    monkeypatch.setattr(fit.oscillator, "check_settled", lambda path: None)
     monkeypatch.setattr(fit, "settled_frequency", lambda path: 4e9)
     fit.tuning({"vdd": 1.8}, tmp_path, [0.85], [3], temp=-40)
     fit.tuning({"vdd": 1.8}, tmp_path, [0.85], [3])

@@ -393,12 +393,12 @@ xcoil_q q_p q_n vdd vdd vss coil
 
 
 def test_shifted_deck_moves_one_section_only(monkeypatch):
-    monkeypatch.setattr(noise_bench.vco, "deck", lambda corner, band, control, stop: OSCILLATOR_DECK)
+    monkeypatch.setattr(noise_bench.oscillator, "deck", lambda corner, band, control, stop: OSCILLATOR_DECK)
     text = noise_bench.shifted_deck({}, 3, 0.9, 1)
     assert "vb_var0 vb_var1_shifted vb_var2 ib_vco" in text
     assert f"vshift vb_var1_shifted vb_var1 dc {noise_bench.SHIFT}" in text
     assert noise_bench.shifted_deck({}, 3, 0.9) == OSCILLATOR_DECK
-    monkeypatch.setattr(noise_bench.vco, "deck", lambda corner, band, control, stop: "* empty\n.end\n")
+    monkeypatch.setattr(noise_bench.oscillator, "deck", lambda corner, band, control, stop: "* empty\n.end\n")
     with pytest.raises(SimulationError):
         noise_bench.shifted_deck({}, 3, 0.9, 0)
 
@@ -407,7 +407,7 @@ def test_fm_output_weights_every_gate_by_its_share(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt coil a b ct vdd vss\nr_a a ct r={1*(1 + 0*(temper - 27))}\n.ends coil\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(noise_bench.vco, "deck", lambda corner, band, control: OSCILLATOR_DECK)
+    monkeypatch.setattr(noise_bench.oscillator, "deck", lambda corner, band, control: OSCILLATOR_DECK)
     gains = [-80e6, -160e6, -240e6]
     text = noise_bench.fm_deck({"temp": 27.0}, 3, 0.9, gains, "dec 10 1e3 1e8", "fm")
     line = next(line for line in text.splitlines() if line.startswith("efm "))

@@ -190,6 +190,8 @@ xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en 
 xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder
 .options method=trap
 .control
+save v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)
+tran 4e-12 2.2e-07 0 4e-12
 wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)
 .endc
 .end
@@ -197,12 +199,13 @@ wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)
 
 
 def test_deck_gives_the_oscillator_its_own_enable_and_the_detector(monkeypatch):
-    monkeypatch.setattr(order.vco, "deck", lambda *arguments: OSCILLATOR_DECK)
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK)
     text = order.deck({"vdd": 1.8}, 0, 1.0)
     assert "ib_vco en_vco vdd vss qvco" in text
     assert "xbias en ib_vco" in text
     assert "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder" in text
-    assert "v(order) v(en_vco)" in text
+    assert "wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) v(order) v(en_vco)" in text
+    assert "save v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) v(order) v(en_vco)" in text
     assert text.index("xqorder") < text.index(".options")
     # en_vco is high until the hold ends, low for the off time, then high again
     source = next(line for line in text.splitlines() if line.startswith("vsequence"))
@@ -213,13 +216,13 @@ def test_deck_gives_the_oscillator_its_own_enable_and_the_detector(monkeypatch):
 
 
 def test_deck_refuses_an_oscillator_deck_it_cannot_edit(monkeypatch):
-    monkeypatch.setattr(order.vco, "deck", lambda *arguments: OSCILLATOR_DECK.replace(" en vdd vss qvco", " vdd vss qvco"))
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace(" en vdd vss qvco", " vdd vss qvco"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
-    monkeypatch.setattr(order.vco, "deck", lambda *arguments: OSCILLATOR_DECK.replace("wrdata", "print"))
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace("wrdata", "print"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
-    monkeypatch.setattr(order.vco, "deck", lambda *arguments: OSCILLATOR_DECK.replace("xqorder", "* xqorder"))
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace("xqorder", "* xqorder"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
 
@@ -236,3 +239,35 @@ def test_detector_current_is_the_mean_drawn_from_its_supply():
     assert order.detector_current(as_table({"time": t, "i(vdetector)": current})) == pytest.approx(0.3e-3, rel=1e-3)
     with pytest.raises(MeasureError):
         order.detector_current(as_table({"time": t}))
+
+
+# early end of the starts and restarts
+
+def test_a_settled_specified_order_ends_the_run(tmp_path):
+    assert order.specified_settled(write(tmp_path / "a.txt", tank_columns([(20e-9, 90.0, 0.6)])))
+
+
+@pytest.mark.parametrize(
+    "segments",
+    [
+        [(20e-9, -90.0, 0.6)],
+        [(10e-9, 90.0, 0.6), (10e-9, -90.0, 0.6)],
+        [(16e-9, 90.0, 0.4), (4e-9, 90.0, 0.6)],
+        [(20e-9, 90.0, 0.01)],
+        [(8e-9, 90.0, 0.6)],
+    ],
+)
+def test_a_reverse_changing_growing_dead_or_short_run_goes_on(tmp_path, segments):
+    assert not order.specified_settled(write(tmp_path / "a.txt", tank_columns(segments)))
+
+
+def test_early_end_refuses_a_missing_table(tmp_path):
+    with pytest.raises(MeasureError):
+        order.specified_settled(tmp_path / "absent.txt")
+
+
+def test_check_times_lie_before_the_stop():
+    times = order.check_times(16e-9, 60e-9)
+    assert times[0] == pytest.approx(16e-9)
+    assert times[-1] < 60e-9
+    assert np.allclose(np.diff(times), order.CHECK_EVERY)

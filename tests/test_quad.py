@@ -298,3 +298,41 @@ def test_lock_point_steps_back_from_a_jump_that_lands_farther():
     band, control = quad.find_lock_point(tuning)
     assert band == 4
     assert tuning(band, control) == pytest.approx(4.0e9, abs=quad.TOLERANCE)
+
+
+# search started at a corner's lock point
+
+def counted(tuning):
+    calls = []
+
+    def run(band, control):
+        calls.append((band, control))
+        return tuning(band, control)
+
+    return run, calls
+
+
+def test_a_start_at_the_lock_point_keeps_its_band_in_one_run():
+    control = 0.85 + 20e6 / 450e6
+    run, calls = counted(straight_tuning)
+    band, found = quad.find_lock_point(run, (3, round(control, 4)))
+    assert band == 3
+    assert found == pytest.approx(control, abs=1e-4)
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("start", [(5, 0.76), (1, 0.7), (3, 1.2)])
+def test_a_start_keeps_the_band_that_the_search_from_band_3_keeps(start):
+    run, calls = counted(straight_tuning)
+    band, control = quad.find_lock_point(run, start)
+    assert band == quad.find_lock_point(straight_tuning)[0]
+    assert straight_tuning(band, control) == pytest.approx(4.0e9, abs=quad.TOLERANCE)
+
+
+def test_a_start_near_halfway_between_bands_measures_the_middle():
+    def tuning(band, control):
+        return straight_tuning(band, control) - 60e6
+
+    run, calls = counted(tuning)
+    quad.find_lock_point(run, (3, 0.9))
+    assert (3, 0.85) in calls

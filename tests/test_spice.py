@@ -48,3 +48,63 @@ def test_figure_prints_and_refuses_nan(capsys):
         spice.figure("fmin_ghz", float("nan"))
     with pytest.raises(SimulationError):
         spice.figure("Bad Name", 1.0)
+
+
+# staged runs
+
+RINGING = """ringing
+v1 a 0 sin(0 1 1g)
+r1 a b 1k
+c1 b 0 10f
+.control
+save v(b)
+tran 10p 10n 0 10p
+wrdata {output} v(b)
+.endc
+.end
+"""
+
+
+def test_staged_run_ends_at_the_first_settled_check(tmp_path):
+    calls = []
+
+    def settled(path):
+        calls.append(measure.read_table(path)["time"][-1])
+        return len(calls) == 3
+
+    _, stop = spice.run_until(tmp_path, "ringing", RINGING.format(output="ringing.txt"), [2e-9, 4e-9, 6e-9, 8e-9], settled)
+    table = measure.read_table(tmp_path / "ringing.txt")
+    assert stop == 6e-9
+    assert calls == pytest.approx([2e-9, 4e-9, 6e-9], abs=20e-12)
+    assert table["time"][-1] == pytest.approx(6e-9, abs=20e-12)
+
+
+def test_staged_run_goes_to_the_tran_stop_when_never_settled(tmp_path):
+    _, stop = spice.run_until(tmp_path, "ringing", RINGING.format(output="ringing.txt"), [2e-9, 4e-9], lambda path: False)
+    assert stop == 10e-9
+    assert measure.read_table(tmp_path / "ringing.txt")["time"][-1] == pytest.approx(10e-9, abs=1e-12)
+
+
+def test_staged_run_refuses_a_deck_it_cannot_stage(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run_until(tmp_path, "plain", DIVIDER.format(output="divider.txt"), [1e-9], lambda path: True)
+    with pytest.raises(SimulationError):
+        spice.control_lines(RINGING.replace("wrdata", "print"))
+    with pytest.raises(SimulationError):
+        spice.control_lines(RINGING.replace(".control\n", ""))
+
+
+def test_staged_run_fails_on_an_unknown_subcircuit(tmp_path):
+    deck = RINGING.format(output="ringing.txt").replace("c1 b 0 10f", "x1 b 0 nosuchcell")
+    with pytest.raises(SimulationError):
+        spice.run_until(tmp_path, "broken", deck, [2e-9], lambda path: True)
+
+
+@pytest.mark.parametrize("word, value", [("10n", 1e-8), ("2e-08", 2e-8), ("1.5meg", 1.5e6), ("3", 3.0), ("4ps", 4e-12)])
+def test_numbers_with_their_scale(word, value):
+    assert spice.number(word) == pytest.approx(value)
+
+
+def test_a_garbled_number_fails():
+    with pytest.raises(SimulationError):
+        spice.number("ten")

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+import measure
+import oscillator
+from measure import MeasureError
+
+VDD = 1.8
+
+
+def drifting_tank(path, frequency=4e9, drift=0.0, stop=20e-9):
+    """i and q tanks whose frequency rises by drift (Hz/s) from frequency at t = 0"""
+    t = np.arange(0, stop, 1 / (50 * frequency))
+    phase = 2 * np.pi * (frequency * t + 0.5 * drift * t**2)
+    columns = {
+        "time": t,
+        "v(i_p)": VDD + 0.2 * np.sin(phase),
+        "v(i_n)": VDD - 0.2 * np.sin(phase),
+        "v(q_p)": VDD + 0.2 * np.sin(phase - np.pi / 2),
+        "v(q_n)": VDD - 0.2 * np.sin(phase - np.pi / 2),
+        "i(vsupply)": np.full(t.size, -6e-3),
+    }
+    rows = np.column_stack(list(columns.values()))
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+    return path
+
+
+def test_frequency_change_of_a_known_drift(tmp_path):
+    # two 20-cycle windows are 5 ns apart, so 1e16 Hz/s moves the frequency 50 MHz
+    table = measure.read_table(drifting_tank(tmp_path / "a.txt", drift=1e16))
+    assert oscillator.frequency_change(table) == pytest.approx(50e6 / 4.2e9, rel=0.05)
+
+
+def test_a_steady_tank_is_settled_and_a_drifting_one_is_not(tmp_path):
+    assert oscillator.settled(drifting_tank(tmp_path / "a.txt"))
+    assert not oscillator.settled(drifting_tank(tmp_path / "b.txt", drift=1e15))
+    assert oscillator.check_settled(drifting_tank(tmp_path / "c.txt")) is not None
+    with pytest.raises(MeasureError):
+        oscillator.check_settled(drifting_tank(tmp_path / "d.txt", drift=1e15))
+
+
+def test_a_short_run_is_not_settled_and_fails_its_check(tmp_path):
+    path = drifting_tank(tmp_path / "a.txt", stop=8e-9)
+    assert not oscillator.settled(path)
+    with pytest.raises(MeasureError):
+        oscillator.check_settled(path)
+
+
+def test_a_garbled_or_missing_table_fails(tmp_path):
+    path = drifting_tank(tmp_path / "a.txt")
+    path.write_text(path.read_text().replace("e-", "x-", 3))
+    with pytest.raises(MeasureError):
+        oscillator.settled(path)
+    with pytest.raises(MeasureError):
+        oscillator.settled(tmp_path / "absent.txt")
+
+
+def test_check_times_stop_before_the_run_ends():
+    times = oscillator.check_times()
+    assert times[0] == pytest.approx(10e-9)
+    assert times[-1] == pytest.approx(19e-9)
+    assert len(times) == 10
+
+
+def test_deck_saves_exactly_what_it_writes(monkeypatch):
+    monkeypatch.setattr(oscillator.spice, "includes", lambda *paths: "* includes")
+    monkeypatch.setattr(oscillator.spice, "standard_cells", lambda: "* cells")
+    lines = oscillator.deck({"vdd": 1.8}, 3, 0.85, probes=("v(clk0)",)).splitlines()
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert saved == written == [*oscillator.SAVED, "v(clk0)"]
+    assert lines.index(next(line for line in lines if line.startswith("save "))) < lines.index(
+        next(line for line in lines if line.startswith("tran "))
+    )
