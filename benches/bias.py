@@ -60,6 +60,7 @@ cfilter vc 0 60p
 
 .options method=trap
 .control
+save {probes} i(vsupply) v(vmid) v(vc) v(en)
 tran 1n {STOP} 0 1n
 wrdata {folder}/start.txt {probes} i(vsupply) v(vmid) v(vc) v(en)
 .endc

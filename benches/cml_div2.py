@@ -46,9 +46,9 @@ xtspc clock tspc_out 0 vdd_load 0 tspc_div2
 cw_clock clock 0 10f
 
 .options method=trap
-.tran {step:.4e} {stop:.4e} 0 {step:.4e}
 .control
-run
+save v(clock) i(vdd_div)
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
 * resample so that the final time step, which can repeat the stop time, is not written
 linearize v(clock) vdd_div#branch
 wrdata {table} v(clock) i(vdd_div)

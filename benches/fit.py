@@ -164,6 +164,7 @@ def capacitance_deck(corner, band, vctrl):
         "* vctrl from a source, its current read by ac at the operating point",
         f"vcontrol vctrl 0 dc {vctrl} ac 1",
         ".control",
+        "save v(vmid) i(vcontrol)",
         "op",
         "print v(vmid)",
         f"ac dec 10 {AC_POINTS[0]:g} {AC_POINTS[-1]:g}",
@@ -260,6 +261,7 @@ vsense drive in 0
 {hold}
 
 .control
+save i(vsense) v(xlf.hold) v(vctrl){" i(vhold)" if held else ""}
 op
 ac dec 20 1e3 1e10
 let y_re = real(i(vsense))

@@ -172,15 +172,12 @@ def main():
     corner = spice.corner()
     folder = Path(corner["dir"]) / "model"
 
-    # kept band and its curve at the corner
+    # kept band and its curve at the corner; the cold start reads every band at vmid
     vmid = fit.control_input(corner, folder, 3, fit.VMID)["vmid"]
-    tuning = fit.bracket(corner, folder, vmid=vmid)
+    tuning = fit.tuning(corner, folder, [vmid], range(8))
     band, _ = fit.searched_band(tuning, vmid=vmid)
     controls = tuple(sorted(WINDOW_CONTROLS + (vmid,)))
-    others = [b for b in range(8) if (b, vmid) not in tuning]
     tuning.update(fit.tuning(corner, folder, [v for v in controls if v != vmid], [band]))
-    if others:
-        tuning.update(fit.tuning(corner, folder, [vmid], others))
     at_vmid = {b: tuning[b, vmid] for b in range(8)}
     curve = np.array([tuning[band, v] for v in controls])
     v_lock, kvco, curvature = fit.solve_control(controls, curve)

@@ -553,6 +553,7 @@ def overlap_deck(corner, code, vctrl):
         "",
         ".options method=trap",
         ".control",
+        "save v(up) v(dn)",
         f"tran 5p {3 * period + 1e-9:.4g} 0 5p",
         "wrdata overlap.txt v(up) v(dn)",
         ".endc",

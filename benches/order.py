@@ -128,6 +128,7 @@ cw_order order vss 10f
 
 .options method=trap
 .control
+save v(i_p) v(i_n) v(q_p) v(q_n) v(order) i(vdetector)
 tran {step:.4g} {3 * segment:.4g} 0 {step:.4g}
 wrdata levels.txt v(i_p) v(i_n) v(q_p) v(q_n) v(order) i(vdetector)
 .endc
@@ -273,9 +274,10 @@ def specified_windows(table, cycles):
     lags = []
     amplitudes = []
     for start, stop in zip(bounds[:-1], bounds[1:]):
-        part, (i_part, q_part) = window(t, (i_diff, q_diff), start, stop + 1e-15)
-        lags.append(measure.phase_deg(part, i_part, q_part, 0.0, cycles - 1))
-        amplitudes.append(min(measure.amplitude(part, i_part, start), measure.amplitude(part, q_part, start)))
+        part, (i_part, q_part) = window(t, (i_diff, q_diff), 0.0, stop + 1e-15)
+        lags.append(measure.phase_deg(part, i_part, q_part, 0.0, cycles))
+        inside = part >= start
+        amplitudes.append(min(measure.amplitude(part[inside], i_part[inside], start), measure.amplitude(part[inside], q_part[inside], start)))
     if min(amplitudes) < oscillator.MINIMUM_AMPLITUDE:
         return False
     return (

@@ -1,3 +1,4 @@
+import re
 import resource
 import sys
 from pathlib import Path
@@ -14,14 +15,14 @@ TARGET = 4.0e9
 TOLERANCE = 8e6
 FINAL_TOLERANCE = 20e6
 
-# The search starts at the corner's band and vctrl at lock from the model bench, or in
-# band 3 at the window's middle elsewhere. The step and gain below only choose the next
-# trial point, and every kept point is measured. A jump of several bands that lands
-# farther from 4.0 GHz falls back to one band.
+# The search starts at the band and vctrl that this bench kept at the corner, mismatch
+# samples included, or in band 3 at the window's middle elsewhere. The step and gain
+# below only choose the next trial point, and every kept point is measured. A jump of
+# several bands that lands farther from 4.0 GHz falls back to one band.
 FIRST_BAND = 3
-STARTS = {"tt": (5, 0.76), "ss_hot": (5, 0.89), "ff_cold": (4, 0.88)}
-# a band whose middle is estimated this close to halfway between bands is measured there
-EDGE_SHARE = 0.15
+STARTS = {"tt": (4, 0.92)}
+# the gain is taken as known within 25 % when a start estimates its band's middle
+KVCO_SPREAD = 0.25
 BAND_STEP = 80e6
 BAND_JUMP = 3
 KVCO = 450e6
@@ -48,6 +49,7 @@ def threshold_deck(corner, table):
         f"vin a 0 {vdd / 2}",
         "xload a 0 0 vdd vdd y sky130_fd_sc_hd__clkinv_4",
         ".control",
+        "save v(y)",
         f"dc vin 0 {vdd} 0.001",
         f"wrdata {table} v(y)",
         ".endc",
@@ -182,7 +184,8 @@ def find_lock_point(frequency_at, start=None):
     control, frequency = run(band, first)
     if control != middle:
         steps = (TARGET - frequency - KVCO * (middle - control)) / BAND_STEP
-        if round(steps) != 0 or abs(abs(steps) - 0.5) < EDGE_SHARE:
+        spread = KVCO_SPREAD * KVCO * abs(middle - control) / BAND_STEP
+        if round(steps) != 0 or abs(abs(steps) - 0.5) < spread:
             control, frequency = run(band, middle)
 
     if control == middle:
@@ -199,9 +202,10 @@ def find_lock_point(frequency_at, start=None):
                 break
             band, frequency = band + move, following
 
+    near = min((abs(value - TARGET), point) for (kept, point), value in results.items() if kept == band)
+    if near[0] <= TOLERANCE:
+        return band, near[1]
     last = (control, frequency)
-    if abs(frequency - TARGET) <= TOLERANCE and control != middle:
-        return band, control
     wanted = last[0] + (TARGET - frequency) / KVCO
     for _ in range(SEARCH_TRIES):
         control, frequency = run(band, wanted)
@@ -282,7 +286,8 @@ def main():
     sweep = measure.read_table(folder / "threshold.txt")
     level = switching_threshold(sweep["v-sweep"], sweep["v(y)"])
 
-    band, control = find_lock_point(oscillator_runs(corner, folder), STARTS.get(corner["name"]))
+    start = STARTS.get(re.sub(r"_sample_\d+$", "", corner["name"]))
+    band, control = find_lock_point(oscillator_runs(corner, folder), start)
     spice.run(folder, "quad", quad_deck(corner, band, control, "quad"))
     figures = measure_quad(measure.read_table(folder / "quad.txt"), level, corner["vdd"])
     # the search runs take a coarser step, which moves the frequency by a few MHz

@@ -41,6 +41,7 @@ cw_next next vss 2f
 
 .options method=trap
 .control
+save v(clk) v(out)
 tran {period / 50:.6e} {stop:.6e} 0 {period / 50:.6e}
 wrdata {name}.txt v(clk) v(out)
 .endc
@@ -69,6 +70,7 @@ cw_fb fb vss 10f
 
 .options method=trap
 .control
+save v(fb) i(vchain)
 tran {period / 50:.6e} {stop:.6e} 0 {period / 50:.6e}
 wrdata chain.txt v(fb) i(vchain)
 .endc

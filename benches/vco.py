@@ -30,8 +30,15 @@ SPLIT_BAND = 3
 SPLIT_STOP = 500e-9
 SPLIT_SETTLE = 150e-9
 SPLIT_CYCLES = 16
-# 25 points a cycle, because these runs look for slow swings of current and frequency
-SPLIT_STEP = 10e-12
+SPLIT_STEP = oscillator.STEP
+# A split run ends once the current, in means over 16 cycles, stays within 1 uA over the
+# last 100 ns. The tap loop once rang with a period near 0.46 us, and a swing at the row's
+# limit moves that mean by 2.4 uA or more in any 100 ns for periods up to 1 us. A run
+# that never flattens goes on to 500 ns and is read from 150 ns as before.
+SPLIT_WINDOW = 100e-9
+SPLIT_FIRST_CHECK = 100e-9
+SPLIT_CHECK_EVERY = 25e-9
+SPLIT_FLAT = 1e-6
 MINIMUM_AMPLITUDE = oscillator.MINIMUM_AMPLITUDE
 
 
@@ -217,6 +224,28 @@ def temperature_tunings(corner, workers=2):
     return tunings
 
 
+def split_start(table):
+    """the first time of the split figures: the last window of a flat run, else the settling time"""
+    return min(table["time"][-1] - SPLIT_WINDOW, SPLIT_SETTLE)
+
+
+def split_flat(path):
+    """true once the supply current has stayed flat over the last window"""
+    table = measure.read_table(path)
+    if table["time"][-1] < SPLIT_FIRST_CHECK * (1 - 1e-6):
+        return False
+    try:
+        swing = supply_swing(table, table["time"][-1] - SPLIT_WINDOW)
+    except measure.MeasureError:
+        return False
+    return swing["current_pp"] <= SPLIT_FLAT
+
+
+def split_checks():
+    count = int(round((SPLIT_STOP - SPLIT_FIRST_CHECK) / SPLIT_CHECK_EVERY))
+    return [SPLIT_FIRST_CHECK + k * SPLIT_CHECK_EVERY for k in range(count)]
+
+
 def supply_split(corner, workers=2):
     """largest swing of frequency and supply current with the oscillator's supply split either way"""
     folder = Path(corner["dir"]) / "vco"
@@ -224,9 +253,13 @@ def supply_split(corner, workers=2):
     for name, split in (("split_low", -SPLIT), ("split_high", SPLIT)):
         text = oscillator.deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP)
         jobs.append((name, text.replace("wave.txt", f"{name}.txt")))
-    spice.run_many(folder, jobs, workers)
-    swings = [supply_swing(measure.read_table(folder / f"{name}.txt"), SPLIT_SETTLE) for name, _ in jobs]
-    return {key: max(swing[key] for swing in swings) for key in ("frequency_pp", "current_pp")}
+    stops = spice.run_many_until(folder, jobs, split_checks(), split_flat, workers)
+    swings = []
+    for name, _ in jobs:
+        table = measure.read_table(folder / f"{name}.txt")
+        swings.append(supply_swing(table, split_start(table)))
+    figures = {key: max(swing[key] for swing in swings) for key in ("frequency_pp", "current_pp")}
+    return {**figures, "simulated": sum(stops)}
 
 
 def bank_quality(corner):
@@ -277,6 +310,7 @@ def split_part(corner):
 
     spice.figure("split_frequency_pp_mhz", split["frequency_pp"] / 1e6)
     spice.figure("split_current_pp_ma", split["current_pp"] * 1e3)
+    spice.figure("simulated_ns", split["simulated"] * 1e9)
 
 
 # the order starts, the temperature ends and the split supply each double the runs, so they form benches of their own

@@ -649,3 +649,34 @@ def test_vco_bench_refuses_an_unknown_part(monkeypatch):
     monkeypatch.setenv("VCO_PART", "drfit")
     with pytest.raises(vco.spice.SimulationError):
         vco.main()
+
+
+
+
+def test_split_run_is_flat_once_the_start_has_passed(tmp_path):
+    steady = wobbling_tank(deviation=0.0, current_swing=0.0, stop=125e-9)
+    assert vco.split_flat(write_table(tmp_path / "a.txt", steady))
+    early = wobbling_tank(deviation=0.0, current_swing=0.0, stop=80e-9)
+    assert not vco.split_flat(write_table(tmp_path / "b.txt", early))
+
+
+def test_split_run_goes_on_while_a_slow_swing_at_the_limit_shows(tmp_path):
+    # 0.1 mA peak to peak with a 1 us period moves the current by about 2.4 uA in 100 ns
+    swinging = wobbling_tank(deviation=0.0, current_swing=50e-6, period=1e-6, stop=125e-9)
+    assert not vco.split_flat(write_table(tmp_path / "a.txt", swinging))
+
+
+def test_split_figures_start_at_the_last_window_or_the_settling_time():
+    assert vco.split_start({"time": np.array([0.0, 125e-9])}) == pytest.approx(25e-9)
+    assert vco.split_start({"time": np.array([0.0, 500e-9])}) == pytest.approx(vco.SPLIT_SETTLE)
+
+
+def test_split_flat_refuses_a_missing_table(tmp_path):
+    with pytest.raises(MeasureError):
+        vco.split_flat(tmp_path / "absent.txt")
+
+
+def test_split_checks_lie_between_the_first_check_and_the_stop():
+    checks = vco.split_checks()
+    assert checks[0] == pytest.approx(vco.SPLIT_FIRST_CHECK)
+    assert checks[-1] < vco.SPLIT_STOP
