@@ -20,7 +20,7 @@ FINAL_TOLERANCE = 20e6
 # below only choose the next trial point, and every kept point is measured. A jump of
 # several bands that lands farther from 4.0 GHz falls back to one band.
 FIRST_BAND = 3
-STARTS = {"tt": (4, 0.92)}
+STARTS = {"tt": (4, 0.92), "ss_hot": (5, 0.886), "ff_cold": (4, 0.874)}
 # the gain is taken as known within 25 % when a start estimates its band's middle
 KVCO_SPREAD = 0.25
 BAND_STEP = 80e6
