@@ -26,7 +26,9 @@ FAILURES = re.compile(
 )
 
 
-PAUSE = re.compile(r"^doAnalyses: pause requested\s*$", re.MULTILINE)
+# At a halt ngspice reports the pause, or the last message of a step it has already
+# retried, on the doAnalyses line after the condition. The halt time is checked instead.
+PAUSE = re.compile(r"^(\d+ : condition met: stop [^\n]*\n)doAnalyses: [^\n]*$", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -181,6 +183,17 @@ class Session:
         return self.process.wait()
 
 
+def reached(table, time):
+    """refuse a table whose last time falls short of a halt, as after an aborted step"""
+    try:
+        last = Path(table).read_text().rstrip().rsplit("\n", 1)[-1].split()[0]
+        value = float(last)
+    except (OSError, IndexError, ValueError):
+        raise SimulationError(f"{table} is missing or unreadable") from None
+    if value < time * (1 - 1e-6):
+        raise SimulationError(f"{table} ends at {value:.4g} s, before {time:.4g} s")
+
+
 def run_until(folder, name, text, checks, settled):
     """run a transient deck in stages, and end it at the first check time where settled(table) holds
 
@@ -211,16 +224,18 @@ def run_until(folder, name, text, checks, settled):
                 session.send(found["tran"][0] if index == 0 else "resume")
                 session.send(found["wrdata"][0])
                 session.send("delete all")
+                reached(table, time)
                 if settled(table):
                     ended = time
                     break
             else:
                 session.send(found["tran"][0] if not times else "resume")
                 session.send(found["wrdata"][0])
+                reached(table, stop)
         finally:
             code = session.close()
     # each halt at a check time is logged as a requested pause, which is no failure
-    content = PAUSE.sub("", log.read_text(errors="replace"))
+    content = PAUSE.sub(r"\1", log.read_text(errors="replace"))
     if code != 0:
         raise SimulationError(f"{deck}: ngspice exit {code}, see {log}")
     found_error = FAILURES.search(content)

@@ -53,4 +53,6 @@ The table gives each bench's own ``cpu_minutes`` figure (the script and every si
 
 The vco bench's 40 tuning runs, the loop bench's ten-cycle run on transistors and the order starts are the largest parts. No other runs shared the machine during this run.
 
+The table above predates the shorter oscillator runs, and the benches now run less. Every tuning run of the oscillator (in the vco, vco_sweep and vco_drift benches and in the fits of the model, loop and pump benches) ends once its frequency has settled, and every deck saves only the vectors it writes. The vco bench runs each of the eight bands at 0.45 and 1.25 V, the points that its range and overlap rows read, and the five-point sweep of every band with the gain, amplitude, current and bank figures is the vco_sweep bench, which no row reads and ``make vco`` runs. The order starts and restarts end once the specified order has settled, the split-supply runs end once the supply current is flat, and the quad search starts at the band and vctrl that the bench keeps at the corner. The model bench takes every band at vmid in one batch and its fits through the same settling check. The runs behind these changes are in the design note on the CI run time.
+
 ``make lock`` was last run on a fresh clone of commit 382aa6d. It exited 0 after 24.8 minutes of wall time, with 38.0 CPU minutes for the loop bench, printed the lock figures of the loop testbench at tt and wrote the lock plot. The settling run and the ten-cycle run on transistors run side by side after the oscillator fits and the probe run, and the ten-cycle run on one thread is the floor of the target's wall time, so the 10 minute aim is missed.

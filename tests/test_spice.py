@@ -108,3 +108,19 @@ def test_numbers_with_their_scale(word, value):
 def test_a_garbled_number_fails():
     with pytest.raises(SimulationError):
         spice.number("ten")
+
+
+def test_a_halt_report_is_no_failure_but_a_bare_analysis_error_is():
+    halted = "6 : condition met: stop  when time > 1e-08\ndoAnalyses: Too many iterations without convergence\n"
+    assert not spice.FAILURES.search(spice.PAUSE.sub(r"\1", halted))
+    assert spice.FAILURES.search(spice.PAUSE.sub(r"\1", "doAnalyses: Too many iterations without convergence\n"))
+
+
+def test_a_table_short_of_its_halt_is_refused(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("time v(a)\n0 1\n1e-09 1\n")
+    spice.reached(path, 1e-9)
+    with pytest.raises(SimulationError):
+        spice.reached(path, 2e-9)
+    with pytest.raises(SimulationError):
+        spice.reached(tmp_path / "absent.txt", 1e-9)
