@@ -28,7 +28,7 @@ FAILURES = re.compile(
 
 # At a halt ngspice reports the pause, or the last message of a step it has already
 # retried, on the doAnalyses line after the condition. The halt time is checked instead.
-PAUSE = re.compile(r"^(\d+ : condition met: stop [^\n]*\n)doAnalyses: [^\n]*$", re.MULTILINE)
+PAUSE = re.compile(r"^(\d+\s*: condition met: stop [^\n]*\n)doAnalyses: [^\n]*$", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):

@@ -113,6 +113,7 @@ def test_a_garbled_number_fails():
 def test_a_halt_report_is_no_failure_but_a_bare_analysis_error_is():
     halted = "6 : condition met: stop  when time > 1e-08\ndoAnalyses: Too many iterations without convergence\n"
     assert not spice.FAILURES.search(spice.PAUSE.sub(r"\1", halted))
+    assert not spice.FAILURES.search(spice.PAUSE.sub(r"\1", halted.replace("6 :", "10:")))
     assert spice.FAILURES.search(spice.PAUSE.sub(r"\1", "doAnalyses: Too many iterations without convergence\n"))
 
 
