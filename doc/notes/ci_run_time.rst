@@ -1,0 +1,140 @@
+Run time of the oscillator benches
+==================================
+
+Every tuning run of the oscillator is now a staged transient. ngspice runs in pipe mode (``spice.run_until``), halts at each check time, writes its table and resumes only while the run has not settled, so a run costs the time it needs and no more. The tuning runs are checked every nanosecond from 10 ns and stop once the last two windows of 20 I-tank cycles agree in frequency within 2e-4 (0.8 MHz at 4 GHz). A run halts at 20 ns at the latest, and one that is still moving there fails its bench. Each halt is checked against the time of the table's last row, so a step that ngspice aborted is never read as a settled run. The rule was chosen from the 40 runs of 20 ns of the vco bench at tt on commit 0fe3122 (schematic). Replayed on those runs it stops them between 12 and 15 ns, and their frequencies there are within 0.36 MHz of those over the last 40 cycles of 20 ns.
+
+The oscillator deck and its settling check are in ``benches/oscillator.py``, which the vco, order, quad, noise and fit modules import, so ``vco.py`` and ``order.py`` no longer import each other. Every deck of these benches names in a ``save`` line exactly the vectors that it writes.
+
+What each bench runs
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Now
+     - Why its rows keep
+   * - vco
+     - 40 runs of 20 ns (eight bands at five control voltages) and the bank's AC run
+     - 16 runs, each band at 0.45 and 1.25 V, each ended once settled
+     - range_low, range_high and band_overlap read only the two ends of each band. The five-point sweep with the gain, amplitude, current and bank figures is the vco_sweep bench, which no row reads and ``make vco`` runs.
+   * - vco_order
+     - two starts of 60 ns and two restarts of 220 ns (60 ns held, 100 ns off, 60 ns on)
+     - a start ends once the specified order has settled, and a restart likewise once it has settled after en_vco rises again, checked every 2 ns from 16 ns and at most as long as before
+     - A run ends early only when the last two windows of 20 cycles both lie within 10 degrees of 90 at a steady frequency and amplitude. The specified order at full amplitude is a stable state that no run has left. A reverse order, which has given way up to 40 ns late, runs the full time, and the 60 ns hold and the 100 ns off time are unchanged.
+   * - vco_split
+     - two runs of 500 ns at a 10 ps step (25 points a cycle), read from 150 ns
+     - two runs at 4 ps (50 points a cycle at 5 GHz), each ended once its supply current, in means over 16 cycles, stays within 1 uA over the last 100 ns, checked every 25 ns from 100 ns and at most 500 ns
+     - The row guards against the ring of the old tap loop, whose period was near 0.46 us. A swing at the row's 0.1 mA limit with a period up to 1 us moves those means by 2.4 uA or more in any 100 ns, so a flat window excludes it. A run that never flattens is read from 150 ns to 500 ns as before. The figures of a flat run come from its last 100 ns.
+   * - quad
+     - band search from band 3 at 0.85 V
+     - search from the band and vctrl that the bench keeps at the corner (band 4 at 0.92 V at tt, band 5 at 0.886 V at ss_hot, band 4 at 0.874 V at ff_cold), mismatch samples included
+     - Every kept point is measured. The middle of the window is measured as well when the band choice estimated along the search gain, taken within 25 %, lies near halfway between two bands.
+   * - model
+     - band walk from band 3, then the other bands at vmid, each run 14 ns
+     - every band at vmid in one batch, each run ended once settled
+     - The same points are run; the cold start reads every band at vmid.
+
+Runs before and after
+---------------------
+
+Each bench was run alone with ``signoff sim signoff/bloquad.toml BENCH --corner tt -j 1`` (``-j 2`` for the quad mismatch samples) on at most two cores, before on commit 0fe3122 (whose benches and circuits are those of 382aa6d) and after on the commits named. The figures are the benches' own ``cpu_minutes`` (schematic). They are lower than those of the CI table, where eight benches shared the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Before (0fe3122)
+     - After
+     - Simulated before and after
+   * - vco
+     - 21.15
+     - 5.44 (20fe4b0)
+     - 800 ns, 193 ns
+   * - vco at ss_hot
+     - not run here (35.9 in the CI table)
+     - 5.70 (c643215)
+     - 184 ns after
+   * - vco_order
+     - 13.77
+     - 10.45 (20fe4b0)
+     - 560 ns, 416 ns
+   * - vco_split
+     - 12.68
+     - 6.54 (20fe4b0)
+     - 1000 ns at 10 ps, 250 ns at 4 ps
+   * - quad, nominal
+     - 2.01
+     - 1.14 (c643215)
+     - 
+   * - quad, nominal and eight mismatch samples
+     - 18.90
+     - 12.44 (c643215)
+     - 
+   * - model
+     - 14.19
+     - 15.40 (bd5f7e5)
+     - 22 fit runs, 308 ns and 258 ns
+
+The figures that the benches print moved as follows (tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - vco fmin_ghz, fmax_ghz
+     - 3.5925, 4.3727
+     - 3.5927, 4.3727
+   * - vco overlap_mhz
+     - 203.97
+     - 203.89
+   * - vco at ss_hot, fmin_ghz, fmax_ghz and overlap_mhz (before from the CI run on 382aa6d)
+     - 3.525, 4.317, 147.3
+     - 3.5246, 4.3165, 147.24
+   * - vco_order start, held and restart q lag (deg)
+     - 89.989, 89.989, 90.003
+     - 89.942, 89.989, 90.003
+   * - vco_order rest amplitude (mV), qorder levels (V), qorder current (mA)
+     - 0.324, 1.80 and 5.0e-5, 0.230
+     - unchanged
+   * - vco_split current swing (mA)
+     - 0.00015
+     - 0.00051
+   * - vco_split frequency swing (MHz)
+     - 3.47
+     - 1.37
+   * - quad band and vctrl, quad_error_deg, swing_min_pct, duty_min_pct
+     - 4, 0.9227 V, -0.142, 100.89, 47.974
+     - 4, 0.92 V, -0.142, 100.89, 47.976
+   * - quad mismatch, worst quarter over eight samples (deg)
+     - 4.203 and -2.628
+     - 4.203 and -2.628
+   * - model v_lock_v, kvco_mhz_per_v, curvature_mhz_per_v2
+     - 0.7601, 395.97, 46.9
+     - 0.7597, 397.49, 42.9
+   * - model bw_mhz, pm_deg
+     - 2.4743, 59.09
+     - 2.4824, 59.05
+   * - model bw_window_min_mhz, bw_window_max_mhz, pm_window_min_deg
+     - 2.4428, 2.6547, 57.13
+     - 2.4273, 2.6452, 57.21
+   * - model drift_margin_mv, jitter_ps, lock_us
+     - 258.97, 0.556, 17.02
+     - 259.27, 0.545, 17.02
+
+The vco and quad figures moved by less than their settling accuracy. The split figures come from a different window. The current swing is still under 1 % of the row's limit, and the frequency swing, which no row reads, was a slow settling over 100 to 450 ns rather than a swing. The model's fits were read at 14 ns before, where two windows were only held within 1e-3, so part of their change (Kvco by 0.4 %, the curvature by 9 % and the window figures by under 1 %) is the settling error of the old fits. The jitter estimate moved by 2 %.
+
+The model bench gained no CPU time. Its fits already stopped at 14 ns and now stop at 11 to 15 ns, and the ISF transient and the noise runs are unchanged. Per simulated nanosecond its fit runs took 2.1 s of wall time after against 1.7 s before, and its ISF run 226 s against 202 s, while more runs of other benches shared the machine, so the two totals are not comparable to better than about 15 %. The vco bench, run under lighter load, spent 1.69 CPU seconds a simulated nanosecond in staged runs against 1.59 before.
+
+Splitting the model bench
+-------------------------
+
+The filter fault fails the bandwidth row, so the faults check reruns the whole model bench at three corners. The bandwidth, phase_margin, bandwidth_window_low, bandwidth_window_high and phase_margin_window rows need only the band walk at vmid, the kept band's window points, the control capacitance, the filter and the pump. A bench of those alone would take about 3 CPU minutes a corner at tt on this machine, against 14 to 15 for the whole model bench, whose ISF, noise runs, temperature ends and cold start would stay with the jitter, temperature_drift, lock_time and jitter_stretch rows. The faults check would then save about 33 CPU minutes, and the spec check would spend about 10 more on the fits that both benches repeat. The split was not made, because the figure names of those rows would change.
+
+Not run
+-------
+
+The whole CI run was not made, so the CPU table still holds the figures of 382aa6d. The order, split, quad and model benches were run after the change at tt alone (the quad nominal also at ss_hot and ff_cold, to find its starts), the vco bench at tt and ss_hot, and the loop and pump benches, whose oscillator fits now go through the same settling check, were not run after it.
