@@ -52,6 +52,10 @@ Each bench was run alone with ``signoff sim signoff/bloquad.toml BENCH --corner 
      - 21.15
      - 5.44 (20fe4b0)
      - 800 ns, 193 ns
+   * - vco_sweep, the former vco bench
+     - 21.15
+     - 14.52 (a8e4a64)
+     - 800 ns, 493 ns
    * - vco at ss_hot
      - not run here (35.9 in the CI table)
      - 5.70 (c643215)
@@ -91,6 +95,9 @@ The figures that the benches print moved as follows (tt).
    * - vco overlap_mhz
      - 203.97
      - 203.89
+   * - vco_sweep amplitude_v, kvco_ratio, kvco_mhz_per_v, q_lag_deg, current_ma, bank_q
+     - 0.935, 1.0674, 383.47, 89.96, 6.784, 57.12
+     - 0.939, 1.0618, 384.14, 89.95, 6.808, 57.12
    * - vco at ss_hot, fmin_ghz, fmax_ghz and overlap_mhz (before from the CI run on 382aa6d)
      - 3.525, 4.317, 147.3
      - 3.5246, 4.3165, 147.24
@@ -125,7 +132,7 @@ The figures that the benches print moved as follows (tt).
      - 258.97, 0.556, 17.02
      - 259.27, 0.545, 17.02
 
-The vco and quad figures moved by less than their settling accuracy. The split figures come from a different window. The current swing is still under 1 % of the row's limit, and the frequency swing, which no row reads, was a slow settling over 100 to 450 ns rather than a swing. The model's fits were read at 14 ns before, where two windows were only held within 1e-3, so part of their change (Kvco by 0.4 %, the curvature by 9 % and the window figures by under 1 %) is the settling error of the old fits. The jitter estimate moved by 2 %.
+The vco and quad figures moved by less than their settling accuracy. The sweep's amplitude and supply current, read over 20 cycles at the end of a shorter run, are 0.4 % higher, because both still grow slowly after the frequency has settled. The split figures come from a different window. The current swing is still under 1 % of the row's limit, and the frequency swing, which no row reads, was a slow settling over 100 to 450 ns rather than a swing. The model's fits were read at 14 ns before, where two windows were only held within 1e-3, so part of their change (Kvco by 0.4 %, the curvature by 9 % and the window figures by under 1 %) is the settling error of the old fits. The jitter estimate moved by 2 %.
 
 The model bench gained no CPU time. Its fits already stopped at 14 ns and now stop at 11 to 15 ns, and the ISF transient and the noise runs are unchanged. Per simulated nanosecond its fit runs took 2.1 s of wall time after against 1.7 s before, and its ISF run 226 s against 202 s, while more runs of other benches shared the machine, so the two totals are not comparable to better than about 15 %. The vco bench, run under lighter load, spent 1.69 CPU seconds a simulated nanosecond in staged runs against 1.59 before.
 
@@ -137,4 +144,4 @@ The filter fault fails the bandwidth row, so the faults check reruns the whole m
 Not run
 -------
 
-The whole CI run was not made, so the CPU table still holds the figures of 382aa6d. The order, split, quad and model benches were run after the change at tt alone (the quad nominal also at ss_hot and ff_cold, to find its starts), the vco bench at tt and ss_hot, and the loop and pump benches, whose oscillator fits now go through the same settling check, were not run after it.
+The whole CI run was not made, so the CPU table still holds the figures of 382aa6d. The order, split, quad and model benches were run after the change at tt alone (the quad nominal also at ss_hot and ff_cold, to find its starts), the vco bench at tt and ss_hot, the vco_sweep bench at tt, and the loop and pump benches, whose oscillator fits now go through the same settling check, were not run after it.
