@@ -131,6 +131,28 @@ def tuning_results(curved_band=3, weak_band=0, bent=False):
     return results
 
 
+def test_range_figures_read_the_window_ends_alone():
+    results = {key: value for key, value in tuning_results(curved_band=None).items() if key[1] in vco.ENDS}
+    figures = vco.range_figures(results)
+    assert figures["fmin"] == pytest.approx(3.0e9 - 0.2e9)
+    assert figures["fmax"] == pytest.approx(3.0e9 + 2.1e9 + 0.2e9)
+    assert figures["overlap"] == pytest.approx(0.4e9 - 0.3e9)
+
+
+def test_range_figures_take_the_narrowest_overlap_wherever_it_is():
+    for band in (0, 6):
+        results = tuning_results(curved_band=None)
+        results[band, vco.CONTROLS[-1]]["frequency"] -= 50e6
+        assert vco.range_figures(results)["overlap"] == pytest.approx(50e6)
+
+
+def test_range_figures_refuse_a_missing_end():
+    results = tuning_results(curved_band=None)
+    del results[4, vco.CONTROLS[0]]
+    with pytest.raises(MeasureError):
+        vco.range_figures(results)
+
+
 def test_tuning_figures_of_straight_bands():
     figures = vco.tuning(tuning_results(curved_band=None))
     assert figures["fmin"] == pytest.approx(3.0e9 - 0.2e9)
@@ -627,3 +649,34 @@ def test_vco_bench_refuses_an_unknown_part(monkeypatch):
     monkeypatch.setenv("VCO_PART", "drfit")
     with pytest.raises(vco.spice.SimulationError):
         vco.main()
+
+
+
+
+def test_split_run_is_flat_once_the_start_has_passed(tmp_path):
+    steady = wobbling_tank(deviation=0.0, current_swing=0.0, stop=125e-9)
+    assert vco.split_flat(write_table(tmp_path / "a.txt", steady))
+    early = wobbling_tank(deviation=0.0, current_swing=0.0, stop=80e-9)
+    assert not vco.split_flat(write_table(tmp_path / "b.txt", early))
+
+
+def test_split_run_goes_on_while_a_slow_swing_at_the_limit_shows(tmp_path):
+    # 0.1 mA peak to peak with a 1 us period moves the current by about 2.4 uA in 100 ns
+    swinging = wobbling_tank(deviation=0.0, current_swing=50e-6, period=1e-6, stop=125e-9)
+    assert not vco.split_flat(write_table(tmp_path / "a.txt", swinging))
+
+
+def test_split_figures_start_at_the_last_window_or_the_settling_time():
+    assert vco.split_start({"time": np.array([0.0, 125e-9])}) == pytest.approx(25e-9)
+    assert vco.split_start({"time": np.array([0.0, 500e-9])}) == pytest.approx(vco.SPLIT_SETTLE)
+
+
+def test_split_flat_refuses_a_missing_table(tmp_path):
+    with pytest.raises(MeasureError):
+        vco.split_flat(tmp_path / "absent.txt")
+
+
+def test_split_checks_lie_between_the_first_check_and_the_stop():
+    checks = vco.split_checks()
+    assert checks[0] == pytest.approx(vco.SPLIT_FIRST_CHECK)
+    assert checks[-1] < vco.SPLIT_STOP
