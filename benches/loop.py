@@ -14,14 +14,20 @@ import fit
 import measure
 import settling
 import spice
+from loop_parts import (
+    FILTER_NODES,
+    F_REFERENCE,
+    F_TARGET,
+    ICP_CODE,
+    PERIOD,
+    RATIO,
+    START_ERROR,
+    control_sources,
+    detector_start,
+    reference_source,
+)
 
-F_REFERENCE = 125e6
-RATIO = 32
-F_TARGET = RATIO * F_REFERENCE
-PERIOD = 1 / F_REFERENCE
 FIT_OFFSET = 0.2
-ICP_CODE = fit.PUMP_CODE
-START_ERROR = 1e-9
 RESET_RELEASE = 3e-9
 PROBE_STOP = 30e-9
 TRANSISTOR_CYCLES = 10
@@ -29,31 +35,11 @@ SETTLE_STOP = 2.1e-6
 # the model is compared with the settling run over this time after the step
 COMPARE_TIME = 2e-6
 WHOLE_STOP = 1.1e-6
-# a small lag that the ten-cycle run must correct, well above the pump's dead band
-PROBE_LAG = 150e-12
-FILTER_NODES = ("xdut.xlf.hold", "xdut.cp_out", "xdut.vctrl")
-
-def bits(code, width):
-    return [(code >> k) & 1 for k in range(width)]
-
-
-def control_sources(vdd, band, icp_code):
-    lines = []
-    for k, bit in enumerate(bits(band, 3)):
-        lines.append(f"vband{k} band{k} 0 {vdd if bit else 0}")
-    for k, bit in enumerate(bits(icp_code, 4)):
-        lines.append(f"vicp{k} icp{k} 0 {vdd if bit else 0}")
-    return "\n".join(lines)
-
-
-def reference_source(vdd, first_edge):
-    # the reference reaches the pfd through 50 ohm and two kit inverters, so the
-    # source edge is placed one inverter pair early
-    high = PERIOD / 2 - 50e-12
-    return f"""vref ref_source 0 pulse(0 {vdd} {first_edge - 60e-12:.6e} 50p 50p {high:.6e} {PERIOD:.6e})
-rref ref_source ref_a 50
-xref_a ref_a 0 0 vload vload ref_b sky130_fd_sc_hd__clkinv_2
-xref_b ref_b 0 0 vload vload ref sky130_fd_sc_hd__clkinv_4"""
+# the ten-cycle runs start this far either side of the settling run's lock point,
+# well beyond any offset of the pump
+LOCK_STEP = 50e-12
+LOCK_CYCLES = 16
+EDGE_FLOOR = 10e-12
 
 
 def tank_start(vdd):
@@ -61,8 +47,10 @@ def tank_start(vdd):
     return f".ic v(xdut.i_p)={vdd + 0.3} v(xdut.i_n)={vdd - 0.3} v(xdut.q_p)={vdd} v(xdut.q_n)={vdd}"
 
 
-def filter_start(vctrl):
-    return ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in FILTER_NODES)
+def filter_start(levels):
+    if np.isscalar(levels):
+        levels = [levels] * len(FILTER_NODES)
+    return ".ic " + " ".join(f"v({node})={level:.6f}" for node, level in zip(FILTER_NODES, levels, strict=True))
 
 
 def detector_start(vdd, top="xdut."):
@@ -204,9 +192,12 @@ def first_feedback_edges(table):
     return edges
 
 
-def probe(corner, folder, oscillator):
+def probe_deck(corner, oscillator):
     step = 1 / (F_TARGET * 200)
-    spice.run(folder, "probe", transistor_deck(corner, "probe", oscillator["band"], oscillator["v_lock"], 0, PROBE_STOP, 1.0, step))
+    return transistor_deck(corner, "probe", oscillator["band"], oscillator["v_lock"], 0, PROBE_STOP, 1.0, step)
+
+
+def probe_edges(folder):
     table = measure.read_table(folder / "probe.txt")
     return {"fb": first_feedback_edges(table), "frequency": tank_frequency(table)}
 
@@ -223,7 +214,7 @@ def filter_charge(table, params):
     return params["c1"] * hold + params["c2"] * node_in + through_r3
 
 
-def lock_figures(table, vdd, ratio_cycles, params):
+def lock_figures(table, vdd, ratio_cycles, params, centre=0.0):
     t = table["time"]
     level = 0.5 * vdd
     reference = measure.crossings(t, table["v(ref)"], level, "rise")
@@ -234,9 +225,53 @@ def lock_figures(table, vdd, ratio_cycles, params):
     inner = np.interp(middles[1:], t, charge) - np.interp(middles[:-1], t, charge)
     return {
         "errors": errors,
-        "sign": measure.correction_sign(errors[1:-1], inner),
+        "counted": errors[1:-1],
+        "charges": inner,
+        "sign": measure.correction_sign(errors[1:-1], inner, centre=centre),
         "ratio_ppm": measure.ratio_error_ppm(tank_edges(table), feedback, RATIO, ratio_cycles),
         "power_mw": 1e3 * vdd * -measure.average(t, table["i(vsupply)"], reference[-5], reference[-1]),
+    }
+
+
+def lock_point(table, vdd, cycles=LOCK_CYCLES):
+    """mean phase error and filter levels of the settling run over its last cycles"""
+    t = table["time"]
+    level = 0.5 * vdd
+    reference = measure.crossings(t, table["v(ref)"], level, "rise")
+    errors = measure.phase_errors(reference, measure.crossings(t, table["v(fb)"], level, "rise"))
+    if errors.size < cycles + 1:
+        raise measure.MeasureError(f"{errors.size} reference cycles in the settling run, {cycles + 1} wanted")
+    start, stop = reference[-1 - cycles], reference[-1]
+    levels = [measure.average(t, table[f"v({node.removeprefix('xdut.')})"], start, stop) for node in FILTER_NODES]
+    return {"error": float(np.mean(errors[-cycles:])), "levels": levels}
+
+
+def edge_error(reference_errors, predicted, floor=EDGE_FLOOR):
+    """largest difference of the model from the run, in % of the run's own error, over edges beyond the floor"""
+    return 100 * measure.relative_difference(reference_errors[: len(predicted)], predicted, floor)
+
+
+def sign_decks(corner, oscillator, point, first_feedback):
+    """the two ten-cycle runs, one started late and one early of the lock point"""
+    step = 1 / (F_TARGET * 200)
+    decks = []
+    for name, error in (("late", point["error"] + LOCK_STEP), ("early", point["error"] - LOCK_STEP)):
+        first = first_feedback - error
+        stop = first + (TRANSISTOR_CYCLES + 0.5) * PERIOD
+        decks.append((name, transistor_deck(corner, name, oscillator["band"], point["levels"], ICP_CODE, stop, first, step)))
+    return decks
+
+
+def sign_figures(runs, point):
+    """sign, ratio and power from the two ten-cycle runs together"""
+    counted = np.concatenate([run["counted"] for run in runs])
+    charges = np.concatenate([run["charges"] for run in runs])
+    return {
+        "sign": measure.correction_sign(counted, charges, centre=point["error"]),
+        "sign_zero": measure.correction_sign(counted, charges),
+        "ratio_ppm": max(run["ratio_ppm"] for run in runs),
+        "power_mw": max(run["power_mw"] for run in runs),
+        "cycles": np.column_stack([counted, charges]),
     }
 
 
@@ -248,10 +283,11 @@ def main():
 
     oscillator = fit_oscillator(corner, folder)
     params = model_params(corner, folder / "blocks", oscillator)
-    found = probe(corner, folder, oscillator)
     step = 1 / (F_TARGET * 200)
 
     if form == "whole":
+        spice.run(folder, "probe", probe_deck(corner, oscillator))
+        found = probe_edges(folder)
         first = found["fb"][0] - START_ERROR
         stop = WHOLE_STOP
         spice.run(folder, "whole", transistor_deck(corner, "whole", oscillator["band"], oscillator["v_lock"], ICP_CODE, stop, first, step))
@@ -261,18 +297,17 @@ def main():
         spice.figure("correction_sign", whole["sign"])
         spice.figure("power_mw", whole["power_mw"])
     elif form == "two_run":
-        first = found["fb"][0] - PROBE_LAG
-        stop = first + (TRANSISTOR_CYCLES + 0.5) * PERIOD
+        # probe and settling run side by side
         spice.run_many(
             folder,
-            [
-                ("transistor", transistor_deck(corner, "transistor", oscillator["band"], oscillator["v_lock"], ICP_CODE, stop, first, step)),
-                ("settling", settling.deck(corner, "settling", oscillator, SETTLE_STOP)),
-            ],
+            [("probe", probe_deck(corner, oscillator)), ("settling", settling.deck(corner, "settling", oscillator, SETTLE_STOP))],
             workers=2,
         )
-        transistor = lock_figures(measure.read_table(folder / "transistor.txt"), corner["vdd"], TRANSISTOR_CYCLES - 2, params)
+        found = probe_edges(folder)
         settled = measure.read_table(folder / "settling.txt")
+        point = lock_point(settled, corner["vdd"])
+
+        # model against the settling run
         level = 0.5 * corner["vdd"]
         reference = measure.crossings(settled["time"], settled["v(ref)"], level, "rise")
         errors = measure.phase_errors(reference, measure.crossings(settled["time"], settled["v(fb)"], level, "rise"))
@@ -285,9 +320,25 @@ def main():
         )
         spice.figure("lock_error_ps", 1e12 * measure.lock_error(errors, 16))
         spice.figure("step_error_pct", agreement)
-        spice.figure("ratio_error_ppm", transistor["ratio_ppm"])
-        spice.figure("correction_sign", transistor["sign"])
-        spice.figure("power_mw", transistor["power_mw"])
+        spice.figure("step_error_edge_pct", edge_error(errors, predicted))
+        spice.figure("lock_point_ps", 1e12 * point["error"])
+        spice.figure("lock_point_vctrl_v", point["levels"][FILTER_NODES.index("xdut.vctrl")])
+
+        # ten-cycle runs either side of the lock point
+        decks = sign_decks(corner, oscillator, point, found["fb"][0])
+        spice.run_many(folder, decks, workers=2)
+        runs = [lock_figures(measure.read_table(folder / f"{name}.txt"), corner["vdd"], TRANSISTOR_CYCLES - 2, params, point["error"]) for name, _ in decks]
+        signs = sign_figures(runs, point)
+        labels = np.concatenate([np.full(run["counted"].size, k) for k, run in enumerate(runs)])
+        np.savetxt(folder / "sign_cycles.txt", np.column_stack([labels, signs["cycles"]]), header="run error charge", comments="")
+
+        spice.figure("late_start_ps", 1e12 * runs[0]["errors"][0])
+        spice.figure("early_start_ps", 1e12 * runs[1]["errors"][0])
+        spice.figure("ratio_error_ppm", signs["ratio_ppm"])
+        spice.figure("correction_sign", signs["sign"])
+        spice.figure("correction_sign_zero", signs["sign_zero"])
+        spice.figure("power_mw", signs["power_mw"])
+        spice.figure("static_offset_ps", 1e12 * measure.charge_zero(*signs["cycles"].T))
     else:
         raise SystemExit(f"unknown LOOP_FORM {form}")
 

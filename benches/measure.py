@@ -187,23 +187,75 @@ def ratio_error_ppm(oscillator_edges, feedback_edges, ratio=32, cycles=8):
     return float(np.max(np.abs(counts / ratio - 1.0)) * 1e6)
 
 
-def correction_sign(errors, charges, gain_sign=1, floor=5e-12):
-    """1 when the net pump charge of each cycle raises the frequency of a late fb
+def correction_sign(errors, charges, gain_sign=1, floor=5e-12, centre=0.0):
+    """1 when the net pump charge of each cycle pushes the error back to centre
 
     errors are fb minus ref per cycle, charges the net charge into the filter in
-    the same cycles, gain_sign the sign of the oscillator's gain. Cycles whose
-    error is under the floor carry no sign and are left out; -1 if any counted
-    cycle pushes the wrong way, 0 if none is counted.
+    the same cycles, gain_sign the sign of the oscillator's gain and centre the
+    loop's lock point. Cycles within the floor of the centre carry no sign and
+    are left out; -1 if any counted cycle pushes the wrong way, 0 if none is
+    counted.
     """
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.shape != charges.shape or errors.size == 0:
         raise MeasureError("errors and charges must be equal, non-empty arrays")
-    counted = np.abs(errors) > floor
+    if not np.isfinite(centre):
+        raise MeasureError("the centre is not finite")
+    offsets = errors - centre
+    counted = np.abs(offsets) > floor
     if not np.any(counted):
         return 0
-    agree = np.sign(charges[counted]) * gain_sign == np.sign(errors[counted])
+    agree = np.sign(charges[counted]) * gain_sign == np.sign(offsets[counted])
     return 1 if np.all(agree) else -1
+
+
+def charge_zero(errors, charges):
+    """phase error at which the net charge of a cycle crosses zero, rising with the error
+
+    Where the charges split cleanly by error, the zero is interpolated between
+    the two cycles either side of the split. Where cycles of both signs overlap,
+    a straight line is fitted through the overlap and one cycle beyond it on
+    each side.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasureError("errors and charges must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a value is not finite")
+    order = np.argsort(errors, kind="stable")
+    errors, charges = errors[order], charges[order]
+    positive = charges > 0
+    if positive.all() or not positive.any():
+        raise MeasureError("the cycles do not carry charge of both signs")
+    first_positive = int(np.argmax(positive))
+    last_negative = int(np.nonzero(~positive)[0][-1])
+    if last_negative < first_positive:
+        below, above = first_positive - 1, first_positive
+        e0, e1, q0, q1 = errors[below], errors[above], charges[below], charges[above]
+        return float(e0 - q0 * (e1 - e0) / (q1 - q0))
+    band = slice(max(first_positive - 1, 0), last_negative + 2)
+    if np.ptp(errors[band]) == 0:
+        raise MeasureError("the overlapping cycles have one error")
+    slope, intercept = np.polyfit(errors[band], charges[band], 1)
+    if slope <= 0:
+        raise MeasureError("the net charge does not rise with the error")
+    return float(-intercept / slope)
+
+
+def relative_difference(reference, compared, floor):
+    """largest |compared - reference| / |reference| over the points where |reference| exceeds the floor"""
+    reference = np.asarray(reference, dtype=float)
+    compared = np.asarray(compared, dtype=float)
+    if reference.ndim != 1 or reference.shape != compared.shape:
+        raise MeasureError("reference and compared must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(compared))):
+        raise MeasureError("a value is not finite")
+    beyond = np.abs(reference) > floor
+    if not np.any(beyond):
+        raise MeasureError(f"no point exceeds the floor of {floor:.3g}")
+    return float(np.max(np.abs(compared[beyond] - reference[beyond]) / np.abs(reference[beyond])))
 
 
 def charges_around(t, current, reference_edges):

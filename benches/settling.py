@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop
+import loop_parts as parts
 import spice
 
 BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider.sp"]
@@ -25,8 +25,8 @@ vsupply vdd 0 {vdd}
 vloads vload 0 {vdd}
 ven en 0 {vdd}
 vpreset preset 0 0
-{loop.control_sources(vdd, fit["band"], loop.ICP_CODE)}
-{loop.reference_source(vdd, first_fb - loop.START_ERROR)}
+{parts.control_sources(vdd, fit["band"], parts.ICP_CODE)}
+{parts.reference_source(vdd, first_fb - parts.START_ERROR)}
 * pad capacitance, so the 50 ohm pole is slower than the time step and trap does not ring on it
 cref_pad ref_a 0 0.4p
 
@@ -42,16 +42,16 @@ rload_vco ib_vco vdd 20k
 rload_div ib_div vdd 20k
 rload_buf ib_buf vdd 8k
 
-xosc vctrl excess 0 behavioural_oscillator f_lock={loop.F_TARGET} v_lock={fit["v_lock"]:.6f}
+xosc vctrl excess 0 behavioural_oscillator f_lock={parts.F_TARGET} v_lock={fit["v_lock"]:.6f}
 + kvco={fit["kvco"]:.6e} curvature={fit["curvature"]:.6e} c_control={fit["c_control"]:.4e}
-xdiv excess fb_raw vload 0 behavioural_divider f_nominal={loop.F_TARGET} delay={DIVIDER_DELAY:.6e}
+xdiv excess fb_raw vload 0 behavioural_divider f_nominal={parts.F_TARGET} delay={DIVIDER_DELAY:.6e}
 xfb_a fb_raw 0 0 vload vload fb_b sky130_fd_sc_hd__clkinv_1
 xfb_b fb_b 0 0 vload vload fb sky130_fd_sc_hd__clkinv_2
 xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
 
-.ic v(excess)=0 {" ".join(f"v({node.replace('xdut.', '')})={fit['v_lock']:.6f}" for node in loop.FILTER_NODES)}
+.ic v(excess)=0 {" ".join(f"v({node.replace('xdut.', '')})={fit['v_lock']:.6f}" for node in parts.FILTER_NODES)}
 * the step starts from lock, so the pfd starts cleared and not in the operating point's state
-{loop.detector_start(vdd, top="")}
+{parts.detector_start(vdd, top="")}
 .options method=trap
 .control
 tran 10p {stop:.6e} 0 10p

@@ -107,3 +107,71 @@ def test_step_error_refuses_a_short_run_a_wrong_start_and_unequal_lists():
     edges, errors = settling_errors()
     with pytest.raises(MeasureError):
         loop.step_error(edges[:-1], errors, STEP_PARAMS)
+
+
+# lock point of the settling run and the two ten-cycle runs
+
+
+def settled_run(lag, drift=0.0):
+    t = np.arange(0, 200e-9, 1e-12)
+    period = 8e-9
+    # fb runs 300 ps late for the first cycles, then sits at the lag
+    late = np.where(t < 60e-9, 300e-12, lag + drift * (t - 60e-9) / 140e-9)
+    return {
+        "time": t,
+        "v(ref)": square(t, period, 1e-9),
+        "v(fb)": np.where(np.mod(t - 1e-9 - late, period) < period / 2, 1.8, 0.0),
+        "v(xlf.hold)": np.full_like(t, 0.781),
+        "v(cp_out)": np.where(t < 60e-9, 0.5, 0.779),
+        "v(vctrl)": 0.780 + 0.02 * np.sin(2 * np.pi * 4e9 * t),
+    }
+
+
+def test_lock_point_takes_the_last_cycles_of_the_settling_run():
+    point = loop.lock_point(settled_run(-12.6e-12), 1.8)
+    assert point["error"] == pytest.approx(-12.6e-12, abs=1e-12)
+    assert point["levels"] == pytest.approx([0.781, 0.779, 0.780], abs=1e-4)
+    assert loop.lock_point(settled_run(12.6e-12), 1.8)["error"] == pytest.approx(12.6e-12, abs=1e-12)
+
+
+def test_lock_point_needs_its_cycles_and_signals():
+    with pytest.raises(MeasureError):
+        loop.lock_point(settled_run(-12.6e-12), 1.8, cycles=30)
+    table = settled_run(-12.6e-12)
+    del table["v(cp_out)"]
+    with pytest.raises(KeyError):
+        loop.lock_point(table, 1.8)
+
+
+def test_sign_figures_count_from_the_lock_point_over_both_runs():
+    point = {"error": -12.6e-12}
+    late = {"counted": np.array([30e-12, 10e-12, -8e-12]), "charges": np.array([15e-15, 8e-15, 1.4e-15]), "ratio_ppm": 40.0, "power_mw": 31.0}
+    early = {"counted": np.array([-55e-12, -35e-12, -20e-12]), "charges": np.array([-15e-15, -8e-15, -2e-15]), "ratio_ppm": 90.0, "power_mw": 30.5}
+    figures = loop.sign_figures([late, early], point)
+    assert figures["sign"] == 1
+    assert figures["sign_zero"] == -1
+    assert figures["ratio_ppm"] == 90.0
+    assert figures["power_mw"] == 31.0
+    assert loop.sign_figures([early, late], point)["ratio_ppm"] == 90.0
+    early["charges"][-1] = 2e-15
+    assert loop.sign_figures([late, early], point)["sign"] == -1
+
+
+def test_edge_error_reads_only_edges_beyond_the_floor_and_the_compared_span():
+    run = np.array([1000e-12, -120e-12, 50e-12, 8e-12, 400e-12])
+    model = np.array([990e-12, -100e-12, 45e-12, 1e-12])
+    assert loop.edge_error(run, model) == pytest.approx(100 * 20 / 120)
+    with pytest.raises(MeasureError):
+        loop.edge_error(run, model, floor=2e-9)
+
+
+def test_sign_decks_start_either_side_of_the_lock_point(monkeypatch):
+    monkeypatch.setattr(loop, "transistor_deck", lambda *args: args)
+    point = {"error": -12.6e-12, "levels": [0.781, 0.779, 0.780]}
+    decks = dict(loop.sign_decks({"vdd": 1.8}, {"band": 3}, point, 3.8e-9))
+    assert set(decks) == {"late", "early"}
+    late, early = decks["late"], decks["early"]
+    assert 3.8e-9 - late[6] == pytest.approx(-12.6e-12 + 50e-12)
+    assert 3.8e-9 - early[6] == pytest.approx(-12.6e-12 - 50e-12)
+    assert late[3] == point["levels"] and late[4] == loop.ICP_CODE
+    assert late[5] - late[6] == pytest.approx(10.5 * 8e-9)

@@ -140,6 +140,71 @@ def test_correction_sign_refuses_unequal_inputs():
         measure.correction_sign([1e-10, 2e-10], [1e-15])
 
 
+def test_correction_sign_counts_from_the_lock_point():
+    # lock point 12.6 ps early; the loop pushes up at 8 ps early and down at 20 ps early
+    errors = np.array([-8e-12, -20e-12, 40e-12])
+    charges = np.array([1.4e-15, -2.5e-15, 9e-15])
+    assert measure.correction_sign(errors, charges) == -1
+    assert measure.correction_sign(errors, charges, centre=-12.6e-12) == 1
+    charges[1] = 2.5e-15
+    assert measure.correction_sign(errors, charges, centre=-12.6e-12) == -1
+    assert measure.correction_sign([-2e-12], [-1e-15], centre=-12.6e-12) == -1
+    assert measure.correction_sign([-10e-12], [1e-15], centre=-12.6e-12) == 0
+
+
+def test_correction_sign_refuses_a_missing_centre():
+    with pytest.raises(MeasureError):
+        measure.correction_sign([1e-10], [1e-15], centre=float("nan"))
+
+
+def test_charge_zero_of_a_clean_split_in_either_order():
+    errors = np.array([-62e-12, -40e-12, -20e-12, -5e-12, 20e-12, 37e-12])
+    charges = 0.35e-3 * (errors + 12.6e-12)
+    assert measure.charge_zero(errors, charges) == pytest.approx(-12.6e-12, abs=1e-15)
+    assert measure.charge_zero(errors[::-1], charges[::-1]) == pytest.approx(-12.6e-12, abs=1e-15)
+    # a gain of half or twice keeps the zero, an offset of the charge moves it
+    assert measure.charge_zero(errors, 2 * charges) == pytest.approx(-12.6e-12, abs=1e-15)
+    assert measure.charge_zero(errors, charges + 3.5e-15) == pytest.approx(-22.6e-12, abs=1e-15)
+
+
+def test_charge_zero_fits_through_overlapping_cycles():
+    errors = np.array([-50e-12, -30e-12, -14e-12, -11e-12, -8e-12, 10e-12, 30e-12])
+    charges = 0.3e-3 * (errors + 12e-12)
+    charges[2], charges[3] = 0.2e-15, -0.2e-15
+    assert measure.charge_zero(errors, charges) == pytest.approx(-12e-12, abs=1.5e-12)
+
+
+def test_charge_zero_refuses_a_wrong_slope_one_sign_and_bad_input():
+    errors = np.array([-40e-12, -20e-12, 10e-12, 30e-12])
+    with pytest.raises(MeasureError):
+        measure.charge_zero(errors, -0.3e-3 * errors)
+    with pytest.raises(MeasureError):
+        measure.charge_zero(errors, np.full(4, 1e-15))
+    with pytest.raises(MeasureError):
+        measure.charge_zero(errors[:3], 0.3e-3 * errors)
+    with pytest.raises(MeasureError):
+        measure.charge_zero(errors, np.array([-1e-15, np.nan, 1e-15, 2e-15]))
+
+
+def test_relative_difference_above_a_floor_in_either_order():
+    reference = np.array([1000e-12, -100e-12, 20e-12, 4e-12])
+    compared = np.array([1010e-12, -80e-12, 19e-12, 40e-12])
+    assert measure.relative_difference(reference, compared, 10e-12) == pytest.approx(0.2)
+    assert measure.relative_difference(reference[::-1], compared[::-1], 10e-12) == pytest.approx(0.2)
+    assert measure.relative_difference(reference, compared, 1e-12) == pytest.approx(9.0)
+    # the difference is taken of the reference, not of the compared value
+    assert measure.relative_difference(compared[:2], reference[:2], 10e-12) == pytest.approx(0.25)
+
+
+def test_relative_difference_refuses_nothing_above_the_floor_and_bad_input():
+    with pytest.raises(MeasureError):
+        measure.relative_difference([4e-12, -3e-12], [5e-12, 0.0], 10e-12)
+    with pytest.raises(MeasureError):
+        measure.relative_difference([40e-12, 30e-12], [50e-12], 10e-12)
+    with pytest.raises(MeasureError):
+        measure.relative_difference([40e-12, np.inf], [50e-12, 0.0], 10e-12)
+
+
 def test_charges_around_reference_edges():
     t = np.linspace(0, 40e-9, 40001)
     reference = np.array([0, 8, 16, 24, 32]) * 1e-9 + 4e-9
