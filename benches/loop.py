@@ -30,6 +30,8 @@ from loop_parts import (
 FIT_OFFSET = 0.2
 RESET_RELEASE = 3e-9
 PROBE_STOP = 30e-9
+# the pump is off in the probe run, so its reference edges only time the reference path
+PROBE_REFERENCE = 10e-9
 TRANSISTOR_CYCLES = 10
 SETTLE_STOP = 2.1e-6
 # the model is compared with the settling run over this time after the step
@@ -194,12 +196,19 @@ def first_feedback_edges(table):
 
 def probe_deck(corner, oscillator):
     step = 1 / (F_TARGET * 200)
-    return transistor_deck(corner, "probe", oscillator["band"], oscillator["v_lock"], 0, PROBE_STOP, 1.0, step)
+    return transistor_deck(corner, "probe", oscillator["band"], oscillator["v_lock"], 0, PROBE_STOP, PROBE_REFERENCE, step)
 
 
-def probe_edges(folder):
-    table = measure.read_table(folder / "probe.txt")
-    return {"fb": first_feedback_edges(table), "frequency": tank_frequency(table)}
+def probe_figures(table, vdd):
+    """fb's first edges, the tank's frequency and how late the reference reaches the pfd"""
+    reference = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd, "rise")
+    if reference.size == 0:
+        raise measure.MeasureError("the reference has no rising edge in the probe run")
+    return {
+        "fb": first_feedback_edges(table),
+        "frequency": tank_frequency(table),
+        "reference_lag": float(reference[0] - PROBE_REFERENCE),
+    }
 
 
 def filter_charge(table, params):
@@ -251,15 +260,23 @@ def edge_error(reference_errors, predicted, floor=EDGE_FLOOR):
     return 100 * measure.relative_difference(reference_errors[: len(predicted)], predicted, floor)
 
 
-def sign_decks(corner, oscillator, point, first_feedback):
-    """the two ten-cycle runs, one started late and one early of the lock point"""
+def sign_decks(corner, oscillator, point, found):
+    """the two ten-cycle runs, one started late and one early of the lock point
+
+    The filter starts at the settling run's levels less the probe's frequency
+    error over Kvco, because the settling run's oscillator is fitted outside
+    the macro and the macro's own runs a few MHz away at the same vctrl, which
+    moves fb by over 10 ps a cycle.
+    """
     step = 1 / (F_TARGET * 200)
+    shift = -(found["frequency"] - F_TARGET) / oscillator["kvco"]
+    levels = [level + shift for level in point["levels"]]
     decks = []
     for name, error in (("late", point["error"] + LOCK_STEP), ("early", point["error"] - LOCK_STEP)):
-        first = first_feedback - error
+        first = found["fb"][0] - error - found["reference_lag"]
         stop = first + (TRANSISTOR_CYCLES + 0.5) * PERIOD
-        decks.append((name, transistor_deck(corner, name, oscillator["band"], point["levels"], ICP_CODE, stop, first, step)))
-    return decks
+        decks.append((name, transistor_deck(corner, name, oscillator["band"], levels, ICP_CODE, stop, first, step)))
+    return decks, levels
 
 
 def sign_figures(runs, point):
@@ -287,7 +304,7 @@ def main():
 
     if form == "whole":
         spice.run(folder, "probe", probe_deck(corner, oscillator))
-        found = probe_edges(folder)
+        found = probe_figures(measure.read_table(folder / "probe.txt"), corner["vdd"])
         first = found["fb"][0] - START_ERROR
         stop = WHOLE_STOP
         spice.run(folder, "whole", transistor_deck(corner, "whole", oscillator["band"], oscillator["v_lock"], ICP_CODE, stop, first, step))
@@ -303,7 +320,7 @@ def main():
             [("probe", probe_deck(corner, oscillator)), ("settling", settling.deck(corner, "settling", oscillator, SETTLE_STOP))],
             workers=2,
         )
-        found = probe_edges(folder)
+        found = probe_figures(measure.read_table(folder / "probe.txt"), corner["vdd"])
         settled = measure.read_table(folder / "settling.txt")
         point = lock_point(settled, corner["vdd"])
 
@@ -325,13 +342,15 @@ def main():
         spice.figure("lock_point_vctrl_v", point["levels"][FILTER_NODES.index("xdut.vctrl")])
 
         # ten-cycle runs either side of the lock point
-        decks = sign_decks(corner, oscillator, point, found["fb"][0])
+        decks, levels = sign_decks(corner, oscillator, point, found)
         spice.run_many(folder, decks, workers=2)
         runs = [lock_figures(measure.read_table(folder / f"{name}.txt"), corner["vdd"], TRANSISTOR_CYCLES - 2, params, point["error"]) for name, _ in decks]
         signs = sign_figures(runs, point)
         labels = np.concatenate([np.full(run["counted"].size, k) for k, run in enumerate(runs)])
         np.savetxt(folder / "sign_cycles.txt", np.column_stack([labels, signs["cycles"]]), header="run error charge", comments="")
 
+        spice.figure("reference_lag_ps", 1e12 * found["reference_lag"])
+        spice.figure("start_vctrl_v", levels[FILTER_NODES.index("xdut.vctrl")])
         spice.figure("late_start_ps", 1e12 * runs[0]["errors"][0])
         spice.figure("early_start_ps", 1e12 * runs[1]["errors"][0])
         spice.figure("ratio_error_ppm", signs["ratio_ppm"])

@@ -168,10 +168,41 @@ def test_edge_error_reads_only_edges_beyond_the_floor_and_the_compared_span():
 def test_sign_decks_start_either_side_of_the_lock_point(monkeypatch):
     monkeypatch.setattr(loop, "transistor_deck", lambda *args: args)
     point = {"error": -12.6e-12, "levels": [0.781, 0.779, 0.780]}
-    decks = dict(loop.sign_decks({"vdd": 1.8}, {"band": 3}, point, 3.8e-9))
+    # the macro's oscillator runs 6 MHz fast and the reference reaches the pfd 15 ps late
+    found = {"fb": np.array([3.8e-9, 11.8e-9]), "frequency": 4.006e9, "reference_lag": 15e-12}
+    decks, levels = loop.sign_decks({"vdd": 1.8}, {"band": 3, "kvco": 400e6}, point, found)
+    decks = dict(decks)
     assert set(decks) == {"late", "early"}
     late, early = decks["late"], decks["early"]
-    assert 3.8e-9 - late[6] == pytest.approx(-12.6e-12 + 50e-12)
-    assert 3.8e-9 - early[6] == pytest.approx(-12.6e-12 - 50e-12)
-    assert late[3] == point["levels"] and late[4] == loop.ICP_CODE
+    assert 3.8e-9 - (late[6] + 15e-12) == pytest.approx(-12.6e-12 + 50e-12, abs=1e-15)
+    assert 3.8e-9 - (early[6] + 15e-12) == pytest.approx(-12.6e-12 - 50e-12, abs=1e-15)
+    assert levels == pytest.approx([0.766, 0.764, 0.765], abs=1e-9)
+    assert late[3] == levels and early[3] == levels and late[4] == loop.ICP_CODE
     assert late[5] - late[6] == pytest.approx(10.5 * 8e-9)
+
+
+def probe_run(reference_edge=10.015e-9, frequency=4.0067e9):
+    t = np.arange(0, 30e-9, 1e-12)
+    phase = 2 * np.pi * frequency * t
+    return {
+        "time": t,
+        "v(ref)": np.where(t < reference_edge, 0.0, square(t, 8e-9, reference_edge)),
+        "v(fb)": np.where(t < 3.73e-9, 0.0, square(t, 8e-9, 3.73e-9)),
+        "v(xdut.i_p)": 1.8 + 0.3 * np.sin(phase),
+        "v(xdut.i_n)": 1.8 - 0.3 * np.sin(phase),
+    }
+
+
+def test_probe_figures_time_the_reference_path_and_the_tank():
+    found = loop.probe_figures(probe_run(), 1.8)
+    assert found["reference_lag"] == pytest.approx(15e-12, abs=1e-12)
+    assert found["fb"][0] == pytest.approx(3.73e-9, abs=1e-12)
+    assert found["frequency"] == pytest.approx(4.0067e9, rel=1e-5)
+    assert loop.probe_figures(probe_run(9.985e-9), 1.8)["reference_lag"] == pytest.approx(-15e-12, abs=1e-12)
+
+
+def test_probe_figures_need_a_reference_edge():
+    table = probe_run()
+    table["v(ref)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        loop.probe_figures(table, 1.8)
