@@ -266,14 +266,20 @@ def sign_decks(corner, oscillator, point, found):
     The filter starts at the settling run's levels less the probe's frequency
     error over Kvco, because the settling run's oscillator is fitted outside
     the macro and the macro's own runs a few MHz away at the same vctrl, which
-    moves fb by over 10 ps a cycle.
+    moves fb by over 10 ps a cycle. The error is aimed at the second reference
+    edge, the first that the sign counts, because fb's first period after the
+    tank's start is about 30 ps long.
     """
     step = 1 / (F_TARGET * 200)
     shift = -(found["frequency"] - F_TARGET) / oscillator["kvco"]
     levels = [level + shift for level in point["levels"]]
+
+    # the probe's tank ran fast from t = 0, so its edges come early by the same share
+    second_feedback = found["fb"][1] * found["frequency"] / F_TARGET
+
     decks = []
     for name, error in (("late", point["error"] + LOCK_STEP), ("early", point["error"] - LOCK_STEP)):
-        first = found["fb"][0] - error - found["reference_lag"]
+        first = second_feedback - PERIOD - error - found["reference_lag"]
         stop = first + (TRANSISTOR_CYCLES + 0.5) * PERIOD
         decks.append((name, transistor_deck(corner, name, oscillator["band"], levels, ICP_CODE, stop, first, step)))
     return decks, levels
@@ -351,8 +357,8 @@ def main():
 
         spice.figure("reference_lag_ps", 1e12 * found["reference_lag"])
         spice.figure("start_vctrl_v", levels[FILTER_NODES.index("xdut.vctrl")])
-        spice.figure("late_start_ps", 1e12 * runs[0]["errors"][0])
-        spice.figure("early_start_ps", 1e12 * runs[1]["errors"][0])
+        spice.figure("late_start_ps", 1e12 * runs[0]["counted"][0])
+        spice.figure("early_start_ps", 1e12 * runs[1]["counted"][0])
         spice.figure("ratio_error_ppm", signs["ratio_ppm"])
         spice.figure("correction_sign", signs["sign"])
         spice.figure("correction_sign_zero", signs["sign_zero"])

@@ -174,8 +174,10 @@ def test_sign_decks_start_either_side_of_the_lock_point(monkeypatch):
     decks = dict(decks)
     assert set(decks) == {"late", "early"}
     late, early = decks["late"], decks["early"]
-    assert 3.8e-9 - (late[6] + 15e-12) == pytest.approx(-12.6e-12 + 50e-12, abs=1e-15)
-    assert 3.8e-9 - (early[6] + 15e-12) == pytest.approx(-12.6e-12 - 50e-12, abs=1e-15)
+    # fb's second edge comes 17.7 ps later at the lock frequency
+    second = 11.8e-9 + 17.7e-12
+    assert second - (late[6] + 8e-9 + 15e-12) == pytest.approx(-12.6e-12 + 50e-12, abs=1e-15)
+    assert second - (early[6] + 8e-9 + 15e-12) == pytest.approx(-12.6e-12 - 50e-12, abs=1e-15)
     assert levels == pytest.approx([0.766, 0.764, 0.765], abs=1e-9)
     assert late[3] == levels and early[3] == levels and late[4] == loop.ICP_CODE
     assert late[5] - late[6] == pytest.approx(10.5 * 8e-9)
