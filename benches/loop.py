@@ -55,17 +55,6 @@ def filter_start(levels):
     return ".ic " + " ".join(f"v({node})={level:.6f}" for node, level in zip(FILTER_NODES, levels, strict=True))
 
 
-def detector_start(vdd, top="xdut."):
-    # Both PFD flip-flops start cleared. Left to the operating point, the dn flop
-    # settles set while the divider in reset holds fb high, and dn then pumps for
-    # the 4.5 ns up to the first reference edge, which no running loop does.
-    # The nodes are the kit cell's master and slave of sky130_fd_sc_hd__dfrtp_1.
-    levels = {"a_543_47#": vdd, "a_761_289#": 0, "a_1108_47#": 0, "a_1283_21#": vdd}
-    return ".ic " + " ".join(
-        f"v({top}xpfd.{flop}.{node})={level}" for flop in ("xflop_up", "xflop_dn") for node, level in levels.items()
-    )
-
-
 def transistor_deck(corner, name, band, vctrl, icp_code, stop, first_edge, step):
     vdd = corner["vdd"]
     return f"""{name}: whole loop on transistors

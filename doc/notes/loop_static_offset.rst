@@ -80,3 +80,13 @@ stayed within 60 mV of cp_out, and model_agreement read 13.4 % with that
 pump. With the kept pump, model_agreement at tt went from 5.8 % on commit
 b351e0d to 2.7 % on commit 382aa6d (whole CI runs, schematic), and ss_hot
 and ff_cold did not change.
+
+Count from the lock point
+-------------------------
+
+The ten-cycle runs now start either side of the settling run's lock point and
+count the sign from that point, and the whole loop's offset is printed as a
+figure of its own (see "Lock point of the ten-cycle runs"). At ff_cold on
+commit 6327eef (loop bench, schematic) the sign counted from the lock point is
+1 and the zero of the net charge lies at -11.35 ps, while the same cycles
+counted from zero still give -1.
