@@ -92,7 +92,7 @@ The settling run's figure is still printed as lock_point_ps.
 Note that the sign counted from the settling run's lock point can fail where
 the lock point lies more than 5 ps from the macro's own zero of charge, because
 the cycles between the two are then counted with the sign of the wrong side.
-At ff_cold the two lie 2.9 ps apart.
+At ff_cold the two lie 2.9 ps apart, and at tt 3.4 ps.
 
 Start of the runs
 -----------------
@@ -167,48 +167,54 @@ same cycles of the same run.
      - tt
    * - lock_error_ps (settling)
      - 8.50
-     - TT_LOCK
+     - 1.20
    * - lock_point_ps (settling)
      - -8.46
-     - TT_POINT
+     - +1.12
    * - ratio_error_ppm (ten-cycle)
      - 121
-     - TT_RATIO
+     - 277
    * - correction_sign, from the lock point
      - 1
-     - TT_SIGN
+     - 1
    * - correction_sign_zero, from zero
      - -1
-     - TT_SIGNZERO
+     - 1
    * - static_offset_ps (ten-cycle)
      - -11.35
-     - TT_OFFSET
+     - -2.27
    * - step_error_pct (model)
      - 2.37
-     - TT_STEP
+     - 2.75
    * - step_error_edge_pct (model)
      - 101
-     - TT_EDGE
+     - 61
    * - power_mw (ten-cycle)
      - 40.46
-     - TT_POWER
+     - 32.13
    * - cpu_minutes
      - 45.0
-     - TT_CPU
+     - 51.0
    * - wall time (minutes)
      - 25.4
-     - TT_WALL
+     - 28.8
 
 At ff_cold the old count fails on the early run's cycle at -8.08 ps, which
 carries +1.32 fC. That cycle lies 0.4 ps from the lock point and is not
 counted by the new count. The zero of the charge lies between that cycle and
-the one at -18.10 ps (-2.74 fC).
+the one at -18.10 ps (-2.74 fC). At tt both counts give 1. There the runs
+start at +49.7 and -47.6 ps against an aim of +51.1 and -48.9 ps, the reference
+reaches the PFD 30.2 ps later than the source's estimate, the macro's
+oscillator runs 6.72 MHz fast at the settling run's vctrl, and the zero of the
+charge lies between the cycles at -8.10 ps (-1.68 fC) and -2.16 ps (+0.03 fC).
 
 step_error_edge_pct reads 101 % at ff_cold on the edge at 1.35 us, where the
 settling run is 10.0 ps early and the model 0.1 ps late. The settling run
 approaches its static offset, which the model does not contain, so edges just
 past the 10 ps floor on the tail read near 100 %. 112 of the 168 edges above
-the floor differ by more than 20 %.
+the floor differ by more than 20 %. At tt the figure is 61 %, on the edge at
+0.92 us (run -10.0 ps, model -16.1 ps), and 84 of 116 edges differ by more
+than 20 %.
 
 Run time
 --------
@@ -217,8 +223,9 @@ The settling run must end before the ten-cycle runs start, so the bench's wall
 time now includes the settling run in place of the probe run. In the runs at
 ff_cold on commits b97e834 and 6327eef the settling run took 9.6 and 9.9
 minutes and the probe beside it 4.1 and 5.0 minutes, so the bench's wall time
-grows by about 5 minutes. The two ten-cycle runs side by side took 11.4 and
-13.5 minutes (other work shared the machine during the second).
+grows by about 5 minutes. At tt the settling run took 10.8 minutes and the
+probe 5.6. The two ten-cycle runs side by side took 11.4 and 13.5 minutes at
+ff_cold and 16.0 at tt. Other runs shared the machine during them.
 They were not shortened. Each keeps ten counted cycles, and the ratio is read
 over the last eight fb cycles of one run, which the specification's ten
 reference cycles cover. The second run adds its CPU time (about 11 minutes at
