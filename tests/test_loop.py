@@ -119,3 +119,104 @@ def test_step_error_follows_a_measured_charge_law():
     assert loop.step_error(edges, errors, steeper)[0] == pytest.approx(0.0, abs=1e-6)
     # the same run against the DC current alone misses by far more than the law's offset
     assert loop.step_error(edges, errors, STEP_PARAMS)[0] > 10
+
+
+# lock point of the settling run and the two ten-cycle runs
+
+
+def settled_run(lag, drift=0.0):
+    t = np.arange(0, 200e-9, 1e-12)
+    period = 8e-9
+    # fb runs 300 ps late for the first cycles, then sits at the lag
+    late = np.where(t < 60e-9, 300e-12, lag + drift * (t - 60e-9) / 140e-9)
+    return {
+        "time": t,
+        "v(ref)": square(t, period, 1e-9),
+        "v(fb)": np.where(np.mod(t - 1e-9 - late, period) < period / 2, 1.8, 0.0),
+        "v(xlf.hold)": np.full_like(t, 0.781),
+        "v(cp_out)": np.where(t < 60e-9, 0.5, 0.779),
+        "v(vctrl)": 0.780 + 0.02 * np.sin(2 * np.pi * 4e9 * t),
+    }
+
+
+def test_lock_point_takes_the_last_cycles_of_the_settling_run():
+    point = loop.lock_point(settled_run(-12.6e-12), 1.8)
+    assert point["error"] == pytest.approx(-12.6e-12, abs=1e-12)
+    assert point["levels"] == pytest.approx([0.781, 0.779, 0.780], abs=1e-4)
+    assert loop.lock_point(settled_run(12.6e-12), 1.8)["error"] == pytest.approx(12.6e-12, abs=1e-12)
+
+
+def test_lock_point_needs_its_cycles_and_signals():
+    with pytest.raises(MeasureError):
+        loop.lock_point(settled_run(-12.6e-12), 1.8, cycles=30)
+    table = settled_run(-12.6e-12)
+    del table["v(cp_out)"]
+    with pytest.raises(KeyError):
+        loop.lock_point(table, 1.8)
+
+
+def test_sign_figures_count_from_the_lock_point_over_both_runs():
+    point = {"error": -12.6e-12}
+    late = {"counted": np.array([30e-12, 10e-12, -8e-12]), "charges": np.array([15e-15, 8e-15, 1.4e-15]), "ratio_ppm": 40.0, "power_mw": 31.0}
+    early = {"counted": np.array([-55e-12, -35e-12, -20e-12]), "charges": np.array([-15e-15, -8e-15, -2e-15]), "ratio_ppm": 90.0, "power_mw": 30.5}
+    figures = loop.sign_figures([late, early], point)
+    assert figures["sign"] == 1
+    assert figures["sign_zero"] == -1
+    assert figures["ratio_ppm"] == 90.0
+    assert figures["power_mw"] == 31.0
+    assert loop.sign_figures([early, late], point)["ratio_ppm"] == 90.0
+    early["charges"][-1] = 2e-15
+    assert loop.sign_figures([late, early], point)["sign"] == -1
+
+
+def test_edge_error_reads_only_edges_beyond_the_floor_and_the_compared_span():
+    run = np.array([1000e-12, -120e-12, 50e-12, 8e-12, 400e-12])
+    model = np.array([990e-12, -100e-12, 45e-12, 1e-12])
+    assert loop.edge_error(run, model) == pytest.approx(100 * 20 / 120)
+    with pytest.raises(MeasureError):
+        loop.edge_error(run, model, floor=2e-9)
+
+
+def test_sign_decks_start_either_side_of_the_lock_point(monkeypatch):
+    monkeypatch.setattr(loop, "transistor_deck", lambda *args: args)
+    point = {"error": -12.6e-12, "levels": [0.781, 0.779, 0.780]}
+    # the macro's oscillator runs 6 MHz fast and the reference reaches the pfd 15 ps late
+    found = {"fb": np.array([3.8e-9, 11.8e-9]), "frequency": 4.006e9, "reference_lag": 15e-12}
+    decks, levels = loop.sign_decks({"vdd": 1.8}, {"band": 3, "kvco": 400e6}, point, found)
+    decks = dict(decks)
+    assert set(decks) == {"late", "early"}
+    late, early = decks["late"], decks["early"]
+    # fb's second edge comes 17.7 ps later at the lock frequency
+    second = 11.8e-9 + 17.7e-12
+    assert second - (late[6] + 8e-9 + 15e-12) == pytest.approx(-12.6e-12 + 50e-12, abs=1e-15)
+    assert second - (early[6] + 8e-9 + 15e-12) == pytest.approx(-12.6e-12 - 50e-12, abs=1e-15)
+    assert levels == pytest.approx([0.766, 0.764, 0.765], abs=1e-9)
+    assert late[3] == levels and early[3] == levels and late[4] == loop.ICP_CODE
+    assert late[5] - late[6] == pytest.approx(10.5 * 8e-9)
+
+
+def probe_run(reference_edge=10.015e-9, frequency=4.0067e9):
+    t = np.arange(0, 30e-9, 1e-12)
+    phase = 2 * np.pi * frequency * t
+    return {
+        "time": t,
+        "v(ref)": np.where(t < reference_edge, 0.0, square(t, 8e-9, reference_edge)),
+        "v(fb)": np.where(t < 3.73e-9, 0.0, square(t, 8e-9, 3.73e-9)),
+        "v(xdut.i_p)": 1.8 + 0.3 * np.sin(phase),
+        "v(xdut.i_n)": 1.8 - 0.3 * np.sin(phase),
+    }
+
+
+def test_probe_figures_time_the_reference_path_and_the_tank():
+    found = loop.probe_figures(probe_run(), 1.8)
+    assert found["reference_lag"] == pytest.approx(15e-12, abs=1e-12)
+    assert found["fb"][0] == pytest.approx(3.73e-9, abs=1e-12)
+    assert found["frequency"] == pytest.approx(4.0067e9, rel=1e-5)
+    assert loop.probe_figures(probe_run(9.985e-9), 1.8)["reference_lag"] == pytest.approx(-15e-12, abs=1e-12)
+
+
+def test_probe_figures_need_a_reference_edge():
+    table = probe_run()
+    table["v(ref)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        loop.probe_figures(table, 1.8)
