@@ -132,3 +132,83 @@ The first closed loop was read block by block and the suspect blocks were simula
      - moderate
      - The loop and model benches fit the oscillator from oscillator-only decks with the real tank loads, and every bench prints its CPU minutes.
      - The table of CPU minutes per bench and corner in ``doc/cpu_time.rst``.
+
+Review of the corners landing
+-----------------------------
+
+The landing with the logic, the model and three corners was read again as netlists and benches, and the doubtful parts were simulated alone. The rows below are those that the CI run time, the loop's lock point and the logic's repairs answer, with PR-3 and PR-4 from the reading of the plan changed after that review. The oscillator's periphery (CR-7 to CR-13, CR-15, CR-16, PR-1, PR-2 and PR-5) is not taken up here, and its rows are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR-4
+     - CI took 76.7 minutes of its 120 before the drawn divider, the flow and two more faults. About 27 of 67 oscillator runs a corner repeated another bench's points, the vco bench's 20 ns runs had settled by 14 ns, the split-supply runs stepped at 25 points a cycle, and no deck saved only what it read.
+     - serious
+     - Oscillator runs stop on a settling check of their last two 20-cycle windows, halted and resumed in ngspice's pipe mode, and fail if still moving at their limit. The vco bench runs only the 16 points its rows read, and the full sweep is the bench vco_sweep behind ``make vco``. The order and split runs end once settled, the split runs step at 50 points a cycle, the quad search starts at the corner's band and control voltage, and every deck has save lines. The model bench's cost did not fall (note "Run time of the oscillator benches").
+     - The table of CPU minutes per bench and corner in ``doc/cpu_time.rst``, from the last whole run.
+   * - AR-5
+     - A new user could not place the macro from the README. The port table, the coils, a bring-up example, the setup of the Python environment, the run times and the stretch rows were missing.
+     - moderate
+     - The README has a section on using the macro (ports, coils and their matching, the bring-up call and its return codes) and one on setup (tools, a virtual environment for the benches, run times and memory), and names the stretch rows beside the results.
+     - The README's setup steps in a fresh clone with a new virtual environment, up to the logic bench. ``make lock`` on a fresh clone was not run after this change.
+   * - CR-14
+     - The loop's static offset was a cancellation between unlike switches, +4.4 ps at tt, -7.5 ps at ff_cold and -10.8 ps at tt with vctrl at 0.50 V. ref clocked three flip-flops in the PFD and fb two. The ten-cycle run counted every cycle beyond 5 ps from zero, so the loop's own lock point near -12.6 ps at ff_cold read as a wrong sign.
+     - serious
+     - The pump's up and down currents are switched by identical nfet cells at out, with the up sources trimmed to a replica, and a copy of the pwin flip-flop on fb gives ref and fb equal loads (note "Matched switch cells of the pump"). The ten-cycle runs start 50 ps either side of the settling run's lock point and count the sign against it, and the zero of their net charge is the project row loop_static_offset (note "Lock point of the ten-cycle runs").
+     - Rows lock_sign, pump_static_offset and loop_static_offset at every corner. The pump bench at the crossings ss_cold, ff_hot_low and ss_passives_low; at ff_passives_high it stopped in the oscillator fit.
+   * - LP-1
+     - Near lock the pump delivered 1.4 to 1.9 times its DC current times the pulse width, so the bandwidth, margin and jitter rows understated the loop gain, and the step agreement as a share of the step hid misses of over 20 % on 70 % of the edges.
+     - serious
+     - A pulse bench (``benches/charge.py``) measures the charge per cycle into the filter from +-5 ps to +-3 ns at the corner's lock point. The model's step response follows that law, and its slope at lock sets the gain in the bandwidth, margin, window and jitter rows. The loop bench also prints the agreement edge by edge above a 10 ps floor (step_error_edge_pct) (note "Charge law of the pump near lock").
+     - Rows model_agreement, bandwidth, phase_margin and the window rows at every corner, and the figures charge_slope_ratio and step_error_edge_pct.
+   * - LP-2
+     - A reference phase step of 1 to 3 ns flagged pwin on 4 to 11 cycles, lost lock and restarted band search, about a 17 us outage, while the loop re-settles in about 1.5 us.
+     - moderate
+     - A loss of lock from the phase window with a good fb count returns to acquisition in the same band (note "Band search after a loss of lock from the phase window").
+     - Logic bench case pwin_burst_keeps_band.
+   * - LP-3
+     - The cold start wrote the pump code of a 50 uA rounding of the fitted current, 3 at ss_hot and 5 at ff_cold, not the code 4 that the registers reset to.
+     - moderate
+     - The plant file carries the pump code, and the cold start writes it (note "Cold start pump code").
+     - pytest case of the cold start on a 170 uA plant; ``make coldstart`` at tt.
+   * - LP-4
+     - A -3 ns step takes the pump output to 0.35 V, below the 0.45 to 1.25 V over which the pump was characterised.
+     - moderate
+     - The pump bench sweeps the held currents down to 0.30 V, and the pulse bench covers negative steps and a law at 0.30 V.
+     - The pump bench's currents at 0.30 V and the pulse bench at every corner.
+   * - LR-1
+     - With back-to-back APB transfers a second bring-up returned a stale lock or fault, because the start acted one edge after its write.
+     - serious
+     - The sequencer leaves LOCKED and FAULT on the edge of the CTRL write, and the bench's APB driver can run transfers back to back (note "Stale status after a start written back to back").
+     - Logic bench cases second_bring_up_after_lock and second_bring_up_after_fault.
+   * - LR-2
+     - The plant dropped an fb edge when fb lined up with the reference, so a locked loop lost lock every 18 to 22 us, which the bench's 2 us hold never saw.
+     - serious
+     - The plant emits an edge for every half cycle crossed within a step (note "Plant lost fb edges with fb aligned to the reference").
+     - Logic bench case long_hold (30 us) and the plant's unit test.
+   * - LR-3
+     - A BAND write as search ended overrode its result and left the sequencer in ACQUIRE, and a status clear beat a loss of lock set in the same cycle.
+     - moderate
+     - BAND writes outside manual mode answer PSLVERR, ACQUIRE times out to SEARCH with relock enabled and to FAULT otherwise, and a set of a sticky bit wins over its clear (note "Register writes racing band search and loss of lock").
+     - Logic bench cases band_write_0_cycles_after_search to band_write_2_cycles_after_search, sticky_set_beats_clear and acquire_times_out_to_fault.
+   * - LR-4
+     - The bank saw bands 4, 0 and 3 in turn at the end of search, the analog controls were decoded from the state, and the fb counter left reset on the raw reset.
+     - moderate
+     - BAND is loaded with each trial and with the kept band on the edge that search ends, every analog control is a flip-flop loaded from the next-state decode, and the fb side has its own synchronised reset (note "Stale band between band search and acquisition").
+     - Logic bench case band_each_cycle and the reset test. The flow's gate-level netlist is not built yet.
+   * - LR-5
+     - One unknown cycle on pwin left the count unknown for good, zero lock thresholds were accepted, and a stopped reference left lock high.
+     - moderate
+     - Counters advance only when enabled, LOCK_CFG refuses a count tolerance or lock window count of 0 with PSLVERR, the library refuses them too, and a watchdog clocked by fb clears lock after 48 fb edges with no reference (note "Unknown pwin, zero thresholds and a stopped reference").
+     - Logic bench cases unknown_pwin_cycle, zero_thresholds and stopped_reference, and the reset test with fb, pwin and order unknown for four cycles after release.
+   * - PR-3
+     - One fb count over the 32-cycle window is more than a band step, so after a loss from the phase window alone a good count did not prove the band.
+     - serious
+     - ACQUIRE times out after the lock windows plus eight (3.07 us at the default), to SEARCH while relock is enabled.
+     - Logic bench case bands_move_one_step.

@@ -11,7 +11,7 @@ xc1e hold vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ same as xc1a
 xc1f hold vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ same as xc1a
 
 * shunt capacitor
-xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pf, with r3 and the control input sets the phase margin
+xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pf, the pump's own output adds about 0.6 pf, and the margin at lock counts the charge law's slope
 
 * ripple pole
 * no capacitor is placed on vctrl, because the varactor wells of both cores put

@@ -275,3 +275,52 @@ One run of ``signoff sim signoff/bloquad.toml loop --corner tt`` on commit f3eb3
      - 34 of 116 (29 %)
 
 The same run gave lock_error_ps 1.2, correction_sign 1 and 38.5 CPU minutes. The loop bench was run at tt alone, and the per-edge share is worked from its ``step_model.txt`` and is not printed by the bench. The bandwidth and margin figures come from the model on schematic measurements, and the filter changes are model computations only.
+
+Filter with the matched pump
+----------------------------
+
+The matched pump (note "Matched switch cells of the pump") delivers less excess charge near lock. The model bench at ff_cold with it and the 1.2 pF shunt capacitor (commit 6264fb3) measured a slope of 1.116 Icp at lock and met phase_margin at 55.41 and phase_margin_window at 55.33 degrees, 51.55 degrees with the sampling delay counted. The code table of that run showed the margin at its peak near codes 3 and 4 (55.75 and 55.33 degrees), so a pump code alone could not add margin, and the other codes are not fit for use with the matched pump. The shunt capacitor xc2 was therefore reduced from 1.2 to 0.5 pF, which the model put at 57.5 degrees over the window at ff_cold before it was simulated. The pump's own output adds about 0.6 pF to the simulated C2.
+
+One run of the model bench at each corner with the 0.5 pF capacitor (the commit that made this change, schematic, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - charge_slope_ratio
+     - 0.890
+     - 1.001
+     - 1.102
+   * - bw_mhz
+     - 2.22
+     - 2.30
+     - 2.72
+   * - pm_deg
+     - 59.67
+     - 62.35
+     - 57.98
+   * - pm_sampled_deg
+     - 56.48
+     - 59.04
+     - 54.07
+   * - bw_window_min_mhz
+     - 2.15
+     - 1.61
+     - 1.93
+   * - bw_window_max_mhz
+     - 2.38
+     - 2.25
+     - 3.03
+   * - pm_window_min_deg
+     - 58.08
+     - 59.44
+     - 57.38
+   * - jitter_ps
+     - 0.65
+     - 0.94
+     - 0.97
+
+Every model row is met at the three corners. With the sampling delay counted, the margin at lock is still 0.9 degree short of 55 at ff_cold, and the window's lowest bandwidth at ss_hot stays 0.11 MHz above its limit, because the window's Kvco ratio there is unchanged.

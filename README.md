@@ -11,6 +11,69 @@ bloquad is a 4.0 GHz quadrature clock PLL on sky130 at 1.8 V. It multiplies a 12
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, and `spice/bloquad.sp` wires them with the two coils. qorder samples the phase order of the running oscillator into a static level, so that the logic can restart the oscillator when it starts in the reverse order. The logic in `rtl/` (SystemVerilog, clocked by clk_logic, the reference divided by two) sequences the start-up, runs band search and watches lock through its APB3 registers, which `rtl/README.md` lists. The C library in `bringup/` takes the part from reset to lock through those registers alone. The phase-domain model in `model/` (NumPy and SciPy) is fitted at each corner from block simulations, and gives bandwidth, phase margin, the jitter estimate, the drift run and the step response. The drawn divider and the logic's flow are not built yet, and are listed in `signoff/pending`.
 
+## Using the macro
+
+The analog macro is the subcircuit `bloquad` in `spice/bloquad.sp`, and the logic is the module `bloquad_logic` in `rtl/`. The two are joined port to port by the integrator: fb, pwin and order run from the macro to the logic, and en_bias, en_vco, rst_div, preset, band and icp run back. Both sit on one 1.8 V supply.
+
+| Port (bloquad) | Direction | Function |
+|---|---|---|
+| ref | in | 125 MHz reference, CMOS, driven as by two clkinv stages (about 20 ps edges) |
+| fb | out | divided clock to the logic, 125 MHz when locked |
+| pwin | out | high for a reference cycle whose phase error exceeds the lock window |
+| order | out | high when the tanks run in the specified quadrature order |
+| clk0, clk90, clk180, clk270 | out | the four 4.0 GHz CMOS clocks, each sized for clkinv_4 and 30 fF of wire |
+| en_bias, en_vco | in | bias cell and oscillator enables, from the logic |
+| rst_div | in | holds the dividers in reset |
+| preset | in | ties vctrl to vmid |
+| band0 to band2 | in | capacitor bank code, band 0 the lowest frequency |
+| icp0 to icp3 | in | pump current code, 50 uA a step |
+| vdd, vss | supply | 1.8 V ± 5 % and ground |
+
+The logic's ports and its registers are listed in `rtl/README.md`. Its APB3 master must run on clk_logic, which the logic brings out. The logic's clk_en output has no input on the macro yet, because the output buffers have no clock enable, so the four clocks run whenever the oscillator runs.
+
+### Coils
+
+The two tank coils are not part of any drawn block. `spice/bloquad.sp` instantiates the pi model of `spice/coil.sp` on each tank (xcoil_i on i_p and i_n, xcoil_q on q_p and q_n, centre taps at vdd), so that every bench simulates the tanks with their coils. In the macro the coils are placed outside the drawn cells and joined to the same four nets.
+
+| Coil property | Value |
+|---|---|
+| inductance | 2.0 nH differential (1 nH each half), centre tap to vdd |
+| Q at 4 GHz, 27 C | 10, falling to about 7.5 at 125 C with the top metal's resistance |
+| capacitance to substrate | about 30 fF at each end and 20 fF at the tap |
+| matching between the I and Q coils | within 0.1 % of inductance |
+
+The quadrature error moves by about 1.9 degrees per 1 % of inductance between the two coils (schematic, quad bench at tt with nominal devices), so the matching is an integration requirement of the 3 degree quadrature row.
+
+### Bring-up
+
+The C library in `bringup/` takes the macro from reset to lock through register reads and writes alone. The integrator supplies a read and a write callback that perform one APB transfer each.
+
+```c
+#include "bloquad_bringup.h"
+
+static uint16_t apb_read(void *bus, uint8_t address) { return my_apb_read(bus, address); }
+static void apb_write(void *bus, uint8_t address, uint16_t value) { my_apb_write(bus, address, value); }
+
+struct bloquad_settings settings;
+struct bloquad_result result;
+bloquad_default_settings(&settings);
+int code = bloquad_bring_up(apb_read, apb_write, bus, &settings, &result);
+if (code != BLOQUAD_LOCKED)
+    report(bloquad_code_name(code), result.status, result.band, result.count);
+```
+
+`bloquad_bring_up` writes the pump codes and the lock and search settings, starts the sequence and polls STATUS until the sequencer reports lock or a fault. Its poll limit follows from the lock window count and the search length that it wrote, so a slow lock setting gets a longer wait. It returns BLOQUAD_LOCKED with the kept band and its last count, or one of these codes.
+
+| Code | Meaning |
+|---|---|
+| BLOQUAD_NO_BAND_FAST, BLOQUAD_NO_BAND_SLOW | the kept band counts beyond its reach of the target, so no band reaches 4.0 GHz |
+| BLOQUAD_ORDER_REVERSED | the oscillator started in the reverse quadrature order three times in a row |
+| BLOQUAD_NO_LOCK | acquisition timed out with relock disabled |
+| BLOQUAD_TIMEOUT | STATUS showed neither lock nor a fault within the poll limit |
+| BLOQUAD_BAD_SETTINGS | a lock threshold below the legal minimum of `rtl/README.md`, refused before any write |
+| BLOQUAD_READBACK | a register read back differently from what was written |
+| BLOQUAD_UNKNOWN_FAULT | fault set with a cause that the library does not know |
+
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit 382aa6d, which ended SIGNOFF OPEN (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole macro on transistors started in lock. A row marked open is listed in `signoff/pending` with its reason.
@@ -76,9 +139,22 @@ Four rows of the specification are not met. The loop bench's correction sign is 
 
 The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures the run on 382aa6d repeats), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. The phase noise plot comes from a run made before the varactor gate biases were changed, and has not been redrawn. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
-## Tools
+## Setup
 
-The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, Python 3 with the packages in `requirements.txt` (cocotb among them), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The last whole run ended SIGNOFF OPEN, with every failing row on the pending list.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, make, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The benches are started by signoff as `python3 benches/NAME.py`, so the `python3` found first on PATH must have the packages. A virtual environment activated before make serves:
+
+```
+python3 -m venv ~/bloquad-venv
+. ~/bloquad-venv/bin/activate
+pip install -r requirements.txt
+make lock
+```
+
+`.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
+
+RUN_TIMES
 
 ## Use
 
@@ -88,12 +164,12 @@ The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, Python 3 with
 | `make test` | runs the pytest suite, prints `signoff/pending` and runs `signoff run signoff/bloquad.toml` whole (what `.ci/run` calls) |
 | `make coldstart` | runs the model bench at tt, then the cold start of the logic around the plant fitted there, and prints its register trace, band and lock time |
 | `make bringup` | builds the bring-up library with g++ into `build/logic` |
-| `make vco CORNER=ss_hot` | runs the oscillator bench at one corner |
+| `make vco CORNER=ss_hot` | sweeps every band over the control window at one corner (bench vco_sweep, which no row reads), for the tuning curves, Kvco, amplitude and current |
 | `make vco-drift CORNER=ss_hot` | measures each band's reach at -40 and 125 C at the corner's process and supply |
 | `make divider CORNER=ff_cold` | runs the divider bench at one corner |
 | `make loop-whole` | runs the whole loop on transistors from a 1 ns phase error at tt, and prints its CPU time |
 | `make crossings` | runs the blocks' shortest benches at the crossings of the specification's ranges, outside CI |
-| `make plots` | redraws the tuning curves from the last `make vco` run |
+| `make plots` | redraws the tuning curves from the last `make vco` run at the same CORNER |
 
 ## Layout
 
