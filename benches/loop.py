@@ -255,29 +255,51 @@ def edge_error(reference_errors, predicted, floor=EDGE_FLOOR):
     return 100 * measure.relative_difference(reference_errors[: len(predicted)], predicted, floor)
 
 
-def sign_decks(corner, oscillator, point, found):
+def sign_levels(oscillator, point, found):
+    """the filter's start for the ten-cycle runs: the settling run's levels less the probe's frequency error over Kvco
+
+    The settling run's oscillator is fitted outside the macro, and the macro's
+    own runs a few MHz away at the same vctrl, which moves fb by over 10 ps a cycle.
+    """
+    shift = -(found["frequency"] - F_TARGET) / oscillator["kvco"]
+    return [level + shift for level in point["levels"]]
+
+
+def start_deck(corner, oscillator, levels):
+    """the ten-cycle runs' own start up to fb's first edge, with the reference held low"""
+    step = 1 / (F_TARGET * 200)
+    stop = RESET_RELEASE + PERIOD
+    return transistor_deck(corner, "start", oscillator["band"], levels, ICP_CODE, stop, stop + PERIOD, step)
+
+
+def start_edge(table):
+    edges = measure.crossings(table["time"], table["v(fb)"], 0.5 * table["v(fb)"].max(), "rise")
+    if edges.size == 0:
+        raise measure.MeasureError("fb has no rising edge in the start run")
+    return float(edges[0])
+
+
+def sign_decks(corner, oscillator, point, found, levels, first_feedback):
     """the two ten-cycle runs, one started late and one early of the lock point
 
-    The filter starts at the settling run's levels less the probe's frequency
-    error over Kvco, because the settling run's oscillator is fitted outside
-    the macro and the macro's own runs a few MHz away at the same vctrl, which
-    moves fb by over 10 ps a cycle. The error is aimed at the second reference
-    edge, the first that the sign counts, because fb's first period after the
-    tank's start is about 30 ps long.
+    The dividers' start state after reset follows the filter levels and the pump
+    code, and a probe at other levels once started fb 1 ns (four tank cycles) away
+    from the ten-cycle runs at tt. fb's first edge is therefore taken from a start
+    run of the same deck with the reference held low, which cannot act before that
+    edge. The error is aimed at the second reference edge, the first that the sign
+    counts, because fb's first period after the tank's start is about 30 ps long;
+    that period comes from the probe, scaled to the lock frequency.
     """
     step = 1 / (F_TARGET * 200)
-    shift = -(found["frequency"] - F_TARGET) / oscillator["kvco"]
-    levels = [level + shift for level in point["levels"]]
-
-    # the probe's tank ran fast from t = 0, so its edges come early by the same share
-    second_feedback = found["fb"][1] * found["frequency"] / F_TARGET
+    first_period = (found["fb"][1] - found["fb"][0]) * found["frequency"] / F_TARGET
+    second_feedback = first_feedback + first_period
 
     decks = []
     for name, error in (("late", point["error"] + LOCK_STEP), ("early", point["error"] - LOCK_STEP)):
         first = second_feedback - PERIOD - error - found["reference_lag"]
         stop = first + (TRANSISTOR_CYCLES + 0.5) * PERIOD
         decks.append((name, transistor_deck(corner, name, oscillator["band"], levels, ICP_CODE, stop, first, step)))
-    return decks, levels
+    return decks
 
 
 def sign_figures(runs, point):
@@ -343,7 +365,10 @@ def main():
         spice.figure("lock_point_vctrl_v", point["levels"][FILTER_NODES.index("xdut.vctrl")])
 
         # ten-cycle runs either side of the lock point
-        decks, levels = sign_decks(corner, oscillator, point, found)
+        levels = sign_levels(oscillator, point, found)
+        spice.run(folder, "start", start_deck(corner, oscillator, levels))
+        first_feedback = start_edge(measure.read_table(folder / "start.txt"))
+        decks = sign_decks(corner, oscillator, point, found, levels, first_feedback)
         spice.run_many(folder, decks, workers=2)
         runs = [lock_figures(measure.read_table(folder / f"{name}.txt"), corner["vdd"], TRANSISTOR_CYCLES - 2, params, point["error"]) for name, _ in decks]
         signs = sign_figures(runs, point)

@@ -177,22 +177,43 @@ def test_edge_error_reads_only_edges_beyond_the_floor_and_the_compared_span():
         loop.edge_error(run, model, floor=2e-9)
 
 
+def test_sign_levels_take_off_the_probe_frequency_error():
+    point = {"error": -12.6e-12, "levels": [0.781, 0.779, 0.780]}
+    found = {"frequency": 4.006e9}
+    assert loop.sign_levels({"kvco": 400e6}, point, found) == pytest.approx([0.766, 0.764, 0.765], abs=1e-9)
+    found = {"frequency": 3.994e9}
+    assert loop.sign_levels({"kvco": 400e6}, point, found) == pytest.approx([0.796, 0.794, 0.795], abs=1e-9)
+
+
 def test_sign_decks_start_either_side_of_the_lock_point(monkeypatch):
     monkeypatch.setattr(loop, "transistor_deck", lambda *args: args)
-    point = {"error": -12.6e-12, "levels": [0.781, 0.779, 0.780]}
-    # the macro's oscillator runs 6 MHz fast and the reference reaches the pfd 15 ps late
-    found = {"fb": np.array([3.8e-9, 11.8e-9]), "frequency": 4.006e9, "reference_lag": 15e-12}
-    decks, levels = loop.sign_decks({"vdd": 1.8}, {"band": 3, "kvco": 400e6}, point, found)
-    decks = dict(decks)
+    point = {"error": -12.6e-12}
+    levels = [0.766, 0.764, 0.765]
+    # the probe's fb period is 8.0177 ns at 4.006 GHz; the start run's first fb edge is 1 ns earlier than the probe's
+    found = {"fb": np.array([3.8e-9, 11.8177e-9]), "frequency": 4.006e9, "reference_lag": 15e-12}
+    decks = dict(loop.sign_decks({"vdd": 1.8}, {"band": 3}, point, found, levels, 2.8e-9))
     assert set(decks) == {"late", "early"}
     late, early = decks["late"], decks["early"]
-    # fb's second edge comes 17.7 ps later at the lock frequency
-    second = 11.8e-9 + 17.7e-12
+    second = 2.8e-9 + 8.0177e-9 * 4.006e9 / 4.0e9
     assert second - (late[6] + 8e-9 + 15e-12) == pytest.approx(-12.6e-12 + 50e-12, abs=1e-15)
     assert second - (early[6] + 8e-9 + 15e-12) == pytest.approx(-12.6e-12 - 50e-12, abs=1e-15)
-    assert levels == pytest.approx([0.766, 0.764, 0.765], abs=1e-9)
     assert late[3] == levels and early[3] == levels and late[4] == loop.ICP_CODE
     assert late[5] - late[6] == pytest.approx(10.5 * 8e-9)
+
+
+def test_start_deck_holds_the_reference_past_its_stop(monkeypatch):
+    monkeypatch.setattr(loop, "transistor_deck", lambda *args: args)
+    deck = loop.start_deck({"vdd": 1.8}, {"band": 3}, [0.766, 0.764, 0.765])
+    assert deck[1] == "start" and deck[4] == loop.ICP_CODE
+    assert deck[6] > deck[5] > loop.RESET_RELEASE
+
+
+def test_start_edge_reads_the_first_fb_rise_and_needs_one():
+    t = np.arange(0, 12e-9, 1e-12)
+    table = {"time": t, "v(fb)": np.where(t < 3.85e-9, 0.0, 1.8)}
+    assert loop.start_edge(table) == pytest.approx(3.85e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        loop.start_edge({"time": t, "v(fb)": np.full_like(t, 1.8)})
 
 
 def probe_run(reference_edge=10.015e-9, frequency=4.0067e9):
