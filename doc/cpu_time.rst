@@ -1,7 +1,7 @@
 CPU time of CI
 ==============
 
-The table gives each bench's own ``cpu_minutes`` figure (the script and every simulation it starts) from the whole run of ``.ci/run`` on a fresh clone of commit 382aa6d. The whole run took 76.7 minutes of wall time on eight cores, of which the spec check took 64.4 and the faults check 12.2, and the benches printed 477 CPU minutes in all. The faults check then runs the model bench again at three corners under the filter fault and the logic bench under the logic fault. CI therefore misses its aim of 30 minutes on eight cores by a wide margin.
+The table gives each bench's own ``cpu_minutes`` figure (the script and every simulation it starts) from the whole run of ``.ci/run`` on a fresh clone of commit ef74cb2. The whole run took 79.4 minutes of wall time on eight cores, of which the spec check took 63.1 and the faults check 16.0, and the benches printed 354 CPU minutes in the spec check without the loop bench at tt, which stopped before it printed its figure. The faults check runs the model bench again at three corners under the filter fault and the logic bench under the logic fault. The largest single process held 4.8 GB. CI misses its aim of 30 minutes and the 50 minute goal, and the run ended SIGNOFF FAIL on the loop bench at tt (note "Lock point of the ten-cycle runs").
 
 .. list-table::
    :header-rows: 1
@@ -11,48 +11,50 @@ The table gives each bench's own ``cpu_minutes`` figure (the script and every si
      - ss_hot
      - ff_cold
    * - vco
-     - 37.2
-     - 35.9
-     - 39.4
+     - 7.6
+     - 6.9
+     - 8.1
    * - vco_order
-     - 21.3
-     - 21.3
-     - 22.3
-   * - vco_split
-     - 19.7
-     - 18.2
-     - 17.4
-   * - quad
-     - 2.4
-     - 2.0
-     - 2.3
-   * - quad, eight mismatch samples together
-     - 15.9
+     - 13.8
      - 13.6
-     - 12.9
+     - 15.0
+   * - vco_split
+     - 9.2
+     - 9.1
+     - 8.0
+   * - quad
+     - 1.3
+     - 1.2
+     - 1.1
+   * - quad, eight mismatch samples together
+     - 13.4
+     - 11.0
+     - 10.3
    * - pump
-     - 4.4
-     - 4.9
-     - 5.1
+     - 7.0
+     - 7.6
+     - 8.5
    * - model
-     - 21.7
-     - 18.6
-     - 20.0
+     - 23.4
+     - 25.1
+     - 21.8
    * - loop
-     - 38.4
-     - 38.9
-     - 40.5
+     - not printed (the bench stopped)
+     - 63.9
+     - 63.8
    * - cml_div2
-     - 0.9
-     - 0.9
-     - 0.9
+     - 0.8
+     - 0.7
+     - 0.8
    * - logic
-     - 0.2
+     - 0.4
      - 
      - 
 
-The vco bench's 40 tuning runs, the loop bench's ten-cycle run on transistors and the order starts are the largest parts. No other runs shared the machine during this run.
+Against the run on 382aa6d, the vco bench fell from 36 to 39 CPU minutes a corner to 7 to 8, the order runs from 21 to 22 to 14 to 15, the split-supply runs from 17 to 20 to 8 to 9 and the mismatch samples from 13 to 16 to 10 to 13. The loop bench rose from 38 to 41 to 64, because it now measures the pump's charge law and runs two ten-cycle runs, and the model bench rose from 19 to 22 to 22 to 25 with the charge law. The machine ran up to 14 processes on its eight cores during the spec check, which lengthens CPU time as well as wall time.
 
-The table above predates the shorter oscillator runs, and the benches now run less. Every tuning run of the oscillator (in the vco, vco_sweep and vco_drift benches and in the fits of the model, loop and pump benches) ends once its frequency has settled, and every deck saves only the vectors it writes. The vco bench runs each of the eight bands at 0.45 and 1.25 V, the points that its range and overlap rows read, and the five-point sweep of every band with the gain, amplitude, current and bank figures is the vco_sweep bench, which no row reads and ``make vco`` runs. The order starts and restarts end once the specified order has settled, the split-supply runs end once the supply current is flat, and the quad search starts at the band and vctrl that the bench keeps at the corner. The model bench takes every band at vmid in one batch and its fits through the same settling check. The runs behind these changes are in the design note on the CI run time.
+signoff starts the bench runs in the order of the rows it judges, eight at a time. The loop bench's rows follow the quad bench's, so the loop runs started 19 minutes into the spec check, after the 24 mismatch runs, and its ten-cycle runs ended the spec check 44 minutes later. The wall time therefore follows the loop bench's start and length more than the total of CPU minutes.
 
-``make lock`` was last run on a fresh clone of commit 382aa6d. It exited 0 after 24.8 minutes of wall time, with 38.0 CPU minutes for the loop bench, printed the lock figures of the loop testbench at tt and wrote the lock plot. The settling run and the ten-cycle run on transistors run side by side after the oscillator fits and the probe run, and the ten-cycle run on one thread is the floor of the target's wall time, so the 10 minute aim is missed.
+Every tuning run of the oscillator (in the vco, vco_sweep and vco_drift benches and in the fits of the model, loop and pump benches) ends once its frequency has settled, and every deck saves only the vectors it writes. The vco bench runs each of the eight bands at 0.45 and 1.25 V, the points that its range and overlap rows read, and the five-point sweep of every band with the gain, amplitude, current and bank figures is the vco_sweep bench, which no row reads and ``make vco`` runs. The order starts and restarts end once the specified order has settled, the split-supply runs end once the supply current is flat, and the quad search starts at the band and vctrl that the bench keeps at the corner. The model bench takes every band at vmid in one batch and its fits through the same settling check. The runs behind these changes are in the design note "Run time of the oscillator benches".
+
+``make lock`` was last run on a fresh clone of commit 382aa6d, before these changes. It exited 0 after 24.8 minutes of wall time, with 38.0 CPU minutes for the loop bench. The loop bench now runs the settling run before the ten-cycle runs, because they start from its lock point, so ``make lock`` takes longer than that run.

@@ -230,3 +230,10 @@ They were not shortened. Each keeps ten counted cycles, and the ratio is read
 over the last eight fb cycles of one run, which the specification's ten
 reference cycles cover. The second run adds its CPU time (about 11 minutes at
 ff_cold) to the bench. ss_hot, the longest corner, was not run.
+
+Start state of the dividers
+---------------------------
+
+The whole CI run on commit ef74cb2 stopped the loop bench at tt with "the cycles do not carry charge of both signs". Both ten-cycle runs started about 1 ns early (first counted errors -939.8 and -1037.9 ps against aims of +42.6 and -57.4 ps), so every cycle carried down charge and the zero of the net charge could not be found. fb's first edge came at 3.849 ns in both ten-cycle runs and at 4.838 ns in the probe, four tank cycles apart. The probe runs at the fitted lock voltage with the pump off, while the ten-cycle runs start from the settling run's levels with code 4, and that difference alone chose another start state of the dividers at the reset's release. ss_hot and ff_cold started as aimed in the same run.
+
+The ten-cycle runs now take fb's first edge from a start run of their own deck, stopped one reference period after the reset's release, with the reference held low so that the detector cannot act before that edge. The two ten-cycle runs of the failed run, whose references differ by 100 ps, gave the same first edge to 0.1 ps, and the start deck written from them by hand gave 3.849 ns again in 3.0 CPU minutes. The probe still gives the reference's lag and the length of fb's first period.

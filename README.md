@@ -76,33 +76,33 @@ if (code != BLOQUAD_LOCKED)
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit 382aa6d, which ended SIGNOFF OPEN (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the ten-cycle run is the whole macro on transistors started in lock. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Unless a cell says otherwise, each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit ef74cb2 (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL, because the loop bench stopped at tt when both ten-cycle runs started 1 ns early (note "Lock point of the ten-cycle runs", section "Start state of the dividers"). The mend is in commit 5a27018. The settling run's figures at tt below come from the failed run, which printed them before it stopped. The ten-cycle figures at tt (ratio, sign, power and the whole loop's static offset) are not measured on these circuits, because a run of the loop bench at tt on 5a27018 had not finished when these results were written. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.593 | 3.525 | 3.663 | schematic, vco |
+| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.593 | 3.525 | 3.664 | schematic, vco |
 | range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.373 | 4.317 | 4.354 | schematic, vco |
-| band_overlap, smallest (MHz) | at least 1 | 204.0 | 147.3 | 209.5 | schematic, vco |
+| band_overlap, smallest (MHz) | at least 1 | 203.9 | 147.2 | 209.4 | schematic, vco |
 | divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | schematic, cml_div2, sweep end |
 | divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | schematic, cml_div2, sweep end |
-| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.47 | 2.31 | 2.49 | model, model |
-| phase_margin at the lock point (deg) | at least 55 | 59.1 | 61.5 | 58.9 | model, model |
-| bandwidth_window_low (MHz) | at least 1.5 | 2.44 | 1.60 | 1.79 | model, model |
-| bandwidth_window_high (MHz) | at most 4 | 2.65 | 2.29 | 2.76 | model, model |
-| phase_margin_window (deg) | at least 55 | 57.1 | 58.4 | 57.6 | model, model |
-| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.56 | 0.90 | 1.01 | model, model |
-| temperature_drift (mV) | at least 0 | 259.0 | 129.3 | 257.1 | model, model |
-| lock_time from cold start (us) | at most 20 | 17.02 | 17.28 | 17.28 | model with the RTL in Icarus, model |
-| reference_spur (dBc) | at most -40 | -93.6 | -78.1 | -80.6 | schematic, pump |
+| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.22 | 2.30 | 2.72 | model with the measured charge slope, model |
+| phase_margin at the lock point (deg) | at least 55 | 59.7 | 62.4 | 58.0 | model, model |
+| bandwidth_window_low (MHz) | at least 1.5 | 2.15 | 1.61 | 1.93 | model, model |
+| bandwidth_window_high (MHz) | at most 4 | 2.38 | 2.25 | 3.03 | model, model |
+| phase_margin_window (deg) | at least 55 | 58.1 | 59.4 | 57.4 | model, model |
+| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.65 | 0.94 | 0.97 | model, model |
+| temperature_drift (mV) | at least 0 | 259.3 | 130.1 | 257.3 | model, model |
+| lock_time from cold start (us) | at most 20 | 17.25 | 16.99 | 16.99 | model with the RTL in Icarus, model |
+| reference_spur (dBc) | at most -40 | -67.9 | -66.6 | -68.5 | schematic, pump |
 | quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.17 | schematic, quad |
-| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.20, open | -3.65, open | 3.40, open | schematic, quad |
-| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 1.2 | 3.3 | 8.5 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 204 | 580 | 131 | schematic, ten-cycle run, loop |
-| lock_sign | 1 | 1 | 1 | -1, open | schematic, ten-cycle run, loop |
-| model_agreement, step response (%) | at most 20 | 2.7 | 2.6 | 2.4 | model against the settling run, loop |
-| power, whole macro locked (mW) | at most 40 at tt | 32.1 | 26.1 | 40.5 | schematic, ten-cycle run, loop |
+| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.20, open | -3.66, open | 3.39, open | schematic, quad |
+| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 7.5 | 11.2 | 5.3 | settling run, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | not measured | 568 | 122 | schematic, ten-cycle runs, loop |
+| lock_sign, counted from the lock point | 1 | not measured | 1 | 1 | schematic, ten-cycle runs, loop |
+| model_agreement, step response (%) | at most 20 | 9.1 | 8.7 | 8.2 | model against the settling run, loop |
+| power, whole macro locked (mW) | at most 40 at tt | not measured (32.1 on 382aa6d) | 26.3 | 40.8 | schematic, ten-cycle runs, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
-| logic_cases | at least 5 | 23 | | | Icarus, logic |
+| logic_cases | at least 5 | 38 | | | Icarus, logic |
 | logic_reset, unknown outputs | at most 0 | 0 | | | Icarus, logic |
 | flow_setup, flow_hold, flow_violations | | open | | | the flow is not built yet |
 
@@ -110,34 +110,38 @@ The project's own rows:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
+| quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 89.9 | 90.0 | 89.9 | schematic, vco_order |
 | quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.0, open | schematic, vco_order |
 | quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
-| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00015 | 0.00019 | 0.00040 | schematic, vco_split |
+| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00051 | 0.00075 | 0.00065 | schematic, vco_split |
 | clock_swing, smallest output swing (% of vdd) | at least 90 | 100.9 | 93.6 | 101.2 | schematic, quad |
 | clock_duty_low and clock_duty_high (%) | 45 to 55 | 48.0 | 47.4 to 47.5 | 49.1 | schematic, quad |
 | quadrature_early, nominal (deg) | at least -3 | -0.14 | -0.13 | 0.17 | schematic, quad |
-| quadrature_early_mismatch (deg) | at least -3 | -2.63 | -3.65, open | -2.97 | schematic, quad |
-| pump_static_offset (ps) | -15 to 15 | 5.6 | 7.6 | -6.9 | schematic, pump |
+| quadrature_early_mismatch (deg) | at least -3 | -2.63 | -3.66, open | -2.97 | schematic, quad |
+| pump_static_offset, at the lock point (ps) | -15 to 15 | -4.4 | -5.5 | -4.0 | schematic, pump |
+| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | not measured | -10.8 | -2.4 | schematic, ten-cycle runs, loop |
+
+The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner, quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner (9.2 degrees at tt), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was not measured.
 
 Other figures of the same runs:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Kvco's largest over smallest ratio in the window | 1.07 | 1.35 | 1.37 | vco |
-| Kvco at the lock point (MHz/V) | 396 | 370 | 385 | model |
-| control capacitance on vctrl, AC at the lock point (pF) | 2.25 | 1.69 | 2.48 | model |
-| smallest differential amplitude at vmid (V) | 0.93 | 0.52 | 1.40 | vco |
-| bank's switched-capacitance Q | 57 | 30 | 154 | vco |
-| QVCO supply current (mA) | 6.78 | 5.76 | 8.09 | vco |
-| pump up and down current at the lock point, code 4 (uA) | 202, 202 | 170, 172 | 238, 241 | model |
+| pump static offset at 0.45 and 1.25 V (ps) | 0.2, -4.2 | -1.6, -5.2 | 1.1, -4.1 | pump |
+| pump up and down current at the lock point, code 4 (uA) | 201, 201 | 168, 168 | 240, 240 | pump |
+| pump charge slope near lock over the held current | 0.89 | 1.00 | 1.10 | model |
+| phase margin at the lock point with the reference's sampling delay (deg) | 56.5 | 59.0 | 54.1 | model |
+| Kvco at the lock point (MHz/V) | 397 | 370 | 385 | model |
+| control capacitance on vctrl, AC at the lock point (pF) | 2.25 | 1.69 | 2.49 | model |
 | band kept and vctrl at lock | 5, 0.76 V | 5, 0.89 V | 4, 0.88 V | model |
+| settling run's lock point (ps) | -7.4 | -11.0 | -5.3 | loop |
+| step agreement edge by edge above 10 ps, largest (%) | 396 | 718 | 618 | loop |
 
-Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless; the divider's and PFD's timing noise is left out. The bias cell is the largest source (`doc/notes/noise_estimate.rst`).
+Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The divider's and PFD's timing noise is left out, and slow bias noise still enters through the mean of the impulse sensitivity function, which the measured pushing is to replace. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
 
-Four rows of the specification are not met. The loop bench's correction sign is -1 at ff_cold, where the whole loop has no net pump charge with fb about 12.6 ps early and the check counts every cycle beyond 5 ps. The pump's own offset moves by 14.6 ps between ss_hot and ff_cold, and a pump that held it within 2 ps at the three corners was not kept, because its offset grew with the control voltage and at the crossings (`doc/notes/loop_static_offset.rst`). Under the kit's mismatch the quadrature error reaches 3.4 to 4.2 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`), and the same samples put the shortest quarter 3.65 degrees short at ss_hot. A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These four are listed in `signoff/pending`. The temperature drift row is met since band search ends on 512-cycle counts and the varactor gate biases fall with temperature (`doc/notes/model_temperature_drift.rst`, `doc/notes/bias_varactor_temperature.rst`).
+Four rows of the specification are not met. Under the kit's mismatch the quadrature error reaches 3.4 to 4.2 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`), and the same samples put the shortest quarter 3.66 degrees short at ss_hot. A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These are listed in `signoff/pending`.
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures the run on 382aa6d repeats), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. The phase noise plot comes from a run made before the varactor gate biases were changed, and has not been redrawn. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures later runs repeat), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt, before the matched pump) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. Neither the lock transient nor the phase noise plot has been redrawn since the pump, the filter and the varactor gate biases changed. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Setup
 
@@ -154,7 +158,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-RUN_TIMES
+The whole CI run on commit ef74cb2 took 79.4 minutes of wall time on eight cores, and its largest single process held 4.8 GB (`doc/cpu_time.rst`). `make lock` runs the loop bench alone at tt, about 60 CPU minutes on up to three threads. Its wall time after the loop bench's change to two ten-cycle runs after the settling run has not been recorded. The run on 382aa6d, before that change, took 24.8 minutes.
 
 ## Use
 
