@@ -212,3 +212,8 @@ The landing with the logic, the model and three corners was read again as netlis
      - serious
      - ACQUIRE times out after the lock windows plus eight (3.07 us at the default), to SEARCH while relock is enabled.
      - Logic bench case bands_move_one_step.
+   * - PR-4
+     - With the filter of CR-2 and the pump's measured charge slope of 1.4 to 1.9 times its DC current, the margin at ff_cold fell under 55 degrees with code 4, and a code alone could not restore it with the sampling delay counted.
+     - serious
+     - The matched pump brought the slope at lock to 0.89, 1.00 and 1.10 times the held current at tt, ss_hot and ff_cold, and the shunt capacitor xc2 went from 1.2 to 0.5 pF. With the sampling delay counted the margin at lock is 56.5, 59.0 and 54.1 degrees, so it stays 0.9 degree short at ff_cold (note "Charge law of the pump near lock", section "Filter with the matched pump").
+     - Rows bandwidth, phase_margin and the window rows of the model bench at every corner, and its figure pm_sampled_deg.
