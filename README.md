@@ -76,7 +76,7 @@ if (code != BLOQUAD_LOCKED)
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Unless a cell says otherwise, each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit ef74cb2 (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL, because the loop bench stopped at tt when both ten-cycle runs started 1 ns early (note "Lock point of the ten-cycle runs", section "Start state of the dividers"). The mend is in commit 5a27018. The settling run's figures at tt below come from the failed run, which printed them before it stopped. The ten-cycle figures at tt (ratio, sign, power and the whole loop's static offset) are not measured on these circuits, because a run of the loop bench at tt on 5a27018 had not finished when these results were written. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Unless a cell says otherwise, each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit ef74cb2 (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL, because the loop bench stopped at tt when both ten-cycle runs started 1 ns early (note "Lock point of the ten-cycle runs", section "Start state of the dividers"). The mend is in commit 5a27018. The settling run's figures at tt below come from the failed run, which printed them before it stopped. The ten-cycle figures at tt (ratio, sign, power and the whole loop's static offset) come from `signoff sim signoff/bloquad.toml loop --corner tt` on 5a27018, whose ten-cycle runs started at +35.5 and -62.1 ps and which printed 63.4 CPU minutes. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -97,10 +97,10 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.17 | schematic, quad |
 | quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.20, open | -3.66, open | 3.39, open | schematic, quad |
 | lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 7.5 | 11.2 | 5.3 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | not measured | 568 | 122 | schematic, ten-cycle runs, loop |
-| lock_sign, counted from the lock point | 1 | not measured | 1 | 1 | schematic, ten-cycle runs, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 274 | 568 | 122 | schematic, ten-cycle runs, loop |
+| lock_sign, counted from the lock point | 1 | 1 | 1 | 1 | schematic, ten-cycle runs, loop |
 | model_agreement, step response (%) | at most 20 | 9.1 | 8.7 | 8.2 | model against the settling run, loop |
-| power, whole macro locked (mW) | at most 40 at tt | not measured (32.1 on 382aa6d) | 26.3 | 40.8 | schematic, ten-cycle runs, loop |
+| power, whole macro locked (mW) | at most 40 at tt | 32.4 | 26.3 | 40.8 | schematic, ten-cycle runs, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
 | logic_cases | at least 5 | 38 | | | Icarus, logic |
 | logic_reset, unknown outputs | at most 0 | 0 | | | Icarus, logic |
@@ -119,9 +119,9 @@ The project's own rows:
 | quadrature_early, nominal (deg) | at least -3 | -0.14 | -0.13 | 0.17 | schematic, quad |
 | quadrature_early_mismatch (deg) | at least -3 | -2.63 | -3.66, open | -2.97 | schematic, quad |
 | pump_static_offset, at the lock point (ps) | -15 to 15 | -4.4 | -5.5 | -4.0 | schematic, pump |
-| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | not measured | -10.8 | -2.4 | schematic, ten-cycle runs, loop |
+| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -8.0 | -10.8 | -2.4 | schematic, ten-cycle runs, loop |
 
-The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner, quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner (9.2 degrees at tt), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was not measured.
+The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner, quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner (9.2 degrees at tt), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.4 mW in the run on 5a27018.
 
 Other figures of the same runs:
 
