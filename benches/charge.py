@@ -54,8 +54,8 @@ def detector_start(vdd):
     return ".ic " + " ".join(f"v(xpfd.{flop}.{node})={level}" for flop in ("xflop_up", "xflop_dn") for node, level in levels.items())
 
 
-def deck(name, vdd, code, v_out, c_control, offset):
-    stop = START + (CYCLES - 0.5) * PERIOD + 0.5e-9
+def deck(name, vdd, code, v_out, c_control, offset, cycles=CYCLES):
+    stop = START + (cycles - 0.5) * PERIOD + 0.5e-9
     return f"""{name}: pfd, pump and filter at {v_out:.3f} V with fb {offset * 1e12:.2f} ps after ref
 {spice.includes()}
 {spice.standard_cells()}
@@ -197,14 +197,16 @@ def measure_law(
     Unless it is given, the skew of the two clock paths is measured first with ref
     and fb together, and that run is kept as a point of its own. The skew is taken
     off every point's offset. With settle, each point is read in its last cycle and
-    refused if the cycle before differs; without it, in its first.
+    refused if the cycle before differs; without it, in its first, and the run ends
+    after the two whole cycles that cycle_charges needs.
     """
     folder = Path(folder)
     vdd = corner["vdd"]
     read = settled_point if settle else first_point
+    cycles = CYCLES if settle else 2
 
     def run_points(named_offsets):
-        spice.run_many(folder, [(name, deck(name, vdd, code, v_out, c_control, offset)) for name, offset in named_offsets], workers)
+        spice.run_many(folder, [(name, deck(name, vdd, code, v_out, c_control, offset, cycles)) for name, offset in named_offsets], workers)
         return [read(*cycle_charges(measure.read_table(folder / f"{name}.txt"), vdd)) for name, _ in named_offsets]
 
     extra = []

@@ -359,11 +359,11 @@ def wire_capacitance(text, subcircuit, net):
 
 # pump
 
-def pump_deck(corner, control):
+def pump_deck(corner, control, codes=CODES):
     vdd = corner["vdd"]
     states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
     commands = []
-    for code in CODES:
+    for code in codes:
         commands += [f"alter vicp{bit} {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
         for state, (up, upb, dn, dnb) in states.items():
             commands += [f"alter vup {up}", f"alter vupb {upb}", f"alter vdn {dn}", f"alter vdnb {dnb}"]
@@ -422,6 +422,8 @@ def at_control(currents, name, control):
 # phase detector
 
 def reset_deck(corner, control, code):
+    # reset_delay reads the pulses at the second and third edges and refuses one over
+    # 2 ns, so the run ends 2 ns after the third edge
     vdd = corner["vdd"]
     period = 1 / F_REF
     sources = []
@@ -452,7 +454,7 @@ xlf out vctrl vmid preset vdd vss loop_filter
 
 .options method=trap
 .control
-tran 2p {3 * period + 2e-9:.6e} 0 2p
+tran 2p {2e-9 + 2 * period + 2e-9:.6e} 0 2p
 wrdata reset.txt v(up) v(dn)
 .endc
 .end

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,21 @@ TEMPERATURES = (-40.0, 125.0)
 FINAL_COUNT_CYCLES = 512
 BANDWIDTH = (1.5e6, 4e6)
 MARGIN = 55.0
+
+# three simulations at once, each ngspice on one thread
+WORKERS = 3
+BRANCHES = 32
+# ranks of the simulations' queue, lowest first; the long runs off the lock point's chain
+# go before the charge laws' short ones, so the bench does not end on a long run
+LOCK, BANDS, NEXT, LONG, SHORT = range(5)
+# the bands near the target first, so the kept band is known early
+BAND_ORDER = (4, 5, 3, 6, 2, 7, 1, 0)
+# the chosen code first, since the charge law and the cold start wait for it
+PUMP_DECKS = (
+    ("pump", (fit.PUMP_CODE,)),
+    ("pump_low_codes", tuple(code for code in fit.CODES if code < 9 and code != fit.PUMP_CODE)),
+    ("pump_high_codes", tuple(code for code in fit.CODES if code >= 9 and code != fit.PUMP_CODE)),
+)
 
 # loop over the window
 
@@ -156,12 +172,13 @@ def read_cold_start(output):
 def cold_start(folder, plant_params):
     path = Path(folder) / "plant.json"
     path.write_text(json.dumps(plant_params, indent=1))
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "tb" / "coldstart.py"), str(path), "--folder", str(Path(folder) / "coldstart")],
-        capture_output=True,
-        text=True,
-        cwd=ROOT,
-    )
+    with spice.slot():
+        result = subprocess.run(
+            [sys.executable, str(ROOT / "tb" / "coldstart.py"), str(path), "--folder", str(Path(folder) / "coldstart")],
+            capture_output=True,
+            text=True,
+            cwd=ROOT,
+        )
     (Path(folder) / "coldstart.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise spice.SimulationError(f"the cold start failed, see {Path(folder) / 'coldstart.log'}")
@@ -174,64 +191,185 @@ def cpu_minutes(started):
     return sum(getattr(spent, k) - getattr(started, k) for k in fields) / 60
 
 
+def straddled(found, target=TARGET):
+    """the nearer of two finished neighbouring bands whose frequencies at vmid straddle the target, or None"""
+    for band in range(7):
+        if band in found and band + 1 in found and found[band] <= target <= found[band + 1]:
+            return min((band, band + 1), key=lambda b: abs(found[b] - target))
+    return None
+
+
+def band_frequency(corner, folder, band, vmid):
+    return fit.tuning(corner, folder, [vmid], [band], workers=1)[band, vmid]
+
+
+def bands_at_vmid(run_band, run_window, order=BAND_ORDER, first=WORKERS):
+    """each band's frequency at vmid, and the window started on the band that two finished neighbours straddle
+
+    run_band(band, rank) and run_window(band) return futures. The other bands wait for
+    the window, or for the first ones to finish without straddling the target.
+    """
+    queued = list(order)
+    runs = {}
+    found = {}
+    window = {}
+
+    def more(count):
+        for _ in range(min(count, len(queued))):
+            band = queued.pop(0)
+            runs[run_band(band, BANDS + len(runs) / len(order))] = band
+
+    more(first)
+    while len(found) < len(order):
+        done, _ = wait([future for future, band in runs.items() if band not in found], return_when=FIRST_COMPLETED)
+        for future in done:
+            found[runs[future]] = future.result()
+        guess = straddled(found)
+        if not window and guess is not None:
+            window[guess] = run_window(guess)
+        if queued and (window or len(found) == len(runs)):
+            more(len(queued))
+    return found, window
+
+
+def simulate(corner, folder):
+    """every simulation of the bench on WORKERS slots, the chain to the noise runs first
+
+    Each band at vmid runs on its own, from the middle out, and the kept band's window
+    starts once two finished neighbours straddle the target. searched_band over all
+    eight bands then decides, and a window started on another band is run again.
+    """
+    spice.share(WORKERS)
+    pool = ThreadPoolExecutor(max_workers=BRANCHES)
+
+    def start(rank, function, *args, **kwargs):
+        return pool.submit(spice.at_rank, rank, function, *args, **kwargs)
+
+    try:
+        # vmid from the bias cell, then every band at vmid
+        vmid = spice.at_rank(LOCK, fit.control_input, corner, folder, 3, fit.VMID)["vmid"]
+        controls = tuple(sorted(WINDOW_CONTROLS + (vmid,)))
+        others = [v for v in controls if v != vmid]
+        found, window = bands_at_vmid(
+            lambda band, rank: start(rank, band_frequency, corner, folder, band, vmid),
+            lambda band: start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS),
+        )
+        tuning = {(band, vmid): frequency for band, frequency in found.items()}
+        band, _ = fit.searched_band(tuning, vmid=vmid)
+        if band not in window:
+            window[band] = start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS)
+        ends = {
+            temperature: start(LONG, fit.tuning, corner, folder, controls, [band], temp=temperature, workers=WORKERS)
+            for temperature in TEMPERATURES
+            if temperature != corner["temp"]
+        }
+        tuning.update(window[band].result())
+        curve = np.array([tuning[band, v] for v in controls])
+        v_lock, kvco, curvature = fit.solve_control(controls, curve)
+
+        # noise at the lock point; it runs at the chosen code, whose current the pump gives later
+        lock = {"band": band, "v_lock": v_lock, "kvco": kvco, "code": fit.PUMP_CODE}
+        noise_run = start(LOCK, noise_bench.measure, corner, folder / "noise", lock, workers=WORKERS)
+
+        # control input, filter, pump and phase detector
+        capacitances = {
+            v: start(LOCK if v == v_lock else NEXT, fit.control_capacitance, corner, folder, band, v) for v in controls + (v_lock,)
+        }
+        filters = [
+            ("filter_free", fit.filter_deck(corner, v_lock, False, fit.PUMP_CODE)),
+            ("filter_held", fit.filter_deck(corner, v_lock, True, fit.PUMP_CODE)),
+        ]
+        filter_run = start(NEXT, spice.run_many, folder, filters)
+        pump_runs = [
+            start(NEXT if codes == (fit.PUMP_CODE,) else LONG, spice.run, folder, name, fit.pump_deck(corner, v_lock, codes))
+            for name, codes in PUMP_DECKS
+        ]
+        reset_run = start(LONG, spice.run, folder, "reset", fit.reset_deck(corner, v_lock, fit.PUMP_CODE))
+
+        # charge law at the lock point, and down steps near the bottom of the pump's range
+        pump_runs[0].result()
+        chosen = fit.pump_currents({state: measure.read_table(folder / f"pump_{fit.PUMP_CODE:02d}_{state}.txt") for state in ("up", "dn", "off")})
+        icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
+        c_control = {v: future.result() for v, future in capacitances.items()}
+
+        def laws():
+            law = charge.measure_law(corner, folder / "charge", v_lock, c_control[v_lock], 0.5 * (icp_up + icp_dn), workers=WORKERS)
+            # At 0.3 V a long down pulse drags vctrl far below where a -3 ns step takes it
+            # within three cycles, so the low law is read in its first cycle.
+            low = charge.measure_law(
+                corner,
+                folder / "charge",
+                charge.LOW_OUTPUT,
+                c_control[min(controls)],
+                law["icp"],
+                signs=(-1,),
+                magnitudes=charge.LOW_MAGNITUDES,
+                prefix="low",
+                settle=False,
+                skew=law["skew"],
+                workers=WORKERS,
+            )
+            return law, low
+
+        law_run = start(SHORT, laws)
+
+        # cold start with the DC loop, whose filter and current it reads
+        filter_run.result()
+        filtered = fit.filter_values(measure.read_table(folder / "filter_free.txt"), measure.read_table(folder / "filter_held.txt"))
+        top = (ROOT / "spice" / "bloquad.sp").read_text()
+        wires = {"in": fit.wire_capacitance(top, "bloquad", "cp_out"), "vctrl": fit.wire_capacitance(top, "bloquad", "vctrl")}
+        lock_dc = loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
+        at_vmid = {b: tuning[b, vmid] for b in range(8)}
+        cold_run = start(SHORT, cold_start, folder, plant(controls, curve, at_vmid, vmid, lock_dc))
+
+        for future in pump_runs:
+            future.result()
+        reset_run.result()
+        law, low = law_run.result()
+        curves = {}
+        for temperature in TEMPERATURES:
+            if temperature in ends:
+                end = ends[temperature].result()
+                curves[temperature] = (np.array(controls), np.array([end[band, v] for v in controls]))
+            else:
+                curves[temperature] = (np.array(controls), curve)
+        return {
+            "vmid": vmid,
+            "band": band,
+            "controls": controls,
+            "curve": curve,
+            "at_vmid": at_vmid,
+            "lock": (v_lock, kvco, curvature),
+            "curves": curves,
+            "c_control": c_control,
+            "filtered": filtered,
+            "wires": wires,
+            "pump": fit.read_pump(folder),
+            "t_reset": fit.reset_delay(measure.read_table(folder / "reset.txt"), corner["vdd"]),
+            "law": law,
+            "low": low,
+            "sources": noise_run.result(),
+            "cold": cold_run.result(),
+        }
+    except BaseException:
+        spice.SLOTS.close()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def main():
     started = os.times()
     corner = spice.corner()
     folder = Path(corner["dir"]) / "model"
-
-    # kept band and its curve at the corner; the cold start reads every band at vmid
-    vmid = fit.control_input(corner, folder, 3, fit.VMID)["vmid"]
-    tuning = fit.tuning(corner, folder, [vmid], range(8))
-    band, _ = fit.searched_band(tuning, vmid=vmid)
-    controls = tuple(sorted(WINDOW_CONTROLS + (vmid,)))
-    tuning.update(fit.tuning(corner, folder, [v for v in controls if v != vmid], [band]))
-    at_vmid = {b: tuning[b, vmid] for b in range(8)}
-    curve = np.array([tuning[band, v] for v in controls])
-    v_lock, kvco, curvature = fit.solve_control(controls, curve)
-
-    # the same band at both temperature ends
-    curves = {}
-    for temperature in TEMPERATURES:
-        if temperature == corner["temp"]:
-            curves[temperature] = (np.array(controls), curve)
-        else:
-            end = fit.tuning(corner, folder, controls, [band], temp=temperature)
-            curves[temperature] = (np.array(controls), np.array([end[band, v] for v in controls]))
-
-    # control input, filter, pump and phase detector
-    c_control = {v: fit.control_capacitance(corner, folder, band, v) for v in controls + (v_lock,)}
-    spice.run_many(
-        folder,
-        [
-            ("filter_free", fit.filter_deck(corner, v_lock, False, fit.PUMP_CODE)),
-            ("filter_held", fit.filter_deck(corner, v_lock, True, fit.PUMP_CODE)),
-        ],
-    )
-    filtered = fit.filter_values(measure.read_table(folder / "filter_free.txt"), measure.read_table(folder / "filter_held.txt"))
-    top = (ROOT / "spice" / "bloquad.sp").read_text()
-    wires = {"in": fit.wire_capacitance(top, "bloquad", "cp_out"), "vctrl": fit.wire_capacitance(top, "bloquad", "vctrl")}
-    spice.run_many(folder, [("pump", fit.pump_deck(corner, v_lock)), ("reset", fit.reset_deck(corner, v_lock, fit.PUMP_CODE))])
-    pump = fit.read_pump(folder)
-    t_reset = fit.reset_delay(measure.read_table(folder / "reset.txt"), corner["vdd"])
+    found = simulate(corner, folder)
+    band, vmid, controls, curve = found["band"], found["vmid"], found["controls"], found["curve"]
+    v_lock, kvco, curvature = found["lock"]
+    c_control, filtered, wires, pump = found["c_control"], found["filtered"], found["wires"], found["pump"]
+    law, low, cold = found["law"], found["low"], found["cold"]
+    t_reset = found["t_reset"]
     chosen = pump[fit.PUMP_CODE]
     icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
-
-    # charge law at the lock point, and down steps near the bottom of the pump's range
-    law = charge.measure_law(corner, folder / "charge", v_lock, c_control[v_lock], 0.5 * (icp_up + icp_dn))
-    # At 0.3 V a long down pulse drags vctrl far below where a -3 ns step takes it
-    # within three cycles, so the low law is read in its first cycle.
-    low = charge.measure_law(
-        corner,
-        folder / "charge",
-        charge.LOW_OUTPUT,
-        c_control[min(controls)],
-        law["icp"],
-        signs=(-1,),
-        magnitudes=charge.LOW_MAGNITUDES,
-        prefix="low",
-        settle=False,
-        skew=law["skew"],
-    )
     charge.save(law, folder / "charge" / "law.json")
     charge.save(low, folder / "charge" / "law_low.json")
     ratio = law["ratio_lock"]
@@ -254,16 +392,15 @@ def main():
     sampled = {**lock_params, "delay": 0.5 / F_REF}
 
     # drift
+    at_vmid = found["at_vmid"]
     steps = np.diff([at_vmid[b] for b in range(8)])
     neighbours = [steps[k] for k in (band - 1, band) if 0 <= k < steps.size]
-    drift = drift_margin(curves, vmid, max(neighbours), TARGET / FINAL_COUNT_CYCLES)
+    drift = drift_margin(found["curves"], vmid, max(neighbours), TARGET / FINAL_COUNT_CYCLES)
 
-    # noise and cold start
-    lock = {"band": band, "v_lock": v_lock, "kvco": kvco, "icp": lock_params["icp"]}
-    sources = noise_bench.measure(corner, folder / "noise", lock)
+    # noise
+    sources = found["sources"]
     noise = noise_model.jitter(sources, lock_params)
     noise_dc = noise_model.jitter(sources, lock_dc)
-    cold = cold_start(folder, plant(controls, curve, at_vmid, vmid, lock_params))
 
     print(charge.describe(law))
     print(charge.describe(low, law))

@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -619,56 +620,50 @@ def read_density(*paths):
 # all sources at the lock point
 
 
-def measure(corner, folder, lock):
+def measure(corner, folder, lock, workers=2):
     """noise sources of the loop at the lock point, for model.noise.jitter"""
-    missing = [key for key in ("band", "v_lock", "kvco", "icp") if key not in lock]
+    missing = [key for key in ("band", "v_lock", "kvco") if key not in lock]
+    if "icp" not in lock and "code" not in lock:
+        missing.append("icp")
     if missing:
         raise measurements.MeasureError("lock point missing " + " ".join(missing))
     folder = Path(folder)
     band, control, kvco = int(lock["band"]), float(lock["v_lock"]), float(lock["kvco"])
     code = pump_code(lock)
 
-    # the ISF transient on one worker, the short runs on the other
-    gain_runs = [("gain_nominal", shifted_deck(corner, band, control))]
-    gain_runs += [(f"gain{k}", shifted_deck(corner, band, control, k)) for k in range(SECTIONS)]
-    spice.run_many(
-        folder,
-        [
-            ("isf", isf_deck(corner, band, control)),
-            ("overlap", overlap_deck(corner, code, control)),
-            *[(name, text.replace("wave.txt", f"{name}.txt")) for name, text in gain_runs],
-        ],
-    )
-    isf = measure_isf(folder / "isf.txt")
-    width = measure_overlap(folder / "overlap.txt", corner["vdd"])
-    gains = section_gains(
-        oscillation_frequency(folder / "gain_nominal.txt"),
-        [oscillation_frequency(folder / f"gain{k}.txt") for k in range(SECTIONS)],
-        kvco,
-    )
+    # three chains, each a coarse run, then a fine sweep round its peak; the ISF chain is the longest
+    def tank_chain():
+        spice.run(folder, "isf", isf_deck(corner, band, control))
+        isf = measure_isf(folder / "isf.txt")
+        spice.run(folder, "tank_noise", tank_noise_deck(corner, band, control, isf["tanks"], isf["frequency"]))
+        spice.run(folder, "peak_noise", peak_deck(corner, band, control, isf["tanks"], sweep_window(folder / "shape.txt")))
+        return isf
 
-    # slow and white levels, coarse sweeps, then fine sweeps round their peaks
-    spice.run_many(
-        folder,
-        [
-            ("tank_noise", tank_noise_deck(corner, band, control, isf["tanks"], isf["frequency"])),
-            ("fm_noise", fm_deck(corner, band, control, gains, SWEEP, "fm")),
-            ("pump_noise", pump_noise_deck(corner, code, control)),
-        ],
-    )
-    fm_low, fm_high = sweep_window(folder / "fm.txt")
-    pump_low, pump_high = peak_window(*read_density(folder / "pump_noise.txt"))
-    spice.run_many(
-        folder,
-        [
-            ("peak_noise", peak_deck(corner, band, control, isf["tanks"], sweep_window(folder / "shape.txt"))),
-            ("fm_peak", fm_deck(corner, band, control, gains, f"lin {PEAK_POINTS} {fm_low:.6e} {fm_high:.6e}", "fm_peak")),
-            (
-                "pump_peak",
-                pump_noise_deck(corner, code, control, f"lin {PEAK_POINTS} {pump_low:.6e} {pump_high:.6e}", "pump_peak"),
-            ),
-        ],
-    )
+    def fm_chain():
+        runs = [("gain_nominal", shifted_deck(corner, band, control))]
+        runs += [(f"gain{k}", shifted_deck(corner, band, control, k)) for k in range(SECTIONS)]
+        spice.run_many(folder, [(name, text.replace("wave.txt", f"{name}.txt")) for name, text in runs], workers=1)
+        gains = section_gains(
+            oscillation_frequency(folder / "gain_nominal.txt"),
+            [oscillation_frequency(folder / f"gain{k}.txt") for k in range(SECTIONS)],
+            kvco,
+        )
+        spice.run(folder, "fm_noise", fm_deck(corner, band, control, gains, SWEEP, "fm"))
+        low, high = sweep_window(folder / "fm.txt")
+        spice.run(folder, "fm_peak", fm_deck(corner, band, control, gains, f"lin {PEAK_POINTS} {low:.6e} {high:.6e}", "fm_peak"))
+        return gains
+
+    def pump_chain():
+        spice.run(folder, "overlap", overlap_deck(corner, code, control))
+        width = measure_overlap(folder / "overlap.txt", corner["vdd"])
+        spice.run(folder, "pump_noise", pump_noise_deck(corner, code, control))
+        low, high = peak_window(*read_density(folder / "pump_noise.txt"))
+        spice.run(folder, "pump_peak", pump_noise_deck(corner, code, control, f"lin {PEAK_POINTS} {low:.6e} {high:.6e}", "pump_peak"))
+        return width
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        chains = [spice.submit(pool, chain) for chain in (tank_chain, fm_chain, pump_chain)]
+        isf, gains, width = (chain.result() for chain in chains)
 
     levels = [phase_levels(folder / f"low{k:02d}.txt", folder / f"high{k:02d}.txt") for k in range(PHASES)]
     shape_f, shape = merged(folder / "shape.txt", folder / "shape_peak.txt")

@@ -307,12 +307,11 @@ def measure_start(path):
     return {"start": lag_before(table, HOLD), "levels": order_levels(table)}
 
 
-def run(corner, workers=2):
+def run(corner, workers=3):
     folder = Path(corner["dir"]) / "order"
-    jobs = []
-    for band in BANDS:
-        jobs.append((f"start{band}", deck(corner, band, SMALL_KICK, restart=False)))
-        jobs.append((f"restart{band}", deck(corner, band, FULL_KICK)))
+    # the restarts are the longest runs, so they start first and the starts and the levels share the third worker
+    jobs = [(f"restart{band}", deck(corner, band, FULL_KICK)) for band in BANDS]
+    jobs += [(f"start{band}", deck(corner, band, SMALL_KICK, restart=False)) for band in BANDS]
     jobs = [(name, text.replace("wave.txt", f"{name}.txt")) for name, text in jobs]
     starts_at = check_times(FIRST_CHECK, HOLD)
     restarts_at = check_times(HOLD + OFF + FIRST_CHECK, HOLD + OFF + SETTLE)

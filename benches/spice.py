@@ -1,9 +1,13 @@
+import contextvars
+import heapq
+import itertools
 import math
 import os
 import re
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +37,76 @@ PAUSE = re.compile(r"^(\d+\s*: condition met: stop [^\n]*\n)doAnalyses: [^\n]*$"
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Slots:
+    """at most count simulations at once, a waiter of lower rank first and equal ranks in turn"""
+
+    def __init__(self, count):
+        if count < 1:
+            raise SimulationError(f"{count} simulation slots, at least one wanted")
+        self.free = count
+        self.waiting = []
+        self.turns = itertools.count()
+        self.condition = threading.Condition()
+        self.closed = False
+
+    def acquire(self, rank):
+        with self.condition:
+            ticket = (rank, next(self.turns))
+            heapq.heappush(self.waiting, ticket)
+            while not self.closed and (self.free == 0 or self.waiting[0] != ticket):
+                self.condition.wait()
+            if self.closed:
+                self.waiting.remove(ticket)
+                heapq.heapify(self.waiting)
+                raise SimulationError("no simulation starts after another has failed")
+            heapq.heappop(self.waiting)
+            self.free -= 1
+
+    def close(self):
+        """refuse every waiting and later simulation, so a failed bench ends soon"""
+        with self.condition:
+            self.closed = True
+            self.condition.notify_all()
+
+    def release(self):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
+
+
+# a bench that runs several parts at once shares its simulations out through SLOTS
+SLOTS = None
+RANK = contextvars.ContextVar("rank", default=0)
+
+
+def share(count):
+    """limit this process to count simulations at once, served by rank"""
+    global SLOTS
+    SLOTS = Slots(count)
+
+
+def at_rank(rank, function, *args, **kwargs):
+    """function called with every simulation it starts queued at rank"""
+    token = RANK.set(rank)
+    try:
+        return function(*args, **kwargs)
+    finally:
+        RANK.reset(token)
+
+
+@contextmanager
+def slot():
+    slots = SLOTS
+    if slots is None:
+        yield
+        return
+    slots.acquire(RANK.get())
+    try:
+        yield
+    finally:
+        slots.release()
 
 
 def corner():
@@ -85,6 +159,11 @@ def standard_cells():
 
 
 def run(folder, name, text):
+    with slot():
+        return run_now(folder, name, text)
+
+
+def run_now(folder, name, text):
     folder = Path(folder)
     deck = prepare(folder, name, text)
     log = folder / f"{name}.log"
@@ -195,6 +274,11 @@ def reached(table, time):
 
 
 def run_until(folder, name, text, checks, settled):
+    with slot():
+        return run_until_now(folder, name, text, checks, settled)
+
+
+def run_until_now(folder, name, text, checks, settled):
     """run a transient deck in stages, and end it at the first check time where settled(table) holds
 
     The tran line gives the longest run. At each check time the run halts, writes
@@ -244,16 +328,21 @@ def run_until(folder, name, text, checks, settled):
     return content, ended
 
 
+def submit(pool, function, *args):
+    """pool.submit with the caller's rank carried to the worker"""
+    return pool.submit(contextvars.copy_context().run, function, *args)
+
+
 def run_many(folder, jobs, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, folder, name, text) for name, text in jobs]
+        futures = [submit(pool, run, folder, name, text) for name, text in jobs]
         return [future.result() for future in futures]
 
 
 def run_many_until(folder, jobs, checks, settled, workers=2):
     """run_until over (name, text) jobs on a pool, giving the stop time of each"""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_until, folder, name, text, checks, settled) for name, text in jobs]
+        futures = [submit(pool, run_until, folder, name, text, checks, settled) for name, text in jobs]
         return [future.result()[1] for future in futures]
 
 

@@ -1,5 +1,6 @@
 import importlib.util
 import json
+from concurrent.futures import Future
 import sys
 from pathlib import Path
 
@@ -321,3 +322,73 @@ def test_read_cold_start_takes_one_of_each():
         bench.read_cold_start("lock_us = 1\nlock_us = 2\nband = 3\n")
     with pytest.raises(MeasureError):
         bench.read_cold_start("lock_us = soon\nband = 3\n")
+
+
+# the kept band from the bands finished so far
+
+def test_straddled_takes_the_nearer_of_two_neighbours():
+    assert bench.straddled({4: 3.95e9, 5: 4.06e9}) == 4
+    assert bench.straddled({4: 3.90e9, 5: 4.04e9}) == 5
+    assert bench.straddled({5: 4.04e9, 4: 3.90e9, 3: 3.80e9}) == 5
+
+
+def test_straddled_waits_for_both_neighbours():
+    assert bench.straddled({3: 3.90e9, 5: 4.10e9}) is None
+    assert bench.straddled({4: 3.90e9, 3: 3.80e9}) is None
+    assert bench.straddled({}) is None
+
+
+def finished(value=None, error=None):
+    future = Future()
+    if error:
+        future.set_exception(error)
+    else:
+        future.set_result(value)
+    return future
+
+
+def band_runs(frequencies):
+    calls = []
+
+    def run_band(band, rank):
+        calls.append(("band", band))
+        return finished(frequencies[band])
+
+    def run_window(band):
+        calls.append(("window", band))
+        return finished({})
+
+    return calls, run_band, run_window
+
+
+def test_the_window_starts_before_the_other_bands_once_the_target_is_straddled():
+    frequencies = {band: 3.6e9 + 0.11e9 * band for band in range(8)}
+    calls, run_band, run_window = band_runs(frequencies)
+    found, window = bench.bands_at_vmid(run_band, run_window)
+    assert found == frequencies
+    assert list(window) == [4]
+    assert calls[:4] == [("band", 4), ("band", 5), ("band", 3), ("window", 4)]
+    assert sorted(band for kind, band in calls if kind == "band") == list(range(8))
+
+
+def test_a_target_beyond_the_first_bands_runs_them_all_before_the_window():
+    frequencies = {band: 3.25e9 + 0.11e9 * band for band in range(8)}
+    calls, run_band, run_window = band_runs(frequencies)
+    found, window = bench.bands_at_vmid(run_band, run_window)
+    assert found == frequencies
+    assert list(window) == [7]
+    assert calls[-1] == ("window", 7)
+
+
+def test_a_target_outside_every_band_starts_no_window():
+    calls, run_band, run_window = band_runs({band: 4.1e9 + 0.1e9 * band for band in range(8)})
+    found, window = bench.bands_at_vmid(run_band, run_window)
+    assert len(found) == 8 and window == {}
+
+
+def test_a_failed_band_run_fails_the_search():
+    def run_band(band, rank):
+        return finished(error=MeasureError("no oscillation")) if band == 5 else finished(4.0e9)
+
+    with pytest.raises(MeasureError):
+        bench.bands_at_vmid(run_band, lambda band: finished({}))

@@ -1,3 +1,6 @@
+import threading
+import time
+
 import pytest
 
 import measure
@@ -125,3 +128,78 @@ def test_a_table_short_of_its_halt_is_refused(tmp_path):
         spice.reached(path, 2e-9)
     with pytest.raises(SimulationError):
         spice.reached(tmp_path / "absent.txt", 1e-9)
+
+
+# shared simulation slots
+
+def test_slots_serve_the_lowest_rank_first_and_equal_ranks_in_turn():
+    slots = spice.Slots(1)
+    slots.acquire(0)
+    served = []
+    threads = []
+    for rank, name in ((2.0, "late"), (0.5, "first"), (1.0, "second"), (1.0, "third")):
+        thread = threading.Thread(target=lambda rank=rank, name=name: (slots.acquire(rank), served.append(name), slots.release()))
+        thread.start()
+        threads.append(thread)
+        while len(slots.waiting) < len(threads):
+            time.sleep(0.001)
+    slots.release()
+    for thread in threads:
+        thread.join(5)
+    assert served == ["first", "second", "third", "late"]
+
+
+def test_slots_hold_at_most_their_count():
+    slots = spice.Slots(2)
+    running = []
+    most = []
+    lock = threading.Lock()
+
+    def job():
+        slots.acquire(0)
+        with lock:
+            running.append(1)
+            most.append(len(running))
+        time.sleep(0.01)
+        with lock:
+            running.pop()
+        slots.release()
+
+    threads = [threading.Thread(target=job) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(5)
+    assert max(most) == 2
+
+
+def test_closed_slots_refuse_waiters_and_later_runs():
+    slots = spice.Slots(1)
+    slots.acquire(0)
+    failures = []
+
+    def waiter():
+        try:
+            slots.acquire(0)
+        except SimulationError:
+            failures.append("refused")
+
+    thread = threading.Thread(target=waiter)
+    thread.start()
+    while not slots.waiting:
+        time.sleep(0.001)
+    slots.close()
+    thread.join(5)
+    assert failures == ["refused"]
+    with pytest.raises(SimulationError):
+        slots.acquire(0)
+    with pytest.raises(SimulationError):
+        spice.Slots(0)
+
+
+def test_run_many_carries_the_rank_to_its_workers(tmp_path, monkeypatch):
+    ranks = []
+    monkeypatch.setattr(spice, "run", lambda folder, name, text: ranks.append(spice.RANK.get()))
+    spice.at_rank(3, spice.run_many, tmp_path, [("a", ""), ("b", "")])
+    assert ranks == [3, 3]
+    assert spice.RANK.get() == 0

@@ -136,6 +136,105 @@ The vco and quad figures moved by less than their settling accuracy. The sweep's
 
 The model bench gained no CPU time. Its fits already stopped at 14 ns and now stop at 11 to 15 ns, and the ISF transient and the noise runs are unchanged. Per simulated nanosecond its fit runs took 2.1 s of wall time after against 1.7 s before, and its ISF run 226 s against 202 s, while more runs of other benches shared the machine, so the two totals are not comparable to better than about 15 %. The vco bench, run under lighter load, spent 1.69 CPU seconds a simulated nanosecond in staged runs against 1.59 before.
 
+Where the model bench's time goes
+---------------------------------
+
+The model bench was run alone at tt on commit bc9b978 with ``signoff sim signoff/bloquad.toml model --corner tt`` (schematic), two simulations at a time, while benches of other work shared the eight cores (up to 14 processes). It took 40.0 minutes of wall time and printed 63.4 CPU minutes, against 23.4 in the CPU table, since the shared cores ran every simulation slower. The table gives each group's ngspice time from the times of its deck and log files. Each ngspice runs on one thread, so the shares hold for CPU time as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Decks
+     - Minutes
+     - Share
+   * - tuning, every band at vmid
+     - 8
+     - 8.1
+     - 12 %
+   * - tuning, the kept band at the four other window points
+     - 4
+     - 4.7
+     - 7 %
+   * - tuning, the kept band at the five window points at -40 and 125 C
+     - 10
+     - 11.7
+     - 18 %
+   * - control capacitance (AC) at vmid of band 3 and at six voltages
+     - 7
+     - 0.3
+     - 0.5 %
+   * - filter (AC)
+     - 2
+     - 0.1
+     - 0.1 %
+   * - pump, 15 codes, each up, down and off swept over the window in DC
+     - 1
+     - 3.5
+     - 5 %
+   * - reset delay, three reference cycles at a 2 ps step
+     - 1
+     - 2.0
+     - 3 %
+   * - charge law at the lock point, the skew and 19 points of three cycles
+     - 20
+     - 14.3
+     - 22 %
+   * - charge law at 0.3 V, six points
+     - 6
+     - 4.8
+     - 7 %
+   * - impulse sensitivity, 21 kicks in one run of 46 ns at 200 points a cycle
+     - 1
+     - 11.7
+     - 18 %
+   * - section gains, four runs of 6 ns
+     - 4
+     - 2.5
+     - 4 %
+   * - pump overlap
+     - 1
+     - 1.0
+     - 1.5 %
+   * - noise (tank, varactor and pump sweeps and their peaks)
+     - 6
+     - 0.8
+     - 1.2 %
+   * - cold start in the logic simulator
+     - 
+     - 0.1
+     - 0.2 %
+
+The 22 tuning runs take 37 % and the two charge laws 29 %. The impulse sensitivity run is the longest single run. Each pump DC point converges only after dynamic gmin stepping (679 times in the deck), so the pump sweep costs 0.27 s a point. Raising itl2 to 400 made the chosen code's sweep slower (22 s against 14 s), with currents equal within 1e-10 relative.
+
+Simulations side by side
+------------------------
+
+The bench now runs its simulations three at a time (``spice.share``), each ngspice on one thread and under its own file names. The lock point's chain comes first in the queue (``spice.at_rank``): the first three bands at vmid, the window points of the band that two finished neighbours straddle, then the rest of the bands, and from the lock point on the noise runs. The impulse sensitivity run starts as soon as the lock point is known, since the noise runs take the chosen pump code (4) instead of the code nearest the pump's measured current, which is the same code at tt. The filter, the chosen code's pump sweep, the charge laws, the cold start, the other codes, the reset run and the temperature ends share the other two slots. The noise bench runs its three chains (impulse sensitivity and tank noise, section gains and varactor noise, overlap and pump noise) side by side. The search over all eight bands decides the kept band as before; a window started on another band would be run again.
+
+The same decks are run with the same names and seeds, so the figures are unchanged. The pump deck split into three decks (the chosen code, codes 1 to 8 and codes 9 to 15) gives the same tables to the last digit, because each DC sweep starts from its own operating point.
+
+CPU cuts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - Now
+     - Why its figures keep
+   * - reset delay
+     - 26 ns
+     - 20 ns
+     - The delay is read from the pulses at the second and third reference edges, 10 and 18 ns, and a pulse over 2 ns is refused, so the run ends 2 ns after the third edge. At tt (bc9b978's filter level) the shortened run gave 318.836 ps, equal to the full run, in 100.6 s of wall time against 118.8 s.
+   * - charge law at 0.3 V
+     - three cycles, 24.5 ns
+     - two cycles, 16.5 ns
+     - The low law is read in its first cycle, and cycle_charges needs two whole cycles.
+
+No other run was cut. The charge law at the lock point reads its third cycle and checks it against the second, the tuning runs already end once settled, the temperature ends are read at every window point by the drift search, and the impulse sensitivity run keeps its 200 points a cycle and its kick schedule. Every code's pump sweep feeds the printed code table, from which the chosen code was taken.
+
 Splitting the model bench
 -------------------------
 
