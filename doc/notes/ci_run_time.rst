@@ -210,9 +210,40 @@ The 22 tuning runs take 37 % and the two charge laws 29 %. The impulse sensitivi
 Simulations side by side
 ------------------------
 
-The bench now runs its simulations three at a time (``spice.share``), each ngspice on one thread and under its own file names. The lock point's chain comes first in the queue (``spice.at_rank``): the first three bands at vmid, the window points of the band that two finished neighbours straddle, then the rest of the bands, and from the lock point on the noise runs. The impulse sensitivity run starts as soon as the lock point is known, since the noise runs take the chosen pump code (4) instead of the code nearest the pump's measured current, which is the same code at tt. The filter, the chosen code's pump sweep, the charge laws, the cold start, the other codes, the reset run and the temperature ends share the other two slots. The noise bench runs its three chains (impulse sensitivity and tank noise, section gains and varactor noise, overlap and pump noise) side by side. The search over all eight bands decides the kept band as before; a window started on another band would be run again.
+The bench now runs its simulations three at a time (``spice.share``), each ngspice on one thread and under its own file names. The lock point's chain comes first in the queue (``spice.at_rank``): the first three bands at vmid, the window points of the band that two finished neighbours straddle, then the rest of the bands, and from the lock point on the noise runs. The impulse sensitivity run starts as soon as the lock point is known, since the noise runs take the chosen pump code (4) instead of the code nearest the pump's measured current, which is the same code at tt. The filter and the chosen code's pump sweep come next, then the long runs off the chain (the other codes, the reset run and the temperature ends), and last the charge laws' short runs and the cold start, so that the bench does not end on a long run. The noise bench runs its three chains (impulse sensitivity and tank noise, section gains and varactor noise, overlap and pump noise) side by side. The search over all eight bands decides the kept band as before; a window started on another band would be run again.
 
 The same decks are run with the same names and seeds, so the figures are unchanged. The pump deck split into three decks (the chosen code, codes 1 to 8 and codes 9 to 15) gives the same tables to the last digit, because each DC sweep starts from its own operating point.
+
+The bench was run at tt before on commit bc9b978 and after on commit 79f5e2f, each with ``signoff sim signoff/bloquad.toml model --corner tt`` while other work shared the eight cores (schematic). The load was heavier during the run after: the same tuning run took about 65 s of wall time in the first and 100 to 160 s in the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench at tt
+     - Before (bc9b978)
+     - After (79f5e2f)
+   * - simulations at once
+     - 2
+     - 3
+   * - wall time (minutes)
+     - 40.0
+     - 31.6
+   * - ``cpu_minutes``
+     - 63.4
+     - 72.2
+   * - ngspice time of all decks (minutes)
+     - 65.4
+     - 93.9
+   * - mean number of decks running
+     - 1.6
+     - 3.0
+   * - impulse sensitivity run: start, length (s)
+     - 1645, 702
+     - 546, 991
+
+Every figure the bench printed is the same in both runs to the printed digits, and so is every table it printed (charge laws, code table, lock figures, window points, filter, drift and jitter shares): band 5, v_lock_v 0.759665, bw_mhz 2.21845, pm_deg 59.6714, pm_sampled_deg 56.4769, bw_window_min_mhz 2.14704, bw_window_max_mhz 2.384, pm_window_min_deg 58.0768, drift_margin_mv 259.273, jitter_ps 0.647055, lock_us 17.25, reset_delay_ps 318.836 and charge_slope_ratio 0.88971. An earlier run of these changes at tt, stopped after 29 minutes, wrote every table of the tuning, control, filter, pump, charge law and noise runs equal byte for byte to those of the run before, apart from the shortened reset and low charge law runs, whose readings were equal.
+
+Three decks ran at once for the whole run after, so the bench's wall time is its ngspice time over three; on an idle machine it takes about a third of its CPU time. The lock point still waits for all eight bands at vmid, because the search over all of them keeps the band, so the impulse sensitivity run starts after four rounds of three tuning runs; the run after ended on the charge laws, 4.3 minutes after the noise runs. Holding the other bands back until the window has started does not shorten this, since the twelve runs take four rounds in either order, and in the run after the window's first point lost its slot to two bands queued a moment later. Starting the noise runs from the straddled band before the other bands finish, and running them again in the rare case that the search keeps another band, would save about two rounds; it was not made.
 
 CPU cuts
 --------
@@ -234,6 +265,11 @@ CPU cuts
      - The low law is read in its first cycle, and cycle_charges needs two whole cycles.
 
 No other run was cut. The charge law at the lock point reads its third cycle and checks it against the second, the tuning runs already end once settled, the temperature ends are read at every window point by the drift search, and the impulse sensitivity run keeps its 200 points a cycle and its kick schedule. Every code's pump sweep feeds the printed code table, from which the chosen code was taken.
+
+Order runs on three workers
+---------------------------
+
+The vco_order bench runs its two restarts (up to 220 ns each), its two starts (up to 60 ns) and the qorder level run (30 ns). On two workers the second worker took the starts and then the restart of band 7 after them, so the bench lasted about one start, plus the other start, plus a restart. It now runs on three workers and starts the two restarts first, so the starts and the level run share the third worker and the bench lasts about one restart. The decks, their names and their checks are unchanged, so its figures (start_q_lag_deg, held_q_lag_deg and restart_q_lag_deg in bands 0 and 7) and its CPU time are too. The bench was not run after this change.
 
 Splitting the model bench
 -------------------------
