@@ -205,7 +205,7 @@ The model bench was run alone at tt on commit bc9b978 with ``signoff sim signoff
      - 0.1
      - 0.2 %
 
-The 22 tuning runs take 37 % and the two charge laws 29 %. The impulse sensitivity run is the longest single run. Each pump DC point converges only after dynamic gmin stepping (679 times in the deck), so the pump sweep costs 0.27 s a point. Raising itl2 to 400 made the chosen code's sweep slower (22 s against 14 s), with currents equal within 1e-10 relative.
+The 22 tuning runs take 37 % and the two charge laws 29 %. The impulse sensitivity run is the longest single run. 679 of the pump deck's 765 DC points converge only after dynamic gmin stepping, so the sweep costs 0.27 s a point. Raising itl2 to 400 made the chosen code's sweep slower (22 s against 14 s), with currents equal within 1e-10 relative.
 
 Simulations side by side
 ------------------------
@@ -243,7 +243,7 @@ The bench was run at tt before on commit bc9b978 and after on commit 79f5e2f, ea
 
 Every figure the bench printed is the same in both runs to the printed digits, and so is every table it printed (charge laws, code table, lock figures, window points, filter, drift and jitter shares): band 5, v_lock_v 0.759665, bw_mhz 2.21845, pm_deg 59.6714, pm_sampled_deg 56.4769, bw_window_min_mhz 2.14704, bw_window_max_mhz 2.384, pm_window_min_deg 58.0768, drift_margin_mv 259.273, jitter_ps 0.647055, lock_us 17.25, reset_delay_ps 318.836 and charge_slope_ratio 0.88971. An earlier run of these changes at tt, stopped after 29 minutes, wrote every table of the tuning, control, filter, pump, charge law and noise runs equal byte for byte to those of the run before, apart from the shortened reset and low charge law runs, whose readings were equal.
 
-Three decks ran at once for the whole run after, so the bench's wall time is its ngspice time over three; on an idle machine it takes about a third of its CPU time. The lock point still waits for all eight bands at vmid, because the search over all of them keeps the band, so the impulse sensitivity run starts after four rounds of three tuning runs; the run after ended on the charge laws, 4.3 minutes after the noise runs. Holding the other bands back until the window has started does not shorten this, since the twelve runs take four rounds in either order, and in the run after the window's first point lost its slot to two bands queued a moment later. Starting the noise runs from the straddled band before the other bands finish, and running them again in the rare case that the search keeps another band, would save about two rounds; it was not made.
+Three decks ran at once for the whole run after, so the bench's wall time is its ngspice time over three; on an idle machine it takes about a third of its CPU time. The lock point still waits for all eight bands at vmid, because the search over all of them keeps the band, so the impulse sensitivity run starts after four rounds of three tuning runs; the run after ended on the charge laws, 4.1 minutes after the noise runs. Holding the other bands back until the window has started does not shorten this, since the twelve runs take four rounds in either order, and in the run after the window's first point lost its slot to two bands queued a moment later. Starting the noise runs from the straddled band before the other bands finish, and running them again in the rare case that the search keeps another band, would save about two rounds; it was not made.
 
 CPU cuts
 --------
