@@ -55,7 +55,7 @@ Against the run on 382aa6d, the vco bench fell from 36 to 39 CPU minutes a corne
 
 signoff starts the bench runs in the order of the rows it judges, eight at a time. The loop bench's rows follow the quad bench's, so the loop runs started 19 minutes into the spec check, after the 24 mismatch runs, and its ten-cycle runs ended the spec check 44 minutes later. The wall time therefore follows the loop bench's start and length more than the total of CPU minutes.
 
-Every tuning run of the oscillator (in the vco, vco_sweep and vco_drift benches and in the fits of the model, loop and pump benches) ends once its frequency has settled, and every deck saves only the vectors it writes. The vco bench runs each of the eight bands at 0.45 and 1.25 V, the points that its range and overlap rows read, and the five-point sweep of every band with the gain, amplitude, current and bank figures is the vco_sweep bench, which no row reads and ``make vco`` runs. The order starts and restarts end once the specified order has settled, the split-supply runs end once the supply current is flat, and the quad search starts at the band and vctrl that the bench keeps at the corner. The model bench takes every band at vmid in one batch and its fits through the same settling check. The runs behind these changes are in the design note "Run time of the oscillator benches".
+Every tuning run of the oscillator (in the vco, vco_sweep and vco_drift benches and in the fits of the model, loop and pump benches) ends once its frequency has settled, and every deck saves only the vectors it writes. The vco bench runs each of the eight bands at 0.45 and 1.25 V, the points that its range and overlap rows read, and the five-point sweep of every band with the gain, amplitude, current and bank figures is the vco_sweep bench, which no row reads and ``make vco`` runs. The order starts and restarts end once the specified order has settled, the split-supply runs end once the supply current is flat, and the quad search starts at the band and vctrl that the bench keeps at the corner. The model bench takes every band at vmid and its fits through the same settling check. The runs behind these changes are in the design note "Run time of the oscillator benches".
 
 The model bench now runs three simulations at a time with the lock point's chain first, and the vco_order bench starts its two restarts first on three workers. Where the model bench's time goes, and its runs before and after, are in the same note, sections "Where the model bench's time goes" and "Simulations side by side". The table above still holds the figures of ef74cb2.
 

@@ -33,7 +33,7 @@ What each bench runs
      - Every kept point is measured. The middle of the window is measured as well when the band choice estimated along the search gain, taken within 25 %, lies near halfway between two bands.
    * - model
      - band walk from band 3, then the other bands at vmid, each run 14 ns
-     - every band at vmid in one batch, each run ended once settled
+     - every band at vmid, each run ended once settled; since 79f5e2f three at a time (section "Simulations side by side")
      - The same points are run; the cold start reads every band at vmid.
 
 Runs before and after
