@@ -36,26 +36,18 @@ SEARCH_TRIES = 6
 # start-up kick, so the edges are read over the last 16 cycles of 16 ns
 STOP = 16e-9
 CYCLES = 16
-STEPS = 128
+STEPS = 200
 
+# Each load inverter's transfer is swept in place before the transient, over the
+# middle of the supply only: a point of the whole deck takes about 0.35 s, and
+# 10 mV steps place the threshold within 0.02 mV of a 2 mV sweep at tt.
+TRANSFER_WINDOW = (0.3, 0.7)
+TRANSFER_STEP = 0.01
+FORCED = 1e-3
+RELEASED = 1e12
 
-def threshold_deck(corner, table):
-    vdd = corner["vdd"]
-    return "\n".join([
-        "* clkinv_4 switching threshold",
-        spice.includes(),
-        spice.standard_cells(),
-        f"vsupply vdd 0 {vdd}",
-        f"vin a 0 {vdd / 2}",
-        "xload a 0 0 vdd vdd y sky130_fd_sc_hd__clkinv_4",
-        ".control",
-        "save v(y)",
-        f"dc vin 0 {vdd} 0.001",
-        f"wrdata {table} v(y)",
-        ".endc",
-        ".end",
-        "",
-    ])
+# the I coil against the Q coil, with nominal devices
+COIL_CASES = {"larger": 1.002, "smaller": 0.998}
 
 
 def switching_threshold(vin, vout):
@@ -72,6 +64,11 @@ def switching_threshold(vin, vout):
         raise measure.MeasureError("the output does not cross the input exactly once, falling")
     k = index[0]
     return float(vin[k] + difference[k] * (vin[k + 1] - vin[k]) / (difference[k] - difference[k + 1]))
+
+
+def load_thresholds(table):
+    """switching threshold of each clock's own load inverter, from its transfer in place"""
+    return [switching_threshold(table[f"v({clock})"], table[f"v({clock}_b)"]) for clock in CLOCKS]
 
 
 def quarter_errors(edges, cycles):
@@ -110,6 +107,11 @@ def quarter_errors(edges, cycles):
 def worst_signed(values):
     """the value of largest magnitude, with its sign"""
     return measure.farthest(values, 0.0)
+
+
+def coil_quarter(errors):
+    """magnitude of the worst quarter over the coil cases"""
+    return abs(worst_signed(errors))
 
 
 def swing_pct(t, v, start, vdd):
@@ -230,10 +232,54 @@ def oscillator_runs(corner, folder):
     return frequency_at
 
 
-def quad_deck(corner, band, control, name):
+def with_transfer(text, vdd, table):
+    """the load inverters' inputs held on one swept source for a dc sweep, then let go
+
+    The sweep runs in the same deck as the transient, so each inverter keeps its
+    own mismatch draw. A milliohm holds each input during the sweep and is
+    raised to a teraohm before the transient.
+    """
+    if ".options method=trap" not in text or "\ntran " not in text or "\nsave " not in text:
+        raise spice.SimulationError("the oscillator deck has changed its form")
+    if "vsweep " in text:
+        raise spice.SimulationError("the deck sweeps its loads already")
+    for clock in CLOCKS:
+        if f"xinv_{clock} {clock} vss vss vdd_load vdd_load {clock}_b sky130_fd_sc_hd__clkinv_4" not in text:
+            raise spice.SimulationError(f"the deck has no load inverter on {clock}")
+    force = ["* load inverters' transfer", "vsweep sweep 0 0"]
+    force += [f"rforce_{clock} {clock} sweep {FORCED:g}" for clock in CLOCKS]
+    text = text.replace(".options method=trap", "\n".join(force) + "\n\n.options method=trap", 1)
+    columns = [f"v({clock}) v({clock}_b)" for clock in CLOCKS]
+    sweep = [
+        f"dc vsweep {TRANSFER_WINDOW[0] * vdd:.4f} {TRANSFER_WINDOW[1] * vdd:.4f} {TRANSFER_STEP:g}",
+        f"wrdata {table} " + " ".join(columns),
+        *(f"alter rforce_{clock} = {RELEASED:g}" for clock in CLOCKS),
+    ]
+    head, marker, rest = text.partition("\nsave ")
+    saved, newline, rest = rest.partition("\n")
+    saved += " " + " ".join(f"v({clock}_b)" for clock in CLOCKS)
+    text = head + marker + saved + newline + rest
+    return text.replace("\ntran ", "\n" + "\n".join(sweep) + "\ntran ", 1)
+
+
+def with_coil_scale(text, scale):
+    """the I coil's inductance scaled against the Q coil's"""
+    lines = text.split("\n")
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["xcoil_i"] and line.split()[-1] == "coil"]
+    if len(found) != 1:
+        raise spice.SimulationError(f"{len(found)} I coils in the deck, one expected")
+    lines[found[0]] += f" inductance_scale={scale:.6g}"
+    return "\n".join(lines)
+
+
+def quad_deck(corner, band, control, name, transfer=True, coil_scale=None):
     probes = tuple(f"v({clock})" for clock in CLOCKS)
     text = oscillator.deck(corner, band, control, stop=STOP, step=1 / (STEPS * TARGET), probes=probes)
     text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
+    if transfer:
+        text = with_transfer(text, corner["vdd"], f"{name}_transfer.txt")
+    if coil_scale is not None:
+        text = with_coil_scale(text, coil_scale)
     return text.replace("wave.txt", f"{name}.txt")
 
 
@@ -252,13 +298,17 @@ def qorder_include(netlist):
     return f".include {path}\n"
 
 
-def measure_quad(table, level, vdd):
+def measure_quad(table, levels, vdd):
+    """figures of a quad run, each clock read at its own load inverter's threshold"""
+    levels = [float(level) for level in levels]
+    if len(levels) != 4 or not all(0 < level < vdd for level in levels):
+        raise measure.MeasureError("four thresholds within the supply wanted")
     t = table["time"]
     i_diff = table["v(i_p)"] - table["v(i_n)"]
     q_diff = table["v(q_p)"] - table["v(q_n)"]
     frequency = measure.frequency(t, i_diff, 0.0, CYCLES)
     start = t[-1] - CYCLES / frequency
-    edges = [measure.crossings(t, table[f"v({clock})"], level, "rise") for clock in CLOCKS]
+    edges = [measure.crossings(t, table[f"v({clock})"], level, "rise") for clock, level in zip(CLOCKS, levels)]
     errors = quarter_errors(edges, CYCLES)
     figures = {
         "frequency": frequency,
@@ -270,7 +320,7 @@ def measure_quad(table, level, vdd):
         "swing": {},
         "duty": {},
     }
-    for clock in CLOCKS:
+    for clock, level in zip(CLOCKS, levels):
         v = table[f"v({clock})"]
         figures["swing"][clock] = swing_pct(t, v, start, vdd)
         figures["duty"][clock] = 100.0 * measure.duty(t, v, level, CYCLES)
@@ -281,15 +331,12 @@ def main():
     started = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = spice.corner()
     folder = Path(corner["dir"]) / "quad"
+    nominal = re.sub(r"_sample_\d+$", "", corner["name"])
 
-    spice.run(folder, "threshold", threshold_deck(corner, "threshold.txt"))
-    sweep = measure.read_table(folder / "threshold.txt")
-    level = switching_threshold(sweep["v-sweep"], sweep["v(y)"])
-
-    start = STARTS.get(re.sub(r"_sample_\d+$", "", corner["name"]))
-    band, control = find_lock_point(oscillator_runs(corner, folder), start)
+    band, control = find_lock_point(oscillator_runs(corner, folder), STARTS.get(nominal))
     spice.run(folder, "quad", quad_deck(corner, band, control, "quad"))
-    figures = measure_quad(measure.read_table(folder / "quad.txt"), level, corner["vdd"])
+    levels = load_thresholds(measure.read_table(folder / "quad_transfer.txt"))
+    figures = measure_quad(measure.read_table(folder / "quad.txt"), levels, corner["vdd"])
     # the search runs take a coarser step, which moves the frequency by a few MHz
     if abs(figures["frequency"] - TARGET) > FINAL_TOLERANCE:
         raise measure.MeasureError(f"the quad run is at {figures['frequency'] / 1e9:.4f} GHz, not 4.0 GHz")
@@ -297,7 +344,8 @@ def main():
     spice.figure("band", band)
     spice.figure("vctrl_v", control)
     spice.figure("frequency_ghz", figures["frequency"] / 1e9)
-    spice.figure("threshold_v", level)
+    for clock, level in zip(CLOCKS, levels):
+        spice.figure(f"threshold_{clock}_v", level)
     for clock, error in zip(CLOCKS, figures["quarters"]):
         spice.figure(f"quarter_{clock}_deg", error)
     spice.figure("quad_error_deg", figures["quad_error"])
@@ -310,6 +358,18 @@ def main():
     spice.figure("swing_min_pct", min(figures["swing"].values()))
     spice.figure("duty_min_pct", min(figures["duty"].values()))
     spice.figure("duty_max_pct", max(figures["duty"].values()))
+
+    # coil case, nominal devices only; the loads' transfer does not see the coils
+    if nominal == corner["name"]:
+        worst = []
+        for case, scale in COIL_CASES.items():
+            name = f"coil_{case}"
+            spice.run(folder, name, quad_deck(corner, band, control, name, transfer=False, coil_scale=scale))
+            coil = measure_quad(measure.read_table(folder / f"{name}.txt"), levels, corner["vdd"])
+            spice.figure(f"coil_{case}_quarter_deg", coil["quad_error"])
+            spice.figure(f"coil_{case}_tank_deg", coil["tank_error"])
+            worst.append(coil["quad_error"])
+        spice.figure("coil_quarter_deg", coil_quarter(worst))
 
     ended = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime for begin, end in zip(started, ended))

@@ -1,10 +1,11 @@
-.subckt coil a b ct vdd vss
+.subckt coil a b ct vdd vss inductance_scale=1
 
 * series loss sets q = 10 at 4 ghz and 27 c, and follows the top metal's 3.5e-3/k
-l_a a na 1n
-r_a na ct r={2*pi*4e9*1n/10*(1 + 3.5e-3*(temper - 27))}
-l_b b nb 1n
-r_b nb ct r={2*pi*4e9*1n/10*(1 + 3.5e-3*(temper - 27))}
+* inductance_scale sets one coil apart from its pair for the matching case, with q held
+l_a a na {1n*inductance_scale}
+r_a na ct r={2*pi*4e9*1n*inductance_scale/10*(1 + 3.5e-3*(temper - 27))}
+l_b b nb {1n*inductance_scale}
+r_b nb ct r={2*pi*4e9*1n*inductance_scale/10*(1 + 3.5e-3*(temper - 27))}
 
 * oxide capacitance of each half to the substrate, split over the ends and the tap
 c_a a vss 30f

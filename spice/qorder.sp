@@ -36,10 +36,10 @@ xm_data vb_data nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xc_data vb_data vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; holds vb_data against the four taps
 
 * tails, 45 uA a latch at tt
-xm_tail_am tail_am nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_tail_as tail_as nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_tail_bm tail_bm nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_tail_bs tail_bs nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_tail_am tail_am nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six units, 45 uA a latch
+xm_tail_as tail_as nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six units, 45 uA a latch
+xm_tail_bm tail_bm nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six units, 45 uA a latch
+xm_tail_bs tail_bs nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six units, 45 uA a latch
 
 * flop a, clocked by i, samples q at the rising i crossing
 xm_ck_amt track_am ck_i_n tail_am vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, the tail keeps its headroom under vb_tap
@@ -87,7 +87,7 @@ xm_in_ap left a_p common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 xm_in_bp left b_p common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_in_an right a_n common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_in_bn right b_n common vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_tail_in common nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units
+xm_tail_in common nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units
 xm_load_l left left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, leaves the input pair its drain headroom
 xm_load_r right left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import measure
+import oscillator
 import quad
 import spice
 from measure import MeasureError
@@ -188,7 +189,7 @@ def quad_table(lag_deg=90.0, clock_delays=(0.0, 0.25, 0.5, 0.75), high_fraction=
 
 
 def test_measure_quad_of_an_ideal_run():
-    figures = quad.measure_quad(quad_table(), VDD / 2, VDD)
+    figures = quad.measure_quad(quad_table(), [VDD / 2] * 4, VDD)
     assert figures["frequency"] == pytest.approx(FREQUENCY, rel=1e-6)
     assert figures["quad_error"] == pytest.approx(0.0, abs=1e-3)
     assert figures["tank_error"] == pytest.approx(0.0, abs=0.05)
@@ -200,7 +201,7 @@ def test_measure_quad_of_an_ideal_run():
 
 def test_measure_quad_sees_a_late_clk180_and_a_lagging_q_tank():
     delays = (0.0, 0.25, 0.5 + 2 / 360, 0.75 - 1 / 360)
-    figures = quad.measure_quad(quad_table(lag_deg=93.0, clock_delays=delays), 0.85, VDD)
+    figures = quad.measure_quad(quad_table(lag_deg=93.0, clock_delays=delays), [0.85] * 4, VDD)
     assert figures["quarters"] == pytest.approx([0.0, 2.0, -3.0, 1.0], abs=1e-3)
     assert figures["quad_error"] == pytest.approx(-3.0, abs=1e-3)
     assert figures["tank_error"] == pytest.approx(3.0, abs=0.05)
@@ -209,22 +210,36 @@ def test_measure_quad_sees_a_late_clk180_and_a_lagging_q_tank():
 @pytest.mark.parametrize("level, duty", [(VDD / 2, 40.0), (VDD / 4, 44.0), (3 * VDD / 4, 36.0)])
 def test_measure_quad_reads_the_duty_at_the_given_level(level, duty):
     # the 20 ps edges add or take 10 ps of the 250 ps period at a quarter of the swing
-    figures = quad.measure_quad(quad_table(high_fraction=0.4), level, VDD)
+    figures = quad.measure_quad(quad_table(high_fraction=0.4), [level] * 4, VDD)
     assert all(value == pytest.approx(duty, abs=0.05) for value in figures["duty"].values())
+
+
+def test_each_clock_is_read_at_its_own_threshold():
+    # a 20 ps edge crosses a quarter of the swing higher 5 ps later, 7.2 degrees
+    figures = quad.measure_quad(quad_table(), [0.9, 1.35, 0.9, 0.9], VDD)
+    assert figures["quarters"] == pytest.approx([7.2, -7.2, 0.0, 0.0], abs=1e-3)
+    figures = quad.measure_quad(quad_table(), [0.9, 0.9, 0.9, 0.45], VDD)
+    assert figures["quarters"] == pytest.approx([0.0, 0.0, -7.2, 7.2], abs=1e-3)
+
+
+@pytest.mark.parametrize("levels", [[0.9] * 3, [0.9, 0.9, 0.9, 1.9], [0.9, 0.9, np.nan, 0.9], [0.9, 0.0, 0.9, 0.9]])
+def test_measure_quad_refuses_garbled_thresholds(levels):
+    with pytest.raises(MeasureError):
+        quad.measure_quad(quad_table(), levels, VDD)
 
 
 def test_measure_quad_refuses_a_missing_clock():
     table = quad_table()
     del table["v(clk90)"]
     with pytest.raises(MeasureError):
-        quad.measure_quad(table, 0.85, VDD)
+        quad.measure_quad(table, [0.85] * 4, VDD)
 
 
 def test_measure_quad_refuses_a_stuck_clock():
     table = quad_table()
     table["v(clk270)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
-        quad.measure_quad(table, 0.85, VDD)
+        quad.measure_quad(table, [0.85] * 4, VDD)
 
 
 # search runs and deck
@@ -336,3 +351,122 @@ def test_a_start_near_halfway_between_bands_measures_the_middle():
     run, calls = counted(tuning)
     quad.find_lock_point(run, (3, 0.9))
     assert (3, 0.85) in calls
+
+
+# load inverters' transfer in place
+
+
+def transfer_table(thresholds, gain=10.0):
+    vin = np.linspace(0, VDD, 901)
+    table = measure.Table({"v-sweep": vin})
+    for clock, middle in zip(quad.CLOCKS, thresholds):
+        table[f"v({clock})"] = vin + 1e-6
+        table[f"v({clock}_b)"] = np.clip(middle - gain * (vin - middle), 0, VDD)
+    return table
+
+
+def test_each_output_has_its_own_load_threshold():
+    thresholds = [0.80, 0.86, 0.91, 0.83]
+    assert quad.load_thresholds(transfer_table(thresholds)) == pytest.approx(thresholds, abs=1e-5)
+
+
+def test_a_threshold_outside_the_swept_window_fails():
+    table = transfer_table([0.85, 0.85, 0.85, 0.85])
+    window = (table["v-sweep"] > 0.3 * VDD) & (table["v-sweep"] < 0.45)
+    with pytest.raises(MeasureError):
+        quad.load_thresholds(measure.Table({name: values[window] for name, values in table.items()}))
+
+
+def test_load_thresholds_refuse_a_missing_or_garbled_transfer():
+    table = transfer_table([0.85] * 4)
+    del table["v(clk180_b)"]
+    with pytest.raises(MeasureError):
+        quad.load_thresholds(table)
+    table = transfer_table([0.85] * 4)
+    table["v(clk90_b)"] = table["v(clk90)"].copy()
+    with pytest.raises(MeasureError):
+        quad.load_thresholds(table)
+
+
+def fake_oscillator_deck():
+    return "\n".join([
+        "* vco",
+        *(f"xinv_{clock} {clock} vss vss vdd_load vdd_load {clock}_b sky130_fd_sc_hd__clkinv_4" for clock in quad.CLOCKS),
+        "xcoil_i i_p i_n vdd vdd vss coil",
+        "xcoil_q q_p q_n vdd vdd vss coil",
+        ".options method=trap",
+        ".control",
+        "save v(i_p) v(clk0)",
+        "tran 1.25e-12 1.6e-08 0 1.25e-12",
+        "wrdata wave.txt v(i_p) v(clk0)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def test_transfer_is_swept_before_the_transient_and_released():
+    text = quad.with_transfer(fake_oscillator_deck(), 1.8, "quad_transfer.txt")
+    circuit, _, control = text.partition(".control")
+    assert circuit.count("rforce_") == 4 and "vsweep sweep 0 0" in circuit
+    assert "rforce_clk270 clk270 sweep 0.001" in circuit
+    lines = control.splitlines()
+    order = [next(k for k, line in enumerate(lines) if line.startswith(word)) for word in ("save", "dc vsweep 0.5400 1.2600 0.01", "wrdata quad_transfer.txt", "alter", "tran")]
+    assert order == sorted(order)
+    assert sum(line == "alter rforce_clk90 = 1e+12" for line in lines) == 1
+    assert "v(clk270_b)" in lines[order[0]] and "v(clk0) v(clk0_b)" in lines[order[2]]
+
+
+def test_transfer_refuses_a_deck_without_its_loads_or_swept_twice():
+    with pytest.raises(spice.SimulationError):
+        quad.with_transfer(fake_oscillator_deck().replace("xinv_clk180", "xother"), 1.8, "t.txt")
+    with pytest.raises(spice.SimulationError):
+        quad.with_transfer(quad.with_transfer(fake_oscillator_deck(), 1.8, "t.txt"), 1.8, "t.txt")
+
+
+# coil case
+
+
+def test_only_the_i_coil_is_scaled():
+    text = quad.with_coil_scale(fake_oscillator_deck(), 1.002)
+    assert "xcoil_i i_p i_n vdd vdd vss coil inductance_scale=1.002" in text
+    assert "xcoil_q q_p q_n vdd vdd vss coil\n" in text
+
+
+def test_coil_scale_refuses_a_deck_without_one_i_coil():
+    with pytest.raises(spice.SimulationError):
+        quad.with_coil_scale(fake_oscillator_deck().replace("xcoil_i", "xcoil_a"), 1.002)
+    deck = fake_oscillator_deck()
+    with pytest.raises(spice.SimulationError):
+        quad.with_coil_scale(deck.replace("xcoil_q q_p", "xcoil_i q_p"), 1.002)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ([-1.2, 0.8], 1.2),
+    ([0.8, -1.2], 1.2),
+    ([1.3, -0.4], 1.3),
+    ([-0.4, 1.3], 1.3),
+])
+def test_coil_figure_is_the_larger_departure_in_either_order(errors, worst):
+    assert quad.coil_quarter(errors) == worst
+
+
+def test_coil_figure_refuses_a_missing_case():
+    with pytest.raises(MeasureError):
+        quad.coil_quarter([])
+    with pytest.raises(MeasureError):
+        quad.coil_quarter([0.5, np.nan])
+
+
+def test_quad_deck_reads_200_points_a_cycle(monkeypatch, tmp_path):
+    monkeypatch.setattr(oscillator.spice, "includes", lambda *paths: "* includes")
+    monkeypatch.setattr(oscillator.spice, "standard_cells", lambda: "* cells")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt qorder i_p i_n q_p q_n order vb_tap vdd vss\n.ends\n")
+    corner = {"vdd": 1.8, "netlist": netlist}
+    text = quad.quad_deck(corner, 4, 0.92, "quad")
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert spice.number(tran.split()[1]) == pytest.approx(1 / (200 * 4.0e9), rel=1e-3)
+    assert "wrdata quad_transfer.txt" in text and "wrdata quad.txt" in text
+    coil = quad.quad_deck(corner, 4, 0.92, "coil_larger", transfer=False, coil_scale=0.998)
+    assert "vsweep" not in coil and "inductance_scale=0.998" in coil
