@@ -360,7 +360,7 @@ def main():
     spice.figure("duty_max_pct", max(figures["duty"].values()))
 
     # coil case, nominal devices only; the loads' transfer does not see the coils
-    if nominal == corner["name"]:
+    if not corner["seed"]:
         worst = []
         for case, scale in COIL_CASES.items():
             name = f"coil_{case}"
