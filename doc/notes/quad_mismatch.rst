@@ -4,10 +4,11 @@ Quadrature error with mismatch
 The quad testbench is the oscillator with its real tank loads (four buffers
 into clkinv_4 and 30 fF, the divider on the I tank, its dummy on the Q tank and
 qorder on both) at the band and vctrl that give 4.0 GHz. It reads the four
-quarter periods from the rising crossings of clk0 to clk270 at the clkinv_4
-switching threshold of the corner. With nominal devices the worst quarter
-period is 0.11 degree at tt and 0.14 degree at ss_hot with the buffer of three
-inverter stages.
+quarter periods from the rising crossings of clk0 to clk270 at 200 points a
+tank cycle, each output at the switching threshold of its own clkinv_4 load
+(see the section on the bench's thresholds below). With nominal devices the
+worst quarter period was 0.11 degree at tt and 0.14 degree at ss_hot with the
+buffer of three inverter stages.
 
 With the kit's mismatch the row of the specification (3 degrees) is not met.
 The figures below come from ``signoff sim`` of the quad bench with eight
@@ -235,3 +236,39 @@ still logs fails the bench as before.
 Note that the figure is signed and the row has a maximum only, so the report
 of the ss_hot run counts two samples outside (3.87 and 4.38 degrees) and not
 the three below -3 degrees.
+
+Thresholds and time step of the bench
+-------------------------------------
+
+The bench first read all four outputs at the threshold of a fifth clkinv_4
+in a deck of its own. Under mismatch that inverter drew its own values, so its
+threshold (0.806 to 0.853 V over the eight samples at tt) belonged to none of
+the four loads, and the quarters were read at 128 points a tank cycle where the
+tool notes ask 200 for timing.
+
+The quad deck now holds each load inverter's input on one swept source through
+1 milliohm, sweeps it in DC before the transient, raises the four resistors to
+1 teraohm and runs the transient in the same ngspice run, so each output is read
+at the threshold of its own load with that load's mismatch. A point of the DC
+sweep costs about 0.35 s of the whole deck, so a sweep of 0 to vdd in 2 mV steps
+took 6 minutes at tt. The sweep now covers 0.3 to 0.7 of vdd in 10 mV steps
+(about 45 s under load), which places the threshold within 0.02 mV of the 2 mV
+sweep (0.83933 V at tt with nominal devices). The transient runs at 200 points
+a cycle. At tt with nominal devices the figures did not move: worst quarter
+-0.142 degree (-0.142 before), tank -0.014 degree, duty 47.97 to 47.98 %,
+smallest swing 100.9 %, amplitudes 1.020 V on both tanks.
+
+Coil matching
+-------------
+
+The coil subcircuit takes ``inductance_scale`` (1 by default), which scales
+the inductance and the series loss of both halves together, so Q stays 10.
+With nominal devices the quad bench runs its lock point twice more with the
+I coil 0.2 % above and below the Q coil, and prints the worst quarter of each
+and the larger as coil_quarter_deg; the figures at the three corners are in the
+README's section on the coils. At ff_cold the tank moves 2.3 to 2.5 times as
+far as at tt for the same difference (-1.03 against -0.44 degree for 0.2 %
+larger). The coil's Q rises to about 13 at -40 C, which accounts for a factor
+of 1.3 only; the rest was not looked into. The two runs cost about as much as
+two quad transients, 4 CPU minutes each at tt on a machine shared with other
+runs, which is about two thirds of the bench's time at a nominal corner.

@@ -42,7 +42,15 @@ The two tank coils are not part of any drawn block. `spice/bloquad.sp` instantia
 | capacitance to substrate | about 30 fF at each end and 20 fF at the tap |
 | matching between the I and Q coils | within 0.1 % of inductance |
 
-The quadrature error moves by about 1.9 degrees per 1 % of inductance between the two coils (schematic, quad bench at tt with nominal devices), so the matching is an integration requirement of the 3 degree quadrature row.
+The quadrature error follows the inductance difference between the two coils, so the matching is an integration requirement of the 3 degree quadrature row. The quad bench runs the I coil 0.2 % above and below the Q coil with nominal devices and gives the larger worst quarter as the row quadrature_coil (schematic, `signoff sim signoff/bloquad.toml quad --corner CORNER` on commit 192afe9):
+
+| Corner | I coil 0.2 % larger | I coil 0.2 % smaller | Tank phase, larger and smaller |
+|---|---|---|---|
+| tt | -0.58 deg | +0.56 deg | -0.44 and +0.41 deg |
+| ss_hot | +0.41 deg | -0.41 deg | -0.31 and +0.29 deg |
+| ff_cold | +1.31 deg | -1.26 deg | -1.03 and +0.91 deg |
+
+Scaled linearly, a 0.1 % difference costs about 0.65 degree at ff_cold, more than three times the 0.19 degree that the quadrature budget of the architecture allows the coils from the tt figure.
 
 ### Bring-up
 
