@@ -258,17 +258,140 @@ a cycle. At tt with nominal devices the figures did not move: worst quarter
 -0.142 degree (-0.142 before), tank -0.014 degree, duty 47.97 to 47.98 %,
 smallest swing 100.9 %, amplitudes 1.020 V on both tanks.
 
+Device multiplier
+-----------------
+
+The oscillator's, bank's and qorder's multiplied devices carried ``m`` alone,
+so the kit drew one finger's mismatch for each of them (see the design note on
+the device multiplier in the kit models). They now carry ``m=N mult=N``. The
+table compares ``signoff sim signoff/bloquad.toml quad --corner tt --samples
+8`` (schematic) on commit bc9b978, with ``m`` alone and the bench's earlier
+reading (128 points a cycle, one threshold from a fifth inverter), against the
+same command on commits 192afe9 and a4858ce, with ``m`` and ``mult`` and the
+present reading. The shortest quarter is the most negative of a sample's four
+quarters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - worst quarter, m alone (deg)
+     - shortest quarter, m alone (deg)
+     - tank, m alone (deg)
+     - worst quarter, m and mult (deg)
+     - shortest quarter, m and mult (deg)
+     - tank, m and mult (deg)
+     - I and Q amplitude, m and mult (V)
+   * - 1
+     - -1.87
+     - -1.87
+     - 0.87
+     - -2.09
+     - -2.09
+     - 0.78
+     - 1.075 and 1.063
+   * - 2
+     - 2.12
+     - -1.98
+     - -1.43
+     - -3.69
+     - -3.69
+     - -1.38
+     - 1.095 and 1.087
+   * - 3
+     - -2.07
+     - -2.07
+     - 1.12
+     - 1.09
+     - -0.74
+     - 0.89
+     - 0.988 and 1.015
+   * - 4
+     - -2.63
+     - -2.63
+     - 0.98
+     - 4.63
+     - -3.05
+     - 0.86
+     - 1.110 and 1.087
+   * - 5
+     - -2.31
+     - -2.31
+     - -0.24
+     - -3.59
+     - -3.59
+     - -0.47
+     - 0.929 and 0.969
+   * - 6
+     - 3.92
+     - -3.45
+     - -0.63
+     - -3.83
+     - -3.83
+     - -0.47
+     - 1.030 and 1.123
+   * - 7
+     - 2.09
+     - -1.77
+     - 0.18
+     - -2.06
+     - -2.06
+     - 0.14
+     - 0.907 and 0.870
+   * - 8
+     - 4.20
+     - -3.61
+     - -0.57
+     - not run
+     - not run
+     - not run
+     - not run
+
+The new run's samples 2 and 3 are its own figures, read from their logs: the
+bench's first version ran the coil case on them as well, and those coil runs
+were stopped, so signoff counts the two samples as failed runs. Sample 8 did
+not finish in time.
+
+The device multiplier moved the tank by 0.23 degree at most (samples 3 and 5),
+and its rms over samples 1 to 7 went from 0.89 to 0.80 degree; the tank error
+comes mostly from devices without a multiplier. The same bench on the netlist
+with ``m`` alone gives sample 2 the quarters +2.69, -3.74, -0.90 and +1.95
+degrees (tank -1.43 degree), against +2.79, -3.69, -1.13 and +2.03 (tank -1.38)
+with ``mult``, so the draws did not change with ``mult`` and the rest of the
+difference between the two runs is the bench's reading.
+
+Most of it comes from the load inverters. Their thresholds spread 14.7 mV
+about each sample's mean (samples 1 to 7), and the outputs cross them at 28
+mV/ps (sample 1's table), so each output moves by about 0.5 ps. Read at the mean of its four
+thresholds, each sample's quarters spread 1.57 degrees rms; read at each
+load's own threshold, 2.27 degrees, the difference being 1.08 degrees rms. The
+serializer's clock inverters switch at their own thresholds, so this part is
+real and belongs to the buffer's budget: a steeper output edge lowers it.
+
+Split over the four quarters of samples 1 to 7 (tank crossings of each output's
+input against the output's edge, from the runs' tables), the tanks give 0.80
+degree rms a quarter and the buffers with their loads 2.43 degrees, about
+10 % and 90 % of the variance. Each buffer's in-place delay (about 97 ps)
+departs from clk0's by 1.60 ps rms (2.30 degrees) and spreads 1.18 ps about
+each sample's mean; at the earlier reading the same figures were 1.26 ps and
+0.90 ps, with the tanks at 0.84 degree and 16 % of the variance. Four of seven
+samples are outside 3 degrees (4.63, -3.59, -3.83 and -3.69), against two of
+eight before, so the row quadrature_mismatch is not met at tt and neither is
+quadrature_early_mismatch. The architecture gives each buffer 0.35 ps in
+place, and the load thresholds alone take about 0.5 ps at this edge rate.
+
 Coil matching
 -------------
 
 The coil subcircuit takes ``inductance_scale`` (1 by default), which scales
 the inductance and the series loss of both halves together, so Q stays 10.
-With nominal devices the quad bench runs its lock point twice more with the
-I coil 0.2 % above and below the Q coil, and prints the worst quarter of each
-and the larger as coil_quarter_deg; the figures at the three corners are in the
-README's section on the coils. At ff_cold the tank moves 2.3 to 2.5 times as
-far as at tt for the same difference (-1.03 against -0.44 degree for 0.2 %
-larger). The coil's Q rises to about 13 at -40 C, which accounts for a factor
-of 1.3 only; the rest was not looked into. The two runs cost about as much as
-two quad transients, 4 CPU minutes each at tt on a machine shared with other
-runs, which is about two thirds of the bench's time at a nominal corner.
+With nominal devices the quad bench runs its lock point twice more with the I
+coil 0.2 % above and below the Q coil, and prints the worst quarter of each
+and the larger as coil_quarter_deg; the figures at the three corners are in
+the README's section on the coils. At ff_cold the tank moves 2.2 to 2.3 times
+as far as at tt for the same difference (-1.03 against -0.44 degree for 0.2 %
+larger). The coil's Q rises to about 13 at -40 C; if the tank phase follows Q,
+that gives a factor of 1.3 only, and the rest was not looked into. The two
+runs cost about as much as two quad transients, 4 CPU minutes each at tt on a
+machine shared with other runs, which is about 60 % of the bench's time at a
+nominal corner.
