@@ -240,23 +240,23 @@ the three below -3 degrees.
 Thresholds and time step of the bench
 -------------------------------------
 
-The bench first read all four outputs at the threshold of a fifth clkinv_4
-in a deck of its own. Under mismatch that inverter drew its own values, so its
-threshold (0.806 to 0.853 V over the eight samples at tt) belonged to none of
-the four loads, and the quarters were read at 128 points a tank cycle where the
-tool notes ask 200 for timing.
+The bench first read all four outputs at the threshold of a fifth clkinv_4 in
+a deck of its own. Under mismatch that inverter drew its own values, so its
+threshold (0.806 to 0.853 V over the eight samples at tt, in the run on commit
+bc9b978 below) belonged to none of the four loads, and the quarters were read
+at 128 points a tank cycle where the tool notes ask 200 for timing.
 
 The quad deck now holds each load inverter's input on one swept source through
 1 milliohm, sweeps it in DC before the transient, raises the four resistors to
-1 teraohm and runs the transient in the same ngspice run, so each output is read
-at the threshold of its own load with that load's mismatch. A point of the DC
-sweep costs about 0.35 s of the whole deck, so a sweep of 0 to vdd in 2 mV steps
-took 6 minutes at tt. The sweep now covers 0.3 to 0.7 of vdd in 10 mV steps
-(about 45 s under load), which places the threshold within 0.02 mV of the 2 mV
-sweep (0.83933 V at tt with nominal devices). The transient runs at 200 points
-a cycle. At tt with nominal devices the figures did not move: worst quarter
--0.142 degree (-0.142 before), tank -0.014 degree, duty 47.97 to 47.98 %,
-smallest swing 100.9 %, amplitudes 1.020 V on both tanks.
+1 teraohm and runs the transient in the same ngspice run, so each output is
+read at the threshold of its own load with that load's mismatch. A point of
+the DC sweep costs about 0.35 s of the whole deck, so a sweep of 0 to vdd in 2
+mV steps took 6 minutes at tt. The sweep now covers 0.3 to 0.7 of vdd in 10 mV
+steps (about 45 s under load), which places the threshold within 0.02 mV of
+the 2 mV sweep (0.83933 V at tt with nominal devices). The transient runs at
+200 points a cycle. At tt with nominal devices the figures did not move: worst
+quarter -0.142 degree (-0.142 before), tank -0.014 degree, duty 47.97 to 47.98
+%, smallest swing 100.9 %, amplitudes 1.020 V on both tanks.
 
 Device multiplier
 -----------------
@@ -356,27 +356,29 @@ The device multiplier moved the tank by 0.23 degree at most (samples 3 and 5),
 and its rms over samples 1 to 7 went from 0.89 to 0.80 degree; the tank error
 comes mostly from devices without a multiplier. The same bench on the netlist
 with ``m`` alone gives sample 2 the quarters +2.69, -3.74, -0.90 and +1.95
-degrees (tank -1.43 degree), against +2.79, -3.69, -1.13 and +2.03 (tank -1.38)
-with ``mult``, so the draws did not change with ``mult`` and the rest of the
-difference between the two runs is the bench's reading.
+degrees (tank -1.43 degree), against +2.79, -3.69, -1.13 and +2.03 (tank
+-1.38) with ``mult``, so the draws did not change with ``mult`` and the rest
+of the difference between the two runs is the bench's reading.
 
 Most of it comes from the load inverters. Their thresholds spread 14.7 mV
 about each sample's mean (samples 1 to 7), and the outputs cross them at 28
-mV/ps (sample 1's table), so each output moves by about 0.5 ps. Read at the mean of its four
-thresholds, each sample's quarters spread 1.57 degrees rms; read at each
-load's own threshold, 2.27 degrees, the difference being 1.08 degrees rms. The
-serializer's clock inverters switch at their own thresholds, so this part is
-real and belongs to the buffer's budget: a steeper output edge lowers it.
+mV/ps (sample 1's table), so each output moves by about 0.5 ps. Read at the
+mean of its four thresholds, each sample's quarters spread 1.57 degrees rms;
+read at each load's own threshold, 2.27 degrees, the difference being 1.08
+degrees rms. The serializer's clock inverters switch at their own thresholds,
+so this part is real and belongs to the buffer's budget: a steeper output edge
+lowers it.
 
-Split over the four quarters of samples 1 to 7 (tank crossings of each output's
-input against the output's edge, from the runs' tables), the tanks give 0.80
-degree rms a quarter and the buffers with their loads 2.43 degrees, about
-10 % and 90 % of the variance. Each buffer's in-place delay (about 97 ps)
-departs from clk0's by 1.60 ps rms (2.30 degrees) and spreads 1.18 ps about
-each sample's mean; at the earlier reading the same figures were 1.26 ps and
-0.90 ps, with the tanks at 0.84 degree and 16 % of the variance. Four of seven
-samples are outside 3 degrees (4.63, -3.59, -3.83 and -3.69), against two of
-eight before, so the row quadrature_mismatch is not met at tt and neither is
+Split over the four quarters of samples 1 to 7 (tank crossings of each
+output's input against the output's edge, computed from the runs' tables
+outside the bench), the tanks give 0.80 degree rms a quarter and the buffers
+with their loads 2.43 degrees, about 10 % and 90 % of the variance. Each
+buffer's in-place delay (about 97 ps) departs from clk0's by 1.60 ps rms (2.30
+degrees) and spreads 1.18 ps about each sample's mean; at the earlier reading
+the same figures were 1.26 ps and 0.90 ps, with the tanks at 0.84 degree and
+16 % of the variance (eight samples). Four of seven samples are outside 3
+degrees (4.63, -3.59, -3.83 and -3.69), against two of eight before, so the
+row quadrature_mismatch is not met at tt and neither is
 quadrature_early_mismatch. The architecture gives each buffer 0.35 ps in
 place, and the load thresholds alone take about 0.5 ps at this edge rate.
 
