@@ -342,45 +342,44 @@ quarters.
      - 4.20
      - -3.61
      - -0.57
-     - not run
-     - not run
-     - not run
-     - not run
+     - -3.60
+     - -3.60
+     - -0.52
+     - 1.123 and 1.174
 
 The new run's samples 2 and 3 are its own figures, read from their logs: the
 bench's first version ran the coil case on them as well, and those coil runs
-were stopped, so signoff counts the two samples as failed runs. Sample 8 did
-not finish in time.
+were stopped, so signoff counts the two samples as failed runs.
 
 The device multiplier moved the tank by 0.23 degree at most (samples 3 and 5),
-and its rms over samples 1 to 7 went from 0.89 to 0.80 degree; the tank error
-comes mostly from devices without a multiplier. The same bench on the netlist
-with ``m`` alone gives sample 2 the quarters +2.69, -3.74, -0.90 and +1.95
+and its rms over the eight samples went from 0.85 to 0.77 degree; the tank
+error comes mostly from devices without a multiplier. The present bench, run
+by hand with signoff's header for sample 2 and the cells of commit bc9b978
+(``m`` alone), gives sample 2 the quarters +2.69, -3.74, -0.90 and +1.95
 degrees (tank -1.43 degree), against +2.79, -3.69, -1.13 and +2.03 (tank
 -1.38) with ``mult``, so the draws did not change with ``mult`` and the rest
 of the difference between the two runs is the bench's reading.
 
-Most of it comes from the load inverters. Their thresholds spread 14.7 mV
-about each sample's mean (samples 1 to 7), and the outputs cross them at 28
-mV/ps (sample 1's table), so each output moves by about 0.5 ps. Read at the
-mean of its four thresholds, each sample's quarters spread 1.57 degrees rms;
-read at each load's own threshold, 2.27 degrees, the difference being 1.08
-degrees rms. The serializer's clock inverters switch at their own thresholds,
-so this part is real and belongs to the buffer's budget: a steeper output edge
-lowers it.
+Most of it comes from the load inverters. Their thresholds spread 15.0 mV
+about each sample's mean, and the outputs cross them at 28 mV/ps (sample 1's
+table), so each output moves by about 0.5 ps. Read at the mean of each
+sample's four thresholds, the quarters spread 1.81 degrees rms; read at each
+load's own threshold, 2.28 degrees, the difference being 1.10 degrees rms. The
+serializer's clock inverters switch at their own thresholds, so this part is
+real and belongs to the buffer's budget: a steeper output edge lowers it.
 
-Split over the four quarters of samples 1 to 7 (tank crossings of each
+Split over the four quarters of the eight samples (tank crossings of each
 output's input against the output's edge, computed from the runs' tables
-outside the bench), the tanks give 0.80 degree rms a quarter and the buffers
-with their loads 2.43 degrees, about 10 % and 90 % of the variance. Each
-buffer's in-place delay (about 97 ps) departs from clk0's by 1.60 ps rms (2.30
-degrees) and spreads 1.18 ps about each sample's mean; at the earlier reading
+outside the bench), the tanks give 0.77 degree rms a quarter and the buffers
+with their loads 2.39 degrees, about 9 % and 91 % of the variance. Each
+buffer's in-place delay (about 97 ps) departs from clk0's by 1.56 ps rms (2.25
+degrees) and spreads 1.17 ps about each sample's mean; at the earlier reading
 the same figures were 1.26 ps and 0.90 ps, with the tanks at 0.84 degree and
-16 % of the variance (eight samples). Four of seven samples are outside 3
-degrees (4.63, -3.59, -3.83 and -3.69), against two of eight before, so the
-row quadrature_mismatch is not met at tt and neither is
-quadrature_early_mismatch. The architecture gives each buffer 0.35 ps in
-place, and the load thresholds alone take about 0.5 ps at this edge rate.
+16 % of the variance. Five of eight samples are outside 3 degrees (-3.69,
+4.63, -3.59, -3.83 and -3.60), against two before, so the row
+quadrature_mismatch is not met at tt and neither is quadrature_early_mismatch.
+The architecture gives each buffer 0.35 ps in place, and the load thresholds
+alone take about 0.5 ps at this edge rate.
 
 Coil matching
 -------------
