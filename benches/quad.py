@@ -349,6 +349,7 @@ def main():
     for clock, error in zip(CLOCKS, figures["quarters"]):
         spice.figure(f"quarter_{clock}_deg", error)
     spice.figure("quad_error_deg", figures["quad_error"])
+    spice.figure("early_error_deg", min(figures["quarters"]))
     spice.figure("tank_error_deg", figures["tank_error"])
     spice.figure("amplitude_i_v", figures["amplitude_i"])
     spice.figure("amplitude_q_v", figures["amplitude_q"])
