@@ -81,8 +81,9 @@ cw_vctrl vctrl vss 10f
 
 .ic v(in)={v_out:.6f} v(xlf.hold)={v_out:.6f} v(vctrl)={v_out:.6f}
 {detector_start(vdd)}
-.options method=trap
+.options method=trap klu
 .control
+save v(ref) v(fb) i(vprobe)
 tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
 wrdata {name}.txt v(ref) v(fb) i(vprobe)
 .endc

@@ -359,11 +359,11 @@ def wire_capacitance(text, subcircuit, net):
 
 # pump
 
-def pump_deck(corner, control):
+def pump_deck(corner, control, codes=CODES):
     vdd = corner["vdd"]
     states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
     commands = []
-    for code in CODES:
+    for code in codes:
         commands += [f"alter vicp{bit} {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
         for state, (up, upb, dn, dnb) in states.items():
             commands += [f"alter vup {up}", f"alter vupb {upb}", f"alter vdn {dn}", f"alter vdnb {dnb}"]
@@ -407,9 +407,9 @@ def pump_currents(tables):
     return {"voltage": voltage, "up": up, "dn": down, "leakage": off}
 
 
-def read_pump(folder):
+def read_pump(folder, codes=CODES):
     result = {}
-    for code in CODES:
+    for code in codes:
         tables = {state: measure.read_table(Path(folder) / f"pump_{code:02d}_{state}.txt") for state in ("up", "dn", "off")}
         result[code] = pump_currents(tables)
     return result

@@ -29,6 +29,8 @@ from loop_parts import (
 )
 
 FIT_OFFSET = 0.2
+# the band walk starts at bands 4 and 5, which hold 4.0 GHz at tt, and walks on from there
+FIRST_BAND = 4
 RESET_RELEASE = 3e-9
 PROBE_STOP = 30e-9
 # the pump is off in the probe run, so its reference edges only time the reference path
@@ -43,6 +45,10 @@ WHOLE_STOP = 1.1e-6
 LOCK_STEP = 50e-12
 LOCK_CYCLES = 16
 EDGE_FLOOR = 10e-12
+VECTORS = " ".join(["v(xdut.i_p)", "v(xdut.i_n)", "v(ref)", "v(fb)", *(f"v({node})" for node in FILTER_NODES), "i(vsupply)"])
+# the start run halts this often after the reset's release, and ends once fb has risen
+START_CHECK = 0.25e-9
+START_AFTER_EDGE = 0.1e-9
 
 
 def tank_start(vdd):
@@ -56,6 +62,8 @@ def filter_start(levels):
     return ".ic " + " ".join(f"v({node})={level:.6f}" for node, level in zip(FILTER_NODES, levels, strict=True))
 
 
+# KLU solves the macro in about 60 % of the time of ngspice's default sparse solver,
+# with the same waveforms to 1 mV and fb's edge to 0.1 ps
 def transistor_deck(corner, name, band, vctrl, icp_code, stop, first_edge, step):
     vdd = corner["vdd"]
     return f"""{name}: whole loop on transistors
@@ -86,10 +94,11 @@ xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
 {tank_start(vdd)}
 {filter_start(vctrl)}
 {detector_start(vdd)}
-.options method=trap
+.options method=trap klu
 .control
+save {VECTORS}
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata {name}.txt v(xdut.i_p) v(xdut.i_n) v(ref) v(fb) v({FILTER_NODES[0]}) v({FILTER_NODES[1]}) v({FILTER_NODES[2]}) i(vsupply)
+wrdata {name}.txt {VECTORS}
 .endc
 .end
 """
@@ -108,7 +117,7 @@ def tank_frequency(table, cycles=20):
 def fit_oscillator(corner, folder):
     """band, lock point and control capacitance from oscillator-only decks with the tank loads"""
     vmid = fit.control_input(corner, folder, 3, fit.VMID)["vmid"]
-    tuning = fit.bracket(corner, folder, vmid=vmid)
+    tuning = fit.bracket(corner, folder, vmid=vmid, first=FIRST_BAND)
     band, _ = fit.searched_band(tuning, vmid=vmid)
     controls = (vmid - FIT_OFFSET, vmid, vmid + FIT_OFFSET)
     tuning.update(fit.tuning(corner, folder, [controls[0], controls[2]], [band]))
@@ -126,16 +135,18 @@ def fit_oscillator(corner, folder):
 def model_params(corner, folder, oscillator):
     """the settling run's loop for the model: its pump, filter, phase detector and charge law as simulated"""
     v_lock = oscillator["v_lock"]
+    # The model's pump follows the measured charge law, which holds the reset's charge,
+    # so the pump is read at the loop's own code only and the reset delay is not run.
     spice.run_many(
         folder,
         [
+            ("pump", fit.pump_deck(corner, v_lock, [ICP_CODE])),
             ("filter_free", fit.filter_deck(corner, v_lock, False, ICP_CODE)),
             ("filter_held", fit.filter_deck(corner, v_lock, True, ICP_CODE)),
         ],
     )
-    spice.run_many(folder, [("pump", fit.pump_deck(corner, v_lock)), ("reset", fit.reset_deck(corner, v_lock, ICP_CODE))])
     filtered = fit.filter_values(measure.read_table(folder / "filter_free.txt"), measure.read_table(folder / "filter_held.txt"))
-    pump = fit.read_pump(folder)[ICP_CODE]
+    pump = fit.read_pump(folder, [ICP_CODE])[ICP_CODE]
     icp_up = fit.at_control(pump, "up", v_lock)
     icp_dn = fit.at_control(pump, "dn", v_lock)
     law = charge.measure_law(corner, Path(folder) / "charge", v_lock, oscillator["c_control"], 0.5 * (icp_up + icp_dn), code=ICP_CODE)
@@ -147,7 +158,6 @@ def model_params(corner, folder, oscillator):
         "icp_up": icp_up,
         "icp_dn": icp_dn,
         "leakage": fit.at_control(pump, "leakage", v_lock),
-        "t_reset": fit.reset_delay(measure.read_table(folder / "reset.txt"), corner["vdd"]),
         "kvco": oscillator["kvco"],
         "ratio": RATIO,
         "f_ref": F_REFERENCE,
@@ -279,6 +289,21 @@ def start_edge(table):
     return float(edges[0])
 
 
+def start_checks():
+    count = int(round(PERIOD / START_CHECK))
+    return [RESET_RELEASE + k * START_CHECK for k in range(1, count)]
+
+
+def start_ended(path):
+    """fb has risen in the start run and the table runs on past that edge"""
+    table = measure.read_table(path)
+    try:
+        edge = start_edge(table)
+    except measure.MeasureError:
+        return False
+    return table["time"][-1] >= edge + START_AFTER_EDGE
+
+
 def sign_decks(corner, oscillator, point, found, levels, first_feedback):
     """the two ten-cycle runs, one started late and one early of the lock point
 
@@ -366,7 +391,7 @@ def main():
 
         # ten-cycle runs either side of the lock point
         levels = sign_levels(oscillator, point, found)
-        spice.run(folder, "start", start_deck(corner, oscillator, levels))
+        spice.run_until(folder, "start", start_deck(corner, oscillator, levels), start_checks(), start_ended)
         first_feedback = start_edge(measure.read_table(folder / "start.txt"))
         decks = sign_decks(corner, oscillator, point, found, levels, first_feedback)
         spice.run_many(folder, decks, workers=2)

@@ -12,6 +12,7 @@ BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider
 # where the operating point cannot leave the pfd half set, and the reference must
 # lead that first edge, or the pfd holds dn for most of a cycle at start.
 DIVIDER_DELAY = 2e-9
+VECTORS = "v(ref) v(fb) v(vctrl) v(xlf.hold) v(cp_out)"
 
 
 def deck(corner, name, fit, stop):
@@ -52,10 +53,11 @@ xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
 .ic v(excess)=0 {" ".join(f"v({node.replace('xdut.', '')})={fit['v_lock']:.6f}" for node in parts.FILTER_NODES)}
 * the step starts from lock, so the pfd starts cleared and not in the operating point's state
 {parts.detector_start(vdd, top="")}
-.options method=trap
+.options method=trap klu
 .control
+save {VECTORS}
 tran 10p {stop:.6e} 0 10p
-wrdata {name}.txt v(ref) v(fb) v(vctrl) v(xlf.hold) v(cp_out)
+wrdata {name}.txt {VECTORS}
 .endc
 .end
 """

@@ -356,6 +356,29 @@ def test_pump_currents_refuse_a_reversed_pump_and_a_different_sweep():
         fit.pump_currents(tables)
 
 
+
+def write_pump_tables(folder, code, tables):
+    for state, table in tables.items():
+        lines = ["v-sweep i(vhold)"] + [f"{v:.6e} {i:.9e}" for v, i in zip(table["v-sweep"], table["i(vhold)"])]
+        (folder / f"pump_{code:02d}_{state}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_pump_deck_and_reading_at_one_code(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    text = fit.pump_deck({"vdd": 1.8}, 0.85, [4])
+    assert text.count("dc vhold") == 3 and "pump_04_up.txt" in text and "pump_05" not in text
+    assert "alter vicp2 1.8" in text and "alter vicp0 0" in text
+    write_pump_tables(tmp_path, 4, pump_tables())
+    currents = fit.read_pump(tmp_path, [4])
+    assert list(currents) == [4]
+    assert fit.at_control(currents[4], "dn", 0.85) == pytest.approx(205e-6)
+    with pytest.raises(MeasureError):
+        fit.read_pump(tmp_path, [4, 5])
+
+
 # reset delay
 
 def pulses(t, starts, width, vdd=1.8, edge=20e-12):

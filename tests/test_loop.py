@@ -241,3 +241,36 @@ def test_probe_figures_need_a_reference_edge():
     table["v(ref)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         loop.probe_figures(table, 1.8)
+
+
+def write_start_table(path, t, fb):
+    lines = ["time v(fb)"] + [f"{a:.6e} {b:.6e}" for a, b in zip(t, fb)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_start_run_ends_only_past_fb_first_rise(tmp_path):
+    path = tmp_path / "start.txt"
+    t = np.arange(0, 4.0e-9, 1e-12)
+    write_start_table(path, t, np.where(t < 3.2e-9, 1.8, 0.0))
+    assert not loop.start_ended(path)
+    t = np.arange(0, 3.9e-9, 1e-12)
+    write_start_table(path, t, np.where(t < 3.2e-9, 1.8, np.where(t < 3.85e-9, 0.0, 1.8)))
+    assert not loop.start_ended(path)
+    t = np.arange(0, 4.0e-9, 1e-12)
+    write_start_table(path, t, np.where(t < 3.2e-9, 1.8, np.where(t < 3.85e-9, 0.0, 1.8)))
+    assert loop.start_ended(path)
+
+
+def test_start_run_checks_lie_within_one_period_of_the_release():
+    checks = loop.start_checks()
+    assert checks[0] > loop.RESET_RELEASE
+    assert checks[-1] < loop.RESET_RELEASE + loop.PERIOD
+    assert np.all(np.diff(checks) > 0)
+
+
+def test_start_run_refuses_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.start_ended(tmp_path / "start.txt")
+    (tmp_path / "start.txt").write_text("time v(fb)\n0 1.8\n1e-12 x\n2e-12 1.8\n")
+    with pytest.raises(MeasureError):
+        loop.start_ended(tmp_path / "start.txt")
