@@ -145,3 +145,155 @@ Not run
 -------
 
 The whole CI run was not made, so the CPU table still holds the figures of 382aa6d. The order, split, quad and model benches were run after the change at tt alone (the quad nominal also at ss_hot and ff_cold, to find its starts), the vco bench at tt and ss_hot, the vco_sweep bench at tt, and the loop and pump benches, whose oscillator fits now go through the same settling check, were not run after it.
+
+The loop bench
+--------------
+
+The loop bench is the longest part of CI: 63.8 and 63.9 CPU minutes at ss_hot and ff_cold in the run of the CPU table, and signoff runs it at all three corners. The table gives where its time goes, from a run of ``signoff sim signoff/bloquad.toml loop --corner tt`` on commit bc9b978 (schematic). Each deck's time is the wall time between its deck file and the last write of its log, while 8 to 12 ngspice runs shared the eight cores, so every figure is about three times what the same deck takes on a quiet machine. The shares hold better than the seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Simulated
+     - Deck seconds
+   * - oscillator fit
+     - five tuning runs and two control-input runs
+     - 11 to 15 ns each
+     - 325
+   * - filter
+     - two AC runs
+     - 
+     - 3
+   * - pump
+     - one deck, 15 codes by three states, each a DC sweep
+     - 
+     - 249
+   * - reset delay
+     - one
+     - 26 ns at 2 ps
+     - 127
+   * - charge law
+     - 20 (the skew alone, then 19 points two at a time)
+     - 24.5 ns at 10 ps each
+     - 771
+   * - probe, beside the settling run
+     - one
+     - 30 ns at 1.25 ps
+     - 975
+   * - settling run
+     - one
+     - 2.1 us at 10 ps (213161 points)
+     - 2783
+   * - start run
+     - one
+     - 11 ns at 1.25 ps
+     - 384
+   * - ten-cycle runs, side by side
+     - two
+     - 88 ns at 1.25 ps each (about 70400 points)
+     - not finished, about 3100 each at the start run's rate
+
+The ten-cycle runs of that run were stopped after 9.7 CPU minutes each and printed no figures. At the start run's rate of 8800 points in 384 s they take about 3100 deck seconds each, so the two hold about half of the bench's time (52 %), the settling run a quarter (24 %), the probe 8 %, the charge law 7 %, the start run, the fit and the pump and reset decks 3 % each. The settling run is the longest single deck and lies on the bench's path with the ten-cycle runs after it. It held 3.1 GB near its end, because each deck saved every node and branch of the circuit although it wrote only five to eight vectors.
+
+No log of these runs holds "timestep too small", and each run's number of points is its length over its step (the breakpoints of the sources aside), so the steps stayed at their largest value throughout. The count of rejected points was not read.
+
+Changes
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - Now
+     - Why the rows keep
+   * - oscillator fit
+     - band walk from bands 3 and 4
+     - walk from bands 4 and 5, which hold 4.0 GHz at tt
+     - The walk ends at the same two bands from either start, and the kept band is the nearer of those, so the fit runs the same kept-band decks. One tuning run fewer at tt.
+   * - pump
+     - every code
+     - code 4, the code of the loop and its model, with the same sweep
+     - model_params reads code 4 alone. Its three sweeps are identical to the file.
+   * - reset delay
+     - a 26 ns run
+     - not run
+     - The model's pump follows the measured charge law, which holds the reset's charge. The reset delay enters only a model without a law, and step_error_pct recomputed on the settling run of bc9b978 is 9.131391 % with and without it.
+   * - start run
+     - 11 ns
+     - halted every 0.25 ns from the reset's release and ended 0.1 ns after fb's first rise (``spice.run_until``), at most 11 ns
+     - fb's first edge is all it reads, and the steps up to that edge are unchanged.
+   * - probe, settling run, start run, ten-cycle runs, charge law
+     - every vector saved, ngspice's default sparse solver
+     - a ``save`` line of the vectors each deck writes, and ``.options klu``
+     - The waveforms agree to 1 mV on the tank and 12 fs on fb's edge (table below).
+
+Measured effect of the ``save`` line and of KLU on the start deck (whole macro on transistors, tt, commit 5424451). The two 11 ns runs ran side by side, and the three 6 ns runs one after another, each alone beside other work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Solver
+     - Vectors saved
+     - Seconds
+     - Difference of the tables
+   * - 11 ns
+     - sparse
+     - all
+     - 399 (wall)
+     - 
+   * - 11 ns
+     - sparse
+     - eight written
+     - 344 (wall)
+     - identical file
+   * - 6 ns
+     - sparse
+     - eight written
+     - 211 and 238 (CPU)
+     - 
+   * - 6 ns
+     - KLU
+     - eight written
+     - 166 (CPU)
+     - fb's edge 12 fs, tanks 0.64 mV
+
+The settling deck over its first 100 ns took 152 s with the sparse solver and 127 s with KLU side by side, and its tables agree to 19 nV. Over the 20 charge law points of the bench, KLU moved the phase errors by up to 0.0006 ps and the charges by up to 0.0001 fC. The fit decks and the three pump sweeps of the bench on 5424451 are identical to the files of the run on bc9b978.
+
+Candidates measured and not taken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The probe's tank has not settled at 30 ns: its frequency over the last 20 cycles is 6.46 MHz fast at 20 ns against 6.06 MHz at 30 ns in the run on bc9b978. Ending it at 20 ns would move the ten-cycle runs' start vctrl by 1 mV, about 0.8 ps of fb a reference cycle, which is a change of method. The probe runs beside the settling run, so its length adds CPU time but no wall time.
+* The settling run must cover the 2 us of the model comparison after the step. Ended at 2.01 us, the run on bc9b978 gives a lock_error_ps of 7.72 against 7.51 and a lock point of -7.58 ps against -7.40 ps, because the loop is still on its slow tail, for 4 % of the run. Not taken.
+* The settling run's errors at tt lie between -183 ps and +1045 ps, so the charge law's points at -3000, -1348.5 and +3000 ps do not enter the model at tt, and three of the 20 charge law runs could go. The overshoot at ss_hot and ff_cold was not read, and the model refuses an error outside the law, so the points stay.
+* The ten-cycle runs' first reference edge comes about 4 ns into each 88 ns run, after the tank's start and the reset's release, so there is little pre-roll to cut. Their ten counted cycles are the method of the rows. The charge law runs already run two at a time. Its skew point runs alone first, because every other point's offset is taken from it.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loop bench at tt (schematic). Before is the run on bc9b978 of the profile above, after the runs on 5424451 named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (bc9b978)
+     - After (5424451)
+   * - lock_error_ps
+     - 7.51448
+     - not finished
+   * - step_error_pct
+     - 9.13139
+     - 9.131391, the model of the after run's fit, filter, pump and law on the before run's settling table
+   * - lock_point_ps
+     - -7.4036
+     - not finished
+   * - ratio_error_ppm, correction_sign, static_offset_ps, power_mw
+     - not printed (the ten-cycle runs ended without figures)
+     - not finished
+   * - cpu_minutes
+     - not printed
+     - not finished
