@@ -274,26 +274,67 @@ Candidates measured and not taken
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Loop bench at tt (schematic). Before is the run on bc9b978 of the profile above, after the runs on 5424451 named.
+The bench on 5424451 was started twice at tt with ``signoff sim signoff/bloquad.toml loop --corner tt``. The first run ran the fit, the model's decks and the probe and was ended by a signal from outside the bench (exit 143) during its settling run. The second was stopped during its fit, so that the settling deck that the first run had written, the start run and the late ten-cycle deck could run alone, two at a time, with the same tt header and netlist. The start and late decks took the lock point, the probe's figures and the fit of the run on bc9b978. No run of the whole bench on 5424451 has ended, so its ten-cycle figures and its ``cpu_minutes`` are not known.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Deck at tt
+     - Before (bc9b978), deck seconds
+     - After (5424451), deck seconds
+   * - oscillator fit
+     - 325, seven runs
+     - 319, six runs, under heavier load
+   * - pump and reset delay
+     - 249 and 127
+     - 16 and none
+   * - charge law
+     - 771
+     - 710
+   * - probe
+     - 975
+     - 929
+   * - settling run
+     - 2783
+     - 1948 (1939 CPU seconds)
+   * - start run
+     - 384
+     - 124 (ended at 4.0 ns)
+   * - late ten-cycle run (70417 points)
+     - not finished, about 3100 at the start run's rate
+     - 1966 (1960 CPU seconds)
+   * - whole bench, the early ten-cycle run counted as the late one
+     - about 11800
+     - about 8000
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
      - Before (bc9b978)
      - After (5424451)
-   * - lock_error_ps
+   * - lock_error_ps (settling run)
      - 7.51448
-     - not finished
-   * - step_error_pct
+     - 7.51448
+   * - lock_point_ps (settling run)
+     - -7.40360
+     - -7.40360
+   * - step_error_pct (model on the settling run)
      - 9.13139
-     - 9.131391, the model of the after run's fit, filter, pump and law on the before run's settling table
-   * - lock_point_ps
-     - -7.4036
-     - not finished
-   * - ratio_error_ppm, correction_sign, static_offset_ps, power_mw
-     - not printed (the ten-cycle runs ended without figures)
-     - not finished
-   * - cpu_minutes
+     - 9.13139
+   * - fb's first edge in the start run (ns)
+     - 3.850999
+     - 3.850983
+   * - the probe's tank frequency (MHz above 4 GHz)
+     - 6.0594
+     - 6.0594
+   * - late run alone: first counted error (ps), ratio error over its last 8 fb cycles (ppm), supply power over its last four reference cycles (mW)
      - not printed
-     - not finished
+     - 35.49, 274.2, 32.43
+   * - ratio_error_ppm, correction_sign, static_offset_ps, power_mw, cpu_minutes
+     - not printed (the ten-cycle runs were stopped)
+     - not run
+
+The deck seconds give a cut of about a third of the bench's time, most of it from the ``save`` lines and KLU in the settling and ten-cycle runs. Scaled to the 64 CPU minutes of the CPU table, that is about 43 CPU minutes a corner, an estimate that no whole run has confirmed.
+
+The after figures of the settling run are read from the deck's own table with the model of the first run on 5424451 (its fit, filter, pump at code 4 and charge law), and they agree with the before figures to 1e-7 of their values. The start run's edge moved by 17 fs with KLU, and the late deck was written from it.
