@@ -149,7 +149,7 @@ The whole CI run was not made, so the CPU table still holds the figures of 382aa
 The loop bench
 --------------
 
-The loop bench is the longest part of CI: 63.8 and 63.9 CPU minutes at ss_hot and ff_cold in the run of the CPU table, and signoff runs it at all three corners. The table gives where its time goes, from a run of ``signoff sim signoff/bloquad.toml loop --corner tt`` on commit bc9b978 (schematic). Each deck's time is the wall time between its deck file and the last write of its log, while 8 to 12 ngspice runs shared the eight cores, so every figure is about three times what the same deck takes on a quiet machine. The shares hold better than the seconds.
+The loop bench is the longest part of CI: 63.9 and 63.8 CPU minutes at ss_hot and ff_cold in the run of the CPU table, and signoff runs it at all three corners. The table gives where its time goes, from a run of ``signoff sim signoff/bloquad.toml loop --corner tt`` on commit bc9b978 (schematic). Each deck's time is the wall time between its deck file and the last write of its log, while 8 to 12 ngspice runs shared the eight cores, so every figure is three to four times what the same deck took in the runs of the note "Lock point of the ten-cycle runs". The shares hold better than the seconds.
 
 .. list-table::
    :header-rows: 1
