@@ -407,9 +407,9 @@ def pump_currents(tables):
     return {"voltage": voltage, "up": up, "dn": down, "leakage": off}
 
 
-def read_pump(folder):
+def read_pump(folder, codes=CODES):
     result = {}
-    for code in CODES:
+    for code in codes:
         tables = {state: measure.read_table(Path(folder) / f"pump_{code:02d}_{state}.txt") for state in ("up", "dn", "off")}
         result[code] = pump_currents(tables)
     return result
