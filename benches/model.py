@@ -32,8 +32,9 @@ FINAL_COUNT_CYCLES = 512
 BANDWIDTH = (1.5e6, 4e6)
 MARGIN = 55.0
 
-# three simulations at once, each ngspice on one thread
-WORKERS = 3
+# Two simulations at once, each ngspice on one thread. Three crowded the cores in the
+# spec check, where every bench runs beside seven others.
+WORKERS = 2
 BRANCHES = 32
 # ranks of the simulations' queue, lowest first; the long runs off the lock point's chain
 # go before the charge laws' short ones, so the bench does not end on a long run

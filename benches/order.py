@@ -307,7 +307,7 @@ def measure_start(path):
     return {"start": lag_before(table, HOLD), "levels": order_levels(table)}
 
 
-def run(corner, workers=3):
+def run(corner, workers=2):
     folder = Path(corner["dir"]) / "order"
     # the restarts are the longest runs, so they start first and the starts and the levels share the third worker
     jobs = [(f"restart{band}", deck(corner, band, FULL_KICK)) for band in BANDS]

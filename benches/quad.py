@@ -38,10 +38,11 @@ STOP = 16e-9
 CYCLES = 16
 STEPS = 200
 
-# Each load inverter's transfer is swept in place before the transient, over the
-# middle of the supply only: a point of the whole deck takes about 0.35 s, and
-# 10 mV steps place the threshold within 0.02 mV of a 2 mV sweep at tt.
-TRANSFER_WINDOW = (0.3, 0.7)
+# Each load inverter's transfer is swept in place before the transient, over
+# 0.40 to 0.56 of the supply only: every point of the whole deck needs gmin stepping
+# (about 1.4 s), and the thresholds of every corner and sample lay between 0.44 and
+# 0.52 of it. 10 mV steps place the threshold within 0.02 mV of a 2 mV sweep at tt.
+TRANSFER_WINDOW = (0.40, 0.56)
 TRANSFER_STEP = 0.01
 FORCED = 1e-3
 RELEASED = 1e12

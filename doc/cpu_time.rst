@@ -57,6 +57,47 @@ signoff starts the bench runs in the order of the rows it judges, eight at a tim
 
 Every tuning run of the oscillator (in the vco, vco_sweep and vco_drift benches and in the fits of the model, loop and pump benches) ends once its frequency has settled, and every deck saves only the vectors it writes. The vco bench runs each of the eight bands at 0.45 and 1.25 V, the points that its range and overlap rows read, and the five-point sweep of every band with the gain, amplitude, current and bank figures is the vco_sweep bench, which no row reads and ``make vco`` runs. The order starts and restarts end once the specified order has settled, the split-supply runs end once the supply current is flat, and the quad search starts at the band and vctrl that the bench keeps at the corner. The model bench takes every band at vmid and its fits through the same settling check. The runs behind these changes are in the design note "Run time of the oscillator benches".
 
-The model bench now runs three simulations at a time with the lock point's chain first, and the vco_order bench starts its two restarts first on three workers. Where the model bench's time goes, and its runs before and after, are in the same note, sections "Where the model bench's time goes" and "Simulations side by side". The table above still holds the figures of ef74cb2.
+The model bench now runs two simulations at a time with the lock point's chain first, and the vco_order bench starts its two restarts first on two workers. Where the model bench's time goes, and its runs before and after, are in the same note, sections "Where the model bench's time goes" and "Simulations side by side". The table above still holds the figures of ef74cb2.
 
 ``make lock`` was last run on a fresh clone of commit 382aa6d, before these changes. It exited 0 after 24.8 minutes of wall time, with 38.0 CPU minutes for the loop bench. The loop bench now runs the settling run before the ten-cycle runs, because they start from its lock point, so ``make lock`` takes longer than that run.
+
+Later runs
+----------
+
+The CI service reported the run on the commit after ef74cb2's record (bc9b978) as passed in 93.9 minutes; its log is not kept, so its table is not known.
+
+A whole run of ``.ci/run`` on a fresh clone of da7261b was stopped after 83 minutes, before any loop bench had printed, because it could not end inside the 120 minute limit. The loop benches started 65 minutes into the spec check, against 19 minutes on ef74cb2, behind the quad bench's 24 mismatch samples. Two changes of that commit caused it. Each sample's deck swept its four load inverters' inputs over 0.3 to 0.7 of the supply before the transient, and every point of that sweep needed gmin stepping: alone on the machine the sample deck took 302 CPU seconds, of which about 100 were the sweep, against 181 without the sweep and 118 at the former 128 points a cycle. The model bench ran three simulations at a time and the order runs three, so the machine carried up to 19 processes on eight cores, and every bench's CPU figure rose by two to three times (vco 18 to 21 CPU minutes a corner against 7 to 8, model 57 to 65 against 22 to 25, mismatch samples 6 to 10 each). The figures printed by that run are in the table below; they measure the crowding as much as the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 19.6
+     - 17.9
+     - 21.5
+   * - quad, nominal with the coil case
+     - 15.8
+     - 14.4
+     - 15.9
+   * - quad, each of eight mismatch samples
+     - 7.0 to 10.2
+     - 6.1 to 8.1
+     - 6.6 to 8.6
+   * - pump
+     - 20.3
+     - 22.2
+     - 26.7
+   * - model
+     - 65.2
+     - 56.9
+     - 63.5
+   * - cml_div2
+     - 1.9
+     - 1.9
+     - 2.0
+
+After that run the sweep was narrowed to 0.40 to 0.56 of the supply, where the thresholds of every corner and sample lay between 0.44 and 0.52, and the model bench and the order runs went back to two simulations at a time. No whole run has been made since.

@@ -217,3 +217,38 @@ The landing with the logic, the model and three corners was read again as netlis
      - serious
      - The matched pump brought the slope at lock to 0.89, 1.00 and 1.10 times the held current at tt, ss_hot and ff_cold, and the shunt capacitor xc2 went from 1.2 to 0.5 pF. With the sampling delay counted the margin at lock is 56.5, 59.0 and 54.1 degrees, so it stays 0.9 degree short at ff_cold (note "Charge law of the pump near lock", section "Filter with the matched pump").
      - Rows bandwidth, phase_margin and the window rows of the model bench at every corner, and its figure pm_sampled_deg.
+
+Oscillator periphery
+--------------------
+
+The rows below are those of the oscillator's periphery that this design answers so far. CR-7, CR-8, CR-11 to CR-13, PR-1 and PR-2 are not taken up yet, and the rows they cover are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-9
+     - qvco_core, cap_bank and qorder carried m= without mult=, so the kit's mismatch on those devices was overstated by up to 8 times.
+     - serious
+     - Every multiplied kit device carries m=N mult=N. On the same eight seeds at tt the tanks' quarter error fell from 0.85 to 0.77 degree rms, so the tanks were not the main cause (note "Device multiplier in the kit models").
+     - Rows quadrature_mismatch and quadrature_early_mismatch, eight samples at every corner; both are still missed.
+   * - CR-10
+     - The buffers carry most of the quarter-period variance.
+     - serious
+     - Not fixed. A buffer with complementary paths lowered the delay spread only with a cross-coupled pair that made its self-biased paths ring, and was not adopted (note "Complementary paths in the CML-to-CMOS buffer (not adopted)").
+     - Rows quadrature_mismatch and quadrature_early_mismatch, open.
+   * - CR-15
+     - The quadrature error follows the coil mismatch at about 1.9 degrees per 1 % at tt.
+     - moderate
+     - The quad bench runs the I coil 0.2 % above and below the Q coil with nominal devices, as the project row quadrature_coil, and the README gives the coil matching the macro needs.
+     - Row quadrature_coil at every corner.
+   * - CR-16
+     - The quad bench read the quarters at 128 points a cycle at the threshold of a fifth inverter with its own mismatch draw.
+     - moderate
+     - 200 points a cycle, each output read at its own load inverter's threshold, swept in the same run. The shortest quarter is its own figure (early_error_deg), so a longer quarter no longer hides it in the early rows. The impulse sensitivity fit's drift term is not built yet.
+     - Quad bench rows at every corner; tests in ``tests/test_quad.py``.

@@ -364,7 +364,7 @@ def band_runs(frequencies):
 def test_the_window_starts_before_the_other_bands_once_the_target_is_straddled():
     frequencies = {band: 3.6e9 + 0.11e9 * band for band in range(8)}
     calls, run_band, run_window = band_runs(frequencies)
-    found, window = bench.bands_at_vmid(run_band, run_window)
+    found, window = bench.bands_at_vmid(run_band, run_window, first=3)
     assert found == frequencies
     assert list(window) == [4]
     assert calls[:4] == [("band", 4), ("band", 5), ("band", 3), ("window", 4)]
@@ -374,7 +374,7 @@ def test_the_window_starts_before_the_other_bands_once_the_target_is_straddled()
 def test_a_target_beyond_the_first_bands_runs_them_all_before_the_window():
     frequencies = {band: 3.25e9 + 0.11e9 * band for band in range(8)}
     calls, run_band, run_window = band_runs(frequencies)
-    found, window = bench.bands_at_vmid(run_band, run_window)
+    found, window = bench.bands_at_vmid(run_band, run_window, first=3)
     assert found == frequencies
     assert list(window) == [7]
     assert calls[-1] == ("window", 7)
@@ -382,7 +382,7 @@ def test_a_target_beyond_the_first_bands_runs_them_all_before_the_window():
 
 def test_a_target_outside_every_band_starts_no_window():
     calls, run_band, run_window = band_runs({band: 4.1e9 + 0.1e9 * band for band in range(8)})
-    found, window = bench.bands_at_vmid(run_band, run_window)
+    found, window = bench.bands_at_vmid(run_band, run_window, first=3)
     assert len(found) == 8 and window == {}
 
 

@@ -411,7 +411,7 @@ def test_transfer_is_swept_before_the_transient_and_released():
     assert circuit.count("rforce_") == 4 and "vsweep sweep 0 0" in circuit
     assert "rforce_clk270 clk270 sweep 0.001" in circuit
     lines = control.splitlines()
-    order = [next(k for k, line in enumerate(lines) if line.startswith(word)) for word in ("save", "dc vsweep 0.5400 1.2600 0.01", "wrdata quad_transfer.txt", "alter", "tran")]
+    order = [next(k for k, line in enumerate(lines) if line.startswith(word)) for word in ("save", "dc vsweep 0.7200 1.0080 0.01", "wrdata quad_transfer.txt", "alter", "tran")]
     assert order == sorted(order)
     assert sum(line == "alter rforce_clk90 = 1e+12" for line in lines) == 1
     assert "v(clk270_b)" in lines[order[0]] and "v(clk0) v(clk0_b)" in lines[order[2]]

@@ -33,7 +33,7 @@ What each bench runs
      - Every kept point is measured. The middle of the window is measured as well when the band choice estimated along the search gain, taken within 25 %, lies near halfway between two bands.
    * - model
      - band walk from band 3, then the other bands at vmid, each run 14 ns
-     - every band at vmid, each run ended once settled; since 79f5e2f three at a time (section "Simulations side by side")
+     - every band at vmid, each run ended once settled; since 79f5e2f side by side (section "Simulations side by side")
      - The same points are run; the cold start reads every band at vmid.
 
 Runs before and after
@@ -266,10 +266,15 @@ CPU cuts
 
 No other run was cut. The charge law at the lock point reads its third cycle and checks it against the second, the tuning runs already end once settled, the temperature ends are read at every window point by the drift search, and the impulse sensitivity run keeps its 200 points a cycle and its kick schedule. Every code's pump sweep feeds the printed code table, from which the chosen code was taken.
 
-Order runs on three workers
----------------------------
+Order runs, restarts first
+--------------------------
 
-The vco_order bench runs its two restarts (up to 220 ns each), its two starts (up to 60 ns) and the qorder level run (30 ns). On two workers the second worker took the starts and then the restart of band 7 after them, so the bench lasted about one start, plus the other start, plus a restart. It now runs on three workers and starts the two restarts first, so the starts and the level run share the third worker and the bench lasts about one restart. The decks, their names and their checks are unchanged, so its figures (start_q_lag_deg, held_q_lag_deg and restart_q_lag_deg in bands 0 and 7) and its CPU time are too. The bench was not run after this change.
+The vco_order bench runs its two restarts (up to 220 ns each), its two starts (up to 60 ns) and the qorder level run (30 ns). On two workers the second worker took the starts and then the restart of band 7 after them, so the bench lasted about one start, plus the other start, plus a restart. It was moved to three workers with the two restarts first, so that the starts and the level run would share the third worker and the bench would last about one restart. The decks, their names and their checks are unchanged, so its figures (start_q_lag_deg, held_q_lag_deg and restart_q_lag_deg in bands 0 and 7) are too. The bench was not run alone after this change.
+
+Back to two at a time
+---------------------
+
+In the whole CI run on da7261b the model bench's three simulations, the order runs' three workers and the other benches put up to 19 processes on the eight cores, and every bench's CPU figure rose two to three times (doc/cpu_time.rst, section "Later runs"); the run was stopped after 83 minutes. The model bench and the order runs now take two simulations at a time, the queue order above unchanged. Neither bench has been run alone on two since.
 
 Splitting the model bench
 -------------------------

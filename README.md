@@ -103,7 +103,7 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | lock_time from cold start (us) | at most 20 | 17.25 | 16.99 | 16.99 | model with the RTL in Icarus, model |
 | reference_spur (dBc) | at most -40 | -67.9 | -66.6 | -68.5 | schematic, pump |
 | quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.17 | schematic, quad |
-| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.20, open | -3.66, open | 3.39, open | schematic, quad |
+| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.63, open | 4.55, open | 4.59, open | schematic, quad samples of the stopped run on da7261b |
 | lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 7.5 | 11.2 | 5.3 | settling run, loop |
 | lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 274 | 568 | 122 | schematic, ten-cycle runs, loop |
 | lock_sign, counted from the lock point | 1 | 1 | 1 | 1 | schematic, ten-cycle runs, loop |
@@ -125,7 +125,7 @@ The project's own rows:
 | clock_swing, smallest output swing (% of vdd) | at least 90 | 100.9 | 93.6 | 101.2 | schematic, quad |
 | clock_duty_low and clock_duty_high (%) | 45 to 55 | 48.0 | 47.4 to 47.5 | 49.1 | schematic, quad |
 | quadrature_early, nominal (deg) | at least -3 | -0.14 | -0.13 | 0.17 | schematic, quad |
-| quadrature_early_mismatch (deg) | at least -3 | -2.63 | -3.66, open | -2.97 | schematic, quad |
+| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.83, open | -4.42, open | -3.26, open | schematic, quad samples of the stopped run on da7261b |
 | pump_static_offset, at the lock point (ps) | -15 to 15 | -4.4 | -5.5 | -4.0 | schematic, pump |
 | loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -8.0 | -10.8 | -2.4 | schematic, ten-cycle runs, loop |
 
@@ -147,7 +147,7 @@ Other figures of the same runs:
 
 Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The divider's and PFD's timing noise is left out, and slow bias noise still enters through the mean of the impulse sensitivity function, which the measured pushing is to replace. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
 
-Four rows of the specification are not met. Under the kit's mismatch the quadrature error reaches 3.4 to 4.2 degrees, because the buffers' delay sigma is 0.74 ps and the cores alone give up to 2.9 degrees (`doc/notes/quad_mismatch.rst`), and the same samples put the shortest quarter 3.66 degrees short at ss_hot. A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These are listed in `signoff/pending`.
+Four rows of the specification are not met. Under the kit's mismatch, with m and mult on every multiplied device and each output read at its own load inverter's threshold, the quadrature error reaches 4.55 to 4.63 degrees and the shortest quarter falls 3.26 to 4.42 degrees short (the eight samples at each corner of the CI run on da7261b, which was stopped before the loop benches for time, `doc/cpu_time.rst`). The buffers with their loads carry 91 % of the variance at tt (`doc/notes/quad_mismatch.rst`). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These are listed in `signoff/pending`.
 
 The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures later runs repeat), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt, before the matched pump) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. Neither the lock transient nor the phase noise plot has been redrawn since the pump, the filter and the varactor gate biases changed. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
