@@ -100,4 +100,4 @@ A whole run of ``.ci/run`` on a fresh clone of da7261b was stopped after 83 minu
      - 1.9
      - 2.0
 
-After that run the sweep was narrowed to 0.40 to 0.56 of the supply, where the thresholds of every corner and sample lay between 0.44 and 0.52, and the model bench and the order runs went back to two simulations at a time. No whole run has been made since.
+After that run the sweep was narrowed to 0.40 to 0.56 of the supply, where the thresholds of every corner and sample lay between 0.44 and 0.52, and the model bench and the order runs went back to two simulations at a time. ``signoff sim signoff/bloquad.toml quad --corner ss_hot --samples 0`` on 34c80ad, with nothing else running, read clk0's threshold at 0.85132 V against 0.851313 V with the wide sweep, printed the same quarters, and took 9.8 CPU minutes, of which the two coil runs took about 6 and the sweep 9 seconds. No whole run has been made since.
