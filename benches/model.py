@@ -289,7 +289,7 @@ def simulate(corner, folder):
 
         # charge law at the lock point, and down steps near the bottom of the pump's range
         pump_runs[0].result()
-        chosen = fit.pump_currents({state: measure.read_table(folder / f"pump_{fit.PUMP_CODE:02d}_{state}.txt") for state in ("up", "dn", "off")})
+        chosen = fit.read_pump(folder, [fit.PUMP_CODE])[fit.PUMP_CODE]
         icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
         c_control = {v: future.result() for v, future in capacitances.items()}
 
