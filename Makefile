@@ -2,14 +2,18 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock coldstart bringup vco vco-drift divider loop-whole plots crossings clean
+.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole plots crossings clean
 
-# what continuous integration runs
+# What continuous integration runs. The run's simulations are kept in a folder outside
+# the tree, so the faults check, whose copy changes one cell, takes every deck that the
+# change does not reach from the spec check's runs. The benches share one token a core,
+# so the eight benches that signoff runs at once start no more simulations than cores.
 test:
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	work=$$(mktemp -d) && BLOQUAD_SIM_CACHE=$$work/cache BLOQUAD_SIM_TOKENS=$$work/tokens signoff run $(CONFIG); \
+	status=$$?; rm -rf $$work; exit $$status
 
 # the closed loop at the typical corner
 lock:
@@ -25,6 +29,10 @@ bringup:
 coldstart:
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) tb/coldstart.py build/signoff/bloquad.sim.model/spec/model/tt/model/plant.json
+
+# the window figures of every pump code, from which the code was chosen
+codes:
+	MODEL_CODES=all signoff sim $(CONFIG) model --corner $(CORNER)
 
 # every band at five control voltages, with the gain, amplitude, current and bank figures
 vco:

@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,11 +29,17 @@ from loop_parts import (
     reference_source,
 )
 
-FIT_OFFSET = 0.2
+# the kept band is fitted at vmid and at the model bench's inner window points, so that
+# a whole run with the simulation cache simulates them once
+FIT_CONTROLS = (0.65, 1.05)
 # the band walk starts at bands 4 and 5, which hold 4.0 GHz at tt, and walks on from there
 FIRST_BAND = 4
 RESET_RELEASE = 3e-9
 PROBE_STOP = 30e-9
+# The probe ends once fb has risen twice, from 20 ns. The tank's frequency over its last
+# 20 cycles there was 0.4 MHz above that at 30 ns at tt, 1 mV of vctrl.
+PROBE_FIRST_CHECK = 20e-9
+PROBE_CHECK = 0.5e-9
 # the pump is off in the probe run, so its reference edges only time the reference path
 PROBE_REFERENCE = 10e-9
 TRANSISTOR_CYCLES = 10
@@ -119,7 +126,7 @@ def fit_oscillator(corner, folder):
     vmid = fit.control_input(corner, folder, 3, fit.VMID)["vmid"]
     tuning = fit.bracket(corner, folder, vmid=vmid, first=FIRST_BAND)
     band, _ = fit.searched_band(tuning, vmid=vmid)
-    controls = (vmid - FIT_OFFSET, vmid, vmid + FIT_OFFSET)
+    controls = (FIT_CONTROLS[0], vmid, FIT_CONTROLS[1])
     tuning.update(fit.tuning(corner, folder, [controls[0], controls[2]], [band]))
     v_lock, kvco, curvature = fit.solve_control(controls, [tuning[band, v] for v in controls])
     return {
@@ -202,6 +209,22 @@ def first_feedback_edges(table):
 def probe_deck(corner, oscillator):
     step = 1 / (F_TARGET * 200)
     return transistor_deck(corner, "probe", oscillator["band"], oscillator["v_lock"], 0, PROBE_STOP, PROBE_REFERENCE, step)
+
+
+def probe_checks():
+    count = int(round((PROBE_STOP - PROBE_FIRST_CHECK) / PROBE_CHECK))
+    return [PROBE_FIRST_CHECK + k * PROBE_CHECK for k in range(count)]
+
+
+def probe_ended(path):
+    """fb has risen twice in the probe run, the reference once, and the table runs on past fb's second edge"""
+    table = measure.read_table(path)
+    try:
+        edges = first_feedback_edges(table)
+    except measure.MeasureError:
+        return False
+    reference = measure.crossings(table["time"], table["v(ref)"], 0.5 * table["v(ref)"].max(), "rise")
+    return reference.size > 0 and table["time"][-1] >= edges[1] + START_AFTER_EDGE
 
 
 def probe_figures(table, vdd):
@@ -346,11 +369,12 @@ def main():
     form = os.environ.get("LOOP_FORM", "two_run")
     started = os.times()
 
+    spice.share(2)
     oscillator = fit_oscillator(corner, folder)
-    params = model_params(corner, folder / "blocks", oscillator)
     step = 1 / (F_TARGET * 200)
 
     if form == "whole":
+        params = model_params(corner, folder / "blocks", oscillator)
         spice.run(folder, "probe", probe_deck(corner, oscillator))
         found = probe_figures(measure.read_table(folder / "probe.txt"), corner["vdd"])
         first = found["fb"][0] - START_ERROR
@@ -362,12 +386,13 @@ def main():
         spice.figure("correction_sign", whole["sign"])
         spice.figure("power_mw", whole["power_mw"])
     elif form == "two_run":
-        # probe and settling run side by side
-        spice.run_many(
-            folder,
-            [("probe", probe_deck(corner, oscillator)), ("settling", settling.deck(corner, "settling", oscillator, SETTLE_STOP))],
-            workers=2,
-        )
+        # The settling run needs the oscillator's fit alone, so it holds one slot
+        # while the probe and then the blocks for the model take the other.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            settling_run = spice.submit(pool, spice.run, folder, "settling", settling.deck(corner, "settling", oscillator, SETTLE_STOP))
+            spice.run_until(folder, "probe", probe_deck(corner, oscillator), probe_checks(), probe_ended)
+            params = spice.at_rank(1, model_params, corner, folder / "blocks", oscillator)
+            settling_run.result()
         found = probe_figures(measure.read_table(folder / "probe.txt"), corner["vdd"])
         settled = measure.read_table(folder / "settling.txt")
         point = lock_point(settled, corner["vdd"])

@@ -41,12 +41,18 @@ BRANCHES = 32
 LOCK, BANDS, NEXT, LONG, SHORT = range(5)
 # the bands near the target first, so the kept band is known early
 BAND_ORDER = (4, 5, 3, 6, 2, 7, 1, 0)
-# the chosen code first, since the charge law and the cold start wait for it
+# The rows read the chosen code alone, so the other codes run only with MODEL_CODES=all
+# (make codes), for the table of window figures by code from which the code was chosen.
+# The chosen code goes first, since the charge law and the cold start wait for it.
 PUMP_DECKS = (
     ("pump", (fit.PUMP_CODE,)),
     ("pump_low_codes", tuple(code for code in fit.CODES if code < 9 and code != fit.PUMP_CODE)),
     ("pump_high_codes", tuple(code for code in fit.CODES if code >= 9 and code != fit.PUMP_CODE)),
 )
+
+def pump_decks():
+    return PUMP_DECKS if os.environ.get("MODEL_CODES") == "all" else PUMP_DECKS[:1]
+
 
 # loop over the window
 
@@ -283,9 +289,8 @@ def simulate(corner, folder):
         filter_run = start(NEXT, spice.run_many, folder, filters)
         pump_runs = [
             start(NEXT if codes == (fit.PUMP_CODE,) else LONG, spice.run, folder, name, fit.pump_deck(corner, v_lock, codes))
-            for name, codes in PUMP_DECKS
+            for name, codes in pump_decks()
         ]
-        reset_run = start(LONG, spice.run, folder, "reset", fit.reset_deck(corner, v_lock, fit.PUMP_CODE))
 
         # charge law at the lock point, and down steps near the bottom of the pump's range
         pump_runs[0].result()
@@ -325,7 +330,6 @@ def simulate(corner, folder):
 
         for future in pump_runs:
             future.result()
-        reset_run.result()
         law, low = law_run.result()
         curves = {}
         for temperature in TEMPERATURES:
@@ -345,8 +349,7 @@ def simulate(corner, folder):
             "c_control": c_control,
             "filtered": filtered,
             "wires": wires,
-            "pump": fit.read_pump(folder),
-            "t_reset": fit.reset_delay(measure.read_table(folder / "reset.txt"), corner["vdd"]),
+            "pump": fit.read_pump(folder, sorted(code for _, codes in pump_decks() for code in codes)),
             "law": law,
             "low": low,
             "sources": noise_run.result(),
@@ -368,7 +371,6 @@ def main():
     v_lock, kvco, curvature = found["lock"]
     c_control, filtered, wires, pump = found["c_control"], found["filtered"], found["wires"], found["pump"]
     law, low, cold = found["law"], found["low"], found["cold"]
-    t_reset = found["t_reset"]
     chosen = pump[fit.PUMP_CODE]
     icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
     charge.save(law, folder / "charge" / "law.json")
@@ -381,7 +383,7 @@ def main():
     window_gains = gains(controls, curve)
     table = {}
     table_dc = {}
-    for code in fit.CODES:
+    for code in pump:
         points = [
             loop_params(0.5 * (fit.at_control(pump[code], "up", v) + fit.at_control(pump[code], "dn", v)), k, filtered, c_control[v], wires)
             for v, k in zip(controls, window_gains)
@@ -449,7 +451,6 @@ def main():
     spice.figure("icp_up_ua", icp_up * 1e6)
     spice.figure("icp_dn_ua", icp_dn * 1e6)
     spice.figure("leakage_na", fit.at_control(chosen, "leakage", v_lock) * 1e9)
-    spice.figure("reset_delay_ps", t_reset * 1e12)
     spice.figure("charge_slope_ratio", ratio)
     spice.figure("charge_slope_zero_ratio", law["ratio_zero"])
     spice.figure("charge_lock_error_ps", law["lock_error"] * 1e12)

@@ -26,6 +26,7 @@ EDGE = 100e-12
 # order goes on to HOLD or SETTLE, since that order has given way up to 40 ns late.
 FIRST_CHECK = 16e-9
 CHECK_EVERY = 2e-9
+SETTLE_CYCLES = 20
 SETTLED_LAG = 10.0
 SETTLED_AMPLITUDE = 0.02
 
@@ -254,7 +255,7 @@ def order_levels(table, allowance=ALLOWANCE):
     return levels
 
 
-def specified_settled(path, cycles=oscillator.SETTLE_CYCLES):
+def specified_settled(path, cycles=SETTLE_CYCLES):
     """true once the last two windows of cycles both run in the specified order, at a steady
     frequency and amplitude"""
     table = measure.read_table(path)

@@ -12,13 +12,14 @@ TANK_WIRE = "12f"
 MINIMUM_AMPLITUDE = 0.05
 SAVED = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "i(vsupply)")
 
-# A run ends once two windows of 20 i-tank cycles agree within 2e-4, checked every
-# nanosecond from 10 ns. The 20 ns runs at tt met this between 12 and 15 ns, within
-# 0.4 MHz of their frequency at 20 ns. A run that is still moving at its stop fails.
+# A run ends once two windows of 10 i-tank cycles agree within 2e-4, checked every
+# nanosecond from 5 ns. Read again on the vco bench's tables of a whole run at the
+# three corners, this ends the runs at 6 to 8 ns, within 1.1 MHz of the reading of
+# two 20-cycle windows at 11 to 15 ns. A run that is still moving at its stop fails.
 STOP = 20e-9
-FIRST_CHECK = 10e-9
+FIRST_CHECK = 5e-9
 CHECK_EVERY = 1e-9
-SETTLE_CYCLES = 20
+SETTLE_CYCLES = 10
 SETTLED = 2e-4
 
 

@@ -32,9 +32,10 @@ SEARCH_STEPS = 62.5
 SEARCH_CYCLES = 16
 SEARCH_TRIES = 6
 
-# the buffers' input taps and the ss_hot amplitude take about 12 ns to settle after the
-# start-up kick, so the edges are read over the last 16 cycles of 16 ns
-STOP = 16e-9
+# The buffers' input taps and the ss_hot amplitude settle for about 10 ns after the
+# start-up kick. Re-read on the 27 runs of a whole run, the last 16 cycles of 14 ns
+# gave quarters within 0.05 degrees and duties within 0.04 % of those of 16 ns.
+STOP = 14e-9
 CYCLES = 16
 STEPS = 200
 
@@ -335,7 +336,11 @@ def main():
     nominal = re.sub(r"_sample_\d+$", "", corner["name"])
 
     band, control = find_lock_point(oscillator_runs(corner, folder), STARTS.get(nominal))
-    spice.run(folder, "quad", quad_deck(corner, band, control, "quad"))
+    # the coil case, with nominal devices only, runs beside the quad run
+    decks = [("quad", quad_deck(corner, band, control, "quad"))]
+    if not corner["seed"]:
+        decks += [(f"coil_{case}", quad_deck(corner, band, control, f"coil_{case}", transfer=False, coil_scale=scale)) for case, scale in COIL_CASES.items()]
+    spice.run_many(folder, decks, workers=2)
     levels = load_thresholds(measure.read_table(folder / "quad_transfer.txt"))
     figures = measure_quad(measure.read_table(folder / "quad.txt"), levels, corner["vdd"])
     # the search runs take a coarser step, which moves the frequency by a few MHz
@@ -361,12 +366,11 @@ def main():
     spice.figure("duty_min_pct", min(figures["duty"].values()))
     spice.figure("duty_max_pct", max(figures["duty"].values()))
 
-    # coil case, nominal devices only; the loads' transfer does not see the coils
+    # the coil case is read at the loads' thresholds, which do not see the coils
     if not corner["seed"]:
         worst = []
-        for case, scale in COIL_CASES.items():
+        for case in COIL_CASES:
             name = f"coil_{case}"
-            spice.run(folder, name, quad_deck(corner, band, control, name, transfer=False, coil_scale=scale))
             coil = measure_quad(measure.read_table(folder / f"{name}.txt"), levels, corner["vdd"])
             spice.figure(f"coil_{case}_quarter_deg", coil["quad_error"])
             spice.figure(f"coil_{case}_tank_deg", coil["tank_error"])

@@ -13,6 +13,9 @@ BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider
 # lead that first edge, or the pfd holds dn for most of a cycle at start.
 DIVIDER_DELAY = 2e-9
 VECTORS = "v(ref) v(fb) v(vctrl) v(xlf.hold) v(cp_out)"
+# 20 ps steps moved the phase errors of the first 300 ns by 2 ps at most against
+# 10 ps steps and took two thirds of the time; 40 ps steps moved them by 11 ps
+STEP = 20e-12
 
 
 def deck(corner, name, fit, stop):
@@ -56,7 +59,7 @@ xpwin pwin 0 0 vload vload nc_pwin sky130_fd_sc_hd__inv_1
 .options method=trap klu
 .control
 save {VECTORS}
-tran 10p {stop:.6e} 0 10p
+tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 wrdata {name}.txt {VECTORS}
 .endc
 .end

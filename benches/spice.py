@@ -1,4 +1,5 @@
 import contextvars
+import fcntl
 import heapq
 import itertools
 import math
@@ -6,9 +7,12 @@ import os
 import re
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
+
+import cache
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -96,17 +100,52 @@ def at_rank(rank, function, *args, **kwargs):
         RANK.reset(token)
 
 
+# Set for a whole run of every bench: then all the benches together run one simulation
+# a core at most. Eight benches of two simulations each on eight cores took 1.56 times
+# the CPU time a simulation takes alone, and eight simulations 1.36 times.
+MACHINE_TOKENS = "BLOQUAD_SIM_TOKENS"
+TOKEN_WAIT = 0.5
+
+
+@contextmanager
+def machine_token():
+    """one of the machine's simulation tokens, a locked file each, while the variable is set"""
+    value = os.environ.get(MACHINE_TOKENS)
+    if not value:
+        yield
+        return
+    folder = Path(value)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = os.cpu_count() or 1
+    first = os.getpid() % count
+    while True:
+        for k in range(count):
+            handle = open(folder / f"token{(first + k) % count}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(TOKEN_WAIT)
+
+
 @contextmanager
 def slot():
     slots = SLOTS
-    if slots is None:
-        yield
-        return
-    slots.acquire(RANK.get())
+    if slots is not None:
+        slots.acquire(RANK.get())
     try:
-        yield
+        with machine_token():
+            yield
     finally:
-        slots.release()
+        if slots is not None:
+            slots.release()
 
 
 def corner():
@@ -163,9 +202,27 @@ def run(folder, name, text):
         return run_now(folder, name, text)
 
 
+def cached(folder, name, text, extra):
+    """the cache's key and the tables to keep for a run, or None where it is not cached"""
+    if cache.directory() is None:
+        return None
+    tables = cache.outputs(text)
+    if tables is None:
+        return None
+    try:
+        return cache.key(text, SPICEINIT, extra), tables
+    except (cache.CacheError, OSError) as error:
+        raise SimulationError(f"{Path(folder) / name}: no cache key: {error}") from None
+
+
 def run_now(folder, name, text):
     folder = Path(folder)
     deck = prepare(folder, name, text)
+    entry = cached(folder, name, text, "batch")
+    if entry is not None:
+        found = cache.fetch(folder, entry[0], entry[1], name)
+        if found is not None:
+            return found[0]
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(
@@ -181,6 +238,8 @@ def run_now(folder, name, text):
     found = FAILURES.search(content)
     if found:
         raise SimulationError(f"{deck}: '{found.group(0).strip()}' in {log}")
+    if entry is not None:
+        cache.store(folder, entry[0], entry[1], name)
     return content
 
 
@@ -288,6 +347,11 @@ def run_until_now(folder, name, text, checks, settled):
     folder = Path(folder)
     circuit, found = control_lines(text)
     deck = prepare(folder, name, circuit)
+    entry = cached(folder, name, text, f"staged {[float(time) for time in checks]!r} {settled.__module__}.{settled.__qualname__}")
+    if entry is not None:
+        stored = cache.fetch(folder, entry[0], entry[1], name)
+        if stored is not None:
+            return stored[0], stored[1]["ended"]
     words = found["tran"][0].split()
     if len(words) < 3:
         raise SimulationError(f"{deck}: unparsed tran line")
@@ -325,6 +389,8 @@ def run_until_now(folder, name, text, checks, settled):
     found_error = FAILURES.search(content)
     if found_error:
         raise SimulationError(f"{deck}: '{found_error.group(0).strip()}' in {log}")
+    if entry is not None:
+        cache.store(folder, entry[0], entry[1], name, {"ended": ended})
     return content, ended
 
 

@@ -32,10 +32,10 @@ SPLIT_SETTLE = 150e-9
 SPLIT_CYCLES = 16
 SPLIT_STEP = oscillator.STEP
 # A split run ends once the current, in means over 16 cycles, stays within 1 uA over the
-# last 100 ns. The tap loop once rang with a period near 0.46 us, and a swing at the row's
-# limit moves that mean by 2.4 uA or more in any 100 ns for periods up to 1 us. A run
-# that never flattens goes on to 500 ns and is read from 150 ns as before.
-SPLIT_WINDOW = 100e-9
+# last 75 ns. The tap loop once rang with a period near 0.46 us, and a swing at the row's
+# limit moves that mean by 1.4 uA or more in any 75 ns, its crest included, for periods
+# up to 1 us. A run that never flattens goes on to 500 ns and is read from 150 ns.
+SPLIT_WINDOW = 75e-9
 SPLIT_FIRST_CHECK = 100e-9
 SPLIT_CHECK_EVERY = 25e-9
 SPLIT_FLAT = 1e-6

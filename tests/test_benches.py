@@ -661,13 +661,14 @@ def test_split_run_is_flat_once_the_start_has_passed(tmp_path):
 
 
 def test_split_run_goes_on_while_a_slow_swing_at_the_limit_shows(tmp_path):
-    # 0.1 mA peak to peak with a 1 us period moves the current by about 2.4 uA in 100 ns
-    swinging = wobbling_tank(deviation=0.0, current_swing=50e-6, period=1e-6, stop=125e-9)
+    # 0.1 mA peak to peak with a 1 us period moves the current by about 1.4 uA in 75 ns
+    # about its crest at 250 ns
+    swinging = wobbling_tank(deviation=0.0, current_swing=50e-6, period=1e-6, stop=290e-9)
     assert not vco.split_flat(write_table(tmp_path / "a.txt", swinging))
 
 
 def test_split_figures_start_at_the_last_window_or_the_settling_time():
-    assert vco.split_start({"time": np.array([0.0, 125e-9])}) == pytest.approx(25e-9)
+    assert vco.split_start({"time": np.array([0.0, 100e-9])}) == pytest.approx(25e-9)
     assert vco.split_start({"time": np.array([0.0, 500e-9])}) == pytest.approx(vco.SPLIT_SETTLE)
 
 

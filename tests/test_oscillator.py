@@ -26,9 +26,9 @@ def drifting_tank(path, frequency=4e9, drift=0.0, stop=20e-9):
 
 
 def test_frequency_change_of_a_known_drift(tmp_path):
-    # two 20-cycle windows are 5 ns apart, so 1e16 Hz/s moves the frequency 50 MHz
+    # two 10-cycle windows are 2.5 ns apart, so 1e16 Hz/s moves the frequency 25 MHz
     table = measure.read_table(drifting_tank(tmp_path / "a.txt", drift=1e16))
-    assert oscillator.frequency_change(table) == pytest.approx(50e6 / 4.2e9, rel=0.05)
+    assert oscillator.frequency_change(table) == pytest.approx(25e6 / 4.2e9, rel=0.05)
 
 
 def test_a_steady_tank_is_settled_and_a_drifting_one_is_not(tmp_path):
@@ -40,7 +40,7 @@ def test_a_steady_tank_is_settled_and_a_drifting_one_is_not(tmp_path):
 
 
 def test_a_short_run_is_not_settled_and_fails_its_check(tmp_path):
-    path = drifting_tank(tmp_path / "a.txt", stop=8e-9)
+    path = drifting_tank(tmp_path / "a.txt", stop=4e-9)
     assert not oscillator.settled(path)
     with pytest.raises(MeasureError):
         oscillator.check_settled(path)
@@ -57,9 +57,9 @@ def test_a_garbled_or_missing_table_fails(tmp_path):
 
 def test_check_times_stop_before_the_run_ends():
     times = oscillator.check_times()
-    assert times[0] == pytest.approx(10e-9)
+    assert times[0] == pytest.approx(5e-9)
     assert times[-1] == pytest.approx(19e-9)
-    assert len(times) == 10
+    assert len(times) == 15
 
 
 def test_deck_saves_exactly_what_it_writes(monkeypatch):
