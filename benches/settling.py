@@ -13,8 +13,9 @@ BEHAVIOURAL = ["benches/behavioural/oscillator.sp", "benches/behavioural/divider
 # lead that first edge, or the pfd holds dn for most of a cycle at start.
 DIVIDER_DELAY = 2e-9
 VECTORS = "v(ref) v(fb) v(vctrl) v(xlf.hold) v(cp_out)"
-# 20 ps steps moved the phase errors of the first 300 ns by 2 ps at most against
-# 10 ps steps and took two thirds of the time; 40 ps steps moved them by 11 ps
+# Over the whole run at tt, 20 ps steps moved each phase error by 3.6 ps at most against
+# 10 ps steps and the lock point by -3.3 ps, in a little over half the time; 40 ps steps
+# moved the first 300 ns by 11 ps
 STEP = 20e-12
 
 

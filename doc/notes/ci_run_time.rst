@@ -478,3 +478,103 @@ The bench on 5424451 was started twice at tt with ``signoff sim signoff/bloquad.
 The deck seconds give a cut of about a third of the bench's time, most of it from the ``save`` lines and KLU in the settling and ten-cycle runs. Scaled to the 64 CPU minutes of the CPU table, that is about 43 CPU minutes a corner, an estimate that no whole run has confirmed.
 
 The after figures of the settling run are read from the deck's own table with the model of the first run on 5424451 (its fit, filter, pump at code 4 and charge law), and they agree with the before figures to 1e-7 of their values. The start run's edge moved by 17 fs with KLU, and the late deck was written from it.
+
+A slower machine
+----------------
+
+The CI service stopped the run of commit db5ea4d at its limit of 120 minutes. On the machine of the runs below an oscillator deck took 16.5 ms a time point with one other simulation beside it, against 6.8 ms a point in the runs of 20fe4b0 in the table "Runs before and after" (the vco bench there: 5.44 CPU minutes for 193 ns; here 19.8 for the same 193 ns with four benches at once). The netlists of the oscillator's cells are those of 20fe4b0 apart from ``mult``, which moved the deck's time by under 10 % side by side. About half of each deck's time goes to ngspice's evaluation of behavioural expressions, which the kit's xhigh_po resistors (one B source each for the body's voltage coefficient) and varactors bring: 77 resistors, 24 varactor sources and the coils' four temperature-dependent resistors in an oscillator deck (``perf`` on a 3 ns run of band 3).
+
+Eight copies of one 6 ns oscillator deck side by side took 1.36 times the CPU time of one alone, and sixteen took 1.56 times.
+
+Profile on db5ea4d
+~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/bloquad.toml BENCH --corner tt`` on a fresh clone of db5ea4d, four benches at once (up to nine simulations on the eight cores). The figures are the benches' own ``cpu_minutes`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU minutes
+     - Where it goes
+   * - vco
+     - 19.8
+     - 16 tuning runs of 11 to 13 ns, 65 to 110 s each
+   * - vco_order
+     - 33.2
+     - two restarts of 192 ns, 935 and 918 s; two starts, 74 s each
+   * - vco_split
+     - 23.5
+     - two runs of 125 ns, 720 and 742 s
+   * - quad, nominal with the coil case
+     - 15.3
+     - two search runs of 33 s, then the quad run and the two coil runs of 16 ns one after another, 273, 297 and 284 s
+   * - pump
+     - 15.1
+     - 
+   * - model
+     - 60.4
+     - 22 tuning runs 43 %, ISF run 22 %, charge law 15 %, pump codes and reset delay 10 %
+   * - cml_div2
+     - 1.7
+     - 
+   * - loop
+     - not read: its ten-cycle runs were stopped
+     - fit 4.5 minutes, pump, filters and charge law 6.7, probe 13, settling run 33 (10 ps steps), start run 1.3, ten-cycle runs at least 13 each
+
+At these rates the spec check of a whole run holds about 1000 CPU minutes with the 24 mismatch samples, and the faults check 180 more, which eight cores cannot end inside 120 minutes.
+
+Cuts
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - Now
+     - Evidence
+   * - oscillator tuning runs (vco, model, loop and pump fits)
+     - two 20-cycle windows, checks from 10 ns
+     - two 10-cycle windows within 2e-4, checks every nanosecond from 5 ns
+     - Replayed on the 48 vco tables of the stopped run of da7261b, the runs end at 6 to 8 ns, within 1.1 MHz of the 20-cycle reading at 11 to 15 ns. The order runs keep their 20-cycle windows.
+   * - model bench, pump
+     - every code, and the reset delay
+     - code 4 alone; ``make codes`` runs every code for the table by code
+     - No row reads another code or the reset delay; the pfd_cp bench prints the reset delay.
+   * - loop bench, blocks
+     - after the fit, before the probe and the settling run
+     - beside the settling run, which needs the oscillator's fit alone
+     - The same decks.
+   * - settling run
+     - 10 ps steps
+     - 20 ps steps
+     - The whole 2.1 us at tt on the deck of the profile run: every phase error within 3.6 ps, the lock point -10.66 ps against -7.40 ps, lock_error 10.83 ps against 7.51 ps, 1072 s against 1980 s.
+   * - probe
+     - 30 ns
+     - ended once fb has risen twice, from 20 ns
+     - At tt fb rose at 4.84 and 12.89 ns; the tank's frequency over 15 to 20 ns is 0.40 MHz above that over 25 to 30 ns, 1 mV of the ten-cycle runs' start vctrl. The section above left this cut out as a change of method; it is taken now for time.
+   * - loop bench, fit
+     - vmid and vmid +-0.2 V
+     - vmid, 0.65 and 1.05 V, the model bench's window points
+     - The same quadratic through three points; with the cache the decks are the model bench's.
+   * - quad runs
+     - 16 ns, the coil case after the quad run
+     - 14 ns, the coil case beside it
+     - Re-read on the 27 quad runs of the stopped run of da7261b: quarters within 0.05 deg and duties within 0.04 % of those at 16 ns.
+   * - split runs
+     - flat over the last 100 ns, first check at 100 ns
+     - flat over the last 75 ns
+     - A swing at the row's limit with a period up to 1 us moves the 16-cycle mean by 1.4 uA or more in any 75 ns, its crest included, above the 1 uA of a flat run.
+
+Cache and tokens
+~~~~~~~~~~~~~~~~
+
+``make test`` keeps the run's simulations in a folder outside the tree (``benches/cache.py``). A run's key is a digest of its deck with every project include written out, the kit's files by path, the subcircuits of the netlist that the deck reaches (a change to another cell keeps the key), ``.spiceinit``, the ngspice binary, the bench sources and, for a staged run, its check times and settling test; its tables are stored by their order, so that two benches that name one run apart share it. A run whose table lies outside its folder is not cached. The faults check's copy changes one cell, so the filter fault's model runs take every oscillator, noise and control deck from the spec check and simulate again the filter, pump, charge law and cold start decks that reach the filter. In the spec check the loop bench's fit and the model bench's window share their runs.
+
+``make test`` also gives the benches one token a core (a locked file each), so that the eight benches that signoff runs at once start no more simulations than there are cores, against up to sixteen before.
+
+Runs after
+~~~~~~~~~~
+
+On 54c400f, with the cache, ``signoff sim`` at tt of the model, loop, quad and vco_split benches at once: see the table below.
