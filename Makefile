@@ -6,13 +6,14 @@ CORNER ?= tt
 
 # What continuous integration runs. The run's simulations are kept in a folder outside
 # the tree, so the faults check, whose copy changes one cell, takes every deck that the
-# change does not reach from the spec check's runs. The benches share one token a core,
-# so the eight benches that signoff runs at once start no more simulations than cores.
+# change does not reach from the spec check's runs. signoff starts every bench run at once
+# and the benches share one token a core, the loop bench's first, so the loop's long chain
+# starts at once and runs at full speed while the other benches share the cores left.
 test:
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	work=$$(mktemp -d) && BLOQUAD_SIM_CACHE=$$work/cache BLOQUAD_SIM_TOKENS=$$work/tokens signoff run $(CONFIG); \
+	work=$$(mktemp -d) && BLOQUAD_SIM_CACHE=$$work/cache BLOQUAD_SIM_TOKENS=$$work/tokens signoff run -j 48 $(CONFIG); \
 	status=$$?; rm -rf $$work; exit $$status
 
 # the closed loop at the typical corner

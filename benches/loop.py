@@ -367,6 +367,7 @@ def main():
     corner = spice.corner()
     folder = Path(corner["dir"])
     form = os.environ.get("LOOP_FORM", "two_run")
+    spice.first()
     started = os.times()
 
     spice.share(2)

@@ -105,6 +105,29 @@ def at_rank(rank, function, *args, **kwargs):
 # the CPU time a simulation takes alone, and eight simulations 1.36 times.
 MACHINE_TOKENS = "BLOQUAD_SIM_TOKENS"
 TOKEN_WAIT = 0.5
+# A bench on the run's longest chain (the loop bench) takes a free token before any
+# other bench that waits, so its chain runs at full speed while the rest share what is left.
+FIRST = False
+
+
+def first():
+    """give this process's simulations the first free tokens"""
+    global FIRST
+    FIRST = True
+
+
+def first_waiting(waiting):
+    """whether a live process of a first bench waits for a token; a dead one's mark is cleared"""
+    for mark in waiting.iterdir():
+        try:
+            os.kill(int(mark.name.split(".")[0]), 0)
+        except ProcessLookupError:
+            mark.unlink(missing_ok=True)
+            continue
+        except (ValueError, PermissionError):
+            pass
+        return True
+    return False
 
 
 @contextmanager
@@ -117,22 +140,32 @@ def machine_token():
     folder = Path(value)
     folder.mkdir(parents=True, exist_ok=True)
     count = os.cpu_count() or 1
-    first = os.getpid() % count
-    while True:
-        for k in range(count):
-            handle = open(folder / f"token{(first + k) % count}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(TOKEN_WAIT)
+    start = os.getpid() % count
+    waiting = folder / "waiting"
+    waiting.mkdir(exist_ok=True)
+    mark = waiting / f"{os.getpid()}.{threading.get_ident()}"
+    if FIRST:
+        mark.touch()
+    try:
+        while True:
+            if FIRST or not first_waiting(waiting):
+                for k in range(count):
+                    handle = open(folder / f"token{(start + k) % count}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    mark.unlink(missing_ok=True)
+                    try:
+                        yield
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(TOKEN_WAIT)
+    finally:
+        mark.unlink(missing_ok=True)
 
 
 @contextmanager

@@ -160,3 +160,33 @@ def test_without_the_token_variable_nothing_waits(monkeypatch):
     with spice.machine_token():
         with spice.machine_token():
             pass
+
+
+def test_a_first_bench_takes_the_token_before_others_that_wait(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.MACHINE_TOKENS, str(tmp_path / "tokens"))
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 1)
+    monkeypatch.setattr(spice, "TOKEN_WAIT", 0.01)
+    waiting = tmp_path / "tokens" / "waiting"
+    waiting.mkdir(parents=True)
+    (waiting / f"{spice.os.getpid()}.1").touch()
+    taken = threading.Event()
+
+    def other():
+        with spice.machine_token():
+            taken.set()
+
+    thread = threading.Thread(target=other)
+    thread.start()
+    time.sleep(0.1)
+    assert not taken.is_set()
+    (waiting / f"{spice.os.getpid()}.1").unlink()
+    thread.join(5)
+    assert taken.is_set()
+
+
+def test_the_mark_of_a_dead_process_holds_no_one_back(tmp_path):
+    waiting = tmp_path / "waiting"
+    waiting.mkdir()
+    (waiting / "999999999.1").touch()
+    assert not spice.first_waiting(waiting)
+    assert not any(waiting.iterdir())
