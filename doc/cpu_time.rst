@@ -1,6 +1,66 @@
 CPU time of CI
 ==============
 
+Run on 14b5f11
+--------------
+
+``.ci/run`` on a fresh clone of commit 14b5f11, with ``make test`` starting every bench run at once (``-j 48``), one simulation a core shared by all benches with the loop bench's first, and the run's simulations cached. The run was stopped at 97 minutes of wall time, before the spec check ended, because it could not end inside the 120 minutes of the CI service and the figures had to be recorded. By then 36 of the 49 bench runs of the spec check had printed their figures, 661 CPU minutes in all; the three model and three pump runs, vco_order at ss_hot and six mismatch samples had not, and the faults check had not started. The table gives each finished run's own ``cpu_minutes`` (the script and every simulation it started); a blank cell is a run that had not ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 9.7
+     - 8.7
+     - 12.1
+   * - vco_order
+     - 38.0
+     - 
+     - 40.0
+   * - vco_split
+     - 17.5
+     - 17.2
+     - 19.3
+   * - cml_div2
+     - 1.8
+     - 1.6
+     - 1.8
+   * - quad
+     - 10.6
+     - 11.8
+     - 11.7
+   * - pump
+     - 
+     - 
+     - 
+   * - model
+     - 
+     - 
+     - 
+   * - loop
+     - 118.9
+     - 116.7
+     - 118.7
+   * - quad, each mismatch sample that ended
+     - 5.4 to 6.7 (7 of 8)
+     - 5.0 to 6.4 (7 of 8)
+     - 5.6 to 6.8 (4 of 8)
+   * - logic
+     - 0.9
+     - 
+     - 
+
+Eight simulations ran for the whole run, so each took about twice the CPU time it takes alone (a quad mismatch sample: 5.0 to 6.8 CPU minutes, against 181 CPU seconds measured alone for the former 16 ns deck). The loop benches began their chain at once and ended theirs after about 64 minutes, 117 to 119 CPU minutes each; their ten-cycle runs took six of the eight cores for about 35 minutes, while the other benches shared the two left. At the rates of this run the spec check holds about 920 CPU minutes (the 661 printed, and about 260 for the runs that had not ended, at the rates of the run on 0e76d29), so eight such cores cannot end it inside 120 minutes, let alone the aim of 30 or the goal of 50. The reason and the cuts made for it are in the note "Run time of the oscillator benches", section "A slower machine".
+
+The first whole run on 0e76d29, with eight bench runs at a time in the order of the rows, was stopped after 58 minutes: its loop benches started 47 minutes in and then shared the cores with the order and split runs. Its finished runs printed vco 11.1, 9.6 and 12.3, cml_div2 1.7, 1.6 and 1.7, model 42.9, 40.1 and 43.1, pump 15.3, 16.1 and 21.2, quad nominal 12.2, 11.0 and 11.4 CPU minutes at tt, ss_hot and ff_cold, and 4.7 to 7.1 for each of the 16 mismatch samples at tt and ss_hot.
+
+Run on ef74cb2
+--------------
+
 The table gives each bench's own ``cpu_minutes`` figure (the script and every simulation it starts) from the whole run of ``.ci/run`` on a fresh clone of commit ef74cb2. The whole run took 79.4 minutes of wall time on eight cores, of which the spec check took 63.1 and the faults check 16.0, and the benches printed 354 CPU minutes in the spec check without the loop bench at tt, which stopped before it printed its figure. The faults check runs the model bench again at three corners under the filter fault and the logic bench under the logic fault. The largest single process held 4.8 GB. CI misses its aim of 30 minutes and the 50 minute goal, and the run ended SIGNOFF FAIL on the loop bench at tt (note "Lock point of the ten-cycle runs").
 
 .. list-table::
@@ -61,8 +121,8 @@ The model bench now runs two simulations at a time with the lock point's chain f
 
 ``make lock`` was last run on a fresh clone of commit 382aa6d, before these changes. It exited 0 after 24.8 minutes of wall time, with 38.0 CPU minutes for the loop bench. The loop bench now runs the settling run before the ten-cycle runs, because they start from its lock point, so ``make lock`` takes longer than that run.
 
-Later runs
-----------
+Later runs before 14b5f11
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The CI service reported the run on the commit after ef74cb2's record (bc9b978) as passed in 93.9 minutes; its log is not kept, so its table is not known.
 

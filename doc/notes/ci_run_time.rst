@@ -577,4 +577,52 @@ Cache and tokens
 Runs after
 ~~~~~~~~~~
 
-On 54c400f, with the cache, ``signoff sim`` at tt of the model, loop, quad and vco_split benches at once: see the table below.
+On 54c400f, with the cache and without tokens, ``signoff sim`` at tt of the model, loop, quad and vco_split benches at once (schematic):
+
+* model: 17.5 CPU minutes against 60.4; 8 of its 20 charge law points came from the loop bench's runs in the cache. The kept band moved from 5 to 4, because 4.0 GHz lies almost midway between the bands at vmid (band 4 at 3965.4 MHz, band 5 at 4035.0 MHz, against 3964.8 and 4034.4 MHz with the 20-cycle windows), so the model's figures at tt are those of band 4: v_lock 0.936 V, bw 2.403 MHz, pm 61.6 deg, window 2.267 to 2.509 MHz, window margin 58.6 deg, jitter 0.824 ps, drift margin 250.6 mV, lock 16.99 us, every row met.
+* quad: 12.8 CPU minutes against 15.3, quadrature -0.163 deg against -0.142, coil case 0.602 deg against 0.581.
+* vco_split: 558 s of wall time, split current 0.504 uA peak to peak, as before.
+* loop: its fit came from the cache, the probe ended at 20 ns and ran beside the settling run, which took 18 minutes; lock_error 10.90 ps, step_error 7.51 %, lock point -10.74 ps (band 4). It was stopped in its ten-cycle runs so that the whole run could start, so its ten-cycle figures on 54c400f are those of the whole run below.
+
+The first whole run on 0e76d29 was stopped after 58 minutes: signoff starts eight bench runs at a time in the order of the rows, so the loop benches started 47 minutes in, behind the 24 mismatch samples, and then shared the eight tokens with the order and split runs, whose restarts and split runs hold a core for 15 to 20 minutes each. ``make test`` now passes ``-j 48`` to signoff, so every bench run starts at once, and the loop bench's simulations take the first free token (``spice.first``), so its chain of fit, settling run, start run and ten-cycle runs begins at once. Every CI bench's ``minutes`` is 110, because a run's time now holds its waits for a core.
+
+In the whole run on 14b5f11 (stopped before its spec check ended, ``doc/cpu_time.rst``) the three loop benches ran their chains from the start and printed, at tt, ss_hot and ff_cold (schematic, settling run with the behavioural oscillator, ten-cycle runs on transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock_error_ps
+     - 10.90
+     - 10.65
+     - 5.01
+   * - step_error_pct
+     - 7.51
+     - 8.80
+     - 7.98
+   * - ratio_error_ppm
+     - 248
+     - 569
+     - 122
+   * - correction_sign
+     - 1
+     - 1
+     - 1
+   * - static_offset_ps (whole loop)
+     - -7.39
+     - -12.27
+     - -6.20
+   * - power_mw
+     - 32.36
+     - 26.30
+     - 40.84
+   * - cpu_minutes
+     - 118.9
+     - 116.7
+     - 118.7
+
+Every loop row is met at each corner (power is judged at tt alone). Each bench took about 64 minutes of wall time, of which the ten-cycle runs took about 35.
+

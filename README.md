@@ -166,7 +166,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit ef74cb2 took 79.4 minutes of wall time on eight cores, and its largest single process held 4.8 GB (`doc/cpu_time.rst`). `make lock` runs the loop bench alone at tt, about 60 CPU minutes on up to three threads. Its wall time after the loop bench's change to two ten-cycle runs after the settling run has not been recorded. The run on 382aa6d, before that change, took 24.8 minutes.
+The whole CI run on commit ef74cb2 took 79.4 minutes of wall time on eight cores, and its largest single process held 4.8 GB. On a machine about 2.4 times slower a time point, the run on 14b5f11 was stopped at 97 minutes before its spec check ended, and the CI service stopped db5ea4d at its 120 minutes (`doc/cpu_time.rst`). `make lock` runs the loop bench alone at tt, two simulations at a time. In the run on 14b5f11 the loop bench at tt took 64 minutes of wall time and 119 CPU minutes beside seven other simulations; `make lock` itself has not been timed since the change to two ten-cycle runs after the settling run (the run on 382aa6d, before it, took 24.8 minutes).
 
 ## Use
 
