@@ -14,6 +14,7 @@ from model import loop as loop_model
 import charge
 import fit
 import measure
+import oscillator
 import settling
 import spice
 from loop_parts import (
@@ -212,8 +213,7 @@ def probe_deck(corner, oscillator):
 
 
 def probe_checks():
-    count = int(round((PROBE_STOP - PROBE_FIRST_CHECK) / PROBE_CHECK))
-    return [PROBE_FIRST_CHECK + k * PROBE_CHECK for k in range(count)]
+    return oscillator.check_times(PROBE_STOP, PROBE_FIRST_CHECK, PROBE_CHECK)
 
 
 def probe_ended(path):

@@ -101,8 +101,8 @@ def at_rank(rank, function, *args, **kwargs):
 
 
 # Set for a whole run of every bench: then all the benches together run one simulation
-# a core at most. Eight benches of two simulations each on eight cores took 1.56 times
-# the CPU time a simulation takes alone, and eight simulations 1.36 times.
+# a core at most. Sixteen copies of one oscillator deck on the eight cores took 1.56 times
+# the CPU time of one alone, and eight copies 1.36 times.
 MACHINE_TOKENS = "BLOQUAD_SIM_TOKENS"
 TOKEN_WAIT = 0.5
 # A bench on the run's longest chain (the loop bench) takes a free token before any
