@@ -366,6 +366,7 @@ def main():
     started = os.times()
     corner = spice.corner()
     folder = Path(corner["dir"]) / "model"
+    spice.first(1)
     found = simulate(corner, folder)
     band, vmid, controls, curve = found["band"], found["vmid"], found["controls"], found["curve"]
     v_lock, kvco, curvature = found["lock"]

@@ -34,6 +34,24 @@ FAILURES = re.compile(
 )
 
 
+# A kit expression that leaves its range on a trial step of gmin stepping fails that step
+# alone, and ngspice retries it with more gmin. Such an error inside stepping that then
+# completed is no failure: the quad run of ss_hot sample 1 met one in a varactor's cosh at
+# its transient's operating point.
+STEPPED = re.compile(
+    r"^(Note: Starting dynamic gmin stepping\n)"
+    r"(?:Error: [^\n]* out of range for \w+\n[ \t]+in line [^\n]*\n\n)+"
+    r"(?=Note: Dynamic gmin stepping completed$)",
+    re.MULTILINE,
+)
+
+
+def failure(content):
+    """the line of an ngspice log that marks a failed simulation, or None"""
+    found = FAILURES.search(STEPPED.sub(r"\1", content))
+    return found.group(0).strip() if found else None
+
+
 # At a halt ngspice reports the pause, or the last message of a step it has already
 # retried, on the doAnalyses line after the condition. The halt time is checked instead.
 PAUSE = re.compile(r"^(\d+\s*: condition met: stop [^\n]*\n)doAnalyses: [^\n]*$", re.MULTILINE)
@@ -105,26 +123,33 @@ def at_rank(rank, function, *args, **kwargs):
 # the CPU time of one alone, and eight copies 1.36 times.
 MACHINE_TOKENS = "BLOQUAD_SIM_TOKENS"
 TOKEN_WAIT = 0.5
-# A bench on the run's longest chain (the loop bench) takes a free token before any
-# other bench that waits, so its chain runs at full speed while the rest share what is left.
-FIRST = False
+# A bench on one of the run's long chains takes a free token before the benches of later
+# levels and the unranked ones that wait: the loop bench's chain is the longest, and the
+# model and order benches come next. In the run of 20e9118 the model bench at tt, unranked,
+# waited beside the 24 mismatch samples and had not ended after 110 minutes.
+LEVEL = None
 
 
-def first():
-    """give this process's simulations the first free tokens"""
-    global FIRST
-    FIRST = True
+def first(level=0):
+    """give this process's simulations the free tokens before later levels and unranked benches"""
+    global LEVEL
+    LEVEL = level
 
 
-def first_waiting(waiting):
-    """whether a live process of a first bench waits for a token; a dead one's mark is cleared"""
+def waiting_before(waiting, level):
+    """whether a live process of an earlier level waits for a token; a dead one's mark is cleared"""
     for mark in waiting.iterdir():
+        fields = mark.name.split(".")
+        if len(fields) != 3 or not all(field.isdigit() for field in fields):
+            raise SimulationError(f"{mark}: not a waiting mark (level.pid.thread)")
+        if level is not None and int(fields[0]) >= level:
+            continue
         try:
-            os.kill(int(mark.name.split(".")[0]), 0)
+            os.kill(int(fields[1]), 0)
         except ProcessLookupError:
             mark.unlink(missing_ok=True)
             continue
-        except (ValueError, PermissionError):
+        except PermissionError:
             pass
         return True
     return False
@@ -143,12 +168,13 @@ def machine_token():
     start = os.getpid() % count
     waiting = folder / "waiting"
     waiting.mkdir(exist_ok=True)
-    mark = waiting / f"{os.getpid()}.{threading.get_ident()}"
-    if FIRST:
+    level = LEVEL
+    mark = waiting / f"{level}.{os.getpid()}.{threading.get_ident()}"
+    if level is not None:
         mark.touch()
     try:
         while True:
-            if FIRST or not first_waiting(waiting):
+            if not waiting_before(waiting, level):
                 for k in range(count):
                     handle = open(folder / f"token{(start + k) % count}", "a")
                     try:
@@ -268,9 +294,9 @@ def run_now(folder, name, text):
     content = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
-    found = FAILURES.search(content)
+    found = failure(content)
     if found:
-        raise SimulationError(f"{deck}: '{found.group(0).strip()}' in {log}")
+        raise SimulationError(f"{deck}: '{found}' in {log}")
     if entry is not None:
         cache.store(folder, entry[0], entry[1], name)
     return content
@@ -419,9 +445,9 @@ def run_until_now(folder, name, text, checks, settled):
     content = PAUSE.sub(r"\1", log.read_text(errors="replace"))
     if code != 0:
         raise SimulationError(f"{deck}: ngspice exit {code}, see {log}")
-    found_error = FAILURES.search(content)
+    found_error = failure(content)
     if found_error:
-        raise SimulationError(f"{deck}: '{found_error.group(0).strip()}' in {log}")
+        raise SimulationError(f"{deck}: '{found_error}' in {log}")
     if entry is not None:
         cache.store(folder, entry[0], entry[1], name, {"ended": ended})
     return content, ended

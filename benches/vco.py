@@ -322,6 +322,8 @@ def main():
     part = os.environ.get("VCO_PART", "range")
     if part not in PARTS:
         raise spice.SimulationError(f"VCO_PART is {part!r}, not one of {', '.join(PARTS)}")
+    if part == "order":
+        spice.first(1)
     PARTS[part](spice.corner())
 
     spent = os.times()

@@ -3,8 +3,8 @@
 * tank taps
 xc_inp in_p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 133 ff, five times the pair's gate
 xc_inn in_n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xr_gp gp vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=2 ; about 15 kohm, settles the tap in 2.5 ns and still light on the tank
-xr_gn gn vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=2
+xr_gp gp vb_tap vss sky130_fd_pr__res_high_po_0p35 l=13.6 ; 15 kohm high_po, settles the tap in 2.5 ns and still light on the tank
+xr_gn gn vb_tap vss sky130_fd_pr__res_high_po_0p35 l=13.6
 
 * bias
 * the tail current moves the pair's output waveform and with it the delay, so the
@@ -29,17 +29,17 @@ xr_s02 vdd s0 vss sky130_fd_pr__res_high_po_0p35 l=2
 * one wide stage feeds the driver straight from s0, because every further stage
 * added 0.4 to 0.6 ps of delay sigma. the s0b side carries a matched dummy.
 xc_1 s0 g1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 133 ff, seven times the gate
-xr_1 s1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 l=2 ; 15 kohm
+xr_1 s1 g1 vss sky130_fd_pr__res_high_po_0p35 l=13.6 ; 15 kohm high_po
 xm_1n s1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; wide for matching, fanout 1.3 into the driver
 xm_1p s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 ; short pfet, the lvt one (0.35 um) was too slow at ss_hot
 xc_1b s0b g1b sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xr_1b s1b g1b vss sky130_fd_pr__res_xhigh_po_0p35 l=2
+xr_1b s1b g1b vss sky130_fd_pr__res_high_po_0p35 l=13.6
 xm_1bn s1b g1b vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; loads s0b as the used side loads s0
 xm_1bp s1b g1b vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
 
 * output driver
 xc_3 s1 g3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 ff
-xr_3 out g3 vss sky130_fd_pr__res_xhigh_po_0p35 l=2
+xr_3 out g3 vss sky130_fd_pr__res_high_po_0p35 l=13.6
 xm_3n out g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; clkinv_4 and 30 ff rail to rail at ss_hot
 xm_3p out g3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 

@@ -3,8 +3,8 @@
 * tank taps
 xc_clkp clk_p cp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 300 ff, eight times the clock gates
 xc_clkn clk_n cn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xr_cp cp vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4 ; about 25 kohm, light on the tank
-xr_cn cn vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xr_cp cp vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5 ; 29 kohm high_po, light on the tank
+xr_cn cn vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
 
 * bias
 xm_ref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 25 ua diode

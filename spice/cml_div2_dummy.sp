@@ -8,8 +8,8 @@
 * tank taps
 xc_clkp clk_p cp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 300 ff, eight times the clock gates
 xc_clkn clk_n cn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xr_cp cp vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4 ; about 25 kohm, light on the tank
-xr_cn cn vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xr_cp cp vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5 ; 29 kohm high_po, light on the tank
+xr_cn cn vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
 
 * bias
 xm_ref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 25 ua diode
@@ -69,8 +69,8 @@ cw_hold_s hold_s vss 1f
 * the divider buffer's input taps
 xc_load_p out_p load_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; as cml2cmos
 xc_load_n out_n load_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xr_load_p load_p vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xr_load_n load_n vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xr_load_p load_p vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
+xr_load_n load_n vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
 xm_load_p vss load_p vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; inverted gate, about the saturated 16 um pair
 xm_load_n vss load_n vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 cw_load_p load_p vss 2f

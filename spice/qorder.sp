@@ -5,10 +5,10 @@ xc_ck_i_p i_p ck_i_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; about 40 fF, eight
 xc_ck_i_n i_n ck_i_n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_ck_q_p q_p ck_q_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_ck_q_n q_n ck_q_n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xr_ck_i_p ck_i_p vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4 ; about 25 kohm, light on the tank
-xr_ck_i_n ck_i_n vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xr_ck_q_p ck_q_p vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xr_ck_q_n ck_q_n vb_tap vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xr_ck_i_p ck_i_p vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5 ; 29 kohm high_po, light on the tank
+xr_ck_i_n ck_i_n vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
+xr_ck_q_p ck_q_p vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
+xr_ck_q_n ck_q_n vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
 
 * data taps at vb_data
 * every tank node carries one clock tap and one data tap, so the i and q tanks see the same load
@@ -16,10 +16,10 @@ xc_dt_i_p i_p dt_i_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; as the clock taps
 xc_dt_i_n i_n dt_i_n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_dt_q_p q_p dt_q_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_dt_q_n q_n dt_q_n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xr_dt_i_p dt_i_p vb_data vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xr_dt_i_n dt_i_n vb_data vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xr_dt_q_p dt_q_p vb_data vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xr_dt_q_n dt_q_n vb_data vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xr_dt_i_p dt_i_p vb_data vss sky130_fd_pr__res_high_po_0p35 l=28.5
+xr_dt_i_n dt_i_n vb_data vss sky130_fd_pr__res_high_po_0p35 l=28.5
+xr_dt_q_p dt_q_p vb_data vss sky130_fd_pr__res_high_po_0p35 l=28.5
+xr_dt_q_n dt_q_n vb_data vss sky130_fd_pr__res_high_po_0p35 l=28.5
 
 * reference
 * vb_tap falls to vss when the bias cell is disabled, and xm_en then turns the detector off with it

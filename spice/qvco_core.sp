@@ -21,24 +21,24 @@ xbank t_p t_n band0 band1 band2 vdd vss cap_bank
 * varactor, p side
 xc_var0_p t_p g0_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about twice the section's largest capacitance
 xv_var0_p g0_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=62 $ shortest channel for q, 62 fingers give the reach at the window's ends
-xr_var0_p g0_p vb_var0 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 23 kohm, a light load on the tank
+xr_var0_p g0_p vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=28.5 $ 29 kohm high_po, a light load on the tank
 xc_var1_p t_p g1_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about twice the section's largest capacitance
 xv_var1_p g1_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=62 $ shortest channel for q, 62 fingers give the reach at the window's ends
-xr_var1_p g1_p vb_var1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 23 kohm, a light load on the tank
+xr_var1_p g1_p vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=28.5 $ as var0
 xc_var2_p t_p g2_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about twice the section's largest capacitance
 xv_var2_p g2_p vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=62 $ shortest channel for q, 62 fingers give the reach at the window's ends
-xr_var2_p g2_p vb_var2 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 23 kohm, a light load on the tank
+xr_var2_p g2_p vb_var2 vss sky130_fd_pr__res_high_po_0p35 l=28.5 $ as var0
 
 * varactor, n side
 xc_var0_n t_n g0_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about twice the section's largest capacitance
 xv_var0_n g0_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=62 $ shortest channel for q, 62 fingers give the reach at the window's ends
-xr_var0_n g0_n vb_var0 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 23 kohm, a light load on the tank
+xr_var0_n g0_n vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=28.5 $ as var0
 xc_var1_n t_n g1_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about twice the section's largest capacitance
 xv_var1_n g1_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=62 $ shortest channel for q, 62 fingers give the reach at the window's ends
-xr_var1_n g1_n vb_var1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 23 kohm, a light load on the tank
+xr_var1_n g1_n vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=28.5 $ as var0
 xc_var2_n t_n g2_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about twice the section's largest capacitance
 xv_var2_n g2_n vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 vm=62 $ shortest channel for q, 62 fingers give the reach at the window's ends
-xr_var2_n g2_n vb_var2 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 23 kohm, a light load on the tank
+xr_var2_n g2_n vb_var2 vss sky130_fd_pr__res_high_po_0p35 l=28.5 $ as var0
 
 * estimated wire loads
 cw_t_p t_p vss 10f

@@ -168,7 +168,7 @@ def test_a_first_bench_takes_the_token_before_others_that_wait(tmp_path, monkeyp
     monkeypatch.setattr(spice, "TOKEN_WAIT", 0.01)
     waiting = tmp_path / "tokens" / "waiting"
     waiting.mkdir(parents=True)
-    (waiting / f"{spice.os.getpid()}.1").touch()
+    (waiting / f"0.{spice.os.getpid()}.1").touch()
     taken = threading.Event()
 
     def other():
@@ -179,7 +179,7 @@ def test_a_first_bench_takes_the_token_before_others_that_wait(tmp_path, monkeyp
     thread.start()
     time.sleep(0.1)
     assert not taken.is_set()
-    (waiting / f"{spice.os.getpid()}.1").unlink()
+    (waiting / f"0.{spice.os.getpid()}.1").unlink()
     thread.join(5)
     assert taken.is_set()
 
@@ -187,6 +187,27 @@ def test_a_first_bench_takes_the_token_before_others_that_wait(tmp_path, monkeyp
 def test_the_mark_of_a_dead_process_holds_no_one_back(tmp_path):
     waiting = tmp_path / "waiting"
     waiting.mkdir()
-    (waiting / "999999999.1").touch()
-    assert not spice.first_waiting(waiting)
+    (waiting / "0.999999999.1").touch()
+    assert not spice.waiting_before(waiting, None)
     assert not any(waiting.iterdir())
+
+
+def test_a_level_waits_for_earlier_levels_only(tmp_path):
+    waiting = tmp_path / "waiting"
+    waiting.mkdir()
+    (waiting / f"1.{spice.os.getpid()}.1").touch()
+    assert spice.waiting_before(waiting, None)
+    assert spice.waiting_before(waiting, 2)
+    assert not spice.waiting_before(waiting, 1)
+    assert not spice.waiting_before(waiting, 0)
+    (waiting / f"0.{spice.os.getpid()}.2").touch()
+    assert spice.waiting_before(waiting, 1)
+    assert not spice.waiting_before(waiting, 0)
+
+
+def test_a_garbled_mark_fails(tmp_path):
+    waiting = tmp_path / "waiting"
+    waiting.mkdir()
+    (waiting / "loop").touch()
+    with pytest.raises(spice.SimulationError):
+        spice.waiting_before(waiting, None)

@@ -203,3 +203,36 @@ def test_run_many_carries_the_rank_to_its_workers(tmp_path, monkeypatch):
     spice.at_rank(3, spice.run_many, tmp_path, [("a", ""), ("b", "")])
     assert ranks == [3, 3]
     assert spice.RANK.get() == 0
+
+
+STEPPED_LOG = """Warning: redefinition of .subckt cap_bank, ignored
+Note: Starting dynamic gmin stepping
+Error: -31235 out of range for cosh
+    in line b.xqvco.xcore_q.xv_var2_n.bcg
+
+Note: Dynamic gmin stepping completed
+
+Circuit: * vco band 5 vctrl 0.9222 order 1
+"""
+
+
+def test_a_range_error_inside_completed_gmin_stepping_is_no_failure():
+    assert spice.failure(STEPPED_LOG) is None
+    twice = STEPPED_LOG.replace("Note: Dynamic", "Error: 900 out of range for exp\n    in line b.x1.b2\n\nNote: Dynamic")
+    assert spice.failure(twice) is None
+
+
+def test_a_range_error_where_gmin_stepping_failed_is_a_failure():
+    failed = STEPPED_LOG.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    assert spice.failure(failed) == "Error"
+
+
+def test_a_range_error_outside_gmin_stepping_is_a_failure():
+    assert spice.failure("Error: -31235 out of range for cosh\n    in line b.x1.bcg\n\n") == "Error"
+    moved = STEPPED_LOG.replace("Note: Starting dynamic gmin stepping\n", "")
+    assert spice.failure(moved) == "Error"
+
+
+def test_another_error_inside_gmin_stepping_is_a_failure():
+    other = STEPPED_LOG.replace("-31235 out of range for cosh", "singular matrix")
+    assert spice.failure(other) is not None
