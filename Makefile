@@ -7,8 +7,9 @@ CORNER ?= tt
 # What continuous integration runs. The run's simulations are kept in a folder outside
 # the tree, so the faults check, whose copy changes one cell, takes every deck that the
 # change does not reach from the spec check's runs. signoff starts every bench run at once
-# and the benches share one token a core, the loop bench's first, so the loop's long chain
-# starts at once and runs at full speed while the other benches share the cores left.
+# and the benches share one token a core, the loop bench's first and then the model's and
+# the order runs', so the long chains start at once and run at full speed while the other
+# benches share the cores left.
 test:
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
