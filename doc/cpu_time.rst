@@ -1,6 +1,65 @@
 CPU time of CI
 ==============
 
+Run on eb954ce
+--------------
+
+``.ci/run`` on a fresh clone of commit eb954ce, with ``make test`` starting every bench run at once, one simulation a core with the loop bench's first and then the model's and the order runs', and the run's simulations cached for the faults check. The whole run took 81.3 minutes of wall time on eight cores: the spec check 74.2 and the faults check 6.7, after about a minute of unit tests. The bench runs of the spec check printed 569 CPU minutes in all, 83 of them in the 24 mismatch samples. The run ended SIGNOFF FAIL only because the pending row of quadrature_early_mismatch had its key run into its reason; every other failure was on the pending list. CI misses its aim of 30 minutes, the goal of 50 and the aim of 300 CPU minutes.
+
+The table gives each run's own ``cpu_minutes`` (the script and every simulation it started) and, in brackets, the minute of the spec check at which it ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 5.6 (58)
+     - 5.3 (50)
+     - 6.4 (59)
+   * - vco_order
+     - 18.8 (27)
+     - 19.5 (23)
+     - 19.6 (14)
+   * - vco_split
+     - 9.9 (69)
+     - 9.6 (43)
+     - 10.4 (60)
+   * - cml_div2
+     - 1.0 (61)
+     - 0.9 (66)
+     - 0.9 (50)
+   * - quad
+     - 6.8 (71)
+     - 6.3 (67)
+     - 6.5 (60)
+   * - pump
+     - 12.9 (71)
+     - 12.7 (72)
+     - 16.1 (74)
+   * - model
+     - 19.5 (32)
+     - 16.4 (32)
+     - 17.4 (27)
+   * - loop
+     - 87.7 (48)
+     - 86.3 (55)
+     - 88.6 (56)
+   * - quad, each mismatch sample
+     - 3.2 to 4.0
+     - 2.6 to 4.0
+     - 2.9 to 4.2
+   * - logic
+     - 0.9 (1)
+     -
+     -
+
+The loop benches' chains of fit, settling run, start run and two ten-cycle runs took 48 to 56 minutes with the first free cores; at tt the ten-cycle runs took the last 24 of them. The pump benches, unranked in this run, waited behind the mismatch samples and ended last, 71 to 74 minutes in, although each needs 13 to 16 CPU minutes; the next commit gives them the free cores after the model and order benches. The faults check reran the model bench at three corners under the filter fault, taking every deck that the filter does not reach from the cache, and the logic bench under the logic fault.
+
+Against the run on 14b5f11 the oscillator's benches fell by about half a run (vco 5.3 to 6.4 CPU minutes a corner against 8.7 to 12.1, quad samples 2.6 to 4.2 against 5.0 to 6.8, loop 86 to 89 against 117 to 119), because the periphery's bias feeds are high_po strips now (note "Bias feed resistors"), and the model bench, ranked after the loop, ended 27 to 32 minutes in with 16 to 20 CPU minutes.
+
 Run on 14b5f11
 --------------
 

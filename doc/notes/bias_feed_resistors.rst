@@ -59,6 +59,9 @@ any other error, or one where the stepping does not complete, still fails the
 run (``spice.failure``).
 
 The mismatch samples draw the kit's random terms in the order of the netlist's
-devices, so new device types in the periphery give each seed other draws. The
-quad samples at tt, ss_hot and ff_cold after the change are in the whole run
-recorded in the CPU time table.
+devices, so new device types in the periphery give each seed other draws. In
+the whole run on eb954ce the largest quarter error over the eight samples was
+3.00 deg at tt, 3.13 at ss_hot and 2.32 at ff_cold, against 4.63, 4.55 and
+4.59 on da7261b, and ss_hot sample 1 gave its figures. The buffers were not
+changed; whether the fall comes from the new draws alone or also from the
+feeds' own mismatch was not checked.

@@ -84,31 +84,31 @@ if (code != BLOQUAD_LOCKED)
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Unless a cell says otherwise, each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit ef74cb2 (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL, because the loop bench stopped at tt when both ten-cycle runs started 1 ns early (note "Lock point of the ten-cycle runs", section "Start state of the dividers"). The mend is in commit 5a27018. The settling run's figures at tt below come from the failed run, which printed them before it stopped. The ten-cycle figures at tt (ratio, sign, power and the whole loop's static offset) come from `signoff sim signoff/bloquad.toml loop --corner tt` on 5a27018, whose ten-cycle runs started at +35.5 and -62.1 ps and which printed 63.4 CPU minutes. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit eb954ce (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL for one reason: the pending row of quadrature_early_mismatch had its key run into its reason, so the row's miss at ss_hot was not covered; the next commit corrects the row. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.593 | 3.525 | 3.664 | schematic, vco |
-| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.373 | 4.317 | 4.354 | schematic, vco |
-| band_overlap, smallest (MHz) | at least 1 | 203.9 | 147.2 | 209.4 | schematic, vco |
+| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.591 | 3.522 | 3.662 | schematic, vco |
+| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.363 | 4.304 | 4.347 | schematic, vco |
+| band_overlap, smallest (MHz) | at least 1 | 204.3 | 147.9 | 209.6 | schematic, vco |
 | divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | schematic, cml_div2, sweep end |
 | divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | schematic, cml_div2, sweep end |
-| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.22 | 2.30 | 2.72 | model with the measured charge slope, model |
-| phase_margin at the lock point (deg) | at least 55 | 59.7 | 62.4 | 58.0 | model, model |
-| bandwidth_window_low (MHz) | at least 1.5 | 2.15 | 1.61 | 1.93 | model, model |
-| bandwidth_window_high (MHz) | at most 4 | 2.38 | 2.25 | 3.03 | model, model |
-| phase_margin_window (deg) | at least 55 | 58.1 | 59.4 | 57.4 | model, model |
-| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.65 | 0.94 | 0.97 | model, model |
-| temperature_drift (mV) | at least 0 | 259.3 | 130.1 | 257.3 | model, model |
-| lock_time from cold start (us) | at most 20 | 17.25 | 16.99 | 16.99 | model with the RTL in Icarus, model |
-| reference_spur (dBc) | at most -40 | -67.9 | -66.6 | -68.5 | schematic, pump |
-| quadrature, nominal (deg) | at most 3 | -0.14 | -0.13 | 0.17 | schematic, quad |
-| quadrature_mismatch, worst of 8 seeds (deg) | at most 3 | 4.63, open | 4.55, open | 4.59, open | schematic, quad samples of the stopped run on da7261b |
-| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 7.5 | 11.2 | 5.3 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 274 | 568 | 122 | schematic, ten-cycle runs, loop |
+| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.24 | 2.32 | 2.73 | model with the measured charge slope, model |
+| phase_margin at the lock point (deg) | at least 55 | 59.9 | 62.4 | 58.1 | model, model |
+| bandwidth_window_low (MHz) | at least 1.5 | 2.15 | 1.59 | 1.95 | model, model |
+| bandwidth_window_high (MHz) | at most 4 | 2.36 | 2.25 | 3.02 | model, model |
+| phase_margin_window (deg) | at least 55 | 58.2 | 59.5 | 57.4 | model, model |
+| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.64 | 0.99 | 0.51 | model, model |
+| temperature_drift (mV) | at least 0 | 257.8 | 128.8 | 258.0 | model, model |
+| lock_time from cold start (us) | at most 20 | 17.25 | 16.99 | 17.25 | model with the RTL in Icarus, model |
+| reference_spur (dBc) | at most -40 | -69.7 | -66.5 | -68.4 | schematic, pump |
+| quadrature, nominal (deg) | at most 3 | -0.17 | -0.15 | 0.19 | schematic, quad |
+| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 3.00 | 3.13, open | 2.32 | schematic, quad samples |
+| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 10.9 | 10.6 | 5.0 | settling run, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 277 | 582 | 126 | schematic, ten-cycle runs, loop |
 | lock_sign, counted from the lock point | 1 | 1 | 1 | 1 | schematic, ten-cycle runs, loop |
-| model_agreement, step response (%) | at most 20 | 9.1 | 8.7 | 8.2 | model against the settling run, loop |
-| power, whole macro locked (mW) | at most 40 at tt | 32.4 | 26.3 | 40.8 | schematic, ten-cycle runs, loop |
+| model_agreement, step response (%) | at most 20 | 9.1 | 8.7 | 7.9 | model against the settling run, loop |
+| power, whole macro locked (mW) | at most 40 at tt | 32.5 | 26.3 | 40.8 | schematic, ten-cycle runs, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
 | logic_cases | at least 5 | 38 | | | Icarus, logic |
 | logic_reset, unknown outputs | at most 0 | 0 | | | Icarus, logic |
@@ -121,35 +121,36 @@ The project's own rows:
 | quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 89.9 | 90.0 | 89.9 | schematic, vco_order |
 | quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.0, open | schematic, vco_order |
 | quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
-| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00051 | 0.00075 | 0.00065 | schematic, vco_split |
-| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.9 | 93.6 | 101.2 | schematic, quad |
-| clock_duty_low and clock_duty_high (%) | 45 to 55 | 48.0 | 47.4 to 47.5 | 49.1 | schematic, quad |
-| quadrature_early, nominal (deg) | at least -3 | -0.14 | -0.13 | 0.17 | schematic, quad |
-| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.83, open | -4.42, open | -3.26, open | schematic, quad samples of the stopped run on da7261b |
-| pump_static_offset, at the lock point (ps) | -15 to 15 | -4.4 | -5.5 | -4.0 | schematic, pump |
-| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -8.0 | -10.8 | -2.4 | schematic, ten-cycle runs, loop |
+| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00044 | 0.00075 | 0.00064 | schematic, vco_split |
+| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.8 | 93.2 | 101.2 | schematic, quad |
+| clock_duty_low and clock_duty_high (%) | 45 to 55 | 47.9 to 48.0 | 47.4 to 47.5 | 49.0 | schematic, quad |
+| quadrature_early, nominal (deg) | at least -3 | -0.17 | -0.15 | -0.15 | schematic, quad |
+| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -2.73 | -3.13, open | -2.36 | schematic, quad samples |
+| quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.60 | 0.43 | 1.33 | schematic, quad |
+| pump_static_offset, at the lock point (ps) | -15 to 15 | -4.5 | -5.5 | -4.0 | schematic, pump |
+| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -10.7 | -12.2 | -6.0 | schematic, ten-cycle runs, loop |
 
-The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner, quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner (9.2 degrees at tt), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.4 mW in the run on 5a27018.
+The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.51 to 0.99 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner (7.16 degrees at ss_hot), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.5 mW.
 
-Other figures of the same runs:
+Other figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | pump static offset at 0.45 and 1.25 V (ps) | 0.2, -4.2 | -1.6, -5.2 | 1.1, -4.1 | pump |
-| pump up and down current at the lock point, code 4 (uA) | 201, 201 | 168, 168 | 240, 240 | pump |
-| pump charge slope near lock over the held current | 0.89 | 1.00 | 1.10 | model |
-| phase margin at the lock point with the reference's sampling delay (deg) | 56.5 | 59.0 | 54.1 | model |
-| Kvco at the lock point (MHz/V) | 397 | 370 | 385 | model |
-| control capacitance on vctrl, AC at the lock point (pF) | 2.25 | 1.69 | 2.49 | model |
-| band kept and vctrl at lock | 5, 0.76 V | 5, 0.89 V | 4, 0.88 V | model |
-| settling run's lock point (ps) | -7.4 | -11.0 | -5.3 | loop |
-| step agreement edge by edge above 10 ps, largest (%) | 396 | 718 | 618 | loop |
+| pump up and down current at the lock point, code 4 (uA) | 200, 200 | 168, 168 | 240, 240 | pump |
+| pump charge slope near lock over the held current | 0.90 | 1.00 | 1.11 | model |
+| phase margin at the lock point with the reference's sampling delay (deg) | 56.6 | 59.0 | 54.1 | model |
+| Kvco at the lock point (MHz/V) | 397 | 373 | 384 | model |
+| control capacitance on vctrl, AC at the lock point (pF) | 2.22 | 1.67 | 2.47 | model |
+| band kept and vctrl at lock | 5, 0.77 V | 5, 0.91 V | 4, 0.89 V | model |
+| settling run's lock point (ps) | -10.7 | -10.3 | -5.0 | loop |
+| step agreement edge by edge above 10 ps, largest (%) | 362 | 619 | 182 | loop |
 
 Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The divider's and PFD's timing noise is left out, and slow bias noise still enters through the mean of the impulse sensitivity function, which the measured pushing is to replace. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
 
-Four rows of the specification are not met. Under the kit's mismatch, with m and mult on every multiplied device and each output read at its own load inverter's threshold, the quadrature error reaches 4.55 to 4.63 degrees and the shortest quarter falls 3.26 to 4.42 degrees short (the eight samples at each corner of the CI run on da7261b, which was stopped before the loop benches for time, `doc/cpu_time.rst`). The buffers with their loads carry 91 % of the variance at tt (`doc/notes/quad_mismatch.rst`). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). These are listed in `signoff/pending`.
+Three rows of the specification and one of the project's are not met. Under the kit's mismatch, with m and mult on every multiplied device and each output read at its own load inverter's threshold, the quadrature error reaches 3.13 degrees and the shortest quarter falls 3.13 degrees short at ss_hot (samples 5 and 8); at tt and ff_cold both are within 3 degrees. The high_po feeds of the periphery gave every seed other draws of the kit's random terms, and on da7261b the same rows read 4.55 to 4.63 and 3.26 to 4.42 degrees at every corner, and the buffers, which carry 91 % of the variance at tt, were not changed, so the margin at tt and ff_cold is not a mend of its cause (note "Quadrature error with mismatch"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The flow rows wait for the flow. These are listed in `signoff/pending`.
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d, whose oscillator figures later runs repeat), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt, before the matched pump) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. Neither the lock transient nor the phase noise plot has been redrawn since the pump, the filter and the varactor gate biases changed. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d; the high_po feeds moved the range ends at tt by 10 MHz at most since, note "Bias feed resistors"), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt, before the matched pump) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. Neither the lock transient nor the phase noise plot has been redrawn since the pump, the filter and the varactor gate biases changed. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Setup
 
@@ -166,7 +167,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit ef74cb2 took 79.4 minutes of wall time on eight cores, and its largest single process held 4.8 GB. On a machine about 2.4 times slower a time point, the run on 14b5f11 was stopped at 97 minutes before its spec check ended, and the CI service stopped db5ea4d at its 120 minutes (`doc/cpu_time.rst`). `make lock` runs the loop bench alone at tt, two simulations at a time. In the run on 14b5f11 the loop bench at tt took 64 minutes of wall time and 119 CPU minutes beside seven other simulations; `make lock` itself has not been timed since the change to two ten-cycle runs after the settling run (the run on 382aa6d, before it, took 24.8 minutes).
+The whole CI run on commit eb954ce took 81.3 minutes of wall time on eight cores, 74.2 of them in the spec check, and its bench runs printed 569 CPU minutes (CPU time table). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. In the run on eb954ce the loop bench at tt took 48.5 minutes of wall time and 87.7 CPU minutes beside seven other simulations; `make lock` itself has not been timed since the change to two ten-cycle runs after the settling run (the run on 382aa6d, before it, took 24.8 minutes).
 
 ## Use
 
