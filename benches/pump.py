@@ -296,7 +296,6 @@ def main():
     vdd = corner["vdd"]
     code = fit.PUMP_CODE
     started = os.times()
-    spice.first(2)
 
     point = oscillator_fit(corner, folder / "fit")
     v_lock, c_control = point["v_lock"], point["c_control"]

@@ -124,10 +124,10 @@ def at_rank(rank, function, *args, **kwargs):
 MACHINE_TOKENS = "BLOQUAD_SIM_TOKENS"
 TOKEN_WAIT = 0.5
 # A bench on one of the run's long chains takes a free token before the benches of later
-# levels and the unranked ones that wait: the loop bench's chain is the longest, the model
-# and order benches come next and the pump bench after them. Unranked, the model bench at
-# tt had not ended after 110 minutes in the run of 20e9118, and the pump bench ended last,
-# 74 minutes in, in the run of eb954ce.
+# levels and the unranked ones that wait: the loop bench's chain is the longest, and the
+# model and order benches come next. Unranked, the model bench at tt had not ended after
+# 110 minutes in the run of 20e9118. The pump bench at a third level ended 10 minutes
+# sooner in the run of ef7f105, but the spec check ended 4 minutes later, so it is unranked.
 LEVEL = None
 
 

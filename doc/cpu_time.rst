@@ -56,9 +56,14 @@ The table gives each run's own ``cpu_minutes`` (the script and every simulation 
      -
      -
 
-The loop benches' chains of fit, settling run, start run and two ten-cycle runs took 48 to 56 minutes with the first free cores; at tt the ten-cycle runs took the last 24 of them. The pump benches, unranked in this run, waited behind the mismatch samples and ended last, 71 to 74 minutes in, although each needs 13 to 16 CPU minutes; the next commit gives them the free cores after the model and order benches. The faults check reran the model bench at three corners under the filter fault, taking every deck that the filter does not reach from the cache, and the logic bench under the logic fault.
+The loop benches' chains of fit, settling run, start run and two ten-cycle runs took 48 to 56 minutes with the first free cores; at tt the ten-cycle runs took the last 24 of them. The pump benches, unranked in this run, waited behind the mismatch samples and ended last, 71 to 74 minutes in, although each needs 13 to 16 CPU minutes. The faults check reran the model bench at three corners under the filter fault, taking every deck that the filter does not reach from the cache, and the logic bench under the logic fault.
 
 Against the run on 14b5f11 the oscillator's benches fell by about half a run (vco 5.3 to 6.4 CPU minutes a corner against 8.7 to 12.1, quad samples 2.6 to 4.2 against 5.0 to 6.8, loop 86 to 89 against 117 to 119), because the periphery's bias feeds are high_po strips now (note "Bias feed resistors"), and the model bench, ranked after the loop, ended 27 to 32 minutes in with 16 to 20 CPU minutes.
+
+Run on ef7f105
+--------------
+
+The next commit, ef7f105, corrected the pending row and gave the pump bench a third level, after the model and order benches. Its whole run on a fresh clone ended SIGNOFF OPEN after 87.1 minutes of wall time: the spec check 78.5 and the faults check 8.2. Every figure printed equalled that of eb954ce, and the bench runs printed 615 CPU minutes. The pump benches ended 59 to 63 minutes in (15.5, 16.8 and 22.5 CPU minutes), but the model benches 46 to 49 minutes in (18.5, 17.8 and 19.1), the vco, quad and split runs later, and the last mismatch sample 78.5 minutes in (3.2 to 4.9 CPU minutes each). The loop benches took 88.0, 88.2 and 90.4 CPU minutes and ended 48 to 50 minutes in. Since the spec check ended later, the pump bench is unranked again after ef7f105, as in the run on eb954ce.
 
 Run on 14b5f11
 --------------

@@ -150,7 +150,7 @@ The landing with the logic, the model and three corners was read again as netlis
    * - AR-4
      - CI took 76.7 minutes of its 120 before the drawn divider, the flow and two more faults. About 27 of 67 oscillator runs a corner repeated another bench's points, the vco bench's 20 ns runs had settled by 14 ns, the split-supply runs stepped at 25 points a cycle, and no deck saved only what it read.
      - serious
-     - Oscillator runs stop on a settling check of their last two 20-cycle windows, halted and resumed in ngspice's pipe mode, and fail if still moving at their limit. The vco bench runs only the 16 points its rows read, and the full sweep is the bench vco_sweep behind ``make vco``. The order and split runs end once settled, the split runs step at 50 points a cycle, the quad search starts at the corner's band and control voltage, and every deck has save lines. The model bench's cost did not fall (note "Run time of the oscillator benches"). On a machine about 2.4 times slower a point, a whole run passed the CI service's 120 minutes; the tuning runs now end on two 10-cycle windows from 5 ns, the model bench measures the chosen pump code alone, the loop bench runs its blocks beside a settling run of 20 ps steps, quad runs end at 14 ns, and ``make test`` caches one run's simulations for the faults check, starts every bench run at once and gives each core one simulation, the loop bench's first (section "A slower machine" of the same note). The periphery's bias feeds are high_po strips, whose kit model has no expression to evaluate, which halved the oscillator decks' time, and the model, order and pump benches take free cores after the loop bench and before the rest; the run on eb954ce took 81.3 minutes, still over the 50 minute goal (note "Bias feed resistors" and section "Bias feeds and levels").
+     - Oscillator runs stop on a settling check of their last two 20-cycle windows, halted and resumed in ngspice's pipe mode, and fail if still moving at their limit. The vco bench runs only the 16 points its rows read, and the full sweep is the bench vco_sweep behind ``make vco``. The order and split runs end once settled, the split runs step at 50 points a cycle, the quad search starts at the corner's band and control voltage, and every deck has save lines. The model bench's cost did not fall (note "Run time of the oscillator benches"). On a machine about 2.4 times slower a point, a whole run passed the CI service's 120 minutes; the tuning runs now end on two 10-cycle windows from 5 ns, the model bench measures the chosen pump code alone, the loop bench runs its blocks beside a settling run of 20 ps steps, quad runs end at 14 ns, and ``make test`` caches one run's simulations for the faults check, starts every bench run at once and gives each core one simulation, the loop bench's first (section "A slower machine" of the same note). The periphery's bias feeds are high_po strips, whose kit model has no expression to evaluate, which halved the oscillator decks' time, and the model and order benches take free cores after the loop bench and before the rest; the run on eb954ce took 81.3 minutes, still over the 50 minute goal (note "Bias feed resistors" and section "Bias feeds and levels").
      - The table of CPU minutes per bench and corner in ``doc/cpu_time.rst``, from the last whole run.
    * - AR-5
      - A new user could not place the macro from the README. The port table, the coils, a bring-up example, the setup of the Python environment, the run times and the stretch rows were missing.

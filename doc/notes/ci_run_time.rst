@@ -632,6 +632,6 @@ Bias feeds and levels
 
 ``perf`` had put about half of an oscillator deck's time in behavioural expressions. The 75 xhigh_po feeds of the periphery were most of them: with high_po strips of equal resistance a 5 ns run of band 4 took 10.1 s of transient against 18.0 s, and the vco bench at tt 4.73 CPU minutes against 8.74, the two benches side by side (note "Bias feed resistors"). The varactors keep their expressions.
 
-The levels of ``spice.first`` order the waiting benches: the loop bench at level 0, the model bench and the order runs at 1, the pump bench at 2 (from ef7f105), and the rest unranked, served as their polls come. A waiter takes a free token only while no live process of an earlier level waits.
+The levels of ``spice.first`` order the waiting benches: the loop bench at level 0, the model bench and the order runs at 1, and the rest unranked, served as their polls come. The pump bench sat at level 2 in ef7f105 only (see below). A waiter takes a free token only while no live process of an earlier level waits.
 
-The whole run on eb954ce took 81.3 minutes, with the spec check at 74.2 and 569 CPU minutes in its bench runs (the CPU time table). The model benches ended 27 to 32 minutes in, against more than 110 at tt in the run of 20e9118, the loop benches 48 to 56 minutes in, and the pump benches, then unranked, last. This machine still cannot bring the run inside 50 minutes: the loop bench's chain alone takes about 50 with two cores, and its ten-cycle runs are fixed at ten cycles of 200 points.
+The whole run on eb954ce took 81.3 minutes, with the spec check at 74.2 and 569 CPU minutes in its bench runs (the CPU time table). The model benches ended 27 to 32 minutes in, against more than 110 at tt in the run of 20e9118, the loop benches 48 to 56 minutes in, and the pump benches, then unranked, last. The whole run on ef7f105, whose pump bench sat at level 2, ended SIGNOFF OPEN after 87.1 minutes, with the spec check at 78.5, the faults check at 8.2 and 615 CPU minutes, and printed every figure of eb954ce unchanged. Its pump benches ended 59 to 63 minutes in against 71 to 74, but the model benches 46 to 49 minutes in against 27 to 32, and the spec check 4.3 minutes later, so the pump bench is unranked again. This machine still cannot bring the run inside 50 minutes: the loop bench's chain alone takes about 50 with two cores, and its ten-cycle runs are fixed at ten cycles of 200 points.

@@ -84,7 +84,7 @@ if (code != BLOQUAD_LOCKED)
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit eb954ce (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL for one reason: the pending row of quadrature_early_mismatch had its key run into its reason, so the row's miss at ss_hot was not covered; the next commit corrects the row. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit eb954ce (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL for one reason: the pending row of quadrature_early_mismatch had its key run into its reason, so the row's miss at ss_hot was not covered. The whole run on the next commit, ef7f105, which corrects the row, ended SIGNOFF OPEN and printed the same figures. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -167,7 +167,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit eb954ce took 81.3 minutes of wall time on eight cores, 74.2 of them in the spec check, and its bench runs printed 569 CPU minutes (CPU time table). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. In the run on eb954ce the loop bench at tt took 48.5 minutes of wall time and 87.7 CPU minutes beside seven other simulations; `make lock` itself has not been timed since the change to two ten-cycle runs after the settling run (the run on 382aa6d, before it, took 24.8 minutes).
+The whole CI run on commit eb954ce took 81.3 minutes of wall time on eight cores, 74.2 of them in the spec check, and its bench runs printed 569 CPU minutes; the run on ef7f105, which ended SIGNOFF OPEN, took 87.1 minutes (CPU time table). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. In the run on eb954ce the loop bench at tt took 48.5 minutes of wall time and 87.7 CPU minutes beside seven other simulations; `make lock` itself has not been timed since the change to two ten-cycle runs after the settling run (the run on 382aa6d, before it, took 24.8 minutes).
 
 ## Use
 
