@@ -1,6 +1,4 @@
 import json
-import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,59 +12,36 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 from model import noise as noise_model
 
 import measure as measurements
+import noise_decks as decks
 import spice
 import oscillator
 
-TARGET = 4.0e9
-PERIOD = 1 / TARGET
-STEPS = 200
-
-# charge kicks on i_p, one a window, the last one doubled to show the response is linear
-PHASES = 20
-CHARGE = 20e-15
-KICK_RAMP = 1e-12
-KICK_FLAT = 2e-12
-START = 4e-9
-WINDOW = 8
+PERIOD = decks.PERIOD
+PHASES = decks.PHASES
 SETTLE = 5
 BEFORE = 3
 LINEARITY_TOLERANCE = 0.15
 
-# the four tank nodes are equal by symmetry, and within a core the flicker of the
-# tail reaches both nodes with one sign, so it adds as amplitudes
+# the four tank nodes are equal by symmetry
 TANK_NODES = 4
-FLICKER_PAIRS = 2
-
-# slow noise is read above its floor at 100 MHz, just above the band, where the
-# coils' thermal noise into a held tank node is within 6 % of its level at 1 kHz
-SLOW = 1e3
-FLOOR = 1e8
-SWEEP = "dec 20 1e3 1e8"
+WHITE_OFFSETS = np.geomspace(1e3, 1e9, 7)
 BAND_TOP = 1e8
-
-# a lightly damped bias loop can peak within one coarse step, so every sweep
-# is run again finely round its peak
 PEAK_SPAN = 1.3
-PEAK_POINTS = 160
 
-# to the reference frequency, where the folded white level is read
-PUMP_SWEEP = "dec 20 1e3 1e9"
-
-# each varactor section's gate bias is moved in its own short run, and the
-# section gains must add up to the fit's Kvco
 SECTIONS = 3
-GATES = ("xcore_i.g{}_p", "xcore_i.g{}_n", "xcore_q.g{}_p", "xcore_q.g{}_n")
-SHIFT = 0.02
-GAIN_STOP = 6e-9
 GAIN_CYCLES = 16
 GAIN_TOLERANCE = 0.3
 
 # parts of the oscillator deck that stand in for the filter and the pump
 BENCH_PARTS = ("onoise_rcontrol", "onoise_rpump")
-BIAS_PART = ".xbias."
+
+# device groups of the frequency noise, the first pattern found in a name wins;
+# the rest of the oscillator's devices reach the frequency through the tails only
+FREQUENCY_GROUPS = (("bias", ".xbias."), ("vco_varactor", ".xr_var"))
+REST_GROUP = "vco_tail"
 
 PUMP_UNIT = 50e-6
-REFERENCE = 125e6
+REFERENCE = decks.REFERENCE
 
 
 def cpu_minutes():
@@ -76,51 +51,6 @@ def cpu_minutes():
 
 
 # impulse sensitivity
-
-
-def kick_schedule():
-    times = [START + k * WINDOW * PERIOD + (k % PHASES) / PHASES * PERIOD for k in range(PHASES + 1)]
-    charges = [CHARGE] * PHASES + [2 * CHARGE]
-    return np.array(times), np.array(charges)
-
-
-def kick_source(times, charges):
-    points = ["0 0"]
-    for start, charge in zip(times, charges):
-        current = charge / (KICK_RAMP + KICK_FLAT)
-        points += [
-            f"{start:.6e} 0",
-            f"{start + KICK_RAMP:.6e} {current:.6e}",
-            f"{start + KICK_RAMP + KICK_FLAT:.6e} {current:.6e}",
-            f"{start + 2 * KICK_RAMP + KICK_FLAT:.6e} 0",
-        ]
-    return "ikick_isf 0 i_p pwl(" + " ".join(points) + ")"
-
-
-def isf_deck(corner, band, control):
-    times, charges = kick_schedule()
-    stop = START + (PHASES + 1) * WINDOW * PERIOD
-    step = PERIOD / STEPS
-    text = oscillator.deck(corner, band, control, stop=stop)
-    head, marker, _ = text.partition(".options method=trap")
-    if not marker:
-        raise spice.SimulationError("the oscillator deck has no .options method=trap line")
-    lines = [
-        head.rstrip(),
-        "",
-        "* charge kicks on i_p",
-        kick_source(times, charges),
-        "",
-        ".options method=trap",
-        ".control",
-        "save v(i_p) v(i_n) v(q_p) v(q_n)",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        "wrdata isf.txt v(i_p) v(i_n) v(q_p) v(q_n)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
 
 
 def kick_response(edges, kick_time, next_time, settle_time, before=BEFORE):
@@ -144,6 +74,7 @@ def kick_response(edges, kick_time, next_time, settle_time, before=BEFORE):
     return float(phase), float(-2 * np.pi * delay / period)
 
 
+
 def uniform_isf(phases, sensitivities, points=PHASES):
     """sensitivities at scattered phases, interpolated round the cycle onto equal steps"""
     phases = np.mod(np.asarray(phases, dtype=float), 2 * np.pi)
@@ -156,11 +87,30 @@ def uniform_isf(phases, sensitivities, points=PHASES):
     return grid, np.interp(grid, phases, sensitivities, period=2 * np.pi)
 
 
+def linearity(phases, sensitivities, doubled_phases, doubled, tolerance=LINEARITY_TOLERANCE):
+    """each doubled kick's shift per unit charge against that of the single kicks
+    either side of it in phase; a difference above tolerance of the larger of the
+    two neighbours' value and the ISF's rms fails, because the kicks are not small"""
+    phases = np.mod(np.asarray(phases, dtype=float), 2 * np.pi)
+    sensitivities = np.asarray(sensitivities, dtype=float)
+    order = np.argsort(phases)
+    expected = np.interp(np.mod(doubled_phases, 2 * np.pi), phases[order], sensitivities[order], period=2 * np.pi)
+    scale = np.maximum(np.abs(expected), np.sqrt(np.mean(sensitivities**2)))
+    ratios = np.asarray(doubled, dtype=float) / np.where(expected == 0, np.nan, expected)
+    bad = np.abs(np.asarray(doubled) - expected) > tolerance * scale
+    if np.any(bad):
+        worst = int(np.argmax(np.abs(np.asarray(doubled) - expected) / scale))
+        raise measurements.MeasureError(
+            f"a doubled kick moved the phase {2 * ratios[worst]:.3g} times as far as its neighbours, so the kicks are not small"
+        )
+    return ratios
+
+
 def measure_isf(path):
     table = measurements.read_table(path)
     t = table["time"]
     difference = table["v(i_p)"] - table["v(i_n)"]
-    times, charges = kick_schedule()
+    times, charges = decks.kick_schedule()
     edges = measurements.crossings(t, difference, 0.0, "rise")
     if edges.size < 2 or t[-1] < times[-1] + (SETTLE + 2) * PERIOD:
         raise measurements.MeasureError(f"{path}: the run ends before the last kick has settled")
@@ -169,22 +119,14 @@ def measure_isf(path):
     if amplitude < oscillator.MINIMUM_AMPLITUDE:
         raise measurements.MeasureError(f"{path}: no oscillation before the kicks ({amplitude:.3g} V)")
 
-    centres = times + KICK_RAMP + KICK_FLAT / 2
+    centres = times + decks.KICK_RAMP + decks.KICK_FLAT / 2
     ends = np.append(times[1:], t[-1])
     results = [kick_response(edges, centre, end, SETTLE * PERIOD) for centre, end in zip(centres, ends)]
     phases = np.array([phase for phase, _ in results])
     shifts = np.array([shift for _, shift in results])
-
-    # the doubled kick against the single kick nearest it in phase
-    distance = np.abs(np.angle(np.exp(1j * (phases[:PHASES] - phases[-1]))))
-    nearest = int(np.argmin(distance))
-    single = shifts[nearest] / charges[nearest]
-    double = shifts[-1] / charges[-1]
-    if single == 0 or abs(double / single - 1) > LINEARITY_TOLERANCE:
-        raise measurements.MeasureError(
-            f"{path}: a doubled kick moved the phase {2 * double / single:.3g} times as far, so the kicks are not small"
-        )
-    grid, isf = uniform_isf(phases[:PHASES], shifts[:PHASES] / charges[:PHASES])
+    per_charge = shifts / charges
+    ratios = linearity(phases[:PHASES], per_charge[:PHASES], phases[PHASES:], per_charge[PHASES:])
+    grid, isf = uniform_isf(phases[:PHASES], per_charge[:PHASES])
 
     # tank voltages over the last whole cycle before the first kick
     first = edges[edges < times[0]]
@@ -198,169 +140,14 @@ def measure_isf(path):
         "isf": isf,
         "kick_phases": phases,
         "kick_shifts": shifts,
-        "linearity": float(double / single),
+        "linearity": ratios,
         "frequency": float(1 / (cycle_end - cycle_start)),
         "amplitude": float(amplitude),
         "tanks": tanks,
     }
 
 
-# device noise at the cycle's bias points
-
-
-def thermal_coil(netlist_text, temperature):
-    """the coil with its temperature written in, because a resistor whose value reads
-    temper becomes a behavioural source and is silent in .noise"""
-    found = re.search(r"^\.subckt\s+coil\b.*?^\.ends\b[^\n]*", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not found:
-        raise spice.SimulationError("no coil subcircuit in the netlist")
-    text = found.group(0)
-    # pi is known to behavioural sources only, so the copy defines it
-    text = re.sub(r"^(\.subckt\s+)coil\b([^\n]*)", r"\1coil_thermal\2\n.param pi=3.141592653589793", text, flags=re.IGNORECASE)
-    text = re.sub(r"^(\.ends)\b.*$", r"\1 coil_thermal", text, flags=re.IGNORECASE | re.MULTILINE)
-    return re.sub(r"\btemper\b", f"({temperature:g})", text, flags=re.IGNORECASE)
-
-
-def forced_deck(corner, band, control):
-    """the oscillator deck held still, every tank node on a source, the coils made noisy"""
-    text = oscillator.deck(corner, band, control)
-    head, marker, _ = text.partition("\n.ic ")
-    if not marker:
-        raise spice.SimulationError("the oscillator deck has no .ic line")
-    coils = 0
-    lines = []
-    for line in head.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("xcoil") and words[-1].lower() == "coil":
-            line = " ".join(words[:-1] + ["coil_thermal"])
-            coils += 1
-        lines.append(line)
-    if coils != 2:
-        raise spice.SimulationError(f"{coils} coils in the oscillator deck, two expected")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist or not Path(netlist).is_file():
-        raise spice.SimulationError("SIGNOFF_NETLIST names no file")
-    netlist = Path(netlist).read_text()
-    lines += [
-        "",
-        thermal_coil(netlist, corner["temp"]),
-        "",
-        "* tank nodes held, the current into i_p read through hsense",
-        "vforce_ip force_ip 0 dc 1.8 ac 1",
-        "vsense_ip force_ip i_p 0",
-        "hsense_ip sense_ip 0 vsense_ip 1",
-        "vforce_in i_n 0 dc 1.8",
-        "vforce_qp q_p 0 dc 1.8",
-        "vforce_qn q_n 0 dc 1.8",
-        "",
-        "* klu breaks .noise",
-        ".options sparse",
-    ]
-    return "\n".join(lines)
-
-
-def alter_tanks(tanks, k):
-    sources = (("i_p", "vforce_ip"), ("i_n", "vforce_in"), ("q_p", "vforce_qp"), ("q_n", "vforce_qn"))
-    return [f"alter {source} dc = {tanks[node][k]:.6f}" for node, source in sources]
-
-
-def noise_lines(output, source, analysis, name):
-    # the spectral plot is the one before the integrated plot that noise leaves current
-    return [f"noise v({output}) {source} {analysis} 1", "setplot previous", f"wrdata {name}.txt all"]
-
-
-def conducting_phase(tanks):
-    """the phase where i_n is highest, so the tail current reaches i_p through its switch"""
-    return int(np.argmax(np.asarray(tanks["i_n"]) - np.asarray(tanks["i_p"])))
-
-
-def tank_noise_deck(corner, band, control, tanks, frequency):
-    """per phase the slow and the floor density and the density at the oscillation
-    frequency, and at the conducting phase a sweep for the shape of the slow noise"""
-    lines = [forced_deck(corner, band, control), ".control"]
-    for k in range(len(tanks["i_p"])):
-        lines += alter_tanks(tanks, k)
-        lines += noise_lines("sense_ip", "vforce_ip", f"lin 2 {SLOW:g} {FLOOR:g}", f"low{k:02d}")
-        lines += noise_lines("sense_ip", "vforce_ip", f"lin 2 {frequency:.6e} {1.01 * frequency:.6e}", f"high{k:02d}")
-    lines += alter_tanks(tanks, conducting_phase(tanks))
-    lines += noise_lines("sense_ip", "vforce_ip", SWEEP, "shape")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def shifted_deck(corner, band, control, section=None):
-    """the oscillator deck with one section's gate bias raised by SHIFT"""
-    text = oscillator.deck(corner, band, control, stop=GAIN_STOP)
-    if section is None:
-        return text
-    lines = text.splitlines()
-    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["xqvco"]]
-    if len(found) != 1:
-        raise spice.SimulationError("the oscillator deck has no single xqvco line")
-    words = lines[found[0]].split()
-    net = f"vb_var{section}"
-    if words.count(net) != 1:
-        raise spice.SimulationError(f"xqvco does not take {net} once")
-    words[words.index(net)] = f"{net}_shifted"
-    lines[found[0]] = " ".join(words)
-    lines.insert(found[0] + 1, f"vshift {net}_shifted {net} dc {SHIFT}")
-    return "\n".join(lines)
-
-
-def oscillation_frequency(path):
-    table = measurements.read_table(path)
-    difference = table["v(i_p)"] - table["v(i_n)"]
-    return measurements.frequency(table["time"], difference, 0.0, GAIN_CYCLES)
-
-
-def section_gains(nominal, shifted, kvco):
-    """frequency per volt on each section's gate, from runs with its bias raised by SHIFT
-
-    A section's capacitance follows its gate less vctrl on the wells, so the gains
-    are negative and add up to minus Kvco.
-    """
-    gains = (np.asarray(shifted, dtype=float) - nominal) / SHIFT
-    if gains.shape != (SECTIONS,) or not np.all(np.isfinite(gains)):
-        raise measurements.MeasureError("one frequency for each varactor section is needed")
-    if np.any(gains > GAIN_TOLERANCE * kvco / SECTIONS):
-        raise measurements.MeasureError(f"a section's gain is positive: {gains / 1e6} MHz/V")
-    if abs(-gains.sum() / kvco - 1) > GAIN_TOLERANCE:
-        raise measurements.MeasureError(
-            f"the section gains add up to {-gains.sum() / 1e6:.0f} MHz/V against Kvco {kvco / 1e6:.0f} MHz/V"
-        )
-    return np.minimum(gains, 0.0)
-
-
-def fm_deck(corner, band, control, gains, analysis, name):
-    """frequency noise (Hz/rtHz as volts on fm) from the noise of the twelve varactor gates"""
-    nodes = []
-    weights = []
-    for section, gain in enumerate(gains):
-        for gate in GATES:
-            nodes.append(f"xqvco.{gate.format(section)} 0")
-            weights.append(f"{gain / len(GATES):.6e}")
-    lines = [
-        forced_deck(corner, band, control),
-        "",
-        "* sum of the gate voltages weighted by their share of the gain",
-        f"efm fm 0 poly({len(nodes)}) {' '.join(nodes)} 0 {' '.join(weights)}",
-        ".control",
-        *noise_lines("fm", "vforce_ip", analysis, name),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def peak_deck(corner, band, control, tanks, window):
-    """a finer sweep round the peak of the coarse shape sweep, so a resonance is integrated whole"""
-    lines = [forced_deck(corner, band, control), ".control"]
-    lines += alter_tanks(tanks, conducting_phase(tanks))
-    low, high = window
-    lines += noise_lines("sense_ip", "vforce_ip", f"lin {PEAK_POINTS} {low:.6e} {high:.6e}", "shape_peak")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+# device noise
 
 
 def device_totals(table):
@@ -381,15 +168,24 @@ def device_totals(table):
     return totals
 
 
-def split_noise(path):
-    """output noise density (V^2/Hz) of the oscillator's own devices and of the bias cell"""
+
+def grouped(names_and_values, groups, rest):
+    """device noise summed into groups by the first pattern each name holds"""
+    sums = {group: 0.0 for group, _ in groups}
+    sums[rest] = 0.0
+    for name, value in names_and_values:
+        if name in BENCH_PARTS:
+            continue
+        group = next((group for group, pattern in groups if pattern in name), rest)
+        sums[group] = sums[group] + value
+    return sums
+
+
+def split_noise(path, groups=FREQUENCY_GROUPS, rest=REST_GROUP):
+    """output noise density (V^2/Hz) of each group of devices"""
     table = measurements.read_table(path)
-    totals = device_totals(table)
-    bias = sum(value for name, value in totals.items() if BIAS_PART in name)
-    own = sum(
-        value for name, value in totals.items() if BIAS_PART not in name and name not in BENCH_PARTS
-    )
-    return table["frequency"], {"vco": np.atleast_1d(own), "bias": np.atleast_1d(bias)}
+    sums = grouped(device_totals(table).items(), groups, rest)
+    return table["frequency"], {group: np.atleast_1d(value) * np.ones(table["frequency"].size) for group, value in sums.items()}
 
 
 def peak_window(f, density, top=BAND_TOP, reach=3):
@@ -405,9 +201,11 @@ def peak_window(f, density, top=BAND_TOP, reach=3):
     return centre / PEAK_SPAN, centre * PEAK_SPAN
 
 
+
+
 def sweep_window(path):
     f, groups = split_noise(path)
-    return peak_window(f, groups["vco"] + groups["bias"])
+    return peak_window(f, sum(groups.values()))
 
 
 def merged(*paths):
@@ -422,39 +220,72 @@ def merged(*paths):
     return f[order][keep], groups
 
 
-def phase_levels(low_path, high_path):
-    """for each group: white level at the oscillation frequency, and slow density
-    above the floor (both A^2/Hz)"""
-    low_f, low = split_noise(low_path)
-    _, high = split_noise(high_path)
-    if low_f.size != 2 or abs(low_f[0] / SLOW - 1) > 0.01 or abs(low_f[1] / FLOOR - 1) > 0.01:
-        raise measurements.MeasureError(f"{low_path}: the slow points are not at {SLOW:g} and {FLOOR:g} Hz")
-    return {group: (float(high[group][0]), max(float(low[group][0] - low[group][1]), 0.0)) for group in low}
 
 
-def slow_shape(f, density):
-    """a group's slow density above its floor, relative to its value at the slowest point"""
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(density, dtype=float)
-    floor = np.exp(np.interp(np.log(FLOOR), np.log(f), np.log(np.maximum(density, 1e-300))))
-    excess = np.maximum(density - floor, 0.0)
-    if not excess[0] > 1e-6 * floor:
-        raise measurements.MeasureError("no slow noise above the floor at the slowest point")
-    if abs(f[0] / SLOW - 1) > 0.01:
-        raise measurements.MeasureError(f"the sweep does not start at {SLOW:g} Hz")
-    return np.where(f < FLOOR, excess / excess[0], 0.0)
+def white_levels(path):
+    """noise current into i_p at the oscillation frequency (A^2/Hz), every device of the deck"""
+    _, groups = split_noise(path)
+    return float(sum(value[0] for value in groups.values()))
 
 
-def oscillator_sources(isf, levels, f, shapes):
-    """open-loop phase noise of each group from its ISF and cyclostationary densities"""
-    sources = {}
-    for group in ("vco", "bias"):
-        white = np.array([level[group][0] for level in levels])
-        slow = np.array([level[group][1] for level in levels])
-        density = TANK_NODES * noise_model.isf_phase_noise(f, isf, 1.0, white)
-        density += FLICKER_PAIRS**2 * noise_model.upconverted(f, isf, 1.0, slow, shapes[group])
-        sources[group] = density
-    return sources
+def tank_source(isf, levels, offsets=WHITE_OFFSETS):
+    """open-loop phase noise of the four tank nodes' white noise through the ISF"""
+    return TANK_NODES * noise_model.isf_phase_noise(offsets, isf, 1.0, np.asarray(levels))
+
+
+# frequency sensitivities
+
+
+def short_run(path, lines=decks.BIAS_LINES):
+    """oscillation frequency, total tail current and mean tail gate voltage over the
+    last GAIN_CYCLES cycles of a short run"""
+    table = measurements.read_table(path)
+    t = table["time"]
+    edges = measurements.crossings(t, table["v(i_p)"] - table["v(i_n)"], 0.0, "rise")
+    if edges.size < GAIN_CYCLES + 1:
+        raise measurements.MeasureError(f"{path}: {edges.size} cycles, {GAIN_CYCLES + 1} wanted")
+    start, end = edges[-1 - GAIN_CYCLES], edges[-1]
+    inside = (t >= start) & (t <= end)
+
+    def mean(name):
+        if name not in table:
+            raise measurements.MeasureError(f"{path}: no {name}")
+        return float(np.trapezoid(table[name][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+    current = sum(mean(f"v({node})") for node in decks.tail_signals(lines))
+    gate = np.mean([mean(f"v({node})") for node in lines["tail_gates"]])
+    return {"frequency": float(GAIN_CYCLES / (end - start)), "tail_current": current, "tail_gate": float(gate)}
+
+
+def section_gains(nominal, shifted, kvco):
+    """frequency per volt on each section's gate, from runs with its bias raised by SHIFT
+
+    A section's capacitance follows its gate less vctrl on the wells, so the gains
+    are negative and add up to minus Kvco.
+    """
+    gains = (np.asarray(shifted, dtype=float) - nominal) / decks.SHIFT
+    if gains.shape != (SECTIONS,) or not np.all(np.isfinite(gains)):
+        raise measurements.MeasureError("one frequency for each varactor section is needed")
+    if np.any(gains > GAIN_TOLERANCE * kvco / SECTIONS):
+        raise measurements.MeasureError(f"a section's gain is positive: {gains / 1e6} MHz/V")
+    if abs(-gains.sum() / kvco - 1) > GAIN_TOLERANCE:
+        raise measurements.MeasureError(
+            f"the section gains add up to {-gains.sum() / 1e6:.0f} MHz/V against Kvco {kvco / 1e6:.0f} MHz/V"
+        )
+    return np.minimum(gains, 0.0)
+
+
+def pushing(raised, lowered):
+    """frequency per ampere of the total tail current and per volt on the tail gates,
+    from the runs with current pushed into and out of the tail gates"""
+    current = raised["tail_current"] - lowered["tail_current"]
+    gate = raised["tail_gate"] - lowered["tail_gate"]
+    if not current > 0 or not gate > 0:
+        raise measurements.MeasureError(
+            f"pushing into the tail gates moved them {gate * 1e3:.3g} mV and the tails {current * 1e6:.3g} uA"
+        )
+    change = raised["frequency"] - lowered["frequency"]
+    return {"per_ampere": change / current, "per_volt": change / gate, "tail_current": 0.5 * (raised["tail_current"] + lowered["tail_current"])}
 
 
 # pump
@@ -475,93 +306,6 @@ def pump_code(lock):
     return code
 
 
-def pump_bias(corner, code):
-    vdd = corner["vdd"]
-    lines = [
-        "* bias cell, its other outputs on resistors",
-        "xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd vss bias",
-        f"venable en 0 {vdd}",
-        "rvco ib_vco vdd 10k",
-        "rdiv ib_div vdd 10k",
-        "rbuf ib_buf vdd 4k",
-        "",
-        "* pump code",
-    ]
-    for bit in range(4):
-        lines.append(f"vicp{bit} icp{bit} 0 {vdd * ((code >> bit) & 1)}")
-    return lines
-
-
-def pump_noise_deck(corner, code, vctrl, analysis=PUMP_SWEEP, name="pump_noise"):
-    vdd = corner["vdd"]
-    lines = [
-        f"* pump noise at {vctrl:.3f} V, code {code}",
-        spice.includes(),
-        f"vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        *pump_bias(corner, code),
-        "",
-        "* both sources steered to out, as in the reset pulse at lock",
-        "xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp",
-        f"vup up 0 {vdd}",
-        "vupb upb 0 0",
-        f"vdn dn 0 {vdd}",
-        "vdnb dnb 0 0",
-        "",
-        "* out held at the lock point, its current read through hsense",
-        f"vforce force 0 dc {vctrl:.4f} ac 1",
-        "vsense force out 0",
-        "hsense sense 0 vsense 1",
-        ".options sparse",
-        ".control",
-        f"noise v(sense) vforce {analysis}",
-        "setplot previous",
-        f"wrdata {name}.txt onoise_spectrum",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def overlap_deck(corner, code, vctrl):
-    """PFD and pump with ref and fb in step, so each cycle holds only the reset pulse"""
-    vdd = corner["vdd"]
-    period = 1 / REFERENCE
-    lines = [
-        f"* pfd overlap at {vctrl:.3f} V, code {code}",
-        spice.includes(),
-        spice.standard_cells(),
-        f"vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        *pump_bias(corner, code),
-        "",
-        "* ref and fb from one source through their own drivers",
-        f"vclock clock 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})",
-        "xdrive_ref clock vss vss vdd vdd ref_b sky130_fd_sc_hd__inv_2",
-        "xdrive_ref2 ref_b vss vss vdd vdd ref sky130_fd_sc_hd__inv_2",
-        "xdrive_fb clock vss vss vdd vdd fb_b sky130_fd_sc_hd__inv_2",
-        "xdrive_fb2 fb_b vss vss vdd vdd fb sky130_fd_sc_hd__inv_2",
-        "",
-        "xpfd ref fb up upb dn dnb pwin vdd vss pfd",
-        "xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp",
-        "cpwin pwin vss 5f",
-        "",
-        "* the filter held at the lock point by a large capacitor",
-        f"vhold hold 0 {vctrl:.4f}",
-        "rhold hold out 100",
-        "chold out vss 100p",
-        "",
-        ".options method=trap",
-        ".control",
-        "save v(up) v(dn)",
-        f"tran 5p {3 * period + 1e-9:.4g} 0 5p",
-        "wrdata overlap.txt v(up) v(dn)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
 
 
 def measure_overlap(path, vdd):
@@ -620,6 +364,8 @@ def read_density(*paths):
 # all sources at the lock point
 
 
+
+
 def measure(corner, folder, lock, workers=2):
     """noise sources of the loop at the lock point, for model.noise.jitter"""
     missing = [key for key in ("band", "v_lock", "kvco") if key not in lock]
@@ -633,50 +379,52 @@ def measure(corner, folder, lock, workers=2):
 
     # three chains, each a coarse run, then a fine sweep round its peak; the ISF chain is the longest
     def tank_chain():
-        spice.run(folder, "isf", isf_deck(corner, band, control))
+        spice.run(folder, "isf", decks.isf_deck(corner, band, control))
         isf = measure_isf(folder / "isf.txt")
-        spice.run(folder, "tank_noise", tank_noise_deck(corner, band, control, isf["tanks"], isf["frequency"]))
-        spice.run(folder, "peak_noise", peak_deck(corner, band, control, isf["tanks"], sweep_window(folder / "shape.txt")))
+        spice.run(folder, "tank_noise", decks.tank_noise_deck(corner, band, control, isf["tanks"], isf["frequency"]))
         return isf
 
-    def fm_chain():
-        runs = [("gain_nominal", shifted_deck(corner, band, control))]
-        runs += [(f"gain{k}", shifted_deck(corner, band, control, k)) for k in range(SECTIONS)]
+    def frequency_chain():
+        runs = [("gain_nominal", decks.short_deck(corner, band, control))]
+        runs += [(f"gain{k}", decks.short_deck(corner, band, control, section=k)) for k in range(SECTIONS)]
+        runs += [
+            ("push_up", decks.short_deck(corner, band, control, push=decks.PUSH)),
+            ("push_down", decks.short_deck(corner, band, control, push=-decks.PUSH)),
+        ]
         spice.run_many(folder, [(name, text.replace("wave.txt", f"{name}.txt")) for name, text in runs], workers=1)
+        reads = {name: short_run(folder / f"{name}.txt") for name, _ in runs}
         gains = section_gains(
-            oscillation_frequency(folder / "gain_nominal.txt"),
-            [oscillation_frequency(folder / f"gain{k}.txt") for k in range(SECTIONS)],
-            kvco,
+            reads["gain_nominal"]["frequency"], [reads[f"gain{k}"]["frequency"] for k in range(SECTIONS)], kvco
         )
-        spice.run(folder, "fm_noise", fm_deck(corner, band, control, gains, SWEEP, "fm"))
+        push = pushing(reads["push_up"], reads["push_down"])
+        spice.run(folder, "fm_noise", decks.frequency_deck(corner, band, control, gains, push["per_ampere"], decks.SWEEP, "fm"))
         low, high = sweep_window(folder / "fm.txt")
-        spice.run(folder, "fm_peak", fm_deck(corner, band, control, gains, f"lin {PEAK_POINTS} {low:.6e} {high:.6e}", "fm_peak"))
-        return gains
+        window = f"lin {decks.PEAK_POINTS} {low:.6e} {high:.6e}"
+        spice.run(folder, "fm_peak", decks.frequency_deck(corner, band, control, gains, push["per_ampere"], window, "fm_peak"))
+        return gains, push
 
     def pump_chain():
-        spice.run(folder, "overlap", overlap_deck(corner, code, control))
+        spice.run(folder, "overlap", decks.overlap_deck(corner, code, control))
         width = measure_overlap(folder / "overlap.txt", corner["vdd"])
-        spice.run(folder, "pump_noise", pump_noise_deck(corner, code, control))
+        spice.run(folder, "pump_noise", decks.pump_noise_deck(corner, code, control))
         low, high = peak_window(*read_density(folder / "pump_noise.txt"))
-        spice.run(folder, "pump_peak", pump_noise_deck(corner, code, control, f"lin {PEAK_POINTS} {low:.6e} {high:.6e}", "pump_peak"))
+        window = f"lin {decks.PEAK_POINTS} {low:.6e} {high:.6e}"
+        spice.run(folder, "pump_peak", decks.pump_noise_deck(corner, code, control, window, "pump_peak"))
         return width
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        chains = [spice.submit(pool, chain) for chain in (tank_chain, fm_chain, pump_chain)]
-        isf, gains, width = (chain.result() for chain in chains)
+        chains = [spice.submit(pool, chain) for chain in (tank_chain, frequency_chain, pump_chain)]
+        isf, (gains, push), width = (chain.result() for chain in chains)
 
-    levels = [phase_levels(folder / f"low{k:02d}.txt", folder / f"high{k:02d}.txt") for k in range(PHASES)]
-    shape_f, shape = merged(folder / "shape.txt", folder / "shape_peak.txt")
-    shapes = {group: slow_shape(shape_f, density) for group, density in shape.items()}
-    oscillator = oscillator_sources(isf["isf"], levels, shape_f, shapes)
+    levels = [white_levels(folder / f"high{k:02d}.txt") for k in range(PHASES)]
     fm_f, fm = merged(folder / "fm.txt", folder / "fm_peak.txt")
     pump_offsets, pump_density = read_density(folder / "pump_noise.txt", folder / "pump_peak.txt")
 
     sources = {
-        "vco": {"kind": "oscillator", "offsets": shape_f, "density": oscillator["vco"]},
-        "vco_varactor": {"kind": "frequency", "offsets": fm_f, "density": fm["vco"]},
-        "bias_tail": {"kind": "oscillator", "offsets": shape_f, "density": oscillator["bias"]},
-        "bias_varactor": {"kind": "frequency", "offsets": fm_f, "density": fm["bias"]},
+        "vco": {"kind": "oscillator", "offsets": WHITE_OFFSETS, "density": tank_source(isf["isf"], levels)},
+        "vco_varactor": {"kind": "frequency", "offsets": fm_f, "density": fm["vco_varactor"]},
+        "vco_tail": {"kind": "frequency", "offsets": fm_f, "density": fm["vco_tail"]},
+        "bias": {"kind": "frequency", "offsets": fm_f, "density": fm["bias"]},
         "pump": {"kind": "pump", "offsets": pump_offsets, "density": gated(pump_offsets, pump_density, width)},
         "filter": {"kind": "resistors", "temperature": corner["temp"] + 273.15},
     }
@@ -687,16 +435,22 @@ def measure(corner, folder, lock, workers=2):
         "kvco": kvco,
         "pump_code": code,
         "pump_on_time": width,
-        "isf_linearity": isf["linearity"],
+        "isf_linearity": isf["linearity"].tolist(),
         "isf_frequency": isf["frequency"],
         "isf_amplitude": isf["amplitude"],
         "isf": isf["isf"].tolist(),
         "kick_phases": isf["kick_phases"].tolist(),
         "kick_shifts": isf["kick_shifts"].tolist(),
         "section_gains": gains.tolist(),
-        "levels": levels,
+        "pushing_per_ampere": push["per_ampere"],
+        "pushing_per_volt": push["per_volt"],
+        "tail_current": push["tail_current"],
+        "white_levels": levels,
     }
     (folder / "noise_details.json").write_text(json.dumps(details, indent=1))
+    return sources
+
+
     return sources
 
 
@@ -732,8 +486,16 @@ def main():
     folder = Path(corner["dir"]) / "noise"
     sources = measure(corner, folder, lock)
     params = {key: lock[key] for key in ("icp", "kvco", "ratio", "f_ref", "r1", "c1", "c2", "r3", "c3")}
+    if "charge_slope" in lock:
+        params["charge_slope"] = lock["charge_slope"]
     result = noise_model.jitter(sources, params)
     save(folder / "noise.json", sources, params, result, corner["name"])
+    details = json.loads((folder / "noise_details.json").read_text())
+    spice.figure("pushing_tail_mhz_per_ma", details["pushing_per_ampere"] * 1e-9)
+    spice.figure("pushing_tail_mhz_per_mv", details["pushing_per_volt"] * 1e-9)
+    for section, gain in enumerate(details["section_gains"]):
+        spice.figure(f"varactor_gain{section}_mhz_per_v", gain * 1e-6)
+    spice.figure("isf_linearity_worst", max(details["isf_linearity"], key=lambda ratio: abs(ratio - 1)))
     spice.figure("jitter_ps", result["jitter"] * 1e12)
     for name, part in result["parts"].items():
         spice.figure(f"jitter_{name}_fs", part * 1e15)

@@ -11,6 +11,7 @@ from model import loop as loop_model
 from model import noise as noise_model
 
 import noise as noise_bench
+import noise_decks
 from measure import MeasureError
 from model.noise import NoiseError
 from spice import SimulationError
@@ -278,22 +279,6 @@ def test_peak_window_finds_a_resonance(background):
         noise_bench.peak_window(f[:5], base[:5])
 
 
-def test_slow_shape_is_relative_to_the_slowest_point_above_the_floor():
-    f = np.append(np.geomspace(noise_bench.SLOW, 1e8, 51), noise_bench.FLOOR)
-    f.sort()
-    density = 1e-22 + 1e-16 * noise_bench.SLOW / f
-    shape = noise_bench.slow_shape(f, density)
-    floor = 1e-22 + 1e-16 * noise_bench.SLOW / noise_bench.FLOOR
-    below = f < noise_bench.FLOOR
-    assert shape[0] == pytest.approx(1.0)
-    assert shape[below] == pytest.approx((density[below] - floor) / (density[0] - floor), rel=1e-6)
-    assert np.all(shape[~below] == 0)
-    with pytest.raises(MeasureError):
-        noise_bench.slow_shape(f, np.full(f.size, 1e-22))
-    with pytest.raises(MeasureError):
-        noise_bench.slow_shape(f[1:], density[1:])
-
-
 def test_coarse_and_fine_sweeps_merge_in_order(tmp_path):
     write_table(tmp_path / "coarse.txt", {"frequency": np.array([1e3, 1e6, 1e8]), "onoise_spectrum": np.array([3.0, 2.0, 1.0])})
     write_table(tmp_path / "fine.txt", {"frequency": np.array([8e5, 1e6, 1.2e6]), "onoise_spectrum": np.array([5.0, 6.0, 5.0])})
@@ -312,32 +297,6 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_device_noise_is_split_into_oscillator_and_bias(tmp_path):
-    f = np.array([1e3, 1e6])
-    parts = {
-        "onoise.m.xqvco.xcore_i.xm_tail.mnfet": np.array([3.0, 1.0]),
-        "onoise.m.xqvco.xcore_i.xm_tail.mnfet.id": np.array([2.0, 1.0]),
-        "onoise.m.xbias.xm1.mnfet": np.array([4.0, 2.0]),
-        "onoise_r.xcoil_i.r_a": np.array([1.0, 1.0]),
-        "onoise_r.xcoil_i.r_a_thermal": np.array([1.0, 1.0]),
-        "onoise_rcontrol": np.array([5.0, 5.0]),
-    }
-    totals = [name for name in parts if not name.endswith((".id", "_thermal"))]
-    spectrum = np.sqrt(sum(parts[name] ** 2 for name in totals))
-    write_table(tmp_path / "noise.txt", {"frequency": f, "onoise_spectrum": spectrum, **parts})
-    frequency, groups = noise_bench.split_noise(tmp_path / "noise.txt")
-    assert frequency == pytest.approx(f)
-    assert groups["vco"] == pytest.approx([10.0, 2.0])
-    assert groups["bias"] == pytest.approx([16.0, 4.0])
-
-    # a device missing from the file leaves the sum short of the output noise
-    write_table(tmp_path / "short.txt", {"frequency": f, "onoise_spectrum": 2 * spectrum, **parts})
-    with pytest.raises(MeasureError):
-        noise_bench.split_noise(tmp_path / "short.txt")
-    with pytest.raises(MeasureError):
-        noise_bench.split_noise(tmp_path / "absent.txt")
-
-
 def test_coil_copy_has_its_temperature_written_in():
     netlist = (
         ".subckt other a b\nr1 a b 1k\n.ends other\n"
@@ -345,14 +304,14 @@ def test_coil_copy_has_its_temperature_written_in():
         "r_a na ct r={2*pi*1*(1 + 3.5e-3*(temper - 27))}\n"
         ".ends coil\n"
     )
-    text = noise_bench.thermal_coil(netlist, 125.0)
+    text = noise_decks.thermal_coil(netlist, 125.0)
     assert text.startswith(".subckt coil_thermal a b ct vdd vss")
     assert "temper" not in text
     assert "(125)" in text and ".param pi=" in text
     assert text.rstrip().endswith(".ends coil_thermal")
     assert "other" not in text
     with pytest.raises(SimulationError):
-        noise_bench.thermal_coil(".subckt other a b\n.ends other\n", 125.0)
+        noise_decks.thermal_coil(".subckt other a b\n.ends other\n", 125.0)
 
 
 def pulses(t, period, start, width):
@@ -379,11 +338,11 @@ def test_overlap_is_the_mean_pulse_width(tmp_path):
 
 def test_section_gains_add_up_to_kvco():
     nominal = 4.0e9
-    shifted = nominal + noise_bench.SHIFT * np.array([-90e6, -190e6, -210e6])
+    shifted = nominal + noise_decks.SHIFT * np.array([-90e6, -190e6, -210e6])
     assert noise_bench.section_gains(nominal, shifted, 490e6) == pytest.approx([-90e6, -190e6, -210e6])
     # a gain of the wrong sign, a sum far from Kvco and a missing section all fail
     with pytest.raises(MeasureError):
-        noise_bench.section_gains(nominal, nominal + noise_bench.SHIFT * np.array([90e6, -190e6, -210e6]), 490e6)
+        noise_bench.section_gains(nominal, nominal + noise_decks.SHIFT * np.array([90e6, -190e6, -210e6]), 490e6)
     with pytest.raises(MeasureError):
         noise_bench.section_gains(nominal, shifted, 245e6)
     with pytest.raises(MeasureError):
@@ -400,35 +359,6 @@ xcoil_q q_p q_n vdd vdd vss coil
 """
 
 
-def test_shifted_deck_moves_one_section_only(monkeypatch):
-    monkeypatch.setattr(noise_bench.oscillator, "deck", lambda corner, band, control, stop: OSCILLATOR_DECK)
-    text = noise_bench.shifted_deck({}, 3, 0.9, 1)
-    assert "vb_var0 vb_var1_shifted vb_var2 ib_vco" in text
-    assert f"vshift vb_var1_shifted vb_var1 dc {noise_bench.SHIFT}" in text
-    assert noise_bench.shifted_deck({}, 3, 0.9) == OSCILLATOR_DECK
-    monkeypatch.setattr(noise_bench.oscillator, "deck", lambda corner, band, control, stop: "* empty\n.end\n")
-    with pytest.raises(SimulationError):
-        noise_bench.shifted_deck({}, 3, 0.9, 0)
-
-
-def test_fm_output_weights_every_gate_by_its_share(monkeypatch, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt coil a b ct vdd vss\nr_a a ct r={1*(1 + 0*(temper - 27))}\n.ends coil\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(noise_bench.oscillator, "deck", lambda corner, band, control: OSCILLATOR_DECK)
-    gains = [-80e6, -160e6, -240e6]
-    text = noise_bench.fm_deck({"temp": 27.0}, 3, 0.9, gains, "dec 10 1e3 1e8", "fm")
-    line = next(line for line in text.splitlines() if line.startswith("efm "))
-    words = line.split()
-    assert words[3] == "poly(12)"
-    assert words[4:6] == ["xqvco.xcore_i.g0_p", "0"]
-    weights = [float(word) for word in words[-12:]]
-    assert sum(weights) == pytest.approx(sum(gains))
-    assert weights[:4] == pytest.approx([-20e6] * 4)
-    assert "xcoil_i i_p i_n vdd vdd vss coil_thermal" in text
-    assert "noise v(fm) vforce_ip dec 10 1e3 1e8 1" in text
-
-
 def test_pump_code_follows_the_current():
     assert noise_bench.pump_code({"icp": 200e-6}) == 4
     assert noise_bench.pump_code({"icp": 181e-6}) == 4
@@ -439,3 +369,13 @@ def test_pump_code_follows_the_current():
         noise_bench.pump_code({"icp": 10e-6})
     with pytest.raises(MeasureError):
         noise_bench.pump_code({"icp": 200e-6, "code": 0})
+
+
+def test_pushing_is_frequency_per_tail_current_and_gate_voltage():
+    raised = {"frequency": 4.001e9, "tail_current": 7.1e-3, "tail_gate": 0.702}
+    lowered = {"frequency": 4.003e9, "tail_current": 6.9e-3, "tail_gate": 0.698}
+    push = noise_bench.pushing(raised, lowered)
+    assert push["per_ampere"] == pytest.approx(-2e6 / 0.2e-3)
+    assert push["per_volt"] == pytest.approx(-2e6 / 4e-3)
+    with pytest.raises(MeasureError):
+        noise_bench.pushing(lowered, raised)
