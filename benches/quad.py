@@ -48,6 +48,9 @@ TRANSFER_STEP = 0.01
 FORCED = 1e-3
 RELEASED = 1e12
 
+# a pulse narrower than this at an output is a runt to the serializer
+RUNT = 100e-12
+
 # the I coil against the Q coil, with nominal devices
 COIL_CASES = {"larger": 1.002, "smaller": 0.998}
 
@@ -125,6 +128,33 @@ def swing_pct(t, v, start, vdd):
     if window.size < 2:
         raise measure.MeasureError("nothing after the start time")
     return float(100.0 * (window.max() - window.min()) / vdd)
+
+
+def pulse_widths(t, v, level, start):
+    """widths of every whole high and low pulse that begins after start, in time order
+
+    A pulse is the span between two neighbouring crossings of level. The pulse
+    running at start and the one still running at the end are left out.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size and not t[0] <= start < t[-1]:
+        raise measure.MeasureError("the start lies outside the run")
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    edges = np.sort(np.concatenate([rises, falls]))
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise measure.MeasureError("fewer than two edges after the start")
+    high = np.isin(edges[:-1], rises)
+    widths = np.diff(edges)
+    return widths[high], widths[~high]
+
+
+def short_pulses(t, v, level, start, shortest=RUNT):
+    """number of high and low pulses after start that are narrower than shortest"""
+    high, low = pulse_widths(t, v, level, start)
+    return int(np.count_nonzero(high < shortest) + np.count_nonzero(low < shortest))
 
 
 def with_qorder(text, netlist):

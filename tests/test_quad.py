@@ -470,3 +470,70 @@ def test_quad_deck_reads_200_points_a_cycle(monkeypatch, tmp_path):
     assert "wrdata quad_transfer.txt" in text and "wrdata quad.txt" in text
     coil = quad.quad_deck(corner, 4, 0.92, "coil_larger", transfer=False, coil_scale=0.998)
     assert "vsweep" not in coil and "inductance_scale=0.998" in coil
+
+
+# runt pulses
+
+
+def test_clean_clock_has_no_short_pulse():
+    t = np.linspace(0, 24 * PERIOD, 24001)
+    v = trapezoids(t, rising_edges(30e-12), PERIOD / 2)
+    high, low = quad.pulse_widths(t, v, VDD / 2, 0.0)
+    assert high == pytest.approx(np.full(high.size, PERIOD / 2), abs=0.2e-12)
+    assert low == pytest.approx(np.full(low.size, PERIOD / 2), abs=0.2e-12)
+    assert quad.short_pulses(t, v, VDD / 2, 0.0) == 0
+
+
+def test_short_high_pulse_is_counted():
+    t = np.linspace(0, 24 * PERIOD, 24001)
+    rises = rising_edges(30e-12)
+    v = np.maximum(trapezoids(t, rises[:12], PERIOD / 2), trapezoids(t, rises[12:13], 60e-12))
+    v = np.maximum(v, trapezoids(t, rises[14:], PERIOD / 2))
+    assert quad.short_pulses(t, v, VDD / 2, 0.0) == 1
+    high, _ = quad.pulse_widths(t, v, VDD / 2, 0.0)
+    assert high.min() == pytest.approx(60e-12, abs=0.2e-12)
+
+
+def test_short_low_pulse_is_counted():
+    t = np.linspace(0, 24 * PERIOD, 24001)
+    rises = rising_edges(30e-12)
+    # one high pulse held 70 ps short of the next rise leaves a 70 ps low pulse
+    v = np.maximum(trapezoids(t, rises, PERIOD / 2), trapezoids(t, rises[10:11], PERIOD - 70e-12))
+    assert quad.short_pulses(t, v, VDD / 2, 0.0) == 1
+    _, low = quad.pulse_widths(t, v, VDD / 2, 0.0)
+    assert low.min() == pytest.approx(70e-12, abs=0.2e-12)
+
+
+def test_pulse_just_above_the_limit_is_not_counted():
+    t = np.linspace(0, 24 * PERIOD, 24001)
+    rises = rising_edges(30e-12)
+    v = np.maximum(trapezoids(t, rises[:12], PERIOD / 2), trapezoids(t, rises[12:13], 110e-12))
+    assert quad.short_pulses(t, v, VDD / 2, 0.0) == 0
+
+
+def test_pulse_before_the_start_is_not_counted():
+    t = np.linspace(0, 24 * PERIOD, 24001)
+    rises = rising_edges(30e-12)
+    v = np.maximum(trapezoids(t, rises[:2], 40e-12), trapezoids(t, rises[2:], PERIOD / 2))
+    assert quad.short_pulses(t, v, VDD / 2, 0.0) == 2
+    assert quad.short_pulses(t, v, VDD / 2, rises[2] - 10e-12) == 0
+
+
+def test_held_output_fails():
+    t = np.linspace(0, 24 * PERIOD, 2401)
+    with pytest.raises(MeasureError):
+        quad.short_pulses(t, np.zeros_like(t), VDD / 2, 0.0)
+
+
+def test_garbled_pulse_input_fails():
+    t = np.linspace(0, 24 * PERIOD, 2401)
+    v = trapezoids(t, rising_edges(30e-12), PERIOD / 2)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        quad.short_pulses(t, v, VDD / 2, 0.0)
+    with pytest.raises(MeasureError):
+        quad.short_pulses(t[::-1], v, VDD / 2, 0.0)
+    with pytest.raises(MeasureError):
+        quad.short_pulses(t, v[:-1], VDD / 2, 0.0)
+    with pytest.raises(MeasureError):
+        quad.short_pulses(t, v, VDD / 2, 2 * t[-1])
