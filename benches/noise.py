@@ -90,20 +90,20 @@ def uniform_isf(phases, sensitivities, points=PHASES):
 def linearity(phases, sensitivities, doubled_phases, doubled, tolerance=LINEARITY_TOLERANCE):
     """each doubled kick's shift per unit charge against that of the single kicks
     either side of it in phase; a difference above tolerance of the larger of the
-    two neighbours' value and the ISF's rms fails, because the kicks are not small"""
+    two neighbours' value and the ISF's rms fails, because the kicks are not small;
+    the differences are returned on that scale"""
     phases = np.mod(np.asarray(phases, dtype=float), 2 * np.pi)
     sensitivities = np.asarray(sensitivities, dtype=float)
     order = np.argsort(phases)
     expected = np.interp(np.mod(doubled_phases, 2 * np.pi), phases[order], sensitivities[order], period=2 * np.pi)
     scale = np.maximum(np.abs(expected), np.sqrt(np.mean(sensitivities**2)))
-    ratios = np.asarray(doubled, dtype=float) / np.where(expected == 0, np.nan, expected)
-    bad = np.abs(np.asarray(doubled) - expected) > tolerance * scale
-    if np.any(bad):
-        worst = int(np.argmax(np.abs(np.asarray(doubled) - expected) / scale))
+    departures = (np.asarray(doubled, dtype=float) - expected) / scale
+    if np.any(np.abs(departures) > tolerance):
+        worst = int(np.argmax(np.abs(departures)))
         raise measurements.MeasureError(
-            f"a doubled kick moved the phase {2 * ratios[worst]:.3g} times as far as its neighbours, so the kicks are not small"
+            f"a doubled kick's shift per charge departs from its neighbours' by {departures[worst]:.3g} of the larger of their value and the ISF's rms, so the kicks are not small"
         )
-    return ratios
+    return departures
 
 
 def measure_isf(path):
@@ -125,7 +125,7 @@ def measure_isf(path):
     phases = np.array([phase for phase, _ in results])
     shifts = np.array([shift for _, shift in results])
     per_charge = shifts / charges
-    ratios = linearity(phases[:PHASES], per_charge[:PHASES], phases[PHASES:], per_charge[PHASES:])
+    departures = linearity(phases[:PHASES], per_charge[:PHASES], phases[PHASES:], per_charge[PHASES:])
     grid, isf = uniform_isf(phases[:PHASES], per_charge[:PHASES])
 
     # tank voltages over the last whole cycle before the first kick
@@ -140,7 +140,7 @@ def measure_isf(path):
         "isf": isf,
         "kick_phases": phases,
         "kick_shifts": shifts,
-        "linearity": ratios,
+        "linearity": departures,
         "frequency": float(1 / (cycle_end - cycle_start)),
         "amplitude": float(amplitude),
         "tanks": tanks,
@@ -495,7 +495,7 @@ def main():
     spice.figure("pushing_tail_mhz_per_mv", details["pushing_per_volt"] * 1e-9)
     for section, gain in enumerate(details["section_gains"]):
         spice.figure(f"varactor_gain{section}_mhz_per_v", gain * 1e-6)
-    spice.figure("isf_linearity_worst", max(details["isf_linearity"], key=lambda ratio: abs(ratio - 1)))
+    spice.figure("isf_linearity_departure", max(np.abs(details["isf_linearity"])))
     spice.figure("jitter_ps", result["jitter"] * 1e12)
     for name, part in result["parts"].items():
         spice.figure(f"jitter_{name}_fs", part * 1e15)

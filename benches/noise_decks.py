@@ -31,24 +31,23 @@ PEAK_POINTS = 160
 PUMP_SWEEP = "dec 20 1e3 1e9"
 REFERENCE = 125e6
 
-# The oscillator's bias lines as the circuit names them. With one filtered tail
-# reference in qvco the table reads: tail_gates ("xqvco.tail_gate",), the same
-# cores and tail device, and preset_source the deck's preset source, which the
-# short runs raise so that the filter resistors are shorted and the lines settle.
+# The oscillator's bias lines as the circuit names them. The short runs raise the
+# deck's preset source, so that the filter resistors are shorted and the lines
+# settle within the run.
 BIAS_LINES = {
     "oscillator": "qvco",
     "core": "qvco_core",
     "cores": ("xcore_i", "xcore_q"),
     "tail_device": "xm_tail",
-    "tail_gates": ("xqvco.xcore_i.nbias", "xqvco.xcore_q.nbias"),
+    "tail_gates": ("xqvco.tail_gate",),
     "varactor_gates": ("g{}_p", "g{}_n"),
     "varactor_ports": ("vb_var0", "vb_var1", "vb_var2"),
-    "preset_source": None,
+    "preset_source": "vpreset",
 }
 
-# the varactor gates are moved 20 mV, the tail gates by 2 uA into each, in 6 ns runs
+# the varactor gates are moved 20 mV and the shared tail gate by 8 uA (about 5 mV), in 6 ns runs
 SHIFT = 0.02
-PUSH = 2e-6
+PUSH = 8e-6
 GAIN_STOP = 6e-9
 
 

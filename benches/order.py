@@ -52,11 +52,17 @@ def deck(corner, band, kick, restart=True):
 
     # en_vco apart from the bias cell's en, as in the macro
     found = [k for k, line in enumerate(lines) if line.split()[:1] == ["xqvco"]]
-    if len(found) != 1 or lines[found[0]].split()[-4] != "en":
-        raise spice.SimulationError("the oscillator deck has no single xqvco line with en before vdd vss")
+    if len(found) != 1 or lines[found[0]].split()[-5:-3] != ["en", "preset"]:
+        raise spice.SimulationError("the oscillator deck has no single xqvco line with en and preset before vdd vss")
     words = lines[found[0]].split()
-    words[-4] = "en_vco"
+    words[-5] = "en_vco"
     lines[found[0]] = " ".join(words)
+
+    # the sequencer holds preset high through start and restart, so the bias filters are shorted
+    presets = [k for k, line in enumerate(lines) if line.split()[:1] == ["vpreset"]]
+    if len(presets) != 1:
+        raise spice.SimulationError("the oscillator deck has no single vpreset line")
+    lines[presets[0]] = f"vpreset preset 0 {vdd}"
 
     if restart:
         fall = HOLD

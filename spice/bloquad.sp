@@ -5,7 +5,7 @@
 xbias en_bias ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd vss bias
 
 * oscillator and its two coils
-xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en_vco vdd vss qvco
+xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en_vco preset vdd vss qvco
 xcoil_i i_p i_n vdd vdd vss coil
 xcoil_q q_p q_n vdd vdd vss coil
 

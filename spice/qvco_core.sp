@@ -1,11 +1,8 @@
-.subckt qvco_core t_p t_n c_p c_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ibias vdd vss
+.subckt qvco_core t_p t_n c_p c_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 tail_gate vdd vss
 
-* tail mirror
-xm_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 ua at about 0.3 v overdrive, leaves the bias sink headroom
-xm_copy nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two diodes, 50 ua into the nmos reference
-xm_ref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one tail finger, so the tail ratio is exactly 70
+* tail
 xc_tail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf, holds the tail through the second harmonic
-xm_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=70 mult=70 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3.5 ma at 0.2 v saturation voltage, long channel for output resistance
+xm_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=70 mult=70 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3.5 ma at 0.2 v saturation voltage, long channel for output resistance
 
 * switch pair
 xm_sw_p s_p t_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 um, overdrive about 0.25 v at ss_hot for start-up in band 0
@@ -46,7 +43,6 @@ cw_t_n t_n vss 10f
 cw_s_p s_p vss 3f
 cw_s_n s_n vss 3f
 cw_tail tail vss 6f
-cw_nbias nbias vss 2f
 cw_g0_p g0_p vss 12f
 cw_g1_p g1_p vss 12f
 cw_g2_p g2_p vss 12f

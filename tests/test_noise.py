@@ -12,6 +12,7 @@ from model import noise as noise_model
 
 import noise as noise_bench
 import noise_decks
+import spice
 from measure import MeasureError
 from model.noise import NoiseError
 from spice import SimulationError
@@ -350,7 +351,7 @@ def test_section_gains_add_up_to_kvco():
 
 
 OSCILLATOR_DECK = """* vco
-xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en vdd vss qvco
+xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en preset vdd vss qvco
 xcoil_i i_p i_n vdd vdd vss coil
 xcoil_q q_p q_n vdd vdd vss coil
 .ic v(i_p)=1.825 v(i_n)=1.775
@@ -379,3 +380,51 @@ def test_pushing_is_frequency_per_tail_current_and_gate_voltage():
     assert push["per_volt"] == pytest.approx(-2e6 / 4e-3)
     with pytest.raises(MeasureError):
         noise_bench.pushing(lowered, raised)
+
+
+def test_weighted_sum_keeps_correlation(tmp_path):
+    # one resistor reaches two weighted nodes, two others one node each
+    k, temperature = 1.380649e-23, 300.15
+    resistors = {"c": 1e3, "a": 2e3, "b": 3e3}
+    deck = "\n".join([
+        "weighted sum of correlated and independent sources",
+        f".options temp={temperature - 273.15}",
+        "rc c 0 1k",
+        "ra a 0 2k",
+        "rb b 0 3k",
+        "ex x 0 c 0 1",
+        "ey y 0 c 0 1",
+        "vin in 0 dc 0 ac 1",
+        noise_decks.weighted_sum("sum", ["x", "y", "a", "b", "in"], [1.0, 2.0, 3.0, -1.0, 1.0]),
+        ".control",
+        *noise_decks.noise_lines("sum", "vin", "lin 3 1e3 1e4", "weighted"),
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(tmp_path, "weighted", deck)
+    _, density = noise_bench.read_density(tmp_path / "weighted.txt")
+    white = 4 * k * temperature
+    correlated = (1.0 + 2.0) ** 2 * white * resistors["c"]
+    expected = correlated + 3.0**2 * white * resistors["a"] + 1.0**2 * white * resistors["b"]
+    assert density == pytest.approx(expected, rel=0.01)
+    # rc's two copies added in power, as if independent, would read 20 % low
+    independent = expected - correlated + (1.0 + 2.0**2) * white * resistors["c"]
+    assert density[0] > 1.15 * independent
+
+
+def test_linearity_reads_doubled_kicks_against_their_neighbours():
+    phases = np.linspace(0, 2 * np.pi, 20, endpoint=False)
+    sensitivities = np.sin(phases)
+    doubled_phases = np.array([0.5, 1.6, 4.0])
+    departures = noise_bench.linearity(phases, sensitivities, doubled_phases, np.sin(doubled_phases))
+    assert np.all(np.abs(departures) < 0.02)
+    # a doubled kick that moves the phase 10 % further departs by about 0.1 on its own scale
+    raised = np.sin(doubled_phases) * np.array([1.0, 1.1, 1.0])
+    departures = noise_bench.linearity(phases, sensitivities, doubled_phases, raised)
+    assert departures[1] == pytest.approx(0.1, abs=0.01) and abs(departures[0]) < 0.02
+    with pytest.raises(MeasureError):
+        noise_bench.linearity(phases, sensitivities, doubled_phases, np.sin(doubled_phases) * 1.3)
+    # near a zero of the ISF the rms sets the scale, so a small absolute difference passes
+    near_zero = np.array([np.pi])
+    assert abs(noise_bench.linearity(phases, sensitivities, near_zero, np.array([0.05]))[0]) < 0.1

@@ -186,7 +186,8 @@ def test_measure_start_refuses_a_run_without_the_order_column(tmp_path):
 
 OSCILLATOR_DECK = """* vco
 xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd_load vss bias
-xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en vdd vss qvco
+vpreset preset 0 0
+xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en preset vdd vss qvco
 xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder
 .options method=trap
 .control
@@ -201,7 +202,8 @@ wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)
 def test_deck_gives_the_oscillator_its_own_enable_and_the_detector(monkeypatch):
     monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK)
     text = order.deck({"vdd": 1.8}, 0, 1.0)
-    assert "ib_vco en_vco vdd vss qvco" in text
+    assert "ib_vco en_vco preset vdd vss qvco" in text
+    assert "vpreset preset 0 1.8" in text
     assert "xbias en ib_vco" in text
     assert "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder" in text
     assert "wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) v(order) v(en_vco)" in text
@@ -216,7 +218,7 @@ def test_deck_gives_the_oscillator_its_own_enable_and_the_detector(monkeypatch):
 
 
 def test_deck_refuses_an_oscillator_deck_it_cannot_edit(monkeypatch):
-    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace(" en vdd vss qvco", " vdd vss qvco"))
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace(" en preset vdd vss qvco", " vdd vss qvco"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
     monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace("wrdata", "print"))
