@@ -23,7 +23,7 @@ SETTLE_CYCLES = 10
 SETTLED = 2e-4
 
 
-def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=()):
+def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=(), start=0.025):
     vdd = corner["vdd"]
     lines = [
         f"* vco band {band} vctrl {control} order {order}",
@@ -86,11 +86,11 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
     # The kick's sign chooses the phase order; it is zero after 10 ps.
     # With a split supply the tanks still start at the bias cell's vdd, so their
     # common mode steps at start as it does when an IR drop appears with the current.
-    kick = 40e-3 * order
+    kick = 40e-3 * order * start / 0.025
     lines += [
         "",
         "* start-up in the chosen order",
-        f".ic v(i_p)={vdd + 0.025:.4f} v(i_n)={vdd - 0.025:.4f} v(q_p)={vdd} v(q_n)={vdd}",
+        f".ic v(i_p)={vdd + start:.4f} v(i_n)={vdd - start:.4f} v(q_p)={vdd} v(q_n)={vdd}",
         f"ikick q_n q_p pwl(0 0 1p {kick} 9p {kick} 10p 0)",
         "",
         ".options method=trap",

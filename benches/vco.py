@@ -39,6 +39,18 @@ SPLIT_WINDOW = 75e-9
 SPLIT_FIRST_CHECK = 100e-9
 SPLIT_CHECK_EVERY = 25e-9
 SPLIT_FLAT = 1e-6
+
+# Start-up runs begin 5 mV across the i tank with a kick of a twentieth of the
+# range runs' on the q tank, about 1 % of the settled swing, and the envelope's
+# growth is read from its half-cycle peaks between a tenth and a third of the
+# settled amplitude, where the pair is still near its small-signal gain. The
+# window's two ends in the outer bands are the candidates for the slowest start.
+EFOLD_START = 2.5e-3
+EFOLD_STOP = 10e-9
+EFOLD_POINTS_RUN = ((0, CONTROLS[0]), (0, CONTROLS[-1]), (7, CONTROLS[0]), (7, CONTROLS[-1]))
+EFOLD_LOW = 0.1
+EFOLD_HIGH = 0.35
+EFOLD_POINTS = 3
 MINIMUM_AMPLITUDE = oscillator.MINIMUM_AMPLITUDE
 
 
@@ -63,6 +75,52 @@ def measure_run(path):
         "lag": measure.phase_deg(t, i_diff, q_diff, 0.0, CYCLES),
         "current": -measure.average(t, table["i(vsupply)"], start, t[-1]),
     }
+
+
+def envelope_efold(t, v, low=EFOLD_LOW, high=EFOLD_HIGH, points=EFOLD_POINTS):
+    """e-fold time of a growing oscillation's envelope, fitted to its half-cycle peaks
+    from the first above low to the last below high of the settled amplitude"""
+    edges = np.sort(np.concatenate([measure.crossings(t, v, 0.0, "rise"), measure.crossings(t, v, 0.0, "fall")]))
+    if edges.size < 2 * CYCLES + 2:
+        raise measure.MeasureError(f"{edges.size} zero crossings, too few to read the envelope")
+    times, peaks = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t <= stop)
+        k = np.argmax(np.abs(v[inside]))
+        times.append(t[inside][k])
+        peaks.append(abs(v[inside][k]))
+    times, peaks = np.array(times), np.array(peaks)
+    settled = np.mean(peaks[-2 * CYCLES :])
+
+    above = np.flatnonzero(peaks >= low * settled)
+    if above.size == 0:
+        raise measure.MeasureError("the envelope never reaches its growth window")
+    first = above[0]
+    beyond = np.flatnonzero(peaks[first:] > high * settled)
+    last = first + (beyond[0] if beyond.size else peaks.size - first)
+    if first == 0:
+        raise measure.MeasureError("the run starts inside the growth window, so its start is not small")
+    if last - first < points:
+        raise measure.MeasureError(f"{last - first} half-cycle peaks in the growth window, {points} wanted")
+    slope = np.polyfit(times[first:last], np.log(peaks[first:last]), 1)[0]
+    if not slope > 0:
+        raise measure.MeasureError("the envelope does not grow")
+    return float(1 / slope)
+
+
+def slowest_start(corner, points=EFOLD_POINTS_RUN, workers=2):
+    """the longest envelope e-fold time from a small start, and its band and control"""
+    folder = Path(corner["dir"]) / "vco"
+    jobs = [
+        (name, oscillator.deck(corner, band, control, stop=EFOLD_STOP, start=EFOLD_START).replace("wave.txt", f"{name}.txt"))
+        for name, band, control in ((f"start_{run_name(band, control)}", band, control) for band, control in points)
+    ]
+    spice.run_many(folder, jobs, workers)
+    found = []
+    for (band, control), (name, _) in zip(points, jobs):
+        table = measure.read_table(folder / f"{name}.txt")
+        found.append((envelope_efold(table["time"], table["v(i_p)"] - table["v(i_n)"]), band, control))
+    return max(found)
 
 
 def supply_swing(table, start, cycles=SPLIT_CYCLES):
@@ -275,6 +333,11 @@ def range_part(corner):
     spice.figure("fmax_ghz", figures["fmax"] / 1e9)
     spice.figure("overlap_mhz", figures["overlap"] / 1e6)
     spice.figure("simulated_ns", simulated_ns(results))
+
+    efold, band, control = slowest_start(corner)
+    spice.figure("startup_efold_ns", efold * 1e9)
+    spice.figure("startup_efold_band", band)
+    spice.figure("startup_efold_vctrl", control)
 
 
 def sweep_part(corner):

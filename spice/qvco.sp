@@ -17,16 +17,18 @@ xt_tail_p nbias preset_b tail_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.5
 xm_tail_off tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drains 14 pf from tail_gate in about 20 ns, well inside the 100 ns restart
 
 * varactor bias filters
-xr_var0 vb_var0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=99.4 $ 100 kohm, feeds the varactor gate resistors only
-xc_var0 var_bias0 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pf, corner near 160 khz
+* the varactor string charges these capacitors from its 5 ua alone, shorted or not,
+* so they are 1 pf behind 1 mohm: three 10 pf would take about 6 us after en_bias
+xr_var0 vb_var0 var_bias0 vss sky130_fd_pr__res_high_po_0p35 l=994 $ 1 mohm, feeds the varactor gate resistors only
+xc_var0 var_bias0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, corner near 160 khz
 xt_var0_n vb_var0 preset var_bias0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts xr_var0 while preset is high
 xt_var0_p vb_var0 preset_b var_bias0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the upper taps, up to 1.6 v, where the nmos is off
-xr_var1 vb_var1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=99.4 $ as xr_var0
-xc_var1 var_bias1 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ as xc_var0
+xr_var1 vb_var1 var_bias1 vss sky130_fd_pr__res_high_po_0p35 l=994 $ as xr_var0
+xc_var1 var_bias1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var0
 xt_var1_n vb_var1 preset var_bias1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xt_var0_n
 xt_var1_p vb_var1 preset_b var_bias1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xt_var0_p
-xr_var2 vb_var2 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=99.4 $ as xr_var0
-xc_var2 var_bias2 vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ as xc_var0
+xr_var2 vb_var2 var_bias2 vss sky130_fd_pr__res_high_po_0p35 l=994 $ as xr_var0
+xc_var2 var_bias2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var0
 xt_var2_n vb_var2 preset var_bias2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xt_var0_n
 xt_var2_p vb_var2 preset_b var_bias2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xt_var0_p
 

@@ -681,3 +681,35 @@ def test_split_checks_lie_between_the_first_check_and_the_stop():
     checks = vco.split_checks()
     assert checks[0] == pytest.approx(vco.SPLIT_FIRST_CHECK)
     assert checks[-1] < vco.SPLIT_STOP
+
+
+def growing_sine(tau, frequency=4e9, start=0.05, settled=1.0, stop=12e-9):
+    """a sine whose envelope grows with e-fold time tau from start and limits at settled"""
+    t = np.arange(0, stop, 1 / (200 * frequency))
+    envelope = settled / (1 + (settled / start - 1) * np.exp(-t / tau))
+    return t, envelope * np.sin(2 * np.pi * frequency * t)
+
+
+def test_envelope_efold_reads_the_growth_rate():
+    for tau in (0.4e-9, 1.1e-9):
+        t, v = growing_sine(tau)
+        # the logistic envelope grows at (1 - a) / tau, 10 to 20 % slower inside the window
+        assert vco.envelope_efold(t, v) == pytest.approx(tau / 0.8, rel=0.12)
+    slow, fast = vco.envelope_efold(*growing_sine(1.0e-9)), vco.envelope_efold(*growing_sine(0.5e-9))
+    assert 1.7 < slow / fast < 2.3
+    t, v = growing_sine(0.5e-9)
+    assert vco.envelope_efold(t, -v) == pytest.approx(vco.envelope_efold(t, v), rel=0.05)
+
+
+def test_envelope_efold_refuses_what_it_cannot_read():
+    t = np.arange(0, 12e-9, 1.25e-12)
+    steady = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(MeasureError):
+        vco.envelope_efold(t, steady)
+    decaying = np.exp(-t / 1e-9) * steady
+    with pytest.raises(MeasureError):
+        vco.envelope_efold(t, decaying)
+    with pytest.raises(MeasureError):
+        vco.envelope_efold(t[:100], steady[:100])
+    with pytest.raises(MeasureError):
+        vco.envelope_efold(t, np.full_like(t, np.nan))
