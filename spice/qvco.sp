@@ -10,11 +10,13 @@ xm_copy nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 a
 xm_ref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four tail fingers at 50 ua each, so each tail of 70 fingers carries 17.5 times the reference
 
 * tail gate filter
-xr_tail nbias tail_gate vss sky130_fd_pr__res_high_po_0p35 l=99.4 $ 100 kohm, no dc current since it feeds gates only
-xc_tail tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pf, with xr_tail a corner near 160 khz, well below the loop bandwidth
+* the reference's 200 ua recharges this node after a restart, and 10 pf took 40 ns
+* there, so the restart run's 60 ns ended before the tanks grew back
+xr_tail nbias tail_gate vss sky130_fd_pr__res_high_po_0p35 l=497 $ 500 kohm, no dc current since it feeds gates only
+xc_tail tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pf, with xr_tail a corner near 160 khz, well below the loop bandwidth
 xt_tail_n nbias preset tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts xr_tail while preset is high; a few kohm moves tail_gate within tens of ns
 xt_tail_p nbias preset_b tail_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its pair
-xm_tail_off tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drains 14 pf from tail_gate in about 20 ns, well inside the 100 ns restart
+xm_tail_off tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drains tail_gate in a few ns, well inside the 100 ns restart
 
 * varactor bias filters
 * the varactor string charges these capacitors from its 5 ua alone, shorted or not,
