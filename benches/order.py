@@ -17,8 +17,10 @@ CYCLES = 40
 # the reverse order took up to 40 ns to give way at tt
 HOLD = 60e-9
 OFF = 100e-9
-# band 0 at ss_hot took 30 ns to grow again from the tanks' residue
-SETTLE = 60e-9
+# Band 0 at ss_hot takes about 75 ns to grow again: the shared tail reference
+# recharges both tails' gates and the filter's 2 pF for about 40 ns, and the tanks
+# then grow from their residue. The sequencer reads order 512 ns after a restart.
+SETTLE = 120e-9
 EDGE = 100e-12
 
 # A start or a restart ends early once the specified order has settled, because that
