@@ -221,7 +221,7 @@ The landing with the logic, the model and three corners was read again as netlis
 Oscillator periphery
 --------------------
 
-The rows below are those of the oscillator's periphery that this design answers so far. CR-7, CR-8, CR-11 to CR-13, PR-1 and PR-2 are not taken up yet, and the rows they cover are listed in ``signoff/pending``.
+The rows below are those of the oscillator's periphery. Where a fix is not built or not met, the rows it covers are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +240,48 @@ The rows below are those of the oscillator's periphery that this design answers 
    * - CR-10
      - The buffers carry most of the quarter-period variance.
      - serious
-     - Not fixed. A buffer with complementary paths lowered the delay spread only with a cross-coupled pair that made its self-biased paths ring, and was not adopted (note "Complementary paths in the CML-to-CMOS buffer (not adopted)").
-     - Rows quadrature_mismatch and quadrature_early_mismatch, open.
+     - Not fixed. A buffer with complementary paths lowered the delay spread only with a cross-coupled pair that made its self-biased paths ring, and was not adopted (note "Complementary paths in the CML-to-CMOS buffer (not adopted)"). On a bench of sixteen buffers a sample, three samples at ss_hot, weak cross-coupled inverters and a resistor-loaded second pair were worse, and a gate-only dummy with a wider inverter and driver gave 0.60 ps in place against 0.69 ps for the present buffer, about one standard error, so it was not adopted either. The load inverters' own thresholds take about 0.45 ps at the outputs' 27 to 33 mV/ps (note "Delay spread of the CML-to-CMOS buffer in place").
+     - Rows quadrature_mismatch and quadrature_early_mismatch, open; the hand bench ``benches/buffer_spread.py``.
+   * - CR-7
+     - The tails' slow noise entered through the mean of the impulse sensitivity function, which the kicks do not resolve; measured pushing put the jitter at about 1.75 ps at tt.
+     - critical
+     - The noise bench measures the pushing of the shared tail gate at the lock point with two short runs and takes the tails' currents and the twelve varactor gates through one weighted .noise sum; the ISF's mean is not used. On the circuit before the filters this gave 1.89 ps at tt. The tail gate and the three varactor biases are now filtered near 160 kHz inside qvco, and the same bench gives 0.50 ps at tt (notes "Slow noise through measured pushing" and "Bias filters and the shared tail reference").
+     - Row jitter at every corner (model bench), with the pushing and the jitter by source printed; CI run on 01ef98c.
+   * - CR-8
+     - A source's slow noise was summed over one core as if the four tank nodes were unrelated or wholly related.
+     - serious
+     - Superseded by CR-7's sum: .noise of one weighted sum of the tail currents and the varactor gates keeps every correlation, so the bias cell's noise adds over all four nodes and a core's own devices over its two.
+     - ``tests/test_noise.py``, test_weighted_sum_keeps_correlation, which runs the sum in ngspice on a known case; row jitter.
+   * - CR-11
+     - Each core had its own small tail mirror, so the I and Q tail currents, and with them the amplitudes, differed under mismatch.
+     - serious
+     - One tail reference for both cores in qvco, four times the earlier mirror's device area, feeding both tails through the filtered node tail_gate (note "Bias filters and the shared tail reference").
+     - The quad bench's mismatch samples with their I and Q amplitudes, rows quadrature_mismatch and quadrature_early_mismatch; CI run on 01ef98c.
+   * - CR-12
+     - The buffers have no power-down and no clock enable, so the outputs sit near mid-rail while the oscillator is off and carry the start-up's runts.
+     - serious
+     - Not fixed. A second version, a NOR gate after the driver fed by two master-slave flip-flops, let 2 to 3 pulses under 100 ps through at tt and was not adopted (note "Buffer enable and clk_en retiming (not adopted yet)"). The logic already drives clk_en, and the quad bench's short-pulse count is written with its tests.
+     - Pending row clock_enable.
+   * - CR-13
+     - The oscillator's start-up margin at ss_hot is thin.
+     - serious
+     - Measured, not mended: the vco bench runs the window's ends in bands 0 and 7 from a start of about 1 % of the swing and prints the longest e-fold time of the envelope, 1.18 ns at ss_hot in band 0 at 0.45 V against the project row's 0.5 ns.
+     - Row startup_efold (vco bench, every corner), open in ``signoff/pending``; tests of the e-fold reading in ``tests/test_benches.py``.
+   * - PR-1
+     - A filter of about 1 us would outlast the sequencer's waits and keep the tail on through a restart.
+     - critical
+     - Each filter resistor is shorted by a transmission gate while preset is high, which covers reset, the bias wait, the start, a restart and band search; en low pulls tail_gate to vss. The varactor filters have 1 pF each, since the string's 5 uA charges them whether shorted or not, and the tail filter 2 pF, since 10 pF made a restart take about 40 ns longer; the order bench gives a restart 120 ns, against the sequencer's 512 ns.
+     - Rows quadrature_order_start and quadrature_order_restart (vco_order bench, every corner); CI run on 01ef98c. The frequency trace from en_bias through the first band count is not run (pending row review_filter_start).
+   * - PR-2
+     - A plain clock gate on clk_en would cut pulses, stop fb or blind qorder.
+     - serious
+     - Not built; the plan (a retiming latch on each output, clk_en tied high on the divide-by-2 path's buffer, qorder on the tanks) stands, and the attempt is in the note on the buffer enable.
+     - Pending row clock_enable.
+   * - PR-5
+     - At 0.45 ps a buffer, the worst of 32 quarters over eight samples fails one time in four.
+     - serious
+     - The budget is 0.35 ps a buffer in place and coils matched within 0.1 %; no buffer structure tried reaches it (CR-10). The coil matching is in the README's section on the coils.
+     - Rows quadrature_mismatch, quadrature_early_mismatch and quadrature_coil.
    * - CR-15
      - The quadrature error follows the coil mismatch at about 1.9 degrees per 1 % at tt.
      - moderate
@@ -250,5 +290,5 @@ The rows below are those of the oscillator's periphery that this design answers 
    * - CR-16
      - The quad bench read the quarters at 128 points a cycle at the threshold of a fifth inverter with its own mismatch draw.
      - moderate
-     - 200 points a cycle, each output read at its own load inverter's threshold, swept in the same run. The shortest quarter is its own figure (early_error_deg), so a longer quarter no longer hides it in the early rows. The impulse sensitivity fit's drift term is not built yet.
-     - Quad bench rows at every corner; tests in ``tests/test_quad.py``.
+     - 200 points a cycle, each output read at its own load inverter's threshold, swept in the same run. The shortest quarter is its own figure (early_error_deg), so a longer quarter no longer hides it in the early rows. The impulse sensitivity fit compares three doubled kicks with their neighbours; a drift term fitted over the whole run did not follow the oscillator's settling and was taken out, so the fit stays local to each kick (note "Slow noise through measured pushing").
+     - Quad bench rows at every corner; tests in ``tests/test_quad.py`` and ``tests/test_noise.py``.

@@ -1,6 +1,13 @@
 Jitter estimate
 ===============
 
+The slow noise of the tails and of the bias lines now enters through the
+oscillator's measured pushing in one weighted .noise sum, and the ISF's mean
+is no longer used (note "Slow noise through measured pushing"). The sources
+bias_tail and bias_varactor below became bias, vco_tail and vco_varactor
+there. The rest of this note, the tank's white noise through the ISF, the pump
+and the filter, still holds; its results table is that of the earlier method.
+
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the integrated jitter of bloquad is an estimate from device
 noise and simulated sensitivities. The noise bench (``benches/noise.py``,
