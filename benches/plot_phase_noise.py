@@ -15,8 +15,8 @@ from model import noise as noise_model
 LABELS = {
     "vco": "oscillator, tank noise through the ISF",
     "vco_varactor": "oscillator, varactor gate feeds",
-    "bias_tail": "bias cell through the tail",
-    "bias_varactor": "bias cell on the varactor gates",
+    "vco_tail": "oscillator, tail reference and tails",
+    "bias": "bias cell through the tails and varactor biases",
     "pump": "charge pump",
     "filter": "filter resistors R1 and R3",
     "divider_pfd": "divider and PFD",

@@ -146,7 +146,7 @@ Other figures of the same run:
 | settling run's lock point (ps) | -10.7 | -10.3 | -5.0 | loop |
 | step agreement edge by edge above 10 ps, largest (%) | 362 | 619 | 182 | loop |
 
-Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The divider's and PFD's timing noise is left out, and slow bias noise still enters through the mean of the impulse sensitivity function, which the measured pushing is to replace. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
+Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes; the divider's and PFD's timing noise is still left out (note "Slow noise through measured pushing"). The tail gate and the varactor biases are filtered near 160 kHz inside qvco, with the filters shorted while preset is high (note "Bias filters and the shared tail reference"). The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
 
 Three rows of the specification and one of the project's are not met. Under the kit's mismatch, with m and mult on every multiplied device and each output read at its own load inverter's threshold, the quadrature error reaches 3.13 degrees and the shortest quarter falls 3.13 degrees short at ss_hot (samples 5 and 8); at tt and ff_cold both are within 3 degrees. The high_po feeds of the periphery gave every seed other draws of the kit's random terms, and on da7261b the same rows read 4.55 to 4.63 and 3.26 to 4.42 degrees at every corner, and the buffers, which carry 91 % of the variance at tt, were not changed, so the margin at tt and ff_cold is not a mend of its cause (note "Quadrature error with mismatch"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The flow rows wait for the flow. These are listed in `signoff/pending`.
 
