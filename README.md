@@ -86,6 +86,8 @@ if (code != BLOQUAD_LOCKED)
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit eb954ce (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL for one reason: the pending row of quadrature_early_mismatch had its key run into its reason, so the row's miss at ss_hot was not covered. The whole run on the next commit, ef7f105, which corrects the row, ended SIGNOFF OPEN and printed the same figures. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
 
+The table has not been redone since the oscillator got its bias filters and one tail reference for both cores (note "Bias filters and the shared tail reference") and the jitter estimate took the bias noise through the measured pushing. The whole run on 01ef98c, which has both, had not ended when this was written; the figures it had printed were a jitter estimate of 0.50 ps at tt (model), 32.97 mW at tt with the loop locked, a restart q lag of 90.0 degrees at every corner, a range of 3.658 to 4.332 GHz and a start-up e-fold time of 0.42 ns at ff_cold, and a shortest quarter under mismatch of -3.31 degrees at ff_cold (sample 7), all schematic. A hand run of the vco bench at ss_hot on 34f13a1 gave a start-up e-fold time of 1.18 ns in band 0 at 0.45 V against the project row startup_efold's 0.5 ns, which is open.
+
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
 | range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.591 | 3.522 | 3.662 | schematic, vco |
