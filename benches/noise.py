@@ -18,8 +18,8 @@ import oscillator
 
 PERIOD = decks.PERIOD
 PHASES = decks.PHASES
-SETTLE = 5
-BEFORE = 3
+SETTLE = 10
+BEFORE = 5
 LINEARITY_TOLERANCE = 0.15
 
 # the four tank nodes are equal by symmetry
@@ -57,22 +57,23 @@ def kick_response(edges, kick_time, next_time, settle_time, before=BEFORE):
     """phase of the kick in its cycle and the phase shift it leaves (rad, an advance is positive)
 
     The rising edges just before the kick and those after it has settled share one
-    period in a least-squares fit, and the step between the two lines is the shift.
+    period and one drift of that period in a least-squares fit, and the step between
+    the two curves is the shift.
     """
     edges = np.asarray(edges, dtype=float)
     index = np.arange(edges.size)
     pre = index[edges < kick_time][-before:]
     post = index[(edges > kick_time + settle_time) & (edges < next_time)]
-    if pre.size < 2 or post.size < 2:
+    if pre.size < 3 or post.size < 3:
         raise measurements.MeasureError(f"too few edges around the kick at {kick_time:.4g} s")
     chosen = np.concatenate((pre, post))
-    columns = np.column_stack((np.ones(chosen.size), chosen, np.isin(chosen, post)))
-    (_, period, delay), *_ = np.linalg.lstsq(columns, edges[chosen], rcond=None)
+    cycles = chosen - pre[-1]
+    columns = np.column_stack((np.ones(chosen.size), cycles, cycles**2, np.isin(chosen, post)))
+    (_, period, _, delay), *_ = np.linalg.lstsq(columns, edges[chosen], rcond=None)
     if not period > 0:
         raise measurements.MeasureError("the edges do not advance")
     phase = np.mod(2 * np.pi * (kick_time - edges[pre[-1]]) / period, 2 * np.pi)
     return float(phase), float(-2 * np.pi * delay / period)
-
 
 
 def uniform_isf(phases, sensitivities, points=PHASES):
@@ -90,7 +91,8 @@ def uniform_isf(phases, sensitivities, points=PHASES):
 def linearity(phases, sensitivities, doubled_phases, doubled, tolerance=LINEARITY_TOLERANCE):
     """each doubled kick's shift per unit charge against that of the single kicks
     either side of it in phase; a difference above tolerance of the larger of the
-    two neighbours' value and the ISF's rms fails, because the kicks are not small;
+    two neighbours' value and the ISF's rms fails, because the kicks are not small or
+    their shifts had not settled;
     the differences are returned on that scale"""
     phases = np.mod(np.asarray(phases, dtype=float), 2 * np.pi)
     sensitivities = np.asarray(sensitivities, dtype=float)
@@ -101,7 +103,7 @@ def linearity(phases, sensitivities, doubled_phases, doubled, tolerance=LINEARIT
     if np.any(np.abs(departures) > tolerance):
         worst = int(np.argmax(np.abs(departures)))
         raise measurements.MeasureError(
-            f"a doubled kick's shift per charge departs from its neighbours' by {departures[worst]:.3g} of the larger of their value and the ISF's rms, so the kicks are not small"
+            f"a doubled kick's shift per charge departs from its neighbours' by {departures[worst]:.3g} of the larger of their value and the ISF's rms, so the kicks are not small or their shifts have not settled"
         )
     return departures
 

@@ -21,7 +21,10 @@ CHARGE = 20e-15
 KICK_RAMP = 1e-12
 KICK_FLAT = 2e-12
 START = 4e-9
-WINDOW = 8
+# At ss_hot the I tank's phase was still moving after five cycles as the pair returned
+# to quadrature after a kick on I, and shifts read from the third, fourth and fifth
+# cycle differed by 10 to 20 %, so each kick has 16 cycles and is read from the tenth.
+WINDOW = 16
 
 # slow sweeps, and a finer one round the peak of each so a resonance is integrated whole
 SWEEP = "dec 20 1e3 1e8"

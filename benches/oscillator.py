@@ -23,7 +23,14 @@ SETTLE_CYCLES = 10
 SETTLED = 2e-4
 
 
-def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=(), start=0.025):
+def preset_source(vdd, release):
+    if release is None:
+        return ["* preset low, so the bias filters are in as in acquisition and lock", "vpreset preset 0 0"]
+    # the sequencer holds preset through the start and band search, so the filters settle shorted
+    return ["* preset released after the start, as by the sequencer", f"vpreset preset 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 1e-10:.4e} 0)"]
+
+
+def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=(), start=0.025, preset_release=None):
     vdd = corner["vdd"]
     lines = [
         f"* vco band {band} vctrl {control} order {order}",
@@ -40,8 +47,7 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "rpump ib_cp vdd_load 20k",
         f"venable en 0 {vdd}",
         "",
-        "* preset low, so the bias filters are in as in acquisition and lock",
-        "vpreset preset 0 0",
+        *preset_source(vdd, preset_release),
         "",
         "* oscillator and coils",
         "xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en preset vdd vss qvco",

@@ -345,7 +345,8 @@ def measure_quad(table, levels, vdd):
     figures = {
         "frequency": frequency,
         "quarters": errors,
-        "quad_error": worst_signed(errors),
+        "quad_error": abs(worst_signed(errors)),
+        "quad_signed": worst_signed(errors),
         "tank_error": measure.phase_deg(t, i_diff, q_diff, 0.0, CYCLES) - 90.0,
         "amplitude_i": measure.amplitude(t, i_diff, start),
         "amplitude_q": measure.amplitude(t, q_diff, start),
@@ -385,6 +386,7 @@ def main():
     for clock, error in zip(CLOCKS, figures["quarters"]):
         spice.figure(f"quarter_{clock}_deg", error)
     spice.figure("quad_error_deg", figures["quad_error"])
+    spice.figure("quad_signed_deg", figures["quad_signed"])
     spice.figure("early_error_deg", min(figures["quarters"]))
     spice.figure("tank_error_deg", figures["tank_error"])
     spice.figure("amplitude_i_v", figures["amplitude_i"])
@@ -402,9 +404,9 @@ def main():
         for case in COIL_CASES:
             name = f"coil_{case}"
             coil = measure_quad(measure.read_table(folder / f"{name}.txt"), levels, corner["vdd"])
-            spice.figure(f"coil_{case}_quarter_deg", coil["quad_error"])
+            spice.figure(f"coil_{case}_quarter_deg", coil["quad_signed"])
             spice.figure(f"coil_{case}_tank_deg", coil["tank_error"])
-            worst.append(coil["quad_error"])
+            worst.append(coil["quad_signed"])
         spice.figure("coil_quarter_deg", coil_quarter(worst))
 
     ended = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

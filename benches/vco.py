@@ -39,6 +39,9 @@ SPLIT_WINDOW = 75e-9
 SPLIT_FIRST_CHECK = 100e-9
 SPLIT_CHECK_EVERY = 25e-9
 SPLIT_FLAT = 1e-6
+# The bias filters, shorted by preset, settle within nanoseconds; left in from the start,
+# their 1 us corners drew the ff_cold current down 70 uA over the 500 ns of the run.
+SPLIT_PRESET = 40e-9
 
 # Start-up runs begin 5 mV across the i tank with a kick of a twentieth of the
 # range runs' on the q tank, about 1 % of the settled swing, and the envelope's
@@ -309,7 +312,7 @@ def supply_split(corner, workers=2):
     folder = Path(corner["dir"]) / "vco"
     jobs = []
     for name, split in (("split_low", -SPLIT), ("split_high", SPLIT)):
-        text = oscillator.deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP)
+        text = oscillator.deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP, preset_release=SPLIT_PRESET)
         jobs.append((name, text.replace("wave.txt", f"{name}.txt")))
     stops = spice.run_many_until(folder, jobs, split_checks(), split_flat, workers)
     swings = []

@@ -234,6 +234,16 @@ def test_kick_response_reads_the_step_and_its_sign(delay):
     assert shift == pytest.approx(-2 * np.pi * delay / period, rel=1e-6)
 
 
+def test_kick_response_leaves_a_drifting_period_out():
+    # the period shortens by 0.02 ps a cycle; a fit with one period reads 4.7 ps here
+    edges, kick, period = edges_with_step(0.3e-12)
+    cycles = np.arange(edges.size)
+    edges = edges - 0.5 * 0.02e-12 * cycles * (cycles - 1)
+    kick = kick - 0.5 * 0.02e-12 * 10.3 * 9.3
+    _, shift = noise_bench.kick_response(edges, kick, edges[-1] + 1e-12, noise_bench.SETTLE * period)
+    assert -shift * period / (2 * np.pi) == pytest.approx(0.3e-12, rel=0.05)
+
+
 def test_kick_response_needs_edges_on_both_sides():
     edges, kick, period = edges_with_step(0.5e-12)
     with pytest.raises(MeasureError):

@@ -203,7 +203,8 @@ def test_measure_quad_sees_a_late_clk180_and_a_lagging_q_tank():
     delays = (0.0, 0.25, 0.5 + 2 / 360, 0.75 - 1 / 360)
     figures = quad.measure_quad(quad_table(lag_deg=93.0, clock_delays=delays), [0.85] * 4, VDD)
     assert figures["quarters"] == pytest.approx([0.0, 2.0, -3.0, 1.0], abs=1e-3)
-    assert figures["quad_error"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["quad_error"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["quad_signed"] == pytest.approx(-3.0, abs=1e-3)
     assert figures["tank_error"] == pytest.approx(3.0, abs=0.05)
 
 

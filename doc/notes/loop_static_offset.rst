@@ -90,3 +90,21 @@ figure of its own (see "Lock point of the ten-cycle runs"). At ff_cold on
 commit 6327eef (loop bench, schematic) the sign counted from the lock point is
 1 and the zero of the net charge lies at -11.35 ps, while the same cycles
 counted from zero still give -1.
+
+Offset after the bias filters
+-----------------------------
+
+The whole CI run on a2cb6f7 and ``signoff sim`` of the loop bench at ff_cold
+on the same commit (schematic) gave the same figures: the net charge of a
+cycle crosses zero with fb 18.16 ps early, against a lock point of -4.97 ps
+in the settling run, so the cycles between read a correction sign of -1, and
+loop_static_offset is -18.16 ps against 15. Near the zero the early run put
+0.14 fC a picosecond on the filter and +3.2 fC at -1.7 ps. In the same run
+the ten-cycle starts landed at +67.7 and -29.4 ps against the +45 and -55 ps
+aimed at, because the probe found the macro 10.98 MHz above the fit at the
+same vctrl and the levels' correction over-shot: the early run's error rose
+by about 8 ps a cycle throughout. The row was met at ff_cold on 14b5f11
+(-6.20 ps, sign 1), before the shared tail reference and the bias filters.
+Which change of the oscillator's periphery moved the loop's zero by 12 ps
+has not been run down; both rows stay open at ff_cold with these figures and
+the three attempts above.

@@ -15,3 +15,25 @@ The check now compares the doubled kick with the single kick nearest to it in
 phase, and fails when the ratio of the shifts per unit charge is more than
 15 % from one. Every kick's phase is measured from the zero crossings of its
 own run, so the planned times only need to spread the kicks over the cycle.
+
+Kicks read before they had settled
+----------------------------------
+
+In the whole CI run on a2cb6f7 the model bench stopped at ss_hot, and at one
+other corner, on this check: the doubled kick at 160 degrees read 17.5 % of
+the ISF's rms beyond its neighbours (the limit is 15 %). The kicks were small.
+Their shifts had not settled: each kick had eight cycles, the shift was fitted
+from the fifth cycle on, and at ss_hot the I tank's phase still moved by about
+0.01 to 0.03 ps a cycle there while the pair returned to quadrature, against
+a shift of about 0.15 ps. Read from the third, fourth and fifth cycle, the
+same kicks gave shifts 10 to 20 % apart (isf.txt of ``signoff sim`` of the
+model bench at ss_hot on a2cb6f7, read again by hand).
+
+Each kick now has 16 cycles and is read from the tenth, and the fit takes the
+five edges before the kick and those after it with one period and one drift
+of that period (a term in the square of the cycle count), so a slow change of
+frequency across the window no longer reads as a step. On the ss_hot run with
+the longer window, the shifts read from the sixth, eighth, tenth and twelfth
+cycle agreed within about 2 %, and the three doubled kicks departed by 0.024,
+0.005 and 0.004 of the scale. The ISF deck is twice as long, about two more
+CPU minutes a corner.
