@@ -20,6 +20,9 @@ PERIOD = decks.PERIOD
 PHASES = decks.PHASES
 SETTLE = 10
 BEFORE = 5
+# An edge that falls while the kick flows has moved with it, and as the last edge
+# before the kick it set the shift of a kick at 0.2 degrees at tt to the wrong sign.
+KICK_GUARD = decks.KICK_RAMP + decks.KICK_FLAT / 2 + 1e-12
 LINEARITY_TOLERANCE = 0.15
 
 # the four tank nodes are equal by symmetry
@@ -53,16 +56,16 @@ def cpu_minutes():
 # impulse sensitivity
 
 
-def kick_response(edges, kick_time, next_time, settle_time, before=BEFORE):
+def kick_response(edges, kick_time, next_time, settle_time, before=BEFORE, guard=0.0):
     """phase of the kick in its cycle and the phase shift it leaves (rad, an advance is positive)
 
-    The rising edges just before the kick and those after it has settled share one
-    period and one drift of that period in a least-squares fit, and the step between
-    the two curves is the shift.
+    The rising edges before the kick, less any within guard of its centre, and those
+    after it has settled share one period and one drift of that period in a
+    least-squares fit, and the step between the two curves is the shift.
     """
     edges = np.asarray(edges, dtype=float)
     index = np.arange(edges.size)
-    pre = index[edges < kick_time][-before:]
+    pre = index[edges < kick_time - guard][-before:]
     post = index[(edges > kick_time + settle_time) & (edges < next_time)]
     if pre.size < 3 or post.size < 3:
         raise measurements.MeasureError(f"too few edges around the kick at {kick_time:.4g} s")
@@ -123,7 +126,7 @@ def measure_isf(path):
 
     centres = times + decks.KICK_RAMP + decks.KICK_FLAT / 2
     ends = np.append(times[1:], t[-1])
-    results = [kick_response(edges, centre, end, SETTLE * PERIOD) for centre, end in zip(centres, ends)]
+    results = [kick_response(edges, centre, end, SETTLE * PERIOD, guard=KICK_GUARD) for centre, end in zip(centres, ends)]
     phases = np.array([phase for phase, _ in results])
     shifts = np.array([shift for _, shift in results])
     per_charge = shifts / charges

@@ -20,10 +20,13 @@ DOUBLED = (3.5, 10.5, 16.5)
 CHARGE = 20e-15
 KICK_RAMP = 1e-12
 KICK_FLAT = 2e-12
-START = 4e-9
-# At ss_hot the I tank's phase was still moving after five cycles as the pair returned
-# to quadrature after a kick on I, and shifts read from the third, fourth and fifth
-# cycle differed by 10 to 20 %, so each kick has 16 cycles and is read from the tenth.
+# The first kicks, from 4 ns, read shifts 1.2 to 2.8 times those of later kicks at the same
+# phase at tt and ff_cold while the oscillator was still settling from its start, so the
+# kicks begin at 16 ns. At ss_hot the I tank's phase was still moving after five cycles
+# as the pair returned to quadrature after a kick on I, and shifts read from the third,
+# fourth and fifth cycle differed by 10 to 20 %, so each kick has 16 cycles and is read
+# from the tenth.
+START = 16e-9
 WINDOW = 16
 
 # slow sweeps, and a finer one round the peak of each so a resonance is integrated whole

@@ -244,6 +244,17 @@ def test_kick_response_leaves_a_drifting_period_out():
     assert -shift * period / (2 * np.pi) == pytest.approx(0.3e-12, rel=0.05)
 
 
+def test_kick_response_leaves_out_an_edge_under_the_kick():
+    # the kick centre falls 2.5 ps after an edge that it has already moved by half the step
+    edges, kick, period = edges_with_step(0.4e-12, kick_cycle=10.01)
+    last = np.nonzero(edges < kick)[0][-1]
+    edges[last] += 0.2e-12
+    _, shift = noise_bench.kick_response(edges, kick, edges[-1] + 1e-12, noise_bench.SETTLE * period, guard=3e-12)
+    assert -shift * period / (2 * np.pi) == pytest.approx(0.4e-12, rel=0.02)
+    _, unguarded = noise_bench.kick_response(edges, kick, edges[-1] + 1e-12, noise_bench.SETTLE * period)
+    assert abs(-unguarded * period / (2 * np.pi) - 0.4e-12) > 0.1e-12
+
+
 def test_kick_response_needs_edges_on_both_sides():
     edges, kick, period = edges_with_step(0.5e-12)
     with pytest.raises(MeasureError):

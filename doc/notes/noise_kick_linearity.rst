@@ -35,5 +35,18 @@ of that period (a term in the square of the cycle count), so a slow change of
 frequency across the window no longer reads as a step. On the ss_hot run with
 the longer window, the shifts read from the sixth, eighth, tenth and twelfth
 cycle agreed within about 2 %, and the three doubled kicks departed by 0.024,
-0.005 and 0.004 of the scale. The ISF deck is twice as long, about two more
-CPU minutes a corner.
+0.005 and 0.004 of the scale.
+
+The whole CI run on 8278afc, with that fit, then stopped at tt: a doubled kick
+departed by 1.19. Two faults of the run showed once the kicks were read
+against each other by phase. A kick whose centre fell 0.14 ps after a rising
+edge (0.2 degrees) had already moved that edge, and as the last edge before
+the kick it set the shift to the wrong sign; with the drift term the fit
+carried that error across the window. And the first three kicks, from 4 ns,
+read shifts 1.2 to 2.8 times those of later kicks at the same phase at tt and
+ff_cold, because the oscillator was still settling from its start. The fit
+now leaves out any edge within 3 ps before a kick's centre, and the kicks
+begin at 16 ns. The model bench at tt (``signoff sim``, schematic, 8278afc
+with these changes) then read every kick within its neighbours, and the
+doubled kicks departed by 0.020, -0.006 and -0.025. The ISF deck runs 108 ns
+against 50 before, about two more CPU minutes a corner.

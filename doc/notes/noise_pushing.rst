@@ -51,8 +51,10 @@ Each doubled kick gave 1.02, 0.91 and 0.96 times the shift of its
 neighbours. At 1.89 ps the total is above the 1.5 ps row. ss_hot and ff_cold
 were not run. A global fit of the edges with a linear frequency drift was
 tried on the tt run. It did not follow the oscillator's settling, and the
-doubled kicks then disagreed, so the bench keeps the fit round each kick. The
-divider's and the PFD's timing noise is still not simulated.
+doubled kicks then disagreed, so the bench keeps the fit round each kick. That
+fit has since taken a drift of its own, over a longer window round each kick
+(note "Kick linearity check against the wrong kick"). The divider's and the
+PFD's timing noise is still not simulated.
 
 Run: ``python3 benches/noise.py LOCK.json`` at tt, outside signoff, with the
 header and netlist of that run. The ISF and tank noise were read again from
