@@ -405,6 +405,7 @@ def main():
     sources = found["sources"]
     noise = noise_model.jitter(sources, lock_params)
     noise_dc = noise_model.jitter(sources, lock_dc)
+    noise_bench.save(folder / "noise" / "noise.json", sources, lock_params, noise, corner["name"])
 
     print(charge.describe(law))
     print(charge.describe(low, law))

@@ -290,5 +290,5 @@ The rows below are those of the oscillator's periphery. Where a fix is not built
    * - CR-16
      - The quad bench read the quarters at 128 points a cycle at the threshold of a fifth inverter with its own mismatch draw.
      - moderate
-     - 200 points a cycle, each output read at its own load inverter's threshold, swept in the same run. The shortest quarter is its own figure (early_error_deg), so a longer quarter no longer hides it in the early rows. The impulse sensitivity fit compares three doubled kicks with their neighbours; a drift term fitted over the whole run did not follow the oscillator's settling and was taken out, so the fit stays local to each kick (note "Slow noise through measured pushing").
+     - 200 points a cycle, each output read at its own load inverter's threshold, swept in the same run. The shortest quarter is its own figure (early_error_deg), so a longer quarter no longer hides it in the early rows. The impulse sensitivity fit compares three doubled kicks with their neighbours. A drift term fitted over the whole run did not follow the oscillator's settling; the fit round each kick now carries its own drift term over 16 cycles a kick, read from the tenth, leaves out an edge that the kick has already moved, and starts at 16 ns, after the oscillator has settled (notes "Slow noise through measured pushing" and "Kick linearity check against the wrong kick").
      - Quad bench rows at every corner; tests in ``tests/test_quad.py`` and ``tests/test_noise.py``.

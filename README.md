@@ -84,33 +84,31 @@ if (code != BLOQUAD_LOCKED)
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit eb954ce (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). That run ended SIGNOFF FAIL for one reason: the pending row of quadrature_early_mismatch had its key run into its reason, so the row's miss at ss_hot was not covered. The whole run on the next commit, ef7f105, which corrects the row, ended SIGNOFF OPEN and printed the same figures. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason.
-
-The table has not been redone since the oscillator got its bias filters and one tail reference for both cores (note "Bias filters and the shared tail reference") and the jitter estimate took the bias noise through the measured pushing. The whole run on 01ef98c, which has both, had not ended when this was written; the figures it had printed were a jitter estimate of 0.50 ps at tt (model), 32.97 mW at tt with the loop locked, a restart q lag of 90.0 degrees at every corner, a range of 3.658 to 4.332 GHz and a start-up e-fold time of 0.42 ns at ff_cold, and a shortest quarter under mismatch of -3.31 degrees at ff_cold (sample 7), all schematic. A hand run of the vco bench at ss_hot on 34f13a1 gave a start-up e-fold time of 1.18 ns in band 0 at 0.45 V against the project row startup_efold's 0.5 ns, which is open.
+Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit b835d8d (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. The oscillator has its bias filters and one tail reference for both cores (note "Bias filters and the shared tail reference"), and the jitter estimate takes the bias noise through the measured pushing. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.591 | 3.522 | 3.662 | schematic, vco |
-| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.363 | 4.304 | 4.347 | schematic, vco |
-| band_overlap, smallest (MHz) | at least 1 | 204.3 | 147.9 | 209.6 | schematic, vco |
+| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.590 | 3.522 | 3.658 | schematic, vco |
+| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.357 | 4.304 | 4.332 | schematic, vco |
+| band_overlap, smallest (MHz) | at least 1 | 203.3 | 147.8 | 207.2 | schematic, vco |
 | divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | schematic, cml_div2, sweep end |
 | divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | schematic, cml_div2, sweep end |
-| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.24 | 2.32 | 2.73 | model with the measured charge slope, model |
-| phase_margin at the lock point (deg) | at least 55 | 59.9 | 62.4 | 58.1 | model, model |
-| bandwidth_window_low (MHz) | at least 1.5 | 2.15 | 1.59 | 1.95 | model, model |
-| bandwidth_window_high (MHz) | at most 4 | 2.36 | 2.25 | 3.02 | model, model |
-| phase_margin_window (deg) | at least 55 | 58.2 | 59.5 | 57.4 | model, model |
-| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.64 | 0.99 | 0.51 | model, model |
-| temperature_drift (mV) | at least 0 | 257.8 | 128.8 | 258.0 | model, model |
-| lock_time from cold start (us) | at most 20 | 17.25 | 16.99 | 17.25 | model with the RTL in Icarus, model |
-| reference_spur (dBc) | at most -40 | -69.7 | -66.5 | -68.4 | schematic, pump |
-| quadrature, nominal (deg) | at most 3 | -0.17 | -0.15 | 0.19 | schematic, quad |
-| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 3.00 | 3.13, open | 2.32 | schematic, quad samples |
+| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.24 | 2.32 | 2.77 | model with the measured charge slope, model |
+| phase_margin at the lock point (deg) | at least 55 | 60.0 | 62.4 | 58.4 | model, model |
+| bandwidth_window_low (MHz) | at least 1.5 | 2.15 | 1.59 | 1.89 | model, model |
+| bandwidth_window_high (MHz) | at most 4 | 2.35 | 2.25 | 3.01 | model, model |
+| phase_margin_window (deg) | at least 55 | 58.3 | 59.5 | 57.7 | model, model |
+| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.50 | 0.56 | 0.51 | model, model |
+| temperature_drift (mV) | at least 0 | 270.4 | 130.2 | 232.3 | model, model |
+| lock_time from cold start (us) | at most 20 | 17.25 | 17.25 | 16.99 | model with the RTL in Icarus, model |
+| reference_spur (dBc) | at most -40 | -69.6 | -66.5 | -68.4 | schematic, pump |
+| quadrature, nominal, worst quarter's departure (deg) | at most 3 | 0.17 | 0.15 | 0.20 | schematic, quad |
+| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 2.69 | 2.78 | 3.41, open | schematic, quad samples |
 | lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 10.9 | 10.6 | 5.0 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 277 | 582 | 126 | schematic, ten-cycle runs, loop |
-| lock_sign, counted from the lock point | 1 | 1 | 1 | 1 | schematic, ten-cycle runs, loop |
-| model_agreement, step response (%) | at most 20 | 9.1 | 8.7 | 7.9 | model against the settling run, loop |
-| power, whole macro locked (mW) | at most 40 at tt | 32.5 | 26.3 | 40.8 | schematic, ten-cycle runs, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 269 | 582 | 124 | schematic, ten-cycle runs, loop |
+| lock_sign, counted from the lock point | 1 | 1 | 1 | -1, open | schematic, ten-cycle runs, loop |
+| model_agreement, step response (%) | at most 20 | 9.4 | 8.7 | 8.0 | model against the settling run, loop |
+| power, whole macro locked (mW) | at most 40 at tt | 32.97 | 26.4 | 41.9 | schematic, ten-cycle runs, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
 | logic_cases | at least 5 | 38 | | | Icarus, logic |
 | logic_reset, unknown outputs | at most 0 | 0 | | | Icarus, logic |
@@ -123,16 +121,17 @@ The project's own rows:
 | quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 89.9 | 90.0 | 89.9 | schematic, vco_order |
 | quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.0, open | schematic, vco_order |
 | quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
-| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00044 | 0.00075 | 0.00064 | schematic, vco_split |
-| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.8 | 93.2 | 101.2 | schematic, quad |
+| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00049 | 0.00079 | 0.00065 | schematic, vco_split |
+| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.9 | 93.2 | 101.3 | schematic, quad |
 | clock_duty_low and clock_duty_high (%) | 45 to 55 | 47.9 to 48.0 | 47.4 to 47.5 | 49.0 | schematic, quad |
-| quadrature_early, nominal (deg) | at least -3 | -0.17 | -0.15 | -0.15 | schematic, quad |
-| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -2.73 | -3.13, open | -2.36 | schematic, quad samples |
-| quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.60 | 0.43 | 1.33 | schematic, quad |
+| quadrature_early, nominal (deg) | at least -3 | -0.17 | -0.15 | -0.16 | schematic, quad |
+| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -2.69 | -2.66 | -3.41, open | schematic, quad samples |
+| quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.62 | 0.43 | 1.49 | schematic, quad |
+| startup_efold, envelope from a small start, worst of bands 0 and 7 (ns) | at most 0.5 | 0.51, open | 1.19, open | 0.42 | schematic, vco |
 | pump_static_offset, at the lock point (ps) | -15 to 15 | -4.5 | -5.5 | -4.0 | schematic, pump |
-| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -10.7 | -12.2 | -6.0 | schematic, ten-cycle runs, loop |
+| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -8.3 | -12.2 | -18.2, open | schematic, ten-cycle runs, loop |
 
-The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.51 to 0.99 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner (7.16 degrees at ss_hot), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.5 mW.
+The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.50 to 0.56 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed, with 5.13 degrees at ff_cold the worst, spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.97 mW.
 
 Other figures of the same run:
 
@@ -140,17 +139,18 @@ Other figures of the same run:
 |---|---|---|---|---|
 | pump static offset at 0.45 and 1.25 V (ps) | 0.2, -4.2 | -1.6, -5.2 | 1.1, -4.1 | pump |
 | pump up and down current at the lock point, code 4 (uA) | 200, 200 | 168, 168 | 240, 240 | pump |
-| pump charge slope near lock over the held current | 0.90 | 1.00 | 1.11 | model |
-| phase margin at the lock point with the reference's sampling delay (deg) | 56.6 | 59.0 | 54.1 | model |
-| Kvco at the lock point (MHz/V) | 397 | 373 | 384 | model |
-| control capacitance on vctrl, AC at the lock point (pF) | 2.22 | 1.67 | 2.47 | model |
-| band kept and vctrl at lock | 5, 0.77 V | 5, 0.91 V | 4, 0.89 V | model |
+| pump charge slope near lock over the held current | 0.90 | 1.00 | 1.13 | model |
+| phase margin at the lock point with the reference's sampling delay (deg) | 56.8 | 59.0 | 54.4 | model |
+| Kvco at the lock point (MHz/V) | 394 | 373 | 383 | model |
+| control capacitance on vctrl, AC at the lock point (pF) | 2.21 | 1.67 | 2.42 | model |
+| band kept and vctrl at lock | 5, 0.78 V | 5, 0.92 V | 4, 0.91 V | model |
+| jitter shares: pump, bias cell, filter, tails (%) | 55, 27, 9, 7 | 71, 14, 9, 0.3 | 23, 51, 4, 21 | model |
 | settling run's lock point (ps) | -10.7 | -10.3 | -5.0 | loop |
-| step agreement edge by edge above 10 ps, largest (%) | 362 | 619 | 182 | loop |
+| step agreement edge by edge above 10 ps, largest (%) | 404 | 626 | 541 | loop |
 
-Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes; the divider's and PFD's timing noise is still left out (note "Slow noise through measured pushing"). The tail gate and the varactor biases are filtered near 160 kHz inside qvco, with the filters shorted while preset is high (note "Bias filters and the shared tail reference"). The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
+Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes; the divider's and PFD's timing noise is still left out (note "Slow noise through measured pushing"). The impulse sensitivity comes from 20 charge kicks, each read over 16 cycles from the tenth with its own drift term, and three doubled kicks checked against their neighbours (note "Kick linearity check against the wrong kick"). The tail gate and the varactor biases are filtered near 160 kHz inside qvco, with the filters shorted while preset is high (note "Bias filters and the shared tail reference"). The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
 
-Three rows of the specification and one of the project's are not met. Under the kit's mismatch, with m and mult on every multiplied device and each output read at its own load inverter's threshold, the quadrature error reaches 3.13 degrees and the shortest quarter falls 3.13 degrees short at ss_hot (samples 5 and 8); at tt and ff_cold both are within 3 degrees. The high_po feeds of the periphery gave every seed other draws of the kit's random terms, and on da7261b the same rows read 4.55 to 4.63 and 3.26 to 4.42 degrees at every corner, and the buffers, which carry 91 % of the variance at tt, were not changed, so the margin at tt and ff_cold is not a mend of its cause (note "Quadrature error with mismatch"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The flow rows wait for the flow. These are listed in `signoff/pending`.
+Two measured rows of the specification (quadrature_mismatch and lock_sign) and four of the project's (quadrature_early_mismatch, loop_static_offset, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter reaches 3.41 degrees short of 90 at ff_cold (samples 7 and 8, 3.31 and 3.41), and at tt and ss_hot both mismatch rows are within 3 degrees (2.69 and 2.78); the buffers, which carry 91 % of the variance at tt, were not changed (note "Quadrature error with mismatch"). At ff_cold the whole loop's net charge crosses zero with fb 18.2 ps early, against 15 ps, so the cycles between it and the settling run's lock point at -5.0 ps read a correction sign of -1; the row was met at ff_cold before the bias filters and the shared tail reference (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.19 ns at ss_hot and 0.51 ns at tt against 0.5 ns. The flow rows wait for the flow. These are listed in `signoff/pending`.
 
 The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d; the high_po feeds moved the range ends at tt by 10 MHz at most since, note "Bias feed resistors"), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt, before the matched pump) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. Neither the lock transient nor the phase noise plot has been redrawn since the pump, the filter and the varactor gate biases changed. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
