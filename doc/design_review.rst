@@ -246,7 +246,7 @@ The rows below are those of the oscillator's periphery. Where a fix is not built
      - The tails' slow noise entered through the mean of the impulse sensitivity function, which the kicks do not resolve; measured pushing put the jitter at about 1.75 ps at tt.
      - critical
      - The noise bench measures the pushing of the shared tail gate at the lock point with two short runs and takes the tails' currents and the twelve varactor gates through one weighted .noise sum; the ISF's mean is not used. On the circuit before the filters this gave 1.89 ps at tt. The tail gate and the three varactor biases are now filtered near 160 kHz inside qvco, and the same bench gives 0.50 ps at tt (notes "Slow noise through measured pushing" and "Bias filters and the shared tail reference").
-     - Row jitter at every corner (model bench), with the pushing and the jitter by source printed; CI run on 01ef98c.
+     - Row jitter at every corner (model bench), with the pushing and the jitter by source printed: 0.50, 0.56 and 0.51 ps at tt, ss_hot and ff_cold (model, CI run on b835d8d).
    * - CR-8
      - A source's slow noise was summed over one core as if the four tank nodes were unrelated or wholly related.
      - serious
@@ -265,13 +265,13 @@ The rows below are those of the oscillator's periphery. Where a fix is not built
    * - CR-13
      - The oscillator's start-up margin at ss_hot is thin.
      - serious
-     - Measured, not mended: the vco bench runs the window's ends in bands 0 and 7 from a start of about 1 % of the swing and prints the longest e-fold time of the envelope, 1.18 ns at ss_hot in band 0 at 0.45 V against the project row's 0.5 ns.
+     - Measured, not mended: the vco bench runs the window's ends in bands 0 and 7 from a start of about 1 % of the swing and prints the longest e-fold time of the envelope, 1.19 ns at ss_hot and 0.51 ns at tt in band 0 at 0.45 V against the project row's 0.5 ns (CI run on b835d8d, schematic).
      - Row startup_efold (vco bench, every corner), open in ``signoff/pending``; tests of the e-fold reading in ``tests/test_benches.py``.
    * - PR-1
      - A filter of about 1 us would outlast the sequencer's waits and keep the tail on through a restart.
      - critical
      - Each filter resistor is shorted by a transmission gate while preset is high, which covers reset, the bias wait, the start, a restart and band search; en low pulls tail_gate to vss. The varactor filters have 1 pF each, since the string's 5 uA charges them whether shorted or not, and the tail filter 2 pF, since 10 pF made a restart take about 40 ns longer; the order bench gives a restart 120 ns, against the sequencer's 512 ns.
-     - Rows quadrature_order_start and quadrature_order_restart (vco_order bench, every corner); CI run on 01ef98c. The frequency trace from en_bias through the first band count is not run (pending row review_filter_start).
+     - Rows quadrature_order_start and quadrature_order_restart (vco_order bench, every corner), met in the CI run on b835d8d; the vco_split bench holds preset through its start as the sequencer does (note "Split supply run with the bias filters"). The frequency trace from en_bias through the first band count is not run (pending row review_filter_start).
    * - PR-2
      - A plain clock gate on clk_en would cut pulses, stop fb or blind qorder.
      - serious

@@ -152,7 +152,7 @@ Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the
 
 Two measured rows of the specification (quadrature_mismatch and lock_sign) and four of the project's (quadrature_early_mismatch, loop_static_offset, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter reaches 3.41 degrees short of 90 at ff_cold (samples 7 and 8, 3.31 and 3.41), and at tt and ss_hot both mismatch rows are within 3 degrees (2.69 and 2.78); the buffers, which carry 91 % of the variance at tt, were not changed (note "Quadrature error with mismatch"). At ff_cold the whole loop's net charge crosses zero with fb 18.2 ps early, against 15 ps, so the cycles between it and the settling run's lock point at -5.0 ps read a correction sign of -1; the row was met at ff_cold before the bias filters and the shared tail reference (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.19 ns at ss_hot and 0.51 ns at tt against 0.5 ns. The flow rows wait for the flow. These are listed in `signoff/pending`.
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d; the high_po feeds moved the range ends at tt by 10 MHz at most since, note "Bias feed resistors"), the lock transient in `doc/plots/lock_transient.png` (`make lock` on a fresh clone of commit 382aa6d, the settling run at tt, before the matched pump) and the phase noise by source in `doc/plots/phase_noise.png`, each naming its run. Neither the lock transient nor the phase noise plot has been redrawn since the pump, the filter and the varactor gate biases changed. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d; the high_po feeds moved the range ends at tt by 10 MHz at most since, note "Bias feed resistors", and the curves have not been redrawn since the bias filters), the lock transient in `doc/plots/lock_transient.png` (the settling run at tt of the CI run on b835d8d, drawn by `benches/plot_lock.py` from that run's folder) and the phase noise by source in `doc/plots/phase_noise.png` (the model bench at tt, `signoff sim` on 07dd5c8, whose figures equal those of the CI run on b835d8d; drawn by `benches/plot_phase_noise.py`), each naming its run. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Setup
 
@@ -169,7 +169,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit eb954ce took 81.3 minutes of wall time on eight cores, 74.2 of them in the spec check, and its bench runs printed 569 CPU minutes; the run on ef7f105, which ended SIGNOFF OPEN, took 87.1 minutes (CPU time table). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. In the run on eb954ce the loop bench at tt took 48.5 minutes of wall time and 87.7 CPU minutes beside seven other simulations; `make lock` itself has not been timed since the change to two ten-cycle runs after the settling run (the run on 382aa6d, before it, took 24.8 minutes).
+The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores, 43.7 of them in the spec check and 3.9 in the faults check, and its bench runs printed 325 CPU minutes (CPU time table). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time; the same bench at ff_cold on a2cb6f7 under `signoff sim`, beside two other benches, took 18.5 minutes of wall time and 35.1 CPU minutes.
 
 ## Use
 
