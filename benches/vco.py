@@ -39,8 +39,9 @@ SPLIT_WINDOW = 75e-9
 SPLIT_FIRST_CHECK = 100e-9
 SPLIT_CHECK_EVERY = 25e-9
 SPLIT_FLAT = 1e-6
-# The bias filters, shorted by preset, settle within nanoseconds; left in from the start,
-# their 1 us corners drew the ff_cold current down 70 uA over the 500 ns of the run.
+# Preset is held through the start, as the sequencer holds it, so the bias filters settle
+# shorted: the runs were then flat by 125 ns, while filters left in from the start drew
+# the ff_cold current down 70 uA over the 500 ns of the run with their 1 us corners.
 SPLIT_PRESET = 40e-9
 
 # Start-up runs begin 5 mV across the i tank with a kick of a twentieth of the
