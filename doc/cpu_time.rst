@@ -6,6 +6,8 @@ Run on b835d8d
 
 ``.ci/run`` on a fresh clone of commit b835d8d, with ``make test`` starting every bench run at once, one simulation a core with the loop bench's first and then the model's and the order runs', and the run's simulations cached for the faults check. The whole run took 47.9 minutes of wall time on eight cores: the spec check 43.7 and the faults check 3.9, after about a quarter of a minute of unit tests. It ended SIGNOFF OPEN. The bench runs of the spec check printed 325 CPU minutes in all, 40 of them in the 24 mismatch samples. CI meets the 50 minute goal and misses the aim of 30 minutes and of 300 CPU minutes.
 
+The same command on a fresh clone of eca28cd, which adds only the model bench's noise.json and documents, ended SIGNOFF OPEN after 41.9 minutes (spec check 38.0, faults check 3.5) with 287.5 CPU minutes in the spec check's bench runs, and printed every row figure of b835d8d unchanged. The table below is that of b835d8d.
+
 The table gives each run's own ``cpu_minutes`` (the script and every simulation it started) and, in brackets, the minute of the spec check at which it ended.
 
 .. list-table::
