@@ -1,12 +1,10 @@
 CPU time of CI
 ==============
 
-Run on b835d8d
+Run on eca28cd
 --------------
 
-``.ci/run`` on a fresh clone of commit b835d8d, with ``make test`` starting every bench run at once, one simulation a core with the loop bench's first and then the model's and the order runs', and the run's simulations cached for the faults check. The whole run took 47.9 minutes of wall time on eight cores: the spec check 43.7 and the faults check 3.9, after about a quarter of a minute of unit tests. It ended SIGNOFF OPEN. The bench runs of the spec check printed 325 CPU minutes in all, 40 of them in the 24 mismatch samples. CI meets the 50 minute goal and misses the aim of 30 minutes and of 300 CPU minutes.
-
-The same command on a fresh clone of eca28cd, which adds only the model bench's noise.json and documents, ended SIGNOFF OPEN after 41.9 minutes (spec check 38.0, faults check 3.5) with 287.5 CPU minutes in the spec check's bench runs, and printed every row figure of b835d8d unchanged. The table below is that of b835d8d.
+``.ci/run`` on a fresh clone of commit eca28cd, with ``make test`` starting every bench run at once, one simulation a core with the loop bench's first and then the model's and the order runs', and the run's simulations cached for the faults check. The whole run took 41.9 minutes of wall time on eight cores: the spec check 38.0 and the faults check 3.5, after about a quarter of a minute of unit tests. It ended SIGNOFF OPEN. The bench runs of the spec check printed 288 CPU minutes in all, 35 of them in the 24 mismatch samples. CI meets the 50 minute goal and misses the 30 minute aim.
 
 The table gives each run's own ``cpu_minutes`` (the script and every simulation it started) and, in brackets, the minute of the spec check at which it ended.
 
@@ -18,47 +16,49 @@ The table gives each run's own ``cpu_minutes`` (the script and every simulation 
      - ss_hot
      - ff_cold
    * - vco
-     - 4.0 (39)
-     - 3.4 (35)
-     - 4.9 (35)
+     - 3.9 (31)
+     - 3.5 (34)
+     - 4.4 (34)
    * - vco_order
-     - 10.7 (10)
-     - 10.0 (20)
-     - 11.3 (21)
+     - 9.6 (16)
+     - 10.4 (7)
+     - 10.1 (14)
    * - vco_split
-     - 5.7 (36)
-     - 5.2 (37)
-     - 5.8 (36)
+     - 4.9 (33)
+     - 4.8 (33)
+     - 5.3 (31)
    * - cml_div2
-     - 0.6 (37)
-     - 0.6 (36)
-     - 0.7 (33)
+     - 0.6 (28)
+     - 0.6 (30)
+     - 0.7 (31)
    * - quad
-     - 3.0 (40)
-     - 3.0 (33)
-     - 2.9 (40)
+     - 2.6 (33)
+     - 2.7 (35)
+     - 2.7 (29)
    * - pump
-     - 7.1 (40)
-     - 7.4 (40)
-     - 9.3 (44)
+     - 5.9 (38)
+     - 7.2 (36)
+     - 8.8 (38)
    * - model
-     - 14.0 (26)
-     - 11.5 (26)
-     - 12.1 (21)
+     - 10.6 (23)
+     - 9.2 (22)
+     - 12.0 (22)
    * - loop
-     - 49.6 (28)
-     - 48.1 (28)
-     - 53.3 (32)
+     - 43.2 (26)
+     - 42.1 (24)
+     - 46.7 (28)
    * - quad, each mismatch sample
-     - 1.4 to 2.0
-     - 1.2 to 1.9
-     - 1.4 to 2.0
+     - 1.2 to 1.8
+     - 1.0 to 1.7
+     - 1.3 to 1.8
    * - logic
-     - 0.6 (1)
+     - 0.7 (1)
      -
      -
 
-Against the run on eb954ce the spec check fell from 74.2 to 43.7 minutes. The split-supply runs now hold preset through their start, so the bias filters settle shorted and each run ends flat at 125 ns rather than running to 500 ns (note "Split supply run with the bias filters"); they took 5 to 6 CPU minutes a corner, where the run on a2cb6f7, with the filters in from the start, had them run to 500 ns (17.5 CPU minutes at ff_cold alone in ``signoff sim``). Every bench printed less CPU time than in the run on eb954ce, the loop 48 to 53 against 86 to 89 and a mismatch sample 1.2 to 2.0 against 2.6 to 4.0, for decks that changed only in the oscillator's periphery. Why the run on eb954ce printed more was not found: on this machine eight copies of a 4 ns deck of the whole loop, run at once, took 37 to 44 CPU seconds each against 48 for one run beside two other simulations, so eight simulations at a time do not slow each other here. The ISF deck of the model bench is twice as long as before (note "Kick linearity check against the wrong kick"). The loop benches ended 28 to 32 minutes in, and the pump benches, unranked, last.
+The run on b835d8d, whose benches differ from those of eca28cd only in the model bench's noise.json, printed every row figure unchanged and took 47.9 minutes: the spec check 43.7 and the faults check 3.9, with 325 CPU minutes in its bench runs, the loop 48 to 53 CPU minutes a corner ending 28 to 32 minutes in, and the model 11.5 to 14.0.
+
+Against the run on eb954ce the spec check fell from 74.2 to 38.0 minutes. The split-supply runs now hold preset through their start, so the bias filters settle shorted and each run ends flat at 125 ns rather than running to 500 ns (note "Split supply run with the bias filters"); they took 5 to 6 CPU minutes a corner, where with the filters in from the start the run on a2cb6f7 ran them to 500 ns (17.5 CPU minutes at ff_cold alone in ``signoff sim``). Every bench printed less CPU time than in the run on eb954ce, the loop 42 to 47 against 86 to 89 and a mismatch sample 1.0 to 1.8 against 2.6 to 4.0, for decks that changed only in the oscillator's periphery. Why the run on eb954ce printed more was not found: on this machine eight copies of a 4 ns deck of the whole loop, run at once, took 37 to 44 CPU seconds each against 48 for one run beside two other simulations, so eight simulations at a time do not slow each other here. The ISF deck of the model bench is twice as long as before (note "Kick linearity check against the wrong kick"). The loop benches ended 24 to 28 minutes in, and the pump benches, unranked, last.
 
 The CI run on a2cb6f7 took 118.5 minutes on the CI service and ended SIGNOFF FAIL: the model bench stopped at two corners on its kick check, and the split runs ran to 500 ns. Its table was not kept.
 

@@ -169,7 +169,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores, 43.7 of them in the spec check and 3.9 in the faults check, and its bench runs printed 325 CPU minutes; the run on eca28cd, with the same figures, took 41.9 minutes (CPU time table). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 814e874 it took 19.3 minutes of wall time and 36.2 CPU minutes, with the model bench running beside it for its first few minutes, and printed the loop figures of the CI run on b835d8d unchanged.
+The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores, 43.7 of them in the spec check and 3.9 in the faults check, and its bench runs printed 325 CPU minutes; the run on eca28cd, with the same figures, took 41.9 minutes and 288 CPU minutes (the CPU time table holds that run). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 814e874 it took 19.3 minutes of wall time and 36.2 CPU minutes, with the model bench running beside it for its first few minutes, and printed the loop figures of the CI run on b835d8d unchanged.
 
 ## Use
 
