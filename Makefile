@@ -4,17 +4,15 @@ CORNER ?= tt
 
 .PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole plots crossings clean
 
-# What continuous integration runs. The run's simulations are kept in a folder outside
-# the tree, so the faults check, whose copy changes one cell, takes every deck that the
-# change does not reach from the spec check's runs. signoff starts every bench run at once
-# and the benches share one token a core, the loop bench's first and then the model's and
-# the order runs', so the long chains start at once and run at full speed while the other
-# benches share the cores left.
+# What continuous integration runs. signoff starts every bench run at once, and the benches
+# share one token a core, the loop bench's first and then the model's and the order runs',
+# so the long chains start at once and run at full speed while the other benches share the
+# cores left. Every bench runs its own simulations.
 test:
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	work=$$(mktemp -d) && BLOQUAD_SIM_CACHE=$$work/cache BLOQUAD_SIM_TOKENS=$$work/tokens signoff run -j 48 $(CONFIG); \
+	work=$$(mktemp -d) && BLOQUAD_SIM_TOKENS=$$work/tokens signoff run -j 48 $(CONFIG); \
 	status=$$?; rm -rf $$work; exit $$status
 
 # the closed loop at the typical corner

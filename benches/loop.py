@@ -30,8 +30,7 @@ from loop_parts import (
     reference_source,
 )
 
-# the kept band is fitted at vmid and at the model bench's inner window points, so that
-# a whole run with the simulation cache simulates them once
+# the kept band is fitted at vmid and either side of it, inside the control window
 FIT_CONTROLS = (0.65, 1.05)
 # the band walk starts at bands 4 and 5, which hold 4.0 GHz at tt, and walks on from there
 FIRST_BAND = 4

@@ -12,8 +12,6 @@ from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
-import cache
-
 ROOT = Path(__file__).resolve().parent.parent
 
 SPICEINIT = """set num_threads=1
@@ -262,27 +260,9 @@ def run(folder, name, text):
         return run_now(folder, name, text)
 
 
-def cached(folder, name, text, extra):
-    """the cache's key and the tables to keep for a run, or None where it is not cached"""
-    if cache.directory() is None:
-        return None
-    tables = cache.outputs(text)
-    if tables is None:
-        return None
-    try:
-        return cache.key(text, SPICEINIT, extra), tables
-    except (cache.CacheError, OSError) as error:
-        raise SimulationError(f"{Path(folder) / name}: no cache key: {error}") from None
-
-
 def run_now(folder, name, text):
     folder = Path(folder)
     deck = prepare(folder, name, text)
-    entry = cached(folder, name, text, "batch")
-    if entry is not None:
-        found = cache.fetch(folder, entry[0], entry[1], name)
-        if found is not None:
-            return found[0]
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(
@@ -298,8 +278,6 @@ def run_now(folder, name, text):
     found = failure(content)
     if found:
         raise SimulationError(f"{deck}: '{found}' in {log}")
-    if entry is not None:
-        cache.store(folder, entry[0], entry[1], name)
     return content
 
 
@@ -407,11 +385,6 @@ def run_until_now(folder, name, text, checks, settled):
     folder = Path(folder)
     circuit, found = control_lines(text)
     deck = prepare(folder, name, circuit)
-    entry = cached(folder, name, text, f"staged {[float(time) for time in checks]!r} {settled.__module__}.{settled.__qualname__}")
-    if entry is not None:
-        stored = cache.fetch(folder, entry[0], entry[1], name)
-        if stored is not None:
-            return stored[0], stored[1]["ended"]
     words = found["tran"][0].split()
     if len(words) < 3:
         raise SimulationError(f"{deck}: unparsed tran line")
@@ -449,8 +422,6 @@ def run_until_now(folder, name, text, checks, settled):
     found_error = failure(content)
     if found_error:
         raise SimulationError(f"{deck}: '{found_error}' in {log}")
-    if entry is not None:
-        cache.store(folder, entry[0], entry[1], name, {"ended": ended})
     return content, ended
 
 

@@ -5,8 +5,9 @@ The architecture gives each buffer 0.35 ps of delay sigma in place at ss_hot,
 the load inverter's own threshold included. The present buffer (one lvt pair,
 one ac-coupled self-biased inverter with a switching dummy on s0b, a driver of
 6 and 18 um) gives about 0.69 ps, and none of the structures below reaches
-0.45 ps. The trial buffer ``cml2cmos_trial`` (spice/cml2cmos_trial.sp) keeps
-the best of them; it is not in the product.
+0.45 ps. The best of them, the trial buffer ``cml2cmos_trial``, was kept as
+spice/cml2cmos_trial.sp up to commit 3452bb0 and is not in the product. To run
+it again, check that file out of that commit into a folder outside spice/.
 
 Bench
 -----

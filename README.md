@@ -176,7 +176,7 @@ The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores
 | Command | What it does |
 |---|---|
 | `make lock` | runs the loop bench at tt, prints the lock figures and writes `doc/plots/lock_transient.png` |
-| `make test` | runs the pytest suite, prints `signoff/pending` and runs `signoff run signoff/bloquad.toml` whole (what `.ci/run` calls), with the run's simulations cached outside the tree and one simulation a core across all benches |
+| `make test` | runs the pytest suite, prints `signoff/pending` and runs `signoff run signoff/bloquad.toml` whole (what `.ci/run` calls), with one simulation a core across all benches, each bench running its own simulations |
 | `make codes CORNER=tt` | runs the model bench with every pump code and prints the window figures of each, from which the code was chosen |
 | `make coldstart` | runs the model bench at tt, then the cold start of the logic around the plant fitted there, and prints its register trace, band and lock time |
 | `make bringup` | builds the bring-up library with g++ into `build/logic` |
