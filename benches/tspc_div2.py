@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -116,6 +117,7 @@ def main():
     corner = spice.corner()
     folder = Path(corner["dir"]) / "tspc_div2"
     vdd = corner["vdd"]
+    started = os.times()
 
     names = [f"stage_{index:02d}" for index in range(len(FREQUENCIES_GHZ))]
     jobs = [(name, stage_deck(name, f * 1e9)) for name, f in zip(names, FREQUENCIES_GHZ)]
@@ -135,6 +137,9 @@ def main():
     spice.figure("fmin_ghz", low)
     spice.figure("fmax_ghz", high)
     spice.figure("current_ma", current * 1e3)
+    spent = os.times()
+    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
+    spice.figure("cpu_minutes", cpu / 60)
 
 
 if __name__ == "__main__":
