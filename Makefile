@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole plots crossings clean
+.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole temperature-sweep quad-mismatch plots crossings clean
 
 # What continuous integration runs. signoff starts every bench run at once, and the benches
 # share one token a core, the loop bench's first and then the model's and the order runs',
@@ -48,6 +48,16 @@ divider:
 # the whole loop on transistors from a 1 ns phase error, with its CPU time
 loop-whole:
 	signoff sim $(CONFIG) loop_whole --corner tt
+
+# the oscillator and quad benches at five temperatures, typical process and supply
+TEMPERATURES := -40,0,27,85,125
+temperature-sweep:
+	signoff sim $(CONFIG) vco --corner tt --at temp=$(TEMPERATURES)
+	signoff sim $(CONFIG) quad --corner tt --samples 0 --at temp=$(TEMPERATURES)
+
+# the quad bench over thirty mismatch seeds at tt
+quad-mismatch:
+	signoff sim $(CONFIG) quad --corner tt --samples 30
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
 crossings:
