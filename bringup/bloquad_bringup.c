@@ -38,7 +38,7 @@ uint32_t bloquad_lock_polls(uint16_t lock_cfg, uint16_t search_cfg)
     /* each count settles for settle + 1 cycles and decides in one more */
     start = BIAS_CYCLES + REVERSED_STARTS * START_CYCLES + (REVERSED_STARTS - 1u) * RESTART_CYCLES;
     search = 2u * (settle + 2u + SHORT_WINDOW) + 2u * (settle + 2u + final_window);
-    acquire = (lock_windows + ACQUIRE_SPARE_WINDOWS) * LOCK_WINDOW;
+    acquire = (2u * lock_windows + ACQUIRE_SPARE_WINDOWS) * LOCK_WINDOW;
 
     /* an acquisition that times out searches once more, and a poll takes at least two cycles */
     return (start + SEARCHES * (search + acquire)) / CYCLES_PER_POLL + 1u;
@@ -68,17 +68,35 @@ static int code_from_status(uint16_t status)
 int bloquad_wait_lock(bloquad_read_fn read, void *context, struct bloquad_result *result)
 {
     uint16_t status = 0;
+    uint16_t lock_cfg;
+    uint16_t search_cfg;
     uint32_t polls = 0;
     uint32_t max_polls;
     int code;
 
     if (read == NULL || result == NULL)
         return BLOQUAD_BAD_SETTINGS;
-    max_polls = bloquad_lock_polls(read(context, BLOQUAD_LOCK_CFG), read(context, BLOQUAD_SEARCH_CFG));
+    result->status = 0;
+    result->band = 0;
+    result->count = 0;
+    result->polls = 0;
+
+    /* a bus with no bloquad behind it often reads all ones, which would otherwise poll to the limit
+       and look like a loop that failed */
+    lock_cfg = read(context, BLOQUAD_LOCK_CFG);
+    search_cfg = read(context, BLOQUAD_SEARCH_CFG);
+    if (search_cfg & BLOQUAD_SEARCH_CFG_ZERO)
+        return BLOQUAD_DEAD_BUS;
+    max_polls = bloquad_lock_polls(lock_cfg, search_cfg);
 
     while (polls < max_polls) {
         status = read(context, BLOQUAD_STATUS);
         polls++;
+        if (status & BLOQUAD_STATUS_ZERO) {
+            result->status = status;
+            result->polls = polls;
+            return BLOQUAD_DEAD_BUS;
+        }
         if (status & (BLOQUAD_STATUS_LOCK | BLOQUAD_STATUS_FAULT))
             break;
     }
@@ -97,6 +115,9 @@ int bloquad_bring_up(bloquad_read_fn read, bloquad_write_fn write, void *context
     uint16_t lock_cfg;
     uint16_t search_cfg;
     uint16_t ctrl;
+    uint16_t lock_cfg_read;
+    uint16_t search_cfg_read;
+    uint16_t icp_read;
     unsigned band;
 
     if (read == NULL || write == NULL || settings == NULL || result == NULL)
@@ -118,8 +139,12 @@ int bloquad_bring_up(bloquad_read_fn read, bloquad_write_fn write, void *context
     write(context, BLOQUAD_SEARCH_CFG, search_cfg);
 
     /* read back once, because a bus that drops writes would otherwise show up as a lock timeout */
-    if (read(context, BLOQUAD_LOCK_CFG) != lock_cfg || read(context, BLOQUAD_SEARCH_CFG) != search_cfg ||
-        (read(context, (uint8_t)BLOQUAD_ICP(7)) & 0xFu) != settings->icp_code)
+    lock_cfg_read = read(context, BLOQUAD_LOCK_CFG);
+    search_cfg_read = read(context, BLOQUAD_SEARCH_CFG);
+    icp_read = read(context, (uint8_t)BLOQUAD_ICP(7));
+    if ((search_cfg_read & BLOQUAD_SEARCH_CFG_ZERO) || (icp_read & BLOQUAD_ICP_ZERO))
+        return BLOQUAD_DEAD_BUS;
+    if (lock_cfg_read != lock_cfg || search_cfg_read != search_cfg || icp_read != settings->icp_code)
         return BLOQUAD_READBACK;
 
     /* clear the sticky loss of lock and start */
@@ -153,6 +178,8 @@ const char *bloquad_code_name(int code)
         return "register read-back mismatch";
     case BLOQUAD_UNKNOWN_FAULT:
         return "fault with no cause";
+    case BLOQUAD_DEAD_BUS:
+        return "bits that always read 0 read 1, no bloquad on the bus";
     default:
         return "unknown code";
     }

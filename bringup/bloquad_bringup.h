@@ -32,6 +32,11 @@ extern "C" {
 #define BLOQUAD_STATUS_ORDER        0x0400u
 #define BLOQUAD_STATUS_TIMED_OUT    0x0800u
 
+/* bits that always read 0 */
+#define BLOQUAD_STATUS_ZERO     0xF008u
+#define BLOQUAD_SEARCH_CFG_ZERO 0x000Eu
+#define BLOQUAD_ICP_ZERO        0xFFF0u
+
 #define BLOQUAD_CAUSE_FAST  1u
 #define BLOQUAD_CAUSE_SLOW  2u
 #define BLOQUAD_CAUSE_ORDER 3u
@@ -49,7 +54,8 @@ enum bloquad_code {
     BLOQUAD_BAD_SETTINGS = 5,
     BLOQUAD_READBACK = 6,
     BLOQUAD_UNKNOWN_FAULT = 7,
-    BLOQUAD_NO_LOCK = 8
+    BLOQUAD_NO_LOCK = 8,
+    BLOQUAD_DEAD_BUS = 9
 };
 
 typedef uint16_t (*bloquad_read_fn)(void *context, uint8_t address);

@@ -33,6 +33,7 @@ module bloquad_logic (
     logic [11:0] fb_count;
     logic [11:0] pwin_count;
     logic        order_sync;
+    logic        order_filtered;
 
     logic        start;
     logic        relock;
@@ -145,7 +146,8 @@ module bloquad_logic (
         .fault(fault),
         .cause(cause),
         .timed_out(timed_out),
-        .lost_pulse(lost_pulse)
+        .lost_pulse(lost_pulse),
+        .order_filtered(order_filtered)
     );
 
     band_search search (
@@ -172,7 +174,7 @@ module bloquad_logic (
         .enable(detect_enable),
         .fb_count(fb_count),
         .pwin_count(pwin_count),
-        .order(order_sync),
+        .order(order_filtered),
         .tolerance(tolerance),
         .pwin_limit(pwin_limit),
         .lock_windows(lock_windows),

@@ -26,7 +26,8 @@ module sequencer (
     output logic       fault,
     output logic [1:0] cause,
     output logic       timed_out,
-    output logic       lost_pulse
+    output logic       lost_pulse,
+    output logic       order_filtered
 );
 
     localparam logic [3:0] IDLE    = 4'd0;
@@ -43,22 +44,28 @@ module sequencer (
     localparam logic [1:0] CAUSE_ORDER = 2'd3;
 
     // waits in 16 ns logic cycles: 1 us, 0.5 us and 100 ns rounded up
-    localparam logic [12:0] BIAS_CYCLES    = 13'd63;
-    localparam logic [12:0] START_CYCLES   = 13'd32;
-    localparam logic [12:0] RESTART_CYCLES = 13'd7;
+    localparam logic [13:0] BIAS_CYCLES    = 14'd63;
+    localparam logic [13:0] START_CYCLES   = 14'd32;
+    localparam logic [13:0] RESTART_CYCLES = 14'd7;
     localparam logic [1:0]  REVERSED_LIMIT = 2'd3;
 
-    // ACQUIRE gives up after the lock windows plus this many more, each 16 logic cycles
-    localparam logic [8:0] ACQUIRE_SPARE_WINDOWS = 9'd8;
+    // ACQUIRE gives up after twice the lock windows plus this many more, each 16 logic cycles, so
+    // that a count restarted by one bad window late in the count can still end in lock
+    localparam logic [9:0] ACQUIRE_SPARE_WINDOWS = 10'd8;
 
-    logic [12:0] timer;
+    // order counts as low only after this many low reads in a row, since a restart costs a whole
+    // band search while a real reversal holds order low until the oscillator stops
+    localparam logic [2:0] ORDER_LOW_READS = 3'd4;
+
+    logic [13:0] timer;
     logic [1:0]  reversed_starts;
-    logic [12:0] acquire_cycles;
+    logic [13:0] acquire_cycles;
+    logic [2:0]  order_low_reads;
     logic [3:0]  after_start;
     logic        search_again;
 
     logic [3:0]  state_next;
-    logic [12:0] timer_next;
+    logic [13:0] timer_next;
     logic [1:0]  reversed_next;
     logic        searched_next;
     logic        fault_next;
@@ -69,14 +76,24 @@ module sequencer (
 
     assign after_start = (manual || (searched && !relock)) ? ACQUIRE : SEARCH;
     assign search_again = relock && !manual;
-    assign acquire_cycles = {({1'b0, lock_windows} + ACQUIRE_SPARE_WINDOWS), 4'd0};
+    assign acquire_cycles = {({1'b0, lock_windows, 1'b0} + ACQUIRE_SPARE_WINDOWS), 4'd0};
+    assign order_filtered = order_low_reads != ORDER_LOW_READS;
+
+    // order filter
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            order_low_reads <= '0;
+        else if (order)
+            order_low_reads <= '0;
+        else if (order_low_reads != ORDER_LOW_READS)
+            order_low_reads <= order_low_reads + 3'd1;
 
     // next state
     // search_start and search_abort are left unregistered, so that band search and the bank's band
     // change on the same edge as the state
     always_comb begin
         state_next = state;
-        timer_next = timer + 13'd1;
+        timer_next = timer + 14'd1;
         reversed_next = reversed_starts;
         searched_next = searched;
         fault_next = fault;
@@ -98,15 +115,15 @@ module sequencer (
         end else begin
             case (state)
                 BIAS:
-                    if (timer == BIAS_CYCLES - 13'd1) begin
+                    if (timer == BIAS_CYCLES - 14'd1) begin
                         state_next = START;
                         timer_next = '0;
                     end
 
                 START:
-                    if (timer == START_CYCLES - 13'd1) begin
+                    if (timer == START_CYCLES - 14'd1) begin
                         timer_next = '0;
-                        if (order) begin
+                        if (order_filtered) begin
                             reversed_next = '0;
                             state_next = after_start;
                             search_start = after_start == SEARCH;
@@ -121,13 +138,13 @@ module sequencer (
                     end
 
                 RESTART:
-                    if (timer == RESTART_CYCLES - 13'd1) begin
+                    if (timer == RESTART_CYCLES - 14'd1) begin
                         state_next = START;
                         timer_next = '0;
                     end
 
                 SEARCH:
-                    if (!order) begin
+                    if (!order_filtered) begin
                         search_abort = 1'b1;
                         state_next = RESTART;
                         timer_next = '0;
@@ -144,12 +161,12 @@ module sequencer (
                     end
 
                 ACQUIRE:
-                    if (!order) begin
+                    if (!order_filtered) begin
                         state_next = RESTART;
                         timer_next = '0;
                     end else if (lock_detected) begin
                         state_next = LOCKED;
-                    end else if (timer == acquire_cycles - 13'd1) begin
+                    end else if (timer == acquire_cycles - 14'd1) begin
                         timer_next = '0;
                         if (search_again) begin
                             state_next = SEARCH;
@@ -163,10 +180,10 @@ module sequencer (
 
                 // a loss with a good count keeps the band, since the loop only lost phase
                 LOCKED:
-                    if (lost || !order) begin
+                    if (lost || !order_filtered) begin
                         lost_next = 1'b1;
                         timer_next = '0;
-                        if (!order) begin
+                        if (!order_filtered) begin
                             state_next = RESTART;
                         end else if (count_failed && search_again) begin
                             state_next = SEARCH;

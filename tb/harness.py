@@ -121,6 +121,7 @@ class Harness:
         self.cycle_index = 0
         self.forced_pwin = set()
         self.unknown_pwin = set()
+        self.order_low = set()
         self.reference = True
         self.lock_times = []
         self.clk_en_times = []
@@ -158,7 +159,8 @@ class Harness:
             cycle = self.plant.cycle(controls, reference)
             index = self.cycle_index
             self.band_trace.append((index, controls.band, controls.preset, controls.rst_div))
-            events = [(1000, "pwin", LogicArray("X") if unknown else pwin), (1000, "order", cycle.order)]
+            order = 0 if index in self.order_low else cycle.order
+            events = [(1000, "pwin", LogicArray("X") if unknown else pwin), (1000, "order", order)]
             if reference:
                 events += [(0, "clk_ref", 1), (self.period_ps // 2, "clk_ref", 0)]
             events += [(round(offset * 1e12), "fb", level) for offset, level in cycle.edges]

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
+from cocotb.triggers import FallingEdge
 
 from harness import (LOCK_LIMIT_US, BAND, CAUSES, COUNT, CTRL, ICP0, LOCK_CFG, LOCKED, PWIN, SEARCH_CFG, STATE_NAMES, STATUS,
                      TARGET, ApbError, Bench, now_us, status_fields)
@@ -19,6 +20,12 @@ WINDOW_US = 0.256
 LOGIC_CYCLE_US = 0.016
 SLOW_LOCK_WINDOWS = 255
 SLOW_SETTLE = 255
+WINDOW_CYCLES = 32
+ACQUIRE_SPARE_WINDOWS = 8
+ORDER_LOW_READS = 4
+# a burst of flagged cycles that fails at least one window at the largest fail limit of 15
+LARGE_BURST = 40
+BURST_WINDOWS = 128
 # a trial settles for 17 logic cycles and counts for 128, 290 reference cycles in all
 SHORTEST_TRIAL = 250
 BURST = 11
@@ -264,7 +271,7 @@ async def reversal_while_locked(dut):
     checks = bench.checks
     await bench.apb.write(STATUS, LOST)
     bench.plant.reverse()
-    await bench.wait_us(0.2)
+    await bench.wait_us(0.4)
     fields = await bench.status()
     checks.check("reversal is a loss of lock", fields["lost"] == 1 and fields["lock"] == 0, str(fields))
     code, result = await bench.bringup.wait_lock()
@@ -287,10 +294,48 @@ async def reversal_during_search(dut):
             break
     await bench.wait_us(3.0)
     bench.plant.reverse()
-    await bench.wait_us(0.2)
+    await bench.wait_us(0.4)
     checks.check("search abandoned for a restart", bench.plant.starts == 2, f"{bench.plant.starts} starts")
     code, result = await bench.bringup.wait_lock()
     checks.check("lock after the restart", code == LOCKED and result.band == 3, f"code {code} band {result.band}")
+    checks.finish()
+
+
+# order low for fewer logic cycles than the sequencer waits for is ignored
+
+async def order_low_for(bench, logic_cycles):
+    first = bench.harness.cycle_index + 20
+    bench.harness.order_low.update(range(first, first + 2 * logic_cycles))
+    await bench.wait_us(2.0)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def order_glitch_while_locked(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
+    code, result = await bench.bring_up()
+    bench.check_locked(code, result, band=3)
+    checks = bench.checks
+    harness = bench.harness
+    await bench.apb.write(STATUS, LOST)
+
+    for cycles in (1, ORDER_LOW_READS - 1):
+        since = now_us()
+        await order_low_for(bench, cycles)
+        fields = await bench.status()
+        falls = [time for time, level in harness.lock_times if not level and time > since]
+        checks.check(f"order low for {cycles} logic cycles ignored",
+                     bench.plant.starts == 1 and not falls and fields["lock"] == 1 and fields["lost"] == 0,
+                     f"{bench.plant.starts} starts, lock fell at {falls} us, {fields}")
+    checks.check("clk_en held through the glitches", [level for _, level in harness.clk_en_times] == [1], str(harness.clk_en_times))
+
+    await order_low_for(bench, ORDER_LOW_READS)
+    fields = await bench.status()
+    checks.check(f"order low for {ORDER_LOW_READS} logic cycles restarts", bench.plant.starts == 2 and fields["lost"] == 1,
+                 f"{bench.plant.starts} starts, {fields}")
+    code, result = await bench.bringup.wait_lock()
+    checks.check("relock after the restart", code == LOCKED and result.band == 3, f"code {code} band {result.band}")
     checks.finish()
 
 
@@ -512,20 +557,86 @@ async def sticky_set_beats_clear(dut):
 
 # acquisition that cannot lock
 
+def acquire_time_us(lock_windows):
+    return (2 * lock_windows + ACQUIRE_SPARE_WINDOWS) * WINDOW_US
+
+
+async def record_falls(signal, times):
+    while True:
+        await FallingEdge(signal)
+        times.append(now_us())
+
+
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def acquire_times_out_to_fault(dut):
     params = base_params()
     bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
     await bench.start()
+    checks = bench.checks
+    acquire_entries = []
+    oscillator_stops = []
+    bench.tasks.append(cocotb.start_soon(record_falls(dut.preset, acquire_entries)))
+    bench.tasks.append(cocotb.start_soon(record_falls(dut.en_vco, oscillator_stops)))
     await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL)
     await bench.apb.write(BAND, 0)
-    await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL | CTRL_START)
-    code, result = await bench.bringup.wait_lock()
+
+    # the default lock windows and the largest LOCK_CFG
+    for lock_cfg in (0x0411, 0xFFFF):
+        await bench.apb.write(LOCK_CFG, lock_cfg)
+        await bench.apb.write(CTRL, CTRL_RELOCK | CTRL_MANUAL | CTRL_START)
+        code, result = await bench.bringup.wait_lock()
+        fields = status_fields(result.status)
+        checks.check(f"no lock code at {lock_cfg:#06x}", code == NO_LOCK, f"code {code} ({bench.bringup.code_name(code)})")
+        checks.check(f"fault with timeout at {lock_cfg:#06x}", fields["fault"] == 1 and fields["timed_out"] == 1, str(fields))
+        checks.check(f"oscillator stopped at {lock_cfg:#06x}",
+                     int(dut.en_vco.value) == 0 and int(dut.fault.value) == 1 and int(dut.clk_en.value) == 0)
+        expected = acquire_time_us(lock_cfg >> 8)
+        spent = oscillator_stops[-1] - acquire_entries[-1] if acquire_entries and oscillator_stops else None
+        checks.check(f"acquisition time at {lock_cfg:#06x}", spent is not None and abs(spent - expected) < 1e-3,
+                     f"{spent} us, expected {expected:.3f} us")
+    checks.finish()
+
+
+# lock at the largest LOCK_CFG after a bad window in the middle of the count
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def largest_lock_cfg(dut):
+    params = base_params()
+    bench = Bench(dut, params, TARGET - vmid_frequency(params, 3))
+    await bench.start()
     checks = bench.checks
-    fields = status_fields(result.status)
-    checks.check("no lock code", code == NO_LOCK, f"code {code} ({bench.bringup.code_name(code)})")
-    checks.check("fault with timeout", fields["fault"] == 1 and fields["timed_out"] == 1, str(fields))
-    checks.check("oscillator stopped", int(dut.en_vco.value) == 0 and int(dut.fault.value) == 1 and int(dut.clk_en.value) == 0)
+    harness = bench.harness
+    period_us = bench.plant.period * 1e6
+    acquire = []
+
+    async def burst_in_acquire():
+        await FallingEdge(dut.preset)
+        delay = BURST_WINDOWS * WINDOW_CYCLES
+        acquire.append((now_us(), now_us() + delay * period_us, harness.cycle_index))
+        first = harness.cycle_index + delay
+        harness.forced_pwin.update(range(first, first + LARGE_BURST))
+
+    bench.tasks.append(cocotb.start_soon(burst_in_acquire()))
+    code, result = await bench.bring_up(count_tolerance=15, pwin_limit=15, lock_windows=SLOW_LOCK_WINDOWS)
+    limit_us = LOCK_LIMIT_US + (BURST_WINDOWS + SLOW_LOCK_WINDOWS) * WINDOW_US
+    bench.check_locked(code, result, band=3, limit_us=limit_us)
+    lock_cfg = await bench.apb.read(LOCK_CFG)
+    checks.check("largest LOCK_CFG", lock_cfg == 0xFFFF, f"{lock_cfg:#06x}")
+
+    locked = [time for time, level in harness.lock_times if level]
+    if acquire and locked:
+        entered, burst, entry_index = acquire[0]
+        restarted = locked[0] - burst
+        margin = entered + acquire_time_us(SLOW_LOCK_WINDOWS) - locked[0]
+        searched = [index for index, _, preset, _ in harness.band_trace if index > entry_index and preset]
+        checks.check("count restarted by the burst", restarted >= SLOW_LOCK_WINDOWS * WINDOW_US,
+                     f"lock {restarted:.2f} us after the burst")
+        checks.check("lock in the first acquisition", not searched, f"preset high in {len(searched)} cycles")
+        checks.check("lock before acquisition gives up", margin >= ACQUIRE_SPARE_WINDOWS * WINDOW_US,
+                     f"{locked[0] - entered:.2f} us after entry, {margin:.2f} us to spare")
+    else:
+        checks.check("acquisition and lock seen", False, f"acquire {acquire}, lock {locked}")
+    await bench.check_held()
     checks.finish()
 
 
