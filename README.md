@@ -81,6 +81,7 @@ if (code != BLOQUAD_LOCKED)
 | BLOQUAD_BAD_SETTINGS | a lock threshold below the legal minimum of `rtl/README.md`, refused before any write |
 | BLOQUAD_READBACK | a register read back differently from what was written |
 | BLOQUAD_UNKNOWN_FAULT | fault set with a cause that the library does not know |
+| BLOQUAD_DEAD_BUS | a register bit that always reads 0 read 1, so no bloquad answers at that address (a bus reading all ones, for example) |
 
 ## Results
 

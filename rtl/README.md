@@ -11,13 +11,13 @@ Every output to the analog side (en_bias, en_vco, rst_div, preset, clk_en, band,
 | `reset_synchroniser` | reset released on the reference and on clk_logic |
 | `synchroniser` | two flops, for order and the Gray counts |
 | `crossing_counter` | 12-bit counter in its own domain, Gray crossing into clk_logic |
-| `sequencer` | start-up, order check, fault and relock |
+| `sequencer` | start-up, order check and its filter, fault and relock |
 | `band_search` | binary search, neighbour count and reach check |
 | `lock_detect` | frequency and phase-window windows |
 | `reference_watchdog` | fb-clocked check that the reference still runs |
 | `apb_registers` | APB3 slave and the registers |
 
-The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth, check -assert) reads it with no latch and no problem reported, and all 362 flip-flops of the synthesised top have an asynchronous reset. Each of en_bias, en_vco, rst_div, preset, clk_en, band, icp and fault is driven straight from a flip-flop in the synthesised netlist.
+The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth, check -assert) reads it with no latch and no problem reported, and all 366 flip-flops of the synthesised top have an asynchronous reset. Each of en_bias, en_vco, rst_div, preset, clk_en, band, icp and fault is driven straight from a flip-flop in the synthesised netlist.
 
 ## Ports
 
@@ -67,6 +67,8 @@ Three kinds of write are refused. Each answers PSLVERR and changes nothing.
 
 A lock window reads 31, 32 or 33 fb cycles at lock, so a count tolerance of 0 cannot hold lock, and 1 is the smallest legal value. The smallest legal number of lock windows is 1. A phase-window fail limit of 0 is legal and drops lock on any flagged cycle.
 
+The number of lock windows N also sets the acquisition time. ACQUIRE gives up after 2 N + 8 windows of 16 clk_logic cycles, which is 4.10 us at the reset value of 4 and 132.6 us at the largest value of 255. The 8 windows cover the loop's settling, and the second N let a count that one bad window has restarted run to its end, so every legal LOCK_CFG can declare lock before acquisition gives up.
+
 ## Sequence
 
 A write of CTRL with start set begins the sequence from any state and clears fault, search done, the timeout bit and the count of reversed starts. The sequencer acts on the edge that ends the write's access phase, so a STATUS read in the next transfer already shows BIAS.
@@ -84,6 +86,8 @@ A write of CTRL with start set begins the sequence from any state and clears fau
 
 At the end of START a low order sends the sequencer to RESTART, and the third reversed start in a row sets fault with cause ORDER. A start that passes goes to SEARCH, or straight to ACQUIRE when the band is manual or when a search has already been done and relock is disabled. The lock output is high only in LOCKED.
 
+The sequencer and the lock detector take order as low only after four low reads in a row on clk_logic. A low of 48 ns or less at the pin is therefore always ignored, and one longer than 64 ns always acted on. qorder follows a change of order within 2 ns (schematic at tt, the order part of the vco testbench), so a real reversal holds order low far longer than four reads, while a restart stops the clocks for about 16 us and runs the band search again. The four reads delay a real restart by 64 ns. STATUS bit 10 shows order as synchronised, ahead of this filter.
+
 clk_en rises on entry to LOCKED and stays high through a loss of lock, a return to ACQUIRE and a new search. It falls only when en_vco falls, that is in RESTART, FAULT, IDLE and on a new start.
 
 ### Loss of lock
@@ -97,7 +101,7 @@ Every loss of lock sets the sticky loss-of-lock bit.
 | fb count outside the tolerance, otherwise | ACQUIRE in the same band |
 | too many flagged cycles with a good fb count | ACQUIRE in the same band |
 
-A loss from pwin alone keeps the band, because a reference phase step flags up to 11 cycles in a row while the loop re-settles in about 1.5 us with no cycle slip. A good count does not prove the band, since one count of the 32-cycle window is 3.1 % and a band step 2 %. ACQUIRE therefore gives up after the lock windows plus 8 more, 16 logic cycles each (3.07 us with the default 4 windows). It then goes to SEARCH while relock is enabled and the band is not manual, and to FAULT with STATUS bit 11 otherwise.
+A loss from pwin alone keeps the band, because a reference phase step flags up to 11 cycles in a row while the loop re-settles in about 1.5 us with no cycle slip. A good count does not prove the band, since one count of the 32-cycle window is 3.1 % and a band step 2 %. ACQUIRE therefore gives up after the acquisition time that LOCK_CFG sets (see Registers). It then goes to SEARCH while relock is enabled and the band is not manual, and to FAULT with STATUS bit 11 otherwise.
 
 ### Reference watchdog
 
@@ -121,11 +125,11 @@ In ACQUIRE and LOCKED the detector counts fb and pwin over windows of 32 referen
 |---|---|
 | `bloquad_default_settings` | fills the settings with the register reset values, pump code 4 and 512-cycle final counts |
 | `bloquad_bring_up` | checks the settings, writes the pump code to every ICP register, LOCK_CFG and SEARCH_CFG, reads them back, clears the sticky loss of lock, starts with relock enabled and polls STATUS until lock or fault |
-| `bloquad_wait_lock` | reads LOCK_CFG and SEARCH_CFG, then polls STATUS until lock or fault or the poll limit |
+| `bloquad_wait_lock` | reads LOCK_CFG and SEARCH_CFG, then polls STATUS until lock, fault, a dead bus or the poll limit |
 | `bloquad_lock_polls` | the poll limit for a LOCK_CFG and SEARCH_CFG value |
 | `bloquad_code_name` | text for a return code |
 
-The poll limit covers the longest sequence the registers allow, counted in logic cycles: the bias wait and three starts with two restarts (173 cycles), then two rounds of a band search and an acquisition that times out. A search is four counts of settle + 2 cycles plus their windows (128 cycles, 256 for the final two with SEARCH_CFG bit 0), and an acquisition lasts (lock windows + 8) x 16 cycles. The limit is half that cycle count plus one, because a STATUS read takes at least two cycles. At the library's defaults it is 1119 polls. The library refuses a count tolerance or a number of lock windows below the register minimum of 1, as it refuses any field out of range, and writes nothing.
+The poll limit covers the longest sequence the registers allow, counted in logic cycles: the bias wait and three starts with two restarts (173 cycles), then two rounds of a band search and an acquisition that times out. A search is four counts of settle + 2 cycles plus their windows (128 cycles, 256 for the final two with SEARCH_CFG bit 0), and an acquisition lasts (2 x lock windows + 8) x 16 cycles. The limit is half that cycle count plus one, because a STATUS read takes at least two cycles. At the library's defaults it is 1183 polls. The library refuses a count tolerance or a number of lock windows below the register minimum of 1, as it refuses any field out of range, and writes nothing.
 
 | Code | Meaning |
 |---|---|
@@ -138,6 +142,9 @@ The poll limit covers the longest sequence the registers allow, counted in logic
 | 6 | a register read back differently |
 | 7 | fault with no cause |
 | 8 | fault after an acquisition that timed out (STATUS bit 11) |
+| 9 | dead bus, a bit that always reads 0 read 1 |
+
+STATUS bits 3 and 15:12, SEARCH_CFG bits 3:1 and the ICP bits 15:4 always read 0. Both `bloquad_bring_up` and `bloquad_wait_lock` check them in every read-back and every STATUS poll, and return code 9 on the first read that sets one. A bus with no bloquad behind it, such as one at a wrong base address that reads all ones, is then reported at once instead of polling to the limit and returning code 4. A bus that reads all zeros fails the read-back with code 6.
 
 ## Testbench
 
@@ -155,13 +162,15 @@ The bench in `tb/` runs the RTL in Icarus under cocotb. A phase-domain plant clo
 | reversed_start, two_reversed_starts, three_reversed_starts | lock after the restarts, or fault ORDER after three starts |
 | reversal_while_locked | loss of lock, oscillator restart, clk_en low through the restart and relock in the same band |
 | reversal_during_search | search abandoned, oscillator restart and lock in the same band |
+| order_glitch_while_locked | order low for one and for three logic cycles keeps lock with no restart and clk_en high, four cycles restart the oscillator and it relocks in the same band |
 | loss_and_relock | bands moved three steps, loss of lock and relock in band 6 |
 | registers, manual_band | reset values, read and write, pslverr, a locked manual band with no search |
 | second_bring_up_after_lock, second_bring_up_after_fault | back to back, the STATUS read right after a start shows BIAS, and a second bring-up locks anew in band 3 |
 | long_hold | lock held for 30 us with no loss |
 | band_write_0, 1 and 2_cycles_after_search | a BAND write landing on the edge that search ends, or one or two edges later, answers PSLVERR, and lock comes in the searched band |
 | sticky_set_beats_clear | a STATUS clear landing on the edge that sets loss of lock leaves the bit set |
-| acquire_times_out_to_fault | a manual band that cannot reach, fault with STATUS bit 11, code 8 and the oscillator off |
+| acquire_times_out_to_fault | a manual band that cannot reach, at LOCK_CFG 0x0411 and 0xFFFF, fault with STATUS bit 11, code 8 and the oscillator off after 4.096 and 132.608 us in ACQUIRE |
+| largest_lock_cfg | LOCK_CFG 0xFFFF and 40 flagged cycles 128 windows into ACQUIRE, lock at least 255 windows after them, with no new search and at least 8 windows before acquisition gives up |
 | band_each_cycle | from the start of search to lock every band reaches the bank for at least 250 reference cycles, the kept band last |
 | unknown_pwin_cycle | one cycle of X on pwin while locked, PWIN stays known and lock is kept |
 | zero_thresholds | the library refuses a count tolerance or lock windows of 0, LOCK_CFG writes of them answer PSLVERR |
@@ -176,20 +185,24 @@ Every case must also lock within 20 us of reset release where it locks, settle w
 
 ## Results
 
-The figures below come from `signoff sim signoff/bloquad.toml logic` on commit 6c756ae, with the RTL in Icarus around the behavioural plant and its tables in `tests/cases/logic_plant.json`. No transistor corner bears on them.
+The figures below come from `signoff sim signoff/bloquad.toml logic` on commit 55e0050, with the RTL in Icarus around the behavioural plant and its tables in `tests/cases/logic_plant.json`. No transistor corner bears on them.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 38 |
+| cases | 40 |
 | unknown_outputs | 0 |
-| cpu_minutes | 0.44 |
+| cpu_minutes | 0.46 |
 | lock after reset release, most cases (512-cycle final counts) | 16.99 to 17.25 us |
 | lock when the search ends at band 7 (no neighbour count) | 12.86 us |
 | lock after one and two reversed starts | 17.87 and 18.50 us |
 | lock pin low after the reference stops | 0.416 us |
+| order low for one and three logic cycles while locked | no restart, lock held |
+| clk_en low after a reversal while locked, restart to relock | 15.63 us |
 | relock after 11 flagged cycles, same band | 1.21 us after the burst |
-| bands moved one step while locked | search from 3.38 us, relock in band 4 at 18.14 us after the move |
-| lock with settle time 255 and 255 lock windows | 96.32 us, within the library's limit of 6091 polls |
+| bands moved one step while locked | search from 4.41 us, relock in band 4 at 19.16 us after the move |
+| acquisition time, LOCK_CFG 0x0411 and 0xFFFF | 4.096 and 132.608 us |
+| lock at LOCK_CFG 0xFFFF after a bad window in the count | 98.33 us after entry to ACQUIRE, 34.28 us before it gives up |
+| lock with settle time 255 and 255 lock windows | 96.32 us, after 2994 of the library's 10171 polls |
 
-Lock is measured from the release of rst_n and includes the register writes of the bring-up library. With the deliberate test bug `tests/faults/logic_farther_neighbour.patch` applied to a copy of commit 6c756ae, `benches/logic.py` run in that copy gave failures 26. The cold start on the model's own plant (`make coldstart`) is reported in the design note "Cold start pump code".
+Lock is measured from the release of rst_n and includes the register writes of the bring-up library. With the deliberate test bug `tests/faults/logic_farther_neighbour.patch` applied to a copy of commit 55e0050, `benches/logic.py` run in that copy gave failures 28. The cold start on the model's own plant (`make coldstart`) is reported in the design note "Cold start pump code".
