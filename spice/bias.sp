@@ -16,7 +16,10 @@ xmp1 n1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9
 xc_n1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the xm1-xm2 loop, else nr rings with its load
 
 * start-up, releases once nref rises
-xsu_pull su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+* the pull-up is two l=10 devices in series rather than one l=20, because at ss the
+* kit's l=20 bin gives a negative pclm and the run stops with its parameter check on
+xsu_pull_upper su_stack enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, half the weak pull-up's length
+xsu_pull_lower su enb su_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xsu_pull_upper, together well under 1 uA
 xsu_sense su nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the pull-up once the core runs
 xsu_kick vdd su n1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts n1 from the zero-current state
 
@@ -85,6 +88,7 @@ cw_nr nr vss 5f
 cw_ref_mid ref_mid vss 2f
 cw_pg pg vss 15f
 cw_su su vss 2f
+cw_su_stack su_stack vss 1f
 cw_nref nref vss 20f
 cw_gn gn vss 5f
 cw_gp gp vss 5f
