@@ -16,6 +16,10 @@ PRESET = 2.5e-6
 STOP = 3.5e-6
 VCTRL_START = 0.45
 
+RAMPS = {"ramp_20us": 20e-6, "ramp_500us": 500e-6}
+RAMP_SETTLE = 10e-6
+RAMP_WINDOW = 1e-6
+
 
 def loads():
     lines = []
@@ -30,9 +34,9 @@ def loads():
     return "\n".join(lines)
 
 
-def dut():
+def dut(supply="{vdd}"):
     return (
-        "vsupply vdd 0 {vdd}\n"
+        f"vsupply vdd 0 {supply}\n"
         "xdut en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd 0 bias\n"
         + loads()
     )
@@ -63,6 +67,29 @@ cfilter vc 0 60p
 save {probes} i(vsupply) v(vmid) v(vc) v(en)
 tran 1n {STOP} 0 1n
 wrdata {folder}/start.txt {probes} i(vsupply) v(vmid) v(vc) v(en)
+.endc
+.end
+"""
+
+
+def ramp_deck(folder, name, ramp):
+    probes = " ".join([f"i(vs_{port})" for port in OUTPUTS] + [f"v({node})" for node in VOLTAGES + ["vdd"]])
+    stop = ramp + RAMP_SETTLE
+    step = ramp / 2000
+    return f"""bias start-up on a supply ramp
+{spice.includes()}
+{spice.standard_cells()}
+{dut(f"pwl(0 0 {ramp} {{vdd}})")}
+
+* en from a logic gate whose input is held low, so en rises with the supply
+xdrive 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+cw_en en 0 20f
+
+.options method=trap
+.control
+save {probes}
+tran {step} {stop} 0 {step}
+wrdata {folder}/{name}.txt {probes}
 .endc
 .end
 """
@@ -140,12 +167,37 @@ def preset_settle(table):
     return last_outside(t, vc, final, 0.01, PRESET) - PRESET
 
 
+def ramp_errors(table, values, ramp, vdd):
+    """worst current error in percent and voltage error in volts against the operating point, averaged over the run's last RAMP_WINDOW"""
+    t = table["time"]
+    halfway = np.interp(ramp / 2, t, table["v(vdd)"])
+    if abs(halfway - vdd / 2) > 0.05 * vdd:
+        raise measure.MeasureError(f"supply at {halfway:.3f} V halfway up the ramp, not {vdd / 2:.3f} V")
+    stop = ramp + RAMP_SETTLE
+    if t[-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"the ramp run ends at {t[-1]:.4g} s, before {stop:.4g} s")
+
+    current = 0.0
+    for port in OUTPUTS:
+        reference = values[f"i(vs_{port})"]
+        if reference == 0:
+            raise measure.MeasureError(f"{port} carries no current at the operating point")
+        final = measure.average(t, table[f"i(vs_{port})"], t[-1] - RAMP_WINDOW, t[-1])
+        current = max(current, abs(final - reference) / abs(reference) * 100)
+    voltage = 0.0
+    for node in VOLTAGES:
+        final = measure.average(t, table[f"v({node})"], t[-1] - RAMP_WINDOW, t[-1])
+        voltage = max(voltage, abs(final - values[f"v({node})"]))
+    return current, voltage
+
+
 def main():
     corner = spice.corner()
     folder = Path(corner["dir"])
 
-    op_log, _ = spice.run_many(
-        folder, [("op", op_deck()), ("start", start_deck(folder))]
+    ramps = [(name, ramp_deck(folder, name, ramp)) for name, ramp in RAMPS.items()]
+    op_log, *_ = spice.run_many(
+        folder, [("op", op_deck()), ("start", start_deck(folder))] + ramps
     )
 
     # operating point
@@ -160,6 +212,14 @@ def main():
     table = measure.read_table(folder / "start.txt")
     spice.figure("start_us", start_time(table, corner["vdd"]) * 1e6)
     spice.figure("vmid_settle_us", preset_settle(table) * 1e6)
+
+    # start-up on supply ramps with en high
+    errors = [
+        ramp_errors(measure.read_table(folder / f"{name}.txt"), values, ramp, corner["vdd"])
+        for name, ramp in RAMPS.items()
+    ]
+    spice.figure("ramp_current_error_pct", max(current for current, _ in errors))
+    spice.figure("ramp_voltage_error_mv", max(voltage for _, voltage in errors) * 1e3)
 
 
 if __name__ == "__main__":

@@ -611,6 +611,68 @@ def test_preset_settle_refuses_a_filter_node_not_held():
         bias.preset_settle(table)
 
 
+SUPPLY_RAMP = 20e-6
+SUPPLY_VALUES = {
+    "i(vs_ib_vco)": -50e-6,
+    "i(vs_ib_cp)": -25e-6,
+    "i(vs_ib_div)": -50e-6,
+    "i(vs_ib_buf)": -125e-6,
+    "v(vmid)": 0.85,
+    "v(vb_var0)": 0.6,
+    "v(vb_var1)": 1.0,
+    "v(vb_var2)": 1.5,
+    "v(vb_tap)": 1.0,
+}
+
+
+def supply_ramp_table(path, errors=None, ramp=SUPPLY_RAMP, stop=SUPPLY_RAMP + bias.RAMP_SETTLE, drop=None):
+    """a supply ramp run whose outputs rise with the supply and settle at the operating point times (1 + error)"""
+    errors = errors or {}
+    t = np.linspace(0, stop, 3001)
+    rise = np.clip(t / ramp, 0, 1)
+    columns = {"time": t, "v(vdd)": VDD * rise}
+    for name, value in SUPPLY_VALUES.items():
+        final = value * (1 + errors.get(name, 0.0)) if name.startswith("i(") else value + errors.get(name, 0.0)
+        columns[name] = final * rise
+    if drop:
+        del columns[drop]
+    return measure.read_table(write_table(path, columns))
+
+
+def test_ramp_errors_are_zero_at_the_operating_point(tmp_path):
+    current, voltage = bias.ramp_errors(supply_ramp_table(tmp_path / "a.txt"), SUPPLY_VALUES, SUPPLY_RAMP, VDD)
+    assert current == pytest.approx(0, abs=1e-9)
+    assert voltage == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "errors",
+    [
+        {"i(vs_ib_cp)": 0.02, "i(vs_ib_buf)": -0.01, "v(vmid)": -0.003, "v(vb_tap)": 0.001},
+        {"i(vs_ib_cp)": -0.01, "i(vs_ib_buf)": 0.02, "v(vmid)": 0.001, "v(vb_tap)": -0.003},
+    ],
+)
+def test_ramp_errors_take_the_worst_output_in_either_order_and_sign(tmp_path, errors):
+    current, voltage = bias.ramp_errors(supply_ramp_table(tmp_path / "a.txt", errors), SUPPLY_VALUES, SUPPLY_RAMP, VDD)
+    assert current == pytest.approx(2.0, rel=1e-6)
+    assert voltage == pytest.approx(0.003, rel=1e-6)
+
+
+def test_ramp_errors_of_a_cell_that_never_started(tmp_path):
+    errors = {name: -1.0 for name in SUPPLY_VALUES if name.startswith("i(")}
+    current, _ = bias.ramp_errors(supply_ramp_table(tmp_path / "a.txt", errors), SUPPLY_VALUES, SUPPLY_RAMP, VDD)
+    assert current == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize(
+    "options",
+    [{"ramp": 2 * SUPPLY_RAMP}, {"stop": SUPPLY_RAMP + bias.RAMP_SETTLE / 2}, {"drop": "i(vs_ib_div)"}, {"drop": "v(vb_var1)"}],
+)
+def test_ramp_errors_refuse_a_wrong_ramp_a_short_run_or_a_missing_output(tmp_path, options):
+    with pytest.raises(MeasureError):
+        bias.ramp_errors(supply_ramp_table(tmp_path / "a.txt", **options), SUPPLY_VALUES, SUPPLY_RAMP, VDD)
+
+
 def wobbling_tank(deviation=10e6, current_swing=1e-3, period=200e-9, stop=500e-9):
     t = np.arange(0, stop, 1 / (40 * 4e9))
     phase = 2 * np.pi * (4e9 * t - deviation * period / (2 * np.pi) * np.cos(2 * np.pi * t / period))
