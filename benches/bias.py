@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -192,6 +193,7 @@ def ramp_errors(table, values, ramp, vdd):
 
 
 def main():
+    started = os.times()
     corner = spice.corner()
     folder = Path(corner["dir"])
 
@@ -220,6 +222,10 @@ def main():
     ]
     spice.figure("ramp_current_error_pct", max(current for current, _ in errors))
     spice.figure("ramp_voltage_error_mv", max(voltage for _, voltage in errors) * 1e3)
+
+    spent = os.times()
+    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
+    spice.figure("cpu_minutes", cpu / 60)
 
 
 if __name__ == "__main__":
