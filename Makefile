@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole temperature-sweep quad-mismatch plots crossings clean
+.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole power temperature-sweep quad-mismatch plots crossings clean
 
 # What continuous integration runs. signoff starts every bench run at once, and the benches
 # share one token a core, the loop bench's first and then the model's and the order runs',
@@ -48,6 +48,10 @@ divider:
 # the whole loop on transistors from a 1 ns phase error, with its CPU time
 loop-whole:
 	signoff sim $(CONFIG) loop_whole --corner tt
+
+# each block's power in a locked run of the whole macro at tt
+power:
+	signoff sim $(CONFIG) power_split --corner tt
 
 # the oscillator and quad benches at five temperatures, typical process and supply
 TEMPERATURES := -40,0,27,85,125
