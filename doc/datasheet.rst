@@ -1,0 +1,766 @@
+bloquad datasheet
+=================
+
+Design
+------
+
+bloquad is a 4.0 GHz quadrature clock PLL on sky130 at 1.8 V. It multiplies a
+125 MHz reference by 32 and delivers four CMOS clocks 90 degrees apart to the
+transmit side of a 16 Gb/s quarter-rate serializer. The oscillator is a
+series-coupled LC quadrature VCO, in which the coupling pair of each core sits
+in series with its cross-coupled switch pair, so coupling and regeneration
+share one current. Each tank tunes with an AC-coupled accumulation varactor in
+three staggered sections and a three-bit MIM bank. Band search over the bank is
+the only calibration. The loop is an integer-N charge-pump loop of the third
+order, with a CML divide-by-2 followed by four TSPC divide-by-2 stages in its
+feedback path. The logic sequences the start-up, runs band search and watches
+lock through its APB3 registers.
+
+::
+
+    ref 125 MHz ──► PFD ──up/dn──► charge pump ──► loop filter ──vctrl──► S-QVCO (I and Q cores, coils outside)
+                     ▲  └pwin─► logic           ▲ icp[3:0]                ▲ band[2:0]   │ i_p i_n q_p q_n
+                     │                          bias                      │             ├─► 4 x CML-to-CMOS ─► clk0 clk90 clk180 clk270
+                     └──fb 125 MHz── 4 x TSPC ÷2 ◄── CML-to-CMOS ◄── CML ÷2 ◄── I tank (dummy ÷2 input pair on Q tank)
+
+The analog macro is the subcircuit ``bloquad`` in ``spice/bloquad.sp``, with
+the two tank coils as pi models outside every drawn cell. qorder reads the
+phase order of the running tanks into a static level, so that the logic can
+restart the oscillator when it starts in the reverse order. The logic is the
+SystemVerilog module ``bloquad_logic``. The integrator joins the two port to
+port: fb, pwin and order run from the macro to the logic, and en_bias, en_vco,
+rst_div, preset, band and icp run back.
+
+Ports
+-----
+
+.. list-table:: Ports of the macro (bloquad)
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 125 MHz reference, CMOS
+   * - fb
+     - out
+     - divided clock to the logic, 125 MHz in lock
+   * - pwin
+     - out
+     - high for a reference cycle whose phase error exceeds the lock window (about 1 ns)
+   * - order
+     - out
+     - high while the tanks run in the specified quadrature order (clk90 a quarter period after clk0)
+   * - clk0, clk90, clk180, clk270
+     - out
+     - the four 4.0 GHz CMOS clocks
+   * - en_bias, en_vco
+     - in
+     - bias cell and oscillator enables
+   * - rst_div
+     - in
+     - holds the dividers in reset
+   * - preset
+     - in
+     - ties vctrl to vmid and shorts the oscillator's bias filters
+   * - band0 to band2
+     - in
+     - capacitor bank code, band 0 the lowest frequency
+   * - icp0 to icp3
+     - in
+     - pump current code, 50 uA a step
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+.. list-table:: Ports of the logic (bloquad_logic)
+   :header-rows: 1
+   :widths: 25 12 10 53
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_ref
+     - in
+     - 1
+     - 125 MHz reference
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - clk_logic
+     - out
+     - 1
+     - clk_ref divided by 2, on which the APB3 master must run
+   * - paddr, pwdata, prdata
+     - in, in, out
+     - 6, 16, 16
+     - APB3 byte address and data
+   * - psel, penable, pwrite
+     - in
+     - 1
+     - APB3 control
+   * - pready, pslverr
+     - out
+     - 1
+     - pready is always high, pslverr marks an unmapped address or a refused write
+   * - fb, pwin, order
+     - in
+     - 1
+     - from the macro
+   * - en_bias, en_vco, rst_div, preset
+     - out
+     - 1
+     - to the macro
+   * - band
+     - out
+     - 3
+     - to band0 to band2
+   * - icp
+     - out
+     - 4
+     - to icp0 to icp3, the code of the selected band
+   * - clk_en
+     - out
+     - 1
+     - high from lock until the oscillator is stopped
+   * - lock, fault
+     - out
+     - 1
+     - status
+
+The macro has no clk_en input yet, because the output buffers have no clock
+enable. The four clocks therefore run whenever the oscillator runs, and they
+are undefined while it is off.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - supply
+     - 1.8 V ± 5 %, one supply for the macro and the logic
+   * - temperature
+     - -40 to 125 C
+   * - reference
+     - 125 MHz, CMOS with about 20 ps edges (50 ohm and two inverters, clkinv_2 then clkinv_4, in every bench)
+   * - clock loads
+     - clkinv_4 and 30 fF of wire on each of clk0 to clk270
+   * - tank coils
+     - two, placed outside the drawn cells and joined to i_p, i_n and q_p, q_n, centre taps at vdd
+   * - coil inductance
+     - 2.0 nH differential (1 nH each half)
+   * - coil Q
+     - 10 at 4 GHz and 27 C, falling to about 7.5 at 125 C with the top metal's resistance
+   * - coil capacitance to substrate
+     - about 30 fF at each end and 20 fF at the centre tap
+   * - coil matching
+     - I coil within 0.1 % of the Q coil's inductance
+   * - supply noise
+     - set by the oscillator's supply pushing, which is not yet measured in a whole run
+
+The tanks sit at vdd through the coils, so supply noise reaches the oscillator
+as frequency noise. The quadrature error follows the inductance difference
+between the two coils, which makes their matching an integration requirement
+of the quadrature row. The jitter figures below take the reference as
+noiseless.
+
+Registers
+---------
+
+All registers are 16 bits wide at even byte addresses, and an access takes two
+clk_logic cycles with no wait state. A write to COUNT or PWIN, to BAND outside
+manual mode or during band search, or to LOCK_CFG with a count tolerance or a
+lock count of 0 is refused with PSLVERR and changes nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 60 14
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0x00
+     - CTRL
+     - 0 start (write 1, reads 0), 1 relock enable, 2 manual band
+     - 0x0002
+   * - 0x02
+     - STATUS
+     - 3:0 state, 4 lock, 5 loss of lock (sticky, write 1 to clear), 6 fault, 8:7 cause, 9 search done, 10 order, 11 acquisition timed out
+     - 0x0000
+   * - 0x04
+     - BAND
+     - 2:0 band driven to the bank
+     - 0x0000
+   * - 0x06
+     - LOCK_CFG
+     - 3:0 count tolerance, 7:4 phase-window fail limit, 15:8 lock windows
+     - 0x0411
+   * - 0x08
+     - SEARCH_CFG
+     - 0 final counts of 512 cycles, 7:4 reach, 15:8 settle time in clk_logic cycles
+     - 0x1090
+   * - 0x0A
+     - COUNT
+     - 11:0 fb count of the last band-search window (read only)
+     - 0x0000
+   * - 0x0C
+     - PWIN
+     - 11:0 flagged reference cycles since reset, modulo 4096 (read only)
+     - 0x0000
+   * - 0x10 + 2 b
+     - ICP0 to ICP7
+     - 3:0 pump code used while band b is selected
+     - 0x0004
+
+The fault causes are 1 (no band reaches down to 4.0 GHz), 2 (no band reaches up
+to it) and 3 (the oscillator started in the reverse order three times in a
+row). Pump code 4 is the only code fit for use, and every ICP register resets
+to it. The logic's reference manual gives the sequence, band search, lock
+detection and the bring-up library.
+
+Results
+-------
+
+Every figure comes from the schematic (no block is drawn yet) or from the
+phase-domain model fitted at each corner to schematic simulations, as its
+source says. The figures were printed by ``signoff run signoff/bloquad.toml``
+through ``.ci/run`` on a fresh clone of commit b835d8d, and the bench column
+names the run of that CI run that made each one. The same figure comes from
+``signoff sim signoff/bloquad.toml BENCH --corner CORNER``. The loop figures
+come from two runs. The settling run has a behavioural oscillator and divider
+fitted at the corner, with the bias cell, PFD, pump and filter on transistors.
+The two ten-cycle runs are the whole macro on transistors, started about 50 ps
+either side of the settling run's lock point. A blank cell is a corner that the
+row does not name, and an unmet figure is marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 10 10 10 16 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+     - Bench
+   * - range_low
+     - at most 3.9 GHz
+     - 3.590
+     - 3.522
+     - 3.658
+     - schematic
+     - vco
+   * - range_high
+     - at least 4.1 GHz
+     - 4.357
+     - 4.304
+     - 4.332
+     - schematic
+     - vco
+   * - band_overlap
+     - at least 1 MHz
+     - 203.3
+     - 147.8
+     - 207.2
+     - schematic
+     - vco
+   * - divider_low
+     - at most 3.4 GHz
+     - 2.6
+     - 2.6
+     - 2.6
+     - schematic
+     - cml_div2
+   * - divider_high
+     - at least 4.8 GHz
+     - 6.2
+     - 6.2
+     - 6.2
+     - schematic
+     - cml_div2
+   * - drawn_divider_high
+     - at least 4.8 GHz
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - extracted layout
+     - cml_div2
+   * - tspc_divider_low
+     - at most 1.7 GHz
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - schematic
+     - tspc_div2
+   * - tspc_divider_high
+     - at least 2.4 GHz
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - schematic
+     - tspc_div2
+   * - bandwidth
+     - 1.5 to 4 MHz
+     - 2.24
+     - 2.32
+     - 2.77
+     - model
+     - model
+   * - phase_margin
+     - at least 55 deg
+     - 60.0
+     - 62.4
+     - 58.4
+     - model
+     - model
+   * - bandwidth_window_low
+     - at least 1.5 MHz
+     - 2.15
+     - 1.59
+     - 1.89
+     - model
+     - model
+   * - bandwidth_window_high
+     - at most 4 MHz
+     - 2.35
+     - 2.25
+     - 3.01
+     - model
+     - model
+   * - phase_margin_window
+     - at least 55 deg
+     - 58.3
+     - 59.5
+     - 57.7
+     - model
+     - model
+   * - jitter
+     - at most 1.5 ps
+     - 0.50
+     - 0.56
+     - 0.51
+     - model, estimate
+     - model
+   * - temperature_drift
+     - at least 0 mV
+     - 270.4
+     - 130.2
+     - 232.3
+     - model
+     - model
+   * - lock_time
+     - at most 20 us
+     - 17.25
+     - 17.25
+     - 16.99
+     - model with the RTL in Icarus
+     - model
+   * - reference_spur
+     - at most -40 dBc
+     - -69.6
+     - -66.5
+     - -68.4
+     - schematic
+     - pump
+   * - quadrature
+     - at most 3 deg
+     - 0.17
+     - 0.15
+     - 0.20
+     - schematic
+     - quad
+   * - quadrature_mismatch
+     - at most 3 deg
+     - 2.69
+     - 2.78
+     - 3.41, unmet
+     - schematic
+     - quad, 8 seeds
+   * - quadrature_early
+     - at least -3 deg
+     - -0.17
+     - -0.15
+     - -0.16
+     - schematic
+     - quad
+   * - quadrature_early_mismatch
+     - at least -3 deg
+     - -2.69
+     - -2.66
+     - -3.41, unmet
+     - schematic
+     - quad, 8 seeds
+   * - quadrature_coil
+     - at most 3 deg
+     - 0.62
+     - 0.43
+     - 1.49
+     - schematic
+     - quad
+   * - clock_swing
+     - at least 90 %
+     - 100.9
+     - 93.2
+     - 101.3
+     - schematic
+     - quad
+   * - clock_duty_low
+     - at least 45 %
+     - 47.9
+     - 47.4
+     - 49.0
+     - schematic
+     - quad
+   * - clock_duty_high
+     - at most 55 %
+     - 48.0
+     - 47.5
+     - 49.0
+     - schematic
+     - quad
+   * - quadrature_order_start
+     - 80 to 100 deg
+     - 89.9
+     - 90.0
+     - 89.9
+     - schematic
+     - vco_order
+   * - quadrature_order_held
+     - 80 to 100 deg
+     - 90.0
+     - 90.0
+     - 270.0, unmet
+     - schematic
+     - vco_order
+   * - quadrature_order_restart
+     - 80 to 100 deg
+     - 90.0
+     - 90.0
+     - 90.0
+     - schematic
+     - vco_order
+   * - startup_efold
+     - at most 0.5 ns
+     - 0.51, unmet
+     - 1.19, unmet
+     - 0.42
+     - schematic
+     - vco
+   * - supply_split
+     - at most 0.1 mA
+     - 0.00049
+     - 0.00079
+     - 0.00065
+     - schematic
+     - vco_split
+   * - pump_static_offset
+     - -15 to 15 ps
+     - -4.5
+     - -5.5
+     - -4.0
+     - schematic
+     - pump
+   * - pump_code_offset
+     - -15 to 15 ps
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - not yet measured in a whole run
+     - schematic
+     - pump
+   * - lock_tt
+     - at most 100 ps
+     - 10.9
+     -
+     -
+     - schematic, behavioural oscillator and divider
+     - loop, settling run
+   * - lock
+     - at most 100 ps
+     - 10.9
+     - 10.6
+     - 5.0
+     - schematic, behavioural oscillator and divider
+     - loop, settling run
+   * - lock_ratio
+     - at most 1000 ppm
+     - 269
+     - 582
+     - 124
+     - schematic
+     - loop, ten-cycle runs
+   * - lock_sign
+     - at least 1
+     - 1
+     - 1
+     - -1, unmet
+     - schematic
+     - loop, ten-cycle runs
+   * - loop_static_offset
+     - -15 to 15 ps
+     - -8.3
+     - -12.2
+     - -18.2, unmet
+     - schematic
+     - loop, ten-cycle runs
+   * - model_agreement
+     - at most 20 %
+     - 9.4
+     - 8.7
+     - 8.0
+     - model against the settling run
+     - loop
+   * - power
+     - at most 40 mW
+     - 32.97
+     -
+     -
+     - schematic
+     - loop, ten-cycle runs
+   * - logic_bench
+     - at most 0 failed checks
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - logic
+   * - logic_cases
+     - at least 5 cases
+     - 38
+     -
+     -
+     - RTL in Icarus
+     - logic
+   * - logic_reset
+     - at most 0 unknown outputs
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - logic
+   * - flow_setup
+     - at least 0 ns
+     - not yet measured in a whole run
+     -
+     -
+     - routed logic
+     - flow
+   * - flow_hold
+     - at least 0 ns
+     - not yet measured in a whole run
+     -
+     -
+     - routed logic
+     - flow
+   * - flow_violations
+     - at most 0
+     - not yet measured in a whole run
+     -
+     -
+     - routed logic
+     - flow
+
+The rows quadrature_early, quadrature_early_mismatch, quadrature_coil,
+clock_swing, clock_duty_low, clock_duty_high, quadrature_order_start,
+quadrature_order_held, quadrature_order_restart, startup_efold, supply_split,
+tspc_divider_low, tspc_divider_high, pump_static_offset, pump_code_offset and
+loop_static_offset are the project's own, placed beside the rows of the
+specification that they extend. The divider rows give
+the ends of the swept range (2.6 to 6.2 GHz), which the divider passed at every
+point. drawn_divider_high is judged in the drawn divider's own configuration on
+the extracted netlist, and the flow rows time the logic's own slow and fast
+corners with a 5 % derate. The row power binds at tt alone, and the same run
+read 26.4 mW at ss_hot and 41.9 mW at ff_cold.
+
+The jitter is an estimate from device noise and simulated sensitivities, since
+ngspice has no periodic noise analysis. The slow noise of the tails and bias
+lines enters through the oscillator's measured pushing, and the divider's and
+PFD's timing noise is left out.
+
+Stretch rows
+------------
+
+The stretch rows are printed by every run and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 10 10 10 26
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Result
+   * - jitter_stretch
+     - at most 0.3 ps
+     - 0.50
+     - 0.56
+     - 0.51
+     - missed
+   * - quadrature_3sigma
+     - at most 3 deg, mean plus three sigma over 8 seeds
+     -
+     -
+     - 5.13
+     - missed, ff_cold the worst
+   * - spur_stretch
+     - at most -60 dBc
+     - -69.6
+     - -66.5
+     - -68.4
+     - met
+   * - power_stretch
+     - at most 30 mW at tt
+     - 32.97
+     -
+     -
+     - missed
+
+Unmet rows
+----------
+
+Each row below is listed as open in the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Row
+     - Reason
+   * - quadrature_mismatch, quadrature_early_mismatch
+     - Under the kit's mismatch the shortest quarter reaches 3.41 deg short of 90 at ff_cold (samples 7 and 8, 3.31 and 3.41). The buffers and their loads carry 91 % of the variance at tt. A resized buffer, the device multiplier, a buffer with complementary paths and a gate-only dummy were tried, and none was adopted.
+   * - lock_sign, loop_static_offset
+     - At ff_cold the whole loop's net charge a cycle is zero with fb 18.2 ps early, beyond the 15 ps of the offset row, while the settling run locks at -5.0 ps. The cycles between the two read a correction sign of -1. Both rows were met at ff_cold before the bias filters and the shared tail reference were added.
+   * - quadrature_order_held
+     - At ff_cold a reverse order that is already at full amplitude persists for as long as en_vco stays high (270 deg in bands 0 and 7). Only a restart through en_vco ends it, which the sequencer makes when it reads order low (row quadrature_order_restart).
+   * - startup_efold
+     - The envelope's e-fold time from a small start is 1.19 ns at ss_hot and 0.51 ns at tt, both in band 0 at 0.45 V. A small-signal loop gain of 2 needs more switch-pair gm or tail current, and the core has not been changed for it.
+   * - drawn_divider_high
+     - The layout of cml_div2, its DRC, LVS and extraction, and the drawn divider's configuration are not built yet.
+   * - flow_setup, flow_hold, flow_violations
+     - The logic has not been through the OpenROAD flow yet.
+
+Two more items bear on use. The pump is fit for code 4 alone, because its
+replica copies the shared switch at its code-4 share and a standing current
+flows at the pump's output at every other code (about -22 ps of static offset
+at code 5 at tt). The output buffers have no power-down and no clk_en retiming,
+so the outputs are undefined while the oscillator is off and carry the
+start-up's short pulses.
+
+Power by block
+--------------
+
+The power of each block at tt was measured by the power_split bench (``make
+power``), which runs the whole macro on transistors for ten reference cycles
+with each instance's vdd pin fed through its own 0 V source. The run starts in
+lock from the oscillator fit, with the filter set for 4.0 GHz and fb aimed at
+the reference, and each figure is the mean over the last four reference cycles.
+The figures come from the schematic, in ``signoff sim signoff/bloquad.toml
+power_split --corner tt`` on commit 4929caf. From the second reference edge
+on, that run held the phase error within 19.5 ps. It read 32.966 mW from the
+supply, equal to the sum of the blocks and to the loop bench's 32.97 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Block
+     - Instances
+     - Power (mW)
+     - Share (%)
+   * - bias
+     - xbias
+     - 0.139
+     - 0.4
+   * - oscillator cores, through the coil taps
+     - xcoil_i, xcoil_q
+     - 12.199
+     - 37.0
+   * - qvco, at its own vdd pin
+     - xqvco
+     - 0.594
+     - 1.8
+   * - output buffers
+     - xbuf0, xbuf90, xbuf180, xbuf270
+     - 10.539
+     - 32.0
+   * - qorder
+     - xqorder
+     - 0.417
+     - 1.3
+   * - cml_div2
+     - xdiv
+     - 2.933
+     - 8.9
+   * - divider dummy
+     - xdummy
+     - 2.933
+     - 8.9
+   * - divider buffer
+     - xbufdiv
+     - 1.877
+     - 5.7
+   * - tspc stages
+     - xtspc1 to xtspc4
+     - 0.171
+     - 0.5
+   * - fb driver
+     - xfb_a, xfb_b
+     - 0.011
+     - 0.03
+   * - pfd
+     - xpfd
+     - 0.124
+     - 0.4
+   * - cp
+     - xcp
+     - 1.030
+     - 3.1
+   * - loop_filter
+     - xlf
+     - 0.000
+     - 0
+   * - total
+     -
+     - 32.966
+     - 100
+
+The two cores' tails draw their current through the coils' centre taps, and
+qvco's own pin carries the tail reference. The bias cell's outputs sink their
+currents, so each block's reference current is counted with that block. The
+four output buffers draw within 0.1 % of each other, and the divider's dummy
+draws the same as the divider. Each tspc stage draws half the power of the one
+before it, at half its clock rate.
+
+Plots
+-----
+
+.. figure:: plots/tuning_curves.png
+
+   Tuning curves of the eight bands at tt (``make plots`` on the vco run at tt
+   of the CI run on commit b351e0d, schematic). The high_po feeds moved the
+   range ends by 10 MHz at most since, and the curves predate the bias filters.
+
+.. figure:: plots/lock_transient.png
+
+   Lock transient at tt (the settling run at tt of the CI run on commit
+   b835d8d, drawn by ``benches/plot_lock.py`` from that run's folder).
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise by source at tt (the model bench at tt, ``signoff sim`` on
+   commit 07dd5c8, whose figures equal those of the CI run on b835d8d, drawn by
+   ``benches/plot_phase_noise.py``). This is an estimate from device noise and
+   simulated sensitivities.
+
+The layout of the drawn divider will be shown here once it exists.
