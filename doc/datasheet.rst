@@ -574,9 +574,9 @@ clock_swing, clock_duty_low, clock_duty_high, quadrature_order_start,
 quadrature_order_held, quadrature_order_restart, startup_efold, supply_split,
 tspc_divider_low, tspc_divider_high, pump_static_offset, pump_code_offset and
 loop_static_offset are the project's own, placed beside the rows of the
-specification that they extend. The divider rows give
-the ends of the swept range (2.6 to 6.2 GHz), which the divider passed at every
-point. drawn_divider_high is judged in the drawn divider's own configuration on
+specification that they extend. The divider divided
+every point of its sweep from 2.6 to 6.2 GHz in 0.2 GHz steps, so its two rows
+give the sweep's ends. drawn_divider_high is judged in the drawn divider's own configuration on
 the extracted netlist, and the flow rows time the logic's own slow and fast
 corners with a 5 % derate. The row power binds at tt alone, and the same run
 read 26.4 mW at ss_hot and 41.9 mW at ff_cold.
@@ -589,7 +589,8 @@ PFD's timing noise is left out.
 Stretch rows
 ------------
 
-The stretch rows are printed by every run and gate nothing.
+The stretch rows are printed by every run and gate nothing. The figures are
+those of the same CI run on commit b835d8d.
 
 .. list-table::
    :header-rows: 1
@@ -609,8 +610,8 @@ The stretch rows are printed by every run and gate nothing.
      - missed
    * - quadrature_3sigma
      - at most 3 deg, mean plus three sigma over 8 seeds
-     -
-     -
+     - not recorded from that run
+     - not recorded from that run
      - 5.13
      - missed, ff_cold the worst
    * - spur_stretch
