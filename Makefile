@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole plots crossings clean
+.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole flow plots crossings clean
 
 # What continuous integration runs. signoff starts every bench run at once, and the benches
 # share one token a core, the loop bench's first and then the model's and the order runs',
@@ -48,6 +48,10 @@ divider:
 # the whole loop on transistors from a 1 ns phase error, with its CPU time
 loop-whole:
 	signoff sim $(CONFIG) loop_whole --corner tt
+
+# the logic through the stock OpenROAD flow to routing, timed at its slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
 crossings:
