@@ -5,14 +5,22 @@ set logic_period [expr {2 * $reference_period}]
 set fb_period 7.0
 set io_share 0.2
 
+# a renamed register must stop the flow rather than leave a clock or an exception on nothing
+proc register_pins {pattern count} {
+    set pins [get_pins $pattern]
+    if {[llength $pins] != $count} {
+        error "$pattern matches [llength $pins] pins, not $count"
+    }
+    return $pins
+}
+
 # clocks
 create_clock -name clk_ref -period $reference_period [get_ports clk_ref]
-create_generated_clock -name clk_logic -source [get_ports clk_ref] -divide_by 2 \
-    [get_pins divider.clk_logic*/Q]
+set divider_output [register_pins divider.clk_logic*/Q 1]
+create_generated_clock -name clk_logic -source [get_ports clk_ref] -divide_by 2 $divider_output
 
 # the apb master runs on the clk_logic port, so its transfers count from the clock as it leaves
-create_generated_clock -name clk_logic_out -source [get_pins divider.clk_logic*/Q] -divide_by 1 \
-    [get_ports clk_logic]
+create_generated_clock -name clk_logic_out -source $divider_output -divide_by 1 [get_ports clk_logic]
 
 # fb at the fastest band-search frequency, band 7 at the fast corner (about 142 MHz)
 create_clock -name fb -period $fb_period [get_ports fb]
@@ -46,13 +54,13 @@ set_false_path -hold -from [get_clocks clk_logic] -to [get_clocks fb]
 # pwin count synchroniser
 # the count crosses from clk_ref as a Gray code into two flops, which take either of two neighbouring codes,
 # so the hold check against the late tree of clk_logic is dropped rather than padded, and the bits are kept together
-set pwin_first_stage [get_pins pwin_counter.gray_crossing.first*/D]
+set pwin_first_stage [register_pins pwin_counter.gray_crossing.first*/D 12]
 set_max_delay -ignore_clock_latency $reference_period -from [get_clocks clk_ref] -to $pwin_first_stage
 set_false_path -hold -to $pwin_first_stage
 
 # order synchroniser
 # order comes from the detector on the tanks with no clock, and only the synchroniser's first flop reads it
-set order_first_stage [get_pins order_synchroniser.first*/D]
+set order_first_stage [register_pins order_synchroniser.first*/D 1]
 set_max_delay -ignore_clock_latency $logic_period -from [get_ports order] -to $order_first_stage
 set_false_path -hold -from [get_ports order]
 
