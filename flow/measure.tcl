@@ -18,7 +18,7 @@ report_checks -path_delay max -scenes $corner -format full_clock > $folder/setup
 report_checks -path_delay min -scenes $corner -format full_clock > $folder/hold_$corner.rpt
 
 # electrical checks and antennas
-# the violators are listed first, because max_fanout_violation_count alone crashes this OpenSTA once clocks are propagated
+# the violators are listed first, because max_fanout_violation_count crashes this OpenSTA until report_check_types has checked fanout
 report_check_types -max_slew -max_capacitance -max_fanout -violators -scenes $corner > $folder/violators_$corner.rpt
 set counts [open $folder/checks_$corner.rpt w]
 puts $counts "slew_violations = [sta::max_slew_violation_count]"
