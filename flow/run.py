@@ -76,8 +76,11 @@ def violations(folder, route_metrics):
 
 
 def run(command, log, environment=None):
-    with open(log, "w") as output:
-        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment)
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment)
+    except OSError as error:
+        raise FlowError(f"cannot run {command[0]}: {error}") from None
     if result.returncode != 0:
         raise FlowError(f"{' '.join(map(str, command))} failed with {result.returncode}, see {log}")
 

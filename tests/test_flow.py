@@ -73,3 +73,13 @@ def test_garbled_route_metrics_fail(tmp_path, text):
     (tmp_path / "route.json").write_text(text)
     with pytest.raises(FlowError):
         run.read_drc(tmp_path / "route.json")
+
+
+def test_missing_tool_fails(tmp_path):
+    with pytest.raises(FlowError, match="cannot run"):
+        run.run([str(tmp_path / "openroad")], tmp_path / "measure.log")
+
+
+def test_failing_tool_fails(tmp_path):
+    with pytest.raises(FlowError, match="failed with 3"):
+        run.run(["sh", "-c", "exit 3"], tmp_path / "measure.log")
