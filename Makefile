@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole power temperature-sweep quad-mismatch plots crossings clean
+.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole flow power temperature-sweep quad-mismatch plots crossings clean
 
 # What continuous integration runs. signoff starts every bench run at once, and the benches
 # share one token a core, the loop bench's first and then the model's and the order runs',
@@ -62,6 +62,10 @@ temperature-sweep:
 # the quad bench over thirty mismatch seeds at tt
 quad-mismatch:
 	signoff sim $(CONFIG) quad --corner tt --samples 30
+
+# the logic through the stock OpenROAD flow to routing, timed at its slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
 crossings:
