@@ -18,6 +18,10 @@ CYCLES = 3
 # came within 0.5 ps and 2 % of the charge of 5 ps steps
 STEP = PERIOD / 800
 MAGNITUDES = tuple(float(e) for e in np.geomspace(5e-12, 3e-9, 9))
+# The slope at lock reads the points within SLOPE_SPAN of the lock error and the nearest
+# beyond, so the three smallest magnitudes give the whole law's slope while the lock error
+# lies within 25 ps; past that one side has no point and the slope is refused.
+LOCK_MAGNITUDES = MAGNITUDES[:3]
 LOW_OUTPUT = 0.3
 LOW_MAGNITUDES = MAGNITUDES[::2]
 # the slope's span takes in the 5 ps point of each sign and zero

@@ -48,7 +48,16 @@ def settled_frequency(path):
     return float(last)
 
 
-def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2):
+def with_klu(text):
+    """a transient deck on KLU, which ngspice runs faster; never a .noise deck, which KLU breaks"""
+    if re.search(r"^\.options\b.*\bklu\b", text, re.MULTILINE):
+        return text
+    if "\nnoise " in text or len(re.findall(r"^\.options method=trap$", text, re.MULTILINE)) != 1:
+        raise spice.SimulationError("KLU is given to a transient deck with one .options method=trap line")
+    return text.replace("\n.options method=trap\n", "\n.options method=trap klu\n")
+
+
+def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2, klu=False):
     folder = Path(folder)
     points = [(band, float(control)) for band in bands for control in controls]
     if not points:
@@ -57,6 +66,8 @@ def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2):
         (run_name("tune", band, control, temp), oscillator.deck(corner, band, control, temp=temp))
         for band, control in points
     ]
+    if klu:
+        jobs = [(name, with_klu(text)) for name, text in jobs]
     oscillator.settled_runs(folder, jobs, workers=workers)
     return {
         point: settled_frequency(folder / f"{name}.txt")
@@ -81,14 +92,14 @@ def frequency_at(tuning, band, control):
     return float(np.interp(control, controls, frequencies))
 
 
-def bracket(corner, folder, vmid=VMID, target=TARGET, temp=None, first=3, workers=2):
+def bracket(corner, folder, vmid=VMID, target=TARGET, temp=None, first=3, workers=2, klu=False):
     """tuning at vmid of two neighbouring bands at a time, walked until they straddle the target"""
     found = {}
     low = min(max(first, 0), 6)
     for _ in range(7):
         wanted = [band for band in (low, low + 1) if (band, vmid) not in found]
         if wanted:
-            found.update(tuning(corner, folder, [vmid], wanted, temp, workers))
+            found.update(tuning(corner, folder, [vmid], wanted, temp, workers, klu))
         below, above = found[low, vmid], found[low + 1, vmid]
         if above < below:
             raise measure.MeasureError(f"band {low + 1} runs below band {low} at {vmid} V")
@@ -417,6 +428,41 @@ def read_pump(folder, codes=CODES):
 
 def at_control(currents, name, control):
     return float(np.interp(control, currents["voltage"], currents[name]))
+
+
+def mean_current(currents, control):
+    return 0.5 * (at_control(currents, "up", control) + at_control(currents, "dn", control))
+
+
+# loop
+
+RATIO = 32
+
+
+def top_wires():
+    """the macro's estimated wire loads on the pump output and on vctrl"""
+    top = (spice.ROOT / "spice" / "bloquad.sp").read_text()
+    return {"in": wire_capacitance(top, "bloquad", "cp_out"), "vctrl": wire_capacitance(top, "bloquad", "vctrl")}
+
+
+def loop_params(icp, kvco, filter_values, c_control, wires):
+    """the model's loop from the filter as simulated, the control input and the wires"""
+    return {
+        "icp": icp,
+        "kvco": kvco,
+        "ratio": RATIO,
+        "f_ref": F_REF,
+        "r1": filter_values["r1"],
+        "c1": filter_values["c1"],
+        "c2": filter_values["c2"] + wires["in"],
+        "r3": filter_values["r3"],
+        "c3": filter_values["c3"] + wires["vctrl"] + c_control,
+    }
+
+
+def with_slope(params, ratio):
+    """the loop with its detector gain at ratio times the DC pump current"""
+    return {**params, "charge_slope": ratio * params["icp"]}
 
 
 # phase detector

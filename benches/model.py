@@ -56,25 +56,6 @@ def pump_decks():
 
 # loop over the window
 
-def loop_params(icp, kvco, filter_values, c_control, wires):
-    return {
-        "icp": icp,
-        "kvco": kvco,
-        "ratio": RATIO,
-        "f_ref": F_REF,
-        "r1": filter_values["r1"],
-        "c1": filter_values["c1"],
-        "c2": filter_values["c2"] + wires["in"],
-        "r3": filter_values["r3"],
-        "c3": filter_values["c3"] + wires["vctrl"] + c_control,
-    }
-
-
-def with_slope(params, ratio):
-    """the loop with its detector gain at ratio times the DC pump current"""
-    return {**params, "charge_slope": ratio * params["icp"]}
-
-
 def window_figures(points):
     """bandwidth and margin at each (icp, kvco, ...) point of the window, with their extremes"""
     bandwidths = np.array([loop_model.bandwidth(params) for params in points])
@@ -207,7 +188,7 @@ def straddled(found, target=TARGET):
 
 
 def band_frequency(corner, folder, band, vmid):
-    return fit.tuning(corner, folder, [vmid], [band], workers=1)[band, vmid]
+    return fit.tuning(corner, folder, [vmid], [band], workers=1, klu=True)[band, vmid]
 
 
 def bands_at_vmid(run_band, run_window, order=BAND_ORDER, first=WORKERS):
@@ -259,14 +240,14 @@ def simulate(corner, folder):
         others = [v for v in controls if v != vmid]
         found, window = bands_at_vmid(
             lambda band, rank: start(rank, band_frequency, corner, folder, band, vmid),
-            lambda band: start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS),
+            lambda band: start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS, klu=True),
         )
         tuning = {(band, vmid): frequency for band, frequency in found.items()}
         band, _ = fit.searched_band(tuning, vmid=vmid)
         if band not in window:
-            window[band] = start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS)
+            window[band] = start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS, klu=True)
         ends = {
-            temperature: start(LONG, fit.tuning, corner, folder, controls, [band], temp=temperature, workers=WORKERS)
+            temperature: start(LONG, fit.tuning, corner, folder, controls, [band], temp=temperature, workers=WORKERS, klu=True)
             for temperature in TEMPERATURES
             if temperature != corner["temp"]
         }
@@ -292,45 +273,35 @@ def simulate(corner, folder):
             for name, codes in pump_decks()
         ]
 
-        # charge law at the lock point, and down steps near the bottom of the pump's range
+        # charge slope at the lock point
         pump_runs[0].result()
         chosen = fit.read_pump(folder, [fit.PUMP_CODE])[fit.PUMP_CODE]
         icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
         c_control = {v: future.result() for v, future in capacitances.items()}
 
-        def laws():
-            law = charge.measure_law(corner, folder / "charge", v_lock, c_control[v_lock], 0.5 * (icp_up + icp_dn), workers=WORKERS)
-            # At 0.3 V a long down pulse drags vctrl far below where a -3 ns step takes it
-            # within three cycles, so the low law is read in its first cycle.
-            low = charge.measure_law(
-                corner,
-                folder / "charge",
-                charge.LOW_OUTPUT,
-                c_control[min(controls)],
-                law["icp"],
-                signs=(-1,),
-                magnitudes=charge.LOW_MAGNITUDES,
-                prefix="low",
-                settle=False,
-                skew=law["skew"],
-                workers=WORKERS,
-            )
-            return law, low
-
-        law_run = start(SHORT, laws)
+        law_run = start(
+            SHORT,
+            charge.measure_law,
+            corner,
+            folder / "charge",
+            v_lock,
+            c_control[v_lock],
+            0.5 * (icp_up + icp_dn),
+            magnitudes=charge.LOCK_MAGNITUDES,
+            workers=WORKERS,
+        )
 
         # cold start with the DC loop, whose filter and current it reads
         filter_run.result()
         filtered = fit.filter_values(measure.read_table(folder / "filter_free.txt"), measure.read_table(folder / "filter_held.txt"))
-        top = (ROOT / "spice" / "bloquad.sp").read_text()
-        wires = {"in": fit.wire_capacitance(top, "bloquad", "cp_out"), "vctrl": fit.wire_capacitance(top, "bloquad", "vctrl")}
-        lock_dc = loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
+        wires = fit.top_wires()
+        lock_dc = fit.loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
         at_vmid = {b: tuning[b, vmid] for b in range(8)}
         cold_run = start(SHORT, cold_start, folder, plant(controls, curve, at_vmid, vmid, lock_dc))
 
         for future in pump_runs:
             future.result()
-        law, low = law_run.result()
+        law = law_run.result()
         curves = {}
         for temperature in TEMPERATURES:
             if temperature in ends:
@@ -351,7 +322,6 @@ def simulate(corner, folder):
             "wires": wires,
             "pump": fit.read_pump(folder, sorted(code for _, codes in pump_decks() for code in codes)),
             "law": law,
-            "low": low,
             "sources": noise_run.result(),
             "cold": cold_run.result(),
         }
@@ -371,11 +341,10 @@ def main():
     band, vmid, controls, curve = found["band"], found["vmid"], found["controls"], found["curve"]
     v_lock, kvco, curvature = found["lock"]
     c_control, filtered, wires, pump = found["c_control"], found["filtered"], found["wires"], found["pump"]
-    law, low, cold = found["law"], found["low"], found["cold"]
+    law, cold = found["law"], found["cold"]
     chosen = pump[fit.PUMP_CODE]
     icp_up, icp_dn = fit.at_control(chosen, "up", v_lock), fit.at_control(chosen, "dn", v_lock)
     charge.save(law, folder / "charge" / "law.json")
-    charge.save(low, folder / "charge" / "law_low.json")
     ratio = law["ratio_lock"]
 
     # bandwidth and margin of every code over the window
@@ -386,13 +355,13 @@ def main():
     table_dc = {}
     for code in pump:
         points = [
-            loop_params(0.5 * (fit.at_control(pump[code], "up", v) + fit.at_control(pump[code], "dn", v)), k, filtered, c_control[v], wires)
+            fit.loop_params(fit.mean_current(pump[code], v), k, filtered, c_control[v], wires)
             for v, k in zip(controls, window_gains)
         ]
         table_dc[code] = window_figures(points)
-        table[code] = window_figures([with_slope(point, ratio) for point in points])
-    lock_dc = loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
-    lock_params = with_slope(lock_dc, ratio)
+        table[code] = window_figures([fit.with_slope(point, ratio) for point in points])
+    lock_dc = fit.loop_params(0.5 * (icp_up + icp_dn), kvco, filtered, c_control[v_lock], wires)
+    lock_params = fit.with_slope(lock_dc, ratio)
     sampled = {**lock_params, "delay": 0.5 / F_REF}
 
     # drift
@@ -408,7 +377,6 @@ def main():
     noise_bench.save(folder / "noise" / "noise.json", sources, lock_params, noise, corner["name"])
 
     print(charge.describe(law))
-    print(charge.describe(low, law))
     print(f"pump codes over the window {WINDOW[0]} to {WINDOW[1]} V in band {band}, charge slope {ratio:.3f} Icp (model):")
     print("  code   icp_ua  bw_min_mhz  bw_max_mhz  pm_min_deg  meets  dc_bw_min  dc_bw_max  dc_pm_min  dc_meets")
     for code, row in table.items():

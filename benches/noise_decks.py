@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit
 import oscillator
 import spice
 
@@ -97,7 +98,7 @@ def isf_deck(corner, band, control):
         "* charge kicks on i_p",
         kick_source(times, charges),
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "save v(i_p) v(i_n) v(q_p) v(q_n)",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -267,7 +268,7 @@ def short_deck(corner, band, control, section=None, push=0.0, lines=BIAS_LINES):
     """a short oscillator run with one varactor section's gate bias raised by SHIFT,
     or a current of push into every tail gate; the tail currents are saved"""
     probes = [f"v({node})" for node in (*tail_signals(lines), *lines["tail_gates"])]
-    text = oscillator.deck(corner, band, control, stop=GAIN_STOP, probes=probes)
+    text = fit.with_klu(oscillator.deck(corner, band, control, stop=GAIN_STOP, probes=probes))
     text = preset_high(with_sensed_tails(text, lines), corner["vdd"], lines)
     rows = text.splitlines()
     found = [k for k, row in enumerate(rows) if row.split()[:1] == ["xqvco"]]
@@ -399,7 +400,7 @@ def overlap_deck(corner, code, vctrl):
         "rhold hold out 100",
         "chold out vss 100p",
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "save v(up) v(dn)",
         f"tran 5p {3 * period + 1e-9:.4g} 0 5p",

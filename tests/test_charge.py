@@ -134,3 +134,27 @@ def test_the_targets_cover_both_signs_log_spaced():
     assert 0.0 in values and 5e-12 in values and -5e-12 in values
     positive = np.array([v for v in values if v > 0])
     assert np.diff(np.log(positive)) == pytest.approx(np.full(8, np.log(600) / 8))
+
+
+def curved_law(errors, lock_error):
+    """a law whose slope grows with the error, so a slope read over other points differs"""
+    shifted = np.asarray(errors) - lock_error
+    return ICP * (0.9 * shifted + 2e9 * shifted * np.abs(shifted))
+
+
+@pytest.mark.parametrize("lock_error", [-9.2e-12, 3e-12, 20e-12])
+def test_the_lock_points_give_the_whole_laws_slope(lock_error):
+    whole = np.array(charge.targets((-1, 1)))
+    near = np.array(charge.targets((-1, 1), charge.LOCK_MAGNITUDES))
+    assert near.size == 7
+    full = charge.charge_law(whole, curved_law(whole, lock_error), ICP)
+    short = charge.charge_law(near, curved_law(near, lock_error), ICP)
+    assert short["lock_error"] == pytest.approx(full["lock_error"], abs=1e-16)
+    assert short["ratio_lock"] == pytest.approx(full["ratio_lock"], rel=1e-12)
+    assert short["ratio_zero"] == pytest.approx(full["ratio_zero"], rel=1e-12)
+
+
+def test_the_lock_points_refuse_a_lock_error_beyond_them():
+    near = np.array(charge.targets((-1, 1), charge.LOCK_MAGNITUDES))
+    with pytest.raises(MeasureError):
+        charge.charge_law(near, curved_law(near, 30e-12), ICP)

@@ -12,6 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError
 from model import loop
 
+# fit puts benches/ first on the path, so it comes after the model package
+import fit  # noqa: E402
+
 # r1 c1 alone: c2, c3 and r3 are made too small to matter
 SECOND_ORDER = dict(icp=100e-6, kvco=400e6, ratio=32, f_ref=125e6, r1=10e3, c1=100e-12, c2=1e-19, r3=1e-3, c3=1e-19)
 THIRD_ORDER = dict(icp=200e-6, kvco=450e6, ratio=32, f_ref=125e6, r1=7e3, c1=60e-12, c2=1.2e-12, r3=1.1e3, c3=1.86e-12)
@@ -295,9 +298,17 @@ def test_gains_of_a_parabola():
 
 def test_loop_params_add_the_control_input_and_wires():
     filtered = {"r1": 7e3, "c1": 60e-12, "c2": 1.3e-12, "r3": 1.1e3, "c3": 12e-15}
-    params = bench.loop_params(200e-6, 450e6, filtered, 1.83e-12, {"in": 5e-15, "vctrl": 10e-15})
+    params = fit.loop_params(200e-6, 450e6, filtered, 1.83e-12, {"in": 5e-15, "vctrl": 10e-15})
     assert params["c3"] == pytest.approx(1.852e-12)
     assert params["c2"] == pytest.approx(1.305e-12)
+    assert fit.with_slope(params, 1.5)["charge_slope"] == pytest.approx(300e-6)
+
+
+def test_mean_current_takes_up_and_down_at_the_control():
+    currents = {"voltage": np.array([0.4, 1.2]), "up": np.array([100e-6, 300e-6]), "dn": np.array([300e-6, 100e-6])}
+    assert fit.mean_current(currents, 0.8) == pytest.approx(200e-6)
+    currents["dn"] = np.array([200e-6, 200e-6])
+    assert fit.mean_current(currents, 0.6) == pytest.approx(175e-6)
 
 
 # cold start
@@ -392,3 +403,54 @@ def test_a_failed_band_run_fails_the_search():
 
     with pytest.raises(MeasureError):
         bench.bands_at_vmid(run_band, lambda band: finished({}))
+
+
+# lock point of the short bench
+
+GAIN_SPEC = importlib.util.spec_from_file_location("loop_gain", Path(__file__).resolve().parent.parent / "benches" / "loop_gain.py")
+gain_bench = importlib.util.module_from_spec(GAIN_SPEC)
+GAIN_SPEC.loader.exec_module(gain_bench)
+
+
+def tuning_curve(v_lock, slope=380e6, curvature=-150e6):
+    """a parabola through the target at v_lock, with its slope there"""
+    return lambda v: 4e9 + slope * (v - v_lock) + curvature * (v - v_lock) ** 2
+
+
+def grid_runner(frequency, runs):
+    def run(controls):
+        runs.append(list(controls))
+        return {v: frequency(v) for v in controls}
+
+    return run
+
+
+@pytest.mark.parametrize("v_lock", [0.78, 0.92, 0.846, 0.64])
+def test_lock_point_of_a_parabola(v_lock):
+    frequency = tuning_curve(v_lock)
+    runs = []
+    found, kvco, curvature = gain_bench.lock_point(grid_runner(frequency, runs), 0.846, frequency(0.846))
+    assert found == pytest.approx(v_lock, abs=1e-9)
+    assert kvco == pytest.approx(380e6, rel=1e-6)
+    assert curvature == pytest.approx(-150e6, rel=1e-6)
+    assert sum(len(controls) for controls in runs) <= 3
+
+
+def test_lock_point_walks_out_when_the_estimate_falls_short():
+    frequency = tuning_curve(0.846 + 0.3, slope=120e6, curvature=0.0)
+    runs = []
+    found, kvco, _ = gain_bench.lock_point(grid_runner(frequency, runs), 0.846, frequency(0.846))
+    assert found == pytest.approx(1.146, abs=1e-9)
+    assert kvco == pytest.approx(120e6, rel=1e-6)
+    assert len(runs) > 1
+
+
+def test_lock_point_refuses_a_band_that_never_reaches_the_target():
+    with pytest.raises(MeasureError):
+        gain_bench.lock_point(grid_runner(lambda v: 3.4e9 + 400e6 * v, []), 0.846, 3.4e9 + 400e6 * 0.846)
+
+
+def test_beyond_steps_past_the_end_the_target_lies_beyond():
+    assert gain_bench.beyond({0.8: 3.9e9, 0.85: 3.95e9}, pitch=0.05) == pytest.approx(0.9)
+    assert gain_bench.beyond({0.8: 4.1e9, 0.85: 4.2e9}, pitch=0.05) == pytest.approx(0.75)
+    assert gain_bench.beyond({0.8: 3.9e9, 0.85: 4.1e9}, pitch=0.05) is None
