@@ -48,16 +48,7 @@ def settled_frequency(path):
     return float(last)
 
 
-def with_klu(text):
-    """a transient deck on KLU, which ngspice runs faster; never a .noise deck, which KLU breaks"""
-    if re.search(r"^\.options\b.*\bklu\b", text, re.MULTILINE):
-        return text
-    if "\nnoise " in text or len(re.findall(r"^\.options method=trap$", text, re.MULTILINE)) != 1:
-        raise spice.SimulationError("KLU is given to a transient deck with one .options method=trap line")
-    return text.replace("\n.options method=trap\n", "\n.options method=trap klu\n")
-
-
-def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2, klu=False):
+def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2):
     folder = Path(folder)
     points = [(band, float(control)) for band in bands for control in controls]
     if not points:
@@ -66,8 +57,6 @@ def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2, klu=F
         (run_name("tune", band, control, temp), oscillator.deck(corner, band, control, temp=temp))
         for band, control in points
     ]
-    if klu:
-        jobs = [(name, with_klu(text)) for name, text in jobs]
     oscillator.settled_runs(folder, jobs, workers=workers)
     return {
         point: settled_frequency(folder / f"{name}.txt")
@@ -92,14 +81,14 @@ def frequency_at(tuning, band, control):
     return float(np.interp(control, controls, frequencies))
 
 
-def bracket(corner, folder, vmid=VMID, target=TARGET, temp=None, first=3, workers=2, klu=False):
+def bracket(corner, folder, vmid=VMID, target=TARGET, temp=None, first=3, workers=2):
     """tuning at vmid of two neighbouring bands at a time, walked until they straddle the target"""
     found = {}
     low = min(max(first, 0), 6)
     for _ in range(7):
         wanted = [band for band in (low, low + 1) if (band, vmid) not in found]
         if wanted:
-            found.update(tuning(corner, folder, [vmid], wanted, temp, workers, klu))
+            found.update(tuning(corner, folder, [vmid], wanted, temp, workers))
         below, above = found[low, vmid], found[low + 1, vmid]
         if above < below:
             raise measure.MeasureError(f"band {low + 1} runs below band {low} at {vmid} V")

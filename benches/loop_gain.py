@@ -76,12 +76,15 @@ def simulate(corner, folder):
 
     # band kept at vmid
     vmid = fit.control_input(corner, folder, FIRST_BAND, fit.VMID)["vmid"]
-    walked = fit.bracket(corner, folder, vmid, first=FIRST_BAND, workers=WORKERS, klu=True)
+    walked = fit.bracket(corner, folder, vmid, first=FIRST_BAND, workers=WORKERS)
     band, at_vmid = fit.searched_band(walked, vmid=vmid)
 
     # lock point in the kept band
     def run(controls):
-        return {v: f for (_, v), f in fit.tuning(corner, folder, controls, [band], workers=WORKERS, klu=True).items()} if controls else {}
+        if not controls:
+            return {}
+        found = fit.tuning(corner, folder, controls, [band], workers=WORKERS)
+        return {v: f for (_, v), f in found.items()}
 
     v_lock, kvco, curvature = lock_point(run, vmid, at_vmid[band])
 

@@ -188,7 +188,7 @@ def straddled(found, target=TARGET):
 
 
 def band_frequency(corner, folder, band, vmid):
-    return fit.tuning(corner, folder, [vmid], [band], workers=1, klu=True)[band, vmid]
+    return fit.tuning(corner, folder, [vmid], [band], workers=1)[band, vmid]
 
 
 def bands_at_vmid(run_band, run_window, order=BAND_ORDER, first=WORKERS):
@@ -240,14 +240,14 @@ def simulate(corner, folder):
         others = [v for v in controls if v != vmid]
         found, window = bands_at_vmid(
             lambda band, rank: start(rank, band_frequency, corner, folder, band, vmid),
-            lambda band: start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS, klu=True),
+            lambda band: start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS),
         )
         tuning = {(band, vmid): frequency for band, frequency in found.items()}
         band, _ = fit.searched_band(tuning, vmid=vmid)
         if band not in window:
-            window[band] = start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS, klu=True)
+            window[band] = start(LOCK, fit.tuning, corner, folder, others, [band], workers=WORKERS)
         ends = {
-            temperature: start(LONG, fit.tuning, corner, folder, controls, [band], temp=temperature, workers=WORKERS, klu=True)
+            temperature: start(LONG, fit.tuning, corner, folder, controls, [band], temp=temperature, workers=WORKERS)
             for temperature in TEMPERATURES
             if temperature != corner["temp"]
         }

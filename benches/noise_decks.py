@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import fit
 import oscillator
 import spice
 
@@ -98,6 +97,8 @@ def isf_deck(corner, band, control):
         "* charge kicks on i_p",
         kick_source(times, charges),
         "",
+        # The tuning decks stay on the default solver, because under KLU band 0 at tt
+        # stopped at its first step on a varactor's cosh out of range.
         ".options method=trap klu",
         ".control",
         "save v(i_p) v(i_n) v(q_p) v(q_n)",
@@ -268,7 +269,7 @@ def short_deck(corner, band, control, section=None, push=0.0, lines=BIAS_LINES):
     """a short oscillator run with one varactor section's gate bias raised by SHIFT,
     or a current of push into every tail gate; the tail currents are saved"""
     probes = [f"v({node})" for node in (*tail_signals(lines), *lines["tail_gates"])]
-    text = fit.with_klu(oscillator.deck(corner, band, control, stop=GAIN_STOP, probes=probes))
+    text = oscillator.deck(corner, band, control, stop=GAIN_STOP, probes=probes)
     text = preset_high(with_sensed_tails(text, lines), corner["vdd"], lines)
     rows = text.splitlines()
     found = [k for k, row in enumerate(rows) if row.split()[:1] == ["xqvco"]]

@@ -85,7 +85,7 @@ def test_lock_point_refuses_missing_and_garbled_points():
 def fake_tuning(step=80e6, lowest=3.74e9):
     calls = []
 
-    def run(corner, folder, controls, bands, temp, workers, klu=False):
+    def run(corner, folder, controls, bands, temp, workers):
         calls.append(list(bands))
         return {(band, v): lowest + step * band + 450e6 * (v - 0.85) for band in bands for v in controls}
 
@@ -407,22 +407,3 @@ def test_reset_delay_refuses_a_stuck_or_missing_pulse():
     with pytest.raises(MeasureError):
         fit.reset_delay(table, 1.8)
 
-
-def test_klu_goes_on_the_transient_options_line_once():
-    deck = "* title\nv1 a 0 1\n.options method=trap\n.control\ntran 1p 1n\n.endc\n.end\n"
-    changed = fit.with_klu(deck)
-    assert "\n.options method=trap klu\n" in changed
-    assert fit.with_klu(changed) == changed
-
-
-@pytest.mark.parametrize(
-    "deck",
-    [
-        "* noise\n.options method=trap\n.control\nnoise v(out) vin dec 10 1k 1meg\n.endc\n.end\n",
-        "* two lines\n.options method=trap\n.options method=trap\n.end\n",
-        "* none\n.control\ntran 1p 1n\n.endc\n.end\n",
-    ],
-)
-def test_klu_is_refused_for_a_noise_deck_or_an_unclear_options_line(deck):
-    with pytest.raises(spice.SimulationError):
-        fit.with_klu(deck)

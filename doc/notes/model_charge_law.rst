@@ -28,7 +28,7 @@ Pulse bench
 
 The charge is the integral of the current from the pump into the filter (a zero-volt source between them) over one period centred on each ref edge, so an early fb's pulse falls in the same window as its edge. Each point runs three cycles with a 10 ps largest step and trap integration. The last cycle is read, and the point is refused if the cycle before it differs by more than 0.5 fC plus 5 %. With 20 ps steps the measured error of a 25 ps point moved by 2.7 ps, and 10 ps steps came within 0.5 ps and 2 % of the charge of 5 ps steps.
 
-A first run with ref and fb together measures the skew of the two clock paths (15 ps at ff_cold, fb late). Every other point is offset by its target less that skew, so the errors at the PFD land at 0, ±5 ps and then log-spaced to ±3 ns, nine points a sign. The skew run is kept as a further point.
+A first run with ref and fb together measures the skew of the two clock paths (15 ps at ff_cold, fb late). Every other point is offset by its target less that skew, so the errors at the PFD land at 0, ±5 ps and then log-spaced to ±3 ns, nine points a sign. The skew run is kept as a further point. The model and loop gain benches run only the points to ±25 ps, which give the whole law's slope and lock error while the lock error lies within 25 ps, and refuse a law whose lock error lies beyond.
 
 The slope is a least-squares line through the points within 6 ps of the error, widened to the nearest point on each side where needed. The lock error is where the law's charge crosses zero. The model takes the slope at the lock error. Both laws of one corner take about 3.5 CPU minutes.
 
@@ -232,7 +232,7 @@ Code 3 alone restores every row at every corner. With the sampling delay counted
 Low pump output
 ---------------
 
-A -3 ns step takes the pump output to about 0.35 V. The second law starts the filter at 0.3 V and is read in the first cycle, because at 0.3 V a long down pulse drags vctrl to 0.09 V within three cycles, far below where a step takes it. Errors are 0, -5, -25, -122, -606 ps and -3 ns, and the charge is compared with the lock point's law at the same error.
+A -3 ns step takes the pump output to about 0.35 V. The second law starts the filter at 0.3 V and is read in the first cycle, because at 0.3 V a long down pulse drags vctrl to 0.09 V within three cycles, far below where a step takes it. Errors are 0, -5, -25, -122, -606 ps and -3 ns, and the charge is compared with the lock point's law at the same error. No figure reads this law, so the model bench no longer runs it, and ``python3 benches/charge.py`` still does.
 
 .. list-table::
    :header-rows: 1
