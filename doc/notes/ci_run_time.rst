@@ -279,7 +279,7 @@ In the whole CI run on da7261b the model bench's three simulations, the order ru
 Splitting the model bench
 -------------------------
 
-The filter fault fails the bandwidth row, so the faults check reruns the whole model bench at three corners. The bandwidth, phase_margin, bandwidth_window_low, bandwidth_window_high and phase_margin_window rows need only the band walk at vmid, the kept band's window points, the control capacitance, the filter and the pump. A bench of those alone would take about 3 CPU minutes a corner at tt on this machine, against 14 to 15 for the whole model bench, whose ISF, noise runs, temperature ends and cold start would stay with the jitter, temperature_drift, lock_time and jitter_stretch rows. The faults check would then save about 33 CPU minutes, and the spec check would spend about 10 more on the fits that both benches repeat. The split was not made, because the figure names of those rows would change.
+The filter fault fails the bandwidth row, so the faults check reruns the whole model bench at three corners. The bandwidth, phase_margin, bandwidth_window_low, bandwidth_window_high and phase_margin_window rows need only the band walk at vmid, the kept band's window points, the control capacitance, the filter and the pump. A bench of those alone would take about 3 CPU minutes a corner at tt on this machine, against 14 to 15 for the whole model bench, whose ISF, noise runs, temperature ends and cold start would stay with the jitter, temperature_drift, lock_time and jitter_stretch rows. The faults check would then save about 33 CPU minutes, and the spec check would spend about 10 more on the fits that both benches repeat. The split was not made, because the figure names of those rows would change. The loop gain bench later took the filter fault on rows of the project's own, with those rows left on the model bench (note "Loop gain bench and the model bench's CPU time").
 
 Not run
 -------
