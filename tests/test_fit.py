@@ -406,4 +406,3 @@ def test_reset_delay_refuses_a_stuck_or_missing_pulse():
     table = {"time": t, "v(up)": pulses(t, starts, 280e-12), "v(dn)": np.zeros_like(t)}
     with pytest.raises(MeasureError):
         fit.reset_delay(table, 1.8)
-
