@@ -28,7 +28,7 @@ Loop gain bench
    * - charge slope
      - ``charge.measure_law`` at the lock point with the skew run and the points at 0, ±5, ±11 and ±25 ps
 
-The loop is ``fit.loop_params`` with the law's slope at lock, as in the model bench. The tuning runs are those of the model bench and stop on the same settling check.
+The loop is ``fit.loop_params`` with the law's slope at lock, as in the model bench. The tuning runs use the model bench's oscillator deck and stop on the same settling check, and the bench runs each of them itself.
 
 A first grid pitch of 0.05 V gave a curvature of -85 MHz/V² at tt, where the model bench's points 0.2 V apart give +72. The settled frequency of a tuning run is good to about 1 MHz, which over 0.05 V moves the slope by several percent and the curvature by hundreds of MHz/V², so the pitch is 0.1 V.
 
