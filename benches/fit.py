@@ -419,6 +419,41 @@ def at_control(currents, name, control):
     return float(np.interp(control, currents["voltage"], currents[name]))
 
 
+def mean_current(currents, control):
+    return 0.5 * (at_control(currents, "up", control) + at_control(currents, "dn", control))
+
+
+# loop
+
+RATIO = 32
+
+
+def top_wires():
+    """the macro's estimated wire loads on the pump output and on vctrl"""
+    top = (spice.ROOT / "spice" / "bloquad.sp").read_text()
+    return {"in": wire_capacitance(top, "bloquad", "cp_out"), "vctrl": wire_capacitance(top, "bloquad", "vctrl")}
+
+
+def loop_params(icp, kvco, filter_values, c_control, wires):
+    """the model's loop from the filter as simulated, the control input and the wires"""
+    return {
+        "icp": icp,
+        "kvco": kvco,
+        "ratio": RATIO,
+        "f_ref": F_REF,
+        "r1": filter_values["r1"],
+        "c1": filter_values["c1"],
+        "c2": filter_values["c2"] + wires["in"],
+        "r3": filter_values["r3"],
+        "c3": filter_values["c3"] + wires["vctrl"] + c_control,
+    }
+
+
+def with_slope(params, ratio):
+    """the loop with its detector gain at ratio times the DC pump current"""
+    return {**params, "charge_slope": ratio * params["icp"]}
+
+
 # phase detector
 
 def reset_deck(corner, control, code):

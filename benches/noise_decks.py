@@ -97,7 +97,9 @@ def isf_deck(corner, band, control):
         "* charge kicks on i_p",
         kick_source(times, charges),
         "",
-        ".options method=trap",
+        # The tuning decks stay on the default solver, because under KLU band 0 at tt
+        # stopped at its first step on a varactor's cosh out of range.
+        ".options method=trap klu",
         ".control",
         "save v(i_p) v(i_n) v(q_p) v(q_n)",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -399,7 +401,7 @@ def overlap_deck(corner, code, vctrl):
         "rhold hold out 100",
         "chold out vss 100p",
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "save v(up) v(dn)",
         f"tran 5p {3 * period + 1e-9:.4g} 0 5p",
