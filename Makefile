@@ -1,19 +1,30 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test lock coldstart codes bringup vco vco-drift divider loop-whole plots crossings clean
+.PHONY: test layout layout-plot lock coldstart codes bringup vco vco-drift divider loop-whole plots crossings clean
 
 # What continuous integration runs. signoff starts every bench run at once, and the benches
 # share one token a core, the loop bench's first and then the model's and the order runs',
 # so the long chains start at once and run at full speed while the other benches share the
 # cores left. Every bench runs its own simulations.
-test:
+# The drawn divider's own configuration runs first, and the whole macro runs even when
+# it fails, so one run reports both.
+test: layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/cml_div2.toml; drawn=$$?; \
 	work=$$(mktemp -d) && BLOQUAD_SIM_TOKENS=$$work/tokens signoff run -j 48 $(CONFIG); \
-	status=$$?; rm -rf $$work; exit $$status
+	status=$$?; rm -rf $$work; [ $$drawn -ne 0 ] && exit $$drawn; exit $$status
+
+# the drawn divider, which both configurations read; PYTHON_EXE must have klayout.db
+layout:
+	$(PYTHON_EXE) layout/cml_div2.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_cml_div2.py build/gds/cml_div2.gds doc/plots/cml_div2_layout.png
 
 # the closed loop at the typical corner
 lock:

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,17 +14,26 @@ WINDOW = 16
 TOLERANCE = 0.002
 VB_TAP = 1.0
 
+# the next stage, taken from spice/ where the configuration lists the divider alone
+LOADS = {"cml2cmos": "spice/cml2cmos.sp", "tspc_div2": "spice/tspc_div2.sp"}
+
 # differential peak at the tank, from the oscillator's amplitude at each process
 AMPLITUDE = {"ss": 0.49}
 DEFAULT_AMPLITUDE = 0.62
 
 
-def deck(frequency, amplitude, table):
+def missing_loads(netlist_text):
+    """the load files whose subcircuit the netlist does not define"""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE))
+    return [path for cell, path in LOADS.items() if cell not in {name.lower() for name in defined}]
+
+
+def deck(frequency, amplitude, table, loads):
     step = 1 / (STEPS * frequency)
     stop = SETTLE + CYCLES / frequency
     release = RESET_CYCLES / frequency
     return f"""cml_div2 at {frequency / 1e9:.2f} GHz
-{spice.includes()}
+{spice.includes(*loads)}
 
 * supplies and bias
 vdd_div vdd_div 0 {{vdd}}
@@ -81,6 +91,7 @@ def main():
     corner = spice.corner()
     folder = Path(corner["dir"]) / "cml_div2"
     amplitude = AMPLITUDE.get(corner["process"], DEFAULT_AMPLITUDE)
+    loads = missing_loads(Path(corner["netlist"]).read_text())
     frequencies = [round(2.6 + 0.2 * index, 1) * 1e9 for index in range(19)]
 
     jobs = []
@@ -88,7 +99,7 @@ def main():
     for frequency in frequencies:
         name = f"f{frequency / 1e8:.0f}"
         tables.append(folder / f"{name}.txt")
-        jobs.append((name, deck(frequency, amplitude, tables[-1])))
+        jobs.append((name, deck(frequency, amplitude, tables[-1], loads)))
     spice.run_many(folder, jobs, workers=2)
 
     correct = []

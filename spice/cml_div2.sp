@@ -49,16 +49,4 @@ xr_out_n3 vdd out_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
 xm_rst m_p rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few hundred ohm on, well under the load
 xm_rst_dummy m_n vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads m_n like m_p
 
-* wire loads
-cw_cp cp vss 3f
-cw_cn cn vss 3f
-cw_m_p m_p vss 3f
-cw_m_n m_n vss 3f
-cw_out_p out_p vss 2f
-cw_out_n out_n vss 2f
-cw_track_m track_m vss 1f
-cw_hold_m hold_m vss 1f
-cw_track_s track_s vss 1f
-cw_hold_s hold_s vss 1f
-
 .ends cml_div2

@@ -313,6 +313,17 @@ def test_check_point_refuses_a_missing_current(tmp_path):
         cml_div2.check_point(measure.read_table(write_table(tmp_path / "a.txt", table)), 4e9, VDD)
 
 
+def test_missing_loads_come_from_spice_where_the_netlist_lacks_them():
+    netlist = ".subckt cml_div2 clk_p clk_n out_p out_n ibias vb_tap rst vdd vss\n.ends\n"
+    assert cml_div2.missing_loads(netlist) == ["spice/cml2cmos.sp", "spice/tspc_div2.sp"]
+
+
+def test_missing_loads_keep_the_netlist_definitions():
+    netlist = ".subckt cml_div2 a b\n.ends\n.SUBCKT CML2CMOS a b\n.ends\n  .subckt tspc_div2 clk out rst vdd vss\n.ends\n"
+    assert cml_div2.missing_loads(netlist) == []
+    assert cml_div2.missing_loads(netlist.replace("tspc_div2", "tspc_div4")) == ["spice/tspc_div2.sp"]
+
+
 # single-phase divider
 
 def stage_table(frequency, out_frequency=None, low=0.0, high=VDD, stop=30e-9, clock_frequency=None):
