@@ -44,6 +44,7 @@ LVTN = 0.18
 NWELL = 0.18
 TAP_WIDTH = 0.29
 TAP_GAP = 0.5
+END_POLY = 0.08
 
 # gate pad above the diffusion, as the kit's generator draws it
 PAD = 0.33
@@ -115,7 +116,7 @@ class Block:
 
     # a diffusion strip of fingers, every source and drain contacted
 
-    def strip(self, x0, y0, width, length, regions, gates, kind, below, above, tap_side="right"):
+    def strip(self, x0, y0, width, length, regions, gates, kind, below, above, tap_side="right", end_poly=False):
         assert len(regions) == len(gates) + 1
         pitch = length + REGION
         x1 = x0 + len(gates) * pitch + REGION
@@ -144,6 +145,9 @@ class Block:
             self.pin(above, net, x, lift + PAD_CONTACT - 0.03)
         first = x0 + REGION + length / 2
         last = first + (len(gates) - 1) * pitch
+        if end_poly:
+            for x in (x0 - END_POLY - length / 2, x1 + END_POLY + length / 2):
+                self.box("poly", x - length / 2, y0 - ENDCAP, x + length / 2, y1 + ENDCAP)
         self.box("npc", first - 0.185, lift + NPC_START, last + 0.185, lift + NPC_END)
 
         implant = "psdm" if kind == "pfet" else "nsdm"
@@ -284,8 +288,8 @@ def main():
     upper_order = tuple("tail_s" if net == "tail_m" else "tail_m" for net in lower_order)
     regions, gates = mirror_half(lower_order)
     block.strip(-11.85, top, 2.0, 0.35, regions, gates, "nfet", "tail_lower", "tail_lower_gates")
-    regions = ["vss", "vss", "nb", "vss", "vss"]
-    block.strip(12.45, top, 1.0, 0.35, regions, ["vss", "nb", "nb", "vss"], "nfet", "tail_lower", "tail_lower_gates")
+    # the reference is one finger like the tails', so its drain ends the diffusion
+    block.strip(12.45, top, 2.0, 0.35, ["vss", "vss", "nb"], ["vss", "nb"], "nfet", "tail_lower", "tail_lower_gates", end_poly=True)
     top = block.channel("tail_lower_gates", top + 2.0 + 0.5, ["nb", "vss"])
     top = block.channel("tail_upper", top - TRACK_MARGIN, ["vss", "tail_m", "tail_s"])
     regions, gates = mirror_half(upper_order)
@@ -296,9 +300,9 @@ def main():
     nets = ["tail_m", "track_m", "hold_m", "vss", "tail_s", "track_s", "hold_s"]
     top = block.channel("clock", top - TRACK_MARGIN, nets)
     regions, gates = pair("tail_m", "track_m", "hold_m", "cp", "cn")
-    block.strip(-6.09, top, 3.0, 0.15, regions, gates, "lvt", "clock", "clock_gates")
+    block.strip(-6.09, top, 3.0, 0.15, regions, gates, "lvt", "clock", "clock_gates", end_poly=True)
     regions, gates = pair("tail_s", "track_s", "hold_s", "cn", "cp")
-    block.strip(1.29, top, 3.0, 0.15, regions, gates, "lvt", "clock", "clock_gates", "left")
+    block.strip(1.29, top, 3.0, 0.15, regions, gates, "lvt", "clock", "clock_gates", "left", end_poly=True)
     top = block.channel("clock_gates", top + 3.0 + 0.5, ["cp", "cn"])
 
     # latches, data pairs at the centre and hold pairs outside
@@ -306,13 +310,13 @@ def main():
     top = block.channel("latch", top - TRACK_MARGIN, nets)
     block.strip(-15.97, top, 2.0, 0.15, ["m_p", "vss", "m_n"], ["rst", "vss"], "nfet", "latch", "latch_gates")
     regions, gates = pair("hold_m", "m_p", "m_n", "m_n", "m_p")
-    block.strip(-12.68, top, 2.0, 0.15, regions, gates, "nfet", "latch", "latch_gates")
+    block.strip(-12.68, top, 2.0, 0.15, regions, gates, "nfet", "latch", "latch_gates", end_poly=True)
     regions, gates = pair("track_m", "m_p", "m_n", "out_n", "out_p")
-    block.strip(-6.09, top, 1.5, 0.15, regions, gates, "nfet", "latch", "latch_gates")
+    block.strip(-6.09, top, 1.5, 0.15, regions, gates, "nfet", "latch", "latch_gates", end_poly=True)
     regions, gates = pair("track_s", "out_p", "out_n", "m_p", "m_n")
-    block.strip(1.29, top, 1.5, 0.15, regions, gates, "nfet", "latch", "latch_gates", "left")
+    block.strip(1.29, top, 1.5, 0.15, regions, gates, "nfet", "latch", "latch_gates", "left", end_poly=True)
     regions, gates = pair("hold_s", "out_p", "out_n", "out_n", "out_p")
-    block.strip(7.88, top, 2.0, 0.15, regions, gates, "nfet", "latch", "latch_gates", "left")
+    block.strip(7.88, top, 2.0, 0.15, regions, gates, "nfet", "latch", "latch_gates", "left", end_poly=True)
     top = block.channel("latch_gates", top + 2.0 + 0.5, ["out_n", "out_p", "m_n", "m_p", "rst", "vss"])
 
     # loads, the master's left and the slave's mirrored right

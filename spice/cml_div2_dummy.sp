@@ -12,29 +12,31 @@ xr_cp cp vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5 ; 29 kohm high_po, lig
 xr_cn cn vb_tap vss sky130_fd_pr__res_high_po_0p35 l=28.5
 
 * bias
-xm_ref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 25 ua diode
-xm_copy nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy
-xm_nb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail reference
-xm_tail_m tail_m nb vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.35 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; x28, about 0.78 ma a latch at tt
-xm_tail_s tail_s nb vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.35 ad=16.24 as=16.24 pd=112.58 ps=112.58
+* each device is written in the fingers that the layout draws, because the kit bins its
+* models by finger width: one 56 um tail drew 18 % more current than 28 fingers of 2 um
+xm_ref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.2 as=0.2 pd=1.4 ps=1.4 ; 25 ua diode
+xm_copy nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.2 as=0.2 pd=1.4 ps=1.4 ; 1:1 copy
+xm_nb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.4 as=0.4 pd=2.4 ps=2.4 ; tail reference
+xm_tail_m tail_m nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=28 mult=28 ad=0.4 as=0.4 pd=2.4 ps=2.4 ; x28, about 0.66 ma a latch at tt
+xm_tail_s tail_s nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 m=28 mult=28 ad=0.4 as=0.4 pd=2.4 ps=2.4
 
 * clock pairs
-xm_ck_mt track_m cp tail_m vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt and wide, so the tail keeps about 0.2 v at ss_hot
-xm_ck_mh hold_m cn tail_m vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm_ck_st track_s cn tail_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm_ck_sh hold_s cp tail_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_ck_mt track_m cp tail_m vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=4 mult=4 ad=0.6 as=0.6 pd=3.4 ps=3.4 ; lvt and wide, so the tail keeps about 0.2 v at ss_hot
+xm_ck_mh hold_m cn tail_m vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=4 mult=4 ad=0.6 as=0.6 pd=3.4 ps=3.4
+xm_ck_st track_s cn tail_s vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=4 mult=4 ad=0.6 as=0.6 pd=3.4 ps=3.4
+xm_ck_sh hold_s cp tail_s vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=4 mult=4 ad=0.6 as=0.6 pd=3.4 ps=3.4
 
 * master latch, fed from the inverted slave
-xm_d_mp m_p out_n track_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; steers the whole tail with the other latch's 0.65 v swing
-xm_d_mn m_n out_p track_m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm_h_mp m_p m_n hold_m vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; hold gain above 1 at ss_hot
-xm_h_mn m_n m_p hold_m vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_d_mp m_p out_n track_m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=4 mult=4 ad=0.3 as=0.3 pd=1.9 ps=1.9 ; steers the whole tail with the other latch's 0.65 v swing
+xm_d_mn m_n out_p track_m vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=4 mult=4 ad=0.3 as=0.3 pd=1.9 ps=1.9
+xm_h_mp m_p m_n hold_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.4 as=0.4 pd=2.4 ps=2.4 ; hold gain above 1 at ss_hot
+xm_h_mn m_n m_p hold_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.4 as=0.4 pd=2.4 ps=2.4
 
 * slave latch
-xm_d_sp out_p m_p track_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm_d_sn out_n m_n track_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm_h_sp out_p out_n hold_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_h_sn out_n out_p hold_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_d_sp out_p m_p track_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=4 mult=4 ad=0.3 as=0.3 pd=1.9 ps=1.9
+xm_d_sn out_n m_n track_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=4 mult=4 ad=0.3 as=0.3 pd=1.9 ps=1.9
+xm_h_sp out_p out_n hold_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.4 as=0.4 pd=2.4 ps=2.4
+xm_h_sn out_n out_p hold_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.4 as=0.4 pd=2.4 ps=2.4
 
 * loads
 xr_m_p1 vdd m_p vss sky130_fd_pr__res_high_po_0p35 l=1.6 ; three strips, about 850 ohm, 0.65 v swing
@@ -51,20 +53,30 @@ xr_out_n2 vdd out_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
 xr_out_n3 vdd out_n vss sky130_fd_pr__res_high_po_0p35 l=1.6
 
 * reset device held off, as in the running divider
-xm_rst m_p vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; held off, loads m_p as in the divider
-xm_rst_dummy m_n vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads m_n like m_p
+xm_rst m_p vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.4 as=0.4 pd=2.4 ps=2.4 ; held off, loads m_p as in the divider
+xm_rst_dummy m_n vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.4 as=0.4 pd=2.4 ps=2.4 ; loads m_n like m_p
 
-* wire loads
-cw_cp cp vss 3f
-cw_cn cn vss 3f
-cw_m_p m_p vss 3f
-cw_m_n m_n vss 3f
-cw_out_p out_p vss 2f
-cw_out_n out_n vss 2f
-cw_track_m track_m vss 1f
-cw_hold_m hold_m vss 1f
-cw_track_s track_s vss 1f
-cw_hold_s hold_s vss 1f
+* wire loads of the drawn divider
+* each net carries the extracted divider's wiring capacitance lumped to ground, with a
+* coupling counted at both of its nets; the clock wires keep their coupling to the tap
+* nodes across the capacitor, where it adds to the 300 ff
+cw_clkp_cp clk_p cp 12.9f
+cw_clkn_cn clk_n cn 12.9f
+cw_clk_p clk_p vss 1.6f
+cw_clk_n clk_n vss 1.6f
+cw_cp cp vss 10.3f
+cw_cn cn vss 10.8f
+cw_m_p m_p vss 21.6f
+cw_m_n m_n vss 20.8f
+cw_out_p out_p vss 16.0f
+cw_out_n out_n vss 14.2f
+cw_track_m track_m vss 13.2f
+cw_hold_m hold_m vss 13.2f
+cw_track_s track_s vss 9.5f
+cw_hold_s hold_s vss 9.7f
+cw_tail_m tail_m vss 28.3f
+cw_tail_s tail_s vss 24.4f
+cw_nb nb vss 32.9f
 
 * the divider buffer's input taps
 xc_load_p out_p load_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; as cml2cmos
