@@ -3,7 +3,7 @@
 * a device-for-device copy of cml_div2 that divides on the q tank with its outputs
 * unused. a clock pair alone, drains at vdd, left the q tank about 0.35 degree
 * early (1 degree at the outputs), because the divider's clock drains swing.
-* it must follow every change of cml_div2.
+* it must follow every change of cml_div2 and of its layout.
 
 * tank taps
 xc_clkp clk_p cp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 300 ff, eight times the clock gates
@@ -58,12 +58,14 @@ xm_rst_dummy m_n vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.4 as=0.4 pd
 
 * wire loads of the drawn divider
 * each net carries the extracted divider's wiring capacitance lumped to ground, with a
-* coupling counted at both of its nets; the clock wires keep their coupling to the tap
-* nodes across the capacitor, where it adds to the 300 ff
+* coupling counted at both of its nets. the clock wires keep their coupling to the tap
+* nodes across the capacitor, where it adds to the 300 ff. the clock inputs carry 1.8 ff
+* more than the extraction's 1.6 ff, because the lumped loads left the dummy's input about
+* 1.5 ff under the drawn divider's at the tank's swing
 cw_clkp_cp clk_p cp 12.9f
 cw_clkn_cn clk_n cn 12.9f
-cw_clk_p clk_p vss 1.6f
-cw_clk_n clk_n vss 1.6f
+cw_clk_p clk_p vss 3.4f
+cw_clk_n clk_n vss 3.4f
 cw_cp cp vss 10.3f
 cw_cn cn vss 10.8f
 cw_m_p m_p vss 21.6f

@@ -9,7 +9,7 @@ bloquad is a 4.0 GHz quadrature clock PLL on sky130 at 1.8 V. It multiplies a 12
                   └──fb 125 MHz── 4 x TSPC ÷2 ◄── CML-to-CMOS ◄── CML ÷2 ◄── I tank (dummy ÷2 input pair on Q tank)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, and `spice/bloquad.sp` wires them with the two coils. qorder samples the phase order of the running oscillator into a static level, so that the logic can restart the oscillator when it starts in the reverse order. The logic in `rtl/` (SystemVerilog, clocked by clk_logic, the reference divided by two) sequences the start-up, runs band search and watches lock through its APB3 registers, which `rtl/README.md` lists. The C library in `bringup/` takes the part from reset to lock through those registers alone. The phase-domain model in `model/` (NumPy and SciPy) is fitted at each corner from block simulations, and gives bandwidth, phase margin, the jitter estimate, the drift run and the step response. The drawn divider and the logic's flow are not built yet, and are listed in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, and `spice/bloquad.sp` wires them with the two coils. qorder samples the phase order of the running oscillator into a static level, so that the logic can restart the oscillator when it starts in the reverse order. The logic in `rtl/` (SystemVerilog, clocked by clk_logic, the reference divided by two) sequences the start-up, runs band search and watches lock through its APB3 registers, which `rtl/README.md` lists. The C library in `bringup/` takes the part from reset to lock through those registers alone. The phase-domain model in `model/` (NumPy and SciPy) is fitted at each corner from block simulations, and gives bandwidth, phase margin, the jitter estimate, the drift run and the step response. The CML divider is drawn by a klayout.db script in `layout/` and has its own analog configuration, `signoff/cml_div2.toml`, and every bench of the macro that holds it simulates its extracted layout. The logic's flow is not built yet, and is listed in `signoff/pending`.
 
 ## Using the macro
 
@@ -176,7 +176,9 @@ The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores
 | Command | What it does |
 |---|---|
 | `make lock` | runs the loop bench at tt, prints the lock figures and writes `doc/plots/lock_transient.png` |
-| `make test` | runs the pytest suite, prints `signoff/pending` and runs `signoff run signoff/bloquad.toml` whole (what `.ci/run` calls), with one simulation a core across all benches, each bench running its own simulations |
+| `make test` | builds the divider's layout, runs the pytest suite, prints `signoff/pending`, runs `signoff run signoff/cml_div2.toml` and then `signoff run signoff/bloquad.toml` whole (what `.ci/run` calls), with one simulation a core across all benches, each bench running its own simulations |
+| `make layout` | writes `build/gds/cml_div2.gds` with `$PYTHON_EXE`, which must have the klayout module |
+| `make layout-plot` | redraws `doc/plots/cml_div2_layout.png` from the built GDS |
 | `make codes CORNER=tt` | runs the model bench with every pump code and prints the window figures of each, from which the code was chosen |
 | `make coldstart` | runs the model bench at tt, then the cold start of the logic around the plant fitted there, and prints its register trace, band and lock time |
 | `make bringup` | builds the bring-up library with g++ into `build/logic` |
@@ -192,11 +194,12 @@ The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores
 | Folder | Contents |
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and the top `bloquad.sp` |
+| `layout/` | the divider's layout script and the script that draws its plot |
 | `benches/` | the command benches, the oscillator fits, the measurement module and the behavioural stand-ins |
 | `model/` | the phase-domain loop and noise model |
 | `rtl/` | the logic, one module a file, and its reference manual |
 | `bringup/` | the C bring-up library |
 | `tb/` | the cocotb bench of the logic, its plant, the reset test and the cold start |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, the plant's cases in `cases/` and the planted faults in `faults/` |
 | `doc/` | the design review, the design notes, the CPU table and the plots |
