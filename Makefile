@@ -5,12 +5,12 @@ CORNER ?= tt
 
 .PHONY: test layout layout-plot lock coldstart codes bringup vco vco-drift divider loop-whole plots crossings clean
 
-# What continuous integration runs. signoff starts every bench run at once, and the benches
-# share one token a core, the loop bench's first and then the model's and the order runs',
-# so the long chains start at once and run at full speed while the other benches share the
-# cores left. Every bench runs its own simulations.
-# The drawn divider's own configuration runs first, and the whole macro runs even when
-# it fails, so one run reports both.
+# What continuous integration runs. The drawn divider's own configuration runs first, and
+# the whole macro runs even when it fails, so that one run reports both. signoff starts
+# every bench run of the macro at once, and the benches share one token a core, the loop
+# bench's first and then the model's and the order runs', so the long chains start at once
+# and run at full speed while the other benches share the cores left. Every bench runs its
+# own simulations.
 test: layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
@@ -19,7 +19,7 @@ test: layout
 	work=$$(mktemp -d) && BLOQUAD_SIM_TOKENS=$$work/tokens signoff run -j 48 $(CONFIG); \
 	status=$$?; rm -rf $$work; [ $$drawn -ne 0 ] && exit $$drawn; exit $$status
 
-# the drawn divider, which both configurations read; PYTHON_EXE must have klayout.db
+# the drawn divider, which both configurations read (PYTHON_EXE must have klayout.db)
 layout:
 	$(PYTHON_EXE) layout/cml_div2.py
 
