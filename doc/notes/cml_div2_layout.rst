@@ -22,8 +22,9 @@ The rows run from the tail mirror at the bottom to the bias copy at the top.
   right, each interdigitated track, hold, hold, track (four 3 um lvt fingers a
   device) with dummy poly at both ends.
 * Latches. The data pairs (four 1.5 um fingers a device) sit at the centre,
-  the hold pairs (four 2 um fingers) outside them, and the reset pair at the
-  far left on the master's nodes.
+  the hold pairs (four 2 um fingers) outside them, each interdigitated in the
+  same order as the clock pairs, and the reset pair at the far left on the
+  master's nodes.
 * Loads. Twelve high_po strips side by side, the master's six left of the
   centre and the slave's six mirrored right, p and n alternating.
 * Bias copy. The two pfets, two 1 um fingers each, in one n-well with its tap.
@@ -46,7 +47,7 @@ clk_n     met4, top plate of the right capacitor
 out_p     met2, load channel
 out_n     met2, load channel
 ibias     met2, above the bias copy
-vb_tap    met2, below the feed resistors
+vb_tap    met2, at the feed resistors' lower ends
 rst       met2, latch gate channel
 vdd       met2, load supply channel
 vss       met2, lowest channel
@@ -55,8 +56,10 @@ vss       met2, lowest channel
 Extracted against schematic
 ---------------------------
 
-``signoff run signoff/cml_div2.toml`` finds no DRC error, matches 35 devices
-and 9 ports, and extracts 204.1 fF of wiring capacitance (commit e58da36).
+``signoff run signoff/cml_div2.toml`` ends SIGNOFF PASS on commit 165642c,
+whose script is that of e58da36. It finds no DRC error, matches 35 devices and
+9 ports, extracts 204.1 fF of wiring capacitance, and the divider bench divides
+up to the sweep's end of 6.2 GHz at all three corners.
 
 The divider bench sweeps 2.6 to 6.2 GHz, and every version divides over the
 whole sweep at every corner. To see how far each version reaches, a copy of the
@@ -83,20 +86,20 @@ The schematic before layout had single wide devices and 20 fF of estimated wire
 load (commit 745df03). The schematic in drawn fingers (commit e58da36) has no
 wire load. The extracted layout is the configuration's netlist on e58da36.
 
-The highest frequency falls by a third at ss_hot because the latch nodes carry
-about 21 fF of wiring each, against the 3 fF estimated, 7.8 fF of it the
+The highest frequency falls by a third at ss_hot because the latch nodes
+carry about 21 fF of wiring each, against the 3 fF estimated, 7.8 fF of it the
 coupling between m_p and m_n. The clock input gains about 5 fF over the
-schematic in drawn fingers from the tap wires and the clock tracks. The margin against the 4.8 GHz row is still 2.0 GHz
-at ss_hot.
+schematic in drawn fingers from the tap wires and the clock tracks. The margin
+against the 4.8 GHz row is still 2.0 GHz at ss_hot.
 
 Tail current
 ------------
 
 The first drawn version (commit 86835a9) drew 1.45 mA at tt in the divider
-bench against the schematic's 1.60 mA (``signoff sim`` of the divider bench,
-extracted on 86835a9 and schematic on 745df03). The kit bins its models by finger width, and
-the schematic's 56 um tail devices do not carry the same current as the 28
-drawn fingers of 2 um at the same gate voltage. The reference was drawn at
+bench against the schematic's 1.60 mA (the divider bench on 86835a9, and the
+widened copy on the schematic of 745df03). The kit bins its models by finger
+width, and the schematic's 56 um tail devices do not carry the same current as
+the 28 drawn fingers of 2 um at the same gate voltage. The reference was drawn at
 first as two fingers of 1 um, which made the mirror ratio depend on two bins.
 
 ===================================== ============ ================ ==========
@@ -135,9 +138,9 @@ fundamental of each input current. The divider's inputs read 38.0 and 38.3 fF,
 the dummy's 36.4 and 36.8 fF, and their conductances agreed within 3.5 uS of
 about 34 uS. Lumping the couplings to ground is the likely cause, since
 several of them join nodes that swing against each other. The dummy's clock
-inputs were given more capacitance to ground. Each row below is the quad bench without samples
-(``--samples 0``) on the working copy of e58da36 with only the dummy's clock
-input load changed.
+inputs were given more capacitance to ground. Each row below is the quad
+bench without samples (``--samples 0``) on the working copy of e58da36 with
+only the dummy's clock input load changed.
 
 =========================== ============ ============ ============ ==========
 Load on clk_p and clk_n     Tank, tt     Tank, ss_hot Tank,        Kept
