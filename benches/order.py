@@ -23,6 +23,13 @@ OFF = 100e-9
 SETTLE = 120e-9
 EDGE = 100e-12
 
+# Each band's step gives 50 points a cycle above the fastest cycle of its runs in either
+# order, so band 0 takes a longer step than band 7. The reverse order runs faster, and at
+# tt its shortest cycles were 4.17 GHz in band 0 and 4.73 GHz in band 7. A faster run fails.
+FASTEST = {0: 4.4e9, 7: 5.0e9}
+STEPS = {band: 1 / (50 * frequency) for band, frequency in FASTEST.items()}
+SAVED = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
+
 # A start or a restart ends early once the specified order has settled, because that
 # order at full amplitude is a stable state that no run has left. A run in the reverse
 # order goes on to HOLD or SETTLE, since that order has given way up to 40 ns late.
@@ -50,7 +57,8 @@ def deck(corner, band, kick, restart=True):
     """the oscillator started in the reverse order, with qorder on the tanks and en_vco on its own"""
     vdd = corner["vdd"]
     stop = HOLD + OFF + SETTLE if restart else HOLD
-    lines = oscillator.deck(corner, band, oscillator.MIDDLE, -kick, stop).splitlines()
+    text = oscillator.deck(corner, band, oscillator.MIDDLE, -kick, stop, step=STEPS[band], saved=SAVED, klu=True)
+    lines = text.splitlines()
 
     # en_vco apart from the bias cell's en, as in the macro
     found = [k for k, line in enumerate(lines) if line.split()[:1] == ["xqvco"]]
@@ -84,12 +92,12 @@ def deck(corner, band, kick, restart=True):
     ]
     if not any(line.split()[:1] == ["xqorder"] for line in lines):
         raise spice.SimulationError("the oscillator deck has no qorder on its tanks")
-    options = [k for k, line in enumerate(lines) if line.startswith(".options")]
+    options = [k for k, line in enumerate(lines) if line.startswith(".options method=trap")]
     writes = [k for k, line in enumerate(lines) if line.startswith(("wrdata wave.txt", "save "))]
     if len(options) != 1 or len(writes) != 2:
-        raise spice.SimulationError("the oscillator deck has no single .options, save and wrdata line")
+        raise spice.SimulationError("the oscillator deck has no single .options method=trap, save and wrdata line")
     for k in writes:
-        lines[k] += " v(order) v(en_vco)"
+        lines[k] += " v(order)"
     lines[options[0]:options[0]] = added
     return "\n".join(lines) + "\n"
 
@@ -226,6 +234,15 @@ def cycle_orders(t, i_diff, q_diff):
     return cycles
 
 
+def fastest(table):
+    """highest frequency of a live cycle in either order"""
+    i_diff, q_diff = tank_differences(table)
+    periods = [stop - start for start, stop, order in cycle_orders(table["time"], i_diff, q_diff) if order]
+    if not periods:
+        raise measure.MeasureError("no live cycle in either order")
+    return 1 / min(periods)
+
+
 def order_levels(table, allowance=ALLOWANCE):
     """lowest order level in the specified order and highest in the reverse order
 
@@ -336,6 +353,14 @@ def run(corner, workers=2):
         for name, future in futures:
             stops[name] = future.result()
 
+    speeds = {band: 0.0 for band in BANDS}
+    for name, _ in jobs:
+        band = int(name[-1])
+        speed = fastest(measure.read_table(folder / f"{name}.txt"))
+        if speed > FASTEST[band]:
+            raise measure.MeasureError(f"{name} runs at {speed / 1e9:.3f} GHz, above the {FASTEST[band] / 1e9:.1f} GHz of its step")
+        speeds[band] = max(speeds[band], speed)
+
     starts = [measure_start(folder / f"start{band}.txt") for band in BANDS]
     restarts = [measure_restart(folder / f"restart{band}.txt") for band in BANDS]
     levels = [result["levels"] for result in starts + restarts]
@@ -352,6 +377,7 @@ def run(corner, workers=2):
         "reverse": max(reverse),
         "current": detector_current(level_table),
         "simulated": sum(stops[name] for name, _ in jobs),
+        "fastest": speeds,
     }
 
 
@@ -364,6 +390,8 @@ def report(figures):
     spice.figure("order_reverse_v", figures["reverse"])
     spice.figure("order_current_ma", figures["current"] * 1e3)
     spice.figure("simulated_ns", figures["simulated"] * 1e9)
+    for band, speed in figures["fastest"].items():
+        spice.figure(f"fastest_band{band}_ghz", speed / 1e9)
 
 
 if __name__ == "__main__":

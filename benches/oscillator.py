@@ -30,7 +30,7 @@ def preset_source(vdd, release):
     return ["* preset released after the start, as by the sequencer", f"vpreset preset 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 1e-10:.4e} 0)"]
 
 
-def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=(), start=0.025, preset_release=None):
+def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=(), start=0.025, preset_release=None, saved=SAVED, klu=False):
     vdd = corner["vdd"]
     lines = [
         f"* vco band {band} vctrl {control} order {order}",
@@ -101,14 +101,16 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "",
         ".options method=trap",
     ]
+    if klu:
+        lines.append(".options klu")
     # a later .temp overrides the header's
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [
         ".control",
-        " ".join(["save", *SAVED, *probes]),
+        " ".join(["save", *saved, *probes]),
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        " ".join(["wrdata wave.txt", *SAVED, *probes]),
+        " ".join(["wrdata wave.txt", *saved, *probes]),
         ".endc",
         ".end",
         "",

@@ -200,14 +200,14 @@ wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply)
 
 
 def test_deck_gives_the_oscillator_its_own_enable_and_the_detector(monkeypatch):
-    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK)
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments, **options: OSCILLATOR_DECK)
     text = order.deck({"vdd": 1.8}, 0, 1.0)
     assert "ib_vco en_vco preset vdd vss qvco" in text
     assert "vpreset preset 0 1.8" in text
     assert "xbias en ib_vco" in text
     assert "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder" in text
-    assert "wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) v(order) v(en_vco)" in text
-    assert "save v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) v(order) v(en_vco)" in text
+    assert "wrdata wave.txt v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) v(order)" in text
+    assert "save v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) v(order)" in text
     assert text.index("xqorder") < text.index(".options")
     # en_vco is high until the hold ends, low for the off time, then high again
     source = next(line for line in text.splitlines() if line.startswith("vsequence"))
@@ -218,13 +218,13 @@ def test_deck_gives_the_oscillator_its_own_enable_and_the_detector(monkeypatch):
 
 
 def test_deck_refuses_an_oscillator_deck_it_cannot_edit(monkeypatch):
-    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace(" en preset vdd vss qvco", " vdd vss qvco"))
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments, **options: OSCILLATOR_DECK.replace(" en preset vdd vss qvco", " vdd vss qvco"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
-    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace("wrdata", "print"))
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments, **options: OSCILLATOR_DECK.replace("wrdata", "print"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
-    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments: OSCILLATOR_DECK.replace("xqorder", "* xqorder"))
+    monkeypatch.setattr(order.oscillator, "deck", lambda *arguments, **options: OSCILLATOR_DECK.replace("xqorder", "* xqorder"))
     with pytest.raises(spice.SimulationError):
         order.deck({"vdd": 1.8}, 0, 1.0)
 
@@ -273,3 +273,35 @@ def test_check_times_lie_before_the_stop():
     assert times[0] == pytest.approx(16e-9)
     assert times[-1] < 60e-9
     assert np.allclose(np.diff(times), order.CHECK_EVERY)
+
+
+# fastest live cycle
+
+def stitched(parts):
+    """tank columns of (frequency, q lag, amplitude, duration) parts run one after the other"""
+    columns = {}
+    offset = 0.0
+    for frequency, degrees, size, duration in parts:
+        part = tank_columns([(duration, degrees, size)], frequency=frequency)
+        part["time"] = part["time"] + offset
+        offset = part["time"][-1] + 1 / (50 * frequency)
+        for name, values in part.items():
+            columns[name] = np.concatenate([columns.get(name, []), values])
+    return as_table(columns)
+
+
+def test_fastest_reads_a_known_tank():
+    assert order.fastest(stitched([(4.2e9, 90.0, 0.6, 10e-9)])) == pytest.approx(4.2e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [((4.0e9, 90.0), (4.6e9, 270.0)), ((4.6e9, 270.0), (4.0e9, 90.0))])
+def test_fastest_takes_the_faster_order_wherever_it_runs(first, second):
+    table = stitched([(*first, 0.6, 10e-9), (*second, 0.6, 10e-9)])
+    assert order.fastest(table) == pytest.approx(4.6e9, rel=5e-3)
+
+
+def test_fastest_leaves_out_a_dead_tank_and_refuses_one_that_never_lives():
+    table = stitched([(4.0e9, 90.0, 0.6, 10e-9), (9.0e9, 90.0, 0.01, 10e-9)])
+    assert order.fastest(table) == pytest.approx(4.0e9, rel=5e-3)
+    with pytest.raises(MeasureError):
+        order.fastest(stitched([(4.0e9, 90.0, 0.01, 10e-9)]))

@@ -72,3 +72,16 @@ def test_deck_saves_exactly_what_it_writes(monkeypatch):
     assert lines.index(next(line for line in lines if line.startswith("save "))) < lines.index(
         next(line for line in lines if line.startswith("tran "))
     )
+
+
+def test_deck_takes_klu_only_when_asked(monkeypatch):
+    monkeypatch.setattr(oscillator.spice, "includes", lambda *paths: "* includes")
+    monkeypatch.setattr(oscillator.spice, "standard_cells", lambda: "* cells")
+    plain = oscillator.deck({"vdd": 1.8}, 3, 0.85).splitlines()
+    assert not any("klu" in line for line in plain)
+    lines = oscillator.deck({"vdd": 1.8}, 3, 0.85, saved=("v(i_p)", "v(i_n)"), klu=True).splitlines()
+    assert lines.index(".options klu") > lines.index(".options method=trap")
+    assert lines.index(".options klu") < lines.index(".control")
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert saved == written == ["v(i_p)", "v(i_n)"]
