@@ -345,7 +345,7 @@ def run(corner, workers=2):
 
     def staged(name, text):
         checks = starts_at if name.startswith("start") else restarts_at
-        return spice.run_until(folder, name, text, checks, specified_settled)[1]
+        return oscillator.fall_back(spice.run_until, folder, name, text, checks, specified_settled)[1]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [(name, pool.submit(staged, name, text)) for name, text in jobs]

@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -30,22 +31,24 @@ def preset_source(vdd, release):
     return ["* preset released after the start, as by the sequencer", f"vpreset preset 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 1e-10:.4e} 0)"]
 
 
-def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=(), start=0.025, preset_release=None, saved=SAVED, klu=False):
+def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=STEP, probes=(), start=0.025, preset_release=None, saved=SAVED, klu=False, supply=None):
     vdd = corner["vdd"]
+    # a supply waveform moves both supplies and the logic levels together
+    high = f"{vdd}" if supply is None else supply
     lines = [
         f"* vco band {band} vctrl {control} order {order}",
         spice.includes("spice/qvco.sp"),
         spice.standard_cells(),
         "",
         "* supplies, the loads on their own so the supply current is the oscillator's",
-        f"vsupply vdd 0 {vdd + split:.4f}",
-        f"vload vdd_load 0 {vdd}",
+        f"vsupply vdd 0 {vdd + split:.4f}" if supply is None else f"vsupply vdd 0 {supply}",
+        f"vload vdd_load 0 {high}",
         "vground vss 0 0",
         "",
         "* bias",
         "xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd_load vss bias",
         "rpump ib_cp vdd_load 20k",
-        f"venable en 0 {vdd}",
+        f"venable en 0 {high}",
         "",
         *preset_source(vdd, preset_release),
         "",
@@ -86,7 +89,7 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "* band code",
     ]
     for bit in range(3):
-        lines.append(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}")
+        lines.append(f"vband{bit} band{bit} 0 {high if (band >> bit) & 1 else 0}")
     # The i coil starts with a current and the q tank is kicked a quarter cycle
     # apart, because a node .ic alone can only set the tanks in or out of phase.
     # The kick's sign chooses the phase order; it is zero after 10 ps.
@@ -116,6 +119,49 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "",
     ]
     return "\n".join(lines)
+
+
+def without_klu(text):
+    lines = text.split("\n")
+    if ".options klu" not in lines:
+        raise spice.SimulationError("the deck does not run under KLU")
+    lines.remove(".options klu")
+    return "\n".join(lines)
+
+
+# A run that fails under KLU is run once more with the default solver. At ss_hot in band 1
+# at 0.45 V the first step under KLU took a varactor gate to -754 V, its cosh overflowed
+# and the step shrank to nothing, while the default solver ran the same deck through.
+def fall_back(function, folder, name, text, *arguments):
+    try:
+        return function(folder, name, text, *arguments)
+    except spice.SimulationError as error:
+        if ".options klu" not in text.split("\n"):
+            raise
+        print(f"{name}: run again with the default solver after {error}", file=sys.stderr, flush=True)
+        return function(folder, name, without_klu(text), *arguments)
+
+
+def under_klu(jobs):
+    return any(".options klu" in text.split("\n") for _, text in jobs)
+
+
+def run_many(folder, jobs, workers=2):
+    """spice.run_many, each deck that fails under KLU run again without it"""
+    if not under_klu(jobs):
+        return spice.run_many(folder, jobs, workers)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [spice.submit(pool, fall_back, spice.run, folder, name, text) for name, text in jobs]
+        return [future.result() for future in futures]
+
+
+def run_many_until(folder, jobs, checks, settled, workers=2):
+    """spice.run_many_until, each deck that fails under KLU run again without it"""
+    if not under_klu(jobs):
+        return spice.run_many_until(folder, jobs, checks, settled, workers)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [spice.submit(pool, fall_back, spice.run_until, folder, name, text, checks, settled) for name, text in jobs]
+        return [future.result()[1] for future in futures]
 
 
 def check_times(stop=STOP, first=FIRST_CHECK, every=CHECK_EVERY):
@@ -160,7 +206,7 @@ def settled_runs(folder, jobs, stop=STOP, workers=2):
         if "wave.txt" not in text:
             raise spice.SimulationError("the oscillator deck writes no wave.txt")
         texts.append((name, text.replace("wave.txt", f"{name}.txt")))
-    stops = spice.run_many_until(folder, texts, check_times(stop), settled, workers)
+    stops = run_many_until(folder, texts, check_times(stop), settled, workers)
     for name, _ in texts:
         check_settled(folder / f"{name}.txt")
     return {name: value for (name, _), value in zip(texts, stops)}

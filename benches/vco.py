@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import order as phase_order
 import oscillator
+import quad
 import spice
 
 BANDS = range(8)
@@ -30,19 +31,37 @@ SPLIT_BAND = 3
 SPLIT_STOP = 500e-9
 SPLIT_SETTLE = 150e-9
 SPLIT_CYCLES = 16
-SPLIT_STEP = oscillator.STEP
+# 50 points a cycle at 4.2 GHz, above band 3 at vmid at every corner; a faster run fails
+SPLIT_FASTEST = 4.2e9
+SPLIT_STEP = 1 / (50 * SPLIT_FASTEST)
 # A split run ends once the current, in means over 16 cycles, stays within 1 uA over the
 # last 75 ns. The tap loop once rang with a period near 0.46 us, and a swing at the row's
 # limit moves that mean by 1.4 uA or more in any 75 ns, its crest included, for periods
 # up to 1 us. A run that never flattens goes on to 500 ns and is read from 150 ns.
 SPLIT_WINDOW = 75e-9
-SPLIT_FIRST_CHECK = 100e-9
-SPLIT_CHECK_EVERY = 25e-9
 SPLIT_FLAT = 1e-6
 # Preset is held through the start, as the sequencer holds it, so the bias filters settle
 # shorted: the runs were then flat by 125 ns, while filters left in from the start drew
 # the ff_cold current down 70 uA over the 500 ns of the run with their 1 us corners.
 SPLIT_PRESET = 40e-9
+SPLIT_FIRST_CHECK = SPLIT_PRESET + SPLIT_WINDOW
+SPLIT_CHECK_EVERY = 5e-9
+SPLIT_SAVED = ("v(i_p)", "v(i_n)", "i(vsupply)")
+
+# Both supplies and the logic levels step from 20 mV below vdd to 20 mV above within one
+# run at the lock point, which is taken from the range runs by a straight line along each
+# band. The bias filters hold their nodes through the step, as they do for supply noise
+# above their 160 kHz corner; a new operating point at each supply lets the varactor
+# biases follow, and read +38 MHz/V at ss_hot against -219 MHz/V here. At ff_cold the
+# frequency still drifts by about 0.25 MHz/ns at 10 ns from the start, and after the step
+# it settles with a time constant of about 2 ns, so the step comes at 16 ns and the end
+# 14 ns later. The two halves of each window must agree within 3 % of the step.
+PUSH = 0.02
+PUSH_STEP = 16e-9
+PUSH_STOP = 30e-9
+PUSH_EDGE = 100e-12
+PUSH_WINDOW = 4e-9
+PUSH_SETTLED = 0.03
 
 # Start-up runs begin 5 mV across the i tank with a kick of a twentieth of the
 # range runs' on the q tank, about 1 % of the settled swing, and the envelope's
@@ -115,11 +134,12 @@ def envelope_efold(t, v, low=EFOLD_LOW, high=EFOLD_HIGH, points=EFOLD_POINTS):
 def slowest_start(corner, points=EFOLD_POINTS_RUN, workers=2):
     """the longest envelope e-fold time from a small start, and its band and control"""
     folder = Path(corner["dir"]) / "vco"
+    saved = ("v(i_p)", "v(i_n)")
     jobs = [
-        (name, oscillator.deck(corner, band, control, stop=EFOLD_STOP, start=EFOLD_START).replace("wave.txt", f"{name}.txt"))
+        (name, oscillator.deck(corner, band, control, stop=EFOLD_STOP, start=EFOLD_START, saved=saved, klu=True).replace("wave.txt", f"{name}.txt"))
         for name, band, control in ((f"start_{run_name(band, control)}", band, control) for band, control in points)
     ]
-    spice.run_many(folder, jobs, workers)
+    oscillator.run_many(folder, jobs, workers)
     found = []
     for (band, control), (name, _) in zip(points, jobs):
         table = measure.read_table(folder / f"{name}.txt")
@@ -140,6 +160,7 @@ def supply_swing(table, start, cycles=SPLIT_CYCLES):
     frequencies = cycles / np.diff(bounds)
     currents = np.array([-measure.average(t, table["i(vsupply)"], a, b) for a, b in zip(bounds[:-1], bounds[1:])])
     return {
+        "frequency": float(frequencies.max()),
         "frequency_pp": float(frequencies.max() - frequencies.min()),
         "current_pp": float(currents.max() - currents.min()),
         "current": float(currents.mean()),
@@ -205,7 +226,7 @@ def sweep(corner, points, order=1, workers=2, temp=None):
     """measured runs at each (band, control), each ended once settled, and their stop times"""
     folder = Path(corner["dir"]) / "vco"
     jobs = [
-        (run_name(band, control, temp), oscillator.deck(corner, band, control, order, temp=temp))
+        (run_name(band, control, temp), oscillator.deck(corner, band, control, order, temp=temp, klu=True))
         for band, control in points
     ]
     stops = oscillator.settled_runs(folder, jobs, workers=workers)
@@ -313,15 +334,81 @@ def supply_split(corner, workers=2):
     folder = Path(corner["dir"]) / "vco"
     jobs = []
     for name, split in (("split_low", -SPLIT), ("split_high", SPLIT)):
-        text = oscillator.deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP, preset_release=SPLIT_PRESET)
+        text = oscillator.deck(corner, SPLIT_BAND, MIDDLE, stop=SPLIT_STOP, split=split, step=SPLIT_STEP, preset_release=SPLIT_PRESET, saved=SPLIT_SAVED, klu=True)
         jobs.append((name, text.replace("wave.txt", f"{name}.txt")))
-    stops = spice.run_many_until(folder, jobs, split_checks(), split_flat, workers)
+    stops = oscillator.run_many_until(folder, jobs, split_checks(), split_flat, workers)
     swings = []
     for name, _ in jobs:
         table = measure.read_table(folder / f"{name}.txt")
         swings.append(supply_swing(table, split_start(table)))
+        if swings[-1]["frequency"] > SPLIT_FASTEST:
+            raise measure.MeasureError(f"{name} runs at {swings[-1]['frequency'] / 1e9:.3f} GHz, above the {SPLIT_FASTEST / 1e9:.1f} GHz of its step")
     figures = {key: max(swing[key] for swing in swings) for key in ("frequency_pp", "current_pp")}
     return {**figures, "simulated": sum(stops)}
+
+
+def lock_estimate(results):
+    """band and vctrl for the target along a straight line through each band's window ends,
+    the band kept being the one whose vmid runs nearest the target"""
+    low, high = ENDS
+    lines = {}
+    for band in BANDS:
+        try:
+            bottom, top = results[band, low]["frequency"], results[band, high]["frequency"]
+        except KeyError as missing:
+            raise measure.MeasureError(f"no result for band and control {missing}") from None
+        if not top > bottom:
+            raise measure.MeasureError(f"band {band} does not tune upwards across the window")
+        lines[band] = (bottom, (top - bottom) / (high - low))
+    band = min(BANDS, key=lambda band: abs(lines[band][0] + lines[band][1] * (MIDDLE - low) - TARGET))
+    bottom, gain = lines[band]
+    return band, float(np.clip(low + (TARGET - bottom) / gain, low, high))
+
+
+def window_frequency(t, v, start, stop):
+    """frequency over the whole cycles between two times"""
+    edges = measure.crossings(t, v, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasureError(f"{edges.size} edges between {start:.4g} and {stop:.4g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def stepped_pushing(table, step=PUSH_STEP, stop=PUSH_STOP, window=PUSH_WINDOW, swing=2 * PUSH):
+    """frequency change per volt of both supplies from the windows before the step and at the
+    end of one run, with the mean frequency of the two and the larger change across a window"""
+    t = table["time"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"the pushing run ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    difference = table["v(i_p)"] - table["v(i_n)"]
+    before = window_frequency(t, difference, step - window, step)
+    after = window_frequency(t, difference, stop - window, stop)
+    movements = []
+    for end in (step, stop):
+        halves = [window_frequency(t, difference, end - window * k / 2, end - window * (k - 1) / 2) for k in (2, 1)]
+        movements.append(halves[1] - halves[0])
+    settling = max(movements, key=abs)
+    if abs(settling) > PUSH_SETTLED * abs(after - before):
+        raise measure.MeasureError(f"the frequency still moves by {settling / 1e6:.3g} MHz across a window")
+    return {"pushing": (after - before) / swing, "frequency": 0.5 * (before + after), "settling": settling}
+
+
+def pushing_supply(vdd, step=PUSH_STEP, edge=PUSH_EDGE, push=PUSH):
+    low, high = vdd - push, vdd + push
+    return f"pwl(0 {low:.4f} {step:.4e} {low:.4f} {step + edge:.4e} {high:.4f})"
+
+
+def supply_pushing(corner, results):
+    """pushing by both supplies at the lock point, with the point and its frequency"""
+    band, control = lock_estimate(results)
+    folder = Path(corner["dir"]) / "vco"
+    text = oscillator.deck(
+        corner, band, control, stop=PUSH_STOP, saved=("v(i_p)", "v(i_n)"), klu=True, supply=pushing_supply(corner["vdd"])
+    )
+    # the supply's first value took a varactor gate out of range in the operating point at ff_cold
+    text = quad.with_start(text, corner["vdd"])
+    oscillator.run_many(folder, [("push", text.replace("wave.txt", "push.txt"))], workers=1)
+    return {**stepped_pushing(measure.read_table(folder / "push.txt")), "band": band, "control": control, "simulated": PUSH_STOP}
 
 
 def bank_quality(corner):
@@ -336,7 +423,13 @@ def range_part(corner):
     spice.figure("fmin_ghz", figures["fmin"] / 1e9)
     spice.figure("fmax_ghz", figures["fmax"] / 1e9)
     spice.figure("overlap_mhz", figures["overlap"] / 1e6)
-    spice.figure("simulated_ns", simulated_ns(results))
+    push = supply_pushing(corner, results)
+    spice.figure("supply_pushing_mhz_per_v", push["pushing"] / 1e6)
+    spice.figure("pushing_band", push["band"])
+    spice.figure("pushing_vctrl", push["control"])
+    spice.figure("pushing_frequency_ghz", push["frequency"] / 1e9)
+    spice.figure("pushing_settling_mhz", push["settling"] / 1e6)
+    spice.figure("simulated_ns", simulated_ns(results) + push["simulated"] * 1e9)
 
     efold, band, control = slowest_start(corner)
     spice.figure("startup_efold_ns", efold * 1e9)

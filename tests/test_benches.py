@@ -713,3 +713,99 @@ def test_envelope_efold_refuses_what_it_cannot_read():
         vco.envelope_efold(t[:100], steady[:100])
     with pytest.raises(MeasureError):
         vco.envelope_efold(t, np.full_like(t, np.nan))
+
+
+# supply pushing
+
+def test_lock_estimate_follows_each_band_to_the_target():
+    results = {key: value for key, value in tuning_results(curved_band=None).items() if key[1] in vco.ENDS}
+    band, control = vco.lock_estimate(results)
+    assert band == 3
+    assert control == pytest.approx(1.05)
+    for value in results.values():
+        value["frequency"] += 0.15e9
+    band, control = vco.lock_estimate(results)
+    assert band == 3
+    assert control == pytest.approx(0.75)
+
+
+def test_lock_estimate_stays_in_the_window_and_refuses_a_missing_or_falling_band():
+    results = {key: value for key, value in tuning_results(curved_band=None).items() if key[1] in vco.ENDS}
+    for value in results.values():
+        value["frequency"] -= 1.5e9
+    assert vco.lock_estimate(results) == (7, vco.ENDS[1])
+    del results[2, vco.ENDS[0]]
+    with pytest.raises(MeasureError):
+        vco.lock_estimate(results)
+    results = {key: value for key, value in tuning_results(curved_band=None).items() if key[1] in vco.ENDS}
+    results[5, vco.ENDS[1]]["frequency"] = results[5, vco.ENDS[0]]["frequency"] - 1e6
+    with pytest.raises(MeasureError):
+        vco.lock_estimate(results)
+
+
+def pushed_tank(parts):
+    """i tank through (frequency, duration) parts with a continuous phase"""
+    times, values = [], []
+    offset, phase = 0.0, 0.0
+    for frequency, duration in parts:
+        t = np.arange(int(round(duration * 800e9))) / 800e9
+        times.append(offset + t)
+        values.append(0.2 * np.sin(phase + 2 * np.pi * frequency * t))
+        offset += duration
+        phase += 2 * np.pi * frequency * duration
+    t, v = np.concatenate(times), np.concatenate(values)
+    return measure.Table({"time": t, "v(i_p)": VDD + v / 2, "v(i_n)": VDD - v / 2})
+
+
+def stepped_tank(change, settling=0.0, stop=vco.PUSH_STOP):
+    """a tank at 4.0 GHz moved by change at the supply step, approached exponentially over settling"""
+    parts = []
+    for begin in np.arange(0.0, stop - 1e-15, 0.25e-9):
+        moved = 0.0
+        if begin >= vco.PUSH_STEP:
+            moved = change * (1 - np.exp(-(begin - vco.PUSH_STEP) / settling)) if settling else change
+        parts.append((4.0e9 + moved, 0.25e-9))
+    parts[-1] = (parts[-1][0], parts[-1][1] + 1e-11)
+    return pushed_tank(parts)
+
+
+@pytest.mark.parametrize("change", [-10e6, 6e6])
+def test_stepped_pushing_of_a_known_step_and_its_sign(change):
+    result = vco.stepped_pushing(stepped_tank(change))
+    assert result["pushing"] == pytest.approx(change / 0.04, rel=0.02)
+    assert result["frequency"] == pytest.approx(4.0e9 + change / 2, rel=1e-5)
+    assert abs(result["settling"]) < 0.1e6
+
+
+def test_stepped_pushing_waits_out_a_short_settling_and_refuses_a_long_one():
+    assert vco.stepped_pushing(stepped_tank(-10e6, settling=2e-9))["pushing"] == pytest.approx(-250e6, rel=0.03)
+    with pytest.raises(MeasureError):
+        vco.stepped_pushing(stepped_tank(-10e6, settling=10e-9))
+
+
+def test_stepped_pushing_refuses_a_drift_before_the_step():
+    t = np.arange(int(round(vco.PUSH_STOP * 800e9)) + 1) / 800e9
+    held = np.minimum(t, vco.PUSH_STEP)
+    pushed = np.maximum(t - vco.PUSH_STEP, 0.0)
+    # 1 MHz faster each ns up to the step, then 10 MHz slower
+    angle = 2 * np.pi * (4e9 * t + 0.5e15 * held**2 - 10e6 * pushed)
+    table = measure.Table({"time": t, "v(i_p)": VDD + 0.1 * np.sin(angle), "v(i_n)": VDD - 0.1 * np.sin(angle)})
+    with pytest.raises(MeasureError):
+        vco.stepped_pushing(table)
+
+
+def test_stepped_pushing_refuses_a_short_or_incomplete_run():
+    table = stepped_tank(-10e6)
+    short = measure.Table({name: table[name][table["time"] < vco.PUSH_STOP - 4e-9] for name in ("time", "v(i_p)", "v(i_n)")})
+    with pytest.raises(MeasureError):
+        vco.stepped_pushing(short)
+    del table["v(i_n)"]
+    with pytest.raises(MeasureError):
+        vco.stepped_pushing(table)
+
+
+def test_pushing_supply_steps_up_once():
+    words = vco.pushing_supply(1.8).removeprefix("pwl(").removesuffix(")").split()
+    times, levels = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+    assert np.interp(5e-9, times, levels) == pytest.approx(1.78)
+    assert np.interp(20e-9, times, levels) == pytest.approx(1.82)

@@ -85,3 +85,28 @@ def test_deck_takes_klu_only_when_asked(monkeypatch):
     saved = next(line for line in lines if line.startswith("save ")).split()[1:]
     written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
     assert saved == written == ["v(i_p)", "v(i_n)"]
+
+
+def failing_under_klu(folder, name, text, *arguments):
+    if ".options klu" in text.split("\n"):
+        raise oscillator.spice.SimulationError("timestep too small")
+    return text, arguments
+
+
+def test_fall_back_runs_a_klu_failure_again_with_the_default_solver():
+    text = "* deck\n.options method=trap\n.options klu\n.control\n.endc\n.end\n"
+    ran, arguments = oscillator.fall_back(failing_under_klu, "folder", "run", text, 1, 2)
+    assert ".options klu" not in ran
+    assert ".options method=trap" in ran
+    assert arguments == (1, 2)
+
+
+def test_fall_back_leaves_other_failures_failed():
+    def always(folder, name, text):
+        raise oscillator.spice.SimulationError("singular matrix")
+
+    for text in ("* deck\n.options klu\n.end\n", "* deck\n.end\n"):
+        with pytest.raises(oscillator.spice.SimulationError):
+            oscillator.fall_back(always, "folder", "run", text)
+    with pytest.raises(oscillator.spice.SimulationError):
+        oscillator.without_klu("* deck\n.end\n")
