@@ -11,6 +11,7 @@ import oscillator
 import spice
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
+TANKS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
 TARGET = 4.0e9
 TOLERANCE = 8e6
 FINAL_TOLERANCE = 20e6
@@ -187,7 +188,7 @@ def with_start(text, vdd):
 
 
 def search_deck(corner, band, control, name):
-    text = oscillator.deck(corner, band, control, stop=SEARCH_STOP, step=1 / (SEARCH_STEPS * TARGET))
+    text = oscillator.deck(corner, band, control, stop=SEARCH_STOP, step=1 / (SEARCH_STEPS * TARGET), saved=("v(i_p)", "v(i_n)"), klu=True)
     text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
     return text.replace("wave.txt", f"{name}.txt")
 
@@ -258,7 +259,7 @@ def find_lock_point(frequency_at, start=None):
 def oscillator_runs(corner, folder):
     def frequency_at(band, control):
         name = f"search_band{band}_{int(round(control * 1e4)):05d}"
-        spice.run(folder, name, search_deck(corner, band, control, name))
+        oscillator.fall_back(spice.run, folder, name, search_deck(corner, band, control, name))
         return frequency_of(measure.read_table(folder / f"{name}.txt"))
 
     return frequency_at
@@ -306,7 +307,7 @@ def with_coil_scale(text, scale):
 
 def quad_deck(corner, band, control, name, transfer=True, coil_scale=None):
     probes = tuple(f"v({clock})" for clock in CLOCKS)
-    text = oscillator.deck(corner, band, control, stop=STOP, step=1 / (STEPS * TARGET), probes=probes)
+    text = oscillator.deck(corner, band, control, stop=STOP, step=1 / (STEPS * TARGET), probes=probes, saved=TANKS, klu=True)
     text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
     if transfer:
         text = with_transfer(text, corner["vdd"], f"{name}_transfer.txt")
@@ -371,7 +372,7 @@ def main():
     decks = [("quad", quad_deck(corner, band, control, "quad"))]
     if not corner["seed"]:
         decks += [(f"coil_{case}", quad_deck(corner, band, control, f"coil_{case}", transfer=False, coil_scale=scale)) for case, scale in COIL_CASES.items()]
-    spice.run_many(folder, decks, workers=2)
+    oscillator.run_many(folder, decks, workers=2)
     levels = load_thresholds(measure.read_table(folder / "quad_transfer.txt"))
     figures = measure_quad(measure.read_table(folder / "quad.txt"), levels, corner["vdd"])
     # the search runs take a coarser step, which moves the frequency by a few MHz

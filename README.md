@@ -52,6 +52,40 @@ The quadrature error follows the inductance difference between the two coils, so
 
 Scaled linearly, a 0.1 % difference costs about 0.65 degree at ff_cold, more than three times the 0.19 degree that the quadrature budget of the architecture allows the coils from the tt figure.
 
+### Supply
+
+The oscillator's frequency follows its supply, because the tanks sit at vdd through the coils while vctrl is referred to ground. Above the loop bandwidth the loop no longer corrects it, so the oscillator's supply must be clean there. The vco bench prints the pushing at each corner's lock point as supply_pushing_mhz_per_v. It comes from one run in which both supplies and the logic levels step from 20 mV below vdd to 20 mV above, and the frequency 14 ns after the step is compared with the frequency just before it. The bias filters hold their nodes through the step as they do for supply noise above their 160 kHz corner. At a slow supply change the varactor biases follow the supply and largely cancel the pushing (+38 MHz/V at ss_hot), so the figure below applies above about 1 MHz only.
+
+| Corner | Lock point, band and vctrl | Pushing (MHz/V) | Loop bandwidth (MHz) | Jitter without supply noise (ps) |
+|---|---|---|---|---|
+| tt | 5, 0.772 V | -246 | 2.24 | 0.50 |
+| ss_hot | 5, 0.929 V | -213 | 2.32 | 0.56 |
+| ff_cold | 4, 0.877 V | -281 | 2.77 | 0.51 |
+
+The pushing comes from the schematic (`signoff sim signoff/bloquad.toml vco --corner CORNER` on commit 432e78d). The loop bandwidth and the jitter are those of the results below (model). The lock point is found from the range runs along a straight line through each band's window ends, within 14 MHz of 4.0 GHz.
+
+White supply noise of density e_n (one-sided) between the loop bandwidth f_c and f_h = 62.5 MHz gives, with the loop taken as an ideal high-pass at f_c for the oscillator, the rms jitter
+
+    sigma_t = |K_s| e_n sqrt(1/f_c - 1/f_h) / (2 pi f_0)
+
+where K_s is the pushing and f_0 is 4.0 GHz. The jitter row allows 1.5 ps rms in all, and the jitter without supply noise (sigma_0) adds in power, so the supply may carry at most
+
+    e_n = 2 pi f_0 sqrt((1.5 ps)^2 - sigma_0^2) / (|K_s| sqrt(1/f_c - 1/f_h))
+
+A supply tone of peak amplitude A at a frequency f_m above the loop bandwidth modulates the frequency by K_s A and gives two spurs at 20 log10(|K_s| A / (2 f_m)) dBc each. The -40 dBc spur row then allows at most
+
+    A = 0.02 f_m / |K_s|
+
+which is smallest at the loop bandwidth. The loop's peaking near its bandwidth is left out of both.
+
+| Corner | Largest noise density (nV/rtHz) | Largest tone at the loop bandwidth (mV) | Largest tone at 10 MHz (mV) |
+|---|---|---|---|
+| tt | 220 | 0.18 | 0.81 |
+| ss_hot | 255 | 0.22 | 0.94 |
+| ff_cold | 215 | 0.20 | 0.71 |
+
+ff_cold binds the noise density at 215 nV/rtHz and, with the largest pushing, every tone above 2.8 MHz (0.071 mV for each MHz of the tone's frequency). Between 2.2 and 2.8 MHz tt binds, at 0.18 mV at its bandwidth. A tone at its limit adds 0.56 ps rms of its own, so a supply that carries both noise and tones is held to a share of each.
+
 ### Bring-up
 
 The C library in `bringup/` takes the macro from reset to lock through register reads and writes alone. The integrator supplies a read and a write callback that perform one APB transfer each.
