@@ -31,7 +31,7 @@ SPLIT_BAND = 3
 SPLIT_STOP = 500e-9
 SPLIT_SETTLE = 150e-9
 SPLIT_CYCLES = 16
-# 50 points a cycle at 4.2 GHz, above band 3 at vmid at every corner; a faster run fails
+# 50 points a cycle at 4.2 GHz, above band 3 at vmid at every corner, and a faster run fails
 SPLIT_FASTEST = 4.2e9
 SPLIT_STEP = 1 / (50 * SPLIT_FASTEST)
 # A split run ends once the current, in means over 16 cycles, stays within 1 uA over the
@@ -52,7 +52,7 @@ SPLIT_SAVED = ("v(i_p)", "v(i_n)", "i(vsupply)")
 # run at the lock point, which is taken from the range runs by a straight line along each
 # band. The bias filters hold their nodes through the step, as they do for supply noise
 # above their 160 kHz corner; a new operating point at each supply lets the varactor
-# biases follow, and read +38 MHz/V at ss_hot against -219 MHz/V here. At ff_cold the
+# biases follow, and read +38 MHz/V at ss_hot against -213 MHz/V here. At ff_cold the
 # frequency still drifts by about 0.25 MHz/ns at 10 ns from the start, and after the step
 # it settles with a time constant of about 2 ns, so the step comes at 16 ns and the end
 # 14 ns later. The two halves of each window must agree within 3 % of the step.
