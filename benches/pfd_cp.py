@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit
 import measure
 import spice
 
@@ -14,7 +15,6 @@ ERRORS_NS = [-2.0, -1.0, -0.5, -0.1, 0.0, 0.1, 0.5, 1.0, 2.0]
 WARMUP_CYCLES = 3
 RAMP_CYCLES = 64
 RAMP_STEP = 40e-12
-CODE = (1, 0, 1, 0)
 
 
 def clock_pwl(rises, stop):
@@ -29,7 +29,7 @@ def clock_pwl(rises, stop):
 
 
 def code_sources():
-    return "\n".join(f"vcode{bit} icp{bit} vss {'{vdd}' if on else 0}" for bit, on in enumerate(CODE))
+    return "\n".join(f"vcode{bit} icp{bit} vss {'{vdd}' if (fit.PUMP_CODE >> bit) & 1 else 0}" for bit in range(4))
 
 
 def loop_deck(name, title, ref_rises, fb_rises, stop, step, signals):

@@ -1,10 +1,12 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import charge
 import fit
 import measure
 import pfd_cp
@@ -31,6 +33,13 @@ WIDE_CONTROLS = (0.45, 1.25)
 WINDOW_ENDS = {"low": 0.45, "high": 1.25}
 HARMONICS = 4
 SAMPLES_PER_CYCLE = 512
+# the first reference edge leaves room for an early fb
+HELD_START = 4e-9
+HELD_CYCLES = 6
+# a held run ends once its last two cycles give the same offset within this
+SETTLED_OFFSET = 1e-12
+CODE_STEPS = 4
+ERROR_CHECK = 2e-12
 
 
 def code_sources(code):
@@ -83,8 +92,9 @@ cw_cp_out out vss 5f
 cw_vctrl vctrl vss 10f
 
 .ic v(in)={v_lock:.6f} v(xlf.hold)={v_lock:.6f} v(vctrl)={v_lock:.6f}
-.options method=trap
+.options method=trap klu
 .control
+save v(ref) v(fb) v(vctrl) i(vprobe)
 tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
 wrdata {name}.txt v(ref) v(fb) v(vctrl) i(vprobe)
 .endc
@@ -123,6 +133,135 @@ wrdata held_dn.txt i(vhold) i(vprobe)
 .endc
 .end
 """
+
+
+def held_charge_deck(name, code, v_hold, vdd, offset, cycles=HELD_CYCLES):
+    ref_rises = [HELD_START + cycle * PERIOD for cycle in range(cycles)]
+    fb_rises = [rise + offset for rise in ref_rises]
+    stop = ref_rises[-1] + 0.5 * PERIOD + 0.5e-9
+    return f"""{name}: pfd and pump at code {code} into {v_hold:.3f} V with fb {offset * 1e12:.2f} ps after ref
+{common(code)}
+
+{clock("ref", ref_rises, stop)}
+{clock("fb", fb_rises, stop)}
+
+xpfd ref fb up upb dn dnb pwin vdd vss pfd
+xpwin_load pwin vss vss vdd vdd pwin_n sky130_fd_sc_hd__inv_1
+xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp
+vprobe out held 0
+vhold held vss {v_hold:.6f}
+
+{charge.detector_start(vdd)}
+.options method=trap klu
+.control
+save v(ref) v(fb) i(vprobe)
+tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
+wrdata {name}.txt v(ref) v(fb) i(vprobe)
+.endc
+.end
+"""
+
+
+def held_checks(cycles=HELD_CYCLES):
+    """times at which a held run has closed its second and later cycles, before its stop"""
+    return [HELD_START + (cycle + 0.5) * PERIOD + 0.1e-9 for cycle in range(1, cycles - 1)]
+
+
+def settled_cycles(errors, charges, slope):
+    """whether the last two whole cycles give the same offset within SETTLED_OFFSET"""
+    if len(errors) < 2:
+        return False
+    if slope <= 0:
+        raise measure.MeasureError(f"a slope of {slope:.3e} A gives no offset")
+    return abs(charges[-1] - charges[-2]) / slope < SETTLED_OFFSET
+
+
+def held_point(errors, charges, offset, slope):
+    """the last cycle's charge, refused if the run has not settled or its phase error strays from the offset set"""
+    if len(errors) < 2:
+        raise measure.MeasureError("fewer than two whole cycles in a held run")
+    if not settled_cycles(errors, charges, slope):
+        raise measure.MeasureError(f"the charge of a held run moves {abs(charges[-1] - charges[-2]) * 1e15:.3f} fC in its last cycle")
+    # the measured error carries up to about 0.7 ps of interpolation between time
+    # points, so the offset set at the sources is the error and the measure a check
+    if abs(errors[-1] - offset) > ERROR_CHECK:
+        raise measure.MeasureError(f"fb runs {errors[-1] * 1e12:.2f} ps after ref where {offset * 1e12:.2f} ps was set")
+    return float(charges[-1])
+
+
+def advance(search, error, net):
+    """a code's search after a run at error with net charge: done, or with its next offset
+
+    The first run steps along the slope given, and later runs by false position.
+    The zero is the run's error less its residual, along the latest slope.
+    """
+    search.update(error=error, charge=net, residual=net / search["slope"])
+    if not search["runs"]:
+        if not (np.isfinite(error) and np.isfinite(net)):
+            raise measure.MeasureError("a run's error or charge is not finite")
+        search["done"] = abs(search["residual"]) < RESIDUAL
+        search["runs"] = [(error, net)]
+        search["offset"] = search["zero"] = error - search["residual"]
+        return search
+    done, runs, offset, slope = next_probe(search["runs"], search["slope"], error, net)
+    search.update(done=done, runs=runs, slope=slope)
+    search["zero"] = error - net / slope
+    if not done:
+        search["offset"] = offset
+    return search
+
+
+def code_search(folder, code, v_hold, vdd, slope, start, skew):
+    """the zero of one code's net charge, from runs beginning at the offset start"""
+    search = {"runs": [], "offset": start, "slope": slope, "done": False}
+
+    def settled(table):
+        return settled_cycles(*charge.cycle_charges(measure.read_table(table), vdd), search["slope"])
+
+    for step in range(CODE_STEPS):
+        name = f"code{code:02d}_run{step}"
+        deck = held_charge_deck(name, code, v_hold, vdd, search["offset"] - skew)
+        spice.run_until(folder, name, deck, held_checks(), settled)
+        errors, charges = charge.cycle_charges(measure.read_table(Path(folder) / f"{name}.txt"), vdd)
+        advance(search, search["offset"], held_point(errors, charges, search["offset"], search["slope"]))
+        if search["done"]:
+            return search
+    raise measure.MeasureError(f"code {code}: {CODE_STEPS} runs left a residual of {search['residual'] * 1e12:.2f} ps")
+
+
+def code_chain(folder, codes, v_hold, vdd, unit_slope, start, skew):
+    """code_search over codes in turn, each starting at the zero of the one before"""
+    found = {}
+    for code in codes:
+        found[code] = code_search(folder, code, v_hold, vdd, unit_slope * code, start, skew)
+        start = found[code]["zero"]
+    return found
+
+
+def code_offsets(folder, codes, v_hold, vdd, unit_slope, start, skew, chains=2):
+    """phase error of zero net charge at each code with the pump's output held at v_hold
+
+    The codes are searched in interleaved chains side by side, since neighbouring
+    codes differ little and most then need one run. The charge per error of the
+    chosen code, scaled to each code, is its first slope.
+    """
+    codes = sorted(codes)
+    with ThreadPoolExecutor(max_workers=chains) as pool:
+        futures = [
+            spice.submit(pool, code_chain, folder, codes[k::chains], v_hold, vdd, unit_slope, start, skew) for k in range(chains)
+        ]
+        found = {}
+        for future in futures:
+            found.update(future.result())
+    return dict(sorted(found.items()))
+
+
+def farthest_code(offsets):
+    """the code whose offset lies farthest from zero, with that offset"""
+    if not offsets:
+        raise measure.MeasureError("no code offsets")
+    worst = measure.farthest(list(offsets.values()), 0.0)
+    return next(code for code, offset in offsets.items() if offset == worst), worst
 
 
 def held_currents(idle, up, down, v_lock):
@@ -315,6 +454,10 @@ def main():
     amplitudes = [ripple(table["time"], table["v(vctrl)"], start, CYCLES, k) for k in range(1, HARMONICS + 1)]
     spurs = [spur_dbc(amplitude, point["kvco"], k) for k, amplitude in enumerate(amplitudes, start=1)]
 
+    lock = searches["lock"]
+    codes = code_offsets(folder / "codes", fit.CODES, v_lock, vdd, lock["probe_slope"] / code, lock["error"], lock["skew"])
+    worst, worst_offset = farthest_code({each: search["zero"] for each, search in codes.items()})
+
     spice.figure("spur_dbc", spurs[0])
     spice.figure("spur_harmonic_dbc", max(spurs[1:]))
     spice.figure("ripple_uv", amplitudes[0] * 1e6)
@@ -324,6 +467,11 @@ def main():
     spice.figure("lock_residual_ps", searches["lock"]["residual"] * 1e12)
     spice.figure("low_residual_ps", searches["low"]["residual"] * 1e12)
     spice.figure("high_residual_ps", searches["high"]["residual"] * 1e12)
+    for each, search in codes.items():
+        spice.figure(f"static_offset_code{each}_ps", search["zero"] * 1e12)
+    spice.figure("code_offset_ps", worst_offset * 1e12)
+    spice.figure("code_offset_code", worst)
+    spice.figure("code_residual_ps", max((search["residual"] for search in codes.values()), key=abs) * 1e12)
     spice.figure("icp_up_ua", held["up"] * 1e6)
     # charge per error from zero to the probe offset, against the held current
     spice.figure("charge_slope_ratio", searches["lock"]["probe_slope"] / held["up"])

@@ -118,37 +118,120 @@ xusnk0 usnk0 ng0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=2 mult=2 ad=2.32
 xusnk1 usnk1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units
 xusnk2 usnk2 ng2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units
 xusnk3 usnk3 ng3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
-xucode_n0 pa on0 usnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, in the replica's 1 um devices
-xucode_n1 pa on1 usnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
-xucode_n2 pa on2 usnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
-xucode_n3 pa on3 usnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n0 pa0 on0 usnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, in the replica's 1 um devices
+xucode_n1 pa1 on1 usnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n2 pa2 on2 usnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
+xucode_n3 pa3 on3 usnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the unit count
 
 * dn cell
 xdsnk0 dsnk0 ng0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk0
 xdsnk1 dsnk1 ng1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk1
 xdsnk2 dsnk2 ng2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk2
 xdsnk3 dsnk3 ng3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xusnk3
-xdcode_n0 pb on0 dsnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n0
-xdcode_n1 pb on1 dsnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n1
-xdcode_n2 pb on2 dsnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n2
-xdcode_n3 pb on3 dsnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n3
+xdcode_n0 pb0 on0 dsnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n0
+xdcode_n1 pb1 on1 dsnk1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n1
+xdcode_n2 pb2 on2 dsnk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n2
+xdcode_n3 pb3 on3 dsnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xucode_n3
+
+* steering switch drivers
+* each code bit has its own switch pairs, and each of their gates has its own
+* nor of the complementary pfd output and the bit's off signal. An unused bit's
+* gates are held at vss, so its switches neither conduct nor turn at the edges,
+* and every used bit's gates see the same edge at every code, because each
+* driver is scaled with the gate width it drives.
+xupb0_n upb0 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the pfets, the edge of the pfd's inv_2 on the 4 um of one shared switch, per um of gate
+xupb0_p upb0 up upb0_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, each twice the width of one inverter pfet
+xupb0_en upb0_m on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the bit is used
+xupb0_off upb0 on0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused bit's switches off
+xup0_n up0 upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_n
+xup0_p up0 upb up0_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupb0_p
+xup0_en up0_m on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupb0_en
+xup0_off up0 on0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdn0_n dn0 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_n
+xdn0_p dn0 dnb dn0_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupb0_p
+xdn0_en dn0_m on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupb0_en
+xdn0_off dn0 on0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdnb0_n dnb0 dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_n
+xdnb0_p dnb0 dn dnb0_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupb0_p
+xdnb0_en dnb0_m on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupb0_en
+xdnb0_off dnb0 on0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xupb1_n upb1 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xupb1_p upb1 up upb1_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xupb1_en upb1_m on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xupb1_off upb1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xup1_n up1 upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xup1_p up1 upb up1_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xup1_en up1_m on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xup1_off up1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdn1_n dn1 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xdn1_p dn1 dnb dn1_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdn1_en dn1_m on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdn1_off dn1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdnb1_n dnb1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xdnb1_p dnb1 dn dnb1_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdnb1_en dnb1_m on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdnb1_off dnb1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xupb2_n upb2 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xupb2_p upb2 up upb2_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xupb2_en upb2_m on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xupb2_off upb2 on2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xup2_n up2 upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xup2_p up2 upb up2_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xup2_en up2_m on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xup2_off up2 on2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdn2_n dn2 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xdn2_p dn2 dnb dn2_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdn2_en dn2_m on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdn2_off dn2 on2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdnb2_n dnb2 dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xdnb2_p dnb2 dn dnb2_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdnb2_en dnb2_m on2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdnb2_off dnb2 on2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xupb3_n upb3 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xupb3_p upb3 up upb3_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xupb3_en upb3_m on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xupb3_off upb3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xup3_n up3 upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xup3_p up3 upb up3_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xup3_en up3_m on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xup3_off up3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdn3_n dn3 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xdn3_p dn3 dnb dn3_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdn3_en dn3_m on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdn3_off dn3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
+xdnb3_n dnb3 dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the gate width
+xdnb3_p dnb3 dn dnb3_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdnb3_en dnb3_m on3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the gate width
+xdnb3_off dnb3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_off
 
 * steering switches
-* both cells are the same pair at the same nodes. The up cell conducts to out
+* both cells are the same pairs at the same nodes. The up cell conducts to out
 * while up is low and cancels the up sources, so at zero phase error the up
 * cell turns off exactly as the dn cell turns on, whatever the edges look like.
-xup_out out upb pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow and short for little channel charge
-xup_dump dump up pa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
-xdn_out out dn pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
-xdn_dump dump dnb pb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out
+* Each bit's switches carry a half unit a finger, as the replica's one finger
+* does, so every code meets the replica's drop.
+xup_out0 out upb0 pa0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow and short for little channel charge, a finger a half unit
+xup_dump0 dump up0 pa0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out0
+xdn_out0 out dn0 pb0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out0
+xdn_dump0 dump dnb0 pb0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out0
+xup_out1 out upb1 pa1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the unit count
+xup_dump1 dump up1 pa1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out1
+xdn_out1 out dn1 pb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out1
+xdn_dump1 dump dnb1 pb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out1
+xup_out2 out upb2 pa2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the unit count
+xup_dump2 dump up2 pa2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out2
+xdn_out2 out dn2 pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out2
+xdn_dump2 dump dnb2 pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out2
+xup_out3 out upb3 pa3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the unit count
+xup_dump3 dump up3 pa3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out3
+xdn_out3 out dn3 pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out3
+xdn_dump3 dump dnb3 pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xup_out3
 
 * replica of one half unit at out
-* the up cell's switch is copied at an eighth, its share at code 4, so the
-* replica is exact at that code and within a few mv of headroom at the others
 xrep_src replica ibias rep_src vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of xsrc0
 xrep_trim replica trim rep_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xtrim0
 xrep_code_p rep_src vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xcode_p0, always on
-xrep_sw replica vdd rep_sw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of xup_out, always on
+xrep_sw replica vdd rep_sw vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger of xup_out0, always on
 xrep_code_n rep_sw vdd rep_snk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xucode_n0, always on
 xrep_snk rep_snk nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xusnk0
 
@@ -185,8 +268,14 @@ xdump dump vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 mf=1 $ about 2.9 pf, dump mo
 
 * estimated wire loads
 cw_out out vss 20f
-cw_pa pa vss 15f
-cw_pb pb vss 15f
+cw_pa0 pa0 vss 1f
+cw_pa1 pa1 vss 2f
+cw_pa2 pa2 vss 4f
+cw_pa3 pa3 vss 8f
+cw_pb0 pb0 vss 1f
+cw_pb1 pb1 vss 2f
+cw_pb2 pb2 vss 4f
+cw_pb3 pb3 vss 8f
 cw_replica replica vss 5f
 cw_trim trim vss 10f
 cw_dtrim dtrim vss 10f

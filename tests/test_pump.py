@@ -249,3 +249,91 @@ def test_held_currents_refuse_a_sweep_that_stops_above_the_floor():
             table[key] = table[key][keep]
     with pytest.raises(MeasureError):
         pump.held_currents(idle, up, down, pump.FLOOR)
+
+
+# offset at every code
+
+def test_settled_cycles_by_the_offset_of_the_last_two():
+    errors = [5e-12] * 3
+    assert pump.settled_cycles(errors, [3e-15, 1.2e-15, 1.1e-15], 200e-6)
+    assert not pump.settled_cycles(errors, [3e-15, 1.1e-15, 1.5e-15], 200e-6)
+    assert not pump.settled_cycles(errors[:1], [1e-15], 200e-6)
+    with pytest.raises(MeasureError):
+        pump.settled_cycles(errors, [3e-15, 1.2e-15, 1.1e-15], -200e-6)
+
+
+def test_held_point_takes_the_last_cycle():
+    errors = np.full(3, -4e-12)
+    assert pump.held_point(errors, [2e-15, 0.6e-15, 0.5e-15], -4e-12, 200e-6) == 0.5e-15
+
+
+def test_held_point_refuses_an_unsettled_run_or_a_stray_error():
+    with pytest.raises(MeasureError):
+        pump.held_point(np.full(3, -4e-12), [2e-15, 0.1e-15, 0.5e-15], -4e-12, 200e-6)
+    with pytest.raises(MeasureError):
+        pump.held_point(np.full(3, 1e-12), [2e-15, 0.6e-15, 0.5e-15], -4e-12, 200e-6)
+    with pytest.raises(MeasureError):
+        pump.held_point(np.full(1, -4e-12), [0.5e-15], -4e-12, 200e-6)
+
+
+def law(error, zero=-6e-12, slope=250e-6, bend=2e3):
+    """a charge per cycle with its zero at zero, a little steeper for a late fb"""
+    shift = error - zero
+    return slope * shift + bend * slope * shift * abs(shift)
+
+
+@pytest.mark.parametrize("start", [0.0, -20e-12])
+@pytest.mark.parametrize("guess", [150e-6, 400e-6])
+def test_advance_reaches_the_zero_of_a_bent_law(start, guess):
+    search = {"runs": [], "offset": start, "slope": guess, "done": False}
+    for _ in range(6):
+        if search["done"]:
+            break
+        pump.advance(search, search["offset"], law(search["offset"]))
+    assert search["done"]
+    assert search["error"] == pytest.approx(-6e-12, abs=pump.RESIDUAL)
+    assert abs(search["charge"] / 250e-6) < 1.2 * pump.RESIDUAL
+
+
+def test_advance_stops_at_once_within_the_residual():
+    search = pump.advance({"runs": [], "offset": -6.2e-12, "slope": 250e-6, "done": False}, -6.2e-12, law(-6.2e-12))
+    assert search["done"]
+    assert search["residual"] == pytest.approx(-0.2e-12, rel=0.05)
+
+
+def test_advance_first_step_follows_the_sign_of_the_charge():
+    late = pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, 1e-15)
+    early = pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, -1e-15)
+    assert late["offset"] == pytest.approx(-4e-12)
+    assert early["offset"] == pytest.approx(4e-12)
+
+
+def test_advance_refuses_a_garbled_run():
+    with pytest.raises(MeasureError):
+        pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, np.nan)
+    search = pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, 2e-15)
+    # a later fb that leaves less charge is a swapped sign
+    with pytest.raises(MeasureError):
+        pump.advance(search, search["offset"], 4e-15)
+
+
+def test_farthest_code_in_either_order():
+    assert pump.farthest_code({1: -3e-12, 4: -4.5e-12, 15: 2e-12}) == (4, -4.5e-12)
+    assert pump.farthest_code({15: 6e-12, 4: -4.5e-12, 1: -3e-12}) == (15, 6e-12)
+    with pytest.raises(MeasureError):
+        pump.farthest_code({})
+    with pytest.raises(MeasureError):
+        pump.farthest_code({4: np.nan})
+
+
+def test_held_charge_deck_sets_the_code_and_the_held_output(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    monkeypatch.setattr(pump.spice, "standard_cells", lambda: "* cells")
+    text = pump.held_charge_deck("code05_run0", 5, 0.78, 1.8, -4e-12, cycles=3)
+    assert "vcode0 icp0 vss {vdd}" in text and "vcode1 icp1 vss 0" in text and "vcode2 icp2 vss {vdd}" in text
+    assert "vhold held vss 0.780000" in text
+    assert "wrdata code05_run0.txt v(ref) v(fb) i(vprobe)" in text
+    assert len(pump.held_checks(3)) == 1
