@@ -35,10 +35,12 @@ HARMONICS = 4
 SAMPLES_PER_CYCLE = 512
 # the first reference edge leaves room for an early fb
 HELD_START = 4e-9
+# four cycles to settle, one with fb later by the probe step and one more to settle
 HELD_CYCLES = 6
-# a held run ends once its last two cycles give the same offset within this
+# the step is well past the charge's numerical noise of about 0.2 fC at ss_hot
+PROBE_STEP = 8e-12
 SETTLED_OFFSET = 1e-12
-CODE_STEPS = 4
+CODE_STEPS = 3
 ERROR_CHECK = 2e-12
 
 
@@ -135,9 +137,11 @@ wrdata held_dn.txt i(vhold) i(vprobe)
 """
 
 
-def held_charge_deck(name, code, v_hold, vdd, offset, cycles=HELD_CYCLES):
-    ref_rises = [HELD_START + cycle * PERIOD for cycle in range(cycles)]
-    fb_rises = [rise + offset for rise in ref_rises]
+def held_charge_deck(name, code, v_hold, vdd, offset, probe=PROBE_STEP):
+    """fb at offset for the settling cycles and the cycle after the probe, and at offset plus probe in between"""
+    offsets = [offset] * (HELD_CYCLES - 2) + [offset + probe, offset]
+    ref_rises = [HELD_START + cycle * PERIOD for cycle in range(HELD_CYCLES)]
+    fb_rises = [rise + each for rise, each in zip(ref_rises, offsets)]
     stop = ref_rises[-1] + 0.5 * PERIOD + 0.5e-9
     return f"""{name}: pfd and pump at code {code} into {v_hold:.3f} V with fb {offset * 1e12:.2f} ps after ref
 {common(code)}
@@ -152,7 +156,9 @@ vprobe out held 0
 vhold held vss {v_hold:.6f}
 
 {charge.detector_start(vdd)}
-.options method=trap klu
+* the spikes of a cycle cancel to a small net charge, which the default charge
+* tolerance of 10 fc leaves off by up to 0.2 fc at ss_hot
+.options method=trap klu chgtol=1e-16
 .control
 save v(ref) v(fb) i(vprobe)
 tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
@@ -162,94 +168,65 @@ wrdata {name}.txt v(ref) v(fb) i(vprobe)
 """
 
 
-def held_checks(cycles=HELD_CYCLES):
-    """times at which a held run has closed its second and later cycles, before its stop"""
-    return [HELD_START + (cycle + 0.5) * PERIOD + 0.1e-9 for cycle in range(1, cycles - 1)]
+def held_zero(errors, charges, offset, probe=PROBE_STEP):
+    """zero of the net charge, with its slope and the charge at offset, from one held run
 
-
-def settled_cycles(errors, charges, slope):
-    """whether the last two whole cycles give the same offset within SETTLED_OFFSET"""
-    if len(errors) < 2:
-        return False
-    if slope <= 0:
-        raise measure.MeasureError(f"a slope of {slope:.3e} A gives no offset")
-    return abs(charges[-1] - charges[-2]) / slope < SETTLED_OFFSET
-
-
-def held_point(errors, charges, offset, slope):
-    """the last cycle's charge, refused if the run has not settled or its phase error strays from the offset set"""
-    if len(errors) < 2:
-        raise measure.MeasureError("fewer than two whole cycles in a held run")
-    if not settled_cycles(errors, charges, slope):
-        raise measure.MeasureError(f"the charge of a held run moves {abs(charges[-1] - charges[-2]) * 1e15:.3f} fC in its last cycle")
-    # the measured error carries up to about 0.7 ps of interpolation between time
-    # points, so the offset set at the sources is the error and the measure a check
-    if abs(errors[-1] - offset) > ERROR_CHECK:
-        raise measure.MeasureError(f"fb runs {errors[-1] * 1e12:.2f} ps after ref where {offset * 1e12:.2f} ps was set")
-    return float(charges[-1])
-
-
-def advance(search, error, net):
-    """a code's search after a run at error with net charge: done, or with its next offset
-
-    The first run steps along the slope given, and later runs by false position.
-    The zero is the run's error less its residual, along the latest slope.
+    The cycles before and after the probe cycle give the charge at offset, so a
+    drift that is straight over the three cycles drops out of the slope.
     """
-    search.update(error=error, charge=net, residual=net / search["slope"])
-    if not search["runs"]:
-        if not (np.isfinite(error) and np.isfinite(net)):
-            raise measure.MeasureError("a run's error or charge is not finite")
-        search["done"] = abs(search["residual"]) < RESIDUAL
-        search["runs"] = [(error, net)]
-        search["offset"] = search["zero"] = error - search["residual"]
-        return search
-    done, runs, offset, slope = next_probe(search["runs"], search["slope"], error, net)
-    search.update(done=done, runs=runs, slope=slope)
-    search["zero"] = error - net / slope
-    if not done:
-        search["offset"] = offset
-    return search
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.shape != (HELD_CYCLES,) or charges.shape != errors.shape:
+        raise measure.MeasureError(f"{errors.size} whole cycles in a held run, {HELD_CYCLES} wanted")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a held run's error or charge is not finite")
+    # the measured error carries up to about 0.7 ps of interpolation between time
+    # points, so the offsets set at the sources are the errors and the measure a check
+    wanted = np.array([offset] * (HELD_CYCLES - 2) + [offset + probe, offset])
+    if np.max(np.abs(errors - wanted)) > ERROR_CHECK:
+        raise measure.MeasureError("fb does not run at the offsets set")
+    before, probed, after = charges[-3:]
+    at_offset = 0.5 * (before + after)
+    slope = (probed - at_offset) / probe
+    if slope <= 0:
+        raise measure.MeasureError(f"the charge falls as fb comes later ({slope:.3e} A)")
+    drift = abs(before - charges[-4]) / slope
+    if drift > SETTLED_OFFSET:
+        raise measure.MeasureError(f"the settling cycles still move by {drift * 1e12:.2f} ps a cycle")
+    return offset - at_offset / slope, slope, at_offset
 
 
-def code_search(folder, code, v_hold, vdd, slope, start, skew):
-    """the zero of one code's net charge, from runs beginning at the offset start"""
-    search = {"runs": [], "offset": start, "slope": slope, "done": False}
-
-    def settled(table):
-        return settled_cycles(*charge.cycle_charges(measure.read_table(table), vdd), search["slope"])
-
+def code_search(folder, code, v_hold, vdd, start, skew):
+    """the zero of one code's net charge, from a run at start and, if the zero lies beyond the probe, one at that zero"""
+    offset = start
     for step in range(CODE_STEPS):
         name = f"code{code:02d}_run{step}"
-        deck = held_charge_deck(name, code, v_hold, vdd, search["offset"] - skew)
-        spice.run_until(folder, name, deck, held_checks(), settled)
+        spice.run(folder, name, held_charge_deck(name, code, v_hold, vdd, offset - skew))
         errors, charges = charge.cycle_charges(measure.read_table(Path(folder) / f"{name}.txt"), vdd)
-        advance(search, search["offset"], held_point(errors, charges, search["offset"], search["slope"]))
-        if search["done"]:
-            return search
-    raise measure.MeasureError(f"code {code}: {CODE_STEPS} runs left a residual of {search['residual'] * 1e12:.2f} ps")
+        zero, slope, net = held_zero(errors, charges, offset)
+        if abs(zero - offset) <= PROBE_STEP:
+            return {"zero": zero, "slope": slope, "charge": net, "error": offset, "runs": step + 1}
+        offset = zero
+    raise measure.MeasureError(f"code {code}: the zero is still beyond the probe after {CODE_STEPS} runs")
 
 
-def code_chain(folder, codes, v_hold, vdd, unit_slope, start, skew):
+def code_chain(folder, codes, v_hold, vdd, start, skew):
     """code_search over codes in turn, each starting at the zero of the one before"""
     found = {}
     for code in codes:
-        found[code] = code_search(folder, code, v_hold, vdd, unit_slope * code, start, skew)
+        found[code] = code_search(folder, code, v_hold, vdd, start, skew)
         start = found[code]["zero"]
     return found
 
 
-def code_offsets(folder, codes, v_hold, vdd, unit_slope, start, skew, chains=2):
+def code_offsets(folder, codes, v_hold, vdd, start, skew, chains=2):
     """phase error of zero net charge at each code with the pump's output held at v_hold
 
     The codes are searched in interleaved chains side by side, since neighbouring
-    codes differ little and most then need one run. The charge per error of the
-    chosen code, scaled to each code, is its first slope.
+    codes differ little and most then need one run.
     """
     codes = sorted(codes)
     with ThreadPoolExecutor(max_workers=chains) as pool:
-        futures = [
-            spice.submit(pool, code_chain, folder, codes[k::chains], v_hold, vdd, unit_slope, start, skew) for k in range(chains)
-        ]
+        futures = [spice.submit(pool, code_chain, folder, codes[k::chains], v_hold, vdd, start, skew) for k in range(chains)]
         found = {}
         for future in futures:
             found.update(future.result())
@@ -455,7 +432,7 @@ def main():
     spurs = [spur_dbc(amplitude, point["kvco"], k) for k, amplitude in enumerate(amplitudes, start=1)]
 
     lock = searches["lock"]
-    codes = code_offsets(folder / "codes", fit.CODES, v_lock, vdd, lock["probe_slope"] / code, lock["error"], lock["skew"])
+    codes = code_offsets(folder / "codes", fit.CODES, v_lock, vdd, lock["error"], lock["skew"])
     worst, worst_offset = farthest_code({each: search["zero"] for each, search in codes.items()})
 
     spice.figure("spur_dbc", spurs[0])
@@ -471,7 +448,7 @@ def main():
         spice.figure(f"static_offset_code{each}_ps", search["zero"] * 1e12)
     spice.figure("code_offset_ps", worst_offset * 1e12)
     spice.figure("code_offset_code", worst)
-    spice.figure("code_residual_ps", max((search["residual"] for search in codes.values()), key=abs) * 1e12)
+    spice.figure("code_runs", sum(search["runs"] for search in codes.values()))
     spice.figure("icp_up_ua", held["up"] * 1e6)
     # charge per error from zero to the probe offset, against the held current
     spice.figure("charge_slope_ratio", searches["lock"]["probe_slope"] / held["up"])

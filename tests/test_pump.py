@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -253,68 +255,83 @@ def test_held_currents_refuse_a_sweep_that_stops_above_the_floor():
 
 # offset at every code
 
-def test_settled_cycles_by_the_offset_of_the_last_two():
-    errors = [5e-12] * 3
-    assert pump.settled_cycles(errors, [3e-15, 1.2e-15, 1.1e-15], 200e-6)
-    assert not pump.settled_cycles(errors, [3e-15, 1.1e-15, 1.5e-15], 200e-6)
-    assert not pump.settled_cycles(errors[:1], [1e-15], 200e-6)
-    with pytest.raises(MeasureError):
-        pump.settled_cycles(errors, [3e-15, 1.2e-15, 1.1e-15], -200e-6)
-
-
-def test_held_point_takes_the_last_cycle():
-    errors = np.full(3, -4e-12)
-    assert pump.held_point(errors, [2e-15, 0.6e-15, 0.5e-15], -4e-12, 200e-6) == 0.5e-15
-
-
-def test_held_point_refuses_an_unsettled_run_or_a_stray_error():
-    with pytest.raises(MeasureError):
-        pump.held_point(np.full(3, -4e-12), [2e-15, 0.1e-15, 0.5e-15], -4e-12, 200e-6)
-    with pytest.raises(MeasureError):
-        pump.held_point(np.full(3, 1e-12), [2e-15, 0.6e-15, 0.5e-15], -4e-12, 200e-6)
-    with pytest.raises(MeasureError):
-        pump.held_point(np.full(1, -4e-12), [0.5e-15], -4e-12, 200e-6)
-
-
 def law(error, zero=-6e-12, slope=250e-6, bend=2e3):
-    """a charge per cycle with its zero at zero, a little steeper for a late fb"""
+    """a charge per cycle with its zero where given, a little steeper for a late fb"""
     shift = error - zero
     return slope * shift + bend * slope * shift * abs(shift)
 
 
-@pytest.mark.parametrize("start", [0.0, -20e-12])
-@pytest.mark.parametrize("guess", [150e-6, 400e-6])
-def test_advance_reaches_the_zero_of_a_bent_law(start, guess):
-    search = {"runs": [], "offset": start, "slope": guess, "done": False}
-    for _ in range(6):
-        if search["done"]:
-            break
-        pump.advance(search, search["offset"], law(search["offset"]))
-    assert search["done"]
-    assert search["error"] == pytest.approx(-6e-12, abs=pump.RESIDUAL)
-    assert abs(search["charge"] / 250e-6) < 1.2 * pump.RESIDUAL
+def held_run(offset, zero=-6e-12, slope=250e-6, drift=0.1e-15, probe=pump.PROBE_STEP):
+    """the cycles of a held run, settling from a large first charge and drifting straight through the probe cycle"""
+    errors = np.array([offset] * (pump.HELD_CYCLES - 2) + [offset + probe, offset])
+    settle = np.array([3e-15, 0.6e-15, 0.1e-15] + [0.0] * (pump.HELD_CYCLES - 3))
+    charges = np.array([law(error, zero, slope) for error in errors]) + settle + drift * (np.arange(pump.HELD_CYCLES) - (pump.HELD_CYCLES - 2))
+    return errors, charges
 
 
-def test_advance_stops_at_once_within_the_residual():
-    search = pump.advance({"runs": [], "offset": -6.2e-12, "slope": 250e-6, "done": False}, -6.2e-12, law(-6.2e-12))
-    assert search["done"]
-    assert search["residual"] == pytest.approx(-0.2e-12, rel=0.05)
+@pytest.mark.parametrize("zero", [-6e-12, 3e-12])
+def test_held_zero_of_a_drifting_law(zero):
+    found, slope, _ = pump.held_zero(*held_run(-4e-12, zero=zero), -4e-12)
+    assert found == pytest.approx(zero, abs=0.3e-12)
+    assert slope == pytest.approx(250e-6, rel=0.1)
 
 
-def test_advance_first_step_follows_the_sign_of_the_charge():
-    late = pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, 1e-15)
-    early = pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, -1e-15)
-    assert late["offset"] == pytest.approx(-4e-12)
-    assert early["offset"] == pytest.approx(4e-12)
+def test_held_zero_is_not_moved_by_a_straight_drift():
+    still = pump.held_zero(*held_run(-4e-12, drift=0.0), -4e-12)[0]
+    moving = pump.held_zero(*held_run(-4e-12, drift=-0.1e-15), -4e-12)[0]
+    assert moving == pytest.approx(still, abs=0.1e-12)
 
 
-def test_advance_refuses_a_garbled_run():
+def test_held_zero_refuses_a_swapped_probe_or_an_unsettled_run():
+    errors, charges = held_run(-4e-12)
+    swapped = charges.copy()
+    swapped[-2] = charges[-3] - 2e-15
     with pytest.raises(MeasureError):
-        pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, np.nan)
-    search = pump.advance({"runs": [], "offset": 0.0, "slope": 250e-6, "done": False}, 0.0, 2e-15)
-    # a later fb that leaves less charge is a swapped sign
+        pump.held_zero(errors, swapped, -4e-12)
+    unsettled = charges.copy()
+    unsettled[-4] += 1e-15
     with pytest.raises(MeasureError):
-        pump.advance(search, search["offset"], 4e-15)
+        pump.held_zero(errors, unsettled, -4e-12)
+
+
+def test_held_zero_refuses_a_stray_error_a_short_run_or_a_garbled_charge():
+    errors, charges = held_run(-4e-12)
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors + 3e-12, charges, -4e-12)
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors[1:], charges[1:], -4e-12)
+    charges[2] = np.nan
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors, charges, -4e-12)
+
+
+def fake_runs(monkeypatch, zeros):
+    """code_search against a known law per code, in place of ngspice"""
+    runs = []
+
+    def run(folder, name, text):
+        code = int(name[4:6])
+        offset = float(text.split(" with fb ")[1].split(" ps")[0]) * 1e-12
+        runs.append((code, offset))
+        tables[name] = held_run(offset, zero=zeros[code], slope=250e-6 * code, drift=0.02e-15)
+
+    tables = {}
+    monkeypatch.setattr(pump.spice, "run", run)
+    monkeypatch.setattr(pump.measure, "read_table", lambda path: Path(path).stem)
+    monkeypatch.setattr(pump.charge, "cycle_charges", lambda name, vdd: tables[name])
+    monkeypatch.setattr(pump, "held_charge_deck", lambda name, code, v_hold, vdd, offset: f"{name} with fb {offset * 1e12:.4f} ps")
+    return runs
+
+
+def test_code_chain_starts_each_code_at_the_zero_before(tmp_path, monkeypatch):
+    zeros = {1: -3e-12, 3: -4e-12, 5: -30e-12}
+    runs = fake_runs(monkeypatch, zeros)
+    found = pump.code_chain(tmp_path, [1, 3, 5], 0.8, 1.8, -5e-12, 0.0)
+    for code, zero in zeros.items():
+        assert found[code]["zero"] == pytest.approx(zero, abs=0.5e-12)
+    assert [code for code, _ in runs] == [1, 3, 5, 5]
+    assert runs[1][1] == pytest.approx(found[1]["zero"], abs=0.01e-12)
+    assert found[5]["runs"] == 2
 
 
 def test_farthest_code_in_either_order():
@@ -326,14 +343,18 @@ def test_farthest_code_in_either_order():
         pump.farthest_code({4: np.nan})
 
 
-def test_held_charge_deck_sets_the_code_and_the_held_output(tmp_path, monkeypatch):
+def test_held_charge_deck_sets_the_code_the_probe_and_the_held_output(tmp_path, monkeypatch):
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = tmp_path / f"{variable}.spice"
         path.write_text("* empty\n")
         monkeypatch.setenv(variable, str(path))
     monkeypatch.setattr(pump.spice, "standard_cells", lambda: "* cells")
-    text = pump.held_charge_deck("code05_run0", 5, 0.78, 1.8, -4e-12, cycles=3)
+    text = pump.held_charge_deck("code05_run0", 5, 0.78, 1.8, -4e-12)
     assert "vcode0 icp0 vss {vdd}" in text and "vcode1 icp1 vss 0" in text and "vcode2 icp2 vss {vdd}" in text
     assert "vhold held vss 0.780000" in text
     assert "wrdata code05_run0.txt v(ref) v(fb) i(vprobe)" in text
-    assert len(pump.held_checks(3)) == 1
+    ref = text.split("vref_src ref_src vss pwl(")[1].split(")")[0].split()
+    fb = text.split("vfb_src fb_src vss pwl(")[1].split(")")[0].split()
+    # the clock sources fall where the clocks rise, at the second point of each edge
+    shifts = [float(b) - float(a) for a, b in zip(ref[4::8], fb[4::8])]
+    assert shifts == pytest.approx([-4e-12] * 4 + [4e-12, -4e-12], abs=1e-15)
