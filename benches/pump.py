@@ -22,6 +22,9 @@ STEP = PERIOD / 400
 # two charges is not set by the measurement noise, which is about 0.3 fC a cycle
 PROBE_OFFSET = 30e-12
 REFINEMENTS = 2
+# a locked run ends once its mean charge a cycle moves by less than this, about
+# 0.25 ps at code 4, and runs to its full length otherwise
+SETTLED_CHARGE = 0.05e-15
 RESIDUAL = 1e-12
 MINIMUM_SPACING = 0.05e-12
 # the held sweep reaches below the window, because a long negative step takes the
@@ -280,6 +283,21 @@ def net_charge(table, vdd, filter_draw, cycles=CYCLES):
     return float(np.mean(errors)), float(np.mean(charges))
 
 
+def locked_checks():
+    """times just after each reference edge from the first that closes CYCLES + 1 whole cycles"""
+    rises = [START + cycle * PERIOD for cycle in range(WARMUP_CYCLES + CYCLES + 2)]
+    return [rise + 0.5e-9 for rise in rises[CYCLES + 2:-1]]
+
+
+def settled_charge(table, vdd, cycles=CYCLES):
+    """whether the mean charge of the last cycles moved less than SETTLED_CHARGE with the latest cycle"""
+    ref = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+    if ref.size < cycles + 3:
+        return False
+    charges = measure.charges_around(table["time"], table["i(vprobe)"], ref)
+    return abs(charges[-1] - charges[-1 - cycles]) / cycles < SETTLED_CHARGE
+
+
 def lock_offset(errors, charges):
     """phase error at which the net charge per cycle is zero, by the line through two runs"""
     errors = np.asarray(errors, dtype=float)
@@ -321,13 +339,15 @@ def next_probe(runs, slope, error, charge):
 
 def static_offsets(folder, code, controls, c_control, vdd, draws):
     """phase error of zero net charge at each control voltage, run side by side"""
-    spice.run_many(
+    spice.run_many_until(
         folder,
         [
             (f"{name}_{probe}", locked_deck(f"{name}_{probe}", code, control, c_control, offset))
             for name, control in controls.items()
             for probe, offset in (("early", 0.0), ("late", PROBE_OFFSET))
         ],
+        locked_checks(),
+        lambda path: settled_charge(measure.read_table(path), vdd),
     )
     searches = {}
     for name in controls:
@@ -349,7 +369,7 @@ def static_offsets(folder, code, controls, c_control, vdd, draws):
             search = searches[name]
             deck = f"{name}_locked{step}"
             jobs.append((deck, locked_deck(deck, code, controls[name], c_control, search["offset"] - search["skew"])))
-        spice.run_many(folder, jobs)
+        spice.run_many_until(folder, jobs, locked_checks(), lambda path: settled_charge(measure.read_table(path), vdd))
         for name, (deck, _) in zip(open_names, jobs):
             search = searches[name]
             table = measure.read_table(folder / f"{deck}.txt")

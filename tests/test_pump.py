@@ -358,3 +358,29 @@ def test_held_charge_deck_sets_the_code_the_probe_and_the_held_output(tmp_path, 
     # the clock sources fall where the clocks rise, at the second point of each edge
     shifts = [float(b) - float(a) for a, b in zip(ref[4::8], fb[4::8])]
     assert shifts == pytest.approx([-4e-12] * 4 + [4e-12, -4e-12], abs=1e-15)
+
+
+# settling of the locked runs
+
+def idle_table(current, cycles=12):
+    """ref with a pump current given as a function of time"""
+    t = np.arange(0, (cycles + 0.5) * PERIOD + 2e-9, 2e-12)
+    ref = 2e-9 + PERIOD * np.arange(cycles)
+    return {"time": t, "v(ref)": square(t, ref), "v(fb)": square(t, ref), "i(vprobe)": current(t)}
+
+
+def test_settled_charge_of_a_steady_pump():
+    assert pump.settled_charge(idle_table(lambda t: np.full_like(t, 1e-7)), VDD)
+
+
+def test_settled_charge_refuses_a_growing_current_and_a_short_run():
+    # an idle current that grows by 0.1 fC a cycle
+    assert not pump.settled_charge(idle_table(lambda t: 0.1e-15 / PERIOD * t / PERIOD), VDD)
+    assert not pump.settled_charge(idle_table(lambda t: np.full_like(t, 1e-7), cycles=6), VDD)
+    assert pump.settled_charge(idle_table(lambda t: 0.01e-15 / PERIOD * t / PERIOD), VDD)
+
+
+def test_locked_checks_leave_room_for_the_mean():
+    checks = pump.locked_checks()
+    assert checks[0] > pump.START + (pump.CYCLES + 2) * PERIOD
+    assert checks[-1] < pump.START + (pump.WARMUP_CYCLES + pump.CYCLES + 1) * PERIOD
