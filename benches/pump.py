@@ -38,11 +38,15 @@ HARMONICS = 4
 SAMPLES_PER_CYCLE = 512
 # the first reference edge leaves room for an early fb
 HELD_START = 4e-9
-# four cycles to settle, one with fb later by the probe step and one more to settle
-HELD_CYCLES = 6
-# the step is well past the charge's numerical noise of about 0.2 fC at ss_hot
+# two cycles to settle, then two read at the offset either side of one with fb
+# later by the probe step
+SETTLING_CYCLES = 2
+READ_CYCLES = 2
+HELD_CYCLES = SETTLING_CYCLES + 2 * READ_CYCLES + 1
+# the step is well past the charge's numerical noise of about 0.2 fC a cycle
 PROBE_STEP = 8e-12
-SETTLED_OFFSET = 1e-12
+# twice the offset of that noise at code 4
+SETTLED_OFFSET = 2e-12
 CODE_STEPS = 3
 ERROR_CHECK = 2e-12
 
@@ -140,9 +144,13 @@ wrdata held_dn.txt i(vhold) i(vprobe)
 """
 
 
+def held_offsets(offset, probe=PROBE_STEP):
+    """fb's offset in each cycle of a held run"""
+    return [offset] * (SETTLING_CYCLES + READ_CYCLES) + [offset + probe] + [offset] * READ_CYCLES
+
+
 def held_charge_deck(name, code, v_hold, vdd, offset, probe=PROBE_STEP):
-    """fb at offset for the settling cycles and the cycle after the probe, and at offset plus probe in between"""
-    offsets = [offset] * (HELD_CYCLES - 2) + [offset + probe, offset]
+    offsets = held_offsets(offset, probe)
     ref_rises = [HELD_START + cycle * PERIOD for cycle in range(HELD_CYCLES)]
     fb_rises = [rise + each for rise, each in zip(ref_rises, offsets)]
     stop = ref_rises[-1] + 0.5 * PERIOD + 0.5e-9
@@ -174,8 +182,8 @@ wrdata {name}.txt v(ref) v(fb) i(vprobe)
 def held_zero(errors, charges, offset, probe=PROBE_STEP):
     """zero of the net charge, with its slope and the charge at offset, from one held run
 
-    The cycles before and after the probe cycle give the charge at offset, so a
-    drift that is straight over the three cycles drops out of the slope.
+    The cycles read before and after the probe cycle give the charge at offset,
+    so a drift that is straight over them drops out of the slope.
     """
     errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
     if errors.shape != (HELD_CYCLES,) or charges.shape != errors.shape:
@@ -184,15 +192,15 @@ def held_zero(errors, charges, offset, probe=PROBE_STEP):
         raise measure.MeasureError("a held run's error or charge is not finite")
     # the measured error carries up to about 0.7 ps of interpolation between time
     # points, so the offsets set at the sources are the errors and the measure a check
-    wanted = np.array([offset] * (HELD_CYCLES - 2) + [offset + probe, offset])
-    if np.max(np.abs(errors - wanted)) > ERROR_CHECK:
+    if np.max(np.abs(errors - np.array(held_offsets(offset, probe)))) > ERROR_CHECK:
         raise measure.MeasureError("fb does not run at the offsets set")
-    before, probed, after = charges[-3:]
-    at_offset = 0.5 * (before + after)
-    slope = (probed - at_offset) / probe
+    probe_cycle = SETTLING_CYCLES + READ_CYCLES
+    read = np.r_[charges[SETTLING_CYCLES:probe_cycle], charges[probe_cycle + 1:]]
+    at_offset = float(np.mean(read))
+    slope = (charges[probe_cycle] - at_offset) / probe
     if slope <= 0:
         raise measure.MeasureError(f"the charge falls as fb comes later ({slope:.3e} A)")
-    drift = abs(before - charges[-4]) / slope
+    drift = abs(charges[SETTLING_CYCLES + 1] - charges[SETTLING_CYCLES]) / slope
     if drift > SETTLED_OFFSET:
         raise measure.MeasureError(f"the settling cycles still move by {drift * 1e12:.2f} ps a cycle")
     return offset - at_offset / slope, slope, at_offset

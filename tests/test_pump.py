@@ -263,9 +263,10 @@ def law(error, zero=-6e-12, slope=250e-6, bend=2e3):
 
 def held_run(offset, zero=-6e-12, slope=250e-6, drift=0.1e-15, probe=pump.PROBE_STEP):
     """the cycles of a held run, settling from a large first charge and drifting straight through the probe cycle"""
-    errors = np.array([offset] * (pump.HELD_CYCLES - 2) + [offset + probe, offset])
+    errors = np.array(pump.held_offsets(offset, probe))
     settle = np.array([3e-15, 0.6e-15, 0.1e-15] + [0.0] * (pump.HELD_CYCLES - 3))
-    charges = np.array([law(error, zero, slope) for error in errors]) + settle + drift * (np.arange(pump.HELD_CYCLES) - (pump.HELD_CYCLES - 2))
+    middle = pump.SETTLING_CYCLES + pump.READ_CYCLES
+    charges = np.array([law(error, zero, slope) for error in errors]) + settle + drift * (np.arange(pump.HELD_CYCLES) - middle)
     return errors, charges
 
 
@@ -285,11 +286,11 @@ def test_held_zero_is_not_moved_by_a_straight_drift():
 def test_held_zero_refuses_a_swapped_probe_or_an_unsettled_run():
     errors, charges = held_run(-4e-12)
     swapped = charges.copy()
-    swapped[-2] = charges[-3] - 2e-15
+    swapped[pump.SETTLING_CYCLES + pump.READ_CYCLES] = charges[pump.SETTLING_CYCLES] - 2e-15
     with pytest.raises(MeasureError):
         pump.held_zero(errors, swapped, -4e-12)
     unsettled = charges.copy()
-    unsettled[-4] += 1e-15
+    unsettled[pump.SETTLING_CYCLES] += 1e-15
     with pytest.raises(MeasureError):
         pump.held_zero(errors, unsettled, -4e-12)
 
@@ -357,7 +358,7 @@ def test_held_charge_deck_sets_the_code_the_probe_and_the_held_output(tmp_path, 
     fb = text.split("vfb_src fb_src vss pwl(")[1].split(")")[0].split()
     # the clock sources fall where the clocks rise, at the second point of each edge
     shifts = [float(b) - float(a) for a, b in zip(ref[4::8], fb[4::8])]
-    assert shifts == pytest.approx([-4e-12] * 4 + [4e-12, -4e-12], abs=1e-15)
+    assert shifts == pytest.approx([-4e-12] * 4 + [4e-12, -4e-12, -4e-12], abs=1e-15)
 
 
 # settling of the locked runs
