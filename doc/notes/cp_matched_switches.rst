@@ -200,8 +200,8 @@ the whole range of errors is measured by the PFD and pump pulse bench.
 Other codes
 -----------
 
-The replica copies the cell's steering switch at an eighth, its share of
-code 4, so it is exact at code 4 only. At another code the cell's switch
+The replica copied the cell's steering switch at an eighth, its share of
+code 4, so it was exact at code 4 only. At another code the cell's switch
 carries a different current than the replica's switch scaled by the code,
 and the idle current at out is no longer zero. The pump deck of the fit
 (every code held at 0.45, 0.85 and 1.25 V, tt, schematic, on commit d34bbf6)
@@ -222,8 +222,9 @@ each unit makes the replica exact at every code (idle within 11 nA a unit at
 0.45 V and 0.4 nA a unit at 0.85 V, same deck), but it raised the charge at
 zero error at tt and 0.85 V from 0.88 to 2.45 fC, because the switches of the
 unused units also turn at every edge and exchange their channel charge with
-out. It was not kept. Gating the unused units' switch gates with the code is
-the next step, and the pump should stay at code 4 until it is done.
+out. It was not kept. The pump now has a switch pair for each code bit, with
+the unused bits' switch gates held off, and the note "Pump at every code"
+gives that design and its offset at every code.
 
 What was not run
 ----------------
