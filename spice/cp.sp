@@ -139,8 +139,8 @@ xdcode_n3 pb3 on3 dsnk3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16
 * gates are held at vss, so its switches neither conduct nor turn at the edges,
 * and every used bit's gates see the same edge at every code, because each
 * driver is scaled with the gate width it drives.
-xupb0_n upb0 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the pfets, the edge of the pfd's inv_2 on the 4 um of one shared switch, per um of gate
-xupb0_p upb0 up upb0_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, each twice the width of one inverter pfet
+xupb0_n upb0 up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the least width, near the inv_2's 0.33 um of pull-down per um of the shared switch's gate
+xupb0_p upb0 up upb0_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series give the inv_2's 0.5 um of pull-up per um of gate
 xupb0_en upb0_m on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the bit is used
 xupb0_off upb0 on0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an unused bit's switches off
 xup0_n up0 upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupb0_n

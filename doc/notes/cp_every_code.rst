@@ -20,8 +20,10 @@ icp2        4             8                    4 x 0.42 um, 4 x 1 um
 icp3        8             16                   8 x 0.42 um, 8 x 1 um
 ==========  ============  ===================  =========================================
 
-The bit 0 driver gives 1 um of switch gate the pull-down and pull-up that the
-PFD's inv_2 gave the 4 um of the shared switch, per micrometre of gate. The
+The bit 0 driver gives its 1 um of switch gate about the pull-down and
+pull-up that the PFD's inv_2 gave each micrometre of the shared switch's
+4 um (0.42 um of nfet against 0.33 um, and two 1 um pfets in series against
+0.5 um of high-vt pfet). The
 ports of the pump, its sources, sinks, replica and amplifiers are unchanged.
 At code 4 the pump is the earlier one with the shared switch split by bit.
 The PFD now drives four NOR inputs on each of up, upb, dn and dnb whatever
@@ -37,6 +39,27 @@ still turn over together at zero phase error. The static offset at every
 code therefore stays near the offset at code 4, and its remainder is the
 charge of the common nodes' dips, as at code 4 (see "Matched switch cells of
 the pump").
+
+The idle current at out now scales with the code alone. The pump deck of the
+fit (every code held from 0.45 to 1.25 V with the filter on out, tt,
+schematic, run by hand on 2b1a6ef) gave these idle currents, against
+-434 nA, +674 nA and +4.3 uA at 0.85 V for codes 1, 5 and 8 with the shared
+switch (note "Matched switch cells of the pump").
+
+========  ==========  ==========  ==========  ==============
+Code      at 0.45 V   at 0.85 V   at 1.25 V   up and dn
+========  ==========  ==========  ==========  ==============
+1         -10.8 nA    +0.5 nA     +0.2 nA     50.2 uA
+4         -43.6 nA    +1.8 nA     +0.5 nA     201.0 uA
+5         -54.3 nA    +2.2 nA     +0.7 nA     251.2 uA
+8         -87.3 nA    +3.4 nA     +1.0 nA     401.9 uA
+15        -162.5 nA   +6.5 nA     +2.1 nA     753.6 uA
+========  ==========  ==========  ==========  ==============
+
+At 0.45 V each unit draws about 11 nA from out, as the four units of code 4
+did before (leakage_low_na of -43.5 nA at tt on 745df03), and the cause of
+that share was not looked into. Up and dn agree within 0.1 uA at 0.85 V at
+every code.
 
 Offset at every code
 --------------------
