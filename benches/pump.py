@@ -202,7 +202,7 @@ def held_zero(errors, charges, offset, probe=PROBE_STEP):
         raise measure.MeasureError(f"the charge falls as fb comes later ({slope:.3e} A)")
     drift = abs(charges[SETTLING_CYCLES + 1] - charges[SETTLING_CYCLES]) / slope
     if drift > SETTLED_OFFSET:
-        raise measure.MeasureError(f"the settling cycles still move by {drift * 1e12:.2f} ps a cycle")
+        raise measure.MeasureError(f"the read cycles still move by {drift * 1e12:.2f} ps a cycle")
     return offset - at_offset / slope, slope, at_offset
 
 

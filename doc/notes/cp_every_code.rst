@@ -25,7 +25,8 @@ pull-up that the PFD's inv_2 gave each micrometre of the shared switch's
 4 um (0.42 um of nfet against 0.33 um, and two 1 um pfets in series against
 0.5 um of high-vt pfet). The
 ports of the pump, its sources, sinks, replica and amplifiers are unchanged.
-At code 4 the pump is the earlier one with the shared switch split by bit.
+At code 4 the pump differs from the earlier one only in the split switches
+and their drivers.
 The PFD now drives four NOR inputs on each of up, upb, dn and dnb whatever
 the code, where it drove the shared switch's gates.
 
