@@ -1,10 +1,12 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import charge
 import fit
 import measure
 import pfd_cp
@@ -20,6 +22,9 @@ STEP = PERIOD / 400
 # two charges is not set by the measurement noise, which is about 0.3 fC a cycle
 PROBE_OFFSET = 30e-12
 REFINEMENTS = 2
+# a locked run ends once its mean charge a cycle moves by less than this, about
+# 0.25 ps at code 4, and runs to its full length otherwise
+SETTLED_CHARGE = 0.05e-15
 RESIDUAL = 1e-12
 MINIMUM_SPACING = 0.05e-12
 # the held sweep reaches below the window, because a long negative step takes the
@@ -31,6 +36,19 @@ WIDE_CONTROLS = (0.45, 1.25)
 WINDOW_ENDS = {"low": 0.45, "high": 1.25}
 HARMONICS = 4
 SAMPLES_PER_CYCLE = 512
+# the first reference edge leaves room for an early fb
+HELD_START = 4e-9
+# two cycles to settle, then two read at the offset either side of one with fb
+# later by the probe step
+SETTLING_CYCLES = 2
+READ_CYCLES = 2
+HELD_CYCLES = SETTLING_CYCLES + 2 * READ_CYCLES + 1
+# the step is well past the charge's numerical noise of about 0.2 fC a cycle
+PROBE_STEP = 8e-12
+# twice the offset of that noise at code 4
+SETTLED_OFFSET = 2e-12
+CODE_STEPS = 3
+ERROR_CHECK = 2e-12
 
 
 def code_sources(code):
@@ -83,8 +101,9 @@ cw_cp_out out vss 5f
 cw_vctrl vctrl vss 10f
 
 .ic v(in)={v_lock:.6f} v(xlf.hold)={v_lock:.6f} v(vctrl)={v_lock:.6f}
-.options method=trap
+.options method=trap klu
 .control
+save v(ref) v(fb) v(vctrl) i(vprobe)
 tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
 wrdata {name}.txt v(ref) v(fb) v(vctrl) i(vprobe)
 .endc
@@ -125,6 +144,114 @@ wrdata held_dn.txt i(vhold) i(vprobe)
 """
 
 
+def held_offsets(offset, probe=PROBE_STEP):
+    """fb's offset in each cycle of a held run"""
+    return [offset] * (SETTLING_CYCLES + READ_CYCLES) + [offset + probe] + [offset] * READ_CYCLES
+
+
+def held_charge_deck(name, code, v_hold, vdd, offset, probe=PROBE_STEP):
+    offsets = held_offsets(offset, probe)
+    ref_rises = [HELD_START + cycle * PERIOD for cycle in range(HELD_CYCLES)]
+    fb_rises = [rise + each for rise, each in zip(ref_rises, offsets)]
+    stop = ref_rises[-1] + 0.5 * PERIOD + 0.5e-9
+    return f"""{name}: pfd and pump at code {code} into {v_hold:.3f} V with fb {offset * 1e12:.2f} ps after ref
+{common(code)}
+
+{clock("ref", ref_rises, stop)}
+{clock("fb", fb_rises, stop)}
+
+xpfd ref fb up upb dn dnb pwin vdd vss pfd
+xpwin_load pwin vss vss vdd vdd pwin_n sky130_fd_sc_hd__inv_1
+xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp
+vprobe out held 0
+vhold held vss {v_hold:.6f}
+
+{charge.detector_start(vdd)}
+* the spikes of a cycle cancel to a small net charge, which the default charge
+* tolerance of 10 fc leaves off by up to 0.2 fc at ss_hot
+.options method=trap klu chgtol=1e-16
+.control
+save v(ref) v(fb) i(vprobe)
+tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
+wrdata {name}.txt v(ref) v(fb) i(vprobe)
+.endc
+.end
+"""
+
+
+def held_zero(errors, charges, offset, probe=PROBE_STEP):
+    """zero of the net charge, with its slope and the charge at offset, from one held run
+
+    The cycles read before and after the probe cycle give the charge at offset,
+    so a drift that is straight over them drops out of the slope.
+    """
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.shape != (HELD_CYCLES,) or charges.shape != errors.shape:
+        raise measure.MeasureError(f"{errors.size} whole cycles in a held run, {HELD_CYCLES} wanted")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a held run's error or charge is not finite")
+    # the measured error carries up to about 0.7 ps of interpolation between time
+    # points, so the offsets set at the sources are the errors and the measure a check
+    if np.max(np.abs(errors - np.array(held_offsets(offset, probe)))) > ERROR_CHECK:
+        raise measure.MeasureError("fb does not run at the offsets set")
+    probe_cycle = SETTLING_CYCLES + READ_CYCLES
+    read = np.r_[charges[SETTLING_CYCLES:probe_cycle], charges[probe_cycle + 1:]]
+    at_offset = float(np.mean(read))
+    slope = (charges[probe_cycle] - at_offset) / probe
+    if slope <= 0:
+        raise measure.MeasureError(f"the charge falls as fb comes later ({slope:.3e} A)")
+    drift = abs(charges[SETTLING_CYCLES + 1] - charges[SETTLING_CYCLES]) / slope
+    if drift > SETTLED_OFFSET:
+        raise measure.MeasureError(f"the read cycles still move by {drift * 1e12:.2f} ps a cycle")
+    return offset - at_offset / slope, slope, at_offset
+
+
+def code_search(folder, code, v_hold, vdd, start, skew):
+    """the zero of one code's net charge, from a run at start and, if the zero lies beyond the probe, one at that zero"""
+    offset = start
+    for step in range(CODE_STEPS):
+        name = f"code{code:02d}_run{step}"
+        spice.run(folder, name, held_charge_deck(name, code, v_hold, vdd, offset - skew))
+        errors, charges = charge.cycle_charges(measure.read_table(Path(folder) / f"{name}.txt"), vdd)
+        zero, slope, net = held_zero(errors, charges, offset)
+        if abs(zero - offset) <= PROBE_STEP:
+            return {"zero": zero, "slope": slope, "charge": net, "error": offset, "runs": step + 1}
+        offset = zero
+    raise measure.MeasureError(f"code {code}: the zero is still beyond the probe after {CODE_STEPS} runs")
+
+
+def code_chain(folder, codes, v_hold, vdd, start, skew):
+    """code_search over codes in turn, each starting at the zero of the one before"""
+    found = {}
+    for code in codes:
+        found[code] = code_search(folder, code, v_hold, vdd, start, skew)
+        start = found[code]["zero"]
+    return found
+
+
+def code_offsets(folder, codes, v_hold, vdd, start, skew, chains=2):
+    """phase error of zero net charge at each code with the pump's output held at v_hold
+
+    The codes are searched in interleaved chains side by side, since neighbouring
+    codes differ little and most then need one run.
+    """
+    codes = sorted(codes)
+    with ThreadPoolExecutor(max_workers=chains) as pool:
+        futures = [spice.submit(pool, code_chain, folder, codes[k::chains], v_hold, vdd, start, skew) for k in range(chains)]
+        found = {}
+        for future in futures:
+            found.update(future.result())
+    return dict(sorted(found.items()))
+
+
+def farthest_code(offsets):
+    """the code whose offset lies farthest from zero, with that offset"""
+    if not offsets:
+        raise measure.MeasureError("no code offsets")
+    worst = measure.farthest(list(offsets.values()), 0.0)
+    return next(code for code, offset in offsets.items() if offset == worst), worst
+
+
 def held_currents(idle, up, down, v_lock):
     """pump currents, the filter's own draw and the net idle current at v_lock
 
@@ -162,6 +289,21 @@ def net_charge(table, vdd, filter_draw, cycles=CYCLES):
         raise measure.MeasureError(f"the phase error moves {np.ptp(errors) * 1e12:.1f} ps over the run")
     charges = measure.charges_around(time, table["i(vprobe)"], edges) - filter_draw * PERIOD
     return float(np.mean(errors)), float(np.mean(charges))
+
+
+def locked_checks():
+    """times just after each reference edge from the first that closes CYCLES + 1 whole cycles"""
+    rises = [START + cycle * PERIOD for cycle in range(WARMUP_CYCLES + CYCLES + 2)]
+    return [rise + 0.5e-9 for rise in rises[CYCLES + 2:-1]]
+
+
+def settled_charge(table, vdd, cycles=CYCLES):
+    """whether the mean charge of the last cycles moved less than SETTLED_CHARGE with the latest cycle"""
+    ref = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd)
+    if ref.size < cycles + 3:
+        return False
+    charges = measure.charges_around(table["time"], table["i(vprobe)"], ref)
+    return abs(charges[-1] - charges[-1 - cycles]) / cycles < SETTLED_CHARGE
 
 
 def lock_offset(errors, charges):
@@ -205,13 +347,15 @@ def next_probe(runs, slope, error, charge):
 
 def static_offsets(folder, code, controls, c_control, vdd, draws):
     """phase error of zero net charge at each control voltage, run side by side"""
-    spice.run_many(
+    spice.run_many_until(
         folder,
         [
             (f"{name}_{probe}", locked_deck(f"{name}_{probe}", code, control, c_control, offset))
             for name, control in controls.items()
             for probe, offset in (("early", 0.0), ("late", PROBE_OFFSET))
         ],
+        locked_checks(),
+        lambda path: settled_charge(measure.read_table(path), vdd),
     )
     searches = {}
     for name in controls:
@@ -233,7 +377,7 @@ def static_offsets(folder, code, controls, c_control, vdd, draws):
             search = searches[name]
             deck = f"{name}_locked{step}"
             jobs.append((deck, locked_deck(deck, code, controls[name], c_control, search["offset"] - search["skew"])))
-        spice.run_many(folder, jobs)
+        spice.run_many_until(folder, jobs, locked_checks(), lambda path: settled_charge(measure.read_table(path), vdd))
         for name, (deck, _) in zip(open_names, jobs):
             search = searches[name]
             table = measure.read_table(folder / f"{deck}.txt")
@@ -315,6 +459,10 @@ def main():
     amplitudes = [ripple(table["time"], table["v(vctrl)"], start, CYCLES, k) for k in range(1, HARMONICS + 1)]
     spurs = [spur_dbc(amplitude, point["kvco"], k) for k, amplitude in enumerate(amplitudes, start=1)]
 
+    lock = searches["lock"]
+    codes = code_offsets(folder / "codes", fit.CODES, v_lock, vdd, lock["error"], lock["skew"])
+    worst, worst_offset = farthest_code({each: search["zero"] for each, search in codes.items()})
+
     spice.figure("spur_dbc", spurs[0])
     spice.figure("spur_harmonic_dbc", max(spurs[1:]))
     spice.figure("ripple_uv", amplitudes[0] * 1e6)
@@ -324,6 +472,11 @@ def main():
     spice.figure("lock_residual_ps", searches["lock"]["residual"] * 1e12)
     spice.figure("low_residual_ps", searches["low"]["residual"] * 1e12)
     spice.figure("high_residual_ps", searches["high"]["residual"] * 1e12)
+    for each, search in codes.items():
+        spice.figure(f"static_offset_code{each}_ps", search["zero"] * 1e12)
+    spice.figure("code_offset_ps", worst_offset * 1e12)
+    spice.figure("code_offset_code", worst)
+    spice.figure("code_runs", sum(search["runs"] for search in codes.values()))
     spice.figure("icp_up_ua", held["up"] * 1e6)
     # charge per error from zero to the probe offset, against the held current
     spice.figure("charge_slope_ratio", searches["lock"]["probe_slope"] / held["up"])

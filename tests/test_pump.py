@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -249,3 +251,137 @@ def test_held_currents_refuse_a_sweep_that_stops_above_the_floor():
             table[key] = table[key][keep]
     with pytest.raises(MeasureError):
         pump.held_currents(idle, up, down, pump.FLOOR)
+
+
+# offset at every code
+
+def law(error, zero=-6e-12, slope=250e-6, bend=2e3):
+    """a charge per cycle with its zero where given, a little steeper for a late fb"""
+    shift = error - zero
+    return slope * shift + bend * slope * shift * abs(shift)
+
+
+def held_run(offset, zero=-6e-12, slope=250e-6, drift=0.1e-15, probe=pump.PROBE_STEP):
+    """the cycles of a held run, settling from a large first charge and drifting straight through the probe cycle"""
+    errors = np.array(pump.held_offsets(offset, probe))
+    settle = np.array([3e-15, 0.6e-15, 0.1e-15] + [0.0] * (pump.HELD_CYCLES - 3))
+    middle = pump.SETTLING_CYCLES + pump.READ_CYCLES
+    charges = np.array([law(error, zero, slope) for error in errors]) + settle + drift * (np.arange(pump.HELD_CYCLES) - middle)
+    return errors, charges
+
+
+@pytest.mark.parametrize("zero", [-6e-12, 3e-12])
+def test_held_zero_of_a_drifting_law(zero):
+    found, slope, _ = pump.held_zero(*held_run(-4e-12, zero=zero), -4e-12)
+    assert found == pytest.approx(zero, abs=0.3e-12)
+    assert slope == pytest.approx(250e-6, rel=0.1)
+
+
+def test_held_zero_is_not_moved_by_a_straight_drift():
+    still = pump.held_zero(*held_run(-4e-12, drift=0.0), -4e-12)[0]
+    moving = pump.held_zero(*held_run(-4e-12, drift=-0.1e-15), -4e-12)[0]
+    assert moving == pytest.approx(still, abs=0.1e-12)
+
+
+def test_held_zero_refuses_a_swapped_probe_or_an_unsettled_run():
+    errors, charges = held_run(-4e-12)
+    swapped = charges.copy()
+    swapped[pump.SETTLING_CYCLES + pump.READ_CYCLES] = charges[pump.SETTLING_CYCLES] - 2e-15
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors, swapped, -4e-12)
+    unsettled = charges.copy()
+    unsettled[pump.SETTLING_CYCLES] += 1e-15
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors, unsettled, -4e-12)
+
+
+def test_held_zero_refuses_a_stray_error_a_short_run_or_a_garbled_charge():
+    errors, charges = held_run(-4e-12)
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors + 3e-12, charges, -4e-12)
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors[1:], charges[1:], -4e-12)
+    charges[2] = np.nan
+    with pytest.raises(MeasureError):
+        pump.held_zero(errors, charges, -4e-12)
+
+
+def fake_runs(monkeypatch, zeros):
+    """code_search against a known law per code, in place of ngspice"""
+    runs = []
+
+    def run(folder, name, text):
+        code = int(name[4:6])
+        offset = float(text.split(" with fb ")[1].split(" ps")[0]) * 1e-12
+        runs.append((code, offset))
+        tables[name] = held_run(offset, zero=zeros[code], slope=250e-6 * code, drift=0.02e-15)
+
+    tables = {}
+    monkeypatch.setattr(pump.spice, "run", run)
+    monkeypatch.setattr(pump.measure, "read_table", lambda path: Path(path).stem)
+    monkeypatch.setattr(pump.charge, "cycle_charges", lambda name, vdd: tables[name])
+    monkeypatch.setattr(pump, "held_charge_deck", lambda name, code, v_hold, vdd, offset: f"{name} with fb {offset * 1e12:.4f} ps")
+    return runs
+
+
+def test_code_chain_starts_each_code_at_the_zero_before(tmp_path, monkeypatch):
+    zeros = {1: -3e-12, 3: -4e-12, 5: -30e-12}
+    runs = fake_runs(monkeypatch, zeros)
+    found = pump.code_chain(tmp_path, [1, 3, 5], 0.8, 1.8, -5e-12, 0.0)
+    for code, zero in zeros.items():
+        assert found[code]["zero"] == pytest.approx(zero, abs=0.5e-12)
+    assert [code for code, _ in runs] == [1, 3, 5, 5]
+    assert runs[1][1] == pytest.approx(found[1]["zero"], abs=0.01e-12)
+    assert found[5]["runs"] == 2
+
+
+def test_farthest_code_in_either_order():
+    assert pump.farthest_code({1: -3e-12, 4: -4.5e-12, 15: 2e-12}) == (4, -4.5e-12)
+    assert pump.farthest_code({15: 6e-12, 4: -4.5e-12, 1: -3e-12}) == (15, 6e-12)
+    with pytest.raises(MeasureError):
+        pump.farthest_code({})
+    with pytest.raises(MeasureError):
+        pump.farthest_code({4: np.nan})
+
+
+def test_held_charge_deck_sets_the_code_the_probe_and_the_held_output(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    monkeypatch.setattr(pump.spice, "standard_cells", lambda: "* cells")
+    text = pump.held_charge_deck("code05_run0", 5, 0.78, 1.8, -4e-12)
+    assert "vcode0 icp0 vss {vdd}" in text and "vcode1 icp1 vss 0" in text and "vcode2 icp2 vss {vdd}" in text
+    assert "vhold held vss 0.780000" in text
+    assert "wrdata code05_run0.txt v(ref) v(fb) i(vprobe)" in text
+    ref = text.split("vref_src ref_src vss pwl(")[1].split(")")[0].split()
+    fb = text.split("vfb_src fb_src vss pwl(")[1].split(")")[0].split()
+    # the clock sources fall where the clocks rise, at the second point of each edge
+    shifts = [float(b) - float(a) for a, b in zip(ref[4::8], fb[4::8])]
+    assert shifts == pytest.approx([-4e-12] * 4 + [4e-12, -4e-12, -4e-12], abs=1e-15)
+
+
+# settling of the locked runs
+
+def idle_table(current, cycles=12):
+    """ref with a pump current given as a function of time"""
+    t = np.arange(0, (cycles + 0.5) * PERIOD + 2e-9, 2e-12)
+    ref = 2e-9 + PERIOD * np.arange(cycles)
+    return {"time": t, "v(ref)": square(t, ref), "v(fb)": square(t, ref), "i(vprobe)": current(t)}
+
+
+def test_settled_charge_of_a_steady_pump():
+    assert pump.settled_charge(idle_table(lambda t: np.full_like(t, 1e-7)), VDD)
+
+
+def test_settled_charge_refuses_a_growing_current_and_a_short_run():
+    # an idle current that grows by 0.1 fC a cycle
+    assert not pump.settled_charge(idle_table(lambda t: 0.1e-15 / PERIOD * t / PERIOD), VDD)
+    assert not pump.settled_charge(idle_table(lambda t: np.full_like(t, 1e-7), cycles=6), VDD)
+    assert pump.settled_charge(idle_table(lambda t: 0.01e-15 / PERIOD * t / PERIOD), VDD)
+
+
+def test_locked_checks_leave_room_for_the_mean():
+    checks = pump.locked_checks()
+    assert checks[0] > pump.START + (pump.CYCLES + 2) * PERIOD
+    assert checks[-1] < pump.START + (pump.WARMUP_CYCLES + pump.CYCLES + 1) * PERIOD
