@@ -44,9 +44,18 @@ STEPPED = re.compile(
 )
 
 
+# The same error can come on the operating point's first attempt, just before the stepping
+# that then completes: the pushing run at ff_cold and the noise bench's gain deck met one.
+RANGE_ERRORS = r"(?:Error: [^\n]* out of range for \w+\n[ \t]+in line [^\n]*\n\n)"
+BEFORE_STEPPING = re.compile(
+    rf"^{RANGE_ERRORS}+(?=Note: Starting dynamic gmin stepping\n{RANGE_ERRORS}*Note: Dynamic gmin stepping completed$)",
+    re.MULTILINE,
+)
+
+
 def failure(content):
     """the line of an ngspice log that marks a failed simulation, or None"""
-    found = FAILURES.search(STEPPED.sub(r"\1", content))
+    found = FAILURES.search(STEPPED.sub(r"\1", BEFORE_STEPPING.sub("", content)))
     return found.group(0).strip() if found else None
 
 

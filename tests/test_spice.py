@@ -233,6 +233,19 @@ def test_a_range_error_outside_gmin_stepping_is_a_failure():
     assert spice.failure(moved) == "Error"
 
 
+def test_a_range_error_just_before_completed_gmin_stepping_is_no_failure():
+    early = STEPPED_LOG.replace(
+        "Note: Starting dynamic gmin stepping\nError: -31235 out of range for cosh\n    in line b.xqvco.xcore_q.xv_var2_n.bcg\n\n",
+        "Error: 1806 out of range for cosh\n    in line b.xqvco.xcore_q.xv_var2_n.bcg\n\nNote: Starting dynamic gmin stepping\n",
+    )
+    assert early.index("Error: 1806") < early.index("Note: Starting")
+    assert spice.failure(early) is None
+    failed = early.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    assert spice.failure(failed) == "Error"
+    apart = early.replace("\nNote: Starting", "\nNote: Compatibility modes selected: hs a\nNote: Starting")
+    assert spice.failure(apart) == "Error"
+
+
 def test_another_error_inside_gmin_stepping_is_a_failure():
     other = STEPPED_LOG.replace("-31235 out of range for cosh", "singular matrix")
     assert spice.failure(other) is not None
