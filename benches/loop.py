@@ -42,9 +42,20 @@ PROBE_FIRST_CHECK = 20e-9
 PROBE_CHECK = 0.5e-9
 # the pump is off in the probe run, so its reference edges only time the reference path
 PROBE_REFERENCE = 10e-9
+# The tanks' start moves the varactors' charge onto vctrl and cp_out within the first
+# nanosecond, and both then sit about 36 mV above hold at ff_cold. That step is read in
+# the probe over this window, before the divider's reset is released.
+JUMP_WINDOW = (2e-9, 3e-9)
 TRANSISTOR_CYCLES = 10
 SETTLE_STOP = 2.1e-6
-# the model is compared with the settling run over this time after the step
+# The settling run ends once the mean error of its last 16 cycles is within 0.5 ps of
+# the 16 before, checked every 100 ns from 1.2 us. At ff_cold on 745df03 the largest
+# difference from the model came at 0.1 us and the mean still moved 1 ps in 16 cycles
+# at 1.5 us, so the end moves the lock point by under 1 ps.
+SETTLE_FIRST_CHECK = 1.2e-6
+SETTLE_CHECK = 0.1e-6
+SETTLE_SHIFT = 0.5e-12
+# the model is compared with the settling run over this time after the step, or up to its end
 COMPARE_TIME = 2e-6
 WHOLE_STOP = 1.1e-6
 # the ten-cycle runs start this far either side of the settling run's lock point,
@@ -156,7 +167,11 @@ def model_params(corner, folder, oscillator):
     pump = fit.read_pump(folder, [ICP_CODE])[ICP_CODE]
     icp_up = fit.at_control(pump, "up", v_lock)
     icp_dn = fit.at_control(pump, "dn", v_lock)
-    law = charge.measure_law(corner, Path(folder) / "charge", v_lock, oscillator["c_control"], 0.5 * (icp_up + icp_dn), code=ICP_CODE)
+    # The 3 ns points are left out, since the 1 ns step overshot to -174 ps at ff_cold
+    # (model -188 ps) and the model refuses an error outside the law rather than guess.
+    law = charge.measure_law(
+        corner, Path(folder) / "charge", v_lock, oscillator["c_control"], 0.5 * (icp_up + icp_dn), code=ICP_CODE, magnitudes=charge.MAGNITUDES[:-1]
+    )
     charge.save(law, Path(folder) / "charge" / "law.json")
     return {
         "icp": 0.5 * (icp_up + icp_dn),
@@ -226,14 +241,21 @@ def probe_ended(path):
     return reference.size > 0 and table["time"][-1] >= edges[1] + START_AFTER_EDGE
 
 
-def probe_figures(table, vdd):
-    """fb's first edges, the tank's frequency and how late the reference reaches the pfd"""
-    reference = measure.crossings(table["time"], table["v(ref)"], 0.5 * vdd, "rise")
+def probe_figures(table, vdd, cycles=20):
+    """fb's first edges, the tank's frequency and vctrl over its last cycles, the start's step and the reference's lag"""
+    t = table["time"]
+    reference = measure.crossings(t, table["v(ref)"], 0.5 * vdd, "rise")
     if reference.size == 0:
         raise measure.MeasureError("the reference has no rising edge in the probe run")
+    edges = tank_edges(table)
+    if edges.size < cycles + 1:
+        raise measure.MeasureError(f"{edges.size} tank cycles in the probe run, {cycles + 1} wanted")
+    step = table["v(xdut.cp_out)"] - table["v(xdut.xlf.hold)"]
     return {
         "fb": first_feedback_edges(table),
-        "frequency": tank_frequency(table),
+        "frequency": tank_frequency(table, cycles),
+        "control": measure.average(t, table["v(xdut.vctrl)"], edges[-1 - cycles], edges[-1]),
+        "jump": measure.average(t, step, *JUMP_WINDOW),
         "reference_lag": float(reference[0] - PROBE_REFERENCE),
     }
 
@@ -269,6 +291,29 @@ def lock_figures(table, vdd, ratio_cycles, params, centre=0.0):
     }
 
 
+def settling_checks():
+    return oscillator.check_times(SETTLE_STOP, SETTLE_FIRST_CHECK, SETTLE_CHECK)
+
+
+def lock_shift(table, vdd, cycles=LOCK_CYCLES):
+    """change of the mean phase error from the cycles before the last ones to the last ones"""
+    t = table["time"]
+    level = 0.5 * vdd
+    reference = measure.crossings(t, table["v(ref)"], level, "rise")
+    errors = measure.phase_errors(reference, measure.crossings(t, table["v(fb)"], level, "rise"))
+    if errors.size < 2 * cycles:
+        raise measure.MeasureError(f"{errors.size} reference cycles, {2 * cycles} wanted")
+    return float(np.mean(errors[-cycles:]) - np.mean(errors[-2 * cycles : -cycles]))
+
+
+def settling_ended(path, vdd):
+    """the settling run's mean error has stopped moving"""
+    try:
+        return abs(lock_shift(measure.read_table(path), vdd)) <= SETTLE_SHIFT
+    except measure.MeasureError:
+        return False
+
+
 def lock_point(table, vdd, cycles=LOCK_CYCLES):
     """mean phase error and filter levels of the settling run over its last cycles"""
     t = table["time"]
@@ -288,13 +333,19 @@ def edge_error(reference_errors, predicted, floor=EDGE_FLOOR):
 
 
 def sign_levels(oscillator, point, found):
-    """the filter's start for the ten-cycle runs: the settling run's levels less the probe's frequency error over Kvco
+    """the filter's start for the ten-cycle runs, hold and then cp_out and vctrl
 
     The settling run's oscillator is fitted outside the macro, and the macro's
     own runs a few MHz away at the same vctrl, which moves fb by over 10 ps a cycle.
+    Every level is moved by the probe's frequency error over Kvco, taken at the
+    probe's vctrl over the counted cycles rather than at its start. cp_out and vctrl
+    then start below hold by the step that the tanks' start puts on them, so that
+    the pump works at the lock point from the first counted cycle.
     """
-    shift = -(found["frequency"] - F_TARGET) / oscillator["kvco"]
-    return [level + shift for level in point["levels"]]
+    at_start = found["frequency"] - oscillator["kvco"] * (found["control"] - oscillator["v_lock"])
+    shift = -(at_start - F_TARGET) / oscillator["kvco"]
+    hold, *rest = (level + shift for level in point["levels"])
+    return [hold, *(level - found["jump"] for level in rest)]
 
 
 def start_deck(corner, oscillator, levels):
@@ -389,7 +440,10 @@ def main():
         # The settling run needs the oscillator's fit alone, so it holds one slot
         # while the probe and then the blocks for the model take the other.
         with ThreadPoolExecutor(max_workers=1) as pool:
-            settling_run = spice.submit(pool, spice.run, folder, "settling", settling.deck(corner, "settling", oscillator, SETTLE_STOP))
+            settling_deck = settling.deck(corner, "settling", oscillator, SETTLE_STOP)
+            settling_run = spice.submit(
+                pool, spice.run_until, folder, "settling", settling_deck, settling_checks(), lambda path: settling_ended(path, corner["vdd"])
+            )
             spice.run_until(folder, "probe", probe_deck(corner, oscillator), probe_checks(), probe_ended)
             params = spice.at_rank(1, model_params, corner, folder / "blocks", oscillator)
             settling_run.result()
@@ -401,7 +455,8 @@ def main():
         level = 0.5 * corner["vdd"]
         reference = measure.crossings(settled["time"], settled["v(ref)"], level, "rise")
         errors = measure.phase_errors(reference, measure.crossings(settled["time"], settled["v(fb)"], level, "rise"))
-        agreement, predicted = step_error(reference, errors, params)
+        span = min(COMPARE_TIME, reference[-1] - reference[0])
+        agreement, predicted = step_error(reference, errors, params, span=span)
         np.savetxt(
             folder / "step_model.txt",
             np.column_stack([reference[: predicted.size], errors[: predicted.size], predicted]),
@@ -427,6 +482,7 @@ def main():
 
         spice.figure("reference_lag_ps", 1e12 * found["reference_lag"])
         spice.figure("start_vctrl_v", levels[FILTER_NODES.index("xdut.vctrl")])
+        spice.figure("start_step_mv", 1e3 * found["jump"])
         spice.figure("late_start_ps", 1e12 * runs[0]["counted"][0])
         spice.figure("early_start_ps", 1e12 * runs[1]["counted"][0])
         spice.figure("ratio_error_ppm", signs["ratio_ppm"])
@@ -442,8 +498,15 @@ def main():
     spice.figure("kvco_mhz_per_v", oscillator["kvco"] / 1e6)
     spice.figure("c_control_pf", oscillator["c_control"] * 1e12)
     spice.figure("probe_error_mhz", (found["frequency"] - F_TARGET) / 1e6)
-    spent = os.times()
-    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
+    if form == "two_run":
+        parts = {"probe": ["probe"], "settling": ["settling"], "start": ["start"], "sign": ["late", "early"]}
+        spent = {part: spice.cpu_seconds(folder, names) for part, names in parts.items()}
+        spent["fit"] = spice.cpu_seconds(folder) - sum(spent.values())
+        spent["blocks"] = spice.cpu_seconds(folder / "blocks") + spice.cpu_seconds(folder / "blocks" / "charge")
+        for part, seconds in spent.items():
+            spice.figure(f"{part}_cpu_minutes", seconds / 60)
+    ended = os.times()
+    cpu = sum(getattr(ended, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
     spice.figure("cpu_minutes", cpu / 60)
 
 

@@ -260,21 +260,49 @@ def run(folder, name, text):
         return run_now(folder, name, text)
 
 
+# CPU seconds of each finished ngspice run, by the path of its deck without the suffix
+CPU_SECONDS = {}
+CPU_LOCK = threading.Lock()
+
+
+def waited(process, key):
+    """the exit code of a started ngspice, with its own CPU time recorded under key"""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with CPU_LOCK:
+        CPU_SECONDS[str(key)] = usage.ru_utime + usage.ru_stime
+    return process.returncode
+
+
+def cpu_seconds(folder, names=None):
+    """CPU seconds of the runs recorded in a folder, all of them or those named"""
+    folder = str(Path(folder))
+    with CPU_LOCK:
+        found = {key: value for key, value in CPU_SECONDS.items() if str(Path(key).parent) == folder}
+    if names is None:
+        return sum(found.values())
+    missing = [name for name in names if str(Path(folder) / name) not in found]
+    if missing:
+        raise SimulationError(f"no CPU time recorded for {' '.join(missing)} in {folder}")
+    return sum(found[str(Path(folder) / name)] for name in names)
+
+
 def run_now(folder, name, text):
     folder = Path(folder)
     deck = prepare(folder, name, text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        result = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", deck.name],
             cwd=folder,
             stdout=output,
             stderr=subprocess.STDOUT,
             stdin=subprocess.DEVNULL,
         )
+        code = waited(process, folder / name)
     content = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exit {code}, see {log}")
     found = failure(content)
     if found:
         raise SimulationError(f"{deck}: '{found}' in {log}")
@@ -325,9 +353,10 @@ def control_lines(text):
 class Session:
     """ngspice in pipe mode, each command followed by an echoed mark so its end is seen"""
 
-    def __init__(self, folder, log):
+    def __init__(self, folder, log, key=None):
         self.log = log
         self.count = 0
+        self.key = key
         self.process = subprocess.Popen(
             ["ngspice", "-p"],
             cwd=folder,
@@ -356,7 +385,9 @@ class Session:
         except BrokenPipeError:
             pass
         self.log.write(self.process.stdout.read())
-        return self.process.wait()
+        if self.key is None:
+            return self.process.wait()
+        return waited(self.process, self.key)
 
 
 def reached(table, time):
@@ -394,7 +425,7 @@ def run_until_now(folder, name, text, checks, settled):
     log = folder / f"{name}.log"
     ended = stop
     with open(log, "w") as output:
-        session = Session(folder, output)
+        session = Session(folder, output, folder / name)
         try:
             session.send(f"source {deck.name}")
             for line in found["save"]:

@@ -146,6 +146,47 @@ def test_lock_point_takes_the_last_cycles_of_the_settling_run():
     assert loop.lock_point(settled_run(12.6e-12), 1.8)["error"] == pytest.approx(12.6e-12, abs=1e-12)
 
 
+def approaching_run(lag, rate, cycles=40):
+    """fb settling on the lag, its error shrinking by rate (a share) every cycle"""
+    period = 8e-9
+    t = np.arange(0, cycles * period, 2e-12)
+    count = np.floor((t - 1e-9) / period)
+    late = lag + 100e-12 * (1 - rate) ** np.clip(count, 0, None)
+    def clock(delay):
+        return 0.9 + 0.9 * np.sin(2 * np.pi * (t - delay) / period)
+
+    return {"time": t, "v(ref)": clock(1e-9), "v(fb)": clock(1e-9 + late)}
+
+
+def test_settling_ends_once_the_mean_error_stops_moving(tmp_path):
+    moving = approaching_run(-5e-12, 0.02)
+    excess = 100e-12 * 0.98 ** np.arange(40)
+    assert loop.lock_shift(moving, 1.8) == pytest.approx(np.mean(excess[-16:]) - np.mean(excess[-32:-16]), rel=0.05)
+    still = approaching_run(-5e-12, 1.0)
+    assert abs(loop.lock_shift(still, 1.8)) < 0.05e-12
+    rising = approaching_run(-5e-12, -0.001)
+    assert loop.lock_shift(rising, 1.8) > 0.5e-12
+    for name, table, ended in (("moving", moving, False), ("still", still, True), ("rising", rising, False)):
+        path = tmp_path / f"{name}.txt"
+        names = list(table)
+        path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{table[k][i]:.12e}" for k in names) for i in range(table["time"].size)) + "\n")
+        assert loop.settling_ended(path, 1.8) is ended
+
+
+def test_settling_is_not_ended_by_a_short_missing_or_garbled_table(tmp_path):
+    short = approaching_run(-5e-12, 1.0, cycles=20)
+    with pytest.raises(MeasureError):
+        loop.lock_shift(short, 1.8)
+    path = tmp_path / "short.txt"
+    names = list(short)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{short[k][i]:.12e}" for k in names) for i in range(short["time"].size)) + "\n")
+    assert loop.settling_ended(path, 1.8) is False
+    assert loop.settling_ended(tmp_path / "absent.txt", 1.8) is False
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(ref)\n1e-9 nonsense\n")
+    assert loop.settling_ended(garbled, 1.8) is False
+
+
 def test_lock_point_needs_its_cycles_and_signals():
     with pytest.raises(MeasureError):
         loop.lock_point(settled_run(-12.6e-12), 1.8, cycles=30)
@@ -177,12 +218,18 @@ def test_edge_error_reads_only_edges_beyond_the_floor_and_the_compared_span():
         loop.edge_error(run, model, floor=2e-9)
 
 
-def test_sign_levels_take_off_the_probe_frequency_error():
+def test_sign_levels_take_off_the_probe_frequency_error_and_the_start_step():
     point = {"error": -12.6e-12, "levels": [0.781, 0.779, 0.780]}
-    found = {"frequency": 4.006e9}
-    assert loop.sign_levels({"kvco": 400e6}, point, found) == pytest.approx([0.766, 0.764, 0.765], abs=1e-9)
-    found = {"frequency": 3.994e9}
-    assert loop.sign_levels({"kvco": 400e6}, point, found) == pytest.approx([0.796, 0.794, 0.795], abs=1e-9)
+    oscillator = {"kvco": 400e6, "v_lock": 0.780}
+    found = {"frequency": 4.006e9, "control": 0.780, "jump": 0.0}
+    assert loop.sign_levels(oscillator, point, found) == pytest.approx([0.766, 0.764, 0.765], abs=1e-9)
+    found = {"frequency": 3.994e9, "control": 0.780, "jump": 0.0}
+    assert loop.sign_levels(oscillator, point, found) == pytest.approx([0.796, 0.794, 0.795], abs=1e-9)
+    # the probe's vctrl sat 10 mV above its start, so 4 MHz of its error is the start's
+    found = {"frequency": 4.006e9, "control": 0.790, "jump": 0.0}
+    assert loop.sign_levels(oscillator, point, found) == pytest.approx([0.776, 0.774, 0.775], abs=1e-9)
+    found = {"frequency": 4.006e9, "control": 0.790, "jump": 0.036}
+    assert loop.sign_levels(oscillator, point, found) == pytest.approx([0.776, 0.738, 0.739], abs=1e-9)
 
 
 def test_sign_decks_start_either_side_of_the_lock_point(monkeypatch):
@@ -225,6 +272,10 @@ def probe_run(reference_edge=10.015e-9, frequency=4.0067e9):
         "v(fb)": np.where(t < 3.73e-9, 0.0, square(t, 8e-9, 3.73e-9)),
         "v(xdut.i_p)": 1.8 + 0.3 * np.sin(phase),
         "v(xdut.i_n)": 1.8 - 0.3 * np.sin(phase),
+        "v(xdut.xlf.hold)": np.full_like(t, 0.78),
+        # the start's step on cp_out decays from 36 mV, and vctrl sits 17 mV up at the end
+        "v(xdut.cp_out)": 0.78 + 0.036 * np.exp(-(t - 2.5e-9) / 25e-9),
+        "v(xdut.vctrl)": np.where(t < 25e-9, 0.80, 0.797),
     }
 
 
@@ -233,6 +284,8 @@ def test_probe_figures_time_the_reference_path_and_the_tank():
     assert found["reference_lag"] == pytest.approx(15e-12, abs=1e-12)
     assert found["fb"][0] == pytest.approx(3.73e-9, abs=1e-12)
     assert found["frequency"] == pytest.approx(4.0067e9, rel=1e-5)
+    assert found["jump"] == pytest.approx(0.036, abs=1e-3)
+    assert found["control"] == pytest.approx(0.797, abs=1e-4)
     assert loop.probe_figures(probe_run(9.985e-9), 1.8)["reference_lag"] == pytest.approx(-15e-12, abs=1e-12)
 
 

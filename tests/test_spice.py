@@ -26,6 +26,18 @@ def test_run_writes_a_table(tmp_path):
     assert table["v(b)"][-1] == pytest.approx(0.75, rel=1e-6)
 
 
+def test_each_run_records_its_own_cpu_time(tmp_path):
+    spice.run(tmp_path, "divider", DIVIDER.format(output="divider.txt"))
+    spice.run_until(tmp_path, "ringing", RINGING.format(output="ringing.txt"), [2e-9], lambda path: True)
+    divider = spice.cpu_seconds(tmp_path, ["divider"])
+    ringing = spice.cpu_seconds(tmp_path, ["ringing"])
+    assert 0 < divider < 30 and 0 < ringing < 30
+    assert spice.cpu_seconds(tmp_path) == pytest.approx(divider + ringing)
+    assert spice.cpu_seconds(tmp_path / "other") == 0
+    with pytest.raises(SimulationError):
+        spice.cpu_seconds(tmp_path, ["divider", "absent"])
+
+
 def test_run_fails_on_an_unknown_subcircuit(tmp_path):
     deck = "broken\nx1 a 0 nosuchcell\n.op\n.end\n"
     with pytest.raises(SimulationError):
