@@ -184,3 +184,5 @@ Every block works at every crossing, the loop's lock error stays within the row 
 The vco and quad rows read at the crossings are otherwise met: range_low (3.734 GHz at most), range_high (4.306 GHz at least), band_overlap (152 MHz at least), quadrature (0.26 deg at most), clock_swing and clock_duty_high. The vco and quad runs came from ``make crossings BENCHES="quad vco loop"`` on a fresh clone of commit 1750da9, with ``--samples 0``, so no mismatch was run at the crossings. The quad runs took 1.2 to 1.6 CPU minutes a crossing and the vco runs 29 to 32.
 
 The loop figures came from ``make crossings BENCHES="loop"`` on a fresh clone of commit 5706eb6, whose circuits are those of 1750da9. The runs took 29.5 to 34.1 CPU minutes a crossing.
+
+The loop bench with the matched pump and the start of the ten-cycle runs past the tanks' step (commit 7bb8316) was started once at ff_passives_high, through a copy of the limits file with that corner and a copy of the configuration that includes it, both under ``build/``. It stopped in its first simulation, the operating point and AC run that read vmid and the control input, on the kit varactor model's "out of range for cosh" error (``xqvco.xcore_q.xv_var2_n``). ngspice reported the error on its first Newton attempt, then completed gmin stepping and printed vmid (0.820 V), but the error stands before the stepping note in the log, where the project's run check accepts it only after that note, so the run was counted as failed. The pump bench stopped on the same error at this crossing. lock_sign at ff_passives_high is therefore still not known.

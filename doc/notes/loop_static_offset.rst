@@ -105,6 +105,149 @@ aimed at, because the probe found the macro 10.98 MHz above the fit at the
 same vctrl and the levels' correction over-shot: the early run's error rose
 by about 8 ps a cycle throughout. The row was met at ff_cold on 14b5f11
 (-6.20 ps, sign 1), before the shared tail reference and the bias filters.
-Which change of the oscillator's periphery moved the loop's zero by 12 ps
-has not been run down; both rows stay open at ff_cold with these figures and
-the three attempts above.
+The split below runs that difference down.
+
+The start of the tanks
+----------------------
+
+Hand decks of the whole macro at ff_cold (commit 745df03, schematic) split the
+loop's offset. In each the PFD's fb input was cut from the divider and driven
+from a source with a 90 ps edge through clkinv_2 and clkinv_4 and 8 fF, as
+the charge law's deck drives it, while the oscillator, divider and buffers ran
+as in the ten-cycle runs. The pump's current into the filter was read through a
+zero-volt source at cp_out. fb's error stepped by 10 ps a cycle, and each
+cycle's charge is compared with the charge law that the loop bench measured at
+the same corner without the oscillator (zero at -7.35 ps, 0.24 to 0.27 fC/ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Errors (ps)
+     - Charge over the law, first to last cycle (fC)
+     - Zero (ps)
+   * - macro, fb from the source
+     - -50 to -10
+     - +5.3, +5.4, +4.8, +3.8, +2.3
+     - -23.58
+   * - the pump on a bias cell of its own, loaded as in the pump bench
+     - -50 to -10
+     - the same within 0.01 fC
+     - -23.54
+   * - the oscillator's bias filters shorted
+     - +49 to +109
+     - +4.4, +4.1, +5.0, +4.7, +4.3, +3.2, +2.2, against +4.0, +4.5, +4.8, +5.1, +4.2, +3.3, +2.6 with them in
+     - not crossed
+   * - the oscillator's vctrl driven by a unity buffer from the filter's, and 2.42 pF in its place
+     - -50 to -10
+     - +1.5, +0.5, 0.0, -0.5, -0.9
+     - about -3, past the last cycle
+   * - four times the pump's two trim capacitors
+     - -50 to -10
+     - +4.0, +3.2, +2.4, +2.0, +1.7
+     - -14.45
+
+Neither the fb path, the shared bias cell nor the bias filters carry the
+offset. The oscillator's varactors do. Within the first nanosecond after the
+tanks are kicked, their charge moves vctrl up by about 100 mV and cp_out by
+about 70 mV, and from 2 to 3 ns both sit 36 to 38 mV above hold (probe, pump
+off). That charge then drains into c1 through r1 over some 25 ns. While cp_out
+is away from hold, the pump's trim amplifier moves the trim gates by about
+1 mV (5 pF, a slow stage), which alone sets about 0.6 uA of up current, and
+the pump's output current follows cp_out. Together they put 4 to 5 fC a cycle
+more on the filter in the first five cycles, with the zero of the charge on
+those cycles. In lock the tanks have run for microseconds and none of this
+happens. Of the 14 ps between the loop's -18.16 ps and the pump bench's -4 ps,
+about 3 ps are the loop's ref and fb paths (the charge law's -7.35 ps against
+the pump bench's) and the rest is this start.
+
+Start of the ten-cycle runs past the step
+-----------------------------------------
+
+The probe now reads the step as the mean of cp_out less hold from 2 to 3 ns,
+and the start and ten-cycle runs start cp_out and vctrl that far below hold.
+The frequency error that sets the levels is now taken at the probe's own mean
+vctrl over the cycles it counts, which the step had raised by 20 mV at ff_cold,
+rather than at its starting vctrl. With both, cp_out and vctrl meet hold within
+4 ns in the start run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_cold
+     - 745df03
+     - 7bb8316
+   * - start step (mV)
+     - not read
+     - 38.0
+   * - lock_point_ps (settling)
+     - -4.97
+     - -5.51
+   * - late_start_ps, early_start_ps
+     - +67.7, -29.4
+     - +67.3, -29.8
+   * - static_offset_ps
+     - -18.16
+     - -13.57
+   * - correction_sign
+     - -1
+     - -1
+
+Both columns are ``signoff sim signoff/bloquad.toml loop --corner ff_cold``
+(schematic). loop_static_offset is met at ff_cold, and lock_sign is still
+missed. The same commit at the other corners gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure on 7bb8316
+     - tt
+     - ss_hot
+     - ff_cold
+   * - start step (mV)
+     - 22.6
+     - 11.3
+     - 38.0
+   * - lock_point_ps (settling)
+     - -10.99
+     - -10.34
+     - -5.51
+   * - static_offset_ps
+     - -9.88
+     - -11.76
+     - -13.57
+   * - correction_sign
+     - 1
+     - 1
+     - -1 The early run's cycles at -11.9, -6.2 and -1.8 ps carry 2 to 3 fC more
+than the law, and cp_out sits 4 to 6 mV below hold from 8 to 30 ns, so part of
+the varactors' settling remains after the step. The cycle at -11.9 ps, 6.4 ps
+below the lock point, carries +0.88 fC and reads the wrong sign.
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Where
+     - Result at ff_cold
+     - Kept
+   * - four times the trim capacitors (20 pF and 7.2 pF)
+     - hand deck, a copy of the pump
+     - zero -23.58 to -14.45 ps, open loop
+     - no, the trim is not the cause and the pump is not this bench's
+   * - cp_out and vctrl started below hold by the probe's step, levels from the probe's own vctrl
+     - loop bench
+     - static offset -13.57 ps, sign -1
+     - yes
+   * - the oscillator's vctrl behind a buffer
+     - hand deck
+     - charge within 1.5 fC of the law
+     - no, a measurement only
+
+A start that lets the varactors settle fully needs about 50 ns more of each
+transistor run, for example with the dividers held in reset while the tanks
+start, which the bench's CPU budget does not allow, or a kick that starts the
+tanks at their full amplitude and in quadrature. Neither was run.
