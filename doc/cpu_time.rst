@@ -1,6 +1,77 @@
 CPU time of CI
 ==============
 
+Run on 3cf45af
+--------------
+
+``.ci/run`` on a fresh clone of commit 3cf45af beside a copy of the shared documents, with ``CI=true`` and an empty HOME. This is the first whole run in which every bench runs its own simulations, with no cache. ``make test`` built the divider's layout, ran the unit tests, ``signoff run signoff/cml_div2.toml`` (SIGNOFF PASS in about a minute) and then ``signoff run signoff/bloquad.toml``, whose spec check took 47.5 minutes and faults check 1.9 minutes on eight cores. The whole run took 50.3 minutes of wall time. Its bench runs printed 352 CPU minutes in the spec check and 8.1 in the faults check, about 364 with the drawn divider's configuration, against the 360 aimed at. It ended SIGNOFF FAIL, because the tspc_div2 bench at tt, unranked and waiting for free cores behind the long chains, reached its default time-out of 30 minutes before it ran; the next commit gives that bench the others' 110 minutes.
+
+The table gives each run's own ``cpu_minutes`` (the script and every simulation it started, waits for a core excluded) and, in brackets, the minute of the spec check at which it ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 4.5 (40)
+     - 3.3 (43)
+     - 4.8 (38)
+   * - vco_order
+     - 8.7 (11)
+     - 8.7 (16)
+     - 8.2 (7)
+   * - vco_split
+     - 3.9 (39)
+     - 3.6 (44)
+     - 3.9 (42)
+   * - cml_div2, on the extracted divider
+     - 1.2 (37)
+     - 1.2 (39)
+     - 1.2 (40)
+   * - tspc_div2
+     - not run (time-out)
+     - 0.3 (40)
+     - 0.3 (41)
+   * - quad
+     - 2.2 (37)
+     - 2.2 (36)
+     - 3.6 (41)
+   * - quad, each mismatch sample
+     - 1.0 to 1.8 (11.1 in all)
+     - 0.8 to 1.6 (9.9)
+     - 1.1 to 1.5 (10.1)
+   * - pump, with the static offset of codes 1 to 15
+     - 8.8 (46)
+     - 9.3 (45)
+     - 8.8 (48)
+   * - model
+     - 13.5 (25)
+     - 12.2 (25)
+     - 13.9 (32)
+   * - loop_gain
+     - 3.6 (42)
+     - 3.0 (44)
+     - 4.2 (43)
+   * - loop
+     - 55.8 (31)
+     - 56.9 (33)
+     - 57.2 (34)
+   * - flow
+     - 11.8 (9)
+     -
+     -
+   * - logic
+     - 0.4 (1)
+     -
+     -
+
+The loop bench printed its parts as well. At tt the ten-cycle runs on transistors took 35.8 CPU minutes, the settling run 8.5, the probe 4.2, the pump, filter and charge law 5.8, the oscillator fit 1.2 and the start run 1.0; ss_hot and ff_cold were within 2 minutes of these in each part. Alone on the machine with one other helper's runs, the same bench took 30.8, 24.5 and 31.4 CPU minutes (``signoff sim`` on 7bb8316), so eight simulations at a time cost the loop bench about 1.9 times its CPU time here, most of it in the ten-cycle runs (20.1 against 35.8 at tt). The faults check ran the loop_gain bench at three corners under the filter fault (2.3 to 2.8 CPU minutes each), the logic bench under the logic fault (0.5) and the tspc_div2 bench under the tspc fault.
+
+On a machine with two cores the same 364 CPU minutes would take at least three hours, longer than CI's 120 minutes, so CI cannot yet land there. The loop bench's ten-cycle runs are the largest share (about 107 of the 364) and the first place to cut.
+
 Run on eca28cd
 --------------
 

@@ -164,7 +164,7 @@ Operating conditions
    * - coil matching
      - I coil within 0.1 % of the Q coil's inductance
    * - supply noise
-     - set by the oscillator's supply pushing, which is not yet measured in a whole run
+     - white noise at most 215 nV/rtHz above the loop bandwidth, and a tone at most 0.071 mV for each MHz of its frequency (0.18 mV at 2.2 MHz), for the oscillator's supply pushing of -213 to -281 MHz/V (vco bench, ``signoff sim`` on 432e78d, schematic; the README's section on the supply gives the derivation)
 
 The tanks sit at vdd through the coils, so supply noise reaches the oscillator
 as frequency noise. The quadrature error follows the inductance difference
@@ -223,24 +223,30 @@ lock count of 0 is refused with PSLVERR and changes nothing.
 
 The fault causes are 1 (no band reaches down to 4.0 GHz), 2 (no band reaches up
 to it) and 3 (the oscillator started in the reverse order three times in a
-row). Pump code 4 is the only code fit for use, and every ICP register resets
-to it. The logic's reference manual gives the sequence, band search, lock
+row). Every pump code from 1 to 15 holds its static offset within 8 ps at every
+corner, and every ICP register resets to code 4, from which the filter was
+chosen. The logic's reference manual gives the sequence, band search, lock
 detection and the bring-up library.
 
 Results
 -------
 
-Every figure comes from the schematic (no block is drawn yet) or from the
-phase-domain model fitted at each corner to schematic simulations, as its
-source says. The figures were printed by ``signoff run signoff/bloquad.toml``
-through ``.ci/run`` on a fresh clone of commit b835d8d, and the bench column
-names the run of that CI run that made each one. The same figure comes from
-``signoff sim signoff/bloquad.toml BENCH --corner CORNER``. The loop figures
-come from two runs. The settling run has a behavioural oscillator and divider
-fitted at the corner, with the bias cell, PFD, pump and filter on transistors.
-The two ten-cycle runs are the whole macro on transistors, started about 50 ps
-either side of the settling run's lock point. A blank cell is a corner that the
-row does not name, and an unmet figure is marked as such.
+Every figure comes from the schematic with the drawn divider's extracted
+layout in its place, from the phase-domain model fitted at each corner to those
+simulations, or from the logic's own tools, as its source says. The figures
+were printed by ``.ci/run`` on a fresh clone of commit 3cf45af, through
+``signoff run`` on ``signoff/cml_div2.toml`` and ``signoff/bloquad.toml``, and
+the bench column names the run of that CI run that made each one. Every bench
+ran its own simulations. The same figure comes from ``signoff sim
+signoff/bloquad.toml BENCH --corner CORNER``. The loop figures come from two
+runs. The settling run has a behavioural oscillator and divider fitted at the
+corner, with the bias cell, PFD, pump and filter on transistors. The two
+ten-cycle runs are the whole macro on transistors, started about 50 ps either
+side of the settling run's lock point. A blank cell is a corner that the row
+does not name, and an unmet figure is marked as such. The tspc_div2 bench at
+tt reached its time-out in that run while it waited for free cores, and has
+since been given the other benches' time. Alone it reads 0.125 and 4.5 GHz at
+tt (``signoff sim signoff/bloquad.toml tspc_div2 --corner tt``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -255,23 +261,23 @@ row does not name, and an unmet figure is marked as such.
      - Bench
    * - range_low
      - at most 3.9 GHz
-     - 3.590
-     - 3.522
-     - 3.658
+     - 3.582
+     - 3.514
+     - 3.649
      - schematic
      - vco
    * - range_high
      - at least 4.1 GHz
-     - 4.357
-     - 4.304
-     - 4.332
+     - 4.343
+     - 4.289
+     - 4.317
      - schematic
      - vco
    * - band_overlap
      - at least 1 MHz
-     - 203.3
-     - 147.8
-     - 207.2
+     - 201.7
+     - 146.6
+     - 205.6
      - schematic
      - vco
    * - divider_low
@@ -279,83 +285,83 @@ row does not name, and an unmet figure is marked as such.
      - 2.6
      - 2.6
      - 2.6
-     - schematic
+     - extracted layout
      - cml_div2
    * - divider_high
      - at least 4.8 GHz
      - 6.2
      - 6.2
      - 6.2
-     - schematic
+     - extracted layout
      - cml_div2
    * - drawn_divider_high
      - at least 4.8 GHz
-     - not yet measured in a whole run
-     - not yet measured in a whole run
-     - not yet measured in a whole run
+     - 6.2
+     - 6.2
+     - 6.2
      - extracted layout
-     - cml_div2
+     - cml_div2, in signoff/cml_div2.toml
    * - tspc_divider_low
      - at most 1.7 GHz
-     - not yet measured in a whole run
-     - not yet measured in a whole run
-     - not yet measured in a whole run
+     - not measured in that run (time-out)
+     - 0.125
+     - 0.125
      - schematic
      - tspc_div2
    * - tspc_divider_high
      - at least 2.4 GHz
-     - not yet measured in a whole run
-     - not yet measured in a whole run
-     - not yet measured in a whole run
+     - not measured in that run (time-out)
+     - 3.6
+     - 5.0
      - schematic
      - tspc_div2
    * - bandwidth
      - 1.5 to 4 MHz
-     - 2.24
-     - 2.32
-     - 2.77
+     - 2.42
+     - 2.07
+     - 2.71
      - model
      - model
    * - phase_margin
      - at least 55 deg
-     - 60.0
-     - 62.4
-     - 58.4
+     - 59.8
+     - 61.1
+     - 56.7
      - model
      - model
    * - bandwidth_window_low
      - at least 1.5 MHz
-     - 2.15
-     - 1.59
-     - 1.89
+     - 2.29
+     - 1.56
+     - 2.19
      - model
      - model
    * - bandwidth_window_high
      - at most 4 MHz
-     - 2.35
-     - 2.25
-     - 3.01
+     - 2.51
+     - 2.21
+     - 3.21
      - model
      - model
    * - phase_margin_window
      - at least 55 deg
-     - 58.3
-     - 59.5
-     - 57.7
+     - 57.8
+     - 58.1
+     - 56.3
      - model
      - model
    * - jitter
      - at most 1.5 ps
-     - 0.50
-     - 0.56
-     - 0.51
+     - 0.45
+     - 0.54
+     - 0.48
      - model, estimate
      - model
    * - temperature_drift
      - at least 0 mV
-     - 270.4
-     - 130.2
-     - 232.3
+     - 269.8
+     - 136.9
+     - 222.7
      - model
      - model
    * - lock_time
@@ -367,50 +373,50 @@ row does not name, and an unmet figure is marked as such.
      - model
    * - reference_spur
      - at most -40 dBc
-     - -69.6
-     - -66.5
-     - -68.4
+     - -70.3
+     - -68.9
+     - -73.8
      - schematic
      - pump
    * - quadrature
      - at most 3 deg
-     - 0.17
-     - 0.15
-     - 0.20
+     - 0.18
+     - 0.16
+     - 0.28
      - schematic
      - quad
    * - quadrature_mismatch
      - at most 3 deg
-     - 2.69
-     - 2.78
-     - 3.41, unmet
+     - 5.21, unmet
+     - 4.98, unmet
+     - 6.89, unmet
      - schematic
      - quad, 8 seeds
    * - quadrature_early
      - at least -3 deg
-     - -0.17
-     - -0.15
      - -0.16
+     - -0.16
+     - -0.28
      - schematic
      - quad
    * - quadrature_early_mismatch
      - at least -3 deg
-     - -2.69
-     - -2.66
-     - -3.41, unmet
+     - -3.57, unmet
+     - -3.98, unmet
+     - -5.44, unmet
      - schematic
      - quad, 8 seeds
    * - quadrature_coil
      - at most 3 deg
-     - 0.62
-     - 0.43
-     - 1.49
+     - 0.64
+     - 0.44
+     - 1.57
      - schematic
      - quad
    * - clock_swing
      - at least 90 %
-     - 100.9
-     - 93.2
+     - 100.8
+     - 93.3
      - 101.3
      - schematic
      - quad
@@ -423,79 +429,79 @@ row does not name, and an unmet figure is marked as such.
      - quad
    * - clock_duty_high
      - at most 55 %
-     - 48.0
+     - 47.9
      - 47.5
      - 49.0
      - schematic
      - quad
    * - quadrature_order_start
      - 80 to 100 deg
-     - 89.9
      - 90.0
-     - 89.9
+     - 90.0
+     - 90.1
      - schematic
      - vco_order
    * - quadrature_order_held
      - 80 to 100 deg
      - 90.0
      - 90.0
-     - 270.0, unmet
+     - 270.1, unmet
      - schematic
      - vco_order
    * - quadrature_order_restart
      - 80 to 100 deg
      - 90.0
      - 90.0
-     - 90.0
+     - 90.1
      - schematic
      - vco_order
    * - startup_efold
      - at most 0.5 ns
-     - 0.51, unmet
-     - 1.19, unmet
+     - 0.52, unmet
+     - 1.20, unmet
      - 0.42
      - schematic
      - vco
    * - supply_split
      - at most 0.1 mA
-     - 0.00049
+     - 0.00081
      - 0.00079
-     - 0.00065
+     - 0.00079
      - schematic
      - vco_split
    * - pump_static_offset
      - -15 to 15 ps
-     - -4.5
-     - -5.5
-     - -4.0
+     - -4.7
+     - -5.7
+     - -2.5
      - schematic
      - pump
    * - pump_code_offset
      - -15 to 15 ps
-     - not yet measured in a whole run
-     - not yet measured in a whole run
-     - not yet measured in a whole run
+     - -3.8
+     - -7.4
+     - -2.8
      - schematic
      - pump
    * - lock_tt
      - at most 100 ps
-     - 10.9
+     - 12.3
      -
      -
      - schematic, behavioural oscillator and divider
      - loop, settling run
    * - lock
      - at most 100 ps
-     - 10.9
-     - 10.6
-     - 5.0
+     - 12.3
+     - 11.6
+     - 6.0
      - schematic, behavioural oscillator and divider
      - loop, settling run
    * - lock_ratio
      - at most 1000 ppm
-     - 269
-     - 582
-     - 124
+     - 282
+     - 521
+     - 159
      - schematic
      - loop, ten-cycle runs
    * - lock_sign
@@ -507,21 +513,35 @@ row does not name, and an unmet figure is marked as such.
      - loop, ten-cycle runs
    * - loop_static_offset
      - -15 to 15 ps
-     - -8.3
      - -12.2
-     - -18.2, unmet
+     - -11.6
+     - -14.7
      - schematic
      - loop, ten-cycle runs
+   * - loop_gain_bandwidth
+     - 1.5 to 4 MHz
+     - 2.31
+     - 2.06
+     - 2.74
+     - model, lock point alone
+     - loop_gain
+   * - loop_gain_phase_margin
+     - at least 55 deg
+     - 60.2
+     - 61.2
+     - 56.7
+     - model, lock point alone
+     - loop_gain
    * - model_agreement
      - at most 20 %
-     - 9.4
-     - 8.7
-     - 8.0
+     - 9.0
+     - 11.2
+     - 10.2
      - model against the settling run
      - loop
    * - power
      - at most 40 mW
-     - 32.97
+     - 32.13
      -
      -
      - schematic
@@ -535,7 +555,7 @@ row does not name, and an unmet figure is marked as such.
      - logic
    * - logic_cases
      - at least 5 cases
-     - 38
+     - 40
      -
      -
      - RTL in Icarus
@@ -549,21 +569,21 @@ row does not name, and an unmet figure is marked as such.
      - logic
    * - flow_setup
      - at least 0 ns
-     - not yet measured in a whole run
+     - 0.72
      -
      -
      - routed logic
      - flow
    * - flow_hold
      - at least 0 ns
-     - not yet measured in a whole run
+     - 0.16
      -
      -
      - routed logic
      - flow
    * - flow_violations
      - at most 0
-     - not yet measured in a whole run
+     - 0
      -
      -
      - routed logic
@@ -590,7 +610,7 @@ Stretch rows
 ------------
 
 The stretch rows are printed by every run and gate nothing. The figures are
-those of the same CI run on commit b835d8d.
+those of the same CI run on commit 3cf45af.
 
 .. list-table::
    :header-rows: 1
@@ -604,25 +624,25 @@ those of the same CI run on commit b835d8d.
      - Result
    * - jitter_stretch
      - at most 0.3 ps
-     - 0.50
-     - 0.56
-     - 0.51
+     - 0.45
+     - 0.54
+     - 0.48
      - missed
    * - quadrature_3sigma
      - at most 3 deg, mean plus three sigma over 8 seeds
-     - not recorded from that run
-     - not recorded from that run
-     - 5.13
-     - missed, ff_cold the worst
+     - 7.37
+     - 6.93
+     - 8.82
+     - missed
    * - spur_stretch
      - at most -60 dBc
-     - -69.6
-     - -66.5
-     - -68.4
+     - -70.3
+     - -68.9
+     - -73.8
      - met
    * - power_stretch
      - at most 30 mW at tt
-     - 32.97
+     - 32.13
      -
      -
      - missed
@@ -639,24 +659,17 @@ Each row below is listed as open in the project's pending list.
    * - Row
      - Reason
    * - quadrature_mismatch, quadrature_early_mismatch
-     - Under the kit's mismatch the shortest quarter reaches 3.41 deg short of 90 at ff_cold (samples 7 and 8, 3.31 and 3.41). The buffers and their loads carry 91 % of the variance at tt. A resized buffer, the device multiplier, a buffer with complementary paths and a gate-only dummy were tried, and none was adopted.
-   * - lock_sign, loop_static_offset
-     - At ff_cold the whole loop's net charge a cycle is zero with fb 18.2 ps early, beyond the 15 ps of the offset row, while the settling run locks at -5.0 ps. The cycles between the two read a correction sign of -1. Both rows were met at ff_cold before the bias filters and the shared tail reference were added.
+     - Under the kit's mismatch the worst quarter over eight seeds reaches 5.21, 4.98 and 6.89 deg at tt, ss_hot and ff_cold, and the shortest -3.57, -3.98 and -5.44 deg. The seeds draw differently from earlier runs since the bias cell's pull-up and the extracted divider added devices; the last run before them read 2.69, 2.78 and 3.41 deg. The buffers and their loads carried 91 % of the variance at tt. A resized buffer, the device multiplier, a buffer with complementary paths and a gate-only dummy were tried, and none was adopted.
+   * - lock_sign
+     - At ff_cold the whole loop's net charge a cycle is zero with fb 14.7 ps early, and the settling run locks at -5.7 ps. The early ten-cycle run still carries the varactors' start-up charge in its first cycles, and the cycles between the two points read a correction sign of -1. Three attempts are recorded in the design note on the static offset of the whole loop.
    * - quadrature_order_held
      - At ff_cold a reverse order that is already at full amplitude persists for as long as en_vco stays high (270 deg in bands 0 and 7). Only a restart through en_vco ends it, which the sequencer makes when it reads order low (row quadrature_order_restart).
    * - startup_efold
-     - The envelope's e-fold time from a small start is 1.19 ns at ss_hot and 0.51 ns at tt, both in band 0 at 0.45 V. A small-signal loop gain of 2 needs more switch-pair gm or tail current, and the core has not been changed for it.
-   * - drawn_divider_high
-     - The layout of cml_div2, its DRC, LVS and extraction, and the drawn divider's configuration are not built yet.
-   * - flow_setup, flow_hold, flow_violations
-     - The logic has not been through the OpenROAD flow yet.
+     - The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt, both in band 0 at 0.45 V. A small-signal loop gain of 2 needs more switch-pair gm or tail current, and the core has not been changed for it.
 
-Two more items bear on use. The pump is fit for code 4 alone, because its
-replica copies the shared switch at its code-4 share and a standing current
-flows at the pump's output at every other code (about -22 ps of static offset
-at code 5 at tt). The output buffers have no power-down and no clk_en retiming,
-so the outputs are undefined while the oscillator is off and carry the
-start-up's short pulses.
+One more item bears on use. The output buffers have no power-down and no
+clk_en retiming, so the outputs are undefined while the oscillator is off and
+carry the start-up's short pulses.
 
 Power by block
 --------------
@@ -749,19 +762,23 @@ Plots
 .. figure:: plots/tuning_curves.png
 
    Tuning curves of the eight bands at tt (``make plots`` on the vco run at tt
-   of the CI run on commit b351e0d, schematic). The high_po feeds moved the
-   range ends by 10 MHz at most since, and the curves predate the bias filters.
+   of the CI run on commit b351e0d, schematic). The curves predate the bias
+   filters and the drawn divider, which moved the range ends at tt by less than
+   20 MHz.
 
 .. figure:: plots/lock_transient.png
 
    Lock transient at tt (the settling run at tt of the CI run on commit
-   b835d8d, drawn by ``benches/plot_lock.py`` from that run's folder).
+   3cf45af, drawn by ``benches/plot_lock.py`` from that run's folder).
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at tt (the model bench at tt, ``signoff sim`` on
-   commit 07dd5c8, whose figures equal those of the CI run on b835d8d, drawn by
-   ``benches/plot_phase_noise.py``). This is an estimate from device noise and
-   simulated sensitivities.
+   Phase noise by source at tt (the model bench at tt of the CI run on commit
+   3cf45af, drawn by ``benches/plot_phase_noise.py`` from its noise.json). This
+   is an estimate from device noise and simulated sensitivities.
 
-The layout of the drawn divider will be shown here once it exists.
+.. figure:: plots/cml_div2_layout.png
+
+   Layout of the drawn divider, 66.8 by 58.8 um, drawn by
+   ``layout/plot_cml_div2.py`` from the GDS that ``layout/cml_div2.py`` of
+   commit e58da36 writes.

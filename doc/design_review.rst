@@ -292,3 +292,68 @@ The rows below are those of the oscillator's periphery. Where a fix is not built
      - moderate
      - 200 points a cycle, each output read at its own load inverter's threshold, swept in the same run. The shortest quarter is its own figure (early_error_deg), so a longer quarter no longer hides it in the early rows. The impulse sensitivity fit compares three doubled kicks with their neighbours. A drift term fitted over the whole run did not follow the oscillator's settling; the fit round each kick now carries its own drift term over 16 cycles a kick, read from the tenth, leaves out an edge that the kick has already moved, and starts at 16 ns, after the oscillator has settled (notes "Slow noise through measured pushing" and "Kick linearity check against the wrong kick").
      - Quad bench rows at every corner; tests in ``tests/test_quad.py`` and ``tests/test_noise.py``.
+
+Periphery landings and CI time
+------------------------------
+
+The landings on the oscillator's periphery and on CI's time were read again as benches, the Makefile, ``.ci/run``, ``signoff/pending``, the design notes and the CPU table, and the logic and bring-up library were run against further cases. The rows below are those findings with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PL-1
+     - ``make test`` ran signoff with a simulation cache shared between benches and between the spec and faults checks, so a bench's figures and CPU time were partly another bench's.
+     - serious
+     - The cache is removed. Every bench runs its own points, cut by settling checks, KLU in transients and saved vectors alone. The filter fault reruns a short bench, loop_gain, that fits the loop at the lock point from its own runs (note "Loop gain bench and the model bench's CPU time").
+     - The CI run on 3cf45af, the first with no cache: every figure printed by the bench that ran it, with each bench's own CPU minutes (``doc/cpu_time.rst``).
+   * - PL-2
+     - At ff_cold the whole loop's net charge crossed zero with fb 18.2 ps early, against about -4 ps for the pump alone, and lock_sign read -1.
+     - serious
+     - Measured, not fully mended. Hand decks of the whole macro at ff_cold split the 14 ps: about 3 ps are the loop's ref and fb paths, and about 11 ps the tanks' start, whose varactor charge lifts cp_out about 38 mV above hold for some 25 ns, so the pump delivers 4 to 5 fC more in the first counted cycles, which a locked loop never sees. The fb path, the shared bias cell and the bias filters carry no measurable share. The ten-cycle runs now start cp_out and vctrl below hold by the step that the probe measures, which moved the zero from -18.2 to -13.6 ps (note "Static offset of the whole loop").
+     - Rows lock_sign and loop_static_offset in the CI run on 3cf45af: loop_static_offset -12.2, -11.6 and -14.7 ps at tt, ss_hot and ff_cold, met; lock_sign 1, 1 and -1, open at ff_cold with its attempts in ``signoff/pending``. The loop bench at ff_passives_high has not run to its end (note "Crossings of the specification's ranges").
+   * - PL-3
+     - The matched pump's replica copied the shared switch at its code-4 share, so every other code carried a standing current at out (+4.3 uA at code 8 at tt).
+     - serious
+     - Each code bit has its own steering switches, one finger per half unit as in the replica, each gate driven by a NOR of the PFD output and the bit's off signal, so an unused bit never conducts. The idle current at 0.85 V and tt is now +0.5 nA at code 1 and +3.4 nA at code 8 (note "Pump at every code").
+     - Project row pump_code_offset, the worst of codes 1 to 15 at each corner: -4.24, -7.50 and -2.67 ps at tt, ss_hot and ff_cold, all at code 1 (``signoff sim signoff/bloquad.toml pump --corner CORNER`` on 2b1a6ef, schematic).
+   * - PL-4
+     - A trial buffer that was not adopted sat among the blocks in ``spice/``.
+     - moderate
+     - Removed. The note "Delay spread of the CML-to-CMOS buffer in place" names commit 3452bb0, which holds it.
+     - Listing of ``spice/``.
+   * - PL-5
+     - ``.ci/run`` stopped when ngspice, iverilog, g++ or make were missing.
+     - moderate
+     - ``.ci/run`` installs the Debian packages ngspice, iverilog, g++ and make where their commands are missing, after one ``apt-get update``.
+     - CI on a clean clone.
+   * - PL-6
+     - On a dead bus every polling call but bring-up reported no lock rather than a bus fault.
+     - moderate
+     - Every read-back and every STATUS poll checks the bits that always read 0, and a set one returns BLOQUAD_DEAD_BUS (code 9) (note "Dead bus in the bring-up library").
+     - ``tests/test_logic_bringup.py``: an all-ones bus in bring-up and in wait_lock, a bus that dies after 7 polls, each always-zero STATUS bit alone.
+   * - PL-7
+     - One logic cycle of order low while locked restarted the oscillator and the search, and at the largest LOCK_CFG lock came only 1.5 us before ACQUIRE gave up.
+     - moderate
+     - The sequencer and the lock detector take order as low after four low reads in a row (64 ns), and ACQUIRE gives up after 2 N + 8 windows for N lock windows (notes "Order glitch while locked" and "Acquisition time at the largest lock count").
+     - Logic bench cases order_glitch_while_locked, reversal_while_locked, largest_lock_cfg and acquire_times_out_to_fault.
+   * - PL-8
+     - With the cache off CI took 84.9 minutes on eight cores and 582 CPU minutes, at least 291 minutes on two cores.
+     - serious
+     - KLU in the oscillator transients with a fallback to the default solver, order runs at 50 points a cycle of their fastest cycle, split runs checked every 5 ns, the model bench's charge law cut to the points near lock, the loop bench cut to what its settling run and ten-cycle runs read, and the filter fault on a short bench (notes "CPU time of the oscillator benches", "Loop gain bench and the model bench's CPU time" and "CPU time of the closed loop").
+     - ``doc/cpu_time.rst``, the CI run on 3cf45af: 50.3 minutes of wall time on eight cores and about 364 CPU minutes, above the 360 aimed at, so the pending row ci_time stays.
+   * - PL-9
+     - The oscillator moves with its supply by about -0.2 to -0.3 GHz/V, and nothing told an integrator how clean the supply must be.
+     - moderate
+     - The vco bench steps both supplies by 40 mV while the bias filters hold and prints supply_pushing_mhz_per_v, -246, -213 and -281 MHz/V at tt, ss_hot and ff_cold (``signoff sim`` on 432e78d, schematic). The README's section on using the macro gives the supply noise density (215 nV/rtHz, ff_cold binding) and the largest tone that the jitter and spur rows allow (note "Supply pushing of the oscillator").
+     - vco bench figure supply_pushing_mhz_per_v at every corner.
+   * - PL-10
+     - The bias cell's start-up pull-up (pfet_01v8 w=0.42 l=20) stopped a run at ss with the kit's parameter check on.
+     - moderate
+     - Two w=0.42 l=10 devices in series, inside the kit's bins, with the same weak current (note "Start-up pull-up inside the kit's bins").
+     - Hand decks with the parameter check on at tt, ss_hot, ss at -40 C and ff_cold; the bias bench's 20 and 500 us supply ramps at every corner (ramp_current_error_pct, ramp_voltage_error_mv).

@@ -9,7 +9,7 @@ bloquad is a 4.0 GHz quadrature clock PLL on sky130 at 1.8 V. It multiplies a 12
                   └──fb 125 MHz── 4 x TSPC ÷2 ◄── CML-to-CMOS ◄── CML ÷2 ◄── I tank (dummy ÷2 input pair on Q tank)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, and `spice/bloquad.sp` wires them with the two coils. qorder samples the phase order of the running oscillator into a static level, so that the logic can restart the oscillator when it starts in the reverse order. The logic in `rtl/` (SystemVerilog, clocked by clk_logic, the reference divided by two) sequences the start-up, runs band search and watches lock through its APB3 registers, which `rtl/README.md` lists. The C library in `bringup/` takes the part from reset to lock through those registers alone. The phase-domain model in `model/` (NumPy and SciPy) is fitted at each corner from block simulations, and gives bandwidth, phase margin, the jitter estimate, the drift run and the step response. The CML divider is drawn by a klayout.db script in `layout/` and has its own analog configuration, `signoff/cml_div2.toml`, and every bench of the macro that holds it simulates its extracted layout. The logic's flow is not built yet, and is listed in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, one block a file in `spice/`, and `spice/bloquad.sp` wires them with the two coils. qorder samples the phase order of the running oscillator into a static level, so that the logic can restart the oscillator when it starts in the reverse order. The logic in `rtl/` (SystemVerilog, clocked by clk_logic, the reference divided by two) sequences the start-up, runs band search and watches lock through its APB3 registers, which `rtl/README.md` lists. The C library in `bringup/` takes the part from reset to lock through those registers alone. The phase-domain model in `model/` (NumPy and SciPy) is fitted at each corner from block simulations, and gives bandwidth, phase margin, the jitter estimate, the drift run and the step response. The CML divider is drawn by a klayout.db script in `layout/` and has its own analog configuration, `signoff/cml_div2.toml`, and every bench of the macro that holds it simulates its extracted layout. The logic goes through the stock OpenROAD flow on sky130hd by `flow/run.py`, routed and timed at its slow and fast corners. `doc/datasheet.rst` gives the macro to an integrator: ports, operating conditions, registers and every row with its figure.
 
 ## Using the macro
 
@@ -119,79 +119,90 @@ if (code != BLOQUAD_LOCKED)
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model fitted to schematic simulations, as its run says. Each was made by `signoff run signoff/bloquad.toml` through `.ci/run` on a fresh clone of commit b835d8d (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`). The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. The oscillator has its bias filters and one tail reference for both cores (note "Bias filters and the shared tail reference"), and the jitter estimate takes the bias noise through the measured pushing. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic with the drawn divider's extracted layout in place of cml_div2 (it loads the I tank in every bench that holds it), from the model fitted to those simulations, or from the logic's own tools, as its run says. Each was made by `.ci/run` on a fresh clone of commit 3cf45af, through `signoff run signoff/bloquad.toml` (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`), and every bench ran its own simulations. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives the same table with the operating conditions and the power by block.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.590 | 3.522 | 3.658 | schematic, vco |
-| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.357 | 4.304 | 4.332 | schematic, vco |
-| band_overlap, smallest (MHz) | at least 1 | 203.3 | 147.8 | 207.2 | schematic, vco |
-| divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | schematic, cml_div2, sweep end |
-| divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | schematic, cml_div2, sweep end |
-| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.24 | 2.32 | 2.77 | model with the measured charge slope, model |
-| phase_margin at the lock point (deg) | at least 55 | 60.0 | 62.4 | 58.4 | model, model |
-| bandwidth_window_low (MHz) | at least 1.5 | 2.15 | 1.59 | 1.89 | model, model |
-| bandwidth_window_high (MHz) | at most 4 | 2.35 | 2.25 | 3.01 | model, model |
-| phase_margin_window (deg) | at least 55 | 58.3 | 59.5 | 57.7 | model, model |
-| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.50 | 0.56 | 0.51 | model, model |
-| temperature_drift (mV) | at least 0 | 270.4 | 130.2 | 232.3 | model, model |
+| range_low, lowest band at 0.45 V (GHz) | at most 3.9 | 3.582 | 3.514 | 3.649 | schematic, vco |
+| range_high, highest band at 1.25 V (GHz) | at least 4.1 | 4.343 | 4.289 | 4.317 | schematic, vco |
+| band_overlap, smallest (MHz) | at least 1 | 201.7 | 146.6 | 205.6 | schematic, vco |
+| divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | extracted layout, cml_div2, sweep end |
+| divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | extracted layout, cml_div2, sweep end |
+| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.42 | 2.07 | 2.71 | model with the measured charge slope, model |
+| phase_margin at the lock point (deg) | at least 55 | 59.8 | 61.1 | 56.7 | model, model |
+| bandwidth_window_low (MHz) | at least 1.5 | 2.29 | 1.56 | 2.19 | model, model |
+| bandwidth_window_high (MHz) | at most 4 | 2.51 | 2.21 | 3.21 | model, model |
+| phase_margin_window (deg) | at least 55 | 57.8 | 58.1 | 56.3 | model, model |
+| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.45 | 0.54 | 0.48 | model, model |
+| temperature_drift (mV) | at least 0 | 269.8 | 136.9 | 222.7 | model, model |
 | lock_time from cold start (us) | at most 20 | 17.25 | 17.25 | 16.99 | model with the RTL in Icarus, model |
-| reference_spur (dBc) | at most -40 | -69.6 | -66.5 | -68.4 | schematic, pump |
-| quadrature, nominal, worst quarter's departure (deg) | at most 3 | 0.17 | 0.15 | 0.20 | schematic, quad |
-| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 2.69 | 2.78 | 3.41, open | schematic, quad samples |
-| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 10.9 | 10.6 | 5.0 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 269 | 582 | 124 | schematic, ten-cycle runs, loop |
+| reference_spur (dBc) | at most -40 | -70.3 | -68.9 | -73.8 | schematic, pump |
+| quadrature, nominal, worst quarter's departure (deg) | at most 3 | 0.18 | 0.16 | 0.28 | schematic, quad |
+| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 5.21, open | 4.98, open | 6.89, open | schematic, quad samples |
+| lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 12.3 | 11.6 | 6.0 | settling run, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 282 | 521 | 159 | schematic, ten-cycle runs, loop |
 | lock_sign, counted from the lock point | 1 | 1 | 1 | -1, open | schematic, ten-cycle runs, loop |
-| model_agreement, step response (%) | at most 20 | 9.4 | 8.7 | 8.0 | model against the settling run, loop |
-| power, whole macro locked (mW) | at most 40 at tt | 32.97 | 26.4 | 41.9 | schematic, ten-cycle runs, loop |
+| model_agreement, step response (%) | at most 20 | 9.0 | 11.2 | 10.2 | model against the settling run, loop |
+| power, whole macro locked (mW) | at most 40 at tt | 32.13 | | | schematic, ten-cycle runs, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
-| logic_cases | at least 5 | 38 | | | Icarus, logic |
+| logic_cases | at least 5 | 40 | | | Icarus, logic |
 | logic_reset, unknown outputs | at most 0 | 0 | | | Icarus, logic |
-| flow_setup, flow_hold, flow_violations | | open | | | the flow is not built yet |
+| flow_setup, worst of the slow and fast corners (ns) | at least 0 | 0.72 | | | routed layout, OpenROAD, flow |
+| flow_hold, worst of the slow and fast corners (ns) | at least 0 | 0.16 | | | routed layout, OpenROAD, flow |
+| flow_violations | at most 0 | 0 | | | routed layout, OpenROAD, flow |
+
+The drawn divider's own configuration, `signoff/cml_div2.toml`, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, and drawn_divider_high at 6.2 GHz (the sweep's end) at every corner on the extracted netlist. The cell is 66.8 by 58.8 um (3927 um2) and carries 204 fF of extracted wiring capacitance (note "Drawn divider").
 
 The project's own rows:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 89.9 | 90.0 | 89.9 | schematic, vco_order |
-| quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.0, open | schematic, vco_order |
-| quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.0 | schematic, vco_order |
-| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00049 | 0.00079 | 0.00065 | schematic, vco_split |
-| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.9 | 93.2 | 101.3 | schematic, quad |
-| clock_duty_low and clock_duty_high (%) | 45 to 55 | 47.9 to 48.0 | 47.4 to 47.5 | 49.0 | schematic, quad |
-| quadrature_early, nominal (deg) | at least -3 | -0.17 | -0.15 | -0.16 | schematic, quad |
-| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -2.69 | -2.66 | -3.41, open | schematic, quad samples |
-| quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.62 | 0.43 | 1.49 | schematic, quad |
-| startup_efold, envelope from a small start, worst of bands 0 and 7 (ns) | at most 0.5 | 0.51, open | 1.19, open | 0.42 | schematic, vco |
-| pump_static_offset, at the lock point (ps) | -15 to 15 | -4.5 | -5.5 | -4.0 | schematic, pump |
-| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -8.3 | -12.2 | -18.2, open | schematic, ten-cycle runs, loop |
+| quadrature_order_start, q lag after a small reverse start (deg) | 80 to 100 | 90.0 | 90.0 | 90.1 | schematic, vco_order |
+| quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.1, open | schematic, vco_order |
+| quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.1 | schematic, vco_order |
+| supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00081 | 0.00079 | 0.00079 | schematic, vco_split |
+| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.8 | 93.3 | 101.3 | schematic, quad |
+| clock_duty_low and clock_duty_high (%) | 45 to 55 | 47.9 | 47.4 to 47.5 | 49.0 | schematic, quad |
+| quadrature_early, nominal (deg) | at least -3 | -0.16 | -0.16 | -0.28 | schematic, quad |
+| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.57, open | -3.98, open | -5.44, open | schematic, quad samples |
+| quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.64 | 0.44 | 1.57 | schematic, quad |
+| startup_efold, envelope from a small start, worst of bands 0 and 7 (ns) | at most 0.5 | 0.52, open | 1.20, open | 0.42 | schematic, vco |
+| tspc_divider_low and tspc_divider_high, one tspc stage (GHz) | at most 1.7, at least 2.4 | not measured | 0.125 and 3.6 | 0.125 and 5.0 | schematic, tspc_div2, sweep ends |
+| pump_static_offset, at the lock point (ps) | -15 to 15 | -4.7 | -5.7 | -2.5 | schematic, pump |
+| pump_code_offset, worst of codes 1 to 15 (ps) | -15 to 15 | -3.8 | -7.4 | -2.8 | schematic, pump (code 1 at every corner) |
+| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -12.2 | -11.6 | -14.7 | schematic, ten-cycle runs, loop |
+| loop_gain_bandwidth, the lock point alone (MHz) | 1.5 to 4 | 2.31 | 2.06 | 2.74 | model, loop_gain |
+| loop_gain_phase_margin, the lock point alone (deg) | at least 55 | 60.2 | 61.2 | 56.7 | model, loop_gain |
 
-The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.50 to 0.56 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed, with 5.13 degrees at ff_cold the worst, spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.97 mW.
+The tspc_div2 bench at tt did not run in this run: unranked, it waited for free cores behind the long chains and reached its default time-out of 30 minutes, so the run ended SIGNOFF FAIL on the tspc rows and on the tspc fault, which could not be told apart from a missing figure. The bench now has the same 110 minutes as the others. Run alone on the same tree with `signoff sim signoff/bloquad.toml tspc_div2 --corner tt`, it reads 0.125 and 4.5 GHz in 0.3 CPU minutes.
+
+The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.45 to 0.54 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner, with 8.82 degrees at ff_cold the worst, spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.13 mW.
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| pump static offset at 0.45 and 1.25 V (ps) | 0.2, -4.2 | -1.6, -5.2 | 1.1, -4.1 | pump |
-| pump up and down current at the lock point, code 4 (uA) | 200, 200 | 168, 168 | 240, 240 | pump |
-| pump charge slope near lock over the held current | 0.90 | 1.00 | 1.13 | model |
-| phase margin at the lock point with the reference's sampling delay (deg) | 56.8 | 59.0 | 54.4 | model |
-| Kvco at the lock point (MHz/V) | 394 | 373 | 383 | model |
-| control capacitance on vctrl, AC at the lock point (pF) | 2.21 | 1.67 | 2.42 | model |
-| band kept and vctrl at lock | 5, 0.78 V | 5, 0.92 V | 4, 0.91 V | model |
-| jitter shares: pump, bias cell, filter, tails (%) | 55, 27, 9, 7 | 71, 14, 9, 0.3 | 23, 51, 4, 21 | model |
-| settling run's lock point (ps) | -10.7 | -10.3 | -5.0 | loop |
-| step agreement edge by edge above 10 ps, largest (%) | 404 | 626 | 541 | loop |
+| pump static offset at 0.45 and 1.25 V (ps) | -1.2, -4.4 | -3.1, -5.6 | 1.8, -2.5 | pump |
+| pump up and down current at the lock point, code 4 (uA) | 200.7, 200.7 | 168.5, 168.5 | 239.3, 239.3 | pump |
+| pump charge slope near lock over the held current | 0.98 | 0.96 | 1.19 | model |
+| phase margin at the lock point with the reference's sampling delay (deg) | 56.3 | 58.1 | 52.8 | model |
+| Kvco at the lock point (MHz/V) | 394 | 354 | 363 | model |
+| control capacitance on vctrl, AC at the lock point (pF) | 2.15 | 1.83 | 2.60 | model |
+| band kept and vctrl at lock | 5, 0.81 V | 6, 0.71 V | 5, 0.80 V | model |
+| jitter shares: pump, bias cell, filter, tails (%) | 53, 28, 10, 8 | 65, 17, 10, 2 | 19, 53, 4, 23 | model |
+| supply pushing at the lock point (MHz/V) | -240 | -212 | -283 | vco |
+| settling run's lock point (ps) | -12.1 | -11.3 | -5.7 | loop |
+| step agreement edge by edge above 10 ps, largest (%) | 819 | 325 | 501 | loop |
 
-Pump code 4 (200 uA) is the only code whose bandwidth and margin stay inside the window rows over the whole control window at all three corners, and the matched pump is fit for code 4 alone (pending row pump_other_codes), so the ICP registers reset to it. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes; the divider's and PFD's timing noise is still left out (note "Slow noise through measured pushing"). The impulse sensitivity comes from 20 charge kicks, each read over 16 cycles from the tenth with its own drift term, and three doubled kicks checked against their neighbours (note "Kick linearity check against the wrong kick"). The tail gate and the varactor biases are filtered near 160 kHz inside qvco, with the filters shorted while preset is high (note "Bias filters and the shared tail reference"). The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry, and edges just above the 10 ps floor are compared against a model near zero (note "Lock point of the ten-cycle runs").
+The pump's 15 codes each hold their static offset within 8 ps at every corner, since each code bit now has its own steering switches (note "Pump at every code"). Code 4 (200 uA) stays the reset value of the ICP registers, because it is the code from which the filter was chosen. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes; the divider's and PFD's timing noise is still left out (note "Slow noise through measured pushing"). The phase margin with the reference's sampling delay counted is 52.8 degrees at ff_cold. No row reads it, but it is under the 55 degrees of the margin rows, which read the loop without that delay. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry (note "Lock point of the ten-cycle runs").
 
-Two measured rows of the specification (quadrature_mismatch and lock_sign) and four of the project's (quadrature_early_mismatch, loop_static_offset, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter reaches 3.41 degrees short of 90 at ff_cold (samples 7 and 8, 3.31 and 3.41), and at tt and ss_hot both mismatch rows are within 3 degrees (2.69 and 2.78); the buffers, which carry 91 % of the variance at tt, were not changed (note "Quadrature error with mismatch"). At ff_cold the whole loop's net charge crosses zero with fb 18.2 ps early, against 15 ps, so the cycles between it and the settling run's lock point at -5.0 ps read a correction sign of -1; the row was met at ff_cold before the bias filters and the shared tail reference (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.19 ns at ss_hot and 0.51 ns at tt against 0.5 ns. The flow rows wait for the flow. These are listed in `signoff/pending`.
+Two measured rows of the specification (quadrature_mismatch and lock_sign) and three of the project's (quadrature_early_mismatch, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter over eight seeds reaches 5.21, 4.98 and 6.89 degrees at tt, ss_hot and ff_cold. These seeds draw differently from those of earlier runs, because the bias cell's start-up pull-up and the extracted divider added devices, and they read about 1.7 times the spread of the last run on b835d8d (2.69, 2.78 and 3.41 degrees); the buffers, which carried 91 % of the variance at tt, are unchanged (notes "Quadrature error with mismatch" and "Drawn divider"). At ff_cold the whole loop's net charge crosses zero with fb 14.7 ps early, within the project row's 15 ps, but the early ten-cycle run still carries the varactors' start-up charge in its first cycles, so the cycles between that zero and the settling run's lock point at -5.7 ps read a correction sign of -1 (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt against 0.5 ns. These are listed in `signoff/pending`.
 
-The tuning curves are in `doc/plots/tuning_curves.png` (`make plots` on the vco run at tt of the CI run on commit b351e0d; the high_po feeds moved the range ends at tt by 10 MHz at most since, note "Bias feed resistors", and the curves have not been redrawn since the bias filters), the lock transient in `doc/plots/lock_transient.png` (the settling run at tt of the CI run on b835d8d, drawn by `benches/plot_lock.py` from that run's folder) and the phase noise by source in `doc/plots/phase_noise.png` (the model bench at tt, `signoff sim` on 07dd5c8, whose figures equal those of the CI run on b835d8d; drawn by `benches/plot_phase_noise.py`), each naming its run. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The lock transient in `doc/plots/lock_transient.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the tt folders of the CI run on 3cf45af by `benches/plot_lock.py` and `benches/plot_phase_noise.py`. The layout in `doc/plots/cml_div2_layout.png` is drawn by `layout/plot_cml_div2.py` from the GDS of e58da36's script. The tuning curves in `doc/plots/tuning_curves.png` are older: `make plots` on the vco run at tt of the CI run on commit b351e0d, before the bias filters and the drawn divider, which moved the range ends at tt by less than 20 MHz. qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Setup
 
-The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, make, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run signoff/bloquad.toml` means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, make, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), the sky130A kit under `$PDK_ROOT`, Yosys and OpenROAD with the OpenROAD flow under `$FLOW_HOME`, a Python with the klayout module as `$PYTHON_EXE` for the layout script, and `signoff`, the sign-off command that judges every row of the specification (it runs KLayout, Magic and Netgen for the drawn divider). `.ci/run` installs ngspice, Icarus Verilog, g++ and make from Debian's packages where they are missing, and stops with a message where another of these is missing. Only a last line of SIGNOFF PASS from `signoff run` on both configurations, `signoff/bloquad.toml` and `signoff/cml_div2.toml`, means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The benches are started by signoff as `python3 benches/NAME.py`, so the `python3` found first on PATH must have the packages. A virtual environment activated before make serves:
 
@@ -223,6 +234,10 @@ The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores
 | `make loop-whole` | runs the whole loop on transistors from a 1 ns phase error at tt, and prints its CPU time |
 | `make crossings` | runs the blocks' shortest benches at the crossings of the specification's ranges, outside CI |
 | `make plots` | redraws the tuning curves from the last `make vco` run at the same CORNER |
+| `make flow` | takes the logic through the stock OpenROAD flow to routing and prints its slack and violations (bench flow) |
+| `make power` | runs the locked macro at tt with each block on its own supply branch and prints each block's power (bench power_split) |
+| `make temperature-sweep` | runs the vco bench and the nominal quad bench at -40, 0, 27, 85 and 125 C at the typical process and supply |
+| `make quad-mismatch` | runs the quad bench over thirty mismatch seeds at tt |
 
 ## Layout
 
@@ -230,6 +245,7 @@ The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and the top `bloquad.sp` |
 | `layout/` | the divider's layout script and the script that draws its plot |
+| `flow/` | the logic's OpenROAD config, its SDC and the script that runs the flow and reads its reports |
 | `benches/` | the command benches, the oscillator fits, the measurement module and the behavioural stand-ins |
 | `model/` | the phase-domain loop and noise model |
 | `rtl/` | the logic, one module a file, and its reference manual |
@@ -237,4 +253,4 @@ The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores
 | `tb/` | the cocotb bench of the logic, its plant, the reset test and the cold start |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, the plant's cases in `cases/` and the planted faults in `faults/` |
-| `doc/` | the design review, the design notes, the CPU table and the plots |
+| `doc/` | the datasheet, the design review, the design notes, the CPU table and the plots |

@@ -19,6 +19,8 @@ Every output to the analog side (en_bias, en_vco, rst_div, preset, clk_en, band,
 
 The RTL is plain always_ff and always_comb with asynchronous active-low resets and no initial blocks. Yosys (read_slang, synth, check -assert) reads it with no latch and no problem reported, and all 366 flip-flops of the synthesised top have an asynchronous reset. Each of en_bias, en_vco, rst_div, preset, clk_en, band, icp and fault is driven straight from a flip-flop in the synthesised netlist.
 
+The logic goes through the stock OpenROAD flow by `flow/run.py` (`make flow`). Its SDC, `flow/constraint.sdc`, finds three registers by name: the clk_logic flip-flop of the instance `divider`, the first Gray-code stage `pwin_counter.gray_crossing.first` and the first stage `order_synchroniser.first`. It counts the pins it finds, so a rename stops the flow rather than dropping a constraint.
+
 ## Ports
 
 | Port | Direction | Width | Function |
