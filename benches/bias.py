@@ -223,9 +223,7 @@ def main():
     spice.figure("ramp_current_error_pct", max(current for current, _ in errors))
     spice.figure("ramp_voltage_error_mv", max(voltage for _, voltage in errors) * 1e3)
 
-    spent = os.times()
-    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
-    spice.figure("cpu_minutes", cpu / 60)
+    spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 
 if __name__ == "__main__":

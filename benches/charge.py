@@ -273,9 +273,7 @@ def main():
     spice.figure("charge_slope_ratio", law["ratio_lock"])
     spice.figure("charge_slope_zero_ratio", law["ratio_zero"])
     spice.figure("charge_lock_error_ps", law["lock_error"] * 1e12)
-    spent = os.times()
-    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
-    spice.figure("cpu_minutes", cpu / 60)
+    spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 
 if __name__ == "__main__":

@@ -51,9 +51,7 @@ def main():
     spice.figure("failures", len(failed))
     spice.figure("cases", cases)
     spice.figure("unknown_outputs", unknown)
-    spent = os.times()
-    cpu = sum(getattr(spent, key) - getattr(started, key) for key in ("user", "system", "children_user", "children_system"))
-    spice.figure("cpu_minutes", cpu / 60)
+    spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 
 if __name__ == "__main__":

@@ -173,9 +173,7 @@ def main():
     spice.figure("power_total_mw", total)
     spice.figure("power_whole_mw", whole)
 
-    spent = os.times()
-    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
-    spice.figure("cpu_minutes", cpu / 60)
+    spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 
 if __name__ == "__main__":

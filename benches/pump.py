@@ -494,9 +494,7 @@ def main():
     spice.figure("v_lock_v", v_lock)
     spice.figure("kvco_mhz_per_v", point["kvco"] / 1e6)
     spice.figure("c_control_pf", c_control * 1e12)
-    spent = os.times()
-    cpu = sum(getattr(spent, key) - getattr(started, key) for key in ("user", "system", "children_user", "children_system"))
-    spice.figure("cpu_minutes", cpu / 60)
+    spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 
 if __name__ == "__main__":

@@ -483,6 +483,13 @@ def run_many_until(folder, jobs, checks, settled, workers=2):
         return [future.result()[1] for future in futures]
 
 
+def cpu_minutes(started):
+    """CPU minutes of this process and every simulation it waited for, since os.times() gave started"""
+    spent = os.times()
+    fields = ("user", "system", "children_user", "children_system")
+    return sum(getattr(spent, field) - getattr(started, field) for field in fields) / 60
+
+
 def figure(name, value):
     if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
         raise SimulationError(f"bad figure name {name!r}")

@@ -137,9 +137,7 @@ def main():
     spice.figure("fmin_ghz", low)
     spice.figure("fmax_ghz", high)
     spice.figure("current_ma", current * 1e3)
-    spent = os.times()
-    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
-    spice.figure("cpu_minutes", cpu / 60)
+    spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 
 if __name__ == "__main__":

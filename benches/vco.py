@@ -486,9 +486,7 @@ def main():
         spice.first(1)
     PARTS[part](spice.corner())
 
-    spent = os.times()
-    cpu = sum(getattr(spent, k) - getattr(started, k) for k in ("user", "system", "children_user", "children_system"))
-    spice.figure("cpu_minutes", cpu / 60)
+    spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 
 if __name__ == "__main__":
