@@ -215,7 +215,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit b835d8d took 47.9 minutes of wall time on eight cores, 43.7 of them in the spec check and 3.9 in the faults check, and its bench runs printed 325 CPU minutes; the run on eca28cd, with the same figures, took 41.9 minutes and 288 CPU minutes (the CPU time table holds that run). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 814e874 it took 19.3 minutes of wall time and 36.2 CPU minutes, with the model bench running beside it for its first few minutes, and printed the loop figures of the CI run on b835d8d unchanged.
+The whole CI run on commit 3cf45af, in which every bench ran its own simulations, took 50.3 minutes of wall time on eight cores, 47.5 of them in the spec check and 1.9 in the faults check, and its bench runs printed about 364 CPU minutes (the CPU time table holds that run). On a machine with two cores that is at least three hours, beyond CI's 120 minutes, so CI cannot yet land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. Its last timed run, on a fresh clone of 814e874 before the loop bench was cut, took 19.3 minutes of wall time and 36.2 CPU minutes; the loop bench alone at tt took 30.8 CPU minutes and 15.8 minutes of wall time with `signoff sim` on 7bb8316.
 
 ## Use
 
