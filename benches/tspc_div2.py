@@ -131,12 +131,25 @@ def main():
     table = measure.read_table(folder / f"{names[FREQUENCIES_GHZ.index(2.0)]}.txt")
     if not held_in_reset(table, vdd):
         raise measure.MeasureError("rst does not hold out high")
-    low, high = measure.passing_range(FREQUENCIES_GHZ, passing, 2.0)
-    current = chain_current(measure.read_table(folder / "chain.txt"), vdd)
-
+    # the run is read from the lowest frequency that divides, so a stage too slow for the
+    # highest band still reads the top of its range
+    dividing = [f for f, flag in zip(FREQUENCIES_GHZ, passing) if flag]
+    if not dividing:
+        raise measure.MeasureError("the stage divides at no frequency of the sweep")
+    low, high = measure.passing_range(FREQUENCIES_GHZ, passing, dividing[0])
     spice.figure("fmin_ghz", low)
     spice.figure("fmax_ghz", high)
-    spice.figure("current_ma", current * 1e3)
+
+    # the chain's current is read only where the chain divides by 16 at 2 GHz, which
+    # chain_divides reports, so a slow stage still gives its range figures
+    try:
+        current = chain_current(measure.read_table(folder / "chain.txt"), vdd)
+    except measure.MeasureError as error:
+        print(f"tspc_div2: no chain current: {error}", file=sys.stderr)
+        spice.figure("chain_divides", 0)
+    else:
+        spice.figure("chain_divides", 1)
+        spice.figure("current_ma", current * 1e3)
     spice.figure("cpu_minutes", spice.cpu_minutes(started))
 
 

@@ -1,6 +1,69 @@
 CPU time of CI
 ==============
 
+Run on 87f1c3f
+--------------
+
+``.ci/run`` on a fresh clone of commit 87f1c3f, the same way, with the tspc_div2 bench given 110 minutes. The whole run took 47.5 minutes of wall time on eight cores: the spec check 44.6 and the faults check 2.0, after the divider's own configuration (SIGNOFF PASS). The bench runs printed 329 CPU minutes in the spec check and 8.7 in the faults check, about 342 with the drawn divider's configuration, inside the 360 aimed at and the 50 minute goal, and above the 30 minute aim. The spec check ended OPEN with every figure equal to the run on 3cf45af. The run ended SIGNOFF FAIL on the faults check alone: under the tspc fault of that commit (the precharge gate on q) the stage divided at no frequency, so the bench printed no figure, and signoff counts a row without a value as no catch. The next commit plants the fault as a slipped decimal in the evaluate foot's length, which leaves the stage dividing up to 2.0 GHz at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 4.4
+     - 3.8
+     - 4.3
+   * - vco_order
+     - 6.7
+     - 6.8
+     - 7.1
+   * - vco_split
+     - 2.8
+     - 4.2
+     - 3.5
+   * - cml_div2, on the extracted divider
+     - 1.1
+     - 1.2
+     - 1.2
+   * - tspc_div2
+     - 0.3
+     - 0.3
+     - 0.3
+   * - quad
+     - 3.0
+     - 2.4
+     - 3.6
+   * - quad, 24 mismatch samples together
+     - 32.1
+     -
+     -
+   * - pump
+     - 11.0
+     - 10.5
+     - 12.4
+   * - model
+     - 11.7
+     - 9.2
+     - 12.3
+   * - loop_gain
+     - 3.3
+     - 3.0
+     - 4.2
+   * - loop
+     - 50.1
+     - 50.3
+     - 51.1
+   * - flow
+     - 10.6
+     -
+     -
+
+On a machine with two cores these 342 CPU minutes would take at least 171 minutes, longer than CI's 120, so CI cannot yet land there. The loop bench's two ten-cycle runs are the largest single share.
+
 Run on 3cf45af
 --------------
 
@@ -70,7 +133,7 @@ The table gives each run's own ``cpu_minutes`` (the script and every simulation 
 
 The loop bench printed its parts as well. At tt the ten-cycle runs on transistors took 35.8 CPU minutes, the settling run 8.5, the probe 4.2, the pump, filter and charge law 5.8, the oscillator fit 1.2 and the start run 1.0; ss_hot and ff_cold were within 2 minutes of these in each part. Alone on the machine with one other helper's runs, the same bench took 30.8, 24.5 and 31.4 CPU minutes (``signoff sim`` on 7bb8316), so eight simulations at a time cost the loop bench about 1.9 times its CPU time here, most of it in the ten-cycle runs (20.1 against 35.8 at tt). The faults check ran the loop_gain bench at three corners under the filter fault (2.3 to 2.8 CPU minutes each), the logic bench under the logic fault (0.5) and the tspc_div2 bench under the tspc fault.
 
-On a machine with two cores the same 364 CPU minutes would take at least three hours, longer than CI's 120 minutes, so CI cannot yet land there. The loop bench's ten-cycle runs are the largest share (about 107 of the 364) and the first place to cut.
+The loop bench's ten-cycle runs are the largest share (about 107 of the 364).
 
 Run on eca28cd
 --------------

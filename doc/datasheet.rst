@@ -245,8 +245,8 @@ ten-cycle runs are the whole macro on transistors, started about 50 ps either
 side of the settling run's lock point. A blank cell is a corner that the row
 does not name, and an unmet figure is marked as such. The tspc_div2 bench at
 tt reached its time-out in that run while it waited for free cores, and has
-since been given the other benches' time. Alone it reads 0.125 and 4.5 GHz at
-tt (``signoff sim signoff/bloquad.toml tspc_div2 --corner tt``, schematic).
+since been given the other benches' time. Its tt figures come from the CI run
+on commit 87f1c3f, which printed every other figure unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -303,14 +303,14 @@ tt (``signoff sim signoff/bloquad.toml tspc_div2 --corner tt``, schematic).
      - cml_div2, in signoff/cml_div2.toml
    * - tspc_divider_low
      - at most 1.7 GHz
-     - not measured in that run (time-out)
+     - 0.125 (run on 87f1c3f)
      - 0.125
      - 0.125
      - schematic
      - tspc_div2
    * - tspc_divider_high
      - at least 2.4 GHz
-     - not measured in that run (time-out)
+     - 4.5 (run on 87f1c3f)
      - 3.6
      - 5.0
      - schematic

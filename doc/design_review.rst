@@ -346,7 +346,7 @@ The landings on the oscillator's periphery and on CI's time were read again as b
      - With the cache off CI took 84.9 minutes on eight cores and 582 CPU minutes, at least 291 minutes on two cores.
      - serious
      - KLU in the oscillator transients with a fallback to the default solver, order runs at 50 points a cycle of their fastest cycle, split runs checked every 5 ns, the model bench's charge law cut to the points near lock, the loop bench cut to what its settling run and ten-cycle runs read, and the filter fault on a short bench (notes "CPU time of the oscillator benches", "Loop gain bench and the model bench's CPU time" and "CPU time of the closed loop").
-     - ``doc/cpu_time.rst``, the CI run on 3cf45af: 50.3 minutes of wall time on eight cores and about 364 CPU minutes, above the 360 aimed at, so the pending row ci_time stays.
+     - ``doc/cpu_time.rst``: the CI run on 87f1c3f took 47.5 minutes of wall time on eight cores and about 342 CPU minutes, inside the 50 minute goal and the 360 CPU minutes. It misses the 30 minute aim and would take at least 171 minutes on two cores, so the pending row ci_time stays.
    * - PL-9
      - The oscillator moves with its supply by about -0.2 to -0.3 GHz/V, and nothing told an integrator how clean the supply must be.
      - moderate

@@ -167,14 +167,14 @@ The project's own rows:
 | quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.57, open | -3.98, open | -5.44, open | schematic, quad samples |
 | quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.64 | 0.44 | 1.57 | schematic, quad |
 | startup_efold, envelope from a small start, worst of bands 0 and 7 (ns) | at most 0.5 | 0.52, open | 1.20, open | 0.42 | schematic, vco |
-| tspc_divider_low and tspc_divider_high, one tspc stage (GHz) | at most 1.7, at least 2.4 | not measured | 0.125 and 3.6 | 0.125 and 5.0 | schematic, tspc_div2, sweep ends |
+| tspc_divider_low and tspc_divider_high, one tspc stage (GHz) | at most 1.7, at least 2.4 | 0.125 and 4.5 (run on 87f1c3f) | 0.125 and 3.6 | 0.125 and 5.0 | schematic, tspc_div2, sweep ends |
 | pump_static_offset, at the lock point (ps) | -15 to 15 | -4.7 | -5.7 | -2.5 | schematic, pump |
 | pump_code_offset, worst of codes 1 to 15 (ps) | -15 to 15 | -3.8 | -7.4 | -2.8 | schematic, pump (code 1 at every corner) |
 | loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -12.2 | -11.6 | -14.7 | schematic, ten-cycle runs, loop |
 | loop_gain_bandwidth, the lock point alone (MHz) | 1.5 to 4 | 2.31 | 2.06 | 2.74 | model, loop_gain |
 | loop_gain_phase_margin, the lock point alone (deg) | at least 55 | 60.2 | 61.2 | 56.7 | model, loop_gain |
 
-The tspc_div2 bench at tt did not run in this run: unranked, it waited for free cores behind the long chains and reached its default time-out of 30 minutes, so the run ended SIGNOFF FAIL on the tspc rows and on the tspc fault, which could not be told apart from a missing figure. The bench now has the same 110 minutes as the others. Run alone on the same tree with `signoff sim signoff/bloquad.toml tspc_div2 --corner tt`, it reads 0.125 and 4.5 GHz in 0.3 CPU minutes.
+The tspc_div2 bench at tt did not run in this run: unranked, it waited for free cores behind the long chains and reached its default time-out of 30 minutes, so the run ended SIGNOFF FAIL on the tspc rows and on the tspc fault, which could not be told apart from a missing figure. The bench now has the same 110 minutes as the others, and in the CI run on 87f1c3f it read 0.125 and 4.5 GHz at tt in 0.3 CPU minutes, every other figure equal to the run on 3cf45af. That run ended SIGNOFF FAIL on the faults check alone, because its tspc fault stopped the stage dividing at any frequency, which leaves the row without a figure rather than failed; the fault is now a slipped decimal in the evaluate foot's length (`tests/faults/tspc_evaluate_length.patch`).
 
 The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.45 to 0.54 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner, with 8.82 degrees at ff_cold the worst, spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.13 mW.
 
@@ -215,7 +215,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit 3cf45af, in which every bench ran its own simulations, took 50.3 minutes of wall time on eight cores, 47.5 of them in the spec check and 1.9 in the faults check, and its bench runs printed about 364 CPU minutes (the CPU time table holds that run). On a machine with two cores that is at least three hours, beyond CI's 120 minutes, so CI cannot yet land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. Its last timed run, on a fresh clone of 814e874 before the loop bench was cut, took 19.3 minutes of wall time and 36.2 CPU minutes; the loop bench alone at tt took 30.8 CPU minutes and 15.8 minutes of wall time with `signoff sim` on 7bb8316.
+The whole CI run on commit 87f1c3f, in which every bench ran its own simulations, took 47.5 minutes of wall time on eight cores, 44.6 of them in the spec check and 2.0 in the faults check, and its bench runs printed about 342 CPU minutes (the CPU time table holds that run and the one on 3cf45af). On a machine with two cores that is at least 171 minutes, beyond CI's 120 minutes, so CI cannot yet land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. Its last timed run, on a fresh clone of 814e874 before the loop bench was cut, took 19.3 minutes of wall time and 36.2 CPU minutes; the loop bench alone at tt took 30.8 CPU minutes and 15.8 minutes of wall time with `signoff sim` on 7bb8316.
 
 ## Use
 
