@@ -99,6 +99,18 @@ def divides(table, frequency, vdd):
     return abs(2 * rises.size - clock_rises.size) <= 2
 
 
+def dividing_range(frequencies, passing):
+    """the unbroken run of dividing frequencies from the lowest one that divides
+
+    Read from the bottom, a stage too slow for the highest band still gives the top of
+    its range rather than no figure.
+    """
+    dividing = [f for f, flag in zip(frequencies, passing, strict=True) if flag]
+    if not dividing:
+        raise measure.MeasureError("the stage divides at no frequency of the sweep")
+    return measure.passing_range(frequencies, passing, dividing[0])
+
+
 def held_in_reset(table, vdd):
     return np.interp(0.8 * RESET_NS * 1e-9, table["time"], table["v(out)"]) >= 0.9 * vdd
 
@@ -131,12 +143,7 @@ def main():
     table = measure.read_table(folder / f"{names[FREQUENCIES_GHZ.index(2.0)]}.txt")
     if not held_in_reset(table, vdd):
         raise measure.MeasureError("rst does not hold out high")
-    # the run is read from the lowest frequency that divides, so a stage too slow for the
-    # highest band still reads the top of its range
-    dividing = [f for f, flag in zip(FREQUENCIES_GHZ, passing) if flag]
-    if not dividing:
-        raise measure.MeasureError("the stage divides at no frequency of the sweep")
-    low, high = measure.passing_range(FREQUENCIES_GHZ, passing, dividing[0])
+    low, high = dividing_range(FREQUENCIES_GHZ, passing)
     spice.figure("fmin_ghz", low)
     spice.figure("fmax_ghz", high)
 

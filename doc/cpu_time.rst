@@ -4,7 +4,7 @@ CPU time of CI
 Run on 87f1c3f
 --------------
 
-``.ci/run`` on a fresh clone of commit 87f1c3f, the same way, with the tspc_div2 bench given 110 minutes. The whole run took 47.5 minutes of wall time on eight cores: the spec check 44.6 and the faults check 2.0, after the divider's own configuration (SIGNOFF PASS). The bench runs printed 329 CPU minutes in the spec check and 8.7 in the faults check, about 342 with the drawn divider's configuration, inside the 360 aimed at and the 50 minute goal, and above the 30 minute aim. The spec check ended OPEN with every figure equal to the run on 3cf45af. The run ended SIGNOFF FAIL on the faults check alone: under the tspc fault of that commit (the precharge gate on q) the stage divided at no frequency, so the bench printed no figure, and signoff counts a row without a value as no catch. The next commit plants the fault as a slipped decimal in the evaluate foot's length, which leaves the stage dividing up to 2.0 GHz at tt.
+``.ci/run`` on a fresh clone of commit 87f1c3f, the same way, with the tspc_div2 bench given 110 minutes. The whole run took 47.5 minutes of wall time on eight cores: the spec check 44.6 and the faults check 2.0, after the divider's own configuration (SIGNOFF PASS). The bench runs printed 329 CPU minutes in the spec check and 8.7 in the faults check, about 342 with the drawn divider's configuration, inside the 360 aimed at and the 50 minute goal, and above the 30 minute aim. The spec check ended OPEN with every figure equal to the run on 3cf45af. The run ended SIGNOFF FAIL on the faults check alone: under the tspc fault of that commit (the precharge gate on q) the stage divided at no frequency, so the bench printed no figure, and signoff counts a row without a value as no catch. The commits after it plant the fault as a slipped decimal in the evaluate foot's length, which leaves the stage dividing up to 2.0 GHz at tt and 1.4 GHz at ss_hot, and read the stage's range from the lowest frequency that divides, so such a stage prints its range.
 
 .. list-table::
    :header-rows: 1

@@ -882,3 +882,17 @@ def test_pushing_supply_steps_up_once():
     times, levels = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
     assert np.interp(5e-9, times, levels) == pytest.approx(1.78)
     assert np.interp(20e-9, times, levels) == pytest.approx(1.82)
+
+
+def test_tspc_range_is_read_from_the_lowest_dividing_frequency():
+    values = [0.5, 1.0, 1.7, 2.0, 2.4, 2.8]
+    assert tspc_div2.dividing_range(values, [1, 1, 1, 1, 1, 0]) == (0.5, 2.4)
+    assert tspc_div2.dividing_range(values, [0, 1, 1, 0, 1, 1]) == (1.0, 1.7)
+    assert tspc_div2.dividing_range(values, [1, 1, 0, 0, 0, 0]) == (0.5, 1.0)
+
+
+def test_tspc_range_refuses_a_stage_that_never_divides():
+    with pytest.raises(measure.MeasureError):
+        tspc_div2.dividing_range([1.0, 2.0], [0, 0])
+    with pytest.raises(ValueError):
+        tspc_div2.dividing_range([1.0, 2.0], [1])
