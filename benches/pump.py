@@ -79,6 +79,16 @@ c{name} {name}_drive vss 0.4p
 x{name}_drive {name}_drive vss vss vdd vdd {name} sky130_fd_sc_hd__clkinv_4"""
 
 
+def detector_and_pump(ref_rises, fb_rises, stop):
+    """the two clocks into the pfd, its pwin load and the pump, whose output is out"""
+    return f"""{clock("ref", ref_rises, stop)}
+{clock("fb", fb_rises, stop)}
+
+xpfd ref fb up upb dn dnb pwin vdd vss pfd
+xpwin_load pwin vss vss vdd vdd pwin_n sky130_fd_sc_hd__inv_1
+xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp"""
+
+
 def locked_deck(name, code, v_lock, c_control, offset):
     ref_rises = [START + cycle * PERIOD for cycle in range(WARMUP_CYCLES + CYCLES + 2)]
     fb_rises = [rise + offset for rise in ref_rises]
@@ -86,12 +96,7 @@ def locked_deck(name, code, v_lock, c_control, offset):
     return f"""{name}: pfd, pump and filter with fb {offset * 1e12:.2f} ps after ref
 {common(code)}
 
-{clock("ref", ref_rises, stop)}
-{clock("fb", fb_rises, stop)}
-
-xpfd ref fb up upb dn dnb pwin vdd vss pfd
-xpwin_load pwin vss vss vdd vdd pwin_n sky130_fd_sc_hd__inv_1
-xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp
+{detector_and_pump(ref_rises, fb_rises, stop)}
 vprobe out in 0
 xlf in vctrl vmid preset vdd vss loop_filter
 
@@ -157,12 +162,7 @@ def held_charge_deck(name, code, v_hold, vdd, offset, probe=PROBE_STEP):
     return f"""{name}: pfd and pump at code {code} into {v_hold:.3f} V with fb {offset * 1e12:.2f} ps after ref
 {common(code)}
 
-{clock("ref", ref_rises, stop)}
-{clock("fb", fb_rises, stop)}
-
-xpfd ref fb up upb dn dnb pwin vdd vss pfd
-xpwin_load pwin vss vss vdd vdd pwin_n sky130_fd_sc_hd__inv_1
-xcp up upb dn dnb out icp0 icp1 icp2 icp3 ib_cp en vdd vss cp
+{detector_and_pump(ref_rises, fb_rises, stop)}
 vprobe out held 0
 vhold held vss {v_hold:.6f}
 
