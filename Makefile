@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test layout layout-plot lock coldstart codes bringup vco vco-drift divider loop-whole flow power temperature-sweep quad-mismatch plots crossings clean
+.PHONY: test layout layout-plot lock coldstart coldstart-plot codes bringup vco vco-drift divider loop-whole flow power temperature-sweep quad-mismatch plots crossings clean
 
 # What continuous integration runs. The drawn divider's own configuration runs first, and
 # the whole macro runs even when it fails, so that one run reports both. signoff starts
@@ -37,9 +37,14 @@ bringup:
 	g++ -std=c++17 -O2 -Wall -Wextra -Werror -shared -fPIC -o build/logic/libbloquad_bringup.so -x c++ bringup/bloquad_bringup.c
 
 # the plant is the one the model bench fits at tt
+PLANT ?= build/signoff/bloquad.sim.model/spec/model/tt/model/plant.json
 coldstart:
 	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) tb/coldstart.py build/signoff/bloquad.sim.model/spec/model/tt/model/plant.json
+	$(MAKE) coldstart-plot
+
+coldstart-plot:
+	$(PYTHON) tb/coldstart.py $(PLANT) --folder build/coldstart
+	$(PYTHON) tb/plot_coldstart.py build/coldstart/coldstart.json doc/plots/cold_start.png "Cold start at tt, the logic in Icarus around the plant of the model bench ($(PLANT))"
 
 # the window figures of every pump code, from which the code was chosen
 codes:

@@ -126,6 +126,7 @@ class Harness:
         self.lock_times = []
         self.clk_en_times = []
         self.band_trace = []
+        self.history = []
         self.pwin_driven = 0
         dut.clk_ref.value = 0
         dut.rst_n.value = 0
@@ -159,6 +160,9 @@ class Harness:
             cycle = self.plant.cycle(controls, reference)
             index = self.cycle_index
             self.band_trace.append((index, controls.band, controls.preset, controls.rst_div))
+            plant = self.plant
+            frequency = plant.frequency(controls.band, plant.vctrl) if plant.running else 0.0
+            self.history.append((plant.time * 1e6, controls.band, plant.vctrl, frequency))
             order = 0 if index in self.order_low else cycle.order
             events = [(1000, "pwin", LogicArray("X") if unknown else pwin), (1000, "order", order)]
             if reference:

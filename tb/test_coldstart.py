@@ -32,5 +32,7 @@ async def cold_start(dut):
         "lock_us": bench.lock_us() if code == 0 else None,
         "vctrl": bench.plant.vctrl,
         "trace": bench.apb.trace,
+        "history": bench.harness.history,
+        "started_us": bench.started_us,
     }
     output.write_text(json.dumps(record, indent=1))

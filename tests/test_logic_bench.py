@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import runs
 import coldstart
 import logic
+import plot_coldstart
 from runs import BenchError
 
 CASE = """<testsuites><testsuite name="test_logic">
@@ -133,6 +134,25 @@ def test_coldstart_writes_the_plant_pump_code(tmp_path, capsys):
     assert all(line.endswith("0x0004") for line in icp_writes)
     assert "'icp_code': 4" in output
     assert "lock_us = " in output
+
+
+def test_coldstart_history_ends_on_the_locked_frequency(tmp_path):
+    params = json.loads((ROOT / "tests" / "cases" / "logic_plant.json").read_text())
+    path = write(tmp_path / "plant.json", json.dumps(params))
+    coldstart.main([str(path), "--folder", str(tmp_path / "run")])
+    record = json.loads((tmp_path / "run" / "coldstart.json").read_text())
+    time, band, vctrl, frequency = zip(*record["history"])
+    assert list(time) == sorted(time)
+    assert frequency[0] == 0.0
+    assert band[-1] == record["band"]
+    assert vctrl[-1] == pytest.approx(record["vctrl"], abs=0.05)
+    assert frequency[-1] == pytest.approx(params["f_ref"] * params["ratio"], rel=2e-3)
+
+
+def test_coldstart_plot_refuses_a_record_without_history(tmp_path):
+    path = write(tmp_path / "coldstart.json", json.dumps({"history": [], "started_us": 0.0, "lock_us": None}))
+    with pytest.raises(SystemExit, match="no cold start history"):
+        plot_coldstart.main([str(path), str(tmp_path / "out.png")])
 
 
 def test_coldstart_refuses_a_plant_without_pump_code(tmp_path):
