@@ -26,8 +26,7 @@ EDGE = 100e-12
 # Each band's step gives 50 points a cycle above the fastest cycle of its runs in either
 # order, so band 0 takes a longer step than band 7. The reverse order runs faster, and at
 # tt its shortest cycles were 4.17 GHz in band 0 and 4.73 GHz in band 7. A faster run fails.
-# With the 5.5 um bank units band 0 sits higher, and its restart ran at 4.42 GHz at ff_cold.
-FASTEST = {0: 4.6e9, 7: 5.0e9}
+FASTEST = {0: 4.4e9, 7: 5.0e9}
 STEPS = {band: 1 / (50 * frequency) for band, frequency in FASTEST.items()}
 SAVED = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
 

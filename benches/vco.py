@@ -68,14 +68,12 @@ PUSH_SETTLED = 0.03
 # growth is read from its half-cycle peaks between a tenth and a third of the
 # settled amplitude, where the pair is still near its small-signal gain. The
 # window's two ends in the outer bands are the candidates for the slowest start.
-# Two peaks in the window give the e-fold time outright: at tt a start with the
-# 120 um switch pair crosses it in two half cycles in band 7.
 EFOLD_START = 2.5e-3
 EFOLD_STOP = 10e-9
 EFOLD_POINTS_RUN = ((0, CONTROLS[0]), (0, CONTROLS[-1]), (7, CONTROLS[0]), (7, CONTROLS[-1]))
 EFOLD_LOW = 0.1
 EFOLD_HIGH = 0.35
-EFOLD_POINTS = 2
+EFOLD_POINTS = 3
 MINIMUM_AMPLITUDE = oscillator.MINIMUM_AMPLITUDE
 
 

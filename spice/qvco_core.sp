@@ -5,12 +5,12 @@ xc_tail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf, holds the 
 xm_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=70 mult=70 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3.5 ma at 0.2 v saturation voltage, long channel for output resistance
 
 * switch pair
-xm_sw_p s_p t_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=30 mult=30 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 120 um, overdrive near 0.13 v and about 1.5 times the 48 um pair's gm at ss_hot, for start-up in band 0
-xm_sw_n s_n t_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=30 mult=30 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its pair
+xm_sw_p s_p t_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 um, overdrive about 0.25 v at ss_hot for start-up in band 0
+xm_sw_n s_n t_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its pair
 
 * coupling pair
-xm_cp_p t_p c_p s_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=56 mult=56 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt and 224 um keep vgs well below the switch's vt, so the wider switch stays saturated
-xm_cp_n t_n c_n s_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=56 mult=56 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its pair
+xm_cp_p t_p c_p s_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt and 160 um keep vgs below the switch's vt, so the switch is not in deep triode
+xm_cp_n t_n c_n s_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its pair
 
 * bank
 xbank t_p t_n band0 band1 band2 vdd vss cap_bank

@@ -774,14 +774,6 @@ def test_envelope_efold_reads_the_growth_rate():
     assert vco.envelope_efold(t, -v) == pytest.approx(vco.envelope_efold(t, v), rel=0.05)
 
 
-def test_envelope_efold_reads_a_start_that_crosses_the_window_in_two_peaks():
-    t, v = growing_sine(0.15e-9, frequency=4.3e9, start=0.01)
-    assert vco.envelope_efold(t, v) == pytest.approx(0.15e-9 / 0.8, rel=0.12)
-    assert vco.envelope_efold(t, v) < 0.5 * vco.envelope_efold(*growing_sine(0.3e-9, frequency=4.3e9, start=0.01))
-    with pytest.raises(MeasureError):
-        vco.envelope_efold(*growing_sine(0.08e-9, frequency=4.3e9, start=0.01))
-
-
 def test_envelope_efold_refuses_what_it_cannot_read():
     t = np.arange(0, 12e-9, 1.25e-12)
     steady = np.sin(2 * np.pi * 4e9 * t)
