@@ -158,7 +158,10 @@ at 4023 MHz at vmid at 125 C and 4154 MHz at -40 C, and at -40 C it reached
 only 160 MHz below its vmid frequency (3994 MHz at 0.45 V). That is less than
 the 131 MHz of drift plus the 46 MHz by which the target may lie above the
 searched vmid frequency (half a band step and one count). Why the reach below
-vmid at -40 C is short in this band was not worked out. The model
+vmid at -40 C is short in this band was not worked out. The wider pairs
+alone, with the old bank, give no band plan to compare. With spice/qvco_core.sp
+of f40d18d on 2194079 the model bench at ss_hot stopped before its drift run,
+because its band ran from 3.651 to 3.909 GHz and did not reach 4 GHz. The model
 bench's other rows at ss_hot were met (bandwidth 2.26 MHz, phase margin
 60.9 deg, jitter 0.52 ps, lock time 16.99 us), and the model bench did not
 run at tt or ff_cold.
