@@ -44,7 +44,7 @@ coldstart:
 
 coldstart-plot:
 	$(PYTHON) tb/coldstart.py $(PLANT) --folder build/coldstart
-	$(PYTHON) tb/plot_coldstart.py build/coldstart/coldstart.json doc/plots/cold_start.png "Cold start at tt, the logic in Icarus around the plant of the model bench ($(PLANT))"
+	$(PYTHON) tb/plot_coldstart.py build/coldstart/coldstart.json doc/plots/cold_start.png "Cold start at tt, the logic in Icarus around the plant that the model bench fitted (model)"
 
 # the window figures of every pump code, from which the code was chosen
 codes:
