@@ -771,6 +771,14 @@ Plots
    Lock transient at tt (the settling run at tt of the CI run on commit
    3cf45af, drawn by ``benches/plot_lock.py`` from that run's folder).
 
+.. figure:: plots/cold_start.png
+
+   Cold start at tt: the band search with vctrl held at vmid, then the
+   loop's acquisition and lock, with the RTL in Icarus around the plant that the model bench fitted
+   at tt in the release run on commit 592846c (model). It was drawn by
+   ``make coldstart-plot`` with that plant, which runs ``tb/coldstart.py`` and
+   ``tb/plot_coldstart.py``, and reads lock at 17.25 us in band 5.
+
 .. figure:: plots/phase_noise.png
 
    Phase noise by source at tt (the model bench at tt of the CI run on commit
