@@ -71,9 +71,11 @@ power:
 
 # the oscillator and quad benches at five temperatures, typical process and supply
 TEMPERATURES := -40,0,27,85,125
+# both benches run even when the first misses a row, and the target fails if either does
 temperature-sweep:
-	signoff sim $(CONFIG) vco --corner tt --at temp=$(TEMPERATURES)
-	signoff sim $(CONFIG) quad --corner tt --samples 0 --at temp=$(TEMPERATURES)
+	signoff sim $(CONFIG) vco --corner tt --at temp=$(TEMPERATURES); vco=$$?; \
+	signoff sim $(CONFIG) quad --corner tt --samples 0 --at temp=$(TEMPERATURES); quad=$$?; \
+	[ $$vco -ne 0 ] && exit $$vco; exit $$quad
 
 # the quad bench over thirty mismatch seeds at tt
 quad-mismatch:
