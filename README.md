@@ -200,6 +200,24 @@ Two measured rows of the specification (quadrature_mismatch and lock_sign) and t
 
 The lock transient in `doc/plots/lock_transient.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the tt folders of the CI run on 3cf45af by `benches/plot_lock.py` and `benches/plot_phase_noise.py`. The layout in `doc/plots/cml_div2_layout.png` is drawn by `layout/plot_cml_div2.py` from the GDS of e58da36's script. The tuning curves in `doc/plots/tuning_curves.png` come from `make vco CORNER=tt` and `make plots` on commit 592846c (schematic with the extracted divider). The cold start in `doc/plots/cold_start.png` is drawn by `make coldstart-plot` from the plant that the model bench fitted at tt in the release run on 592846c (model). qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
+## Release
+
+`signoff run signoff/bloquad.toml --release` applies the release bars, under which nothing may stay open. It was run once, on a clone of commit 592846c with `-j 48` and the simulation tokens set as in CI, and ended SIGNOFF FAIL after a spec check of 110 minutes. What stands in the way of a release is below.
+
+| Item | Kind | Figure in the release run |
+|---|---|---|
+| quadrature_mismatch | row of the specification, measured and unmet | 6.89 deg at ff_cold, sample 4 (at most 3), 18 of 24 samples outside |
+| lock_sign | row of the specification, measured and unmet | -1 at ff_cold (at least 1), met at tt and ss_hot |
+| quadrature_early_mismatch | project's row, measured and unmet | -5.44 deg at ff_cold, sample 4 (at least -3) |
+| quadrature_order_held | project's row, measured and unmet | 270.1 deg at ff_cold (80 to 100) |
+| startup_efold | project's row, measured and unmet | 1.20 ns at ss_hot (at most 0.5), 0.52 at tt |
+| reference_spur, pump_static_offset, pump_code_offset at tt | no figure | the pump bench at tt had not ended after 110 minutes |
+| loop_gain_bandwidth, loop_gain_phase_margin at tt | no figure | the loop_gain bench at tt had not ended after 30 minutes |
+| filter fault (filter_r1_decimal) | not judged | its row had no clean figure at tt, so the fault could not be told from a miss |
+| clock_enable, noise_divider_pfd, review_filter_start and the other project rows of `signoff/pending` | open items that signoff does not judge | not built or not run (see `signoff/pending`) |
+
+The five measured rows are the same misses that CI lists as open, with the same figures as the CI run on 3cf45af. The missing pump and loop_gain figures are a fault of that run and not of the design: the release run shared the eight cores with `make loop-whole`, the temperature sweep and three design runs, about thirteen simulations at once, and a bench's time-out counts its wait for a free core. Both benches met their rows at every corner in the CI run on 3cf45af, and the loop_gain bench now has 110 minutes like the others. A release therefore needs the quadrature error under mismatch, the correction sign at ff_cold, the held reverse order at ff_cold and the oscillator's start-up margin mended, the output buffers' enable built, and a release run on a machine that runs nothing else.
+
 ## Setup
 
 The project needs ngspice, Icarus Verilog (iverilog and vvp), g++, make, Python 3 with the packages in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), the sky130A kit under `$PDK_ROOT`, Yosys and OpenROAD with the OpenROAD flow under `$FLOW_HOME`, a Python with the klayout module as `$PYTHON_EXE` for the layout script, and `signoff`, the sign-off command that judges every row of the specification (it runs KLayout, Magic and Netgen for the drawn divider). `.ci/run` installs ngspice, Icarus Verilog, g++ and make from Debian's packages where they are missing, and stops with a message where another of these is missing. Only a last line of SIGNOFF PASS from `signoff run` on both configurations, `signoff/bloquad.toml` and `signoff/cml_div2.toml`, means that bloquad is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
