@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/bloquad.toml
 CORNER ?= tt
 
-.PHONY: test layout layout-plot lock coldstart codes bringup vco vco-drift divider loop-whole flow power temperature-sweep quad-mismatch plots crossings clean
+.PHONY: test layout layout-plot lock coldstart codes bringup vco vco-drift divider loop-whole filter-start flow power temperature-sweep quad-mismatch plots crossings clean
 
 # What continuous integration runs. The drawn divider's own configuration runs first, and
 # the whole macro runs even when it fails, so that one run reports both. signoff starts
@@ -59,6 +59,10 @@ divider:
 # the whole loop on transistors from a 1 ns phase error, with its CPU time
 loop-whole:
 	signoff sim $(CONFIG) loop_whole --corner tt
+
+# the cold start from en_bias through the first band count, with the bias filters shorted
+filter-start:
+	signoff sim $(CONFIG) filter_start --corner $(CORNER)
 
 # each block's power in a locked run of the whole macro at tt
 power:
