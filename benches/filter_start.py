@@ -49,7 +49,8 @@ TANKS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
 SAVED = (*TANKS, *(f"v({node})" for node in FILTERED))
 
 # The figure is a difference of two runs at one step, so the step's own shortfall in
-# frequency cancels from it.
+# frequency cancels from it. At ss_hot the settled run read 0.54 % lower at 20 points a
+# cycle than at 50, with the amplitude within 0.1 % and the bias nodes within 0.1 mV.
 FASTEST = 4.4e9
 STEPS = 20
 STEP = 1 / (STEPS * FASTEST)
