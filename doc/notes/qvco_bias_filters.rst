@@ -69,9 +69,11 @@ The start-up margin is unchanged by the filters, because the start-up runs
 begin from the operating point: 1.18 ns at ss_hot against the 0.5 ns of the
 project row startup_efold, which stays open in ``signoff/pending``.
 
-Not run
--------
+Start from en_bias
+------------------
 
-The frequency trace from en_bias through the first band count, with the
-filters in, was not run at any corner, so whether the varactor biases have
-settled by the first count is not known (pending row review_filter_start).
+The frequency trace from en_bias through the first band count has been run
+at tt, ss_hot and ff_cold (note "Varactor biases at the first band count").
+The varactor biases are 0.2 to 0.8 V short of their final levels when the
+first count opens, and the count reads 100 to 170 MHz high, so the row
+review_filter_start stays open in ``signoff/pending``.
