@@ -71,8 +71,11 @@ The tt figures come from the first tt run, on the same deck before that
 commit, whose run stopped 0.2 ns after the window and so short of the edge
 that closes its last cycle. Its tables were read with cef23bd's functions and
 the window's end put 0.5 ns earlier, two of some 8000 cycles, and its CPU time
-was not printed. The distances are each line's mean over the first 4 ns of the
-count against its final value.
+was not printed. At ff_cold and in that tt run the sequenced run stopped under
+KLU and was run again with the default solver, as the oscillator benches'
+fall-back does, and the time of the first attempt counts in the CPU minutes.
+Where the KLU run stopped was not recorded. The distances are each line's mean
+over the first 4 ns of the count against its final value.
 
 .. list-table::
    :header-rows: 1
