@@ -17,10 +17,11 @@ KICK_FLAT = 2e-12
 KICKS = 6
 # the detector's window holds a rise and a reset, so it takes more kicks, placed by activity
 DETECTOR_KICKS = 12
-# The doubled kick is read against the single one at the same offset, over the unit's
-# nets weighted by their sensitivity. In the divider's deck the two sit eight cycles
-# apart, while its buffer's self-bias still drifts by about 2 ps and the taps hold what
-# earlier kicks left, so steep parts of its sensitivity read 20 to 25 % apart.
+# The doubled kick is read against the single one at the same offset, on the scale of
+# the unit's largest single value. In the divider's deck the two sit six cycles apart,
+# while the buffer's self-bias still drifts by about 2 ps and the taps hold what earlier
+# kicks left, so on the steep parts of their sensitivities single nets of the divider and
+# the detector read up to 0.6 of the largest value apart; the tspc stages stay within 0.1.
 LINEARITY_TOLERANCE = 0.3
 VB_TAP = 1.0
 # drives taken from a reference run are resampled on this step, because every point of a
