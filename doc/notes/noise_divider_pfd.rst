@@ -3,13 +3,17 @@ Timing noise of the divider and the phase detector
 
 The fb edge at the phase detector passes through the CML divider, its buffer,
 four TSPC stages, the fb driver and the detector's flip-flops, and each of
-these adds its own device noise to the edge's time. The jitter estimate of
-the model bench now holds this noise as one more source, divider_pfd, taken
-at the PFD in reference radians, so it is low-pass filtered by the closed loop
-and multiplied by N as the reference would be. Its figures are estimates from
-simulated sensitivities and device noise, like the oscillator's, because
-ngspice has no periodic noise analysis and its devices are silent in
-transient.
+these adds its own device noise to the edge's time. An estimate of that noise
+as one more source of the jitter estimate, divider_pfd, taken at the PFD in
+reference radians, was built into the model bench in commit d94115e
+(``benches/edge_noise.py``) and run at every corner. It was taken out again in
+the next commit and the jitter estimate still leaves this noise out, for two
+reasons. Its detector figure of about 1.1 ps a PFD edge at tt is some twenty
+times what the kT/C noise of a femtofarad node over the slew of a kit gate
+gives, and the kicks that give it are not small enough to be linear (single
+nets depart by up to 64 %, below). And it doubled the model bench's CPU time,
+which would take CI past its 360 CPU minutes. The method and the runs are kept
+here for the next attempt.
 
 Method
 ------
@@ -65,7 +69,7 @@ unit's edge comes once a reference cycle, so the source at the PFD is
 
     S_phi(f) = (2 pi f_ref)^2 (2 sigma^2 / f_ref + F / f)
 
-in reference radians (``edge_phase_noise`` in the model).
+in reference radians (``edge_phase_noise`` in the model of d94115e).
 
 Results
 -------
@@ -95,8 +99,8 @@ jitter_ps (limit 1.5)               0.593        0.739        0.579
 cpu_minutes of the model bench      24.0         22.4         23.2
 =================================== ============ ============ ============
 
-The jitter row stays met at every corner; without the source the CI run on
-3cf45af read 0.45, 0.54 and 0.48 ps. The source is three to five times the
+With the source the jitter row stayed met at every corner. Without it the CI
+run on 3cf45af read 0.45, 0.54 and 0.48 ps. The source is three to five times the
 100 fs that the jitter budget gives the divider and the detector, and the
 detector's flip-flops carry most of it. Their nets a_1283_21# (the slave's
 inverted output) and a_1462_47# (the reset stack below it) lead, both driven
