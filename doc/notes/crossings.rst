@@ -185,4 +185,32 @@ The vco and quad rows read at the crossings are otherwise met: range_low (3.734 
 
 The loop figures came from ``make crossings BENCHES="loop"`` on a fresh clone of commit 5706eb6, whose circuits are those of 1750da9. The runs took 29.5 to 34.1 CPU minutes a crossing.
 
-The loop bench with the matched pump and the start of the ten-cycle runs past the tanks' step (commit 7bb8316) was started once at ff_passives_high, through a copy of the limits file with that corner and a copy of the configuration that includes it, both under ``build/``. It stopped in its first simulation, the operating point and AC run that read vmid and the control input, on the kit varactor model's "out of range for cosh" error (``xqvco.xcore_q.xv_var2_n``). ngspice reported the error on its first Newton attempt, then completed gmin stepping and printed vmid (0.820 V), but the error stands before the stepping note in the log, where the project's run check then accepted it only after that note, so the run was counted as failed. The pump bench stopped on the same error at this crossing. The check now also accepts such an error when it stands just before gmin stepping that completes, as the model bench's gain deck at ff_cold needed, but neither bench has been run at ff_passives_high since, so lock_sign there is still not known.
+The loop bench with the matched pump and the start of the ten-cycle runs past the tanks' step (commit 7bb8316) was started once at ff_passives_high, through a copy of the limits file with that corner and a copy of the configuration that includes it, both under ``build/``. It stopped in its first simulation, the operating point and AC run that read vmid and the control input, on the kit varactor model's "out of range for cosh" error (``xqvco.xcore_q.xv_var2_n``). ngspice reported the error on its first Newton attempt, then completed gmin stepping and printed vmid (0.820 V), but the error stands before the stepping note in the log, where the project's run check then accepted it only after that note, so the run was counted as failed. The pump bench stopped on the same error at this crossing. The check now also accepts such an error when it stands just before gmin stepping that completes, as the model bench's gain deck at ff_cold needed.
+
+With that check, both benches were run at ff_passives_high on a clone of commit 592846c (``signoff sim`` of ``benches/crossings.py``'s configuration, one bench at a time, schematic with the extracted divider), and both ran to their end with every row met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_passives_high
+     - Value
+   * - lock_sign (correction sign from the lock point, and from zero)
+     - 1, 1
+   * - loop_static_offset (ps)
+     - -4.78
+   * - lock, last 16 cycles of the settling run (ps)
+     - 6.71
+   * - lock_ratio (ppm)
+     - 388
+   * - model_agreement (%)
+     - 8.03
+   * - power, whole macro locked (mW)
+     - 33.09
+   * - band and vctrl at lock
+     - 7, 0.768 V
+   * - pump_static_offset and pump_code_offset, worst of codes 1 to 15 (ps)
+     - -1.99, -2.90 (code 1)
+   * - reference_spur (dBc)
+     - -76.5
+   * - loop bench and pump bench CPU time (minutes)
+     - 48.4, 10.2
