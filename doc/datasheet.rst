@@ -665,11 +665,14 @@ Each row below is listed as open in the project's pending list.
    * - quadrature_order_held
      - At ff_cold a reverse order that is already at full amplitude persists for as long as en_vco stays high (270 deg in bands 0 and 7). Only a restart through en_vco ends it, which the sequencer makes when it reads order low (row quadrature_order_restart).
    * - startup_efold
-     - The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt, both in band 0 at 0.45 V. A small-signal loop gain of 2 needs more switch-pair gm or tail current, and the core has not been changed for it.
+     - The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt, both in band 0 at 0.45 V, where the coil's loss is highest. At tt it rises from 0.47 ns at -40 C to 0.78 ns at 125 C (note "Temperature sweep at tt"). Wider switch and coupling pairs with a smaller bank reached 0.46 ns at ss_hot but cost the temperature_drift row there (-39 mV), and more tail current or lvt switches did not serve (note "Start-up margin at ss_hot").
 
-One more item bears on use. The output buffers have no power-down and no
+Two more items bear on use. The output buffers have no power-down and no
 clk_en retiming, so the outputs are undefined while the oscillator is off and
-carry the start-up's short pulses.
+carry the start-up's short pulses. The varactor biases have not settled when
+the band search's first count opens, which makes that count read 100 to
+170 MHz high and can leave the search one band low (note "Varactor biases at
+the first band count").
 
 Power by block
 --------------
