@@ -44,8 +44,8 @@ xc_mid vm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, with xr_iso kee
 * a string of its own to vss, because the seven tank taps pump charge into vb_tap
 * as the amplitude moves. On the ladder that charge reached r_ref and closed a
 * loop through every sink and the oscillator's tail, which rang near 2 MHz.
-xmp_tap vb_tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
-xr_tap vb_tap vss vss sky130_fd_pr__res_high_po_0p35 l=214 $ 215 kohm, about 1.0 V
+xmp_tap vb_tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=40 mult=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, charges the seven tap loads before the first band count
+xr_tap vb_tap vss vss sky130_fd_pr__res_high_po_0p35 l=20.53 $ 21.4 kohm, a tenth, so the tap stays near 1.0 V at ten times the current
 xc_tap vb_tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the tap against the seven coupling networks
 
 * varactor gate biases
@@ -55,11 +55,11 @@ xc_tap vb_tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the tap aga
 * xd_var at the foot of the string lowers every tap by about 1.7 mV/K, so the
 * gates follow the varactor's capacitance drift with temperature; the resistor
 * drops above it stay flat because they share r_ref's material
-xmp_var vb_var2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
-xr_var2 vb_var2 vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=106.9 $ 0.48 V above vb_var1, keeps the top section's step inside the window at ss_hot
-xr_var1 vb_var1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=95.8 $ 0.43 V above vb_var0
-xr_var0 vb_var0 var_ctat vss sky130_fd_pr__res_high_po_0p35 l=14.9 $ 15 kohm, sets vb_var0 near 0.6 V at tt so the window keeps its gain at both temperature ends
-xd_var vss vss var_ctat var_ctat sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 0.52 V and -1.7 mV/K at 4.5 uA; body at source in its own well
+xmp_var vb_var2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=40 mult=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA, at 5 uA the gates' 6 pF a tap were still 0.2 to 0.8 V low at the first band count
+xr_var2 vb_var2 vb_var1 vss sky130_fd_pr__res_high_po_0p35 l=9.82 $ 10.7 kohm, a tenth, 0.48 V above vb_var1 as before, keeps the top section's step inside the window at ss_hot
+xr_var1 vb_var1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=8.71 $ 9.6 kohm, a tenth, 0.43 V above vb_var0
+xr_var0 vb_var0 var_ctat vss sky130_fd_pr__res_high_po_0p35 l=0.62 $ 1.6 kohm, a tenth and mostly contact, sets vb_var0 near 0.6 V at tt so the window keeps its gain at both temperature ends
+xd_var vss vss var_ctat var_ctat sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 0.52 V and -1.7 mV/K at 45 uA, ten times as wide for the string's current; body at source in its own well
 xc_var2 vb_var2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, absorbs the gates' charge
 xc_var1 vb_var1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2
 xc_var0 vb_var0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xc_var2
