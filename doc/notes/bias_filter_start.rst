@@ -200,7 +200,173 @@ settled run's own drift of 8 mV and far inside one count. In the bias-only
 decks at ss_hot the change also moved the final levels by -1.7, -3.0 and
 -4.5 mV.
 
-The change adds 90 uA to the bias cell. It was not kept, because it moves
-every varactor bias and the tap and so every oscillator figure, and the vco
-and quad benches have not been run with it at the three corners. The row
-review_filter_start stays open in ``signoff/pending``.
+The change moves every varactor bias and the tap and so every oscillator
+figure, so it was kept only once the oscillator, quadrature, loop and model
+benches had run with it (next section).
+
+Strings at ten times the current
+--------------------------------
+
+The varactor string and the tap string now run at 50 uA each. Their mirror
+devices (xmp_var, xmp_tap) have ten times the fingers, every string resistor
+(xr_var0 to xr_var2, xr_tap) has a tenth of its resistance, and xd_var is ten
+times as wide, so it stays at the same current density and keeps its
+temperature slope. The taps and the slope were compared in operating points
+of the bias bench's deck, run by hand with both versions of the cell (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vb_var0, vb_var1, vb_var2, vb_tap, 5 uA strings (V)
+     - 0.5921, 1.0213, 1.4997, 1.0094
+     - 0.4996, 0.9265, 1.4025, 0.9927
+     - 0.6356, 1.0679, 1.5499, 1.0208
+   * - the same, 50 uA strings (V)
+     - 0.5922, 1.0214, 1.4999, 1.0094
+     - 0.4981, 0.9237, 1.3984, 0.9912
+     - 0.6369, 1.0704, 1.5534, 1.0221
+   * - slope of vb_var0 over 10 K around the corner, 5 uA strings (mV/K)
+     - -1.72
+     - -1.66
+     - -1.70
+   * - the same, 50 uA strings (mV/K)
+     - -1.74
+     - -1.68
+     - -1.71
+
+The taps move by at most 4.1 mV (vb_var2 at ss_hot) and the slope by
+0.02 mV/K. The resistors at a tenth of their length carry a larger share of
+contact resistance, whose spread at the resistor corners differs from the
+body's, which accounts for most of the change at ss_hot and ff_cold.
+
+``signoff sim signoff/bloquad.toml bias --corner C`` with the change
+(schematic) reads the supply current and the sinks' start time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - current_ma, 5 uA strings (fcf874d, bias pull-up note)
+     - 0.3174
+     - 0.2698
+     - 0.3736
+   * - current_ma, 50 uA strings
+     - 0.4000
+     - 0.3397
+     - 0.4708
+   * - start_us, 5 uA strings
+     - 0.368
+     - 0.465
+     - 0.277
+   * - start_us, 50 uA strings
+     - 0.628
+     - 0.712
+     - 0.525
+
+The cell draws 83 uA more at tt, 0.15 mW. The sinks start 0.25 us later,
+because the 72 added mirror fingers load pg, but still 0.3 us before en_vco
+rises at 1.008 us.
+
+The runs below are ``signoff sim signoff/bloquad.toml BENCH --corner C`` on
+the working tree of 06bb54d, the commit that makes the change, before it was
+committed (schematic, with the extracted divider where a bench lists it).
+``make filter-start`` is the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter_start figure
+     - ss_hot
+     - ff_cold
+   * - first count (GHz)
+     - 3.8657
+     - 3.9430
+   * - settled (GHz)
+     - 3.8660
+     - 3.9470
+   * - difference (MHz)
+     - -0.3
+     - -4.0
+   * - first and last 64-cycle mean of the count, against settled (MHz)
+     - 5.0, -1.2
+     - -3.6, -4.0
+   * - var_bias0, var_bias1, var_bias2 at the count's start (mV)
+     - -3.4, -14.8, -17.7
+     - -0.3, -1.6, -1.7
+   * - tail_gate (mV)
+     - 0.0
+     - 0.0
+   * - settled run's drift (mV)
+     - -3.4
+     - -13.1
+   * - cpu_minutes
+     - 17.9
+     - 27.9
+
+The count now reads within 4 MHz of the settled frequency, under one count of
+15.6 MHz and a small fraction of the band overlap (146.5 MHz at ss_hot and
+204.9 MHz at ff_cold below), so the search's first decision is the settled
+band's. The waveforms at ff_cold show every line at its final level by about
+1.5 us after en_bias, with no ringing and no overshoot. At ss_hot the lines
+rise later and are still 3 to 18 mV low when the count opens, as in the
+bias-only deck, and reach their final levels about 2.7 us after en_bias. That
+puts the count's first 64 cycles 5.0 MHz high and its mean 0.3 MHz low, of
+the size of the settled run's own drift. tt was not run again with the
+committed change. The tt run of the attempt above, with the same currents and
+a tenth of the resistance, read -2.4 MHz.
+
+The benches whose rows the change could move read as follows. Every row met
+in the CI run on 3cf45af is still met, and the open rows are where they were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures with the change
+     - CI run on 3cf45af
+     - cpu_minutes
+   * - vco, tt
+     - range 3.582 to 4.343 GHz, overlap 201.7 MHz, startup_efold 0.519 ns
+     - 3.582 to 4.343, 201.7, 0.52
+     - 3.1
+   * - vco, ss_hot
+     - range 3.515 to 4.290 GHz, overlap 146.5 MHz, startup_efold 1.196 ns
+     - 3.514 to 4.289, 146.6, 1.20
+     - 2.6
+   * - vco, ff_cold
+     - range 3.649 to 4.316 GHz, overlap 204.9 MHz, startup_efold 0.424 ns
+     - 3.649 to 4.317, 205.6, 0.42
+     - 3.6
+   * - quad (no samples), tt
+     - quadrature 0.18 deg, swing 100.8 %, duty 47.9 %, coil 0.64 deg
+     - 0.18, 100.8, 47.9, 0.64
+     - 2.5
+   * - quad (no samples), ss_hot
+     - quadrature 0.16 deg, swing 93.3 %, duty 47.4 to 47.5 %, coil 0.44 deg
+     - 0.16, 93.3, 47.4 to 47.5, 0.44
+     - 1.9
+   * - quad (no samples), ff_cold
+     - quadrature 0.28 deg, swing 101.3 %, duty 49.0 %, coil 1.57 deg
+     - 0.28, 101.3, 49.0, 1.57
+     - 2.1
+   * - loop, ff_cold
+     - loop_static_offset -14.73 ps, lock 6.05 ps, lock_ratio 159 ppm, model_agreement 10.2 %, lock_sign -1
+     - -14.67, 6.0, 159, 10.2, -1
+     - 45.1
+   * - model, ss_hot
+     - temperature_drift 141.1 mV, jitter 0.558 ps, bandwidth 2.07 MHz, phase margin 61.0 deg, window 1.53 to 2.20 MHz and 58.1 deg, lock_time 17.25 us
+     - 136.9, 0.54, 2.07, 61.1, 1.56 to 2.21 and 58.1, 17.25
+     - 9.1
+
+loop_static_offset at ff_cold moved by 0.06 ps towards its limit of -15 ps.
+The loop bench there also printed 41.3 mW, which the power row does not read
+(it is judged at tt). The loop and model benches were not run at tt, nor the
+loop at ss_hot and the model at ff_cold, so the power at tt is the CI run's
+32.13 mW plus the cell's 0.15 mW from the bias bench, an estimate.

@@ -74,6 +74,7 @@ Start from en_bias
 
 The frequency trace from en_bias through the first band count has been run
 at tt, ss_hot and ff_cold (note "Varactor biases at the first band count").
-The varactor biases are 0.2 to 0.8 V short of their final levels when the
-first count opens, and the count reads 100 to 170 MHz high, so the row
-review_filter_start stays open in ``signoff/pending``.
+With the bias cell's strings at 5 uA the varactor biases were 0.2 to 0.8 V
+short of their final levels when the first count opened, and the count read
+100 to 170 MHz high. With the strings at 50 uA the count reads within 4 MHz of
+the settled frequency at ss_hot and ff_cold.
