@@ -253,7 +253,7 @@ body's, which accounts for most of the change at ss_hot and ff_cold.
      - tt
      - ss_hot
      - ff_cold
-   * - current_ma, 5 uA strings (fcf874d, bias pull-up note)
+   * - current_ma, 5 uA strings (fcf874d, note "Start-up pull-up inside the kit's bins")
      - 0.3174
      - 0.2698
      - 0.3736
