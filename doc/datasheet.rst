@@ -667,12 +667,9 @@ Each row below is listed as open in the project's pending list.
    * - startup_efold
      - The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt, both in band 0 at 0.45 V, where the coil's loss is highest. At tt it rises from 0.47 ns at -40 C to 0.78 ns at 125 C (note "Temperature sweep at tt"). Wider switch and coupling pairs with a smaller bank reached 0.46 ns at ss_hot but cost the temperature_drift row there (-39 mV), and more tail current or lvt switches did not serve (note "Start-up margin at ss_hot").
 
-Two more items bear on use. The output buffers have no power-down and no
+One more item bears on use. The output buffers have no power-down and no
 clk_en retiming, so the outputs are undefined while the oscillator is off and
-carry the start-up's short pulses. The varactor biases have not settled when
-the band search's first count opens, which makes that count read 100 to
-170 MHz high and can leave the search one band low (note "Varactor biases at
-the first band count").
+carry the start-up's short pulses.
 
 Power by block
 --------------

@@ -271,7 +271,7 @@ The rows below are those of the oscillator's periphery. Where a fix is not built
      - A filter of about 1 us would outlast the sequencer's waits and keep the tail on through a restart.
      - critical
      - Each filter resistor is shorted by a transmission gate while preset is high, which covers reset, the bias wait, the start, a restart and band search; en low pulls tail_gate to vss. The varactor filters have 1 pF each, since the string's 5 uA charges them whether shorted or not, and the tail filter 2 pF, since 10 pF made a restart take about 40 ns longer; the order bench gives a restart 120 ns, against the sequencer's 512 ns.
-     - Rows quadrature_order_start and quadrature_order_restart (vco_order bench, every corner), met in the CI run on b835d8d; the vco_split bench holds preset through its start as the sequencer does (note "Split supply run with the bias filters"). The frequency trace from en_bias through the first band count is not run (pending row review_filter_start).
+     - Rows quadrature_order_start and quadrature_order_restart (vco_order bench, every corner), met in the CI run on b835d8d; the vco_split bench holds preset through its start as the sequencer does (note "Split supply run with the bias filters"). The frequency trace from en_bias through the first band count (filter_start bench, ``make filter-start``) found the varactor biases 0.2 to 0.8 V low at the count and the count 100 to 170 MHz high on 592846c's strings. With the strings at 50 uA it read 0.3 and 4.0 MHz from the settled frequency at ss_hot and ff_cold (schematic, note "Varactor biases at the first band count").
    * - PR-2
      - A plain clock gate on clk_en would cut pulses, stop fb or blind qorder.
      - serious
