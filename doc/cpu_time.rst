@@ -1,6 +1,39 @@
 CPU time of CI
 ==============
 
+Runs outside CI
+---------------
+
+These runs are make targets and design runs that CI does not make. Each figure is the bench's own ``cpu_minutes``, from ``signoff sim`` on the commit named, while other simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - CPU minutes
+   * - ``make temperature-sweep``, vco at -40, 0, 27, 85 and 125 C
+     - 592846c
+     - 4.18, 4.24, 4.21, 2.95, 3.65
+   * - the same, quad without mismatch
+     - 592846c
+     - 3.57, 3.39, 2.78, 3.36, 3.32
+   * - ``make vco CORNER=tt`` (vco_sweep)
+     - 592846c
+     - 5.96
+   * - pump and loop at ff_passives_high (``benches/crossings.py``'s configuration)
+     - 592846c
+     - 10.2, 48.4
+   * - ``make filter-start`` at ss_hot and ff_cold, strings at 5 uA
+     - cef23bd
+     - 19.0, 30.3
+   * - ``make filter-start`` at ss_hot and ff_cold, strings at 50 uA
+     - 06bb54d
+     - 17.9, 27.9
+   * - model with the divider's and detector's edge noise, tt, ss_hot, ff_cold (not kept)
+     - d94115e
+     - 24.0, 22.4, 23.2
+
 Run on 87f1c3f
 --------------
 
