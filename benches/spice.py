@@ -32,30 +32,28 @@ FAILURES = re.compile(
 )
 
 
-# A kit expression that leaves its range on a trial step of gmin stepping fails that step
-# alone, and ngspice retries it with more gmin. Such an error inside stepping that then
-# completed is no failure: the quad run of ss_hot sample 1 met one in a varactor's cosh at
-# its transient's operating point.
-STEPPED = re.compile(
-    r"^(Note: Starting dynamic gmin stepping\n)"
-    r"(?:Error: [^\n]* out of range for \w+\n[ \t]+in line [^\n]*\n\n)+"
-    r"(?=Note: Dynamic gmin stepping completed$)",
-    re.MULTILINE,
+# A kit expression that leaves its range on a trial step of the operating point's search
+# fails that step alone, and ngspice retries it. The search goes from dynamic gmin stepping
+# to true gmin stepping and then source stepping, and a singular matrix on a source step is
+# retried too, so such messages before a stepping that completes are no failure. The quad
+# run of ss_hot sample 1 met a varactor's cosh inside dynamic stepping, the pushing run at
+# ff_cold and the noise bench's gain deck just before it, and tt sample 2 with the 50 uA
+# strings inside true gmin stepping, which failed before source stepping completed.
+RANGE_ERROR = r"Error: [^\n]* out of range for \w+\n[ \t]+in line [^\n]*\n\n"
+RETRIED = (
+    rf"(?:{RANGE_ERROR}|Warning: (?:Dynamic|True) gmin stepping failed\n|"
+    r"Note: Starting (?:true gmin|source) stepping\n|Warning: singular matrix:[^\n]*\n\n)"
 )
-
-
-# The same error can come on the operating point's first attempt, just before the stepping
-# that then completes: the pushing run at ff_cold and the noise bench's gain deck met one.
-RANGE_ERRORS = r"(?:Error: [^\n]* out of range for \w+\n[ \t]+in line [^\n]*\n\n)"
-BEFORE_STEPPING = re.compile(
-    rf"^{RANGE_ERRORS}+(?=Note: Starting dynamic gmin stepping\n{RANGE_ERRORS}*Note: Dynamic gmin stepping completed$)",
+SEARCH = re.compile(
+    rf"^(?:{RANGE_ERROR})*Note: Starting dynamic gmin stepping\n{RETRIED}*"
+    r"(Note: (?:Dynamic gmin|True gmin|Source) stepping completed)$",
     re.MULTILINE,
 )
 
 
 def failure(content):
     """the line of an ngspice log that marks a failed simulation, or None"""
-    found = FAILURES.search(STEPPED.sub(r"\1", BEFORE_STEPPING.sub("", content)))
+    found = FAILURES.search(SEARCH.sub(r"\1", content))
     return found.group(0).strip() if found else None
 
 

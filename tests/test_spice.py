@@ -261,3 +261,34 @@ def test_a_range_error_just_before_completed_gmin_stepping_is_no_failure():
 def test_another_error_inside_gmin_stepping_is_a_failure():
     other = STEPPED_LOG.replace("-31235 out of range for cosh", "singular matrix")
     assert spice.failure(other) is not None
+
+
+SOURCE_STEPPED_LOG = """Warning: redefinition of .subckt cap_bank, ignored
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Error: 7153.8 out of range for cosh
+    in line b.xqvco.xcore_q.xv_var2_n.bcg
+
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: singular matrix:  check node xqvco.xcore_i.xv_var0_n.p2
+
+Note: Source stepping completed
+
+Circuit: * vco band 4 vctrl 0.92 order 1
+"""
+
+
+def test_retries_before_completed_source_stepping_are_no_failure():
+    assert spice.failure(SOURCE_STEPPED_LOG) is None
+
+
+def test_source_stepping_that_fails_is_a_failure():
+    failed = SOURCE_STEPPED_LOG.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    assert spice.failure(failed) == "Error"
+
+
+def test_a_singular_matrix_outside_the_search_is_a_failure():
+    late = SOURCE_STEPPED_LOG + "Warning: singular matrix:  check node x1.n2\n\n"
+    assert spice.failure(late) == "singular matrix"
