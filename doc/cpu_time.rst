@@ -12,6 +12,9 @@ These runs are make targets and design runs that CI does not make. Each figure i
    * - Run
      - Commit
      - CPU minutes
+   * - ``make loop-whole``, the whole loop on transistors for 1.1 us at tt
+     - 592846c
+     - 212.8
    * - ``make temperature-sweep``, vco at -40, 0, 27, 85 and 125 C
      - 592846c
      - 4.18, 4.24, 4.21, 2.95, 3.65

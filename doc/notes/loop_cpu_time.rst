@@ -105,4 +105,22 @@ The difference in the probe and the charge law between the two columns is mostly
 The whole loop on transistors
 -----------------------------
 
-The whole loop on transistors, started 1 ns off and run for 1.1 us at 200 time steps a cycle, is ``make loop-whole``. It was started once at tt and had used 136 CPU minutes, unfinished, when it was stopped, so CI uses the two-run form above.
+The whole loop on transistors, started with fb 1 ns late and run for 1.1 us at 200 time steps a cycle with KLU, is ``make loop-whole``. It ran to its end once at tt, on a clone of commit 592846c (schematic with the extracted divider), and took 212.8 CPU minutes, 3 hours 51 minutes of wall time, while the release run and other simulations shared the machine (it ran at raised priority and had 92 % of a core). An earlier start at tt had been stopped after 136 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the whole run at tt
+     - Value
+   * - lock_error_ps, largest phase error over the last 16 cycles
+     - 29.3
+   * - ratio_error_ppm
+     - 0.29
+   * - correction_sign
+     - 1
+   * - power_mw
+     - 32.01
+   * - band and vctrl at lock
+     - 5, 0.809 V
+
+The phase error read from the run's ref and fb edges falls from 969 ps to -72 ps in the first 130 ns, overshoots to -226 ps at about 260 ns, and then decays slowly toward the loop's static offset: -104 ps at 515 ns, -47 ps at 771 ns and -22 ps at 1.09 us. The run meets the lock row (100 ps) with the tail still settling, and it agrees in sign and size with the two-run form's lock point at tt (-12.1 ps in the settling run of the CI run on 3cf45af). At about 213 CPU minutes against the two-run form's 56 to 58 in CI, CI keeps the two-run form and the whole run stays a make target.
