@@ -1,6 +1,71 @@
 CPU time of CI
 ==============
 
+Run on 0592314
+--------------
+
+``.ci/run`` on a fresh clone of commit 0592314, with the varactor and tap strings at 50 uA. The whole run took 64.5 minutes of wall time on eight cores: the spec check 61.6 and the faults check 2.0, after the divider's own configuration (SIGNOFF PASS). It ended SIGNOFF OPEN with every fault caught. ``make loop-whole`` ran beside it at raised priority for its first 46 minutes, so nine simulations shared the eight cores for most of the spec check, and the times below are high by an unknown share against the run on 87f1c3f. The bench runs printed 383.9 CPU minutes in the spec check and 9.0 in the faults check, about 397 in all with the drawn divider's configuration, above the 360 aimed at. Nine of the 24 quad mismatch samples stopped on the run check of that commit (see the README) and printed no CPU time, so a whole run would have taken more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 5.0
+     - 4.4
+     - 5.4
+   * - vco_order
+     - 8.2
+     - 9.1
+     - 9.4
+   * - vco_split
+     - 5.7
+     - 4.5
+     - 5.2
+   * - cml_div2
+     - 1.3
+     - 1.3
+     - 1.4
+   * - tspc_div2
+     - 0.3
+     - 0.3
+     - 0.3
+   * - loop
+     - 57.6
+     - 59.1
+     - 58.5
+   * - loop_gain
+     - 4.1
+     - 3.6
+     - 4.6
+   * - model
+     - 14.0
+     - 11.4
+     - 15.8
+   * - pump
+     - 12.2
+     - 10.1
+     - 13.2
+   * - quad, nominal with the coil case
+     - 4.4
+     - 2.4
+     - 2.5
+   * - quad, mismatch samples that ended
+     - 2.1 to 8.0 (4 of 8)
+     - 1.3 to 3.0 (8 of 8)
+     - 1.5 to 2.7 (3 of 8)
+   * - logic
+     - 0.4
+     -
+     -
+   * - flow
+     - 11.5
+     -
+     -
+
 Runs outside CI
 ---------------
 

@@ -262,22 +262,22 @@ on commit 87f1c3f, which printed every other figure unchanged.
    * - range_low
      - at most 3.9 GHz
      - 3.582
-     - 3.514
+     - 3.515
      - 3.649
      - schematic
      - vco
    * - range_high
      - at least 4.1 GHz
      - 4.343
-     - 4.289
-     - 4.317
+     - 4.290
+     - 4.316
      - schematic
      - vco
    * - band_overlap
      - at least 1 MHz
      - 201.7
-     - 146.6
-     - 205.6
+     - 146.5
+     - 204.9
      - schematic
      - vco
    * - divider_low
@@ -325,22 +325,22 @@ on commit 87f1c3f, which printed every other figure unchanged.
    * - phase_margin
      - at least 55 deg
      - 59.8
-     - 61.1
-     - 56.7
+     - 61.0
+     - 56.8
      - model
      - model
    * - bandwidth_window_low
      - at least 1.5 MHz
      - 2.29
-     - 1.56
-     - 2.19
+     - 1.53
+     - 2.18
      - model
      - model
    * - bandwidth_window_high
      - at most 4 MHz
      - 2.51
-     - 2.21
-     - 3.21
+     - 2.20
+     - 3.20
      - model
      - model
    * - phase_margin_window
@@ -352,30 +352,30 @@ on commit 87f1c3f, which printed every other figure unchanged.
      - model
    * - jitter
      - at most 1.5 ps
-     - 0.45
-     - 0.54
-     - 0.48
+     - 0.47
+     - 0.56
+     - 0.50
      - model, estimate
      - model
    * - temperature_drift
      - at least 0 mV
-     - 269.8
-     - 136.9
-     - 222.7
+     - 271.7
+     - 141.1
+     - 217.8
      - model
      - model
    * - lock_time
      - at most 20 us
      - 17.25
      - 17.25
-     - 16.99
+     - 17.25
      - model with the RTL in Icarus
      - model
    * - reference_spur
      - at most -40 dBc
      - -70.3
      - -68.9
-     - -73.8
+     - -73.7
      - schematic
      - pump
    * - quadrature
@@ -464,9 +464,9 @@ on commit 87f1c3f, which printed every other figure unchanged.
      - vco
    * - supply_split
      - at most 0.1 mA
-     - 0.00081
-     - 0.00079
-     - 0.00079
+     - 0.00098
+     - 0.00080
+     - 0.00092
      - schematic
      - vco_split
    * - pump_static_offset
@@ -514,7 +514,7 @@ on commit 87f1c3f, which printed every other figure unchanged.
    * - loop_static_offset
      - -15 to 15 ps
      - -12.2
-     - -11.6
+     - -11.5
      - -14.7
      - schematic
      - loop, ten-cycle runs
@@ -535,13 +535,13 @@ on commit 87f1c3f, which printed every other figure unchanged.
    * - model_agreement
      - at most 20 %
      - 9.0
-     - 11.2
+     - 11.1
      - 10.2
      - model against the settling run
      - loop
    * - power
      - at most 40 mW
-     - 32.13
+     - 32.27
      -
      -
      - schematic
@@ -624,9 +624,9 @@ those of the same CI run on commit 3cf45af.
      - Result
    * - jitter_stretch
      - at most 0.3 ps
-     - 0.45
-     - 0.54
-     - 0.48
+     - 0.47
+     - 0.56
+     - 0.50
      - missed
    * - quadrature_3sigma
      - at most 3 deg, mean plus three sigma over 8 seeds
@@ -638,11 +638,11 @@ those of the same CI run on commit 3cf45af.
      - at most -60 dBc
      - -70.3
      - -68.9
-     - -73.8
+     - -73.7
      - met
    * - power_stretch
      - at most 30 mW at tt
-     - 32.13
+     - 32.27
      -
      -
      - missed
