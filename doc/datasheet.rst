@@ -234,7 +234,7 @@ Results
 Every figure comes from the schematic with the drawn divider's extracted
 layout in its place, from the phase-domain model fitted at each corner to those
 simulations, or from the logic's own tools, as its source says. The figures
-were printed by ``.ci/run`` on a fresh clone of commit 3cf45af, through
+were printed by ``.ci/run`` on a fresh clone of commit 0592314, through
 ``signoff run`` on ``signoff/cml_div2.toml`` and ``signoff/bloquad.toml``, and
 the bench column names the run of that CI run that made each one. Every bench
 ran its own simulations. The same figure comes from ``signoff sim
@@ -243,10 +243,12 @@ runs. The settling run has a behavioural oscillator and divider fitted at the
 corner, with the bias cell, PFD, pump and filter on transistors. The two
 ten-cycle runs are the whole macro on transistors, started about 50 ps either
 side of the settling run's lock point. A blank cell is a corner that the row
-does not name, and an unmet figure is marked as such. The tspc_div2 bench at
-tt reached its time-out in that run while it waited for free cores, and has
-since been given the other benches' time. Its tt figures come from the CI run
-on commit 87f1c3f, which printed every other figure unchanged.
+does not name, and an unmet figure is marked as such. In that run nine of
+the 24 quad mismatch samples printed no figure, because the run check of that
+commit read an operating point found by source stepping as a failure. The
+mismatch figures at tt and ff_cold come from ``signoff sim
+signoff/bloquad.toml quad --corner tt,ff_cold`` on commit 54b07ef, whose check
+reads a completed stepping as the end of the search.
 
 .. list-table::
    :header-rows: 1
@@ -387,9 +389,9 @@ on commit 87f1c3f, which printed every other figure unchanged.
      - quad
    * - quadrature_mismatch
      - at most 3 deg
-     - 5.21, unmet
+     - 5.20, unmet
      - 4.98, unmet
-     - 6.89, unmet
+     - 6.84, unmet
      - schematic
      - quad, 8 seeds
    * - quadrature_early
@@ -403,7 +405,7 @@ on commit 87f1c3f, which printed every other figure unchanged.
      - at least -3 deg
      - -3.57, unmet
      - -3.98, unmet
-     - -5.44, unmet
+     - -5.42, unmet
      - schematic
      - quad, 8 seeds
    * - quadrature_coil
@@ -610,7 +612,8 @@ Stretch rows
 ------------
 
 The stretch rows are printed by every run and gate nothing. The figures are
-those of the same CI run on commit 3cf45af.
+those of the same CI run on commit 0592314, and the mismatch figures those
+of the quad run on 54b07ef.
 
 .. list-table::
    :header-rows: 1
@@ -630,9 +633,9 @@ those of the same CI run on commit 3cf45af.
      - missed
    * - quadrature_3sigma
      - at most 3 deg, mean plus three sigma over 8 seeds
-     - 7.37
-     - 6.93
-     - 8.82
+     - 7.36
+     - 6.93 (3cf45af)
+     - 8.78
      - missed
    * - spur_stretch
      - at most -60 dBc
@@ -659,7 +662,7 @@ Each row below is listed as open in the project's pending list.
    * - Row
      - Reason
    * - quadrature_mismatch, quadrature_early_mismatch
-     - Under the kit's mismatch the worst quarter over eight seeds reaches 5.21, 4.98 and 6.89 deg at tt, ss_hot and ff_cold, and the shortest -3.57, -3.98 and -5.44 deg. The seeds draw differently from earlier runs since the bias cell's pull-up and the extracted divider added devices; the last run before them read 2.69, 2.78 and 3.41 deg. The buffers and their loads carried 91 % of the variance at tt. A resized buffer, the device multiplier, a buffer with complementary paths and a gate-only dummy were tried, and none was adopted.
+     - Under the kit's mismatch the worst quarter over eight seeds reaches 5.20, 4.98 and 6.84 deg at tt, ss_hot and ff_cold, and the shortest -3.57, -3.98 and -5.42 deg. The seeds draw differently from earlier runs since the bias cell's pull-up and the extracted divider added devices; the last run before them read 2.69, 2.78 and 3.41 deg. The buffers and their loads carried 91 % of the variance at tt. A resized buffer, the device multiplier, a buffer with complementary paths and a gate-only dummy were tried, and none was adopted.
    * - lock_sign
      - At ff_cold the whole loop's net charge a cycle is zero with fb 14.7 ps early, and the settling run locks at -5.7 ps. The early ten-cycle run still carries the varactors' start-up charge in its first cycles, and the cycles between the two points read a correction sign of -1. Three attempts are recorded in the design note on the static offset of the whole loop.
    * - quadrature_order_held

@@ -138,7 +138,7 @@ Every figure below comes from the schematic with the drawn divider's extracted l
 | lock_time from cold start (us) | at most 20 | 17.25 | 17.25 | 17.25 | model with the RTL in Icarus, model |
 | reference_spur (dBc) | at most -40 | -70.3 | -68.9 | -73.7 | schematic, pump |
 | quadrature, nominal, worst quarter's departure (deg) | at most 3 | 0.18 | 0.16 | 0.28 | schematic, quad |
-| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 5.21, open | 4.98, open | 6.89, open | schematic, quad samples |
+| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 5.20, open | 4.98, open | 6.84, open | schematic, quad samples (tt and ff_cold on 54b07ef) |
 | lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 12.3 | 11.6 | 6.0 | settling run, loop |
 | lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 282 | 521 | 159 | schematic, ten-cycle runs, loop |
 | lock_sign, counted from the lock point | 1 | 1 | 1 | -1, open | schematic, ten-cycle runs, loop |
@@ -164,7 +164,7 @@ The project's own rows:
 | clock_swing, smallest output swing (% of vdd) | at least 90 | 100.8 | 93.3 | 101.3 | schematic, quad |
 | clock_duty_low and clock_duty_high (%) | 45 to 55 | 47.9 | 47.4 to 47.5 | 49.0 | schematic, quad |
 | quadrature_early, nominal (deg) | at least -3 | -0.16 | -0.16 | -0.28 | schematic, quad |
-| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.57, open | -3.98, open | -5.44, open | schematic, quad samples |
+| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.57, open | -3.98, open | -5.42, open | schematic, quad samples (tt and ff_cold on 54b07ef) |
 | quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.64 | 0.44 | 1.57 | schematic, quad |
 | startup_efold, envelope from a small start, worst of bands 0 and 7 (ns) | at most 0.5 | 0.52, open | 1.20, open | 0.42 | schematic, vco |
 | tspc_divider_low and tspc_divider_high, one tspc stage (GHz) | at most 1.7, at least 2.4 | 0.125 and 4.5 (run on 87f1c3f) | 0.125 and 3.6 | 0.125 and 5.0 | schematic, tspc_div2, sweep ends |
@@ -176,7 +176,7 @@ The project's own rows:
 
 That run ended SIGNOFF OPEN in 64.5 minutes of wall time, with every fault caught, while `make loop-whole` ran beside it at raised priority for its first 46 minutes. Its figures are within 0.03 MHz in bandwidth, 0.02 ps in jitter, 5 mV in the drift margin, 0.26 us in lock time and 0.14 mW in power of the run on 3cf45af, before the varactor and tap strings went to 50 uA. Nine of its 24 quad mismatch samples printed no figure: their operating points were found by source stepping after gmin stepping had failed, which the run check of that commit read as a failure. The check now reads a completed stepping as the end of the search, and the mismatch figures below come from `signoff sim signoff/bloquad.toml quad --corner tt,ff_cold` on 54b07ef and from the CI run at ss_hot.
 
-The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.47 to 0.56 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner, with 8.82 degrees at ff_cold the worst, spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.27 mW.
+The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.47 to 0.56 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner, with 8.78 degrees at ff_cold the worst (tt and ff_cold from the quad run on 54b07ef), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.27 mW.
 
 Other figures, from the CI run on 3cf45af:
 
@@ -196,7 +196,7 @@ Other figures, from the CI run on 3cf45af:
 
 The pump's 15 codes each hold their static offset within 8 ps at every corner, since each code bit now has its own steering switches (note "Pump at every code"). Code 4 (200 uA) stays the reset value of the ICP registers, because it is the code from which the filter was chosen. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes; the divider's and PFD's timing noise is still left out (note "Slow noise through measured pushing"). The phase margin with the reference's sampling delay counted is 52.8 degrees at ff_cold. No row reads it, but it is under the 55 degrees of the margin rows, which read the loop without that delay. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry (note "Lock point of the ten-cycle runs").
 
-Two measured rows of the specification (quadrature_mismatch and lock_sign) and three of the project's (quadrature_early_mismatch, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter over eight seeds reaches 5.21, 4.98 and 6.89 degrees at tt, ss_hot and ff_cold. These seeds draw differently from those of earlier runs, because the bias cell's start-up pull-up and the extracted divider added devices, and they read about 1.7 times the spread of the last run on b835d8d (2.69, 2.78 and 3.41 degrees); the buffers, which carried 91 % of the variance at tt, are unchanged (notes "Quadrature error with mismatch" and "Drawn divider"). At ff_cold the whole loop's net charge crosses zero with fb 14.7 ps early, within the project row's 15 ps, but the early ten-cycle run still carries the varactors' start-up charge in its first cycles, so the cycles between that zero and the settling run's lock point at -5.7 ps read a correction sign of -1 (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt against 0.5 ns. These are listed in `signoff/pending`.
+Two measured rows of the specification (quadrature_mismatch and lock_sign) and three of the project's (quadrature_early_mismatch, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter over eight seeds reaches 5.20, 4.98 and 6.84 degrees at tt, ss_hot and ff_cold. These seeds draw differently from those of earlier runs, because the bias cell's start-up pull-up and the extracted divider added devices, and they read about 1.7 times the spread of the last run on b835d8d (2.69, 2.78 and 3.41 degrees); the buffers, which carried 91 % of the variance at tt, are unchanged (notes "Quadrature error with mismatch" and "Drawn divider"). At ff_cold the whole loop's net charge crosses zero with fb 14.7 ps early, within the project row's 15 ps, but the early ten-cycle run still carries the varactors' start-up charge in its first cycles, so the cycles between that zero and the settling run's lock point at -5.7 ps read a correction sign of -1 (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt against 0.5 ns. These are listed in `signoff/pending`.
 
 The lock transient in `doc/plots/lock_transient.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the tt folders of the CI run on 3cf45af by `benches/plot_lock.py` and `benches/plot_phase_noise.py`. The layout in `doc/plots/cml_div2_layout.png` is drawn by `layout/plot_cml_div2.py` from the GDS of e58da36's script. The tuning curves in `doc/plots/tuning_curves.png` come from `make vco CORNER=tt` and `make plots` on commit 592846c (schematic with the extracted divider). The cold start in `doc/plots/cold_start.png` is drawn by `make coldstart-plot` from the plant that the model bench fitted at tt in the release run on 592846c (model). qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). `make loop-whole`, the whole loop on transistors for 1.1 us from a 1 ns error, ran to its end at tt on 592846c in 212.8 CPU minutes and read a largest error of 29.3 ps over its last 16 cycles, a ratio error of 0.29 ppm, a correction sign of 1 and 32.0 mW (note "CPU time of the closed loop"). `make temperature-sweep` met every vco and quad row from -40 to 125 C at tt except startup_efold (note "Temperature sweep at tt"). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
