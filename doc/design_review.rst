@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - The whole loop on transistors, about 280 devices and 0.9 million time points for 1.1 us, could take 12 to 38 minutes a corner on one thread.
      - serious
      - Its CPU time is measured once at tt. Over 25 minutes, CI uses the two-run form and the whole run is a make target.
-     - ``make loop-whole``, with the time recorded in ``doc/notes/loop_cpu_time.rst``.
+     - ``make loop-whole`` at tt on 592846c took 212.8 CPU minutes and met the lock row with 29.3 ps (note "CPU time of the closed loop").
    * - DR-8
      - pwin, one flag per 8 ns reference cycle, was sampled by a two-flop synchroniser on the 16 ns logic clock, so every other cycle was missed.
      - moderate
