@@ -167,14 +167,14 @@ The project's own rows:
 | quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.57, open | -3.98, open | -5.42, open | schematic, quad samples (tt and ff_cold on 54b07ef) |
 | quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.64 | 0.44 | 1.57 | schematic, quad |
 | startup_efold, envelope from a small start, worst of bands 0 and 7 (ns) | at most 0.5 | 0.52, open | 1.20, open | 0.42 | schematic, vco |
-| tspc_divider_low and tspc_divider_high, one tspc stage (GHz) | at most 1.7, at least 2.4 | 0.125 and 4.5 (run on 87f1c3f) | 0.125 and 3.6 | 0.125 and 5.0 | schematic, tspc_div2, sweep ends |
+| tspc_divider_low and tspc_divider_high, one tspc stage (GHz) | at most 1.7, at least 2.4 | 0.125 and 4.5 | 0.125 and 3.6 | 0.125 and 5.0 | schematic, tspc_div2, sweep ends |
 | pump_static_offset, at the lock point (ps) | -15 to 15 | -4.7 | -5.7 | -2.5 | schematic, pump |
 | pump_code_offset, worst of codes 1 to 15 (ps) | -15 to 15 | -3.8 | -7.4 | -2.8 | schematic, pump (code 1 at every corner) |
 | loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -12.2 | -11.5 | -14.7 | schematic, ten-cycle runs, loop |
 | loop_gain_bandwidth, the lock point alone (MHz) | 1.5 to 4 | 2.31 | 2.06 | 2.74 | model, loop_gain |
 | loop_gain_phase_margin, the lock point alone (deg) | at least 55 | 60.2 | 61.2 | 56.7 | model, loop_gain |
 
-That run ended SIGNOFF OPEN in 64.5 minutes of wall time, with every fault caught, while `make loop-whole` ran beside it at raised priority for its first 46 minutes. Its figures are within 0.03 MHz in bandwidth, 0.02 ps in jitter, 5 mV in the drift margin, 0.26 us in lock time and 0.14 mW in power of the run on 3cf45af, before the varactor and tap strings went to 50 uA. Nine of its 24 quad mismatch samples printed no figure: their operating points were found by source stepping after gmin stepping had failed, which the run check of that commit read as a failure. The check now reads a completed stepping as the end of the search, and the mismatch figures below come from `signoff sim signoff/bloquad.toml quad --corner tt,ff_cold` on 54b07ef and from the CI run at ss_hot.
+That run ended SIGNOFF OPEN in 64.5 minutes of wall time, with every fault caught, while `make loop-whole` ran beside it at raised priority for its first 46 minutes. Its figures are within 0.03 MHz in bandwidth, 0.02 ps in jitter, 5 mV in the drift margin, 0.26 us in lock time and 0.14 mW in power of the run on 3cf45af, before the varactor and tap strings went to 50 uA. Nine of its 24 quad mismatch samples printed no figure: their operating points were found by source stepping after gmin stepping had failed, which the run check of that commit read as a failure. The check now reads a completed stepping as the end of the search, and the mismatch figures in the tables come from `signoff sim signoff/bloquad.toml quad --corner tt,ff_cold` on 54b07ef and from the CI run at ss_hot.
 
 The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.47 to 0.56 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner, with 8.78 degrees at ff_cold the worst (tt and ff_cold from the quad run on 54b07ef), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.27 mW.
 
