@@ -305,14 +305,14 @@ reads a completed stepping as the end of the search.
      - cml_div2, in signoff/cml_div2.toml
    * - tspc_divider_low
      - at most 1.7 GHz
-     - 0.125 (run on 87f1c3f)
+     - 0.125
      - 0.125
      - 0.125
      - schematic
      - tspc_div2
    * - tspc_divider_high
      - at least 2.4 GHz
-     - 4.5 (run on 87f1c3f)
+     - 4.5
      - 3.6
      - 5.0
      - schematic
