@@ -27,7 +27,7 @@ layout-plot: layout
 	$(PYTHON) layout/plot_cml_div2.py build/gds/cml_div2.gds doc/plots/cml_div2_layout.png
 
 # the closed loop at the typical corner
-lock:
+lock: layout
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/bloquad.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 
@@ -38,7 +38,7 @@ bringup:
 
 # the plant is the one the model bench fits at tt
 PLANT ?= build/signoff/bloquad.sim.model/spec/model/tt/model/plant.json
-coldstart:
+coldstart: layout
 	signoff sim $(CONFIG) model --corner tt
 	$(MAKE) coldstart-plot
 
@@ -47,42 +47,42 @@ coldstart-plot:
 	$(PYTHON) tb/plot_coldstart.py build/coldstart/coldstart.json doc/plots/cold_start.png "Cold start at tt, the logic in Icarus around the plant that the model bench fitted (model)"
 
 # the window figures of every pump code, from which the code was chosen
-codes:
+codes: layout
 	MODEL_CODES=all signoff sim $(CONFIG) model --corner $(CORNER)
 
 # every band at five control voltages, with the gain, amplitude, current and bank figures
-vco:
+vco: layout
 	signoff sim $(CONFIG) vco_sweep --corner $(CORNER)
 
 # each band's reach at -40 and 125 c at the corner's process and supply
-vco-drift:
+vco-drift: layout
 	signoff sim $(CONFIG) vco_drift --corner $(CORNER)
 
-divider:
+divider: layout
 	signoff sim $(CONFIG) cml_div2 --corner $(CORNER)
 
 # the whole loop on transistors from a 1 ns phase error, with its CPU time
-loop-whole:
+loop-whole: layout
 	signoff sim $(CONFIG) loop_whole --corner tt
 
 # the cold start from en_bias through the first band count, with the bias filters shorted
-filter-start:
+filter-start: layout
 	signoff sim $(CONFIG) filter_start --corner $(CORNER)
 
 # each block's power in a locked run of the whole macro at tt
-power:
+power: layout
 	signoff sim $(CONFIG) power_split --corner tt
 
 # the oscillator and quad benches at five temperatures, typical process and supply
 TEMPERATURES := -40,0,27,85,125
 # both benches run even when the first misses a row, and the target fails if either does
-temperature-sweep:
+temperature-sweep: layout
 	signoff sim $(CONFIG) vco --corner tt --at temp=$(TEMPERATURES); vco=$$?; \
 	signoff sim $(CONFIG) quad --corner tt --samples 0 --at temp=$(TEMPERATURES); quad=$$?; \
 	[ $$vco -ne 0 ] && exit $$vco; exit $$quad
 
 # the quad bench over thirty mismatch seeds at tt
-quad-mismatch:
+quad-mismatch: layout
 	signoff sim $(CONFIG) quad --corner tt --samples 30
 
 # the logic through the stock OpenROAD flow to routing, timed at its slow and fast corners
@@ -90,7 +90,7 @@ flow:
 	signoff sim $(CONFIG) flow
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
 plots:
