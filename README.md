@@ -233,7 +233,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit 87f1c3f, in which every bench ran its own simulations, took 47.5 minutes of wall time on eight cores, 44.6 of them in the spec check and 2.0 in the faults check, and its bench runs printed about 342 CPU minutes. The run on 0592314 took 64.5 minutes and about 397 CPU minutes with `make loop-whole` beside it (the CPU time table holds both). On a machine with two cores that is at least 171 minutes, beyond CI's 120 minutes, so CI cannot yet land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. Its last timed run, on a fresh clone of 814e874 before the loop bench was cut, took 19.3 minutes of wall time and 36.2 CPU minutes; the loop bench alone at tt took 30.8 CPU minutes and 15.8 minutes of wall time with `signoff sim` on 7bb8316.
+The whole CI run on commit 87f1c3f, in which every bench ran its own simulations, took 47.5 minutes of wall time on eight cores, 44.6 of them in the spec check and 2.0 in the faults check, and its bench runs printed about 342 CPU minutes. The run on 0592314 took 64.5 minutes and about 397 CPU minutes with `make loop-whole` beside it (the CPU time table holds both). On a machine with two cores that is at least 171 minutes, beyond CI's 120 minutes, so CI cannot yet land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 2801575 with an empty HOME it built the divider's layout, ran the loop bench and wrote the plot in 19.1 minutes of wall time, and the bench printed 36.2 CPU minutes (lock error 12.3 ps, correction sign 1, schematic with the extracted divider).
 
 ## Use
 
