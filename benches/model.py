@@ -404,6 +404,16 @@ def main():
     print("jitter (estimate from device noise and simulated sensitivities; ngspice has no periodic noise):")
     for name, share in noise["shares"].items():
         print(f"  {name:14s} {noise['parts'][name] * 1e15:8.1f} fs  {100 * share:5.1f} % of the variance")
+    details = json.loads((folder / "noise" / "noise_details.json").read_text())
+    edges = details["edges"]
+    print("fb path edges at the PFD, once a reference cycle (kicks and .noise on transistors):")
+    print("  unit        white_fs  flicker_over_white_at_10khz  linearity  largest devices")
+    for name, unit in edges.items():
+        largest = sorted(unit["devices"], key=lambda path: -unit["devices"][path]["variance"])[:3]
+        print(
+            f"  {name:10s} {np.sqrt(unit['variance']) * 1e15:9.2f} {unit['flicker'] / 1e4 / (2 * unit['variance'] / F_REF):28.3g}"
+            f"  {max(np.abs(unit['linearity'])):9.3f}  {' '.join(largest)}"
+        )
 
     row = table[fit.PUMP_CODE]
     spice.figure("pump_code", fit.PUMP_CODE)
@@ -434,6 +444,9 @@ def main():
     spice.figure("jitter_ps", noise["jitter"] * 1e12)
     for name, share in noise["shares"].items():
         spice.figure(f"jitter_{name}_pct", 100 * share)
+    spice.figure("jitter_divider_pfd_fs", noise["parts"]["divider_pfd"] * 1e15)
+    spice.figure("edge_white_fs", np.sqrt(sum(unit["variance"] for unit in edges.values())) * 1e15)
+    spice.figure("edge_cpu_minutes", details["edge_cpu_seconds"] / 60)
     spice.figure("lock_us", cold["lock_us"])
     spice.figure("cold_start_band", cold["band"])
     spice.figure("cpu_minutes", cpu_minutes(started))

@@ -1,7 +1,7 @@
 import json
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
 from model import noise as noise_model
 
+import edge_noise
 import measure as measurements
 import noise_decks as decks
 import spice
@@ -28,6 +29,8 @@ LINEARITY_TOLERANCE = 0.15
 # the four tank nodes are equal by symmetry
 TANK_NODES = 4
 WHITE_OFFSETS = np.geomspace(1e3, 1e9, 7)
+# the edges' flicker and white parts meet in this span, which log-log steps must follow
+EDGE_OFFSETS = np.geomspace(1e3, 1e9, 61)
 BAND_TOP = 1e8
 PEAK_SPAN = 1.3
 
@@ -369,6 +372,15 @@ def read_density(*paths):
 # all sources at the lock point
 
 
+def edge_source(edges, offsets=EDGE_OFFSETS):
+    """the fb path's timing noise at the PFD, every unit's edge once a reference cycle"""
+    if not edges:
+        raise measurements.MeasureError("no edge of the fb path was measured")
+    variance = sum(unit["variance"] for unit in edges.values())
+    flicker = sum(unit["flicker"] for unit in edges.values())
+    return {"kind": "reference", "offsets": offsets, "density": noise_model.edge_phase_noise(offsets, variance, flicker, REFERENCE)}
+
+
 
 
 def measure(corner, folder, lock, workers=2):
@@ -383,9 +395,17 @@ def measure(corner, folder, lock, workers=2):
     code = pump_code(lock)
 
     # three chains, each a coarse run, then a fine sweep round its peak; the ISF chain is the longest
+    # and hands the tank's waveform to a fourth, the fb path's edges
+    tank_waveform = Future()
+
     def tank_chain():
         spice.run(folder, "isf", decks.isf_deck(corner, band, control))
-        isf = measure_isf(folder / "isf.txt")
+        try:
+            isf = measure_isf(folder / "isf.txt")
+        except BaseException as error:
+            tank_waveform.set_exception(error)
+            raise
+        tank_waveform.set_result(isf)
         spice.run(folder, "tank_noise", decks.tank_noise_deck(corner, band, control, isf["tanks"], isf["frequency"]))
         return isf
 
@@ -417,9 +437,12 @@ def measure(corner, folder, lock, workers=2):
         spice.run(folder, "pump_peak", decks.pump_noise_deck(corner, code, control, window, "pump_peak"))
         return width
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        chains = [spice.submit(pool, chain) for chain in (tank_chain, frequency_chain, pump_chain)]
-        isf, (gains, push), width = (chain.result() for chain in chains)
+    def edge_chain():
+        return edge_noise.measure_chain(corner, folder / "edges", tank_waveform.result(), workers=workers)
+
+    with ThreadPoolExecutor(max_workers=workers + 2) as pool:
+        chains = [spice.submit(pool, chain) for chain in (tank_chain, frequency_chain, pump_chain, edge_chain)]
+        isf, (gains, push), width, edges = (chain.result() for chain in chains)
 
     levels = [white_levels(folder / f"high{k:02d}.txt") for k in range(PHASES)]
     fm_f, fm = merged(folder / "fm.txt", folder / "fm_peak.txt")
@@ -432,6 +455,7 @@ def measure(corner, folder, lock, workers=2):
         "bias": {"kind": "frequency", "offsets": fm_f, "density": fm["bias"]},
         "pump": {"kind": "pump", "offsets": pump_offsets, "density": gated(pump_offsets, pump_density, width)},
         "filter": {"kind": "resistors", "temperature": corner["temp"] + 273.15},
+        "divider_pfd": edge_source(edges),
     }
     details = {
         "corner": corner["name"],
@@ -451,6 +475,8 @@ def measure(corner, folder, lock, workers=2):
         "pushing_per_volt": push["per_volt"],
         "tail_current": push["tail_current"],
         "white_levels": levels,
+        "edges": edges,
+        "edge_cpu_seconds": spice.cpu_seconds(folder / "edges"),
     }
     (folder / "noise_details.json").write_text(json.dumps(details, indent=1))
     return sources

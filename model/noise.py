@@ -75,6 +75,22 @@ def upconverted(offsets, isf, qmax, level, shape):
     return np.mean(gamma * np.sqrt(level)) ** 2 * shape / (4 * np.pi**2 * qmax**2 * f**2)
 
 
+def edge_phase_noise(offsets, variance, flicker, rate):
+    """phase noise at the PFD (reference rad^2/Hz) of an edge whose timing error is drawn
+    once a reference cycle, with a white variance (s^2) and a flicker part of flicker / f
+    (s^2/Hz)
+
+    A white sequence sampled at the reference rate spreads its variance evenly to half
+    that rate, so its single-sided density is 2 variance / rate.
+    """
+    f = np.asarray(offsets, dtype=float)
+    if not (np.isfinite(variance) and np.isfinite(flicker)) or variance < 0 or flicker < 0:
+        raise NoiseError("an edge's variance and flicker part must be finite and not negative")
+    if not rate > 0 or np.any(f <= 0):
+        raise NoiseError("the rate and the offsets must be positive")
+    return (2 * np.pi * rate) ** 2 * (2 * variance / rate + flicker / f)
+
+
 def ssb_dbc(s_phi):
     """L(f) in dBc/Hz from the single-sided phase noise"""
     return 10 * np.log10(np.asarray(s_phi, dtype=float) / 2)
