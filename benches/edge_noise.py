@@ -234,6 +234,21 @@ def spread_offsets(times, activity, count, floor=0.3):
     return np.interp(np.linspace(0, cumulative[-1], count), cumulative, times)
 
 
+def checked_kick(offsets, entry):
+    """the kick nearest the unit's input edge, where the doubled kick checks the single one
+
+    A chained stage's sensitivity peaks just after its input edge. At the window's middle
+    offset the divider's had fallen to a tenth of its peak at ff_cold, and at the output
+    edge the buffer's was falling steeply, so a few femtoseconds of drift from cycle to
+    cycle read there as departures of half the largest value. The detector's kicks are
+    placed by the nets' slew, so its middle kick already sits where they move.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)) or not np.isfinite(entry):
+        raise measure.MeasureError("the kick offsets and the input edge must be finite")
+    return int(np.argmin(np.abs(offsets - entry)))
+
+
 def linearity(single, doubled, shares, tolerance=LINEARITY_TOLERANCE, single_tolerance=SINGLE_TOLERANCE, carrying=CARRYING_SHARE):
     """the doubled kick's shift per charge against the single kick's at the same offset, one value a net
 
@@ -511,15 +526,15 @@ def window_edges(unit, table, vdd, after):
     return first, anchor, last
 
 
-# Kicked nets. With every net kicked at tt, the nets left out here carried 1.7 % of the
-# divider's variance, 2.9 % of the buffer's, 0.4 % of a tspc stage's and 1.1 % of the
-# detector's down side: the master latch and the taps, whose devices do not switch
-# while the slave sets div2, the bias lines and the buffer's self-bias, which change
-# little within the window and would hold a kick into the next cycle, the buffer's
-# other half, and the precharge and reset nodes. The detector's reset path is shared
-# by both flip-flops, so its nets move the ends of up and dn alike and cancel in their
-# difference (a kick on reset_b moved it by 0.04 ps/fC, against 20 on the flip-flop's
-# own nodes).
+# Kicked nets. Kicked one by one with every other net at tt, the nets left out here
+# carried 1.7 % of the divider's variance (its master latch, taps and bias lines),
+# 2.9 % of the buffer's (its taps, self-bias, bias line and other half), 0.4 % of a tspc
+# stage's (the first two stages' nodes and the reset stack) and 1.1 % of the detector's
+# down side (the flip-flop's master and clock nodes, fb and dnb). The bias lines, taps
+# and self-bias would also hold a kick into the next cycles. The detector's reset path
+# is shared by both flip-flops, so its nets move the ends of up and dn alike and cancel
+# in their difference (a kick on reset_b moved it by 0.04 ps/fC, against 20 on the
+# flip-flop's own nodes).
 DIVIDER_NETS = ("xstage.track_s", "xstage.hold_s", "xstage.tail_s", "xstage.m_n", "d_p", "d_n")
 BUFFER_NETS = ("xstage.s0", "xstage.s1", "xstage.tail", "div2")
 TSPC_NETS = ("xstage.q", "xstage.z", "out")
@@ -785,14 +800,16 @@ def plan(unit, table, nets, noisy, startup, vdd, cells, kicks=KICKS, spacing=1):
         raise measure.MeasureError(f"{unit.name}: {anchors.size - start} cycles after the start, {cycles[-1] - start + 1} wanted")
     first, anchor, last = window_edges(unit, table, vdd, anchors[start] - 1e-15)
     offsets = kick_window(first, anchor, last, kicks)
+    t = table["time"]
     if unit.spread:
-        t = table["time"]
         grid = np.linspace(anchor + offsets[0], anchor + offsets[-1], 1000)
         activity = sum(np.abs(np.gradient(np.interp(grid, t, table[f"v({unit.net(net, 0)})"]), grid)) for net in noisy)
         offsets = spread_offsets(grid, activity, kicks) - anchor
+        check = kicks // 2
+    else:
+        check = checked_kick(offsets, first - anchor)
     times = anchors[cycles[:-1]] + offsets
-    doubled = anchors[cycles[-1]] + offsets[kicks // 2]
-    t = table["time"]
+    doubled = anchors[cycles[-1]] + offsets[check]
     held = {net: np.interp(times, t, table[f"v({unit.net(net, 0) if net not in unit.inputs else unit.input_net(net)})"]) for net in nets}
     devices = unit.devices(cells, noisy)
     probes, chosen = probe_nets(devices, noisy)
@@ -804,6 +821,7 @@ def plan(unit, table, nets, noisy, startup, vdd, cells, kicks=KICKS, spacing=1):
         "times": np.append(times, doubled),
         "charges": np.append(np.full(kicks, unit.charge), 2 * unit.charge),
         "cycles": cycles,
+        "check": check,
         "spacing": spacing,
         "noisy": noisy,
         "held": held,
@@ -877,7 +895,8 @@ def unit_figures(unit, found, shifts, blocks):
     if not total > 0:
         raise measure.MeasureError(f"{unit.name}: the kicks and noise give no variance")
     shares = [sum(device["variance"] for device in devices.values() if net in device["ends"]) / total for net in noisy]
-    departures = linearity([single[net][kicks // 2] for net in noisy], [shifts[net][kicks] for net in noisy], shares).tolist()
+    check = found["check"]
+    departures = linearity([single[net][check] for net in noisy], [shifts[net][kicks] for net in noisy], shares).tolist()
     ends = end_share(offsets, {path: device["sensitivity"] for path, device in devices.items()}, {path: device["white"] for path, device in devices.items()})
     if unit.mirror is not None:
         for path in list(devices):

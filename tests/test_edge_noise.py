@@ -191,6 +191,7 @@ class Plain:
 def unit_case(h_a, h_b):
     offsets = np.linspace(0.0, 100e-12, 5)
     found = {
+        "check": 2,
         "offsets": offsets,
         "noisy": ["a", "b"],
         "probes": ["a"],
@@ -287,6 +288,14 @@ def test_end_share_reads_the_window_edges():
     assert edge_noise.end_share(offsets, {"a": np.array([0, 0, 1, 0, 0.0])}, {"a": np.ones(5)}) == pytest.approx(0.0)
     with pytest.raises(MeasureError):
         edge_noise.end_share(offsets, {"a": np.zeros(5)}, {"a": np.ones(5)})
+
+
+def test_the_doubled_kick_goes_next_to_the_input_edge():
+    offsets = np.array([-150e-12, -110e-12, -70e-12, -30e-12, 10e-12])
+    assert edge_noise.checked_kick(offsets, -100e-12) == 1
+    assert edge_noise.checked_kick(offsets, -60e-12) == 2
+    with pytest.raises(MeasureError):
+        edge_noise.checked_kick(offsets, np.nan)
 
 
 def test_kicks_gather_where_the_nets_move():
