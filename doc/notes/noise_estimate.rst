@@ -98,10 +98,11 @@ temperature.
 Not included
 ------------
 
-The timing noise of the divider and the PFD is not simulated. White edge
-jitter of 100 fs rms at the PFD inputs would add 30 fs at the output with the
-loop of the results below. The reference is noiseless, and supply noise is
-not modelled.
+The reference is noiseless, and supply noise is not modelled. The timing
+noise of the divider and the PFD is left out of the results below. The model
+bench estimates it as source divider_pfd, from kicks and .noise along each
+edge of the fb path (note "Timing noise of the divider and the phase
+detector").
 
 Results
 -------
