@@ -51,7 +51,7 @@ rclkp source_p clk_p 100
 rclkn source_n clk_n 100
 
 xdiv clk_p clk_n out_p out_n ibias_div vb_tap rst vdd_div 0 cml_div2
-xbuf out_p out_n clock ibias_buf vb_tap vdd_load 0 cml2cmos
+xbuf out_p out_n clock ibias_buf vb_tap vdd_load vdd_load vdd_load 0 cml2cmos
 xtspc clock tspc_out 0 vdd_load 0 tspc_div2
 cw_clock clock 0 10f
 

@@ -129,6 +129,7 @@ def deck(corner, sequenced, stop, step=STEP):
         words = lines[found[0]].split()
         words[position] = new
         lines[found[0]] = " ".join(words)
+    lines = oscillator.with_buffer_enable(lines, "en_vco")
     replace_line(lines, "venable", sources["venable"])
     replace_line(lines, "vband2", sources["vband2"])
 

@@ -96,7 +96,7 @@ vreset rst_div 0 pwl(0 {vdd} {RESET_RELEASE - 0.1e-9:.4e} {vdd} {RESET_RELEASE:.
 {control_sources(vdd, band, icp_code)}
 {reference_source(vdd, first_edge)}
 
-xdut ref fb pwin order clk0 clk90 clk180 clk270 en en rst_div preset band0 band1 band2 icp0 icp1 icp2 icp3 vdd 0 bloquad
+xdut ref fb pwin order clk0 clk90 clk180 clk270 en en en rst_div preset band0 band1 band2 icp0 icp1 icp2 icp3 vdd 0 bloquad
 
 * the serializer's clock inputs, on their own supply
 xload0 clk0 0 0 vload vload nc0 sky130_fd_sc_hd__clkinv_4

@@ -67,6 +67,7 @@ def deck(corner, band, kick, restart=True):
     words = lines[found[0]].split()
     words[-5] = "en_vco"
     lines[found[0]] = " ".join(words)
+    lines = oscillator.with_buffer_enable(lines, "en_vco")
 
     # the sequencer holds preset high through start and restart, so the bias filters are shorted
     presets = [k for k, line in enumerate(lines) if line.split()[:1] == ["vpreset"]]

@@ -49,6 +49,7 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd_load vss bias",
         "rpump ib_cp vdd_load 20k",
         f"venable en 0 {high}",
+        f"vclock_enable clk_en 0 {high}",
         "",
         *preset_source(vdd, preset_release),
         "",
@@ -58,13 +59,13 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "xcoil_q q_p q_n vdd vdd vss coil",
         "",
         "* tank loads as in the macro",
-        "xbuf0 i_p i_n clk0 ib_buf vb_tap vdd_load vss cml2cmos",
-        "xbuf180 i_n i_p clk180 ib_buf vb_tap vdd_load vss cml2cmos",
-        "xbuf90 q_p q_n clk90 ib_buf vb_tap vdd_load vss cml2cmos",
-        "xbuf270 q_n q_p clk270 ib_buf vb_tap vdd_load vss cml2cmos",
+        "xbuf0 i_p i_n clk0 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
+        "xbuf180 i_n i_p clk180 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
+        "xbuf90 q_p q_n clk90 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
+        "xbuf270 q_n q_p clk270 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
         "xdiv i_p i_n d_p d_n ib_div vb_tap vss vdd_load vss cml_div2",
         "xdummy q_p q_n ib_div vb_tap vdd_load vss cml_div2_dummy",
-        "xbufdiv d_p d_n div2 ib_buf vb_tap vdd_load vss cml2cmos",
+        "xbufdiv d_p d_n div2 ib_buf vb_tap en vdd_load vdd_load vss cml2cmos",
         "cdiv2 div2 vss 10f",
         "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder",
         "xsync order vss vss vdd_load vdd_load order_b sky130_fd_sc_hd__inv_1",
@@ -119,6 +120,22 @@ def deck(corner, band, control, order=1, stop=STOP, temp=None, split=0.0, step=S
         "",
     ]
     return "\n".join(lines)
+
+
+BUFFERS = ("xbuf0", "xbuf180", "xbuf90", "xbuf270", "xbufdiv")
+
+
+def with_buffer_enable(lines, net):
+    """the five buffers' en on net, as en_vco drives them in the macro"""
+    lines = list(lines)
+    for name in BUFFERS:
+        found = [k for k, line in enumerate(lines) if line.split()[:1] == [name]]
+        if len(found) != 1 or lines[found[0]].split()[-5] != "en":
+            raise spice.SimulationError(f"the oscillator deck has no single {name} line with en at -5")
+        words = lines[found[0]].split()
+        words[-5] = net
+        lines[found[0]] = " ".join(words)
+    return lines
 
 
 def without_klu(text):

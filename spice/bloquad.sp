@@ -1,4 +1,4 @@
-.subckt bloquad ref fb pwin order clk0 clk90 clk180 clk270 en_bias en_vco rst_div preset
+.subckt bloquad ref fb pwin order clk0 clk90 clk180 clk270 en_bias en_vco clk_en rst_div preset
 + band0 band1 band2 icp0 icp1 icp2 icp3 vdd vss
 
 * bias
@@ -9,11 +9,11 @@ xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en_
 xcoil_i i_p i_n vdd vdd vss coil
 xcoil_q q_p q_n vdd vdd vss coil
 
-* output buffers, two on each tank
-xbuf0 i_p i_n clk0 ib_buf vb_tap vdd vss cml2cmos
-xbuf180 i_n i_p clk180 ib_buf vb_tap vdd vss cml2cmos
-xbuf90 q_p q_n clk90 ib_buf vb_tap vdd vss cml2cmos
-xbuf270 q_n q_p clk270 ib_buf vb_tap vdd vss cml2cmos
+* output buffers, two on each tank, each retiming clk_en on its own output
+xbuf0 i_p i_n clk0 ib_buf vb_tap en_vco clk_en vdd vss cml2cmos
+xbuf180 i_n i_p clk180 ib_buf vb_tap en_vco clk_en vdd vss cml2cmos
+xbuf90 q_p q_n clk90 ib_buf vb_tap en_vco clk_en vdd vss cml2cmos
+xbuf270 q_n q_p clk270 ib_buf vb_tap en_vco clk_en vdd vss cml2cmos
 
 * phase order of the tanks, read by the sequencer
 xqorder i_p i_n q_p q_n order vb_tap vdd vss qorder
@@ -21,7 +21,8 @@ xqorder i_p i_n q_p q_n order vb_tap vdd vss qorder
 * divide by 32, with the dummy input pair on the q tank
 xdiv i_p i_n d_p d_n ib_div vb_tap rst_div vdd vss cml_div2
 xdummy q_p q_n ib_div vb_tap vdd vss cml_div2_dummy
-xbufdiv d_p d_n div2 ib_buf vb_tap vdd vss cml2cmos
+* clk_en tied high on the divider's buffer, since fb runs through band search
+xbufdiv d_p d_n div2 ib_buf vb_tap en_vco vdd vdd vss cml2cmos
 xtspc1 div2 div4 rst_div vdd vss tspc_div2
 xtspc2 div4 div8 rst_div vdd vss tspc_div2
 xtspc3 div8 div16 rst_div vdd vss tspc_div2
@@ -56,8 +57,9 @@ cw_div16 div16 vss 2f
 cw_fb_div fb_div vss 1f
 * fb runs across the macro to the pfd
 cw_fb fb vss 8f
-* order runs to the logic's synchroniser
+* order runs to the logic's synchroniser, and clk_en back from it to the buffers
 cw_order order vss 8f
+cw_clk_en clk_en vss 8f
 * pump output to filter and vctrl to both cores
 cw_cp_out cp_out vss 5f
 cw_vctrl vctrl vss 10f

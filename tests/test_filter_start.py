@@ -168,6 +168,11 @@ venable en 0 1.8
 * preset low, so the bias filters are in as in acquisition and lock
 vpreset preset 0 0
 xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en preset vdd vss qvco
+xbuf0 i_p i_n clk0 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbuf180 i_n i_p clk180 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbuf90 q_p q_n clk90 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbuf270 q_n q_p clk270 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbufdiv d_p d_n div2 ib_buf vb_tap en vdd_load vdd_load vss cml2cmos
 xdiv i_p i_n d_p d_n ib_div vb_tap vss vdd_load vss cml_div2
 vband0 band0 0 0
 vband1 band1 0 0
@@ -197,6 +202,8 @@ def test_sequenced_deck_drives_each_control_as_the_sequencer(monkeypatch):
     monkeypatch.setattr(filter_start.oscillator, "deck", lambda *arguments, **options: OSCILLATOR_DECK)
     text = filter_start.deck({"vdd": VDD}, True, 1e-6)
     assert "ib_vco en_vco preset vdd vss qvco" in text
+    assert text.count("vb_tap en_vco clk_en vdd_load vss cml2cmos") == 4
+    assert "vb_tap en_vco vdd_load vdd_load vss cml2cmos" in text
     assert "vb_tap rst_div vdd_load vss cml_div2" in text
     assert "vpreset preset 0 1.8" in text
     assert ".ic " not in text and "ikick q_n q_p pwl(0 0 1p" not in text

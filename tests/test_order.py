@@ -188,6 +188,11 @@ OSCILLATOR_DECK = """* vco
 xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd_load vss bias
 vpreset preset 0 0
 xqvco i_p i_n q_p q_n vctrl band0 band1 band2 vb_var0 vb_var1 vb_var2 ib_vco en preset vdd vss qvco
+xbuf0 i_p i_n clk0 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbuf180 i_n i_p clk180 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbuf90 q_p q_n clk90 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbuf270 q_n q_p clk270 ib_buf vb_tap en clk_en vdd_load vss cml2cmos
+xbufdiv d_p d_n div2 ib_buf vb_tap en vdd_load vdd_load vss cml2cmos
 xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder
 .options method=trap
 .control
@@ -203,6 +208,8 @@ def test_deck_gives_the_oscillator_its_own_enable_and_the_detector(monkeypatch):
     monkeypatch.setattr(order.oscillator, "deck", lambda *arguments, **options: OSCILLATOR_DECK)
     text = order.deck({"vdd": 1.8}, 0, 1.0)
     assert "ib_vco en_vco preset vdd vss qvco" in text
+    assert text.count("vb_tap en_vco clk_en vdd_load vss cml2cmos") == 4
+    assert "vb_tap en_vco vdd_load vdd_load vss cml2cmos" in text
     assert "vpreset preset 0 1.8" in text
     assert "xbias en ib_vco" in text
     assert "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder" in text

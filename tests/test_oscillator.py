@@ -3,6 +3,7 @@ import pytest
 
 import measure
 import oscillator
+import spice
 from measure import MeasureError
 
 VDD = 1.8
@@ -110,3 +111,27 @@ def test_fall_back_leaves_other_failures_failed():
             oscillator.fall_back(always, "folder", "run", text)
     with pytest.raises(oscillator.spice.SimulationError):
         oscillator.without_klu("* deck\n.end\n")
+
+
+BUFFER_LINES = [
+    "xbias en ib_vco ib_cp ib_div ib_buf vmid vb_var0 vb_var1 vb_var2 vb_tap vdd_load vss bias",
+    "xbuf0 i_p i_n clk0 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
+    "xbuf180 i_n i_p clk180 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
+    "xbuf90 q_p q_n clk90 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
+    "xbuf270 q_n q_p clk270 ib_buf vb_tap en clk_en vdd_load vss cml2cmos",
+    "xbufdiv d_p d_n div2 ib_buf vb_tap en vdd_load vdd_load vss cml2cmos",
+]
+
+
+def test_buffer_enable_moves_every_buffer_and_nothing_else():
+    moved = oscillator.with_buffer_enable(BUFFER_LINES, "en_vco")
+    assert moved[0] == BUFFER_LINES[0]
+    assert [line.split()[6] for line in moved[1:]] == ["en_vco"] * 5
+    assert moved[5].endswith("en_vco vdd_load vdd_load vss cml2cmos")
+
+
+def test_buffer_enable_refuses_a_deck_without_its_buffers():
+    with pytest.raises(spice.SimulationError):
+        oscillator.with_buffer_enable(BUFFER_LINES[:-1], "en_vco")
+    with pytest.raises(spice.SimulationError):
+        oscillator.with_buffer_enable([line.replace(" en clk_en ", " vdd_load vdd_load ") for line in BUFFER_LINES], "en_vco")
