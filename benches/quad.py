@@ -52,6 +52,27 @@ RELEASED = 1e12
 # a pulse narrower than this at an output is a runt to the serializer
 RUNT = 100e-12
 
+# The buffers leave power-down 0.1 ns into the start, as en_vco starts them in the macro,
+# so their flip-flops start cleared. clk_en stays low through the start and is then
+# switched sixteen times, 1 ns and a sixteenth of the period apart, so that each polarity
+# meets eight phases of the output. The first edge waits 20 ns, three time constants of
+# the driver's self-bias (15 kohm and 400 fF), which power-down leaves at ground; the
+# sequencer raises clk_en microseconds later. An edge takes effect within four output
+# cycles: two flip-flops, the latch and the gate.
+ENABLE_RELEASE = 0.1e-9
+ENABLE_FIRST = 20e-9
+ENABLE_SPACING = 1e-9 + 1 / (16 * TARGET)
+ENABLE_EDGES = 16
+ENABLE_RISE = 30e-12
+ENABLE_TAIL = 1.2e-9
+ENABLE_STEPS = 80
+ENABLE_LATENCY = 1e-9
+
+# with en_vco low the outputs and the five buffers' supply are read over the second half
+OFF_STOP = 2e-9
+OFF_STEP = 10e-12
+OUTPUTS = (*CLOCKS, "div2")
+
 # the I coil against the Q coil, with nominal devices
 COIL_CASES = {"larger": 1.002, "smaller": 0.998}
 
@@ -156,6 +177,85 @@ def short_pulses(t, v, level, start, shortest=RUNT):
     """number of high and low pulses after start that are narrower than shortest"""
     high, low = pulse_widths(t, v, level, start)
     return int(np.count_nonzero(high < shortest) + np.count_nonzero(low < shortest))
+
+
+def pulse_trains(t, v, level, gap):
+    """start and end of each train of pulses, a train ending where no rise follows within gap
+
+    A train starts at its first rise and ends at the fall after its last rise, or at
+    infinity when it runs to the end.
+    """
+    if gap <= 0:
+        raise measure.MeasureError("the gap must be positive")
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    if rises.size == 0:
+        return []
+    breaks = np.nonzero(np.diff(rises) > gap)[0]
+    firsts = rises[np.concatenate([[0], breaks + 1])]
+    lasts = rises[np.concatenate([breaks, [rises.size - 1]])]
+    trains = []
+    for first, last in zip(firsts, lasts):
+        after = falls[falls > last]
+        trains.append((float(first), float(after[0]) if after.size else np.inf))
+    return trains
+
+
+def missed_enable_edges(trains, rises, falls, latency):
+    """clk_en edges that did not take effect within latency, and trains that no edge opened
+
+    Train k must start within latency after clk_en's rise k and end within latency
+    after its fall k; a rise with no fall after it leaves its train running to the end.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if latency <= 0:
+        raise measure.MeasureError("the latency must be positive")
+    if not falls.size <= rises.size <= falls.size + 1 or np.any(falls < rises[:falls.size]) or np.any(rises[1:] < falls[:rises.size - 1]):
+        raise measure.MeasureError("clk_en's rises and falls must alternate, a rise first")
+    missed = abs(len(trains) - rises.size)
+    for k, (start, end) in enumerate(trains[:rises.size]):
+        opened = rises[k] <= start <= rises[k] + latency
+        closed = falls[k] <= end <= falls[k] + latency if k < falls.size else end == np.inf
+        missed += (not opened) + (not closed)
+    return int(missed)
+
+
+def enable_switches(vdd, first=ENABLE_FIRST, spacing=ENABLE_SPACING, edges=ENABLE_EDGES, rise=ENABLE_RISE):
+    """clk_en's rise and fall times and its pwl source, low until first and then alternating"""
+    times = first + spacing * np.arange(edges)
+    points = ["0 0"]
+    for k, time in enumerate(times):
+        before, after = (0, vdd) if k % 2 == 0 else (vdd, 0)
+        points += [f"{time:.6e} {before}", f"{time + rise:.6e} {after}"]
+    return times[0::2], times[1::2], f"pwl({' '.join(points)})"
+
+
+def enable_figures(t, v, level, rises, falls, latency=ENABLE_LATENCY, gap=2 / TARGET):
+    """runts, clk_en edges without effect and pulses before the first rise, at one output"""
+    t = np.asarray(t, dtype=float)
+    runts = short_pulses(t, v, level, t[0])
+    trains = pulse_trains(t, v, level, gap)
+    missed = missed_enable_edges(trains, rises, falls, latency)
+    early = int(np.count_nonzero(measure.crossings(t, v, level, "rise") < rises[0]))
+    return runts, missed, early
+
+
+def off_figures(table, vdd, outputs=OUTPUTS):
+    """largest distance of an output from its nearer rail, as a share of vdd, and the
+    buffers' mean supply current, both over the run's second half"""
+    if vdd <= 0:
+        raise measure.MeasureError("the supply must be positive")
+    t = table["time"]
+    late = t >= 0.5 * (t[0] + t[-1])
+    if np.count_nonzero(late) < 2:
+        raise measure.MeasureError("too few points in the second half")
+    levels = []
+    for output in outputs:
+        v = table[f"v({output})"][late]
+        levels.append(float(np.max(np.minimum(np.abs(v), np.abs(vdd - v)))))
+    current = -float(np.mean(table["i(vbuffers)"][late]))
+    return 100.0 * max(levels) / vdd, current
 
 
 def with_qorder(text, netlist):
@@ -316,6 +416,59 @@ def quad_deck(corner, band, control, name, transfer=True, coil_scale=None):
     return text.replace("wave.txt", f"{name}.txt")
 
 
+def enable_deck(corner, band, control, name):
+    """the quad run from the start with the buffers released and clk_en switched, at
+    ENABLE_STEPS points a cycle"""
+    step = 1 / (ENABLE_STEPS * TARGET)
+    stop = ENABLE_FIRST + ENABLE_SPACING * (ENABLE_EDGES - 1) + ENABLE_TAIL
+    probes = tuple(f"v({clock})" for clock in CLOCKS)
+    text = oscillator.deck(corner, band, control, stop=stop, step=step, probes=probes, saved=("v(i_p)", "v(i_n)"), klu=True)
+    text = with_start(with_qorder(text, corner["netlist"]), corner["vdd"])
+    _, _, source = enable_switches(corner["vdd"])
+    lines = text.split("\n")
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["vclock_enable"]]
+    trans = [k for k, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(found) != 1 or len(trans) != 1:
+        raise spice.SimulationError("the oscillator deck has no single clk_en source and tran line")
+    lines[found[0]] = f"vclock_enable clk_en 0 {source}"
+    # A largest step equal to the print step stopped a hand bench on a clk_en breakpoint
+    # with a step of 1.6e-24 s at tt; 0.8 of it ran through at every corner.
+    words = lines[trans[0]].split()
+    words[-1] = f"{0.8 * step:.4g}"
+    lines[trans[0]] = " ".join(words)
+    lines = oscillator.with_buffer_enable(lines, "en_buffers")
+    release = f"pwl(0 0 {ENABLE_RELEASE:.4e} 0 {ENABLE_RELEASE + ENABLE_RISE:.4e} {corner['vdd']})"
+    lines.insert(found[0] + 1, f"ven_buffers en_buffers 0 {release}")
+    return "\n".join(lines).replace("wave.txt", f"{name}.txt")
+
+
+def off_deck(corner, band, control, name):
+    """the oscillator and the buffers with en_vco low and the bias cell on, the tanks at rest
+    and the five buffers on a supply of their own"""
+    vdd = corner["vdd"]
+    saved = tuple(f"v({output})" for output in OUTPUTS) + ("i(vbuffers)",)
+    text = oscillator.deck(corner, band, control, stop=OFF_STOP, step=OFF_STEP, saved=saved)
+    text = with_start(with_qorder(text, corner["netlist"]), vdd)
+    lines = [line for line in text.split("\n") if not line.startswith((".ic ", "ikick "))]
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["xqvco"]]
+    if len(found) != 1 or lines[found[0]].split()[-5] != "en":
+        raise spice.SimulationError("the oscillator deck has no single xqvco line with en at -5")
+    words = lines[found[0]].split()
+    words[-5] = "en_vco"
+    lines[found[0]] = " ".join(words)
+    lines = oscillator.with_buffer_enable(lines, "en_vco")
+    for k, line in enumerate(lines):
+        if line.split()[:1] and line.split()[0] in oscillator.BUFFERS:
+            words = line.split()
+            words[-3] = "vdd_buffers"
+            lines[k] = " ".join(words)
+    options = [k for k, line in enumerate(lines) if line.startswith(".options method=trap")]
+    if len(options) != 1:
+        raise spice.SimulationError("the oscillator deck has no single .options method=trap line")
+    lines[options[0]:options[0]] = ["* en_vco low, the buffers on their own supply", "ven_vco en_vco 0 0", f"vbuffers vdd_buffers 0 {vdd}", ""]
+    return "\n".join(lines).replace("wave.txt", f"{name}.txt")
+
+
 # qorder on the tanks as in the macro, with its output to the logic's input
 QORDER = "xqorder i_p i_n q_p q_n order vb_tap vdd_load vss qorder\ncw_order order vss 5f\n\n"
 
@@ -368,10 +521,11 @@ def main():
     nominal = re.sub(r"_sample_\d+$", "", corner["name"])
 
     band, control = find_lock_point(oscillator_runs(corner, folder), STARTS.get(nominal))
-    # the coil case, with nominal devices only, runs beside the quad run
     decks = [("quad", quad_deck(corner, band, control, "quad"))]
+    # the coil, clk_en and en_vco cases, with nominal devices only, run beside it
     if not corner["seed"]:
         decks += [(f"coil_{case}", quad_deck(corner, band, control, f"coil_{case}", transfer=False, coil_scale=scale)) for case, scale in COIL_CASES.items()]
+        decks += [("enable", enable_deck(corner, band, control, "enable")), ("off", off_deck(corner, band, control, "off"))]
     oscillator.run_many(folder, decks, workers=2)
     levels = load_thresholds(measure.read_table(folder / "quad_transfer.txt"))
     figures = measure_quad(measure.read_table(folder / "quad.txt"), levels, corner["vdd"])
@@ -409,6 +563,21 @@ def main():
             spice.figure(f"coil_{case}_tank_deg", coil["tank_error"])
             worst.append(coil["quad_signed"])
         spice.figure("coil_quarter_deg", coil_quarter(worst))
+
+        table = measure.read_table(folder / "enable.txt")
+        rises, falls, _ = enable_switches(corner["vdd"])
+        totals = np.zeros(3, dtype=int)
+        for clock, level in zip(CLOCKS, levels):
+            counts = enable_figures(table["time"], table[f"v({clock})"], level, rises, falls)
+            for name, count in zip(("runts", "enable_missed", "start_pulses"), counts):
+                spice.figure(f"{name}_{clock}", count)
+            totals += counts
+        for name, total in zip(("runts", "enable_missed", "start_pulses"), totals):
+            spice.figure(name, total)
+
+        level, current = off_figures(measure.read_table(folder / "off.txt"), corner["vdd"])
+        spice.figure("off_level_pct", level)
+        spice.figure("off_current_ua", current * 1e6)
 
     ended = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime for begin, end in zip(started, ended))

@@ -268,7 +268,7 @@ def test_qorder_is_placed_once(tmp_path):
 
 def test_qorder_cell_is_included_when_the_configuration_lacks_it(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cml2cmos in_p in_n out ibias vb_tap vdd vss\n.ends\n")
+    netlist.write_text(".subckt cml2cmos in_p in_n out ibias vb_tap en clk_en vdd vss\n.ends\n")
     placed = quad.with_qorder("* title\n.options method=trap\nwrdata wave.txt v(a)\n", netlist)
     assert placed.splitlines()[1].startswith(".include ") and placed.splitlines()[1].endswith("qorder.sp")
 
@@ -538,3 +538,146 @@ def test_garbled_pulse_input_fails():
         quad.short_pulses(t, v[:-1], VDD / 2, 0.0)
     with pytest.raises(MeasureError):
         quad.short_pulses(t, v, VDD / 2, 2 * t[-1])
+
+
+# clk_en retiming
+
+
+def gated_clock(t, windows, delay=30e-12):
+    """a 4 GHz clock running only inside each (start, stop) window"""
+    rises = [rise for rise in rising_edges(delay, int(t[-1] / PERIOD) + 1) if any(start <= rise < stop for start, stop in windows)]
+    return trapezoids(t, rises, PERIOD / 2)
+
+
+def test_trains_of_a_clock_gated_twice():
+    t = np.linspace(0, 10e-9, 40001)
+    v = gated_clock(t, [(2e-9, 4e-9), (6e-9, 8e-9)])
+    trains = quad.pulse_trains(t, v, VDD / 2, 2 * PERIOD)
+    assert len(trains) == 2
+    assert trains[0][0] == pytest.approx(2.03e-9, abs=1e-12) and trains[0][1] == pytest.approx(3.905e-9, abs=1e-12)
+    assert trains[1][0] == pytest.approx(6.03e-9, abs=1e-12) and trains[1][1] == pytest.approx(7.905e-9, abs=1e-12)
+
+
+def test_a_train_still_running_ends_at_infinity():
+    # the run ends while the last pulse is high
+    t = np.linspace(0, 9.85e-9, 39401)
+    trains = quad.pulse_trains(t, gated_clock(t, [(2e-9, 20e-9)]), VDD / 2, 2 * PERIOD)
+    assert len(trains) == 1 and trains[0][1] == np.inf
+
+
+def test_trains_refuse_a_garbled_run():
+    t = np.linspace(0, 10e-9, 40001)
+    v = gated_clock(t, [(2e-9, 4e-9)])
+    with pytest.raises(MeasureError):
+        quad.pulse_trains(t, v, VDD / 2, 0.0)
+    with pytest.raises(MeasureError):
+        quad.pulse_trains(t, v[:-1], VDD / 2, 2 * PERIOD)
+
+
+def test_every_edge_taking_effect_misses_nothing():
+    trains = [(2.5e-9, 4.6e-9), (6.7e-9, 8.5e-9)]
+    assert quad.missed_enable_edges(trains, [2e-9, 6e-9], [4e-9, 8e-9], 1e-9) == 0
+    assert quad.missed_enable_edges(trains + [(10.4e-9, np.inf)], [2e-9, 6e-9, 10e-9], [4e-9, 8e-9], 1e-9) == 0
+
+
+def test_a_lost_edge_is_counted():
+    # the second rise never opens the gate
+    assert quad.missed_enable_edges([(2.5e-9, 4.6e-9)], [2e-9, 6e-9], [4e-9, 8e-9], 1e-9) == 1
+    # the first fall never shuts it, so one train runs over both windows
+    assert quad.missed_enable_edges([(2.5e-9, 8.5e-9)], [2e-9, 6e-9], [4e-9, 8e-9], 1e-9) >= 2
+    # a train later than the latency after its rise
+    assert quad.missed_enable_edges([(3.5e-9, 4.6e-9)], [2e-9], [4e-9], 1e-9) == 1
+
+
+def test_a_train_while_clk_en_is_low_is_counted():
+    trains = [(0.5e-9, 1e-9), (2.5e-9, 4.6e-9)]
+    assert quad.missed_enable_edges(trains, [2e-9], [4e-9], 1e-9) >= 1
+
+
+def test_enable_edges_refuse_swapped_or_garbled_switches():
+    with pytest.raises(MeasureError):
+        quad.missed_enable_edges([], [4e-9], [2e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        quad.missed_enable_edges([], [2e-9], [4e-9, 8e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        quad.missed_enable_edges([], [2e-9], [4e-9], 0.0)
+
+
+def test_switches_alternate_and_meet_eight_phases_each_way():
+    rises, falls, source = quad.enable_switches(VDD)
+    assert rises.size == falls.size == 8 and np.all(rises < falls)
+    phases = np.sort(np.mod(rises, PERIOD) / PERIOD)
+    assert np.diff(phases) == pytest.approx(np.full(7, 1 / 8), abs=1e-6)
+    values = [float(word) for word in source.removeprefix("pwl(").removesuffix(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[0] == 0 and np.all(np.diff(times) > 0)
+    assert levels[:3] == [0, 0, VDD] and levels[-2:] == [VDD, 0] and len(levels) == 33
+
+
+def test_enable_figures_of_a_clean_gate_and_of_a_runt():
+    t = np.linspace(0, 12e-9, 48001)
+    rises, falls = np.array([3e-9, 7e-9]), np.array([5e-9, 9e-9])
+    v = gated_clock(t, [(3.6e-9, 5.6e-9), (7.6e-9, 9.6e-9)])
+    assert quad.enable_figures(t, v, VDD / 2, rises, falls) == (0, 0, 0)
+    cut = np.maximum(v, trapezoids(t, [1e-9], 60e-12))
+    assert quad.enable_figures(t, cut, VDD / 2, rises, falls)[0] == 1
+    assert quad.enable_figures(t, cut, VDD / 2, rises, falls)[2] == 1
+
+
+def off_table(levels, current):
+    t = np.linspace(0, 2e-9, 201)
+    table = {"time": t, "i(vbuffers)": np.full_like(t, -current)}
+    for output, level in zip(quad.OUTPUTS, levels):
+        table[f"v({output})"] = np.full_like(t, level)
+    return table
+
+
+def test_off_figures_read_the_farthest_output_from_a_rail():
+    level, current = quad.off_figures(off_table([0.0, 0.02, 0.0, 1.79, 0.001], 0.4e-6), VDD)
+    assert level == pytest.approx(100 * 0.02 / VDD)
+    assert current == pytest.approx(0.4e-6)
+    level, _ = quad.off_figures(off_table([0.0, 0.0, 0.9, 0.0, 0.0], 0.0), VDD)
+    assert level == pytest.approx(50.0)
+
+
+def test_off_figures_refuse_a_missing_output_or_supply():
+    table = off_table([0.0] * 5, 0.0)
+    del table["v(div2)"]
+    with pytest.raises(KeyError):
+        quad.off_figures(table, VDD)
+    with pytest.raises(MeasureError):
+        quad.off_figures(off_table([0.0] * 5, 0.0), 0.0)
+
+
+def deck_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(oscillator.spice, "includes", lambda *paths: "* includes")
+    monkeypatch.setattr(oscillator.spice, "standard_cells", lambda: "* cells")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt qorder i_p i_n q_p q_n order vb_tap vdd vss\n.ends\n")
+    return {"vdd": 1.8, "netlist": netlist}
+
+
+def test_enable_deck_switches_clk_en_and_runs_to_the_last_edge(monkeypatch, tmp_path):
+    text = quad.enable_deck(deck_corner(monkeypatch, tmp_path), 4, 0.92, "enable")
+    source = next(line for line in text.splitlines() if line.startswith("vclock_enable "))
+    assert source.startswith("vclock_enable clk_en 0 pwl(0 0 ")
+    words = next(line for line in text.splitlines() if line.startswith("tran ")).split()
+    step, stop, largest = (spice.number(words[k]) for k in (1, 2, 4))
+    assert step == pytest.approx(1 / (80 * 4.0e9), rel=1e-3) and largest < step
+    assert next(line for line in text.splitlines() if line.startswith("ven_buffers ")).startswith("ven_buffers en_buffers 0 pwl(0 0 ")
+    buffers = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in oscillator.BUFFERS]
+    assert len(buffers) == 5 and all(line.split()[-5] == "en_buffers" for line in buffers)
+    assert stop > quad.ENABLE_FIRST + 15 * quad.ENABLE_SPACING + 1e-9
+    assert "wrdata enable.txt" in text and "v(clk270)" in text
+
+
+def test_off_deck_stops_the_oscillator_and_the_buffers_alone(monkeypatch, tmp_path):
+    text = quad.off_deck(deck_corner(monkeypatch, tmp_path), 4, 0.92, "off")
+    lines = text.splitlines()
+    assert "ven_vco en_vco 0 0" in lines and "vbuffers vdd_buffers 0 1.8" in lines
+    assert "venable en 0 1.8" in lines
+    assert any(line.startswith("xqvco ") and " en_vco preset " in line for line in lines)
+    buffers = [line for line in lines if line.split()[:1] and line.split()[0] in oscillator.BUFFERS]
+    assert len(buffers) == 5 and all(" en_vco " in line and line.endswith("vdd_buffers vss cml2cmos") for line in buffers)
+    assert not any(line.startswith((".ic ", "ikick ")) for line in lines)
+    assert "i(vbuffers)" in text and "v(div2)" in text
