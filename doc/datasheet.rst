@@ -29,7 +29,7 @@ phase order of the running tanks into a static level, so that the logic can
 restart the oscillator when it starts in the reverse order. The logic is the
 SystemVerilog module ``bloquad_logic``. The integrator joins the two port to
 port: fb, pwin and order run from the macro to the logic, and en_bias, en_vco,
-rst_div, preset, band and icp run back.
+clk_en, rst_div, preset, band and icp run back.
 
 Ports
 -----
@@ -59,6 +59,9 @@ Ports
    * - en_bias, en_vco
      - in
      - bias cell and oscillator enables
+   * - clk_en
+     - in
+     - lets the four clocks run, retimed by each output on its own clock
    * - rst_div
      - in
      - holds the dividers in reset
@@ -111,7 +114,7 @@ Ports
      - in
      - 1
      - from the macro
-   * - en_bias, en_vco, rst_div, preset
+   * - en_bias, en_vco, clk_en, rst_div, preset
      - out
      - 1
      - to the macro
@@ -123,18 +126,15 @@ Ports
      - out
      - 4
      - to icp0 to icp3, the code of the selected band
-   * - clk_en
-     - out
-     - 1
-     - high from lock until the oscillator is stopped
    * - lock, fault
      - out
      - 1
      - status
 
-The macro has no clk_en input yet, because the output buffers have no clock
-enable. The four clocks therefore run whenever the oscillator runs, and they
-are undefined while it is off.
+clk_en is high from lock until the oscillator is stopped. Each output buffer
+takes it through two flip-flops and a latch clocked by its own output, so an
+edge reaches the output within four of its cycles and never cuts a pulse. With
+en_vco low the four clocks sit at ground and the buffers draw leakage alone.
 
 Operating conditions
 --------------------
@@ -669,10 +669,6 @@ Each row below is listed as open in the project's pending list.
      - At ff_cold a reverse order that is already at full amplitude persists for as long as en_vco stays high (270 deg in bands 0 and 7). Only a restart through en_vco ends it, which the sequencer makes when it reads order low (row quadrature_order_restart).
    * - startup_efold
      - The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt, both in band 0 at 0.45 V, where the coil's loss is highest. At tt it rises from 0.47 ns at -40 C to 0.78 ns at 125 C (note "Temperature sweep at tt"). Wider switch and coupling pairs with a smaller bank reached 0.46 ns at ss_hot but cost the temperature_drift row there (-39 mV), and more tail current or lvt switches did not serve (note "Start-up margin at ss_hot").
-
-One more item bears on use. The output buffers have no power-down and no
-clk_en retiming, so the outputs are undefined while the oscillator is off and
-carry the start-up's short pulses.
 
 Power by block
 --------------

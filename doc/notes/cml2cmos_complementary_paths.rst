@@ -1,7 +1,7 @@
 Complementary paths in the CML-to-CMOS buffer (not adopted)
 ===========================================================
 
-The buffer in the product is still one lvt pair, a self-biased inverter with a matched dummy on the s0b side and a driver, two buffers a tank. A buffer of one pair a tank with two complementary output paths, each an ac-coupled self-biased inverter, a second such inverter and a NOR gate into the load, was drawn and simulated, together with a power-down on en_vco and a clk_en latch pair retimed on each output. It was not adopted, and the quadrature_mismatch rows and the clock enable stay open (signoff/pending).
+The buffer in the product is still one lvt pair, a self-biased inverter with a matched dummy on the s0b side and a driver, two buffers a tank. A buffer of one pair a tank with two complementary output paths, each an ac-coupled self-biased inverter, a second such inverter and a NOR gate into the load, was drawn and simulated, together with a power-down on en_vco and a clk_en latch pair retimed on each output. It was not adopted, and the quadrature_mismatch rows stay open. The power-down and the clk_en retiming were built later on the product's buffer (note "Buffer enable and clk_en retiming").
 
 On a hand-written bench of eight buffers on one 4 GHz sine at ss_hot (sixteen outputs, clkinv_4 and 30 fF each, the kit's mismatch of sample 1, schematic), the delay sigma after removing each polarity's mean was:
 

@@ -13,7 +13,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, one 
 
 ## Using the macro
 
-The analog macro is the subcircuit `bloquad` in `spice/bloquad.sp`, and the logic is the module `bloquad_logic` in `rtl/`. The two are joined port to port by the integrator: fb, pwin and order run from the macro to the logic, and en_bias, en_vco, rst_div, preset, band and icp run back. Both sit on one 1.8 V supply.
+The analog macro is the subcircuit `bloquad` in `spice/bloquad.sp`, and the logic is the module `bloquad_logic` in `rtl/`. The two are joined port to port by the integrator: fb, pwin and order run from the macro to the logic, and en_bias, en_vco, clk_en, rst_div, preset, band and icp run back. Both sit on one 1.8 V supply.
 
 | Port (bloquad) | Direction | Function |
 |---|---|---|
@@ -23,13 +23,14 @@ The analog macro is the subcircuit `bloquad` in `spice/bloquad.sp`, and the logi
 | order | out | high when the tanks run in the specified quadrature order |
 | clk0, clk90, clk180, clk270 | out | the four 4.0 GHz CMOS clocks, each sized for clkinv_4 and 30 fF of wire |
 | en_bias, en_vco | in | bias cell and oscillator enables, from the logic |
+| clk_en | in | lets clk0 to clk270 run; each output retimes it on its own clock, so no pulse is cut, and holds it low while clk_en is low |
 | rst_div | in | holds the dividers in reset |
 | preset | in | ties vctrl to vmid |
 | band0 to band2 | in | capacitor bank code, band 0 the lowest frequency |
 | icp0 to icp3 | in | pump current code, 50 uA a step |
 | vdd, vss | supply | 1.8 V ± 5 % and ground |
 
-The logic's ports and its registers are listed in `rtl/README.md`. Its APB3 master must run on clk_logic, which the logic brings out. The logic's clk_en output has no input on the macro yet, because the output buffers have no clock enable, so the four clocks run whenever the oscillator runs.
+The logic's ports and its registers are listed in `rtl/README.md`. Its APB3 master must run on clk_logic, which the logic brings out. With en_vco low the four clocks sit at ground and the buffers draw leakage alone. A clk_en edge reaches an output within four of its cycles, after a two-flip-flop synchroniser, and the divider's own buffer ignores clk_en, so fb runs through band search.
 
 ### Coils
 
