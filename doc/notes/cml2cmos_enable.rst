@@ -151,15 +151,42 @@ on the tree of commit 9b99be3 (schematic, the drawn divider extracted):
      - 5.5
      - 4.4
 
+The first ff_cold run left clock_off_current unjudged, since signoff took
+4.4 nA for a figure printed in other units. On commit f0c7f70, which gives the
+bench ``as_printed`` for it, the ff_cold run printed the same figures and met
+all four rows.
+
 Before this change the CI run on 0592314 read the worst quarter at 0.18, 0.16
 and 0.28 deg and the duty at 47.9, 47.4 to 47.5 and 49.0 % at tt, ss_hot and
 ff_cold. At ss_hot clk180 and clk270 now lead clk0 and clk90 by 0.3 to 0.4 ps.
 The coil case reads 0.67, 0.73 and 1.57 deg. The figures of the mismatch samples
-were not read, and the added devices give every seed other draws.
+were not read, and the added devices give every seed other draws. The
+clk_en and en_vco decks of the ss_hot run, rerun alone with ngspice, took 59
+and 3 CPU seconds.
 
-The waveforms of the clk_en run at tt, ss_hot and ff_cold show all four outputs at
-ground through the start, each output opening with a whole pulse in its own
-phase and closing after a whole pulse.
+The waveforms of the clk_en run at tt, ss_hot and ff_cold show all four
+outputs at ground through the start, each output opening with a whole pulse in
+its own phase and closing after a whole pulse.
+
+Other benches and power
+-----------------------
+
+With the cells and benches of commit 9b99be3, which f0c7f70 leaves as they
+are, ``signoff sim signoff/bloquad.toml vco --corner tt`` read 3.582 and 4.342
+GHz at the ends of the range, 201.7 MHz of overlap and an e-fold time of 0.520
+ns, against 3.582, 4.343, 201.7 and 0.52 in the CI run on 0592314.
+``signoff sim signoff/bloquad.toml cml_div2 --corner ss_hot`` read the
+extracted divider's 2.6 and 6.2 GHz, as before (schematic elsewhere).
+
+With clk_en held high in the hand bench's deck the buffer draws 2.27 mA at tt
+against 1.48 mA before, for the two flip-flops and the latch clocked at 4 GHz,
+the nand and the output inverter. ``signoff sim signoff/bloquad.toml
+power_split --corner tt`` read 38.62 mW for the locked macro, with 16.21 mW in
+the four clock buffers and 2.57 mW in the divider's buffer, against 10.54 and
+1.88 mW on commit 4929caf (note "Power by block at tt"). The row power (at most
+40 mW at tt) is read by the loop bench, which was not run here. The power_split
+run took 22.2 CPU minutes against 15.1 on 4929caf, and the loop bench runs the
+same macro.
 
 Attempts
 --------
