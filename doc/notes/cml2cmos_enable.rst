@@ -227,8 +227,8 @@ schematic at the corners named.
 
 The output inverter's pfet sets the duty, since x's fall through two series
 nfets is slower than its rise: 18 um gave 53.2 % at tt and 14 um 49.8 %.
-The gate's nfet in the nand is the sensitive size, and 3 um in place of 4 um
-took the duty to 40 % at tt and 28 % at ss_hot.
+The nand's two series nfets are the sensitive size: 3 um in place of 4 um,
+with an 8 um pfet, took the duty to 40 % at tt and 28 % at ss_hot.
 
 The hand bench at tt stopped once with a time step of 1.6e-24 s on a clk_en
 breakpoint while the largest step equalled the print step. With the largest
