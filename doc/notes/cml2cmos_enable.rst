@@ -159,8 +159,12 @@ all four rows.
 Before this change the CI run on 0592314 read the worst quarter at 0.18, 0.16
 and 0.28 deg and the duty at 47.9, 47.4 to 47.5 and 49.0 % at tt, ss_hot and
 ff_cold. At ss_hot clk180 and clk270 now lead clk0 and clk90 by 0.3 to 0.4 ps.
-The coil case reads 0.67, 0.73 and 1.57 deg. The figures of the mismatch samples
-were not read, and the added devices give every seed other draws. The
+The coil case reads 0.67, 0.73 and 1.57 deg. The added devices give every seed other
+draws. ``signoff sim signoff/bloquad.toml quad --corner tt -j 1`` on commit
+f0c7f70 read the worst quarter of samples 1 to 7 at 3.48, 3.19, 4.75, 4.49,
+1.57, 2.01 and 3.57 deg, and the shortest at -4.75 deg (sample 3), against
+5.20 and -3.57 deg over eight samples in the run on 54b07ef; sample 8 had not
+ended when this was written. The
 clk_en and en_vco decks of the ss_hot run, rerun alone with ngspice, took 59
 and 3 CPU seconds.
 
