@@ -163,8 +163,12 @@ The coil case reads 0.67, 0.73 and 1.57 deg. The added devices give every seed o
 draws. ``signoff sim signoff/bloquad.toml quad --corner tt -j 1`` on commit
 f0c7f70 read the worst quarter of samples 1 to 7 at 3.48, 3.19, 4.75, 4.49,
 1.57, 2.01 and 3.57 deg, and the shortest at -4.75 deg (sample 3), against
-5.20 and -3.57 deg over eight samples in the run on 54b07ef; sample 8 had not
-ended when this was written. The
+5.20 and -3.57 deg over eight samples in the run on 54b07ef; sample 8 was
+stopped after 23 CPU minutes in its quad deck, whose sweep of the load
+inverters found each operating point only by a transient op after gmin and
+source stepping had failed. The flip-flops and keepers of the five buffers,
+with c at mid-supply in a dc solution, are the likely cause; a start guess for
+their nodes was not tried. The
 clk_en and en_vco decks of the ss_hot run, rerun alone with ngspice, took 59
 and 3 CPU seconds.
 
