@@ -536,7 +536,10 @@ def window_edges(unit, table, vdd, after):
 # in their difference (a kick on reset_b moved it by 0.04 ps/fC, against 20 on the
 # flip-flop's own nodes).
 DIVIDER_NETS = ("xstage.track_s", "xstage.hold_s", "xstage.tail_s", "xstage.m_n", "d_p", "d_n")
-BUFFER_NETS = ("xstage.s0", "xstage.s1", "xstage.tail", "div2")
+# The buffer's share was read before its output gate was added. The gate's nets c, x and
+# xm are kicked, and its retiming flip-flops and latch, which hold still with clk_en tied
+# high, are left out unread.
+BUFFER_NETS = ("xstage.s0", "xstage.s1", "xstage.tail", "xstage.c", "xstage.x", "xstage.xm", "div2")
 TSPC_NETS = ("xstage.q", "xstage.z", "out")
 DETECTOR_NETS = (
     "fb_b",
@@ -566,7 +569,7 @@ def units():
         "\n".join([
             "xstage tank_p tank_n d_p d_n ibias_div vb_tap rst vdd vss cml_div2",
             "idiv ibias_div vss 25u",
-            "xbuffer d_p d_n div2 ibias_buf vb_tap vdd vss cml2cmos",
+            "xbuffer d_p d_n div2 ibias_buf vb_tap vdd vdd vdd vss cml2cmos",
             "ibuf ibias_buf vss 25u",
             "xnext div2 div4 rst vdd vss tspc_div2",
             "cw_d_p d_p vss 4f",
@@ -583,7 +586,7 @@ def units():
     buffer = Unit(
         "buffer",
         "\n".join([
-            "xstage d_p d_n div2 ibias_buf vb_tap vdd vss cml2cmos",
+            "xstage d_p d_n div2 ibias_buf vb_tap vdd vdd vdd vss cml2cmos",
             "ibuf ibias_buf vss 25u",
             "xnext div2 div4 rst vdd vss tspc_div2",
             "cw_div2 div2 vss 3f",

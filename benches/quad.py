@@ -371,9 +371,20 @@ def with_transfer(text, vdd, table):
     The sweep runs in the same deck as the transient, so each inverter keeps its
     own mismatch draw. A milliohm holds each input during the sweep and is
     raised to a teraohm before the transient.
+
+    en is held low through the sweep and raised before the transient. With the
+    buffers on, each driver rests at its own threshold in a dc solution and the
+    retiming flip-flops with it, and at tt sample 8 every point of the sweep
+    failed gmin and source stepping and took about a CPU minute of transient op.
+    The loads' transfer does not see en: at tt sample 7 both ways agreed within
+    0.04 mV.
     """
     if ".options method=trap" not in text or "\ntran " not in text or "\nsave " not in text:
         raise spice.SimulationError("the oscillator deck has changed its form")
+    enables = re.findall(r"^venable en 0 (\S+)$", text, re.MULTILINE)
+    if len(enables) != 1:
+        raise spice.SimulationError("the deck has no single en source")
+    text = re.sub(r"^venable en 0 \S+$", "venable en 0 0", text, count=1, flags=re.MULTILINE)
     if "vsweep " in text:
         raise spice.SimulationError("the deck sweeps its loads already")
     for clock in CLOCKS:
@@ -387,6 +398,7 @@ def with_transfer(text, vdd, table):
         f"dc vsweep {TRANSFER_WINDOW[0] * vdd:.4f} {TRANSFER_WINDOW[1] * vdd:.4f} {TRANSFER_STEP:g}",
         f"wrdata {table} " + " ".join(columns),
         *(f"alter rforce_{clock} = {RELEASED:g}" for clock in CLOCKS),
+        f"alter venable = {enables[0]}",
     ]
     head, marker, rest = text.partition("\nsave ")
     saved, newline, rest = rest.partition("\n")

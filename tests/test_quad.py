@@ -395,6 +395,7 @@ def fake_oscillator_deck():
         *(f"xinv_{clock} {clock} vss vss vdd_load vdd_load {clock}_b sky130_fd_sc_hd__clkinv_4" for clock in quad.CLOCKS),
         "xcoil_i i_p i_n vdd vdd vss coil",
         "xcoil_q q_p q_n vdd vdd vss coil",
+        "venable en 0 1.8",
         ".options method=trap",
         ".control",
         "save v(i_p) v(clk0)",
@@ -416,6 +417,9 @@ def test_transfer_is_swept_before_the_transient_and_released():
     assert order == sorted(order)
     assert sum(line == "alter rforce_clk90 = 1e+12" for line in lines) == 1
     assert "v(clk270_b)" in lines[order[0]] and "v(clk0) v(clk0_b)" in lines[order[2]]
+    assert "venable en 0 0\n" in circuit and "venable en 0 1.8" not in circuit
+    enable = lines.index("alter venable = 1.8")
+    assert order[2] < enable < order[4]
 
 
 def test_transfer_refuses_a_deck_without_its_loads_or_swept_twice():
@@ -423,6 +427,8 @@ def test_transfer_refuses_a_deck_without_its_loads_or_swept_twice():
         quad.with_transfer(fake_oscillator_deck().replace("xinv_clk180", "xother"), 1.8, "t.txt")
     with pytest.raises(spice.SimulationError):
         quad.with_transfer(quad.with_transfer(fake_oscillator_deck(), 1.8, "t.txt"), 1.8, "t.txt")
+    with pytest.raises(spice.SimulationError):
+        quad.with_transfer(fake_oscillator_deck().replace("venable en 0 1.8\n", ""), 1.8, "t.txt")
 
 
 # coil case

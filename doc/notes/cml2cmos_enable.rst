@@ -167,8 +167,13 @@ f0c7f70 read the worst quarter of samples 1 to 7 at 3.48, 3.19, 4.75, 4.49,
 stopped after 23 CPU minutes in its quad deck, whose sweep of the load
 inverters found each operating point only by a transient op after gmin and
 source stepping had failed. The flip-flops and keepers of the five buffers,
-with c at mid-supply in a dc solution, are the likely cause; a start guess for
-their nodes was not tried. The
+with c at mid-supply in a dc solution, are the likely cause. The sweep now
+holds en low and raises it before the transient, so every buffer rests at its
+rails during the sweep. Rerun by hand with ngspice from that sample's own deck,
+the sweep, the transient's operating point and 0.1 ns of the transient took
+15 CPU seconds, with dynamic gmin stepping completing at each point; on sample
+7's deck the loads' transfer read within 0.04 mV of the sweep with en high.
+The whole sample was not rerun through the bench. The
 clk_en and en_vco decks of the ss_hot run, rerun alone with ngspice, took 59
 and 3 CPU seconds.
 
