@@ -678,10 +678,13 @@ power``), which runs the whole macro on transistors for ten reference cycles
 with each instance's vdd pin fed through its own 0 V source. The run starts in
 lock from the oscillator fit, with the filter set for 4.0 GHz and fb aimed at
 the reference, and each figure is the mean over the last four reference cycles.
-The figures come from the schematic, in ``signoff sim signoff/bloquad.toml
-power_split --corner tt`` on commit 4929caf. From the second reference edge
-on, that run held the phase error within 19.5 ps. It read 32.966 mW from the
-supply, equal to the sum of the blocks and to the loop bench's 32.97 mW.
+The figures come from the schematic with the extracted divider, in ``signoff
+sim signoff/bloquad.toml power_split --corner tt`` on commit f0c7f70, with the
+output buffers' enable and clk_en retiming in place. From the second reference
+edge on, that run held the phase error within 15.9 ps. It read 38.624 mW from
+the supply, equal to the sum of the blocks. Before the enable (commit 4929caf)
+the same bench read 32.966 mW, with 10.539 mW in the four output buffers and
+1.877 mW in the divider's buffer.
 
 .. list-table::
    :header-rows: 1
@@ -693,67 +696,70 @@ supply, equal to the sum of the blocks and to the loop bench's 32.97 mW.
      - Share (%)
    * - bias
      - xbias
-     - 0.139
-     - 0.4
+     - 0.287
+     - 0.7
    * - oscillator cores, through the coil taps
      - xcoil_i, xcoil_q
-     - 12.199
-     - 37.0
+     - 12.203
+     - 31.6
    * - qvco, at its own vdd pin
      - xqvco
      - 0.594
-     - 1.8
+     - 1.5
    * - output buffers
      - xbuf0, xbuf90, xbuf180, xbuf270
-     - 10.539
-     - 32.0
+     - 16.206
+     - 42.0
    * - qorder
      - xqorder
      - 0.417
-     - 1.3
+     - 1.1
    * - cml_div2
      - xdiv
-     - 2.933
-     - 8.9
+     - 2.484
+     - 6.4
    * - divider dummy
      - xdummy
-     - 2.933
-     - 8.9
+     - 2.487
+     - 6.4
    * - divider buffer
      - xbufdiv
-     - 1.877
-     - 5.7
+     - 2.566
+     - 6.6
    * - tspc stages
      - xtspc1 to xtspc4
-     - 0.171
-     - 0.5
+     - 0.172
+     - 0.4
    * - fb driver
      - xfb_a, xfb_b
-     - 0.011
+     - 0.012
      - 0.03
    * - pfd
      - xpfd
-     - 0.124
+     - 0.149
      - 0.4
    * - cp
      - xcp
-     - 1.030
-     - 3.1
+     - 1.048
+     - 2.7
    * - loop_filter
      - xlf
      - 0.000
      - 0
    * - total
      -
-     - 32.966
+     - 38.624
      - 100
 
 The two cores' tails draw their current through the coils' centre taps, and
 qvco's own pin carries the tail reference. The bias cell's outputs sink their
 currents, so each block's reference current is counted with that block. The
-four output buffers draw within 0.1 % of each other, and the divider's dummy
-draws the same as the divider. Each tspc stage draws half the power of the one
-before it, at half its clock rate.
+bench reads the four output buffers as one group. Each buffer draws about 0.8 mA
+more than before its enable, for the two retiming flip-flops and the latch
+clocked at 4 GHz and the added NAND and output inverter, and the divider's
+buffer, whose clk_en is tied high, keeps its flip-flops clocked as well. The
+divider's dummy draws within 0.2 % of the divider. Each tspc stage draws half
+the power of the one before it, at half its clock rate.
 
 Plots
 -----

@@ -260,8 +260,8 @@ The rows below are those of the oscillator's periphery. Where a fix is not built
    * - CR-12
      - The buffers have no power-down and no clock enable, so the outputs sit near mid-rail while the oscillator is off and carry the start-up's runts.
      - serious
-     - Not fixed. A second version, a NOR gate after the driver fed by two master-slave flip-flops, let 2 to 3 pulses under 100 ps through at tt and was not adopted (note "Buffer enable and clk_en retiming (not adopted yet)"). The logic already drives clk_en, and the quad bench's short-pulse count is written with its tests.
-     - Pending row clock_enable.
+     - Each buffer has en and clk_en. en low cuts the mirror, opens the self-biased stages' feedback and takes their inputs to ground, so every output sits at ground; the macro feeds en from en_vco. Two earlier versions let short pulses through and were not adopted (note "Buffer enable and clk_en retiming").
+     - Rows clock_off_level and clock_off_current (quad bench with en_vco low) and clock_runts (start with clk_en low). The quad bench at tt, ss_hot and ff_cold on 9b99be3 read every output within 2.5e-4 % of vdd from ground, at most 0.37 uA for the five buffers and no pulse under 100 ps (schematic).
    * - CR-13
      - The oscillator's start-up margin at ss_hot is thin.
      - serious
@@ -275,8 +275,8 @@ The rows below are those of the oscillator's periphery. Where a fix is not built
    * - PR-2
      - A plain clock gate on clk_en would cut pulses, stop fb or blind qorder.
      - serious
-     - Not built; the plan (a retiming latch on each output, clk_en tied high on the divide-by-2 path's buffer, qorder on the tanks) stands, and the attempt is in the note on the buffer enable.
-     - Pending row clock_enable.
+     - Built as planned: each output takes clk_en through two flip-flops clocked by its own driver and a latch that opens only while that output is low, into a NAND and the output inverter. The divide-by-2 path's buffer has clk_en tied high, and qorder reads the tanks.
+     - Rows clock_runts and clock_enable_edges, with clk_en switched at eight phases of the output each way: no pulse under 100 ps and no edge without effect at tt, ss_hot and ff_cold (quad bench on 9b99be3, schematic).
    * - PR-5
      - At 0.45 ps a buffer, the worst of 32 quarters over eight samples fails one time in four.
      - serious
