@@ -217,7 +217,7 @@ The lock transient in `doc/plots/lock_transient.png` and the phase noise by sour
 | filter fault (filter_r1_decimal) | not judged | its row had no clean figure at tt, so the fault could not be told from a miss |
 | clock_enable, noise_divider_pfd, review_filter_start and the other project rows of `signoff/pending` | open items that signoff does not judge | not built or not measured in that commit (see `signoff/pending`) |
 
-The five measured rows are the same misses that CI lists as open, with the same figures as the CI run on 3cf45af. The missing pump and loop_gain figures are a fault of that run and not of the design: the release run shared the eight cores with `make loop-whole`, the temperature sweep and three design runs, about thirteen simulations at once, and a bench's time-out counts its wait for a free core. Both benches met their rows at every corner in the CI run on 3cf45af, and the loop_gain bench now has 110 minutes like the others. A release therefore needs the quadrature error under mismatch, the correction sign at ff_cold, the held reverse order at ff_cold and the oscillator's start-up margin mended, the output buffers' enable built, and a release run on a machine that runs nothing else. The varactor biases, which were not settled at the band search's first count in that commit, have been mended since (row review_filter_start is closed).
+The five measured rows are the same misses that CI lists as open, with the same figures as the CI run on 3cf45af. The missing pump and loop_gain figures are a fault of that run and not of the design: the release run shared the eight cores with `make loop-whole`, the temperature sweep and three design runs, about thirteen simulations at once, and a bench's time-out counts its wait for a free core. Both benches met their rows at every corner in the CI run on 3cf45af, and the loop_gain bench now has 110 minutes like the others. A release therefore needs the quadrature error under mismatch, the correction sign at ff_cold, the held reverse order at ff_cold and the oscillator's start-up margin mended, and a release run on a machine that runs nothing else. Since that run the varactor biases, which were not settled at the band search's first count in that commit, have been mended (row review_filter_start is closed), the output buffers' enable has been built (clock_enable is closed), and the divider's and detector's timing noise is in the jitter estimate (noise_divider_pfd is closed).
 
 ## Setup
 
