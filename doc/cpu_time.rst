@@ -1,6 +1,73 @@
 CPU time of CI
 ==============
 
+Run on ec08b43
+--------------
+
+``.ci/run`` on a fresh clone of commit ec08b43, with the output buffers' enable and clk_en retiming and the divider's and detector's edge noise in the model bench. Nothing else ran on the machine. The whole run took 82 minutes of wall time on eight cores: the spec check 77.3 and the faults check 2.9, after the divider's own configuration (SIGNOFF PASS). It ended SIGNOFF OPEN with every fault caught. The bench runs printed 575.7 CPU minutes in the spec check, 12.8 in the faults check and 4.8 in the divider's configuration, about 593 in all, far above the 360 aimed at.
+
+Each buffer's two flip-flops and latch are clocked at 4 GHz by its own driver, and every transient that holds the five buffers now takes about twice its earlier CPU time: the vco, vco_order and vco_split benches and the model bench's fits and noise runs. The edge noise takes about 7 CPU minutes of the model bench at each corner. The loop bench's ten-cycle runs started first and ran alongside the model and order runs, and the quad mismatch samples started about 50 minutes into the spec check, after them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 8.47
+     - 9.01
+     - 12.51
+   * - vco_order
+     - 16.03
+     - 15.94
+     - 15.2
+   * - vco_split
+     - 10.94
+     - 9.63
+     - 10.75
+   * - cml_div2
+     - 1.78
+     - 1.72
+     - 1.88
+   * - tspc_div2
+     - 0.34
+     - 0.33
+     - 0.32
+   * - loop
+     - 63.77
+     - 64.83
+     - 66.84
+   * - loop_gain
+     - 4.39
+     - 3.41
+     - 4.39
+   * - model, of which the edge noise 7.0, 7.1 and 6.9
+     - 35.94
+     - 30.34
+     - 34.88
+   * - pump
+     - 8.92
+     - 8.23
+     - 10.37
+   * - quad, nominal with the coil, clk_en and en_vco cases
+     - 7.24
+     - 8.68
+     - 8.92
+   * - quad, each of the eight mismatch samples
+     - 3.30 to 5.21
+     - 2.52 to 4.50
+     - 2.42 to 7.64
+   * - logic
+     - 0.4
+     -
+     -
+   * - flow
+     - 10.4
+     -
+     -
+
 Run on 0592314
 --------------
 

@@ -120,7 +120,7 @@ if (code != BLOQUAD_LOCKED)
 
 ## Results
 
-Every figure below comes from the schematic with the drawn divider's extracted layout in place of cml_div2 (it loads the I tank in every bench that holds it), from the model fitted to those simulations, or from the logic's own tools, as its run says. Each was made by `.ci/run` on a fresh clone of commit 0592314, through `signoff run signoff/bloquad.toml` (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`), and every bench ran its own simulations. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives the same table with the operating conditions and the power by block.
+Every figure below comes from the schematic with the drawn divider's extracted layout in place of cml_div2 (it loads the I tank in every bench that holds it), from the model fitted to those simulations, or from the logic's own tools, as its run says. Each was made by `.ci/run` on a fresh clone of commit ec08b43, through `signoff run signoff/bloquad.toml` (its benches are those of `signoff sim signoff/bloquad.toml BENCH --corner CORNER`), and every bench ran its own simulations. The loop figures come from the two-run form: the settling run has a behavioural oscillator and divider fitted at the corner, with the bias cell, PFD, pump and filter on transistors, and the two ten-cycle runs are the whole macro on transistors started about 50 ps either side of the settling run's lock point. A row marked open is listed in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives the same table with the operating conditions and the power by block.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -134,17 +134,17 @@ Every figure below comes from the schematic with the drawn divider's extracted l
 | bandwidth_window_low (MHz) | at least 1.5 | 2.29 | 1.53 | 2.18 | model, model |
 | bandwidth_window_high (MHz) | at most 4 | 2.51 | 2.20 | 3.20 | model, model |
 | phase_margin_window (deg) | at least 55 | 57.8 | 58.1 | 56.3 | model, model |
-| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.47 | 0.56 | 0.50 | model, model |
+| jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.51 | 0.65 | 0.53 | model, model |
 | temperature_drift (mV) | at least 0 | 271.7 | 141.1 | 217.8 | model, model |
-| lock_time from cold start (us) | at most 20 | 17.25 | 17.25 | 17.25 | model with the RTL in Icarus, model |
+| lock_time from cold start (us) | at most 20 | 17.25 | 16.99 | 17.25 | model with the RTL in Icarus, model |
 | reference_spur (dBc) | at most -40 | -70.3 | -68.9 | -73.7 | schematic, pump |
-| quadrature, nominal, worst quarter's departure (deg) | at most 3 | 0.18 | 0.16 | 0.28 | schematic, quad |
-| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 5.20, open | 4.98, open | 6.84, open | schematic, quad samples (tt and ff_cold on 54b07ef) |
+| quadrature, nominal, worst quarter's departure (deg) | at most 3 | 0.22 | 0.45 | 0.29 | schematic, quad |
+| quadrature_mismatch, largest of 8 seeds (deg) | at most 3 | 4.75, open | 4.17, open | 7.00, open | schematic, quad samples |
 | lock_tt and lock, largest phase error over the last 16 cycles (ps) | at most 100 | 12.3 | 11.6 | 6.0 | settling run, loop |
-| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 282 | 521 | 159 | schematic, ten-cycle runs, loop |
+| lock_ratio, oscillator cycles per fb cycle against 32 (ppm) | at most 1000 | 257 | 515 | 141 | schematic, ten-cycle runs, loop |
 | lock_sign, counted from the lock point | 1 | 1 | 1 | -1, open | schematic, ten-cycle runs, loop |
 | model_agreement, step response (%) | at most 20 | 9.0 | 11.1 | 10.2 | model against the settling run, loop |
-| power, whole macro locked (mW) | at most 40 at tt | 32.27 | | | schematic, ten-cycle runs, loop |
+| power, whole macro locked (mW) | at most 40 at tt | 38.63 | | | schematic, ten-cycle runs, loop |
 | logic_bench, failed checks | at most 0 | 0 | | | Icarus, logic |
 | logic_cases | at least 5 | 40 | | | Icarus, logic |
 | logic_reset, unknown outputs | at most 0 | 0 | | | Icarus, logic |
@@ -162,22 +162,26 @@ The project's own rows:
 | quadrature_order_held, q lag with the reverse order held (deg) | 80 to 100 | 90.0 | 90.0 | 270.1, open | schematic, vco_order |
 | quadrature_order_restart, q lag after en_vco drops for 100 ns (deg) | 80 to 100 | 90.0 | 90.0 | 90.1 | schematic, vco_order |
 | supply_split, supply current swing with the supplies 50 mV apart (mA) | at most 0.1 | 0.00098 | 0.00080 | 0.00092 | schematic, vco_split |
-| clock_swing, smallest output swing (% of vdd) | at least 90 | 100.8 | 93.3 | 101.3 | schematic, quad |
-| clock_duty_low and clock_duty_high (%) | 45 to 55 | 47.9 | 47.4 to 47.5 | 49.0 | schematic, quad |
-| quadrature_early, nominal (deg) | at least -3 | -0.16 | -0.16 | -0.28 | schematic, quad |
-| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -3.57, open | -3.98, open | -5.42, open | schematic, quad samples (tt and ff_cold on 54b07ef) |
-| quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.64 | 0.44 | 1.57 | schematic, quad |
+| clock_swing, smallest output swing (% of vdd) | at least 90 | 105.7 | 103.1 | 105.7 | schematic, quad |
+| clock_duty_low and clock_duty_high (%) | 45 to 55 | 49.7 | 50.8 to 51.3 | 51.6 to 51.7 | schematic, quad |
+| clock_off_level, farthest output from its nearer rail with en_vco low (% of vdd) | at most 5 | 1e-5 | 2.5e-4 | 1.7e-6 | schematic, quad |
+| clock_off_current, five buffers with en_vco low (uA) | at most 10 | 0.019 | 0.373 | 0.0044 | schematic, quad |
+| clock_runts, pulses under 100 ps with clk_en switched at eight phases each way | at most 0 | 0 | 0 | 0 | schematic, quad |
+| clock_enable_edges, clk_en edges without effect | at most 0 | 0 | 0 | 0 | schematic, quad |
+| quadrature_early, nominal (deg) | at least -3 | -0.19 | -0.45 | -0.29 | schematic, quad |
+| quadrature_early_mismatch, shortest quarter (deg) | at least -3 | -4.75, open | -3.45, open | -7.00, open | schematic, quad samples |
+| quadrature_coil, I coil 0.2 % off the Q coil (deg) | at most 3 | 0.67 | 0.73 | 1.57 | schematic, quad |
 | startup_efold, envelope from a small start, worst of bands 0 and 7 (ns) | at most 0.5 | 0.52, open | 1.20, open | 0.42 | schematic, vco |
 | tspc_divider_low and tspc_divider_high, one tspc stage (GHz) | at most 1.7, at least 2.4 | 0.125 and 4.5 | 0.125 and 3.6 | 0.125 and 5.0 | schematic, tspc_div2, sweep ends |
 | pump_static_offset, at the lock point (ps) | -15 to 15 | -4.7 | -5.7 | -2.5 | schematic, pump |
 | pump_code_offset, worst of codes 1 to 15 (ps) | -15 to 15 | -3.8 | -7.4 | -2.8 | schematic, pump (code 1 at every corner) |
-| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -12.2 | -11.5 | -14.7 | schematic, ten-cycle runs, loop |
+| loop_static_offset, zero of the whole loop's net charge (ps) | -15 to 15 | -12.5 | -11.6 | -14.9 | schematic, ten-cycle runs, loop |
 | loop_gain_bandwidth, the lock point alone (MHz) | 1.5 to 4 | 2.31 | 2.06 | 2.74 | model, loop_gain |
 | loop_gain_phase_margin, the lock point alone (deg) | at least 55 | 60.2 | 61.2 | 56.7 | model, loop_gain |
 
-That run ended SIGNOFF OPEN in 64.5 minutes of wall time, with every fault caught, while `make loop-whole` ran beside it at raised priority for its first 46 minutes. Its figures are within 0.03 MHz in bandwidth, 0.02 ps in jitter, 5 mV in the drift margin, 0.26 us in lock time and 0.14 mW in power of the run on 3cf45af, before the varactor and tap strings went to 50 uA. Nine of its 24 quad mismatch samples printed no figure: their operating points were found by source stepping after gmin stepping had failed, which the run check of that commit read as a failure. The check now reads a completed stepping as the end of the search, and the mismatch figures in the tables come from `signoff sim signoff/bloquad.toml quad --corner tt,ff_cold` on 54b07ef and from the CI run at ss_hot.
+That run ended SIGNOFF OPEN in 82 minutes of wall time, with every fault caught. Against the CI run on 0592314 the output buffers now carry their enable and clk_en retiming, which adds a NAND, an output inverter, two flip-flops and a latch clocked at 4 GHz to each of the five buffers: power at tt rose from 32.27 to 38.63 mW, the duty moved from 47 to 49 % to 50 to 52 %, and the swing rose, since the output inverter now drives the load. The added devices give every mismatch seed other draws. The jitter now carries the divider's and detector's timing noise (below).
 
-The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.47 to 0.56 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner, with 8.78 degrees at ff_cold the worst (tt and ff_cold from the quad run on 54b07ef), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 32.27 mW.
+The stretch rows are printed by every run and gate nothing. In the same run jitter_stretch (at most 0.3 ps) was missed at every corner (0.51 to 0.65 ps), quadrature_3sigma (at most 3 degrees as mean plus three sigma over the eight seeds) was missed at every corner (6.57, 6.52 and 8.82 degrees at tt, ss_hot and ff_cold), spur_stretch (at most -60 dBc) was met at every corner, and power_stretch (at most 30 mW at tt) was missed at 38.63 mW.
 
 Other figures, from the CI run on 3cf45af:
 
@@ -195,9 +199,9 @@ Other figures, from the CI run on 3cf45af:
 | settling run's lock point (ps) | -12.1 | -11.3 | -5.7 | loop |
 | step agreement edge by edge above 10 ps, largest (%) | 819 | 325 | 501 | loop |
 
-The pump's 15 codes each hold their static offset within 8 ps at every corner, since each code bit now has its own steering switches (note "Pump at every code"). Code 4 (200 uA) stays the reset value of the ICP registers, because it is the code from which the filter was chosen. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes; the divider's and PFD's timing noise is still left out (note "Slow noise through measured pushing"). The phase margin with the reference's sampling delay counted is 52.8 degrees at ff_cold. No row reads it, but it is under the 55 degrees of the margin rows, which read the loop without that delay. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry (note "Lock point of the ten-cycle runs").
+The pump's 15 codes each hold their static offset within 8 ps at every corner, since each code bit now has its own steering switches (note "Pump at every code"). Code 4 (200 uA) stays the reset value of the ICP registers, because it is the code from which the filter was chosen. The jitter figures are estimates from device noise and simulated sensitivities with the reference taken as noiseless. The slow noise of the tails and the bias lines enters through the oscillator's pushing, measured at the lock point of each corner, in one weighted .noise sum that keeps its correlation over the four tank nodes (note "Slow noise through measured pushing"). The divider's and detector's timing noise enters as source divider_pfd, from charge kicks and .noise along each edge of the fb path: 205, 342 and 174 fs at the output at tt, ss_hot and ff_cold, 16, 27 and 11 % of the jitter's variance. That is above the 100 fs that the plan's jitter budget gives the divider and the PFD, mostly from the small internal devices of the kit flip-flops in the detector (note "Timing noise of the divider and the phase detector"). The phase margin with the reference's sampling delay counted is 52.8 degrees at ff_cold. No row reads it, but it is under the 55 degrees of the margin rows, which read the loop without that delay. The step agreement edge by edge is far above the share-of-step figure, because the settling run's tail approaches the loop's static offset, which the model does not carry (note "Lock point of the ten-cycle runs").
 
-Two measured rows of the specification (quadrature_mismatch and lock_sign) and three of the project's (quadrature_early_mismatch, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter over eight seeds reaches 5.20, 4.98 and 6.84 degrees at tt, ss_hot and ff_cold. These seeds draw differently from those of earlier runs, because the bias cell's start-up pull-up and the extracted divider added devices, and they read about 1.7 times the spread of the last run on b835d8d (2.69, 2.78 and 3.41 degrees); the buffers, which carried 91 % of the variance at tt, are unchanged (notes "Quadrature error with mismatch" and "Drawn divider"). At ff_cold the whole loop's net charge crosses zero with fb 14.7 ps early, within the project row's 15 ps, but the early ten-cycle run still carries the varactors' start-up charge in its first cycles, so the cycles between that zero and the settling run's lock point at -5.7 ps read a correction sign of -1 (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt against 0.5 ns. These are listed in `signoff/pending`.
+Two measured rows of the specification (quadrature_mismatch and lock_sign) and three of the project's (quadrature_early_mismatch, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter over eight seeds reaches 4.75, 4.17 and 7.00 degrees at tt, ss_hot and ff_cold. These seeds draw differently from those of earlier runs, because the bias cell's start-up pull-up, the extracted divider and the buffers' enable added devices; the last run before them, on b835d8d, read 2.69, 2.78 and 3.41 degrees. The buffers carried 91 % of the variance at tt (notes "Quadrature error with mismatch" and "Drawn divider"). At ff_cold the whole loop's net charge crosses zero with fb 14.9 ps early, within the project row's 15 ps, but the early ten-cycle run still carries the varactors' start-up charge in its first cycles, so the cycles between that zero and the settling run's lock point at -5.7 ps read a correction sign of -1 (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt against 0.5 ns. These are listed in `signoff/pending`.
 
 The lock transient in `doc/plots/lock_transient.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the tt folders of the CI run on 3cf45af by `benches/plot_lock.py` and `benches/plot_phase_noise.py`. The layout in `doc/plots/cml_div2_layout.png` is drawn by `layout/plot_cml_div2.py` from the GDS of e58da36's script. The tuning curves in `doc/plots/tuning_curves.png` come from `make vco CORNER=tt` and `make plots` on commit 592846c (schematic with the extracted divider). The cold start in `doc/plots/cold_start.png` is drawn by `make coldstart-plot` from the plant that the model bench fitted at tt in the release run on 592846c (model). qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). `make loop-whole`, the whole loop on transistors for 1.1 us from a 1 ns error, ran to its end at tt on 592846c in 212.8 CPU minutes and read a largest error of 29.3 ps over its last 16 cycles, a ratio error of 0.29 ppm, a correction sign of 1 and 32.0 mW (note "CPU time of the closed loop"). `make temperature-sweep` met every vco and quad row from -40 to 125 C at tt except startup_efold (note "Temperature sweep at tt"). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
@@ -234,7 +238,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit 87f1c3f, in which every bench ran its own simulations, took 47.5 minutes of wall time on eight cores, 44.6 of them in the spec check and 2.0 in the faults check, and its bench runs printed about 342 CPU minutes. The run on 0592314 took 64.5 minutes and about 397 CPU minutes with `make loop-whole` beside it (the CPU time table holds both). On a machine with two cores that is at least 171 minutes, beyond CI's 120 minutes, so CI cannot yet land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 2801575 with an empty HOME it built the divider's layout, ran the loop bench and wrote the plot in 19.1 minutes of wall time, and the bench printed 36.2 CPU minutes (lock error 12.3 ps, correction sign 1, schematic with the extracted divider).
+The whole CI run on commit ec08b43, in which every bench ran its own simulations, took 82 minutes of wall time on eight cores, 77.3 of them in the spec check and 2.9 in the faults check, and its bench runs printed about 593 CPU minutes. That is far above the 360 CPU minutes and the 50-minute goal: the retiming flip-flops and latch of the five output buffers, clocked at 4 GHz, slowed every transient that holds the buffers, so the oscillator, order, split, quad and model benches took about twice their CPU time of the run on 87f1c3f (47.5 minutes, about 342 CPU minutes), and the model bench's edge noise added about 7 CPU minutes a corner (the CPU time table holds every run). On a machine with two cores that is at least 297 minutes, beyond CI's 120 minutes, so CI cannot yet land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 2801575 with an empty HOME it built the divider's layout, ran the loop bench and wrote the plot in 19.1 minutes of wall time, and the bench printed 36.2 CPU minutes (lock error 12.3 ps, correction sign 1, schematic with the extracted divider).
 
 ## Use
 
