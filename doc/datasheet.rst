@@ -234,7 +234,7 @@ Results
 Every figure comes from the schematic with the drawn divider's extracted
 layout in its place, from the phase-domain model fitted at each corner to those
 simulations, or from the logic's own tools, as its source says. The figures
-were printed by ``.ci/run`` on a fresh clone of commit 0592314, through
+were printed by ``.ci/run`` on a fresh clone of commit ec08b43, through
 ``signoff run`` on ``signoff/cml_div2.toml`` and ``signoff/bloquad.toml``, and
 the bench column names the run of that CI run that made each one. Every bench
 ran its own simulations. The same figure comes from ``signoff sim
@@ -243,12 +243,7 @@ runs. The settling run has a behavioural oscillator and divider fitted at the
 corner, with the bias cell, PFD, pump and filter on transistors. The two
 ten-cycle runs are the whole macro on transistors, started about 50 ps either
 side of the settling run's lock point. A blank cell is a corner that the row
-does not name, and an unmet figure is marked as such. In that run nine of
-the 24 quad mismatch samples printed no figure, because the run check of that
-commit read an operating point found by source stepping as a failure. The
-mismatch figures at tt and ff_cold come from ``signoff sim
-signoff/bloquad.toml quad --corner tt,ff_cold`` on commit 54b07ef, whose check
-reads a completed stepping as the end of the search.
+does not name, and an unmet figure is marked as such.
 
 .. list-table::
    :header-rows: 1
@@ -354,9 +349,9 @@ reads a completed stepping as the end of the search.
      - model
    * - jitter
      - at most 1.5 ps
-     - 0.47
-     - 0.56
-     - 0.50
+     - 0.51
+     - 0.65
+     - 0.53
      - model, estimate
      - model
    * - temperature_drift
@@ -369,7 +364,7 @@ reads a completed stepping as the end of the search.
    * - lock_time
      - at most 20 us
      - 17.25
-     - 17.25
+     - 16.99
      - 17.25
      - model with the RTL in Icarus
      - model
@@ -382,58 +377,86 @@ reads a completed stepping as the end of the search.
      - pump
    * - quadrature
      - at most 3 deg
-     - 0.18
-     - 0.16
-     - 0.28
+     - 0.22
+     - 0.45
+     - 0.29
      - schematic
      - quad
    * - quadrature_mismatch
      - at most 3 deg
-     - 5.20, unmet
-     - 4.98, unmet
-     - 6.84, unmet
+     - 4.75, unmet
+     - 4.17, unmet
+     - 7.00, unmet
      - schematic
      - quad, 8 seeds
    * - quadrature_early
      - at least -3 deg
-     - -0.16
-     - -0.16
-     - -0.28
+     - -0.19
+     - -0.45
+     - -0.29
      - schematic
      - quad
    * - quadrature_early_mismatch
      - at least -3 deg
-     - -3.57, unmet
-     - -3.98, unmet
-     - -5.42, unmet
+     - -4.75, unmet
+     - -3.45, unmet
+     - -7.00, unmet
      - schematic
      - quad, 8 seeds
    * - quadrature_coil
      - at most 3 deg
-     - 0.64
-     - 0.44
+     - 0.67
+     - 0.73
      - 1.57
      - schematic
      - quad
    * - clock_swing
      - at least 90 %
-     - 100.8
-     - 93.3
-     - 101.3
+     - 105.7
+     - 103.1
+     - 105.7
      - schematic
      - quad
    * - clock_duty_low
      - at least 45 %
-     - 47.9
-     - 47.4
-     - 49.0
+     - 49.7
+     - 50.8
+     - 51.6
      - schematic
      - quad
    * - clock_duty_high
      - at most 55 %
-     - 47.9
-     - 47.5
-     - 49.0
+     - 49.7
+     - 51.3
+     - 51.7
+     - schematic
+     - quad
+   * - clock_off_level
+     - at most 5 % of vdd
+     - 1e-5
+     - 2.5e-4
+     - 1.7e-6
+     - schematic
+     - quad
+   * - clock_off_current
+     - at most 10 uA
+     - 0.019
+     - 0.373
+     - 0.0044
+     - schematic
+     - quad
+   * - clock_runts
+     - at most 0 pulses under 100 ps
+     - 0
+     - 0
+     - 0
+     - schematic
+     - quad
+   * - clock_enable_edges
+     - at most 0 edges without effect
+     - 0
+     - 0
+     - 0
      - schematic
      - quad
    * - quadrature_order_start
@@ -501,9 +524,9 @@ reads a completed stepping as the end of the search.
      - loop, settling run
    * - lock_ratio
      - at most 1000 ppm
-     - 282
-     - 521
-     - 159
+     - 257
+     - 515
+     - 141
      - schematic
      - loop, ten-cycle runs
    * - lock_sign
@@ -515,9 +538,9 @@ reads a completed stepping as the end of the search.
      - loop, ten-cycle runs
    * - loop_static_offset
      - -15 to 15 ps
-     - -12.2
-     - -11.5
-     - -14.7
+     - -12.5
+     - -11.6
+     - -14.9
      - schematic
      - loop, ten-cycle runs
    * - loop_gain_bandwidth
@@ -543,7 +566,7 @@ reads a completed stepping as the end of the search.
      - loop
    * - power
      - at most 40 mW
-     - 32.27
+     - 38.63
      -
      -
      - schematic
@@ -592,7 +615,8 @@ reads a completed stepping as the end of the search.
      - flow
 
 The rows quadrature_early, quadrature_early_mismatch, quadrature_coil,
-clock_swing, clock_duty_low, clock_duty_high, quadrature_order_start,
+clock_swing, clock_duty_low, clock_duty_high, clock_off_level,
+clock_off_current, clock_runts, clock_enable_edges, quadrature_order_start,
 quadrature_order_held, quadrature_order_restart, startup_efold, supply_split,
 tspc_divider_low, tspc_divider_high, pump_static_offset, pump_code_offset and
 loop_static_offset are the project's own, placed beside the rows of the
@@ -601,19 +625,22 @@ every point of its sweep from 2.6 to 6.2 GHz in 0.2 GHz steps, so its two rows
 give the sweep's ends. drawn_divider_high is judged in the drawn divider's own configuration on
 the extracted netlist, and the flow rows time the logic's own slow and fast
 corners with a 5 % derate. The row power binds at tt alone, and the same run
-read 26.4 mW at ss_hot and 41.9 mW at ff_cold.
+read 31.2 mW at ss_hot and 48.3 mW at ff_cold.
 
 The jitter is an estimate from device noise and simulated sensitivities, since
 ngspice has no periodic noise analysis. The slow noise of the tails and bias
-lines enters through the oscillator's measured pushing, and the divider's and
-PFD's timing noise is left out.
+lines enters through the oscillator's measured pushing. The divider's and
+detector's timing noise enters as source divider_pfd, from charge kicks and
+.noise along each edge of the fb path, with 205, 342 and 174 fs at the output
+at tt, ss_hot and ff_cold (16, 27 and 11 % of the variance). That is above the
+100 fs that the jitter budget gives the divider and the PFD, mostly from the
+small internal devices of the detector's kit flip-flops.
 
 Stretch rows
 ------------
 
 The stretch rows are printed by every run and gate nothing. The figures are
-those of the same CI run on commit 0592314, and the mismatch figures those
-of the quad run on 54b07ef.
+those of the same CI run on commit ec08b43.
 
 .. list-table::
    :header-rows: 1
@@ -627,15 +654,15 @@ of the quad run on 54b07ef.
      - Result
    * - jitter_stretch
      - at most 0.3 ps
-     - 0.47
-     - 0.56
-     - 0.50
+     - 0.51
+     - 0.65
+     - 0.53
      - missed
    * - quadrature_3sigma
      - at most 3 deg, mean plus three sigma over 8 seeds
-     - 7.36
-     - 6.93 (3cf45af)
-     - 8.78
+     - 6.57
+     - 6.52
+     - 8.82
      - missed
    * - spur_stretch
      - at most -60 dBc
@@ -645,7 +672,7 @@ of the quad run on 54b07ef.
      - met
    * - power_stretch
      - at most 30 mW at tt
-     - 32.27
+     - 38.63
      -
      -
      - missed
@@ -662,9 +689,9 @@ Each row below is listed as open in the project's pending list.
    * - Row
      - Reason
    * - quadrature_mismatch, quadrature_early_mismatch
-     - Under the kit's mismatch the worst quarter over eight seeds reaches 5.20, 4.98 and 6.84 deg at tt, ss_hot and ff_cold, and the shortest -3.57, -3.98 and -5.42 deg. The seeds draw differently from earlier runs since the bias cell's pull-up and the extracted divider added devices; the last run before them read 2.69, 2.78 and 3.41 deg. The buffers and their loads carried 91 % of the variance at tt. A resized buffer, the device multiplier, a buffer with complementary paths and a gate-only dummy were tried, and none was adopted.
+     - Under the kit's mismatch the worst quarter over eight seeds reaches 4.75, 4.17 and 7.00 deg at tt, ss_hot and ff_cold, and the shortest -4.75, -3.45 and -7.00 deg. The seeds draw differently from earlier runs since the bias cell's pull-up, the extracted divider and the buffers' enable added devices; the last run before them read 2.69, 2.78 and 3.41 deg. The buffers and their loads carried 91 % of the variance at tt. A resized buffer, the device multiplier, a buffer with complementary paths and a gate-only dummy were tried, and none was adopted.
    * - lock_sign
-     - At ff_cold the whole loop's net charge a cycle is zero with fb 14.7 ps early, and the settling run locks at -5.7 ps. The early ten-cycle run still carries the varactors' start-up charge in its first cycles, and the cycles between the two points read a correction sign of -1. Three attempts are recorded in the design note on the static offset of the whole loop.
+     - At ff_cold the whole loop's net charge a cycle is zero with fb 14.9 ps early, and the settling run locks at -5.7 ps. The early ten-cycle run still carries the varactors' start-up charge in its first cycles, and the cycles between the two points read a correction sign of -1. Three attempts are recorded in the design note on the static offset of the whole loop.
    * - quadrature_order_held
      - At ff_cold a reverse order that is already at full amplitude persists for as long as en_vco stays high (270 deg in bands 0 and 7). Only a restart through en_vco ends it, which the sequencer makes when it reads order low (row quadrature_order_restart).
    * - startup_efold
@@ -773,7 +800,7 @@ Plots
 .. figure:: plots/lock_transient.png
 
    Lock transient at tt (the settling run at tt of the CI run on commit
-   3cf45af, drawn by ``benches/plot_lock.py`` from that run's folder).
+   ec08b43, drawn by ``benches/plot_lock.py`` from that run's folder).
 
 .. figure:: plots/cold_start.png
 
@@ -786,7 +813,7 @@ Plots
 .. figure:: plots/phase_noise.png
 
    Phase noise by source at tt (the model bench at tt of the CI run on commit
-   3cf45af, drawn by ``benches/plot_phase_noise.py`` from its noise.json). This
+   ec08b43, drawn by ``benches/plot_phase_noise.py`` from its noise.json). This
    is an estimate from device noise and simulated sensitivities.
 
 .. figure:: plots/cml_div2_layout.png

@@ -203,7 +203,7 @@ The pump's 15 codes each hold their static offset within 8 ps at every corner, s
 
 Two measured rows of the specification (quadrature_mismatch and lock_sign) and three of the project's (quadrature_early_mismatch, quadrature_order_held and startup_efold) are not met. Under the kit's mismatch the worst quarter over eight seeds reaches 4.75, 4.17 and 7.00 degrees at tt, ss_hot and ff_cold. These seeds draw differently from those of earlier runs, because the bias cell's start-up pull-up, the extracted divider and the buffers' enable added devices; the last run before them, on b835d8d, read 2.69, 2.78 and 3.41 degrees. The buffers carried 91 % of the variance at tt (notes "Quadrature error with mismatch" and "Drawn divider"). At ff_cold the whole loop's net charge crosses zero with fb 14.9 ps early, within the project row's 15 ps, but the early ten-cycle run still carries the varactors' start-up charge in its first cycles, so the cycles between that zero and the settling run's lock point at -5.7 ps read a correction sign of -1 (note "Static offset of the whole loop"). A reverse quadrature order that is already at full amplitude persists at ff_cold for as long as en_vco stays high, and only the restart that the sequencer makes clears it (row quadrature_order_restart). The envelope's e-fold time from a small start is 1.20 ns at ss_hot and 0.52 ns at tt against 0.5 ns. These are listed in `signoff/pending`.
 
-The lock transient in `doc/plots/lock_transient.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the tt folders of the CI run on 3cf45af by `benches/plot_lock.py` and `benches/plot_phase_noise.py`. The layout in `doc/plots/cml_div2_layout.png` is drawn by `layout/plot_cml_div2.py` from the GDS of e58da36's script. The tuning curves in `doc/plots/tuning_curves.png` come from `make vco CORNER=tt` and `make plots` on commit 592846c (schematic with the extracted divider). The cold start in `doc/plots/cold_start.png` is drawn by `make coldstart-plot` from the plant that the model bench fitted at tt in the release run on 592846c (model). qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). `make loop-whole`, the whole loop on transistors for 1.1 us from a 1 ns error, ran to its end at tt on 592846c in 212.8 CPU minutes and read a largest error of 29.3 ps over its last 16 cycles, a ratio error of 0.29 ppm, a correction sign of 1 and 32.0 mW (note "CPU time of the closed loop"). `make temperature-sweep` met every vco and quad row from -40 to 125 C at tt except startup_efold (note "Temperature sweep at tt"). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
+The lock transient in `doc/plots/lock_transient.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the tt folders of the CI run on ec08b43 by `benches/plot_lock.py` and `benches/plot_phase_noise.py`. The layout in `doc/plots/cml_div2_layout.png` is drawn by `layout/plot_cml_div2.py` from the GDS of e58da36's script. The tuning curves in `doc/plots/tuning_curves.png` come from `make vco CORNER=tt` and `make plots` on commit 592846c (schematic with the extracted divider). The cold start in `doc/plots/cold_start.png` is drawn by `make coldstart-plot` from the plant that the model bench fitted at tt in the release run on 592846c (model). qorder reads 1.80, 1.71 and 1.89 V in the specified order and under 0.1 mV in the reverse order at tt, ss_hot and ff_cold (vco_order). `make loop-whole`, the whole loop on transistors for 1.1 us from a 1 ns error, ran to its end at tt on 592846c in 212.8 CPU minutes and read a largest error of 29.3 ps over its last 16 cycles, a ratio error of 0.29 ppm, a correction sign of 1 and 32.0 mW (note "CPU time of the closed loop"). `make temperature-sweep` met every vco and quad row from -40 to 125 C at tt except startup_efold (note "Temperature sweep at tt"). CPU minutes per bench and corner are in `doc/cpu_time.rst`, and the runs at the crossings of the specification's ranges in `doc/notes/crossings.rst`.
 
 ## Release
 
