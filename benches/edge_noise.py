@@ -108,17 +108,22 @@ def noisy_terminals(nodes, cell):
     return ()
 
 
+def flat_name(net, prefix, mapping):
+    """a subcircuit's net as its flat name: a port's outer net, a supply, or the prefixed name"""
+    if net in mapping:
+        return mapping[net]
+    if net in SUPPLIES:
+        return net
+    return prefix + net
+
+
 def flat_nets(cell, cells, prefix="", mapping=None):
     """every net of a subcircuit as its flat name, and those that carry device noise"""
     ports, elements = cells[cell]
     mapping = mapping or {port: port for port in ports}
 
     def flat(net):
-        if net in mapping:
-            return mapping[net]
-        if net in SUPPLIES:
-            return net
-        return prefix + net
+        return flat_name(net, prefix, mapping)
 
     nets = []
     noisy = []
@@ -146,11 +151,7 @@ def flat_devices(cell, cells, prefix="", mapping=None):
     mapping = mapping or {port: port for port in ports}
 
     def flat(net):
-        if net in mapping:
-            return mapping[net]
-        if net in SUPPLIES:
-            return net
-        return prefix + net
+        return flat_name(net, prefix, mapping)
 
     found = []
     for name, nodes, sub in elements:
