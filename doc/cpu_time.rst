@@ -150,6 +150,9 @@ These runs are make targets and design runs that CI does not make. Each figure i
    * - ``make lock`` on a fresh clone with an empty HOME, the loop bench at tt (19.1 minutes of wall time)
      - 2801575
      - 36.2
+   * - the same, with the buffers' enable (26 minutes of wall time)
+     - 6dacaa8
+     - 50.2
    * - ``make temperature-sweep``, vco at -40, 0, 27, 85 and 125 C
      - 592846c
      - 4.18, 4.24, 4.21, 2.95, 3.65
