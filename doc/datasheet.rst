@@ -67,7 +67,9 @@ Ports
      - holds the dividers in reset
    * - preset
      - in
-     - ties vctrl to vmid and shorts the oscillator's bias filters
+     - ties the loop filter's capacitor to vmid, holds the pump's output and
+       vctrl near vmid through small switches against the pump, which runs
+       while en_vco is high, and shorts the oscillator's bias filters
    * - band0 to band2
      - in
      - capacitor bank code, band 0 the lowest frequency
@@ -225,8 +227,10 @@ The fault causes are 1 (no band reaches down to 4.0 GHz), 2 (no band reaches up
 to it) and 3 (the oscillator started in the reverse order three times in a
 row). Every pump code from 1 to 15 holds its static offset within 8 ps at every
 corner, and every ICP register resets to code 4, from which the filter was
-chosen. The logic's reference manual gives the sequence, band search, lock
-detection and the bring-up library.
+chosen. The pump runs during band search, so each count is taken with the
+loop pulling the band toward 4.0 GHz, not at vmid. The logic's reference
+manual gives the sequence, band search, lock detection and the bring-up
+library.
 
 Results
 -------
@@ -312,7 +316,7 @@ does not name, and an unmet figure is marked as such.
      - 5.0
      - schematic
      - tspc_div2
-   * - bandwidth
+   * - bandwidth, open-loop unity-gain frequency
      - 1.5 to 4 MHz
      - 2.42
      - 2.07
@@ -326,14 +330,14 @@ does not name, and an unmet figure is marked as such.
      - 56.8
      - model
      - model
-   * - bandwidth_window_low
+   * - bandwidth_window_low, open-loop unity-gain frequency
      - at least 1.5 MHz
      - 2.29
      - 1.53
      - 2.18
      - model
      - model
-   * - bandwidth_window_high
+   * - bandwidth_window_high, open-loop unity-gain frequency
      - at most 4 MHz
      - 2.51
      - 2.20
@@ -359,7 +363,8 @@ does not name, and an unmet figure is marked as such.
      - 271.7
      - 141.1
      - 217.8
-     - model
+     - model, from a plant that holds vctrl at vmid during band search,
+       which the circuit does not do
      - model
    * - lock_time
      - at most 20 us
@@ -804,9 +809,10 @@ Plots
 
 .. figure:: plots/cold_start.png
 
-   Cold start at tt: the band search with vctrl held at vmid, then the
-   loop's acquisition and lock, with the RTL in Icarus around the plant that the model bench fitted
-   at tt in the release run on commit 592846c (model). It was drawn by
+   Cold start at tt: the band search with the plant holding vctrl at vmid
+   during band search, which the circuit does not do, then the loop's
+   acquisition and lock, with the RTL in Icarus around the plant that the model
+   bench fitted at tt in the release run on commit 592846c (model). It was drawn by
    ``make coldstart-plot`` with that plant, which runs ``tb/coldstart.py`` and
    ``tb/plot_coldstart.py``, and reads lock at 17.25 us in band 5.
 

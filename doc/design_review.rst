@@ -357,3 +357,8 @@ The landings on the oscillator's periphery and on CI's time were read again as b
      - moderate
      - Two w=0.42 l=10 devices in series, inside the kit's bins, with the same weak current (note "Start-up pull-up inside the kit's bins").
      - Hand decks with the parameter check on at tt, ss_hot, ss at -40 C and ff_cold; the bias bench's 20 and 500 us supply ramps at every corner (ramp_current_error_pct, ramp_voltage_error_mv).
+   * - PL-11
+     - Documents said preset holds vctrl at vmid, though the pump runs through band search, and left the bandwidth rows undefined.
+     - moderate
+     - Ports, band search and affected rows corrected; bandwidth rows named open-loop unity-gain frequency.
+     - No run; documents only.

@@ -1,8 +1,8 @@
 Varactor biases at the first band count
 =======================================
 
-Band search reads its first count in band 4 with vctrl preset to vmid, and the
-count decides the band code's top bit. The count is only right if the
+Band search reads its first count in band 4 with preset high, and the count
+decides the band code's top bit. The count is only right if the
 oscillator runs at its settled frequency by then, which needs the varactor
 gate biases and the tail gate at their final levels. The bias filters inside
 qvco are shorted while preset is high, so through the whole search the lines

@@ -25,7 +25,7 @@ The analog macro is the subcircuit `bloquad` in `spice/bloquad.sp`, and the logi
 | en_bias, en_vco | in | bias cell and oscillator enables, from the logic |
 | clk_en | in | lets clk0 to clk270 run; each output retimes it on its own clock, so no pulse is cut, and holds it low while clk_en is low |
 | rst_div | in | holds the dividers in reset |
-| preset | in | ties vctrl to vmid |
+| preset | in | ties the loop filter's capacitor to vmid, and holds the pump's output and vctrl near vmid through small switches against the pump, which runs while en_vco is high |
 | band0 to band2 | in | capacitor bank code, band 0 the lowest frequency |
 | icp0 to icp3 | in | pump current code, 50 uA a step |
 | vdd, vss | supply | 1.8 V ± 5 % and ground |
@@ -129,13 +129,13 @@ Every figure below comes from the schematic with the drawn divider's extracted l
 | band_overlap, smallest (MHz) | at least 1 | 201.7 | 146.5 | 204.9 | schematic, vco |
 | divider_low (GHz) | at most 3.4 | 2.6 | 2.6 | 2.6 | extracted layout, cml_div2, sweep end |
 | divider_high (GHz) | at least 4.8 | 6.2 | 6.2 | 6.2 | extracted layout, cml_div2, sweep end |
-| bandwidth at the lock point (MHz) | 1.5 to 4 | 2.42 | 2.07 | 2.71 | model with the measured charge slope, model |
+| bandwidth, open-loop unity-gain frequency at the lock point (MHz) | 1.5 to 4 | 2.42 | 2.07 | 2.71 | model with the measured charge slope, model |
 | phase_margin at the lock point (deg) | at least 55 | 59.8 | 61.0 | 56.8 | model, model |
-| bandwidth_window_low (MHz) | at least 1.5 | 2.29 | 1.53 | 2.18 | model, model |
-| bandwidth_window_high (MHz) | at most 4 | 2.51 | 2.20 | 3.20 | model, model |
+| bandwidth_window_low, open-loop unity-gain frequency (MHz) | at least 1.5 | 2.29 | 1.53 | 2.18 | model, model |
+| bandwidth_window_high, open-loop unity-gain frequency (MHz) | at most 4 | 2.51 | 2.20 | 3.20 | model, model |
 | phase_margin_window (deg) | at least 55 | 57.8 | 58.1 | 56.3 | model, model |
 | jitter, 10 kHz to 62.5 MHz, estimate (ps) | at most 1.5 | 0.51 | 0.65 | 0.53 | model, model |
-| temperature_drift (mV) | at least 0 | 271.7 | 141.1 | 217.8 | model, model |
+| temperature_drift (mV), a figure from a plant that holds vctrl at vmid during band search, which the circuit does not do | at least 0 | 271.7 | 141.1 | 217.8 | model, model |
 | lock_time from cold start (us) | at most 20 | 17.25 | 16.99 | 17.25 | model with the RTL in Icarus, model |
 | reference_spur (dBc) | at most -40 | -70.3 | -68.9 | -73.7 | schematic, pump |
 | quadrature, nominal, worst quarter's departure (deg) | at most 3 | 0.22 | 0.45 | 0.29 | schematic, quad |
@@ -193,7 +193,7 @@ Other figures, from the CI run on 3cf45af:
 | phase margin at the lock point with the reference's sampling delay (deg) | 56.3 | 58.1 | 52.8 | model |
 | Kvco at the lock point (MHz/V) | 394 | 354 | 363 | model |
 | control capacitance on vctrl, AC at the lock point (pF) | 2.15 | 1.83 | 2.60 | model |
-| band kept and vctrl at lock | 5, 0.81 V | 6, 0.71 V | 5, 0.80 V | model |
+| band kept and vctrl at lock, a figure from a plant that holds vctrl at vmid during band search, which the circuit does not do | 5, 0.81 V | 6, 0.71 V | 5, 0.80 V | model |
 | jitter shares: pump, bias cell, filter, tails (%) | 53, 28, 10, 8 | 65, 17, 10, 2 | 19, 53, 4, 23 | model |
 | supply pushing at the lock point (MHz/V) | -240 | -212 | -283 | vco |
 | settling run's lock point (ps) | -12.1 | -11.3 | -5.7 | loop |

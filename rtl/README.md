@@ -36,7 +36,7 @@ The logic goes through the stock OpenROAD flow by `flow/run.py` (`make flow`). I
 | order | in | 1 | high for the specified quadrature order |
 | en_bias, en_vco | out | 1 | bias cell and oscillator enables |
 | rst_div | out | 1 | divider reset |
-| preset | out | 1 | ties vctrl to vmid |
+| preset | out | 1 | ties the loop filter's capacitor to vmid, and holds the pump's output and vctrl near vmid through small switches against the pump, which runs while en_vco is high |
 | clk_en | out | 1 | lets the output buffers run, high from lock until the oscillator is stopped |
 | band | out | 3 | capacitor bank code, band 0 the lowest frequency |
 | icp | out | 4 | pump current code (50 uA a step) of the selected band |
@@ -111,7 +111,7 @@ Every register runs on clk_logic, which stops with the reference. A watchdog clo
 
 ## Band search
 
-Each count waits the settle time with the new band and then counts fb over 256 reference cycles (128 clk_logic cycles), which gives 256 at 4.0 GHz and one count for 15.6 MHz. Three counts decide the bits from the top, and a band is kept when its count is at most 256. The neighbour of the last trial on the far side of the target is counted next (band 0 when the trial was band 1 and counted high), and of the two the band whose count is nearer 256 is kept, the last trial on a tie. When the last trial is band 7 and counts at most 256 there is no neighbour and band 7 is kept. With SEARCH_CFG bit 0 set, the last two counts last 512 cycles against a target of 512 and the reach is doubled.
+Each count waits the settle time with the new band and then counts fb over 256 reference cycles (128 clk_logic cycles), which gives 256 at 4.0 GHz and one count for 15.6 MHz. The pump runs during band search, so each count is taken with the loop pulling the band toward 4.0 GHz, not at vmid. Three counts decide the bits from the top, and a band is kept when its count is at most 256. The neighbour of the last trial on the far side of the target is counted next (band 0 when the trial was band 1 and counted high), and of the two the band whose count is nearer 256 is kept, the last trial on a tie. When the last trial is band 7 and counts at most 256 there is no neighbour and band 7 is kept. With SEARCH_CFG bit 0 set, the last two counts last 512 cycles against a target of 512 and the reach is doubled.
 
 The kept band must count within its reach of the target. Otherwise no band can reach 4.0 GHz, fault is set with cause FAST or SLOW and the sequence stops. This covers band 0 above 256 plus the reach and band 7 below 256 less the reach, and also a gap between two adjacent bands.
 
