@@ -5,19 +5,23 @@ CORNER ?= tt
 
 .PHONY: test layout layout-plot lock coldstart coldstart-plot codes bringup vco vco-drift divider loop-whole filter-start flow power temperature-sweep quad-mismatch plots crossings clean
 
-# What continuous integration runs. The drawn divider's own configuration runs first, and
-# the whole macro runs even when it fails, so that one run reports both. signoff starts
-# every bench run of the macro at once, and the benches share one token a core, the loop
-# bench's first and then the model's and the order runs', so the long chains start at once
-# and run at full speed while the other benches share the cores left. Every bench runs its
-# own simulations.
+# What continuous integration runs. The drawn divider's own configuration runs beside the
+# macro's, its report follows the macro's, and the target fails when either fails. signoff
+# starts every bench run of the macro at once, and the benches share one token a core, the
+# loop bench's first and then the model's and the order runs', so the long chains start at
+# once and run at full speed while the other benches share the cores left. The divider's few
+# short runs take no token, so they need not wait behind the long chains. Every bench runs
+# its own simulations.
 test: layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/cml_div2.toml; drawn=$$?; \
-	work=$$(mktemp -d) && BLOQUAD_SIM_TOKENS=$$work/tokens signoff run -j 48 $(CONFIG); \
-	status=$$?; rm -rf $$work; [ $$drawn -ne 0 ] && exit $$drawn; exit $$status
+	work=$$(mktemp -d); \
+	signoff run signoff/cml_div2.toml > $$work/drawn.log 2>&1 & drawn_pid=$$!; \
+	BLOQUAD_SIM_TOKENS=$$work/tokens signoff run -j 48 $(CONFIG); status=$$?; \
+	wait $$drawn_pid; drawn=$$?; \
+	echo "signoff run signoff/cml_div2.toml"; cat $$work/drawn.log; \
+	rm -rf $$work; [ $$drawn -ne 0 ] && exit $$drawn; exit $$status
 
 # the drawn divider, which both configurations read (PYTHON_EXE must have klayout.db)
 layout:

@@ -97,8 +97,8 @@ def isf_deck(corner, band, control):
         "* charge kicks on i_p",
         kick_source(times, charges),
         "",
-        # The tuning decks stay on the default solver, because under KLU band 0 at tt
-        # stopped at its first step on a varactor's cosh out of range.
+        # The short decks stay on the default solver: they run without the fallback, and
+        # under KLU band 0 at tt once stopped at its first step on a varactor's cosh.
         ".options method=trap klu",
         ".control",
         "save v(i_p) v(i_n) v(q_p) v(q_n)",
