@@ -245,7 +245,7 @@ The whole CI run on commit ec08b43, in which every bench ran its own simulations
 | Command | What it does |
 |---|---|
 | `make lock` | runs the loop bench at tt, prints the lock figures and writes `doc/plots/lock_transient.png` |
-| `make test` | builds the divider's layout, runs the pytest suite, prints `signoff/pending`, runs `signoff run signoff/cml_div2.toml` and then `signoff run signoff/bloquad.toml` whole (what `.ci/run` calls), with one simulation a core across all benches, each bench running its own simulations |
+| `make test` | builds the divider's layout, runs the pytest suite, prints `signoff/pending`, runs `signoff run signoff/bloquad.toml` whole with `signoff run signoff/cml_div2.toml` beside it, whose report it prints after the macro's (what `.ci/run` calls), with one simulation a core across the macro's benches, each bench running its own simulations |
 | `make layout` | writes `build/gds/cml_div2.gds` with `$PYTHON_EXE`, which must have the klayout module |
 | `make layout-plot` | redraws `doc/plots/cml_div2_layout.png` from the built GDS |
 | `make codes CORNER=tt` | runs the model bench with every pump code and prints the window figures of each, from which the code was chosen |
