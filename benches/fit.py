@@ -54,7 +54,7 @@ def tuning(corner, folder, controls, bands=range(8), temp=None, workers=2):
     if not points:
         raise measure.MeasureError("no band or control to run")
     jobs = [
-        (run_name("tune", band, control, temp), oscillator.deck(corner, band, control, temp=temp, klu=True))
+        (run_name("tune", band, control, temp), oscillator.deck(corner, band, control, temp=temp))
         for band, control in points
     ]
     oscillator.settled_runs(folder, jobs, workers=workers)

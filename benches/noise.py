@@ -398,9 +398,10 @@ def measure(corner, folder, lock, workers=2):
     # and hands the tank's waveform to a fourth, the fb path's edges
     tank_waveform = Future()
 
+    # a failed ISF run must reach the edge chain too, which waits for the tank's waveform
     def tank_chain():
-        spice.run(folder, "isf", decks.isf_deck(corner, band, control))
         try:
+            oscillator.fall_back(spice.run, folder, "isf", decks.isf_deck(corner, band, control))
             isf = measure_isf(folder / "isf.txt")
         except BaseException as error:
             tank_waveform.set_exception(error)

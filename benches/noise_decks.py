@@ -97,9 +97,11 @@ def isf_deck(corner, band, control):
         "* charge kicks on i_p",
         kick_source(times, charges),
         "",
-        # The short decks stay on the default solver: they run without the fallback, and
-        # under KLU band 0 at tt once stopped at its first step on a varactor's cosh.
-        ".options method=trap klu",
+        # KLU on a line of its own, so that the fallback can take it out for a run that
+        # stops on a varactor's cosh at its first step, as the ISF run at ss_hot did on
+        # 3b378f6; the short decks run without the fallback and stay on the default solver
+        ".options method=trap",
+        ".options klu",
         ".control",
         "save v(i_p) v(i_n) v(q_p) v(q_n)",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",

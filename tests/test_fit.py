@@ -122,7 +122,7 @@ def test_tuning_decks_run_at_the_asked_temperature(tmp_path, monkeypatch):
         path.write_text("* empty\n")
         monkeypatch.setenv(variable, str(path))
     monkeypatch.setattr(spice, "standard_cells", lambda: "* cells")
-    monkeypatch.setattr(fit.oscillator, "run_many_until", run_many_until)
+    monkeypatch.setattr(spice, "run_many_until", run_many_until)
     monkeypatch.setattr(fit.oscillator, "check_settled", lambda path: None)
     monkeypatch.setattr(fit, "settled_frequency", lambda path: 4e9)
     fit.tuning({"vdd": 1.8}, tmp_path, [0.85], [3], temp=-40)
@@ -131,8 +131,6 @@ def test_tuning_decks_run_at_the_asked_temperature(tmp_path, monkeypatch):
     assert cold.index(".temp -40") < cold.index(".control")
     assert ".temp" not in own
     assert "tune_b3_v0850_tm40.txt" in cold
-    # klu, which the oscillator benches' fallback takes back for a deck that fails under it
-    assert all(".options klu" in text.split("\n") for text in (cold, own))
 
 
 def test_run_names_differ_by_temperature():

@@ -449,3 +449,40 @@ def test_linearity_reads_doubled_kicks_against_their_neighbours():
     # near a zero of the ISF the rms sets the scale, so a small absolute difference passes
     near_zero = np.array([np.pi])
     assert abs(noise_bench.linearity(phases, sensitivities, near_zero, np.array([0.05]))[0]) < 0.1
+
+
+# the bench's chains
+
+def test_isf_deck_puts_klu_on_the_line_that_the_fallback_takes_out(monkeypatch):
+    monkeypatch.setattr(noise_decks.oscillator, "deck", lambda *arguments, **options: "* deck\n.options method=trap\n.end\n")
+    lines = noise_decks.isf_deck({"vdd": 1.8}, 5, 0.8).splitlines()
+    assert ".options klu" in lines
+    assert ".options method=trap" in lines
+    assert ".options klu" not in noise_decks.oscillator.without_klu("\n".join(lines)).splitlines()
+
+
+def test_a_failed_isf_run_ends_the_measure_and_does_not_hold_the_edge_chain(monkeypatch, tmp_path):
+    import threading
+
+    for name in ("isf_deck", "tank_noise_deck", "short_deck", "frequency_deck", "overlap_deck", "pump_noise_deck"):
+        monkeypatch.setattr(noise_bench.decks, name, lambda *arguments, **options: "* deck\n.end\n")
+
+    def failed(folder, name, *arguments, **options):
+        raise spice.SimulationError(f"{name}: failed")
+
+    monkeypatch.setattr(noise_bench.spice, "run", failed)
+    monkeypatch.setattr(noise_bench.spice, "run_many", lambda folder, jobs, workers=2: failed(folder, jobs[0][0]))
+    monkeypatch.setattr(noise_bench.edge_noise, "measure_chain", lambda corner, folder, waveform, workers=2: waveform)
+    outcome = {}
+
+    def measured():
+        try:
+            noise_bench.measure({"vdd": 1.8}, tmp_path, {"band": 5, "v_lock": 0.8, "kvco": 4e8, "code": 4})
+        except spice.SimulationError as error:
+            outcome["error"] = str(error)
+
+    thread = threading.Thread(target=measured, daemon=True)
+    thread.start()
+    thread.join(30)
+    assert not thread.is_alive()
+    assert "failed" in outcome["error"]

@@ -635,3 +635,34 @@ Bias feeds and levels
 The levels of ``spice.first`` order the waiting benches: the loop bench at level 0, the model bench and the order runs at 1, and the rest unranked, served as their polls come. The pump bench sat at level 2 in ef7f105 only (see below). A waiter takes a free token only while no live process of an earlier level waits.
 
 The whole run on eb954ce took 81.3 minutes, with the spec check at 74.2 and 569 CPU minutes in its bench runs (the CPU time table). The model benches ended 27 to 32 minutes in, against more than 110 at tt in the run of 20e9118, the loop benches 48 to 56 minutes in, and the pump benches, then unranked, last. The whole run on ef7f105, whose pump bench sat at level 2, ended SIGNOFF OPEN after 87.1 minutes, with the spec check at 78.5, the faults check at 8.2 and 615 CPU minutes, and printed every figure of eb954ce unchanged. Its pump benches ended 59 to 63 minutes in against 71 to 74, but the model benches 46 to 49 minutes in against 27 to 32, and the spec check 4.3 minutes later, so the pump bench is unranked again. This machine still cannot bring the run inside 50 minutes: the loop bench's chain alone takes about 50 with two cores, and its ten-cycle runs are fixed at ten cycles of 200 points.
+
+
+The buffers' retiming
+~~~~~~~~~~~~~~~~~~~~~
+
+Each of the five buffers carries 39 devices of retiming: the clock's inverter, two flip-flops and the gating latch, clocked by the buffer's own driver. The deck of band 0 at 0.45 V at tt from ``signoff sim signoff/bloquad.toml vco --corner tt`` on cd4b3f2 was run by hand for 8 ns at the bench's 4 ps step, beside a copy whose buffers had these devices taken out and the gate tied high. Both took 2024 time points and about the same Newton iterations (7422 and 7967), and ngspice put most of each run in loading the matrix (30.1 s against 15.8 s in the first pair). In three pairs run side by side the copy took 45, 45 and 26 % less CPU time than the deck (42.4 against 23.5 s, 40.3 against 22.2 s, 29.7 against 21.9 s); the machine's load varied between the pairs, and repeated runs spread by up to 15 %. The copy is no product change, but it places most of the doubling of the oscillator, order, split, quad and model benches between the runs on 87f1c3f and ec08b43 in these devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change tried on the same deck
+     - Result
+     - Taken
+   * - abstol = 1e-10 A, vntol = 10 uV, both, reltol = 2e-3
+     - 42.6, 42.8, 40.6 and 44.4 s against 42.4 s
+     - no
+   * - ``bypass = 1``
+     - 38.6 s, with the tank voltages 3 mV away
+     - no
+   * - the slaves' and the gating latch's keepers out of a copy
+     - 2, 18 and 21 % less CPU time in three pairs; the hand bench (``benches/buffer_enable.py``) gave no runt and no missed edge at tt, ss_hot and ff_cold, and the gate moved 54 to 75 ps after c fell at ss_hot
+     - no: a slave without its keeper no longer regenerates a level near its threshold, so the synchroniser would resolve a late clk_en by its inverters' gain alone
+   * - the divider's buffer without the retiming, its gate tied high, in a copy
+     - 3, 13 and 26 % less CPU time in three pairs, too spread to size it
+     - not built
+
+Eight copies of the deck side by side took 41.3 to 44.5 s each against 42.4 s alone, so on that machine eight simulations at a time do not slow each other.
+
+KLU in the fits' tuning decks, through the oscillator benches' fallback, was tried on 86ed62c and taken back. One tuning deck of the loop bench at tt (band 5 at 0.846 V, 12 ns, run by hand) took 52.6 s of CPU under KLU against 72.7 s, with its frequency equal to 6e-9. In the whole run on 3b378f6 the model bench's ISF run at ss_hot, which then ran under KLU without the fallback, stopped at its first step on a varactor's cosh, and the bench never ended: its edge chain waits for the tank's waveform, and the failed run never reached it. The ISF run now takes the fallback, and any failure of it ends the edge chain (tests in ``tests/test_noise.py``). With no whole run of the KLU fits left in this record, the fits stay on the default solver.
+
+The other benches of that run ended, 48 of them with figures, on a machine on which they took more CPU time than in the run on ec08b43: the loop bench 75.8, 78.8 and 77.1 CPU minutes at tt, ss_hot and ff_cold against 63.8, 64.8 and 66.8, and vco_order 24.1, 25.7 and 22.3 against 16.0, 15.9 and 15.2. Its loop benches ended 52 minutes into the spec check and the rest but the hung model bench 91 minutes in.

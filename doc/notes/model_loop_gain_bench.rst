@@ -76,7 +76,7 @@ The model bench keeps every row and figure it printed. Its CPU time was cut in t
    * - KLU in the ISF and overlap transients
      - the ISF deck is the bench's longest run; under KLU the tt ISF read the same jitter to four digits and the same linearity departure (0.0254)
 
-KLU was tried on the oscillator's tuning decks too. Band 0 at vmid at tt then stopped at its first step with a varactor's cosh out of range and a time step too small (``signoff sim signoff/bloquad.toml model --corner tt`` on cb0ad76), while the same deck passes on the default solver. The tuning decks now run under KLU through the fallback of the oscillator benches, which runs a deck that fails under KLU once more on the default solver; such a failure ends within the first picoseconds. The loop bench's tuning deck of band 5 at 0.846 V at tt, taken from ``signoff sim signoff/bloquad.toml loop --corner tt`` on cd4b3f2 and run by hand for 12 ns, took 52.6 s of CPU under KLU against 72.7 s on the default solver, and the frequency over its last 16 cycles agreed to 6e-9. The short decks run without the fallback and stay on the default solver.
+KLU was tried on the oscillator's tuning decks too. Band 0 at vmid at tt then stopped at its first step with a varactor's cosh out of range and a time step too small (``signoff sim signoff/bloquad.toml model --corner tt`` on cb0ad76), while the same deck passes on the default solver. The tuning and short decks stay on the default solver.
 
 Figures
 -------
