@@ -1,6 +1,73 @@
 CPU time of CI
 ==============
 
+Run on d07f7b4
+--------------
+
+``.ci/run`` on a fresh clone of commit d07f7b4, whose circuits are those of ec08b43 and whose benches differ from them only in the edge-noise deck's net naming, the ISF run's fallback to the default solver and the noise bench's end on a failed ISF run; ``make test`` now runs the drawn divider's configuration beside the macro's. Nothing else ran on the machine. The whole run took 83.2 minutes of wall time on eight cores: the spec check 78.6 and the faults check 4.1, with the divider's configuration (SIGNOFF PASS, its spec check 3.1 minutes) in the first minutes beside them. It ended SIGNOFF OPEN with every fault caught, and left open the five items of the run on ec08b43 with the same figures. The bench runs printed 596.4 CPU minutes in the spec check, 17.2 in the faults check and 8.3 in the divider's configuration, about 622 in all. The loop benches ended 38 to 42 minutes into the spec check and the model benches 47 to 57.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vco
+     - 9.68
+     - 8.90
+     - 11.26
+   * - vco_order
+     - 16.55
+     - 17.16
+     - 17.26
+   * - vco_split
+     - 9.08
+     - 9.36
+     - 9.48
+   * - cml_div2
+     - 2.37
+     - 2.35
+     - 2.55
+   * - tspc_div2
+     - 0.41
+     - 0.41
+     - 0.43
+   * - loop
+     - 65.41
+     - 65.22
+     - 67.52
+   * - loop_gain
+     - 4.74
+     - 4.22
+     - 5.89
+   * - model
+     - 37.73
+     - 33.09
+     - 37.19
+   * - pump
+     - 11.29
+     - 10.29
+     - 13.51
+   * - quad, nominal with the coil, clk_en and en_vco cases
+     - 8.36
+     - 9.11
+     - 8.20
+   * - quad, each of the eight mismatch samples
+     - 3.00 to 4.85
+     - 2.40 to 4.37
+     - 2.47 to 7.21
+   * - logic
+     - 0.83
+     -
+     -
+   * - flow
+     - 12.46
+     -
+     -
+
+The run before it, on 3b378f6, with the fits' tuning decks under KLU, was stopped after 99 minutes: the model bench at ss_hot had hung on its failed ISF run (note "Run time of the oscillator benches", section "The buffers' retiming"). Its other benches took 0.8 to 1.5 times the CPU time of this table at the hours they ran, the loop bench 75.8, 78.8 and 77.1 CPU minutes and vco_order 24.1, 25.7 and 22.3, so this machine's speed varied by up to half over the day. The CI service stopped the run of cd4b3f2, whose benches differ from those of ec08b43 only in the edge-noise deck's net naming, at its 120 minutes, with the pump bench at tt and a quad sample at ss_hot not ended after 110.
+
 Run on ec08b43
 --------------
 
