@@ -97,9 +97,8 @@ def isf_deck(corner, band, control):
         "* charge kicks on i_p",
         kick_source(times, charges),
         "",
-        # KLU on a line of its own, so that the fallback can take it out for a run that
-        # stops on a varactor's cosh at its first step, as the ISF run at ss_hot did on
-        # 3b378f6; the short decks run without the fallback and stay on the default solver
+        # KLU on a line of its own, which the fallback takes out: under KLU the ISF run at
+        # ss_hot on 3b378f6 stopped at its first step on a varactor's cosh
         ".options method=trap",
         ".options klu",
         ".control",

@@ -1,4 +1,5 @@
 import sys
+import threading
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -462,8 +463,6 @@ def test_isf_deck_puts_klu_on_the_line_that_the_fallback_takes_out(monkeypatch):
 
 
 def test_a_failed_isf_run_ends_the_measure_and_does_not_hold_the_edge_chain(monkeypatch, tmp_path):
-    import threading
-
     for name in ("isf_deck", "tank_noise_deck", "short_deck", "frequency_deck", "overlap_deck", "pump_noise_deck"):
         monkeypatch.setattr(noise_bench.decks, name, lambda *arguments, **options: "* deck\n.end\n")
 
