@@ -220,6 +220,9 @@ These runs are make targets and design runs that CI does not make. Each figure i
    * - the same, with the buffers' enable (26 minutes of wall time)
      - 6dacaa8
      - 50.2
+   * - the same, on a fresh clone (28.3 minutes of wall time)
+     - 1ceafe6
+     - 54.9
    * - ``make temperature-sweep``, vco at -40, 0, 27, 85 and 125 C
      - 592846c
      - 4.18, 4.24, 4.21, 2.95, 3.65

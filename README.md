@@ -238,7 +238,7 @@ make lock
 
 `.ci/run` instead installs the packages into the `python3` on PATH and runs `make test`.
 
-The whole CI run on commit d07f7b4, in which every bench ran its own simulations, took 83 minutes of wall time on eight cores, 78.6 of them in the spec check and 4.1 in the faults check, with the drawn divider's configuration beside them, and its bench runs printed about 622 CPU minutes; the run on ec08b43, with the same circuits, took 82 minutes and about 593 CPU minutes. That is far above the 360 CPU minutes and the 50-minute goal: the retiming flip-flops and latch of the five output buffers, clocked at 4 GHz, slowed every transient that holds the buffers, so the oscillator, order, split, quad and model benches took about twice their CPU time of the run on 87f1c3f (47.5 minutes, about 342 CPU minutes), and the model bench's edge noise added about 7 CPU minutes a corner (the CPU time table holds every run). The CI service stopped the run of cd4b3f2, whose benches differ from those of ec08b43 only in the edge-noise deck's net naming, at its 120 minutes, and on a machine with two cores 622 CPU minutes are at least 311 minutes, so CI cannot land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 6dacaa8, with the buffers' enable, and an empty HOME it built the divider's layout, ran the loop bench and wrote the plot in 26 minutes of wall time, and the bench printed 50.2 CPU minutes (lock error 12.3 ps, correction sign 1, 38.63 mW, schematic with the extracted divider); on 2801575, before the enable, it took 19.1 minutes and 36.2 CPU minutes.
+The whole CI run on commit d07f7b4, in which every bench ran its own simulations, took 83 minutes of wall time on eight cores, 78.6 of them in the spec check and 4.1 in the faults check, with the drawn divider's configuration beside them, and its bench runs printed about 622 CPU minutes; the run on ec08b43, with the same circuits, took 82 minutes and about 593 CPU minutes. That is far above the 360 CPU minutes and the 50-minute goal: the retiming flip-flops and latch of the five output buffers, clocked at 4 GHz, slowed every transient that holds the buffers, so the oscillator, order, split, quad and model benches took about twice their CPU time of the run on 87f1c3f (47.5 minutes, about 342 CPU minutes), and the model bench's edge noise added about 7 CPU minutes a corner (the CPU time table holds every run). The CI service stopped the run of cd4b3f2, whose benches differ from those of ec08b43 only in the edge-noise deck's net naming, at its 120 minutes, and on a machine with two cores 622 CPU minutes are at least 311 minutes, so CI cannot land there (pending row ci_time). The memory of that run was not recorded; in the run on ef74cb2 the largest single process held 4.8 GB. `make lock` runs the loop bench alone at tt, two simulations at a time. On a fresh clone of 1ceafe6 and an empty HOME it built the divider's layout, ran the loop bench and wrote the plot in 28.3 minutes of wall time, and the bench printed 54.9 CPU minutes (lock error 12.3 ps, correction sign 1, 38.63 mW, schematic with the extracted divider); on 6dacaa8 it took 26 minutes and 50.2 CPU minutes; on 2801575, before the enable, it took 19.1 minutes and 36.2 CPU minutes.
 
 ## Use
 
